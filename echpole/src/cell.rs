@@ -1,0 +1,127 @@
+//! Cells: typed pins, device instances and the SPICE subcircuit written from them.
+
+use crate::device::{Mos, MosKind};
+use crate::geom::Layout;
+use crate::units::{format_um, Nm};
+
+/// The pins of one cell, in the order of its subcircuit.
+pub trait PinSet: Copy + Eq + std::fmt::Debug + 'static {
+    const ALL: &'static [Self];
+    fn name(self) -> &'static str;
+}
+
+/// A net of a cell: one of its pins, or a net inside it.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum Net<P: PinSet> {
+    Pin(P),
+    Inner(&'static str),
+}
+
+impl<P: PinSet> Net<P> {
+    pub fn name(self) -> &'static str {
+        match self {
+            Net::Pin(pin) => pin.name(),
+            Net::Inner(name) => name,
+        }
+    }
+}
+
+/// One MOS instance of the kit's subcircuit models, terminals in the order d, g, s, b.
+#[derive(Clone, Debug, PartialEq)]
+pub struct MosInstance<P: PinSet> {
+    pub name: String,
+    pub model: &'static str,
+    pub terminals: [Net<P>; 4],
+    pub total_width: Nm,
+    pub length: Nm,
+    pub fingers: u32,
+}
+
+impl<P: PinSet> MosInstance<P> {
+    pub fn new<K: MosKind>(name: &str, device: &Mos<K>, d: Net<P>, g: Net<P>, s: Net<P>, b: Net<P>) -> MosInstance<P> {
+        MosInstance {
+            name: name.to_string(),
+            model: device.model(),
+            terminals: [d, g, s, b],
+            total_width: device.total_width(),
+            length: device.length().nm(),
+            fingers: device.fingers(),
+        }
+    }
+
+    pub fn spice_line(&self) -> String {
+        let nets: Vec<&str> = self.terminals.iter().map(|net| net.name()).collect();
+        format!(
+            "X{} {} {} w={}u l={}u ng={}",
+            self.name,
+            nets.join(" "),
+            self.model,
+            format_um(self.total_width),
+            format_um(self.length),
+            self.fingers
+        )
+    }
+}
+
+/// A cell that Echpole describes, draws and writes as a subcircuit.
+pub trait Cell {
+    type Pin: PinSet;
+
+    fn name(&self) -> &'static str;
+
+    /// Source file of the cell's description, named in the generated views.
+    fn source(&self) -> &'static str;
+
+    fn instances(&self) -> Vec<MosInstance<Self::Pin>>;
+
+    fn layout(&self) -> Result<Layout, String>;
+
+    /// The LVS schematic: one subcircuit with the pins in the order of the pin enum.
+    fn spice(&self) -> String {
+        let pins: Vec<&str> = Self::Pin::ALL.iter().map(|pin| pin.name()).collect();
+        let mut text = format!(
+            "* {}: written by echpole build from {}; do not edit\n.subckt {} {}\n",
+            self.name(),
+            self.source(),
+            self.name(),
+            pins.join(" ")
+        );
+        for instance in self.instances() {
+            text.push_str(&instance.spice_line());
+            text.push('\n');
+        }
+        text.push_str(".ends\n");
+        text
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::device::LvNmos;
+    use crate::units::{ChannelLength, ChannelWidth};
+
+    #[derive(Copy, Clone, Debug, PartialEq, Eq)]
+    enum ProbePin {
+        A,
+        B,
+    }
+
+    impl PinSet for ProbePin {
+        const ALL: &'static [ProbePin] = &[ProbePin::A, ProbePin::B];
+        fn name(self) -> &'static str {
+            match self {
+                ProbePin::A => "A",
+                ProbePin::B => "B",
+            }
+        }
+    }
+
+    #[test]
+    fn an_instance_line_gives_total_width_and_fingers() {
+        let m = Mos::<LvNmos>::new(ChannelWidth::from_um(2.5), ChannelLength::from_um(2.0), 8).unwrap();
+        let line = MosInstance::new("M1", &m, Net::Pin(ProbePin::A), Net::Pin(ProbePin::B), Net::Inner("x"), Net::Pin(ProbePin::B))
+            .spice_line();
+        assert_eq!(line, "XM1 A B x B sg13_lv_nmos w=20u l=2u ng=8");
+    }
+}

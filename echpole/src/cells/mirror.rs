@@ -1,0 +1,208 @@
+//! The mirror load M3, M4: interdigitated PMOS in one n-well inside an ntap ring on VDD.
+//!
+//! Each device is split into two units placed ABBA in one row, with a dummy finger at each end
+//! on the shared VDD diffusion. All active gates share one poly strap, which is the diode node
+//! D3: the drain straps of M3 run down into its pad. Sources run up to the ring, and the drain
+//! of M4 runs on a Metal2 bus above the row.
+
+use crate::cell::{Cell, MosInstance, Net, PinSet};
+use crate::device::{LvPmos, Mos};
+use crate::geom::{Layout, Rect};
+use crate::mosgen::{FingerRow, Place, VIA1_LANDING};
+use crate::ring::{Ring, Tap};
+use crate::tech::{Layer, GAT_C, NW_E, PSD_I, V1_A};
+use crate::units::Nm;
+
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum MirrorPin {
+    D3,
+    D4,
+    Vdd,
+}
+
+impl PinSet for MirrorPin {
+    const ALL: &'static [MirrorPin] = &[MirrorPin::D3, MirrorPin::D4, MirrorPin::Vdd];
+
+    fn name(self) -> &'static str {
+        match self {
+            MirrorPin::D3 => "D3",
+            MirrorPin::D4 => "D4",
+            MirrorPin::Vdd => "VDD",
+        }
+    }
+}
+
+const BUS_HEIGHT: Nm = crate::cells::pair::BUS_HEIGHT;
+/// Space from the poly ends to the drain bus.
+const BUS_CLEARANCE: Nm = Nm(500);
+/// Space from the pSD of the devices to the ntap ring's Activ; above pSD.d1 and Cnt.g1.
+const RING_CLEARANCE: Nm = Nm(500);
+
+/// M3 and M4 of the op-amp with the generator's parameters.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub struct MirrorCell {
+    /// Each of M3 and M4; the finger count must be a multiple of 4 (two units of an even count).
+    pub device: Mos<LvPmos>,
+}
+
+impl MirrorCell {
+    pub fn new(device: Mos<LvPmos>) -> Result<MirrorCell, String> {
+        if device.fingers() % 4 != 0 {
+            return Err(format!(
+                "opamp_mirror: {} fingers per device cannot form ABBA units with shared sources; use a multiple of 4",
+                device.fingers()
+            ));
+        }
+        Ok(MirrorCell { device })
+    }
+
+    fn unit_fingers(&self) -> usize {
+        self.device.fingers() as usize / 2
+    }
+
+    /// The whole row: a dummy, four units and a dummy.
+    fn row(&self) -> FingerRow {
+        FingerRow::new(self.device.finger_width().nm(), self.device.length().nm(), 4 * self.unit_fingers() + 2)
+    }
+
+    /// Net of diffusion `i` of the row, dummies included.
+    fn diffusion_net(&self, i: usize) -> MirrorPin {
+        let k = self.unit_fingers();
+        let active = 4 * k;
+        if i <= 1 || i >= active + 1 {
+            return MirrorPin::Vdd;
+        }
+        let j = i - 1;
+        if (j % k) % 2 == 0 {
+            return MirrorPin::Vdd;
+        }
+        match j / k {
+            0 | 3 => MirrorPin::D3,
+            _ => MirrorPin::D4,
+        }
+    }
+}
+
+impl Cell for MirrorCell {
+    type Pin = MirrorPin;
+
+    fn name(&self) -> &'static str {
+        "opamp_mirror"
+    }
+
+    fn source(&self) -> &'static str {
+        "echpole/src/cells/mirror.rs"
+    }
+
+    fn instances(&self) -> Vec<MosInstance<MirrorPin>> {
+        let vdd = Net::Pin(MirrorPin::Vdd);
+        let d3 = Net::Pin(MirrorPin::D3);
+        let dummy = self.device.with_fingers(1).expect("one finger of a valid device is valid");
+        vec![
+            MosInstance::new("M3", &self.device, d3, d3, vdd, vdd),
+            MosInstance::new("M4", &self.device, Net::Pin(MirrorPin::D4), d3, vdd, vdd),
+            MosInstance::new("MD1", &dummy, vdd, vdd, vdd, vdd),
+            MosInstance::new("MD2", &dummy, vdd, vdd, vdd, vdd),
+        ]
+    }
+
+    fn layout(&self) -> Result<Layout, String> {
+        let row = self.row();
+        let w = row.finger_width;
+        let last = row.fingers - 1;
+        let place = Place::upright(Nm::ZERO, Nm::ZERO);
+        let bus_y0 = w + GAT_C + BUS_CLEARANCE;
+        let bus_via_y = bus_y0 + BUS_HEIGHT / 2;
+
+        let mut local = Layout::new("row");
+        row.draw(&mut local);
+        let gate = row.gate_pad(&mut local, 1, last - 1);
+        let left_dummy = row.gate_pad(&mut local, 0, 0);
+        let right_dummy = row.gate_pad(&mut local, last, last);
+
+        // pSD over the devices and their gate straps, NWell and ring around
+        let devices = row.activ().union(&gate).union(&left_dummy).union(&right_dummy);
+        let psd = devices.grow(PSD_I);
+        let bus = Rect::new(row.diffusion_x(0) - VIA1_LANDING, bus_y0, row.diffusion_x(row.fingers) + VIA1_LANDING, bus_y0 + BUS_HEIGHT);
+        let ring = Ring::new(Tap::Ntap, psd.union(&bus).grow(RING_CLEARANCE));
+        let ring_top = ring.metal_top().centre().1;
+        let ring_bottom = ring.metal_bottom().centre().1;
+
+        for i in 0..=row.fingers {
+            match self.diffusion_net(i) {
+                MirrorPin::Vdd => {
+                    row.strap(&mut local, i, ring_top);
+                }
+                MirrorPin::D3 => {
+                    row.strap(&mut local, i, gate.y0);
+                }
+                MirrorPin::D4 => {
+                    row.strap(&mut local, i, bus_via_y + VIA1_LANDING / 2);
+                    local.rect(Layer::Via1, Rect::centred(row.diffusion_x(i), bus_via_y, V1_A, V1_A));
+                }
+            }
+        }
+        for pad in [left_dummy, right_dummy] {
+            local.rect(Layer::Metal1, Rect::new(pad.x0, ring_bottom, pad.x1, pad.y1));
+        }
+        local.rect(Layer::PSd, psd);
+
+        let mut cell = Layout::new(self.name());
+        place.draw_into(&local, &mut cell);
+        cell.pin(MirrorPin::D4.name(), Layer::Metal2, bus);
+        cell.pin(MirrorPin::D3.name(), Layer::Metal1, gate);
+        ring.draw(&mut cell);
+        cell.pin(MirrorPin::Vdd.name(), Layer::Metal1, ring.metal_bottom());
+        cell.rect(Layer::NWell, ring.outer().grow(NW_E));
+        let boundary = cell.bbox().ok_or("opamp_mirror: nothing drawn")?;
+        cell.rect(Layer::PrBoundary, boundary);
+
+        let faults = cell.faults();
+        if !faults.is_empty() {
+            return Err(format!("opamp_mirror: {}", faults.join("; ")));
+        }
+        Ok(cell)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::units::{ChannelLength, ChannelWidth};
+
+    fn mirror() -> MirrorCell {
+        MirrorCell::new(Mos::new(ChannelWidth::from_um(2.0), ChannelLength::from_um(1.0), 4).unwrap()).unwrap()
+    }
+
+    #[test]
+    fn the_row_is_interdigitated_with_vdd_dummies() {
+        let cell = mirror();
+        use MirrorPin::*;
+        let nets: Vec<MirrorPin> = (0..=cell.row().fingers).map(|i| cell.diffusion_net(i)).collect();
+        assert_eq!(nets, vec![Vdd, Vdd, D3, Vdd, D4, Vdd, D4, Vdd, D3, Vdd, Vdd]);
+    }
+
+    #[test]
+    fn finger_counts_that_break_the_units_are_refused() {
+        let device = Mos::new(ChannelWidth::from_um(2.0), ChannelLength::from_um(1.0), 6).unwrap();
+        assert!(MirrorCell::new(device).is_err());
+    }
+
+    #[test]
+    fn m3_is_diode_connected_in_the_schematic() {
+        let text = mirror().spice();
+        assert!(text.contains(".subckt opamp_mirror D3 D4 VDD\n"));
+        assert!(text.contains("XM3 D3 D3 VDD VDD sg13_lv_pmos w=8u l=1u ng=4\n"));
+        assert!(text.contains("XM4 D4 D3 VDD VDD sg13_lv_pmos w=8u l=1u ng=4\n"));
+    }
+
+    #[test]
+    fn the_well_covers_the_ring_by_nw_e() {
+        let layout = mirror().layout().unwrap();
+        let well = layout.drawn(Layer::NWell).next().unwrap();
+        for activ in layout.drawn(Layer::Activ) {
+            assert!(well.grow(-NW_E).contains(activ));
+        }
+        assert!(layout.faults().is_empty());
+    }
+}

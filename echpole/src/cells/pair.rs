@@ -1,0 +1,351 @@
+//! The input pair M1, M2: a common-centroid array in two rows inside a ptap guard ring.
+//!
+//! Each device is split into four units of equal fingers, placed ABBA in the upper row and BAAB
+//! in the lower one. Within a unit the diffusions alternate source and drain, so neighbouring
+//! units share a source diffusion. Drains and the common source run on Metal2 buses outside the
+//! rows, joined from row to row by Metal3 at the right side; the gates run on two Metal2 buses
+//! between the rows. A dummy finger on its own Activ ends each row, tied to VSS.
+
+use crate::cell::{Cell, MosInstance, Net, PinSet};
+use crate::device::{LvNmos, Mos};
+use crate::geom::{Layout, Rect};
+use crate::mosgen::{FingerRow, Place, STRAP_WIDTH, VIA1_LANDING};
+use crate::ring::{Ring, Tap};
+use crate::tech::{Layer, ACT_B, V1_A, VN_A, VN_C1};
+use crate::units::Nm;
+
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum PairPin {
+    D1,
+    D2,
+    G1,
+    G2,
+    S,
+    Vss,
+}
+
+impl PinSet for PairPin {
+    const ALL: &'static [PairPin] = &[PairPin::D1, PairPin::D2, PairPin::G1, PairPin::G2, PairPin::S, PairPin::Vss];
+
+    fn name(self) -> &'static str {
+        match self {
+            PairPin::D1 => "D1",
+            PairPin::D2 => "D2",
+            PairPin::G1 => "G1",
+            PairPin::G2 => "G2",
+            PairPin::S => "S",
+            PairPin::Vss => "VSS",
+        }
+    }
+}
+
+/// Height of a Metal2 bus.
+pub const BUS_HEIGHT: Nm = Nm(400);
+/// Pitch of neighbouring Metal2 buses.
+pub const BUS_PITCH: Nm = Nm(700);
+/// Space from the rows' poly ends to the first bus.
+const BUS_CLEARANCE: Nm = Nm(500);
+/// Space between a gate pad and the nearer gate bus.
+const GATE_BUS_CLEARANCE: Nm = Nm(300);
+/// Activ space from a row to its dummy, above Act.b.
+const DUMMY_GAP: Nm = Nm(300);
+/// Space from the contents to the inner edge of the guard ring.
+const RING_CLEARANCE: Nm = Nm(700);
+/// Pitch of the Metal3 risers at the right side.
+const RISER_PITCH: Nm = Nm(600);
+/// Width of a Metal3 riser: a Via2 with end-cap enclosure.
+const RISER_WIDTH: Nm = Nm(VN_A.0 + 2 * VN_C1.0);
+
+/// M1 and M2 of the op-amp with the generator's parameters.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub struct PairCell {
+    /// Each of M1 and M2; the finger count must be a multiple of 8 (four units of an even count).
+    pub device: Mos<LvNmos>,
+}
+
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+enum Side {
+    A,
+    B,
+}
+
+impl PairCell {
+    pub fn new(device: Mos<LvNmos>) -> Result<PairCell, String> {
+        if device.fingers() % 8 != 0 {
+            return Err(format!(
+                "opamp_pair: {} fingers per device cannot form ABBA units with shared sources; use a multiple of 8",
+                device.fingers()
+            ));
+        }
+        Ok(PairCell { device })
+    }
+
+    fn unit_fingers(&self) -> usize {
+        self.device.fingers() as usize / 4
+    }
+
+    fn row(&self) -> FingerRow {
+        FingerRow::new(self.device.finger_width().nm(), self.device.length().nm(), 4 * self.unit_fingers())
+    }
+
+    fn dummy(&self) -> FingerRow {
+        FingerRow::new(self.device.finger_width().nm(), self.device.length().nm(), 1)
+    }
+
+    fn pattern(upper: bool) -> [Side; 4] {
+        if upper {
+            [Side::A, Side::B, Side::B, Side::A]
+        } else {
+            [Side::B, Side::A, Side::A, Side::B]
+        }
+    }
+
+    /// Net of diffusion `i` in a row with the given unit pattern.
+    fn diffusion_net(&self, pattern: [Side; 4], i: usize) -> PairPin {
+        let k = self.unit_fingers();
+        if (i % k) % 2 == 0 {
+            return PairPin::S;
+        }
+        match pattern[i / k] {
+            Side::A => PairPin::D1,
+            Side::B => PairPin::D2,
+        }
+    }
+}
+
+fn drain_or_source_bus(pin: PairPin) -> usize {
+    match pin {
+        PairPin::S => 0,
+        PairPin::D1 => 1,
+        PairPin::D2 => 2,
+        _ => unreachable!("only S, D1 and D2 run on row buses"),
+    }
+}
+
+fn via1(layout: &mut Layout, x: Nm, y: Nm) {
+    layout.rect(Layer::Via1, Rect::centred(x, y, V1_A, V1_A));
+}
+
+impl Cell for PairCell {
+    type Pin = PairPin;
+
+    fn name(&self) -> &'static str {
+        "opamp_pair"
+    }
+
+    fn source(&self) -> &'static str {
+        "echpole/src/cells/pair.rs"
+    }
+
+    fn instances(&self) -> Vec<MosInstance<PairPin>> {
+        let vss = Net::Pin(PairPin::Vss);
+        let dummy = self.device.with_fingers(1).expect("one finger of a valid device is valid");
+        let mut list = vec![
+            MosInstance::new("M1", &self.device, Net::Pin(PairPin::D1), Net::Pin(PairPin::G1), Net::Pin(PairPin::S), vss),
+            MosInstance::new("M2", &self.device, Net::Pin(PairPin::D2), Net::Pin(PairPin::G2), Net::Pin(PairPin::S), vss),
+        ];
+        for k in 1..=4 {
+            list.push(MosInstance::new(&format!("MD{k}"), &dummy, vss, vss, vss, vss));
+        }
+        list
+    }
+
+    fn layout(&self) -> Result<Layout, String> {
+        let row = self.row();
+        let dummy = self.dummy();
+        let w = row.finger_width;
+        let k = self.unit_fingers();
+
+        // vertical stack, upper row's Activ bottom at y = 0
+        let upper = Place::upright(Nm::ZERO, Nm::ZERO);
+        let pad_probe = row.gate_strap(0, 0);
+        let pad_bottom = pad_probe.y0 + crate::tech::CNT_D - crate::tech::M1_C1;
+        let g1_top = pad_bottom - GATE_BUS_CLEARANCE;
+        let g1 = Rect::new(Nm::ZERO, g1_top - BUS_HEIGHT, Nm::ZERO, g1_top);
+        let g2 = Rect::new(Nm::ZERO, g1.y0 - BUS_PITCH, Nm::ZERO, g1.y1 - BUS_PITCH);
+        let lower_dy = g2.y0 - GATE_BUS_CLEARANCE + pad_bottom;
+        let lower = Place::flipped(Nm::ZERO, lower_dy);
+
+        // horizontal: dummy, row, dummy, risers
+        let dummy_width = dummy.activ().width();
+        let row_x = dummy_width + DUMMY_GAP;
+        let upper = Place::upright(row_x, upper.dy);
+        let lower = Place::flipped(row_x, lower.dy);
+        let left_dummy_x = Nm::ZERO;
+        let right_dummy_x = row_x + row.activ().width() + DUMMY_GAP;
+        let risers_x0 = right_dummy_x + dummy_width + RISER_PITCH;
+        let riser_x = |bus: usize| risers_x0 + RISER_PITCH * bus as i64;
+        let bus_y0 = |bus: usize| w + crate::tech::GAT_C + BUS_CLEARANCE + BUS_PITCH * bus as i64;
+
+        let mut cell = Layout::new(self.name());
+        let bus_x0 = row_x + row.diffusion_x(0) - VIA1_LANDING;
+        let bus_x1 = |bus: usize| riser_x(bus) + RISER_WIDTH / 2;
+
+        for (place, is_upper) in [(upper, true), (lower, false)] {
+            let pattern = PairCell::pattern(is_upper);
+            let mut local = Layout::new("row");
+            row.draw(&mut local);
+
+            // drains and sources up to their buses
+            for i in 0..=row.fingers {
+                let net = self.diffusion_net(pattern, i);
+                let bus = drain_or_source_bus(net);
+                let via_y = bus_y0(bus) + BUS_HEIGHT / 2;
+                row.strap(&mut local, i, via_y + VIA1_LANDING / 2);
+                via1(&mut local, row.diffusion_x(i), via_y);
+            }
+            for bus in 0..3 {
+                let y0 = bus_y0(bus);
+                local.rect(Layer::Metal2, Rect::new(bus_x0 - place.dx, y0, bus_x1(bus) - place.dx, y0 + BUS_HEIGHT));
+            }
+
+            // gates: one pad per unit, a Metal1 stub down to its bus
+            for (unit, side) in pattern.iter().enumerate() {
+                let pad = row.gate_pad(&mut local, unit * k, unit * k + k - 1);
+                let bus = match side {
+                    Side::A => g1,
+                    Side::B => g2,
+                };
+                let via_y = place.local_y((bus.y0 + bus.y1) / 2);
+                let stub_x0 = if is_upper { pad.x0 } else { pad.x1 - STRAP_WIDTH };
+                let stub_x1 = stub_x0 + STRAP_WIDTH;
+                let stub = Rect::new(stub_x0, pad.y1, stub_x1, via_y - VIA1_LANDING / 2);
+                local.rect(Layer::Metal1, stub);
+                via1(&mut local, stub_x0 + STRAP_WIDTH / 2, via_y);
+            }
+            place.draw_into(&local, &mut cell);
+        }
+
+        // gate buses across the rows
+        let gate_x0 = row_x;
+        let gate_x1 = row_x + row.activ().width();
+        for (pin, bus) in [(PairPin::G1, g1), (PairPin::G2, g2)] {
+            cell.pin(pin.name(), Layer::Metal2, Rect::new(gate_x0, bus.y0, gate_x1, bus.y1));
+        }
+
+        // risers join each bus of the upper row to the same bus of the lower row
+        for bus in 0..3 {
+            let upper_y = upper.y(bus_y0(bus) + BUS_HEIGHT / 2);
+            let lower_y = lower.y(bus_y0(bus) + BUS_HEIGHT / 2);
+            let x = riser_x(bus);
+            cell.rect(
+                Layer::Metal3,
+                Rect::new(x - RISER_WIDTH / 2, lower_y - RISER_WIDTH / 2, x + RISER_WIDTH / 2, upper_y + RISER_WIDTH / 2),
+            );
+            for y in [upper_y, lower_y] {
+                cell.rect(Layer::Via2, Rect::centred(x, y, VN_A, VN_A));
+            }
+        }
+        for (pin, bus) in [(PairPin::S, 0), (PairPin::D1, 1), (PairPin::D2, 2)] {
+            let y0 = upper.y(bus_y0(bus));
+            cell.pin(pin.name(), Layer::Metal2, Rect::new(bus_x0, y0, bus_x1(bus), y0 + BUS_HEIGHT));
+        }
+
+        // contents, dummies included, and ring
+        let dummies: Vec<Place> = [
+            (upper, left_dummy_x),
+            (upper, right_dummy_x),
+            (lower, left_dummy_x),
+            (lower, right_dummy_x),
+        ]
+        .iter()
+        .map(|(place, x)| Place {
+            dx: *x,
+            dy: place.dy,
+            flipped: place.flipped,
+        })
+        .collect();
+        let mut contents = cell.bbox().ok_or("opamp_pair: nothing drawn")?;
+        for at in &dummies {
+            contents = contents.union(&at.rect(dummy.activ().union(&dummy.gate_strap(0, 0))));
+        }
+        let ring = Ring::new(Tap::Ptap, contents.grow(RING_CLEARANCE));
+
+        // dummies, shorted on Metal1 and run to the ring
+        for at in dummies {
+            let mut local = Layout::new("dummy");
+            dummy.draw(&mut local);
+            let pad = dummy.gate_pad(&mut local, 0, 0);
+            let ring_edge = if at.flipped {
+                at.local_y(ring.metal_bottom().y1 - STRAP_WIDTH / 2)
+            } else {
+                at.local_y(ring.metal_top().y0 + STRAP_WIDTH / 2)
+            };
+            let left = dummy.strap_core(0);
+            let right = dummy.strap_core(1);
+            local.rect(Layer::Metal1, Rect::new(left.x0.min(pad.x0), pad.y0, right.x1.max(pad.x1), ring_edge));
+            at.draw_into(&local, &mut cell);
+        }
+
+        ring.draw(&mut cell);
+        cell.pin(PairPin::Vss.name(), Layer::Metal1, ring.metal_bottom());
+        let boundary = cell.bbox().ok_or("opamp_pair: nothing drawn")?;
+        cell.rect(Layer::PrBoundary, boundary);
+
+        debug_assert!(ACT_B <= DUMMY_GAP);
+        let faults = cell.faults();
+        if !faults.is_empty() {
+            return Err(format!("opamp_pair: {}", faults.join("; ")));
+        }
+        Ok(cell)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::units::{ChannelLength, ChannelWidth};
+
+    fn pair() -> PairCell {
+        PairCell::new(Mos::new(ChannelWidth::from_um(2.5), ChannelLength::from_um(2.0), 8).unwrap()).unwrap()
+    }
+
+    #[test]
+    fn rows_are_abba_over_baab_with_shared_sources() {
+        let cell = pair();
+        let upper: Vec<PairPin> = (0..=8).map(|i| cell.diffusion_net(PairCell::pattern(true), i)).collect();
+        let lower: Vec<PairPin> = (0..=8).map(|i| cell.diffusion_net(PairCell::pattern(false), i)).collect();
+        use PairPin::*;
+        assert_eq!(upper, vec![S, D1, S, D2, S, D2, S, D1, S]);
+        assert_eq!(lower, vec![S, D2, S, D1, S, D1, S, D2, S]);
+    }
+
+    #[test]
+    fn finger_counts_that_break_the_units_are_refused() {
+        let device = Mos::new(ChannelWidth::from_um(2.5), ChannelLength::from_um(2.0), 12).unwrap();
+        assert!(PairCell::new(device).is_err());
+        let device = Mos::new(ChannelWidth::from_um(2.5), ChannelLength::from_um(2.0), 16).unwrap();
+        assert!(PairCell::new(device).is_ok());
+    }
+
+    #[test]
+    fn the_schematic_holds_both_devices_and_four_dummies() {
+        let text = pair().spice();
+        assert!(text.starts_with("* opamp_pair: written by echpole build"));
+        assert!(text.contains(".subckt opamp_pair D1 D2 G1 G2 S VSS\n"));
+        assert!(text.contains("XM1 D1 G1 S VSS sg13_lv_nmos w=20u l=2u ng=8\n"));
+        assert!(text.contains("XM2 D2 G2 S VSS sg13_lv_nmos w=20u l=2u ng=8\n"));
+        assert_eq!(text.matches("XMD").count(), 4);
+    }
+
+    #[test]
+    fn every_pin_is_labelled_on_metal() {
+        let layout = pair().layout().unwrap();
+        for pin in PairPin::ALL {
+            let shapes: Vec<_> = layout.pins.iter().filter(|p| p.name == pin.name()).collect();
+            assert_eq!(shapes.len(), 1, "{pin:?}");
+            assert!(shapes[0].layer.is_metal());
+        }
+    }
+
+    #[test]
+    fn the_pair_sits_inside_its_ring() {
+        let layout = pair().layout().unwrap();
+        let activ: Vec<_> = layout.drawn(Layer::Activ).collect();
+        let bbox = layout.bbox().unwrap();
+        for a in &activ {
+            assert!(bbox.contains(a));
+        }
+        assert!(layout.faults().is_empty());
+    }
+}

@@ -1,0 +1,12 @@
+//! Echpole sizes the two-stage Miller op-amp that buffers a PLL charge pump on IHP SG13G2 and
+//! writes its views from one typed description.
+
+pub mod cell;
+pub mod cells;
+pub mod design;
+pub mod device;
+pub mod geom;
+pub mod mosgen;
+pub mod ring;
+pub mod tech;
+pub mod units;
