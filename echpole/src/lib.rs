@@ -8,5 +8,6 @@ pub mod device;
 pub mod geom;
 pub mod mosgen;
 pub mod ring;
+pub mod spec;
 pub mod tech;
 pub mod units;
