@@ -21,6 +21,23 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
+    /// Sweeps every device kind at every corner into gm/ID tables
+    Sweep {
+        /// Folder of the tables
+        #[arg(long, default_value = "tables")]
+        out: PathBuf,
+        /// Folder of the run folders, one per deck
+        #[arg(long, default_value = "build/sweep")]
+        work: PathBuf,
+        #[arg(long, default_value = "signoff/opamp.limits.toml")]
+        limits: PathBuf,
+        /// ngspice runs at once, each on one thread
+        #[arg(long, default_value_t = 2)]
+        workers: usize,
+        /// One table only, such as sg13_lv_pmos_tt
+        #[arg(long)]
+        only: Option<String>,
+    },
 }
 
 fn write(path: &Path, text: &str) -> Result<(), String> {
@@ -51,6 +68,13 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
         Command::Build { out } => build(&out),
+        Command::Sweep {
+            out,
+            work,
+            limits,
+            workers,
+            only,
+        } => echpole::sweep::run_cli(&out, &work, &limits, workers, only.as_deref()),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
