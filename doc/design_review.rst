@@ -24,7 +24,11 @@ the finding stays open until it does.
        worst-corner phase margin of 63° to 70°, and prints the margin with the fault beside the
        nominal one at every corner. A fault that sign-off still does not catch is listed as a miss;
        the design is never weakened to catch it.
-     - Not run yet: sizing and the fault are not built.
+     - ``echpole size`` searches Rc·gm6 of 2 to 5 beside the other choices and keeps Rc = 5/gm6,
+       which puts the zero near p2 as the reference's nulling-resistor method does; its worst-corner
+       margin is 68.9° (ff_cold) and with Rc = 0.5/gm6 it is 39.3° to 48.0°
+       (reports/opamp_sizing.md). The model's phase margin agrees with an ngspice run of the sized
+       core at tt within 1.2° (``tests/second_simulation.rs``). The fault entry is not built yet.
    * - R2
      - medium
      - Halving M6 and M7 keeps the UGF near gm1/Cc (23 to 25 MHz, which passes) and only the phase
@@ -38,9 +42,12 @@ the finding stays open until it does.
        3σ of 5.7 to 6.6 mV against the ±6 mV row.
      - Sizing gets an offset step for the pair, the mirror and the systematic part, with
        mean + 3σ ≤ 4.5 mV, which needs W·L ≥ 40 µm² per pair device and ≥ 5 µm² per mirror device.
-       The placeholder cells already keep these areas (40 µm² and 8 µm²).
-     - ``design::tests::placeholder_sizes_meet_the_offset_areas`` (cargo test) for the areas. The
-       offset step and the 40-sample run are not run yet.
+       Sizing holds both areas as lower bounds on the devices.
+     - The offset step reads the mismatch cards from the kit (``kit.rs``) and is checked against
+       a hand calculation (``sizing::evaluate::tests::the_offset_matches_a_hand_calculation``).
+       The kept sizing predicts mean + 3σ of 4.42 mV at tt, with W·L of 60 µm² per pair device
+       and 5 µm² per mirror device (reports/opamp_sizing.md). The 40-sample run waits for the dc
+       bench.
    * - R4
      - high
      - CI planned for 30 minutes on 8 cores takes 85 to 113 minutes on the 2 cores of CI, over the
@@ -49,7 +56,7 @@ the finding stays open until it does.
        each issue that adds runs. The gm/ID tables are committed and CI reruns one deck, and a
        fault's build reruns only the view its patch touches.
      - .ci/run pins itself to cores 0 and 1 and prints its own time; each issue's closing note
-       gives the time measured.
+       gives the time measured. ``tests/sweep_rerun.rs`` reruns the sg13_lv_pmos deck at tt.
    * - R5
      - high
      - The supply current was budgeted at 27 °C. A constant-gm core holds gm, so every mirrored
@@ -57,14 +64,20 @@ the finding stays open until it does.
        ss_hot with the rppd at res_bcs, over the 150 µA row.
      - The budget is held at ss_hot with res_bcs. The core runs at gm/ID ≥ 12, the tt total stays
        at 70 µA or less, and the sizing report gives idd at 125 °C.
-     - Not run yet: sizing and the dc bench are not built.
+     - Sizing solves the bias core from the tables at every corner and budgets the supply at
+       ss_hot with res_bcs: 62.6 µA there and 40.9 µA at tt, with the core at gm/ID 14
+       (reports/opamp_sizing.md). ``tests/sizing_hand.rs`` holds the tt figure to a hand sum of the
+       branch currents, and ``tests/second_simulation.rs`` holds the stages' current to ngspice
+       within 10 % (they agree within 0.1 %). The dc bench is not written yet.
    * - R6
      - high
      - Longer channels alone top the DC gain out at 58.3 to 59.4 dB at the worst corner, because
        the NMOS intrinsic gain grows only about as L^0.32.
      - A per-corner gain budget with 1.5 dB of margin, reached by raising gm/ID (pair near 20, M6
        near 16) as well as L, after which p2 and C1 are checked again.
-     - Not run yet: sizing and the ac bench are not built.
+     - The gain budget holds at every corner with the margin: 61.53 dB at ss_hot, reached with a
+       3 µm pair and an 8 µm sink (reports/opamp_sizing.md). The model's gain agrees with ngspice
+       at tt within 0.4 dB (``tests/second_simulation.rs``). The ac bench is not written yet.
    * - R7
      - high
      - The locked pending list copied as it stands fails CI at the first landing, because a row
@@ -90,6 +103,60 @@ the finding stays open until it does.
      - None. The list must hold every part not built yet, so those rows stay and no release is cut
        while they stand.
      - Not applicable.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan raised three cases. Each is kept here with what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - The wake bench takes the output's final value from the end of its run. An op-amp whose bias
+       core never starts keeps VOUT near 0 V, which looks settled, so the wake row passes while
+       the true wake time is far longer.
+     - The bench takes the final value from the EN-high operating point at the same corner, times
+       the last entry into ±1 % of it, and fails when the run ends outside the band
+       (doc/benches.rst).
+     - Not run yet: the wake bench and the bias core are not built. The rule stands in the reason
+       of the pending row opamp:spec:wake_time*.
+   * - 2
+     - No limited row sees the replica buffer fail to track at VCTRL of 0.3 V or 0.9 V. The
+       mismatch bench holds VCTRL, and the wake step has no limit.
+     - An own check of the dummy node minus VCTRL through UP and DN pulses at 0.3 V, 0.6 V and
+       0.9 V and every corner, held to 1 % of VCTRL (doc/benches.rst).
+     - Not run yet: the charge pump is not built. The rule stands in the reason of the pending
+       row chargepump:*.
+   * - 3
+     - Cc couples VDD to VOUT through M6, so the follower's PSRR at 1 MHz is about
+       20·log10(fu/1 MHz): 28.9 dB for fu of 28 MHz, under the 30 dB row.
+     - Sizing budgets the PSRR at every corner with 1 dB of margin, from a nodal model of the
+       follower with VDD driven. The binding budgets leave no design that meets it: the kept
+       sizing predicts 25.3 dB to 27.1 dB, and an ngspice run of the sized core at tt gives
+       27.9 dB at a UGF of 34.8 MHz, which shows the case holds and is worse than the estimate.
+       It stays open until the cascode compensation of the next release.
+     - ``tests/second_simulation.rs`` (PSRR of the model against ngspice within 3 dB); the miss
+       stands in the reason of the pending row unbuilt:opamp:bench:psrr.
+
+Found while sizing
+------------------
+
+- A voltage injected in series at VINN alone read the phase margin of the sized core 11° high,
+  because near the UGF the output's impedance is not small beside that of the pair's gate.
+  The second simulation uses Middlebrook's double injection, which agrees with the model, and the
+  ac bench must use it too.
+- The current per width of a 2.5 µm finger is up to 30 % below that of a single 10 µm finger.
+  The tables are therefore swept as W = 10 µm in four fingers, and every device is drawn from
+  2.5 µm fingers. With that the model's stage current agrees with ngspice within 0.1 %.
+- The pair's drain-gate transcapacitance puts a right-half-plane zero at gm1/Cdg1, about
+  100 MHz for a 4 µm pair, which cost about 10° of phase margin. The tables carry Cdg and the
+  model includes the zero.
 
 The reviewers found these sound: the worked-example figures, the UGF of about 28 MHz at tt and
 22 MHz at ss_hot, the tracking of gm6·Rc through the rppd bias, saturation of M6 and M7 at VOUT

@@ -38,7 +38,14 @@ pub struct MosInstance<P: PinSet> {
 }
 
 impl<P: PinSet> MosInstance<P> {
-    pub fn new<K: MosKind>(name: &str, device: &Mos<K>, d: Net<P>, g: Net<P>, s: Net<P>, b: Net<P>) -> MosInstance<P> {
+    pub fn new<K: MosKind>(
+        name: &str,
+        device: &Mos<K>,
+        d: Net<P>,
+        g: Net<P>,
+        s: Net<P>,
+        b: Net<P>,
+    ) -> MosInstance<P> {
         MosInstance {
             name: name.to_string(),
             model: device.model(),
@@ -119,9 +126,17 @@ mod tests {
 
     #[test]
     fn an_instance_line_gives_total_width_and_fingers() {
-        let m = Mos::<LvNmos>::new(ChannelWidth::from_um(2.5), ChannelLength::from_um(2.0), 8).unwrap();
-        let line = MosInstance::new("M1", &m, Net::Pin(ProbePin::A), Net::Pin(ProbePin::B), Net::Inner("x"), Net::Pin(ProbePin::B))
-            .spice_line();
+        let m =
+            Mos::<LvNmos>::new(ChannelWidth::from_um(2.5), ChannelLength::from_um(2.0), 8).unwrap();
+        let line = MosInstance::new(
+            "M1",
+            &m,
+            Net::Pin(ProbePin::A),
+            Net::Pin(ProbePin::B),
+            Net::Inner("x"),
+            Net::Pin(ProbePin::B),
+        )
+        .spice_line();
         assert_eq!(line, "XM1 A B x B sg13_lv_nmos w=20u l=2u ng=8");
     }
 }

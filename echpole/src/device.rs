@@ -47,13 +47,21 @@ pub struct Mos<K: MosKind> {
 impl<K: MosKind> Mos<K> {
     /// A device that the generators can draw: fingers on the grid, long enough for Gat.a and
     /// wide enough for one Cont with its Activ enclosure.
-    pub fn new(finger_width: ChannelWidth, length: ChannelLength, fingers: u32) -> Result<Mos<K>, String> {
+    pub fn new(
+        finger_width: ChannelWidth,
+        length: ChannelLength,
+        fingers: u32,
+    ) -> Result<Mos<K>, String> {
         let min_width = (CNT_A + CNT_C * 2).max(ACT_A);
         if fingers == 0 {
             return Err(format!("{}: a device needs at least one finger", K::MODEL));
         }
         if length.nm() < GAT_A {
-            return Err(format!("{}: L = {length} is below Gat.a ({})", K::MODEL, GAT_A));
+            return Err(format!(
+                "{}: L = {length} is below Gat.a ({})",
+                K::MODEL,
+                GAT_A
+            ));
         }
         if finger_width.nm() < min_width {
             return Err(format!(
@@ -124,7 +132,8 @@ mod tests {
 
     #[test]
     fn a_pair_device_reaches_its_gate_area() {
-        let m = Mos::<LvNmos>::new(ChannelWidth::from_um(2.5), ChannelLength::from_um(2.0), 8).unwrap();
+        let m =
+            Mos::<LvNmos>::new(ChannelWidth::from_um(2.5), ChannelLength::from_um(2.0), 8).unwrap();
         assert_eq!(m.total_width(), Nm(20000));
         assert!((m.gate_area_um2() - 40.0).abs() < 1e-9);
     }

@@ -26,7 +26,12 @@ impl Rect {
 
     /// A square or rectangle of the given size centred on (x, y).
     pub fn centred(x: Nm, y: Nm, width: Nm, height: Nm) -> Rect {
-        Rect::new(x - width / 2, y - height / 2, x - width / 2 + width, y - height / 2 + height)
+        Rect::new(
+            x - width / 2,
+            y - height / 2,
+            x - width / 2 + width,
+            y - height / 2 + height,
+        )
     }
 
     pub fn width(&self) -> Nm {
@@ -63,7 +68,9 @@ impl Rect {
     }
 
     pub fn is_on_grid(&self) -> bool {
-        [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v.is_on(GRID))
+        [self.x0, self.y0, self.x1, self.y1]
+            .iter()
+            .all(|v| v.is_on(GRID))
     }
 
     pub fn area_um2(&self) -> f64 {
@@ -161,7 +168,10 @@ impl Layout {
         let mut faults = Vec::new();
         for shape in &self.shapes {
             if !shape.rect.is_on_grid() {
-                faults.push(format!("{:?} {:?} is off the grid", shape.layer, shape.rect));
+                faults.push(format!(
+                    "{:?} {:?} is off the grid",
+                    shape.layer, shape.rect
+                ));
             }
             if shape.rect.width() <= Nm::ZERO || shape.rect.height() <= Nm::ZERO {
                 faults.push(format!("{:?} {:?} has no area", shape.layer, shape.rect));
@@ -181,28 +191,36 @@ impl Layout {
                 continue;
             };
             let r = shape.rect;
-            let points = [(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)];
-            cell.elems.push(gds21::GdsElement::GdsBoundary(gds21::GdsBoundary {
-                layer: shape.layer.number(),
-                datatype,
-                xy: points
-                    .iter()
-                    .map(|(x, y)| gds21::GdsPoint::new(x.0 as i32, y.0 as i32))
-                    .collect(),
-                ..Default::default()
-            }));
+            let points = [
+                (r.x0, r.y0),
+                (r.x1, r.y0),
+                (r.x1, r.y1),
+                (r.x0, r.y1),
+                (r.x0, r.y0),
+            ];
+            cell.elems
+                .push(gds21::GdsElement::GdsBoundary(gds21::GdsBoundary {
+                    layer: shape.layer.number(),
+                    datatype,
+                    xy: points
+                        .iter()
+                        .map(|(x, y)| gds21::GdsPoint::new(x.0 as i32, y.0 as i32))
+                        .collect(),
+                    ..Default::default()
+                }));
         }
         for label in &self.labels {
             let Some(texttype) = label.layer.datatype(Purpose::Text) else {
                 continue;
             };
-            cell.elems.push(gds21::GdsElement::GdsTextElem(gds21::GdsTextElem {
-                string: label.text.clone(),
-                layer: label.layer.number(),
-                texttype,
-                xy: gds21::GdsPoint::new(label.x.0 as i32, label.y.0 as i32),
-                ..Default::default()
-            }));
+            cell.elems
+                .push(gds21::GdsElement::GdsTextElem(gds21::GdsTextElem {
+                    string: label.text.clone(),
+                    layer: label.layer.number(),
+                    texttype,
+                    xy: gds21::GdsPoint::new(label.x.0 as i32, label.y.0 as i32),
+                    ..Default::default()
+                }));
         }
         library.structs.push(cell);
         library
@@ -234,7 +252,10 @@ mod tests {
     fn rectangles_normalise_their_corners() {
         let r = Rect::new(Nm(10), Nm(20), Nm(0), Nm(5));
         assert_eq!((r.x0, r.y0, r.x1, r.y1), (Nm(0), Nm(5), Nm(10), Nm(20)));
-        assert_eq!(Rect::centred(Nm(0), Nm(0), Nm(160), Nm(160)).width(), Nm(160));
+        assert_eq!(
+            Rect::centred(Nm(0), Nm(0), Nm(160), Nm(160)).width(),
+            Nm(160)
+        );
     }
 
     #[test]
@@ -260,7 +281,11 @@ mod tests {
     fn gds_round_trip_keeps_shapes_and_labels() {
         let mut layout = Layout::new("probe");
         layout.rect(Layer::Activ, Rect::new(Nm(0), Nm(0), Nm(1000), Nm(500)));
-        layout.pin("VSS", Layer::Metal1, Rect::new(Nm(0), Nm(0), Nm(1000), Nm(260)));
+        layout.pin(
+            "VSS",
+            Layer::Metal1,
+            Rect::new(Nm(0), Nm(0), Nm(1000), Nm(260)),
+        );
         let bytes = {
             let mut buffer = Vec::new();
             layout.to_gds().write(&mut buffer).unwrap();

@@ -8,7 +8,10 @@ use echpole::cell::Cell;
 use echpole::design::Design;
 
 #[derive(Parser)]
-#[command(name = "echpole", about = "Sizes and draws the charge-pump buffer op-amp on IHP SG13G2")]
+#[command(
+    name = "echpole",
+    about = "Sizes and draws the charge-pump buffer op-amp on IHP SG13G2"
+)]
 struct Cli {
     #[command(subcommand)]
     command: Command,
@@ -20,6 +23,24 @@ enum Command {
     Build {
         #[arg(long, default_value = "build")]
         out: PathBuf,
+        /// The sized description that `echpole size` wrote
+        #[arg(long, default_value = "build/sizing/opamp.toml")]
+        sized: PathBuf,
+    },
+    /// Sizes the op-amp from the specification, our margins and the gm/ID tables
+    Size {
+        #[arg(long, default_value = "signoff/opamp.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "sizing/margins.toml")]
+        margins: PathBuf,
+        #[arg(long, default_value = "tables")]
+        tables: PathBuf,
+        /// Writes sizing/opamp.toml and reports/opamp_sizing.md under this folder
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        /// Threads of the search
+        #[arg(long, default_value_t = 2)]
+        workers: usize,
     },
     /// Sweeps every device kind at every corner into gm/ID tables
     Sweep {
@@ -42,7 +63,8 @@ enum Command {
 
 fn write(path: &Path, text: &str) -> Result<(), String> {
     if let Some(folder) = path.parent() {
-        fs::create_dir_all(folder).map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
+        fs::create_dir_all(folder)
+            .map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
     }
     fs::write(path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
 }
@@ -50,24 +72,76 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
 fn build_cell(cell: &impl Cell, out: &Path) -> Result<(), String> {
     let layout = cell.layout()?;
     let gds = out.join("gds").join(format!("{}.gds", cell.name()));
-    fs::create_dir_all(gds.parent().unwrap()).map_err(|e| format!("cannot create {}: {e}", gds.display()))?;
+    fs::create_dir_all(gds.parent().unwrap())
+        .map_err(|e| format!("cannot create {}: {e}", gds.display()))?;
     layout.write_gds(&gds)?;
-    write(&out.join("netlist").join(format!("{}.spice", cell.name())), &cell.spice())?;
-    println!("{}: {} shapes, {}", cell.name(), layout.shapes.len(), gds.display());
+    write(
+        &out.join("netlist").join(format!("{}.spice", cell.name())),
+        &cell.spice(),
+    )?;
+    println!(
+        "{}: {} shapes, {}",
+        cell.name(),
+        layout.shapes.len(),
+        gds.display()
+    );
     Ok(())
 }
 
-fn build(out: &Path) -> Result<(), String> {
-    let design = Design::placeholder()?;
+fn build(out: &Path, sized: &Path) -> Result<(), String> {
+    let design = Design::load(sized)?;
     build_cell(&design.pair, out)?;
     build_cell(&design.mirror, out)?;
+    Ok(())
+}
+
+fn pdk_root() -> Result<PathBuf, String> {
+    std::env::var("PDK_ROOT")
+        .map(PathBuf::from)
+        .map_err(|_| "PDK_ROOT is not set; it names the folder that holds the kit".to_string())
+}
+
+fn size(
+    limits: &Path,
+    margins: &Path,
+    tables: &Path,
+    out: &Path,
+    workers: usize,
+) -> Result<(), String> {
+    let inputs = echpole::sizing::Inputs::load(limits, margins, tables, &pdk_root()?)?;
+    let outcome = echpole::sizing::search::search(&inputs, workers)?;
+    write(
+        &out.join("sizing").join("opamp.toml"),
+        &echpole::sizing::report::description(&outcome),
+    )?;
+    write(
+        &out.join("reports").join("opamp_sizing.md"),
+        &echpole::sizing::report::markdown(&inputs, &outcome),
+    )?;
+    for budget in outcome.budgets.iter().filter(|b| !b.met()) {
+        println!(
+            "size: {} does not close: {:.2} {} at {}, limit {:.2} {}",
+            budget.name, budget.worst, budget.unit, budget.corner, budget.limit, budget.unit
+        );
+    }
+    println!(
+        "size: {} choices, {} close every binding budget",
+        outcome.tried, outcome.feasible
+    );
     Ok(())
 }
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
-        Command::Build { out } => build(&out),
+        Command::Build { out, sized } => build(&out, &sized),
+        Command::Size {
+            limits,
+            margins,
+            tables,
+            out,
+            workers,
+        } => size(&limits, &margins, &tables, &out, workers),
         Command::Sweep {
             out,
             work,

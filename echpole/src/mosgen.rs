@@ -5,7 +5,9 @@
 //! width and gate straps below y = 0, and a cell places it upright or flipped.
 
 use crate::geom::{Layout, Rect};
-use crate::tech::{Layer, CNT_A, CNT_B, CNT_C, CNT_D, CNT_E, CNT_F, GAT_B, GAT_C, GAT_D, GRID, M1_C1, V1_A, V1_C1};
+use crate::tech::{
+    Layer, CNT_A, CNT_B, CNT_C, CNT_D, CNT_E, CNT_F, GAT_B, GAT_C, GAT_D, GRID, M1_C1, V1_A, V1_C1,
+};
 use crate::units::Nm;
 
 /// Width of a diffusion between two fingers: a Cont column with Cnt.f on each side.
@@ -31,11 +33,19 @@ pub struct Place {
 
 impl Place {
     pub fn upright(dx: Nm, dy: Nm) -> Place {
-        Place { dx, dy, flipped: false }
+        Place {
+            dx,
+            dy,
+            flipped: false,
+        }
     }
 
     pub fn flipped(dx: Nm, dy: Nm) -> Place {
-        Place { dx, dy, flipped: true }
+        Place {
+            dx,
+            dy,
+            flipped: true,
+        }
     }
 
     pub fn y(&self, local: Nm) -> Nm {
@@ -56,7 +66,12 @@ impl Place {
     }
 
     pub fn rect(&self, local: Rect) -> Rect {
-        Rect::new(local.x0 + self.dx, self.y(local.y0), local.x1 + self.dx, self.y(local.y1))
+        Rect::new(
+            local.x0 + self.dx,
+            self.y(local.y0),
+            local.x1 + self.dx,
+            self.y(local.y1),
+        )
     }
 
     /// Copies every shape of `local` into `cell` at this place.
@@ -134,12 +149,18 @@ impl FingerRow {
         layout.rect(Layer::Activ, self.activ());
         for i in 0..self.fingers {
             let (x0, x1) = self.gate(i);
-            layout.rect(Layer::GatPoly, Rect::new(x0, -GATE_STRAP_GAP, x1, self.finger_width + GAT_C));
+            layout.rect(
+                Layer::GatPoly,
+                Rect::new(x0, -GATE_STRAP_GAP, x1, self.finger_width + GAT_C),
+            );
         }
         for i in 0..=self.fingers {
             let x = self.diffusion_x(i);
             for y in self.contact_rows() {
-                layout.rect(Layer::Cont, Rect::new(x - CNT_A / 2, y, x + CNT_A / 2, y + CNT_A));
+                layout.rect(
+                    Layer::Cont,
+                    Rect::new(x - CNT_A / 2, y, x + CNT_A / 2, y + CNT_A),
+                );
             }
         }
     }
@@ -179,7 +200,11 @@ impl FingerRow {
         let pad = Rect::new(
             columns[0] - M1_C1,
             y - M1_C1,
-            *columns.last().expect("a gate strap holds at least one contact") + CNT_A + M1_C1,
+            *columns
+                .last()
+                .expect("a gate strap holds at least one contact")
+                + CNT_A
+                + M1_C1,
             y + CNT_A + M1_C1,
         );
         layout.rect(Layer::Metal1, pad);
@@ -240,7 +265,10 @@ mod tests {
             assert_eq!(row.gate(i).0 - (x + CNT_A / 2), CNT_F);
         }
         assert_eq!(row.diffusion_x(0) - CNT_A / 2, CNT_C);
-        assert_eq!(row.activ().x1 - (row.diffusion_x(row.fingers) + CNT_A / 2), CNT_C);
+        assert_eq!(
+            row.activ().x1 - (row.diffusion_x(row.fingers) + CNT_A / 2),
+            CNT_C
+        );
     }
 
     #[test]

@@ -2,9 +2,9 @@
 
 use crate::geom::{Layout, Rect};
 use crate::mosgen::STRAP_WIDTH;
-use crate::tech::{Layer, CNT_A, CNT_B, CNT_C, GRID};
 #[cfg(test)]
 use crate::tech::PSD_C1;
+use crate::tech::{Layer, CNT_A, CNT_B, CNT_C, GRID};
 use crate::units::Nm;
 
 /// Width of the ring's Activ: one Cont with Cnt.c on each side.
@@ -130,7 +130,10 @@ mod tests {
             for b in &centres[i + 1..] {
                 let dx = (a.0 - b.0).0.abs();
                 let dy = (a.1 - b.1).0.abs();
-                assert!(dx.max(dy) >= (CNT_A + CNT_B).0, "{a:?} and {b:?} are too close");
+                assert!(
+                    dx.max(dy) >= (CNT_A + CNT_B).0,
+                    "{a:?} and {b:?} are too close"
+                );
             }
         }
     }
@@ -138,7 +141,11 @@ mod tests {
     #[test]
     fn no_stretch_of_ring_is_further_than_lu_d_from_a_contact() {
         let centres = ring().contact_centres();
-        let mut xs: Vec<i64> = centres.iter().filter(|c| c.1 == centres[0].1).map(|c| c.0 .0).collect();
+        let mut xs: Vec<i64> = centres
+            .iter()
+            .filter(|c| c.1 == centres[0].1)
+            .map(|c| c.0 .0)
+            .collect();
         xs.sort();
         assert!(xs.windows(2).all(|w| w[1] - w[0] <= crate::tech::LU_D.0));
     }

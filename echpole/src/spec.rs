@@ -97,7 +97,8 @@ impl Limits {
     }
 
     pub fn load(path: &Path) -> Result<Limits, String> {
-        let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| format!("cannot read {}: {e}", path.display()))?;
         Limits::parse(&text, &path.display().to_string())
     }
 
@@ -110,12 +111,16 @@ impl Limits {
 
     /// The lower limit of a row, which must have one.
     pub fn min_of(&self, name: &str) -> Result<f64, String> {
-        self.row(name)?.min.ok_or_else(|| format!("row {name} has no min"))
+        self.row(name)?
+            .min
+            .ok_or_else(|| format!("row {name} has no min"))
     }
 
     /// The upper limit of a row, which must have one.
     pub fn max_of(&self, name: &str) -> Result<f64, String> {
-        self.row(name)?.max.ok_or_else(|| format!("row {name} has no max"))
+        self.row(name)?
+            .max
+            .ok_or_else(|| format!("row {name} has no max"))
     }
 
     pub fn corner(&self, name: &str) -> Result<&Corner, String> {
@@ -163,7 +168,11 @@ cell = "opamp"
     #[test]
     fn a_garbled_or_empty_file_is_refused() {
         assert!(Limits::parse("kind = \"analog\"\nkit = 3\n", "garbled").is_err());
-        assert!(Limits::parse("kind = \"analog\"\nkit = \"ihp-sg13g2\"\ncorner = []\nspec = []\n", "empty").is_err());
+        assert!(Limits::parse(
+            "kind = \"analog\"\nkit = \"ihp-sg13g2\"\ncorner = []\nspec = []\n",
+            "empty"
+        )
+        .is_err());
         let unknown = SAMPLE.replace("process = \"tt\"", "process = \"xx\"");
         assert!(Limits::parse(&unknown, "unknown").is_err());
     }

@@ -69,8 +69,13 @@ impl Layer {
             (Layer::PrBoundary, Purpose::Drawing) => Some(4),
             (Layer::PrBoundary, _) => None,
             (_, Purpose::Drawing) => Some(0),
-            (Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Activ | Layer::GatPoly, Purpose::Pin) => Some(2),
-            (Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::NWell, Purpose::Text) => Some(25),
+            (
+                Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Activ | Layer::GatPoly,
+                Purpose::Pin,
+            ) => Some(2),
+            (Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::NWell, Purpose::Text) => {
+                Some(25)
+            }
             _ => None,
         }
     }

@@ -282,7 +282,11 @@ quantity!(Farad, "F", "A capacitance.");
 quantity!(Hertz, "Hz", "A frequency in cycles per second.");
 quantity!(RadPerSec, "rad/s", "An angular frequency.");
 quantity!(Degrees, "deg", "An angle, such as a phase margin.");
-quantity!(PerVolt, "1/V", "A ratio to a voltage, such as gm/ID or gds/ID.");
+quantity!(
+    PerVolt,
+    "1/V",
+    "A ratio to a voltage, such as gm/ID or gds/ID."
+);
 
 impl Siemens {
     pub fn inverse(self) -> Ohm {

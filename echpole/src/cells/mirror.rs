@@ -62,7 +62,11 @@ impl MirrorCell {
 
     /// The whole row: a dummy, four units and a dummy.
     fn row(&self) -> FingerRow {
-        FingerRow::new(self.device.finger_width().nm(), self.device.length().nm(), 4 * self.unit_fingers() + 2)
+        FingerRow::new(
+            self.device.finger_width().nm(),
+            self.device.length().nm(),
+            4 * self.unit_fingers() + 2,
+        )
     }
 
     /// Net of diffusion `i` of the row, dummies included.
@@ -97,7 +101,10 @@ impl Cell for MirrorCell {
     fn instances(&self) -> Vec<MosInstance<MirrorPin>> {
         let vdd = Net::Pin(MirrorPin::Vdd);
         let d3 = Net::Pin(MirrorPin::D3);
-        let dummy = self.device.with_fingers(1).expect("one finger of a valid device is valid");
+        let dummy = self
+            .device
+            .with_fingers(1)
+            .expect("one finger of a valid device is valid");
         vec![
             MosInstance::new("M3", &self.device, d3, d3, vdd, vdd),
             MosInstance::new("M4", &self.device, Net::Pin(MirrorPin::D4), d3, vdd, vdd),
@@ -121,9 +128,18 @@ impl Cell for MirrorCell {
         let right_dummy = row.gate_pad(&mut local, last, last);
 
         // pSD over the devices and their gate straps, NWell and ring around
-        let devices = row.activ().union(&gate).union(&left_dummy).union(&right_dummy);
+        let devices = row
+            .activ()
+            .union(&gate)
+            .union(&left_dummy)
+            .union(&right_dummy);
         let psd = devices.grow(PSD_I);
-        let bus = Rect::new(row.diffusion_x(0) - VIA1_LANDING, bus_y0, row.diffusion_x(row.fingers) + VIA1_LANDING, bus_y0 + BUS_HEIGHT);
+        let bus = Rect::new(
+            row.diffusion_x(0) - VIA1_LANDING,
+            bus_y0,
+            row.diffusion_x(row.fingers) + VIA1_LANDING,
+            bus_y0 + BUS_HEIGHT,
+        );
         let ring = Ring::new(Tap::Ntap, psd.union(&bus).grow(RING_CLEARANCE));
         let ring_top = ring.metal_top().centre().1;
         let ring_bottom = ring.metal_bottom().centre().1;
@@ -138,12 +154,18 @@ impl Cell for MirrorCell {
                 }
                 MirrorPin::D4 => {
                     row.strap(&mut local, i, bus_via_y + VIA1_LANDING / 2);
-                    local.rect(Layer::Via1, Rect::centred(row.diffusion_x(i), bus_via_y, V1_A, V1_A));
+                    local.rect(
+                        Layer::Via1,
+                        Rect::centred(row.diffusion_x(i), bus_via_y, V1_A, V1_A),
+                    );
                 }
             }
         }
         for pad in [left_dummy, right_dummy] {
-            local.rect(Layer::Metal1, Rect::new(pad.x0, ring_bottom, pad.x1, pad.y1));
+            local.rect(
+                Layer::Metal1,
+                Rect::new(pad.x0, ring_bottom, pad.x1, pad.y1),
+            );
         }
         local.rect(Layer::PSd, psd);
 
@@ -171,15 +193,23 @@ mod tests {
     use crate::units::{ChannelLength, ChannelWidth};
 
     fn mirror() -> MirrorCell {
-        MirrorCell::new(Mos::new(ChannelWidth::from_um(2.0), ChannelLength::from_um(1.0), 4).unwrap()).unwrap()
+        MirrorCell::new(
+            Mos::new(ChannelWidth::from_um(2.0), ChannelLength::from_um(1.0), 4).unwrap(),
+        )
+        .unwrap()
     }
 
     #[test]
     fn the_row_is_interdigitated_with_vdd_dummies() {
         let cell = mirror();
         use MirrorPin::*;
-        let nets: Vec<MirrorPin> = (0..=cell.row().fingers).map(|i| cell.diffusion_net(i)).collect();
-        assert_eq!(nets, vec![Vdd, Vdd, D3, Vdd, D4, Vdd, D4, Vdd, D3, Vdd, Vdd]);
+        let nets: Vec<MirrorPin> = (0..=cell.row().fingers)
+            .map(|i| cell.diffusion_net(i))
+            .collect();
+        assert_eq!(
+            nets,
+            vec![Vdd, Vdd, D3, Vdd, D4, Vdd, D4, Vdd, D3, Vdd, Vdd]
+        );
     }
 
     #[test]

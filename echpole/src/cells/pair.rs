@@ -25,7 +25,14 @@ pub enum PairPin {
 }
 
 impl PinSet for PairPin {
-    const ALL: &'static [PairPin] = &[PairPin::D1, PairPin::D2, PairPin::G1, PairPin::G2, PairPin::S, PairPin::Vss];
+    const ALL: &'static [PairPin] = &[
+        PairPin::D1,
+        PairPin::D2,
+        PairPin::G1,
+        PairPin::G2,
+        PairPin::S,
+        PairPin::Vss,
+    ];
 
     fn name(self) -> &'static str {
         match self {
@@ -85,11 +92,19 @@ impl PairCell {
     }
 
     fn row(&self) -> FingerRow {
-        FingerRow::new(self.device.finger_width().nm(), self.device.length().nm(), 4 * self.unit_fingers())
+        FingerRow::new(
+            self.device.finger_width().nm(),
+            self.device.length().nm(),
+            4 * self.unit_fingers(),
+        )
     }
 
     fn dummy(&self) -> FingerRow {
-        FingerRow::new(self.device.finger_width().nm(), self.device.length().nm(), 1)
+        FingerRow::new(
+            self.device.finger_width().nm(),
+            self.device.length().nm(),
+            1,
+        )
     }
 
     fn pattern(upper: bool) -> [Side; 4] {
@@ -139,13 +154,37 @@ impl Cell for PairCell {
 
     fn instances(&self) -> Vec<MosInstance<PairPin>> {
         let vss = Net::Pin(PairPin::Vss);
-        let dummy = self.device.with_fingers(1).expect("one finger of a valid device is valid");
+        let dummy = self
+            .device
+            .with_fingers(1)
+            .expect("one finger of a valid device is valid");
         let mut list = vec![
-            MosInstance::new("M1", &self.device, Net::Pin(PairPin::D1), Net::Pin(PairPin::G1), Net::Pin(PairPin::S), vss),
-            MosInstance::new("M2", &self.device, Net::Pin(PairPin::D2), Net::Pin(PairPin::G2), Net::Pin(PairPin::S), vss),
+            MosInstance::new(
+                "M1",
+                &self.device,
+                Net::Pin(PairPin::D1),
+                Net::Pin(PairPin::G1),
+                Net::Pin(PairPin::S),
+                vss,
+            ),
+            MosInstance::new(
+                "M2",
+                &self.device,
+                Net::Pin(PairPin::D2),
+                Net::Pin(PairPin::G2),
+                Net::Pin(PairPin::S),
+                vss,
+            ),
         ];
         for k in 1..=4 {
-            list.push(MosInstance::new(&format!("MD{k}"), &dummy, vss, vss, vss, vss));
+            list.push(MosInstance::new(
+                &format!("MD{k}"),
+                &dummy,
+                vss,
+                vss,
+                vss,
+                vss,
+            ));
         }
         list
     }
@@ -196,7 +235,15 @@ impl Cell for PairCell {
             }
             for bus in 0..3 {
                 let y0 = bus_y0(bus);
-                local.rect(Layer::Metal2, Rect::new(bus_x0 - place.dx, y0, bus_x1(bus) - place.dx, y0 + BUS_HEIGHT));
+                local.rect(
+                    Layer::Metal2,
+                    Rect::new(
+                        bus_x0 - place.dx,
+                        y0,
+                        bus_x1(bus) - place.dx,
+                        y0 + BUS_HEIGHT,
+                    ),
+                );
             }
 
             // gates: one pad per unit, a Metal1 stub down to its bus
@@ -207,7 +254,11 @@ impl Cell for PairCell {
                     Side::B => g2,
                 };
                 let via_y = place.local_y((bus.y0 + bus.y1) / 2);
-                let stub_x0 = if is_upper { pad.x0 } else { pad.x1 - STRAP_WIDTH };
+                let stub_x0 = if is_upper {
+                    pad.x0
+                } else {
+                    pad.x1 - STRAP_WIDTH
+                };
                 let stub_x1 = stub_x0 + STRAP_WIDTH;
                 let stub = Rect::new(stub_x0, pad.y1, stub_x1, via_y - VIA1_LANDING / 2);
                 local.rect(Layer::Metal1, stub);
@@ -220,7 +271,11 @@ impl Cell for PairCell {
         let gate_x0 = row_x;
         let gate_x1 = row_x + row.activ().width();
         for (pin, bus) in [(PairPin::G1, g1), (PairPin::G2, g2)] {
-            cell.pin(pin.name(), Layer::Metal2, Rect::new(gate_x0, bus.y0, gate_x1, bus.y1));
+            cell.pin(
+                pin.name(),
+                Layer::Metal2,
+                Rect::new(gate_x0, bus.y0, gate_x1, bus.y1),
+            );
         }
 
         // risers join each bus of the upper row to the same bus of the lower row
@@ -230,7 +285,12 @@ impl Cell for PairCell {
             let x = riser_x(bus);
             cell.rect(
                 Layer::Metal3,
-                Rect::new(x - RISER_WIDTH / 2, lower_y - RISER_WIDTH / 2, x + RISER_WIDTH / 2, upper_y + RISER_WIDTH / 2),
+                Rect::new(
+                    x - RISER_WIDTH / 2,
+                    lower_y - RISER_WIDTH / 2,
+                    x + RISER_WIDTH / 2,
+                    upper_y + RISER_WIDTH / 2,
+                ),
             );
             for y in [upper_y, lower_y] {
                 cell.rect(Layer::Via2, Rect::centred(x, y, VN_A, VN_A));
@@ -238,7 +298,11 @@ impl Cell for PairCell {
         }
         for (pin, bus) in [(PairPin::S, 0), (PairPin::D1, 1), (PairPin::D2, 2)] {
             let y0 = upper.y(bus_y0(bus));
-            cell.pin(pin.name(), Layer::Metal2, Rect::new(bus_x0, y0, bus_x1(bus), y0 + BUS_HEIGHT));
+            cell.pin(
+                pin.name(),
+                Layer::Metal2,
+                Rect::new(bus_x0, y0, bus_x1(bus), y0 + BUS_HEIGHT),
+            );
         }
 
         // contents, dummies included, and ring
@@ -273,7 +337,10 @@ impl Cell for PairCell {
             };
             let left = dummy.strap_core(0);
             let right = dummy.strap_core(1);
-            local.rect(Layer::Metal1, Rect::new(left.x0.min(pad.x0), pad.y0, right.x1.max(pad.x1), ring_edge));
+            local.rect(
+                Layer::Metal1,
+                Rect::new(left.x0.min(pad.x0), pad.y0, right.x1.max(pad.x1), ring_edge),
+            );
             at.draw_into(&local, &mut cell);
         }
 
@@ -297,14 +364,19 @@ mod tests {
     use crate::units::{ChannelLength, ChannelWidth};
 
     fn pair() -> PairCell {
-        PairCell::new(Mos::new(ChannelWidth::from_um(2.5), ChannelLength::from_um(2.0), 8).unwrap()).unwrap()
+        PairCell::new(Mos::new(ChannelWidth::from_um(2.5), ChannelLength::from_um(2.0), 8).unwrap())
+            .unwrap()
     }
 
     #[test]
     fn rows_are_abba_over_baab_with_shared_sources() {
         let cell = pair();
-        let upper: Vec<PairPin> = (0..=8).map(|i| cell.diffusion_net(PairCell::pattern(true), i)).collect();
-        let lower: Vec<PairPin> = (0..=8).map(|i| cell.diffusion_net(PairCell::pattern(false), i)).collect();
+        let upper: Vec<PairPin> = (0..=8)
+            .map(|i| cell.diffusion_net(PairCell::pattern(true), i))
+            .collect();
+        let lower: Vec<PairPin> = (0..=8)
+            .map(|i| cell.diffusion_net(PairCell::pattern(false), i))
+            .collect();
         use PairPin::*;
         assert_eq!(upper, vec![S, D1, S, D2, S, D2, S, D1, S]);
         assert_eq!(lower, vec![S, D2, S, D1, S, D1, S, D2, S]);
@@ -332,7 +404,11 @@ mod tests {
     fn every_pin_is_labelled_on_metal() {
         let layout = pair().layout().unwrap();
         for pin in PairPin::ALL {
-            let shapes: Vec<_> = layout.pins.iter().filter(|p| p.name == pin.name()).collect();
+            let shapes: Vec<_> = layout
+                .pins
+                .iter()
+                .filter(|p| p.name == pin.name())
+                .collect();
             assert_eq!(shapes.len(), 1, "{pin:?}");
             assert!(shapes[0].layer.is_metal());
         }

@@ -1,0 +1,765 @@
+//! Building a design at tt from a choice, and evaluating it at any corner.
+
+use crate::device::Polarity;
+use crate::headroom::{PairLevels, Range};
+use crate::model::TwoStage;
+use crate::spec::Corner;
+use crate::table::OperatingPoint;
+use crate::units::{db, Ampere, ChannelLength, Farad, Ohm, PerVolt, Siemens, Volt};
+
+use super::ops::{at_gm_id, at_id_w, at_vgs, diode_at_gm_id, diode_at_id_w};
+use super::{Choice, Device, Inputs, Sized};
+
+/// Gate-drain overlap of M6 per metre of width, as PSP gives it for sg13_lv_pmos (cgdol).
+pub const OVERLAP_CAP_PER_WIDTH: f64 = 0.38e-9;
+/// Share of the pair's gate capacitance that loads VOUT in the follower: VOUT drives the gate of
+/// M1, whose source, the tail, moves by half the differential input.
+pub const INPUT_SHARE: f64 = 0.5;
+/// Gain and transconductance of the core's PMOS mirror.
+const CORE_MIRROR_GM_ID: f64 = 10.0;
+const CORE_MIRROR_LENGTH_UM: f64 = 2.0;
+/// VDS of the core's wide device, about VDD less a PMOS VSG.
+const CORE_WIDE_VDS: f64 = 0.6;
+/// The frequency of the PSRR row.
+const PSRR_FREQUENCY: f64 = 1e6;
+
+/// Resistor corner of the rppd for a supply-current check.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum ResistorCorner {
+    Typical,
+    Low,
+}
+
+/// Figures of a design at one corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CornerFigures {
+    pub corner: String,
+    pub resistors: ResistorCorner,
+    pub vcm: f64,
+    pub core_current: Ampere,
+    pub tail_current: Ampere,
+    pub stage2_current: Ampere,
+    pub idd: Ampere,
+    pub gm1: Siemens,
+    pub gm6: Siemens,
+    pub a1: f64,
+    pub a2: f64,
+    pub gain_db: f64,
+    pub ugf_mhz: f64,
+    pub pm_deg: f64,
+    /// Phase margin with Rc cut to 0.5/gm6, the planted fault.
+    pub pm_rc_fault_deg: f64,
+    pub psrr_1mhz_db: f64,
+    /// (VSG6 − VSG3)/A1.
+    pub offset_systematic: f64,
+    pub vtail: f64,
+    pub input_range: Range,
+    pub output_range: Range,
+    /// gm/ID of M1, M3, M5, M6 and M7 here.
+    pub gm_id: Vec<(&'static str, f64)>,
+    pub model: TwoStage,
+}
+
+/// A design's figures at every corner, and its offset at tt.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Evaluation {
+    pub corners: Vec<CornerFigures>,
+    /// Supply current at the hot slow corner with the rppd at its low-resistance corner.
+    pub idd_low_resistance: Option<CornerFigures>,
+    /// σ of the random offset at tt, in V.
+    pub offset_sigma: f64,
+    pub offset_parts: OffsetParts,
+}
+
+/// The parts of the random offset at tt, each a σ in V referred to the input.
+#[derive(Clone, Debug, PartialEq)]
+pub struct OffsetParts {
+    pub pair_vt: f64,
+    pub mirror_vt: f64,
+    pub pair_beta: f64,
+    pub mirror_beta: f64,
+}
+
+impl OffsetParts {
+    pub fn total(&self) -> f64 {
+        (self.pair_vt.powi(2)
+            + self.mirror_vt.powi(2)
+            + self.pair_beta.powi(2)
+            + self.mirror_beta.powi(2))
+        .sqrt()
+    }
+}
+
+fn length(um: f64) -> ChannelLength {
+    ChannelLength::from_um(um)
+}
+
+/// The bias core: its devices, Rb, and its branch current and gate voltage at every corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Core {
+    pub narrow: Device,
+    pub wide: Device,
+    pub mirror: Device,
+    pub ratio: u32,
+    pub rb: Ohm,
+    /// (corner, resistor corner) to (branch current, gate voltage).
+    pub solutions: Vec<((String, ResistorCorner), (f64, f64))>,
+}
+
+impl Core {
+    pub fn at(&self, corner: &str, resistors: ResistorCorner) -> Result<(f64, f64), String> {
+        self.solutions
+            .iter()
+            .find(|((name, res), _)| name == corner && *res == resistors)
+            .map(|(_, solution)| *solution)
+            .ok_or_else(|| format!("the bias core was not solved at {corner}"))
+    }
+}
+
+/// Sizes the bias core at tt and solves it at every corner, once for all choices.
+pub fn build_core(inputs: &Inputs) -> Result<Core, String> {
+    let margins = &inputs.margins;
+    let tt = inputs.typical()?;
+    let n = inputs.tables.get(Polarity::N, tt)?;
+    let p = inputs.tables.get(Polarity::P, tt)?;
+    let unit = n.finger_width_um();
+    let current = margins.bias.core_current_ua * 1e-6;
+    let ratio = margins.bias.core_ratio;
+    let lb = length(margins.bias.core_length_um);
+    let narrow_point = diode_at_gm_id(n, lb, 0.0, margins.bias.core_gm_id)?;
+    let narrow = Device::fingered(
+        "Mb1",
+        "bias core, diode",
+        Polarity::N,
+        lb.um(),
+        current / narrow_point.id_w * 1e6,
+        unit,
+        1,
+        Ampere(current),
+    )?;
+    let wide = Device {
+        name: "Mb2",
+        role: "bias core, with Rb",
+        fingers: narrow.fingers * ratio,
+        ..narrow.clone()
+    };
+    let mirror_point = diode_at_gm_id(p, length(CORE_MIRROR_LENGTH_UM), 0.0, CORE_MIRROR_GM_ID)?;
+    let mirror = Device::fingered(
+        "Mb3",
+        "bias core, PMOS mirror, each of two",
+        Polarity::P,
+        CORE_MIRROR_LENGTH_UM,
+        current / mirror_point.id_w * 1e6,
+        unit,
+        1,
+        Ampere(current),
+    )?;
+    let rb = core_resistor(inputs, tt, &narrow, &wide, current)?;
+    let mut core = Core {
+        narrow,
+        wide,
+        mirror,
+        ratio,
+        rb: Ohm(rb),
+        solutions: Vec::new(),
+    };
+    let rppd = &inputs.cards.rppd;
+    for corner in &inputs.limits.corners {
+        for resistors in [ResistorCorner::Typical, ResistorCorner::Low] {
+            let sheet = match resistors {
+                ResistorCorner::Typical => 1.0,
+                ResistorCorner::Low => rppd.sheet_bcs / rppd.sheet_typ,
+            };
+            let rb_here = rb * rppd.temperature_factor(corner.temp) * sheet;
+            let solution = core_at(inputs, &core, corner, rb_here)?;
+            core.solutions
+                .push(((corner.name.clone(), resistors), solution));
+        }
+    }
+    Ok(core)
+}
+
+/// Builds the devices of a choice at tt around a sized core.
+pub fn build(inputs: &Inputs, core: &Core, choice: &Choice) -> Result<Sized, String> {
+    let margins = &inputs.margins;
+    let tt = inputs.typical()?;
+    let (vdd, vcm, cl) = (tt.vdd, tt.vcm()?.0, tt.cload()?.0);
+    let n = inputs.tables.get(Polarity::N, tt)?;
+    let p = inputs.tables.get(Polarity::P, tt)?;
+    let vgs_bias = core.at(&tt.name, ResistorCorner::Typical)?.1;
+    let unit = n.finger_width_um();
+
+    // mirror load, diode-connected
+    let pair_current = choice.gm1.0 / choice.pair_gm_id;
+    let l3 = length(choice.mirror_length_um);
+    let mirror_point = diode_at_gm_id(p, l3, 0.0, choice.mirror_gm_id)?;
+    let mirror_width =
+        (pair_current / mirror_point.id_w * 1e6).max(margins.mirror_area_um2 / l3.um());
+    let mirror = Device::fingered(
+        "M3",
+        "mirror load, each of M3 and M4",
+        Polarity::P,
+        l3.um(),
+        mirror_width,
+        unit,
+        4,
+        Ampere(pair_current),
+    )?;
+    let vsg3 = diode_at_id_w(p, l3, 0.0, pair_current / mirror.width_m())?
+        .vgs
+        .0;
+
+    // input pair, source at the tail node
+    let l1 = length(choice.pair_length_um);
+    let mut vtail = 0.2;
+    let mut pair_point = at_gm_id(n, l1, vdd - vsg3 - vtail, vtail, choice.pair_gm_id)?;
+    for _ in 0..6 {
+        vtail = vcm - pair_point.vgs.0;
+        pair_point = at_gm_id(n, l1, vdd - vsg3 - vtail, vtail, choice.pair_gm_id)?;
+    }
+    let pair_width = (pair_current / pair_point.id_w * 1e6).max(margins.pair_area_um2 / l1.um());
+    let pair = Device::fingered(
+        "M1",
+        "input pair, each of M1 and M2",
+        Polarity::N,
+        l1.um(),
+        pair_width,
+        unit,
+        8,
+        Ampere(pair_current),
+    )?;
+
+    // tail, at the core's gate voltage
+    let l5 = length(choice.tail_length_um);
+    let tail_point = at_vgs(n, l5, vtail, 0.0, vgs_bias)?;
+    let tail = Device::fingered(
+        "M5",
+        "tail",
+        Polarity::N,
+        l5.um(),
+        2.0 * pair_current / tail_point.id_w * 1e6,
+        unit,
+        1,
+        Ampere(2.0 * pair_current),
+    )?;
+
+    // second stage: M6 at M3's VSG, so that the stages balance; M7 at the core's gate voltage
+    let stage2_current = choice.stage2_ratio * 2.0 * pair_current;
+    let l6 = length(choice.stage2_length_um);
+    let stage2_density = at_vgs(p, l6, vdd - vcm, 0.0, vsg3)?.id_w;
+    let stage2 = Device::fingered(
+        "M6",
+        "second stage",
+        Polarity::P,
+        l6.um(),
+        stage2_current / stage2_density * 1e6,
+        unit,
+        1,
+        Ampere(stage2_current),
+    )?;
+    let stage2_point = at_id_w(p, l6, vdd - vcm, 0.0, stage2_current / stage2.width_m())?;
+    let gm6 = Siemens(stage2_point.gm_id.0 * stage2_current);
+    let l7 = length(choice.sink_length_um);
+    let sink_point = at_vgs(n, l7, vcm, 0.0, vgs_bias)?;
+    let sink = Device::fingered(
+        "M7",
+        "second-stage sink",
+        Polarity::N,
+        l7.um(),
+        stage2_current / sink_point.id_w * 1e6,
+        unit,
+        1,
+        Ampere(stage2_current),
+    )?;
+
+    Ok(Sized {
+        choice: choice.clone(),
+        pair,
+        mirror,
+        tail,
+        stage2,
+        sink,
+        core_narrow: core.narrow.clone(),
+        core_wide: core.wide.clone(),
+        core_mirror: core.mirror.clone(),
+        core_ratio: core.ratio,
+        cc: Farad(choice.cc_over_cl * cl),
+        rc: Ohm(choice.rc_gm6 / gm6.0),
+        rb: core.rb,
+        gm6,
+    })
+}
+
+/// Rb that gives the core its current at tt: VGS of the narrow device less VGS of the wide one
+/// (whose source sits at I·Rb) over I.
+fn core_resistor(
+    inputs: &Inputs,
+    tt: &Corner,
+    narrow: &Device,
+    wide: &Device,
+    current: f64,
+) -> Result<f64, String> {
+    let n = inputs.tables.get(Polarity::N, tt)?;
+    let vgs_narrow = diode_at_id_w(n, narrow.length, 0.0, current / narrow.width_m())?
+        .vgs
+        .0;
+    let mut rb = 0.05 / current;
+    for _ in 0..30 {
+        let vgs_wide = at_id_w(
+            n,
+            wide.length,
+            CORE_WIDE_VDS,
+            current * rb,
+            current / wide.width_m(),
+        )?
+        .vgs
+        .0;
+        rb = (vgs_narrow - vgs_wide) / current;
+        if rb <= 0.0 {
+            return Err(
+                "the bias core's wide device needs more VGS than the narrow one: no Rb".to_string(),
+            );
+        }
+    }
+    Ok(rb)
+}
+
+/// The core's branch current and gate voltage at a corner, solved from the tables:
+/// VGS(narrow) = VGS(wide) + I·Rb.
+fn core_at(inputs: &Inputs, core: &Core, corner: &Corner, rb: f64) -> Result<(f64, f64), String> {
+    let n = inputs.tables.get(Polarity::N, corner)?;
+    let narrow = &core.narrow;
+    let wide = &core.wide;
+    let balance = |current: f64| -> Result<(f64, f64), String> {
+        let vgs_narrow = diode_at_id_w(n, narrow.length, 0.0, current / narrow.width_m())?
+            .vgs
+            .0;
+        let vgs_wide = at_id_w(
+            n,
+            wide.length,
+            CORE_WIDE_VDS,
+            current * rb,
+            current / wide.width_m(),
+        )?
+        .vgs
+        .0;
+        Ok((vgs_narrow - vgs_wide - current * rb, vgs_narrow))
+    };
+    let nominal = narrow.current.0;
+    let (mut low, mut high) = (nominal / 4.0, nominal * 20.0);
+    if balance(low)?.0 <= 0.0 || balance(high)?.0 >= 0.0 {
+        return Err(format!(
+            "{}: the bias core has no operating point between {low:.2e} A and {high:.2e} A",
+            corner.name
+        ));
+    }
+    for _ in 0..50 {
+        let middle = (low * high).sqrt();
+        if balance(middle)?.0 > 0.0 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    let current = (low * high).sqrt();
+    Ok((current, balance(current)?.1))
+}
+
+/// Operating points of a design at one corner, which the second stage's scale leaves alone: M6
+/// and M7 keep their current densities when both grow together.
+#[derive(Clone, Debug)]
+pub struct Points {
+    pub corner: Corner,
+    pub resistors: ResistorCorner,
+    pub resistor_factor: f64,
+    pub core_current: f64,
+    pub tail_current: f64,
+    pub stage2_current: f64,
+    pub vtail: f64,
+    pub vsg3: f64,
+    pub vsg6: f64,
+    pub pair: OperatingPoint,
+    pub mirror: OperatingPoint,
+    pub load: OperatingPoint,
+    pub output: OperatingPoint,
+    pub tail: OperatingPoint,
+    pub stage2: OperatingPoint,
+    pub sink: OperatingPoint,
+}
+
+/// Operating points of a design at one corner.
+pub fn points_at(
+    inputs: &Inputs,
+    core: &Core,
+    sized: &Sized,
+    corner: &Corner,
+    resistors: ResistorCorner,
+) -> Result<Points, String> {
+    let rppd = &inputs.cards.rppd;
+    let (vdd, vcm) = (corner.vdd, corner.vcm()?.0);
+    let n = inputs.tables.get(Polarity::N, corner)?;
+    let p = inputs.tables.get(Polarity::P, corner)?;
+    let sheet = match resistors {
+        ResistorCorner::Typical => 1.0,
+        ResistorCorner::Low => rppd.sheet_bcs / rppd.sheet_typ,
+    };
+    let resistor_factor = rppd.temperature_factor(corner.temp) * sheet;
+    let (core_current, vgs_bias) = core.at(&corner.name, resistors)?;
+
+    // first stage, with the tail node found by iteration
+    let (pair, mirror, tail) = (&sized.pair, &sized.mirror, &sized.tail);
+    let mut vtail = 0.2;
+    let mut tail_current = 0.0;
+    let mut pair_point = None;
+    let mut vsg3 = 0.5;
+    for _ in 0..5 {
+        tail_current = tail.width_m() * at_vgs(n, tail.length, vtail, 0.0, vgs_bias)?.id_w;
+        let branch = tail_current / 2.0;
+        vsg3 = diode_at_id_w(p, mirror.length, 0.0, branch / mirror.width_m())?
+            .vgs
+            .0;
+        let point = at_id_w(
+            n,
+            pair.length,
+            vdd - vsg3 - vtail,
+            vtail.max(0.0),
+            branch / pair.width_m(),
+        )?;
+        vtail = vcm - point.vgs.0;
+        pair_point = Some(point);
+    }
+    let pair_point = pair_point.expect("the loop runs");
+    let branch = tail_current / 2.0;
+    let mirror_point = diode_at_id_w(p, mirror.length, 0.0, branch / mirror.width_m())?;
+    let tail_point = at_vgs(n, tail.length, vtail, 0.0, vgs_bias)?;
+
+    // second stage
+    let (stage2, sink) = (&sized.stage2, &sized.sink);
+    let sink_point = at_vgs(n, sink.length, vcm, 0.0, vgs_bias)?;
+    let stage2_current = sink.width_m() * sink_point.id_w;
+    let stage2_point = at_id_w(
+        p,
+        stage2.length,
+        vdd - vcm,
+        0.0,
+        stage2_current / stage2.width_m(),
+    )?;
+    let vsg6 = stage2_point.vgs.0;
+    let vn1 = vdd - vsg6;
+    let load_point = at_id_w(p, mirror.length, vsg6, 0.0, branch / mirror.width_m())?;
+    let out_point = at_id_w(
+        n,
+        pair.length,
+        vn1 - vtail,
+        vtail.max(0.0),
+        branch / pair.width_m(),
+    )?;
+
+    Ok(Points {
+        corner: corner.clone(),
+        resistors,
+        resistor_factor,
+        core_current,
+        tail_current,
+        stage2_current,
+        vtail,
+        vsg3,
+        vsg6,
+        pair: pair_point,
+        mirror: mirror_point,
+        load: load_point,
+        output: out_point,
+        tail: tail_point,
+        stage2: stage2_point,
+        sink: sink_point,
+    })
+}
+
+/// The small-signal model of a design at one corner, the second stage scaled.
+fn figures_model(sized: &Sized, points: &Points, scale: f64) -> Result<TwoStage, String> {
+    let cl = points.corner.cload()?.0;
+    let (pair, mirror) = (&sized.pair, &sized.mirror);
+    let stage2_width = sized.stage2.width_m() * scale;
+    let sink_width = sized.sink.width_m() * scale;
+    let stage2_current = points.stage2_current * scale;
+    let branch = points.tail_current / 2.0;
+    let (pair_point, mirror_point, load_point, out_point) =
+        (&points.pair, &points.mirror, &points.load, &points.output);
+    let (stage2_point, sink_point) = (&points.stage2, &points.sink);
+    let gm1 = pair_point.gm_id.0 * branch;
+    let gds2 = out_point.gds_id.0 * branch;
+    let gds4 = load_point.gds_id.0 * branch;
+    let gm3 = mirror_point.gm_id.0 * branch;
+    let gm6 = stage2_point.gm_id.0 * stage2_current;
+    let gds6 = stage2_point.gds_id.0 * stage2_current;
+    let gds7 = sink_point.gds_id.0 * stage2_current;
+    let cm = (mirror_point.cgg_w + load_point.cgg_w) * mirror.width_m()
+        + pair_point.cdd_w * pair.width_m()
+        + mirror_point.cdd_w * mirror.width_m();
+    let cgd6 = OVERLAP_CAP_PER_WIDTH * stage2_width;
+    // M6's Cgg holds its gate-drain overlap, which the model places from n1 to VOUT instead
+    let c1 = stage2_point.cgg_w * stage2_width - cgd6
+        + out_point.cdd_w * pair.width_m()
+        + load_point.cdd_w * mirror.width_m();
+    let c2 = cl
+        + stage2_point.cdd_w * stage2_width
+        + sink_point.cdd_w * sink_width
+        + INPUT_SHARE * pair_point.cgg_w * pair.width_m();
+    let model = TwoStage {
+        gm1: Siemens(gm1),
+        cdg1: Farad(pair_point.cdg_w * pair.width_m()),
+        gds2: Siemens(gds2),
+        gds4: Siemens(gds4),
+        gm3: Siemens(gm3),
+        cm: Farad(cm),
+        c1: Farad(c1),
+        gm6: Siemens(gm6),
+        gds6: Siemens(gds6),
+        gds7: Siemens(gds7),
+        c2: Farad(c2),
+        cc: sized.cc,
+        rc: Ohm(sized.rc.0 / scale * points.resistor_factor),
+        cgd6: Farad(cgd6),
+        cm_vdd: Farad((mirror_point.cgg_w + load_point.cgg_w) * mirror.width_m()),
+        c1_vdd: Farad(stage2_point.cgg_w * stage2_width - cgd6),
+        c2_vdd: Farad(stage2_point.cdd_w * stage2_width),
+    };
+    Ok(model)
+}
+
+/// Figures of a design from its operating points, with the second stage (M6, M7 and with them
+/// the current of M6 and 1/Rc) scaled by `scale`.
+pub fn figures(sized: &Sized, points: &Points, scale: f64) -> Result<CornerFigures, String> {
+    let corner = &points.corner;
+    let (vdd, vcm) = (corner.vdd, corner.vcm()?.0);
+    let stage2_current = points.stage2_current * scale;
+    let (pair_point, mirror_point) = (&points.pair, &points.mirror);
+    let (stage2_point, sink_point, tail_point) = (&points.stage2, &points.sink, &points.tail);
+
+    let model = figures_model(sized, points, scale)?;
+    let (gm1, gm6) = (model.gm1.0, model.gm6.0);
+    let (gds2, gds4, gds6, gds7) = (model.gds2.0, model.gds4.0, model.gds6.0, model.gds7.0);
+    let faulted = TwoStage {
+        rc: Ohm(0.5 / (sized.gm6.0 * scale) * points.resistor_factor),
+        ..model
+    };
+    let a1 = gm1 / (gds2 + gds4);
+    let a2 = gm6 / (gds6 + gds7);
+    let (ugf, pm) = model.ugf_and_phase_margin()?;
+    let (ugf, pm) = (ugf.0, pm.0);
+    let pm_rc_fault = faulted.phase_margin()?.0;
+
+    // headroom
+    let vdsat = |gm_id: f64| crate::headroom::vdsat_from_gm_id(PerVolt(gm_id), corner.temp);
+    let input_range = crate::headroom::input_range(
+        Volt(vdd),
+        PairLevels {
+            vth1: pair_point.vth,
+            veff1: Volt(pair_point.vgs.0 - pair_point.vth.0),
+            vdsat1: vdsat(pair_point.gm_id.0),
+            vdsat5: vdsat(tail_point.gm_id.0),
+            vsg3: Volt(points.vsg3),
+        },
+    );
+    let output_range = crate::headroom::output_range(
+        Volt(vdd),
+        vdsat(stage2_point.gm_id.0),
+        vdsat(sink_point.gm_id.0),
+    );
+
+    Ok(CornerFigures {
+        corner: corner.name.clone(),
+        resistors: points.resistors,
+        vcm,
+        core_current: Ampere(points.core_current),
+        tail_current: Ampere(points.tail_current),
+        stage2_current: Ampere(stage2_current),
+        idd: Ampere(2.0 * points.core_current + points.tail_current + stage2_current),
+        gm1: Siemens(gm1),
+        gm6: Siemens(gm6),
+        a1,
+        a2,
+        gain_db: db(a1 * a2),
+        ugf_mhz: ugf / 1e6,
+        pm_deg: pm,
+        pm_rc_fault_deg: pm_rc_fault,
+        psrr_1mhz_db: model.psrr_follower_db(crate::units::Hertz(PSRR_FREQUENCY)),
+        offset_systematic: (points.vsg6 - points.vsg3) / a1,
+        vtail: points.vtail,
+        input_range,
+        output_range,
+        gm_id: vec![
+            ("M1", pair_point.gm_id.0),
+            ("M3", mirror_point.gm_id.0),
+            ("M5", tail_point.gm_id.0),
+            ("M6", stage2_point.gm_id.0),
+            ("M7", sink_point.gm_id.0),
+        ],
+        model,
+    })
+}
+
+/// The phase margin alone at a scale of the second stage, for the search.
+pub fn phase_margin_at(sized: &Sized, points: &Points, scale: f64) -> Result<f64, String> {
+    Ok(figures_model(sized, points, scale)?.phase_margin()?.0)
+}
+
+/// Figures of a design at one corner.
+pub fn at_corner(
+    inputs: &Inputs,
+    core: &Core,
+    sized: &Sized,
+    corner: &Corner,
+    resistors: ResistorCorner,
+) -> Result<CornerFigures, String> {
+    figures(
+        sized,
+        &points_at(inputs, core, sized, corner, resistors)?,
+        1.0,
+    )
+}
+
+/// The random offset at tt from the kit's mismatch cards.
+pub fn offset_at_tt(inputs: &Inputs, sized: &Sized, tt: &CornerFigures) -> OffsetParts {
+    let gm_id1 = tt.gm1.0 / (tt.tail_current.0 / 2.0);
+    offset_parts(
+        &inputs.cards,
+        sized.pair.area_um2(),
+        sized.mirror.area_um2(),
+        gm_id1,
+        tt.model.gm3.0 / tt.gm1.0,
+    )
+}
+
+/// The offset's parts for a pair and a mirror of the given gate areas: VT mismatch of the pair,
+/// VT mismatch of the mirror scaled by gm3/gm1, and current-factor mismatch of each over gm1/ID1.
+pub fn offset_parts(
+    cards: &crate::kit::Cards,
+    pair_area_um2: f64,
+    mirror_area_um2: f64,
+    gm_id1: f64,
+    gm3_over_gm1: f64,
+) -> OffsetParts {
+    OffsetParts {
+        pair_vt: cards.nmos.delta_vt(pair_area_um2),
+        mirror_vt: gm3_over_gm1 * cards.pmos.delta_vt(mirror_area_um2),
+        pair_beta: cards.nmos.delta_beta(pair_area_um2) / gm_id1,
+        mirror_beta: cards.pmos.delta_beta(mirror_area_um2) / gm_id1,
+    }
+}
+
+/// Operating points of a design at every corner, and at the hot slow corner with the rppd at its
+/// low-resistance corner as well.
+pub fn all_points(
+    inputs: &Inputs,
+    core: &Core,
+    sized: &Sized,
+) -> Result<(Vec<Points>, Option<Points>), String> {
+    let mut corners = Vec::new();
+    for corner in &inputs.limits.corners {
+        corners.push(points_at(
+            inputs,
+            core,
+            sized,
+            corner,
+            ResistorCorner::Typical,
+        )?);
+    }
+    let hot_slow = inputs
+        .limits
+        .corners
+        .iter()
+        .filter(|c| c.process == "ss")
+        .max_by(|a, b| a.temp.total_cmp(&b.temp));
+    let low = match hot_slow {
+        Some(corner) => Some(points_at(inputs, core, sized, corner, ResistorCorner::Low)?),
+        None => None,
+    };
+    Ok((corners, low))
+}
+
+/// A design's figures at every corner from its operating points, the second stage scaled.
+pub fn evaluate_points(
+    inputs: &Inputs,
+    sized: &Sized,
+    points: &(Vec<Points>, Option<Points>),
+    scale: f64,
+) -> Result<Evaluation, String> {
+    let corners = points
+        .0
+        .iter()
+        .map(|p| figures(sized, p, scale))
+        .collect::<Result<Vec<_>, String>>()?;
+    let idd_low_resistance = match &points.1 {
+        Some(p) => Some(figures(sized, p, scale)?),
+        None => None,
+    };
+    let tt_name = &inputs.typical()?.name;
+    let tt = corners
+        .iter()
+        .find(|c| &c.corner == tt_name)
+        .ok_or("the typical corner was not evaluated")?;
+    let offset_parts = offset_at_tt(inputs, sized, tt);
+    Ok(Evaluation {
+        offset_sigma: offset_parts.total(),
+        offset_parts,
+        corners,
+        idd_low_resistance,
+    })
+}
+
+/// Evaluates a design at every corner of the specification.
+pub fn evaluate(inputs: &Inputs, core: &Core, sized: &Sized) -> Result<Evaluation, String> {
+    evaluate_points(inputs, sized, &all_points(inputs, core, sized)?, 1.0)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::{Cards, MosMismatch, Rppd};
+
+    /// The kit's cards as they stand on this machine.
+    fn kit_cards() -> Cards {
+        Cards {
+            nmos: MosMismatch {
+                vt_v_um: 0.0039,
+                beta_um: 0.005,
+            },
+            pmos: MosMismatch {
+                vt_v_um: 0.0022,
+                beta_um: 0.0033,
+            },
+            rppd: Rppd {
+                sheet_typ: 260.0,
+                sheet_bcs: 234.0,
+                sheet_wcs: 286.0,
+                tc1: 170e-6,
+                tc2: 0.4e-6,
+            },
+            cmim_area: 1.5e-15,
+        }
+    }
+
+    #[test]
+    fn the_offset_matches_a_hand_calculation() {
+        let cards = kit_cards();
+        // pair 60 um2: sqrt(2)*3.9/sqrt(60) = 0.712 mV; mirror 5 um2 at gm3/gm1 0.9:
+        // 0.9*sqrt(2)*2.2/sqrt(5) = 1.252 mV; current factors over gm/ID 20: 0.046 and 0.104 mV
+        let parts = offset_parts(&cards, 60.0, 5.0, 20.0, 0.9);
+        assert!((parts.pair_vt * 1e3 - 0.712).abs() < 0.002);
+        assert!((parts.mirror_vt * 1e3 - 1.252).abs() < 0.002);
+        assert!((parts.pair_beta * 1e3 - 0.0456).abs() < 0.0005);
+        assert!((parts.mirror_beta * 1e3 - 0.1044).abs() < 0.0005);
+        assert!((parts.total() * 1e3 - 1.445).abs() < 0.005);
+    }
+
+    #[test]
+    fn a_larger_area_gives_less_offset_and_a_larger_gm_ratio_more() {
+        let cards = kit_cards();
+        let small = offset_parts(&cards, 40.0, 5.0, 20.0, 0.9).total();
+        let large = offset_parts(&cards, 80.0, 5.0, 20.0, 0.9).total();
+        assert!(large < small);
+        let strong = offset_parts(&cards, 40.0, 5.0, 20.0, 0.5).total();
+        assert!(strong < small);
+    }
+}

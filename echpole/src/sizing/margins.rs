@@ -1,0 +1,130 @@
+//! Our own design margins and search ranges, from sizing/margins.toml.
+
+use std::path::Path;
+
+use serde::Deserialize;
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Bias {
+    pub core_current_ua: f64,
+    pub core_ratio: u32,
+    pub core_gm_id: f64,
+    pub core_length_um: f64,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Search {
+    pub ugf_aim_mhz: Vec<f64>,
+    pub rc_gm6: Vec<f64>,
+    pub cc_over_cl: Vec<f64>,
+    pub pair_gm_id: Vec<f64>,
+    pub pair_length_um: Vec<f64>,
+    pub mirror_gm_id: Vec<f64>,
+    pub mirror_length_um: Vec<f64>,
+    pub stage2_length_um: Vec<f64>,
+    pub tail_length_um: Vec<f64>,
+    pub sink_length_um: Vec<f64>,
+    /// First, last and step of the second-stage current over the tail current.
+    pub stage2_ratio: [f64; 3],
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Margins {
+    pub psrr_margin_db: f64,
+    pub pm_window_deg: [f64; 2],
+    pub gain_margin_db: f64,
+    pub offset_target_mv: f64,
+    pub sigma_count: f64,
+    pub idd_tt_max_ua: f64,
+    pub pair_area_um2: f64,
+    pub mirror_area_um2: f64,
+    pub bias: Bias,
+    pub search: Search,
+}
+
+impl Margins {
+    pub fn parse(text: &str, origin: &str) -> Result<Margins, String> {
+        let margins: Margins = toml::from_str(text).map_err(|e| format!("{origin}: {e}"))?;
+        margins.check().map_err(|e| format!("{origin}: {e}"))?;
+        Ok(margins)
+    }
+
+    pub fn load(path: &Path) -> Result<Margins, String> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+        Margins::parse(&text, &path.display().to_string())
+    }
+
+    fn check(&self) -> Result<(), String> {
+        let [low, high] = self.pm_window_deg;
+        if !(low < high) {
+            return Err(format!("the phase margin window {low} to {high} is empty"));
+        }
+        let lists = [
+            ("ugf_aim_mhz", &self.search.ugf_aim_mhz),
+            ("rc_gm6", &self.search.rc_gm6),
+            ("cc_over_cl", &self.search.cc_over_cl),
+            ("pair_gm_id", &self.search.pair_gm_id),
+            ("pair_length_um", &self.search.pair_length_um),
+            ("mirror_gm_id", &self.search.mirror_gm_id),
+            ("mirror_length_um", &self.search.mirror_length_um),
+            ("stage2_length_um", &self.search.stage2_length_um),
+            ("tail_length_um", &self.search.tail_length_um),
+            ("sink_length_um", &self.search.sink_length_um),
+        ];
+        for (name, list) in lists {
+            if list.is_empty() || list.iter().any(|v| !(v.is_finite() && *v > 0.0)) {
+                return Err(format!("search.{name} must list positive numbers"));
+            }
+        }
+        let [first, last, step] = self.search.stage2_ratio;
+        if !(first > 0.0 && last >= first && step > 0.0) {
+            return Err("search.stage2_ratio must be a first, last and step that rise".to_string());
+        }
+        if self.bias.core_ratio < 2 {
+            return Err("bias.core_ratio must be 2 or more".to_string());
+        }
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn committed() -> String {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../sizing/margins.toml");
+        std::fs::read_to_string(path).unwrap()
+    }
+
+    #[test]
+    fn the_committed_margins_are_read() {
+        let margins = Margins::parse(&committed(), "margins").unwrap();
+        assert_eq!(margins.pm_window_deg, [63.0, 70.0]);
+        assert_eq!(margins.bias.core_ratio, 4);
+    }
+
+    #[test]
+    fn an_unknown_key_a_garbled_value_or_an_empty_window_is_refused() {
+        let text = committed();
+        assert!(Margins::parse(&text.replace("gain_margin_db", "gain_margin"), "renamed").is_err());
+        assert!(Margins::parse(&text.replace("= 1.5", "= one"), "garbled").is_err());
+        assert!(Margins::parse(&text.replace("[63.0, 70.0]", "[70.0, 63.0]"), "window").is_err());
+        let emptied: String = text
+            .lines()
+            .map(|line| {
+                if line.starts_with("cc_over_cl") {
+                    "cc_over_cl = []"
+                } else {
+                    line
+                }
+            })
+            .collect::<Vec<_>>()
+            .join("\n");
+        assert!(Margins::parse(&emptied, "empty").is_err());
+        assert!(Margins::load(Path::new("tests/cases/no_such_margins.toml")).is_err());
+    }
+}

@@ -1,0 +1,305 @@
+//! Sizing of the two-stage Miller op-amp from the specification, the kit's cards and the gm/ID
+//! tables.
+//!
+//! A design is built at tt from a set of choices (Cc over CL, gm/ID and L of each device, the
+//! second-stage current): the first stage is sized for the UGF floor, the mirrored devices take
+//! their currents from the bias core's gate voltage, and M6 runs at M3's current density so that
+//! the stages balance. Every design is then evaluated at every corner with the bias core solved
+//! from the tables, and the search keeps the design that meets every budget with the least
+//! supply current at tt.
+
+pub mod crosscheck;
+pub mod evaluate;
+pub mod margins;
+pub mod ops;
+pub mod report;
+pub mod search;
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use crate::device::Polarity;
+use crate::kit::Cards;
+use crate::spec::{Corner, Limits};
+use crate::table::Table;
+use crate::units::{Ampere, ChannelLength, ChannelWidth, Farad, Ohm, Siemens};
+
+pub use evaluate::{CornerFigures, Evaluation};
+pub use margins::Margins;
+
+/// One device of the op-amp as sized.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: &'static str,
+    pub role: &'static str,
+    pub polarity: Polarity,
+    pub length: ChannelLength,
+    pub finger_width: ChannelWidth,
+    pub fingers: u32,
+    /// Drain current at tt.
+    pub current: Ampere,
+}
+
+impl Device {
+    /// A device of about `width_um` in all, made of `unit_um` fingers, the fingers of the gm/ID
+    /// tables, in a multiple of `multiple` fingers.
+    #[allow(clippy::too_many_arguments)]
+    pub fn fingered(
+        name: &'static str,
+        role: &'static str,
+        polarity: Polarity,
+        length_um: f64,
+        width_um: f64,
+        unit_um: f64,
+        multiple: u32,
+        current: Ampere,
+    ) -> Result<Device, String> {
+        if !(width_um.is_finite() && width_um > 0.0) {
+            return Err(format!("{name}: no width for {width_um} um"));
+        }
+        let groups = ((width_um / unit_um / multiple as f64).round() as u32).max(1);
+        Ok(Device {
+            name,
+            role,
+            polarity,
+            length: ChannelLength::from_um(length_um),
+            finger_width: ChannelWidth::from_um(unit_um),
+            fingers: groups * multiple,
+            current,
+        })
+    }
+
+    pub fn width_um(&self) -> f64 {
+        self.finger_width.um() * self.fingers as f64
+    }
+
+    pub fn width_m(&self) -> f64 {
+        self.width_um() * 1e-6
+    }
+
+    pub fn area_um2(&self) -> f64 {
+        self.width_um() * self.length.um()
+    }
+
+    pub fn model(&self) -> &'static str {
+        match self.polarity {
+            Polarity::N => "sg13_lv_nmos",
+            Polarity::P => "sg13_lv_pmos",
+        }
+    }
+}
+
+/// The choices that make one design.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Choice {
+    pub cc_over_cl: f64,
+    pub pair_gm_id: f64,
+    pub pair_length_um: f64,
+    pub mirror_gm_id: f64,
+    pub mirror_length_um: f64,
+    pub stage2_length_um: f64,
+    pub tail_length_um: f64,
+    pub sink_length_um: f64,
+    /// Second-stage current over the tail current.
+    pub stage2_ratio: f64,
+    /// The least UGF over the corners that gm1 is set for.
+    pub ugf_aim_mhz: f64,
+    /// Rc times gm6 at tt: 2 puts the zero at −gm6/Cc, more moves it down toward p2.
+    pub rc_gm6: f64,
+    /// gm1 at tt.
+    pub gm1: Siemens,
+}
+
+/// A sized op-amp: every device, Cc, Rc and the bias resistor.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sized {
+    pub choice: Choice,
+    pub pair: Device,
+    pub mirror: Device,
+    pub tail: Device,
+    pub stage2: Device,
+    pub sink: Device,
+    pub core_narrow: Device,
+    pub core_wide: Device,
+    pub core_mirror: Device,
+    pub core_ratio: u32,
+    pub cc: Farad,
+    pub rc: Ohm,
+    pub rb: Ohm,
+    /// gm6 at tt, from which Rc is set.
+    pub gm6: Siemens,
+}
+
+impl Sized {
+    /// Every device once, in the order of the report.
+    pub fn devices(&self) -> Vec<&Device> {
+        vec![
+            &self.pair,
+            &self.mirror,
+            &self.tail,
+            &self.stage2,
+            &self.sink,
+            &self.core_narrow,
+            &self.core_wide,
+            &self.core_mirror,
+        ]
+    }
+}
+
+/// The tables of both device kinds at every corner.
+pub struct Tables {
+    tables: BTreeMap<(String, String), Table>,
+}
+
+impl Tables {
+    pub fn load(tables_dir: &Path, pdk_root: &Path, limits: &Limits) -> Result<Tables, String> {
+        let mut tables = BTreeMap::new();
+        for corner in &limits.corners {
+            for model in ["sg13_lv_nmos", "sg13_lv_pmos"] {
+                let table = Table::load(tables_dir, pdk_root, &limits.kit, model, &corner.name)?;
+                tables.insert((model.to_string(), corner.name.clone()), table);
+            }
+        }
+        Ok(Tables { tables })
+    }
+
+    pub fn get(&self, polarity: Polarity, corner: &Corner) -> Result<&Table, String> {
+        let model = match polarity {
+            Polarity::N => "sg13_lv_nmos",
+            Polarity::P => "sg13_lv_pmos",
+        };
+        self.tables
+            .get(&(model.to_string(), corner.name.clone()))
+            .ok_or_else(|| format!("no table of {model} at {}", corner.name))
+    }
+}
+
+/// Everything sizing reads.
+pub struct Inputs {
+    pub limits: Limits,
+    pub margins: Margins,
+    pub tables: Tables,
+    pub cards: Cards,
+}
+
+impl Inputs {
+    pub fn load(
+        limits: &Path,
+        margins: &Path,
+        tables_dir: &Path,
+        pdk_root: &Path,
+    ) -> Result<Inputs, String> {
+        let limits = Limits::load(limits)?;
+        let margins = Margins::load(margins)?;
+        let cards = Cards::load(pdk_root, &limits.kit)?;
+        let tables = Tables::load(tables_dir, pdk_root, &limits)?;
+        Ok(Inputs {
+            limits,
+            margins,
+            tables,
+            cards,
+        })
+    }
+
+    pub fn typical(&self) -> Result<&Corner, String> {
+        self.limits
+            .corners
+            .iter()
+            .find(|corner| corner.process == "tt")
+            .ok_or_else(|| "the specification has no typical corner".to_string())
+    }
+}
+
+/// Where a design stands against one budget: the worst figure over the corners, its corner and
+/// the margin to the budget, negative when it is missed.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Budget {
+    pub name: &'static str,
+    pub worst: f64,
+    pub corner: String,
+    pub limit: f64,
+    pub margin: f64,
+    pub unit: &'static str,
+    /// A budget that serves a stretch row: the search meets it where the binding budgets allow.
+    pub stretch: bool,
+}
+
+impl Budget {
+    pub fn met(&self) -> bool {
+        self.margin >= 0.0
+    }
+}
+
+/// The corner with the lowest value, or the highest where `higher_is_worse`; the first such
+/// corner on a tie. None for an empty list or a value that is not a number.
+pub fn worst<'a>(values: &'a [(String, f64)], higher_is_worse: bool) -> Option<&'a (String, f64)> {
+    if values.iter().any(|(_, v)| v.is_nan()) {
+        return None;
+    }
+    values
+        .iter()
+        .fold(None, |best: Option<&(String, f64)>, item| match best {
+            None => Some(item),
+            Some(current) => {
+                let worse = if higher_is_worse {
+                    item.1 > current.1
+                } else {
+                    item.1 < current.1
+                };
+                Some(if worse { item } else { current })
+            }
+        })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn list(values: &[(&str, f64)]) -> Vec<(String, f64)> {
+        values.iter().map(|(n, v)| (n.to_string(), *v)).collect()
+    }
+
+    #[test]
+    fn the_worst_corner_is_found_in_either_order() {
+        let low_first = list(&[("ss_hot", 58.0), ("tt", 63.0)]);
+        let low_last = list(&[("tt", 63.0), ("ss_hot", 58.0)]);
+        assert_eq!(worst(&low_first, false).unwrap().0, "ss_hot");
+        assert_eq!(worst(&low_last, false).unwrap().0, "ss_hot");
+        assert_eq!(worst(&low_first, true).unwrap().0, "tt");
+        assert_eq!(worst(&low_last, true).unwrap().0, "tt");
+    }
+
+    #[test]
+    fn no_worst_of_nothing_or_of_a_number_that_is_not() {
+        assert!(worst(&[], false).is_none());
+        assert!(worst(&list(&[("tt", f64::NAN), ("ss_hot", 1.0)]), true).is_none());
+    }
+
+    #[test]
+    fn fingers_are_table_fingers_in_the_multiple() {
+        let d =
+            Device::fingered("M1", "pair", Polarity::N, 2.0, 60.0, 2.5, 8, Ampere(5e-6)).unwrap();
+        assert_eq!(d.fingers, 24);
+        assert!((d.finger_width.um() - 2.5).abs() < 1e-9);
+        let d =
+            Device::fingered("M1", "pair", Polarity::N, 2.0, 29.0, 2.5, 8, Ampere(5e-6)).unwrap();
+        assert_eq!(d.fingers, 8);
+        let d =
+            Device::fingered("M1", "pair", Polarity::N, 2.0, 31.0, 2.5, 8, Ampere(5e-6)).unwrap();
+        assert_eq!(d.fingers, 16);
+        let d =
+            Device::fingered("M5", "tail", Polarity::N, 2.0, 0.1, 2.5, 1, Ampere(5e-6)).unwrap();
+        assert_eq!(d.fingers, 1);
+        assert!(Device::fingered(
+            "M1",
+            "pair",
+            Polarity::N,
+            2.0,
+            f64::NAN,
+            2.5,
+            8,
+            Ampere(5e-6)
+        )
+        .is_err());
+    }
+}

@@ -7,11 +7,18 @@ In the typed description a channel length and a channel width are different type
 ## Building
 
 ```sh
-make          # Echpole and every view into build/
+make          # sizing, then Echpole's views into build/
 make test     # the cargo tests, the compile-fail tests among them
+make tables   # the gm/ID tables swept again from the kit
 ```
 
-`make` needs cargo and the kit under `$PDK_ROOT` (default /opt/pdk). It writes build/gds/CELL.gds and build/netlist/CELL.spice. The SPICE views are also committed under netlist/ as generated files, and sign-off holds the committed copy to the one just built.
+`make` needs cargo, ngspice and the kit under `$PDK_ROOT` (default /opt/pdk). It first runs `echpole size`, which reads the locked limits (signoff/opamp.limits.toml), our design margins (sizing/margins.toml), the committed gm/ID tables (tables/) and the kit's mismatch, rppd and cap_cmim cards, and writes build/sizing/opamp.toml and build/reports/opamp_sizing.md. `echpole build` then draws the cells from that description into build/gds/CELL.gds and writes build/netlist/CELL.spice. The report and the SPICE views are also committed, under reports/ and netlist/, as generated files, and sign-off holds each committed copy to the one just built.
+
+`make test` also reruns one sweep deck against the committed table, and runs the sized two-stage core in ngspice at tt to compare its gain, UGF, phase margin, PSRR and current with the sizing's model.
+
+## Sizing
+
+Sizing evaluates every design at every corner of the specification. It solves the constant-gm bias core from the tables at each corner, takes each mirrored current at the core's gate voltage, and reads every device's gm, gds and capacitances at its own current density and bias. A nodal small-signal model of the two stages gives the gain, UGF, phase margin and PSRR; the kit's mismatch cards give the offset. The search keeps the design that closes every binding budget (the locked rows with our margins) with the least supply current, and meets the stretch budgets where it can. The report says which budgets close and by how much.
 
 ## Sign-off
 
@@ -33,14 +40,17 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Crates
 
-GDS is written with gds21 0.2.0, the GDSII crate of the layout21 project and the newest release on crates.io. It reads and writes whole libraries as plain Rust structs, which is all we need for flat cells of rectangles and labels. The version is pinned exactly in echpole/Cargo.toml, and Echpole writes fixed dates into every GDS, so a rebuilt GDS equals the previous one byte for byte. The command line uses clap, and trybuild runs the compile-fail tests.
+GDS is written with gds21 0.2.0, the GDSII crate of the layout21 project and the newest release on crates.io. It reads and writes whole libraries as plain Rust structs, which is all we need for flat cells of rectangles and labels. The version is pinned exactly in echpole/Cargo.toml, and Echpole writes fixed dates into every GDS, so a rebuilt GDS equals the previous one byte for byte. The command line uses clap, TOML files are read with serde and toml, and trybuild runs the compile-fail tests.
 
 ## Layout of the repository
 
 | path | contents |
 | --- | --- |
-| echpole/src | the typed core, rules, generators and cells |
+| echpole/src | the typed core, rules, generators, cells, sweeps, tables, model and sizing |
 | netlist | generated SPICE subcircuits (the LVS schematics) |
+| tables | generated gm/ID tables, one per device kind and corner |
+| sizing | our design margins and search ranges |
+| reports | the generated sizing report |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests/cases | test inputs that we write |
-| doc | the design review table |
+| doc | the design review table and the rules of benches still to be written |
