@@ -300,20 +300,9 @@ fn core_resistor(
     current: f64,
 ) -> Result<f64, String> {
     let n = inputs.tables.get(Polarity::N, tt)?;
-    let vgs_narrow = diode_at_id_w(n, narrow.length, 0.0, current / narrow.width_m())?
-        .vgs
-        .0;
     let mut rb = 0.05 / current;
     for _ in 0..30 {
-        let vgs_wide = at_id_w(
-            n,
-            wide.length,
-            CORE_WIDE_VDS,
-            current * rb,
-            current / wide.width_m(),
-        )?
-        .vgs
-        .0;
+        let (vgs_narrow, vgs_wide) = core_gate_voltages(n, narrow, wide, current, rb)?;
         rb = (vgs_narrow - vgs_wide) / current;
         if rb <= 0.0 {
             return Err(
@@ -324,6 +313,30 @@ fn core_resistor(
     Ok(rb)
 }
 
+/// VGS of the core's diode-connected narrow device and of its wide device, whose source sits at
+/// I·Rb, at a branch current.
+fn core_gate_voltages(
+    n: &crate::table::Table,
+    narrow: &Device,
+    wide: &Device,
+    current: f64,
+    rb: f64,
+) -> Result<(f64, f64), String> {
+    let vgs_narrow = diode_at_id_w(n, narrow.length, 0.0, current / narrow.width_m())?
+        .vgs
+        .0;
+    let vgs_wide = at_id_w(
+        n,
+        wide.length,
+        CORE_WIDE_VDS,
+        current * rb,
+        current / wide.width_m(),
+    )?
+    .vgs
+    .0;
+    Ok((vgs_narrow, vgs_wide))
+}
+
 /// The core's branch current and gate voltage at a corner, solved from the tables:
 /// VGS(narrow) = VGS(wide) + I·Rb.
 fn core_at(inputs: &Inputs, core: &Core, corner: &Corner, rb: f64) -> Result<(f64, f64), String> {
@@ -331,18 +344,7 @@ fn core_at(inputs: &Inputs, core: &Core, corner: &Corner, rb: f64) -> Result<(f6
     let narrow = &core.narrow;
     let wide = &core.wide;
     let balance = |current: f64| -> Result<(f64, f64), String> {
-        let vgs_narrow = diode_at_id_w(n, narrow.length, 0.0, current / narrow.width_m())?
-            .vgs
-            .0;
-        let vgs_wide = at_id_w(
-            n,
-            wide.length,
-            CORE_WIDE_VDS,
-            current * rb,
-            current / wide.width_m(),
-        )?
-        .vgs
-        .0;
+        let (vgs_narrow, vgs_wide) = core_gate_voltages(n, narrow, wide, current, rb)?;
         Ok((vgs_narrow - vgs_wide - current * rb, vgs_narrow))
     };
     let nominal = narrow.current.0;
