@@ -11,6 +11,16 @@ pub enum Polarity {
     P,
 }
 
+impl Polarity {
+    /// Model name of the 1.2 V device of this polarity.
+    pub fn lv_model(self) -> &'static str {
+        match self {
+            Polarity::N => LvNmos::MODEL,
+            Polarity::P => LvPmos::MODEL,
+        }
+    }
+}
+
 /// A MOS device kind of the kit, with its model name.
 pub trait MosKind: Copy + std::fmt::Debug {
     const MODEL: &'static str;

@@ -37,12 +37,6 @@ pub struct Rppd {
 }
 
 impl Rppd {
-    /// Resistance of a body of `squares` at `temp` °C relative to 27 °C, with a sheet resistance.
-    pub fn resistance(&self, sheet: f64, squares: f64, temp: f64) -> f64 {
-        let dt = temp - 27.0;
-        sheet * squares * (1.0 + self.tc1 * dt + self.tc2 * dt * dt)
-    }
-
     /// Factor of a resistance at `temp` over its value at 27 °C.
     pub fn temperature_factor(&self, temp: f64) -> f64 {
         let dt = temp - 27.0;
@@ -228,6 +222,5 @@ mod tests {
             tc2: 0.4e-6,
         };
         assert!((rppd.temperature_factor(125.0) - 1.020506).abs() < 1e-5);
-        assert!((rppd.resistance(260.0, 10.0, 27.0) - 2600.0).abs() < 1e-9);
     }
 }

@@ -20,10 +20,6 @@ pub struct Corner {
 }
 
 impl Corner {
-    pub fn vdd(&self) -> Volt {
-        Volt(self.vdd)
-    }
-
     pub fn param(&self, name: &str) -> Result<f64, String> {
         self.params
             .get(name)

@@ -69,7 +69,7 @@ impl OperatingPoint {
     }
 
     /// The point a fraction `t` of the way from `self` to `other`, bias and length included.
-    fn toward(&self, other: &OperatingPoint, t: f64) -> OperatingPoint {
+    pub fn toward(&self, other: &OperatingPoint, t: f64) -> OperatingPoint {
         let mix = |a: f64, b: f64| a + (b - a) * t;
         OperatingPoint {
             l: self.l,

@@ -82,10 +82,7 @@ impl Device {
     }
 
     pub fn model(&self) -> &'static str {
-        match self.polarity {
-            Polarity::N => "sg13_lv_nmos",
-            Polarity::P => "sg13_lv_pmos",
-        }
+        self.polarity.lv_model()
     }
 }
 
@@ -155,7 +152,7 @@ impl Tables {
     pub fn load(tables_dir: &Path, pdk_root: &Path, limits: &Limits) -> Result<Tables, String> {
         let mut tables = BTreeMap::new();
         for corner in &limits.corners {
-            for model in ["sg13_lv_nmos", "sg13_lv_pmos"] {
+            for model in [Polarity::N.lv_model(), Polarity::P.lv_model()] {
                 let table = Table::load(tables_dir, pdk_root, &limits.kit, model, &corner.name)?;
                 tables.insert((model.to_string(), corner.name.clone()), table);
             }
@@ -164,10 +161,7 @@ impl Tables {
     }
 
     pub fn get(&self, polarity: Polarity, corner: &Corner) -> Result<&Table, String> {
-        let model = match polarity {
-            Polarity::N => "sg13_lv_nmos",
-            Polarity::P => "sg13_lv_pmos",
-        };
+        let model = polarity.lv_model();
         self.tables
             .get(&(model.to_string(), corner.name.clone()))
             .ok_or_else(|| format!("no table of {model} at {}", corner.name))

@@ -1,7 +1,7 @@
 //! Operating points read from the gm/ID tables at any current density, VSB and VDS in range.
 
 use crate::table::{OperatingPoint, Table};
-use crate::units::{ChannelLength, PerVolt, RadPerSec, Volt};
+use crate::units::{ChannelLength, PerVolt, Volt};
 
 /// VSB values of the NMOS tables; between them points are interpolated linearly.
 pub const VSB_SWEPT: [f64; 2] = [0.0, 0.3];
@@ -14,44 +14,20 @@ pub fn clamp_vds(vds: f64) -> Volt {
     Volt(vds.clamp(VDS_SWEPT[0], VDS_SWEPT[1]))
 }
 
-fn lerp(a: f64, b: f64, t: f64) -> f64 {
-    a + (b - a) * t
-}
-
-fn blend(a: &OperatingPoint, b: &OperatingPoint, t: f64) -> OperatingPoint {
-    OperatingPoint {
-        l: a.l,
-        vds: Volt(lerp(a.vds.0, b.vds.0, t)),
-        vsb: Volt(lerp(a.vsb.0, b.vsb.0, t)),
-        vgs: Volt(lerp(a.vgs.0, b.vgs.0, t)),
-        id_w: lerp(a.id_w, b.id_w, t),
-        gm_id: PerVolt(lerp(a.gm_id.0, b.gm_id.0, t)),
-        gds_id: PerVolt(lerp(a.gds_id.0, b.gds_id.0, t)),
-        gm_cgg: RadPerSec(lerp(a.gm_cgg.0, b.gm_cgg.0, t)),
-        cgg_w: lerp(a.cgg_w, b.cgg_w, t),
-        cdd_w: lerp(a.cdd_w, b.cdd_w, t),
-        cdg_w: lerp(a.cdg_w, b.cdg_w, t),
-        vth: Volt(lerp(a.vth.0, b.vth.0, t)),
-    }
-}
-
-/// Reads at both swept VSB values and interpolates; a PMOS table holds VSB = 0 only.
+/// Reads at both swept VSB values and interpolates; a table swept at VSB = 0 alone (PMOS) is
+/// read there.
 fn over_vsb(
     table: &Table,
     vsb: f64,
     read: impl Fn(Volt) -> Result<OperatingPoint, String>,
 ) -> Result<OperatingPoint, String> {
     let vsb = vsb.clamp(VSB_SWEPT[0], VSB_SWEPT[1]);
-    if table.model.contains("pmos") || vsb == VSB_SWEPT[0] {
+    if table.vsb_values().len() < 2 || vsb == VSB_SWEPT[0] {
         return read(Volt(VSB_SWEPT[0]));
     }
     let low = read(Volt(VSB_SWEPT[0]))?;
     let high = read(Volt(VSB_SWEPT[1]))?;
-    Ok(blend(
-        &low,
-        &high,
-        (vsb - VSB_SWEPT[0]) / (VSB_SWEPT[1] - VSB_SWEPT[0]),
-    ))
+    Ok(low.toward(&high, (vsb - VSB_SWEPT[0]) / (VSB_SWEPT[1] - VSB_SWEPT[0])))
 }
 
 pub fn at_vgs(
