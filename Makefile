@@ -8,7 +8,7 @@ CARGO ?= cargo
 ECHPOLE := target/release/echpole
 WORKERS ?= 2
 
-.PHONY: all views sizing tables test echpole clean
+.PHONY: all views sizing tables test echpole opamp-netlist psrr-attempts clean
 
 all: views
 
@@ -21,6 +21,39 @@ sizing: echpole
 
 views: sizing
 	$(ECHPOLE) build --out build --sized build/sizing/opamp.toml
+
+# the op-amp's netlist alone, into the schematic that sign-off reads, for a fault whose patch
+# touches only the op-amp's description
+opamp-netlist: echpole
+	$(ECHPOLE) build --out build --sized build/sizing/opamp.toml --only opamp
+	cp build/netlist/opamp.spice netlist/opamp.spice
+
+# Three searches beyond our ranges for the PSRR stretch row, each sized, built and run on the
+# schematic ac, psrr and dc benches into build/attempts/NAME: a smaller Cc, a stronger pair for
+# the same Cc, and shorter PMOS devices for the mirror and M6. A bench that misses a row exits
+# non-zero, which is recorded beside its figures and does not stop the others.
+ATTEMPTS := cc_small pair_strong pmos_short
+psrr-attempts: echpole
+	mkdir -p $(ATTEMPTS:%=build/attempts/%)
+	sed -e 's/^cc_over_cl = .*/cc_over_cl = [0.3, 0.35, 0.4]/' \
+	    -e 's/^ugf_aim_mhz = .*/ugf_aim_mhz = [35.5, 40.0]/' \
+	    sizing/margins.toml > build/attempts/cc_small/margins.toml
+	sed -e 's/^ugf_aim_mhz = .*/ugf_aim_mhz = [40.0, 45.0, 50.0]/' \
+	    sizing/margins.toml > build/attempts/pair_strong/margins.toml
+	sed -e 's/^mirror_length_um = .*/mirror_length_um = [0.25, 0.35]/' \
+	    -e 's/^stage2_length_um = .*/stage2_length_um = [0.25, 0.35]/' \
+	    -e 's/^ugf_aim_mhz = .*/ugf_aim_mhz = [35.5, 40.0, 45.0]/' \
+	    sizing/margins.toml > build/attempts/pmos_short/margins.toml
+	for attempt in $(ATTEMPTS); do \
+	  folder=build/attempts/$$attempt; \
+	  $(ECHPOLE) size --margins $$folder/margins.toml --out $$folder --workers $(WORKERS) && \
+	  $(ECHPOLE) build --out $$folder --sized $$folder/sizing/opamp.toml && \
+	  for bench in ac psrr dc; do \
+	    signoff sim signoff/opamp.toml $$bench --schematic -D netlist=$$folder/netlist \
+	      > $$folder/$$bench.txt; \
+	    echo "signoff sim exit status $$?" >> $$folder/$$bench.txt; \
+	  done || exit 1; \
+	done
 
 # sweeps the gm/ID tables again from the kit
 tables: echpole

@@ -2,9 +2,11 @@ Design review findings
 ======================
 
 The first plan of the op-amp was reviewed by hand calculation and reading before any of it was
-built. This table keeps each finding in the project's terms, with the case that fails, the fix,
-and the test or run that now covers it. "Not run yet" means that the part does not exist yet, and
-the finding stays open until it does.
+built, and a second review read the changed plan after sizing had landed. These tables keep each
+finding in the project's terms, with the case that fails, the fix, and the test or run that now
+covers it. "Not run yet" means that the part does not exist yet, and the finding stays open until
+it does. "signoff run" is ``signoff run signoff/opamp.toml`` on the tree that holds this file,
+whose op-amp rows are judged on the schematic until the layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -24,17 +26,20 @@ the finding stays open until it does.
        worst-corner phase margin of 63° to 70°, and prints the margin with the fault beside the
        nominal one at every corner. A fault that sign-off still does not catch is listed as a miss;
        the design is never weakened to catch it.
-     - ``echpole size`` searches Rc·gm6 of 2 to 5 beside the other choices and keeps Rc = 5/gm6,
-       which puts the zero near p2 as the reference's nulling-resistor method does; its worst-corner
-       margin is 68.9° (ff_cold) and with Rc = 0.5/gm6 it is 39.3° to 48.0°
-       (reports/opamp_sizing.md). The model's phase margin agrees with an ngspice run of the sized
-       core at tt within 1.2° (``tests/second_simulation.rs``). The fault entry is not built yet.
+     - ``echpole size`` models the Rc zero, Rc's own capacitance, the Rc·C1 pole, the mirror
+       doublet and the drain-gate transcapacitances of the pair, M4 and M6, and prints the UGF and
+       phase margin under the fault beside the nominal at every corner: 40.5° to 50.4° with Rc cut
+       to 0.5/gm6 (reports/opamp_sizing.md). The fault entry rc_rhp_zero
+       (tests/faults/rc_rhp_zero.patch) is caught in the signoff run: the phase margin falls to
+       40.8° to 50.4° on the schematic.
    * - R2
      - medium
      - Halving M6 and M7 keeps the UGF near gm1/Cc (23 to 25 MHz, which passes) and only the phase
        margin falls, so a fault entry that names "UGF or PM" cannot work: an entry names one row.
      - The stage2_width_halved fault names spec:phase_margin alone.
-     - Not run yet: the fault is not built.
+     - The fault entry stage2_width_halved names spec:phase_margin (its schematic item while the
+       layout is missing) and is caught in the signoff run: 56.1° to 65.3°, below 60° at four of
+       the five corners.
    * - R3
      - high
      - The offset budget left out the kit's mismatch cards. With σ(ΔVT) of 3.9 mV·µm/√(WL)
@@ -45,9 +50,10 @@ the finding stays open until it does.
        Sizing holds both areas as lower bounds on the devices.
      - The offset step reads the mismatch cards from the kit (``kit.rs``) and is checked against
        a hand calculation (``sizing::evaluate::tests::the_offset_matches_a_hand_calculation``).
-       The kept sizing predicts mean + 3σ of 4.42 mV at tt, with W·L of 60 µm² per pair device
-       and 5 µm² per mirror device (reports/opamp_sizing.md). The 40-sample run waits for the dc
-       bench.
+       The kept sizing predicts σ = 1.46 mV and mean + 3σ of 4.46 mV at tt with W·L of 40 µm² per
+       pair device and 5 µm² per mirror device (reports/opamp_sizing.md). The dc bench's 40
+       fixed-seed samples give σ = 1.48 mV and a mean of −0.04 mV, so ±4.5 mV at 3σ
+       (signoff run, reports/opamp_model_bench.md).
    * - R4
      - high
      - CI planned for 30 minutes on 8 cores takes 85 to 113 minutes on the 2 cores of CI, over the
@@ -56,7 +62,9 @@ the finding stays open until it does.
        each issue that adds runs. The gm/ID tables are committed and CI reruns one deck, and a
        fault's build reruns only the view its patch touches.
      - .ci/run pins itself to cores 0 and 1 and prints its own time; each issue's closing note
-       gives the time measured. ``tests/sweep_rerun.rs`` reruns the sg13_lv_pmos deck at tt.
+       gives the time measured. ``tests/sweep_rerun.rs`` reruns the sg13_lv_pmos deck at tt. The
+       fault builds run ``make opamp-netlist``, which rebuilds the echpole binary and the op-amp's
+       netlist alone.
    * - R5
      - high
      - The supply current was budgeted at 27 °C. A constant-gm core holds gm, so every mirrored
@@ -65,26 +73,27 @@ the finding stays open until it does.
      - The budget is held at ss_hot with res_bcs. The core runs at gm/ID ≥ 12, the tt total stays
        at 70 µA or less, and the sizing report gives idd at 125 °C.
      - Sizing solves the bias core from the tables at every corner and budgets the supply at
-       ss_hot with res_bcs: 62.6 µA there and 40.9 µA at tt, with the core at gm/ID 14
-       (reports/opamp_sizing.md). ``tests/sizing_hand.rs`` holds the tt figure to a hand sum of the
-       branch currents, and ``tests/second_simulation.rs`` holds the stages' current to ngspice
-       within 10 % (they agree within 0.1 %). The dc bench is not written yet.
+       ss_hot with res_bcs: 53.5 µA there and 36.3 µA at tt, with the core at gm/ID 14
+       (reports/opamp_sizing.md). The dc bench on the whole op-amp gives 29.7 µA to 47.4 µA over
+       the corners, within 0.3 µA of the model at each (signoff run,
+       reports/opamp_model_bench.md), and ``tests/model_against_benches.rs`` holds the two within
+       10 % at tt.
    * - R6
      - high
      - Longer channels alone top the DC gain out at 58.3 to 59.4 dB at the worst corner, because
        the NMOS intrinsic gain grows only about as L^0.32.
      - A per-corner gain budget with 1.5 dB of margin, reached by raising gm/ID (pair near 20, M6
        near 16) as well as L, after which p2 and C1 are checked again.
-     - The gain budget holds at every corner with the margin: 61.53 dB at ss_hot, reached with a
-       3 µm pair and an 8 µm sink (reports/opamp_sizing.md). The model's gain agrees with ngspice
-       at tt within 0.4 dB (``tests/second_simulation.rs``). The ac bench is not written yet.
+     - The gain budget holds at every corner with the margin: 61.89 dB at ss_hot
+       (reports/opamp_sizing.md). The ac bench on the whole op-amp gives 62.1 dB to 66.4 dB over
+       the corners, within 0.3 dB of the model (signoff run, reports/opamp_model_bench.md).
    * - R7
      - high
      - The locked pending list copied as it stands fails CI at the first landing, because a row
        under which nothing fails is itself a failure.
      - signoff/pending is narrowed at every landing to rows with something failing under them,
-       plus the unbuilt rows. The rows for the op-amp's drc, lvs, pex and lef and for its faults
-       were dropped here, since the op-amp has no layout and no fault entry yet.
+       plus the unbuilt rows. The rows for the op-amp's drc, lvs, pex and lef are dropped while the
+       op-amp has no layout, and those of its faults while each is either caught or not built.
      - ``signoff run signoff/opamp.toml`` in CI, which fails on a row with nothing under it.
    * - R8
      - high
@@ -104,10 +113,99 @@ the finding stays open until it does.
        while they stand.
      - Not applicable.
 
-Cases from the second review
-----------------------------
+Second review of the plan (R11 to R13)
+--------------------------------------
 
-A second reading of the plan raised three cases. Each is kept here with what covers it.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R11
+     - high
+     - stage2_width_halved escapes at Rc = 5/gm6: halving M6 and M7 leaves Rc at 2.5/gm6 and
+       halves C1, so the reviewer's core kept 62.8° to 63.2° and 20.2 to 23.8 MHz.
+     - Sizing predicts and prints the UGF and phase margin under both planted faults at every
+       corner, and picks Rc inside 3/gm6 to 5/gm6 by the design's own PM and UGF margins. A fault
+       that the design does not fail stands under opamp:faults:NAME with its figures.
+     - The fault columns of reports/opamp_sizing.md (``tests/sizing_faults.rs`` holds them to
+       models built by hand). Rc = 5/gm6 is kept for its 13.1 % margin on the worst-corner phase
+       margin, against 11.5 % at 4/gm6; 3/gm6 misses the gain budget. The model predicts the
+       halved design at 56.4° to 65.9°, and the fault entry is caught in the signoff run at
+       56.1° to 65.3° (below 60° at four corners), so no opamp:faults row is needed.
+   * - R12
+     - high
+     - The PSRR aim conflicts with the phase margin: 31 dB at 1 MHz needs gm1/(2π·Cc) of
+       35.5 MHz at every corner, and at Cc of 0.3 to 0.4 pF the mirror pole and the Rc·C1 pole
+       cost more phase than gm6 gives back; shorter PMOS devices cost the gain. The sizing's
+       PSRR model read about 2 dB below ngspice.
+     - The PSRR aim is a stretch aim that never overrides a binding aim. The model's PSRR was
+       corrected, and three searches beyond our ranges were run for the row; its best figure
+       stands as unmet:opamp:psrr_1mhz.
+     - The psrr bench at every corner (signoff run): 27.9 dB to 29.1 dB. The model's PSRR had
+       tied M2's drain conductance to ground; with the pair's common tail it now agrees with the
+       bench within 0.1 dB at every corner (reports/opamp_model_bench.md) and with the core at tt
+       within 1 dB (``tests/second_simulation.rs``). The three attempts are below.
+   * - R13
+     - high
+     - ``unmet:`` and ``miss:`` rows failed the lock unless the locked list held them, and an escaped
+       fault's miss: row would not cover its signoff key.
+     - The locked list holds ``unmet:*`` and ``miss:*``, which the project narrows to named rows, and an
+       escaped fault stands under opamp:faults:NAME.
+     - ``signoff lock`` passes with signoff/pending holding unmet:opamp:psrr_1mhz,
+       unmet:opamp:input_noise_100khz and unmet:opamp:powerdown_current.
+       ``echpole compare`` (run by .ci/run after sign-off) fails when a model-against-bench miss
+       is not listed as miss:model_bench:CORNER:FIGURE or a listed one no longer misses; there
+       is none now.
+
+Attempts at the PSRR row
+------------------------
+
+The PSRR of the follower at 1 MHz follows 20·log10(gm1/(2π·1 MHz·Cc)), so the row needs a larger
+gm1 for the same Cc or a smaller Cc for the same gm1. The kept design meets every binding budget
+and gives 27.9 dB at ss_hot. ``make psrr-attempts`` runs three searches beyond our ranges, each
+sized by ``echpole size`` with its own margins file under build/attempts/NAME and run on the
+schematic ac, psrr and dc benches with ``signoff sim``. Each reaches the row, and each gives up
+the DC gain budget (60 dB and our 1.5 dB), so none is kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 18 18 18
+
+   * - attempt
+     - search
+     - PSRR, worst corner (model / bench)
+     - DC gain, worst corner (model / bench)
+     - PM and supply at the worst corner (bench)
+   * - cc_small
+     - Cc of 0.3 to 0.4 pF with the UGF aimed at 35.5 or 40 MHz. The design kept has Cc 0.4 pF
+       and M6 at 0.35 µm.
+     - 31.5 / 31.6 dB
+     - 59.7 / 60.5 dB at ss_hot, short of the budget by 1.8 dB in the model
+     - 65.1°, 59.4 µA
+   * - pair_strong
+     - the UGF aimed at 40 to 50 MHz for Cc of 0.4 to 0.6 pF, so gm1 is about twice the kept
+       design's. The design kept has 10 µA in each pair device.
+     - 32.2 / 32.3 dB
+     - 58.7 / 59.2 dB at ss_hot, below the row
+     - 63.9°, 68.1 µA
+   * - pmos_short
+     - the mirror and M6 at 0.25 or 0.35 µm, with the UGF aimed at 35.5 to 45 MHz
+     - 32.2 / 32.3 dB
+     - 58.8 / 58.7 dB, below the row
+     - 67.5°, 64.7 µA
+
+So the Miller variant holds 27.9 dB. The cascode-compensated variant of the next release takes Cc's
+path from VDD away.
+
+Cases from a reading of the benches' plan
+-----------------------------------------
+
+A reading of the plan's benches raised three cases. Each is kept here with what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -122,27 +220,25 @@ A second reading of the plan raised three cases. Each is kept here with what cov
        core never starts keeps VOUT near 0 V, which looks settled, so the wake row passes while
        the true wake time is far longer.
      - The bench takes the final value from the EN-high operating point at the same corner, times
-       the last entry into ±1 % of it, and fails when the run ends outside the band
+       the last entry into ±1 % of it, and prints no figure when the run ends outside the band
        (doc/benches.rst).
-     - Not run yet: the wake bench and the bias core are not built. The rule stands in the reason
-       of the pending row opamp:spec:wake_time*.
+     - ``tests/start_up.rs``: the op-amp wakes in 246 ns at tt, and with its start-up injector
+       MS3 removed it stays off and the bench prints nothing. ``tests/benches.rs`` holds the rule
+       on cells of ideal elements. The wake bench gives 210 ns to 327 ns over the corners
+       (signoff run).
    * - 2
      - No limited row sees the replica buffer fail to track at VCTRL of 0.3 V or 0.9 V. The
        mismatch bench holds VCTRL, and the wake step has no limit.
      - An own check of the dummy node minus VCTRL through UP and DN pulses at 0.3 V, 0.6 V and
        0.9 V and every corner, held to 1 % of VCTRL (doc/benches.rst).
      - Not run yet: the charge pump is not built. The rule stands in the reason of the pending
-       row chargepump:*.
+       row ``chargepump:*``.
    * - 3
      - Cc couples VDD to VOUT through M6, so the follower's PSRR at 1 MHz is about
-       20·log10(fu/1 MHz): 28.9 dB for fu of 28 MHz, under the 30 dB row.
-     - Sizing budgets the PSRR at every corner with 1 dB of margin, from a nodal model of the
-       follower with VDD driven. The binding budgets leave no design that meets it: the kept
-       sizing predicts 25.3 dB to 27.1 dB, and an ngspice run of the sized core at tt gives
-       27.9 dB at a UGF of 34.8 MHz, which shows the case holds and is worse than the estimate.
-       It stays open until the cascode compensation of the next release.
-     - ``tests/second_simulation.rs`` (PSRR of the model against ngspice within 3 dB); the miss
-       stands in the reason of the pending row unbuilt:opamp:bench:psrr.
+       20·log10(gm1/(2π·1 MHz·Cc)), under the 30 dB row.
+     - The PSRR row is a stretch row that the binding budgets leave unmet. It stays open until
+       the cascode compensation of the next release.
+     - The psrr bench (signoff run) and the attempts above; unmet:opamp:psrr_1mhz.
 
 Found while sizing
 ------------------
@@ -157,6 +253,27 @@ Found while sizing
 - The pair's drain-gate transcapacitance puts a right-half-plane zero at gm1/Cdg1, about
   100 MHz for a 4 µm pair, which cost about 10° of phase margin. The tables carry Cdg and the
   model includes the zero.
+
+Found while building the op-amp
+-------------------------------
+
+- The start-up branch's sense device MS2 must hold the start-up node low against the pull-up at
+  every corner. A first probe with MS2 of 2.5 µm left the node at 0.46 V at ff_cold, and the
+  pull-up of 0.5 µm/10 µm drew 1.2 µA to 2.2 µA. MS2 is 5 µm and the pull-up 0.5 µm/40 µm,
+  about 0.4 µA at tt.
+- The model's phase margin read 1.3° to 4.2° high against the first benches of the whole op-amp.
+  The causes were Rc's own capacitance (about 7 fF at each end of the rppd), M6's and M4's
+  drain-gate transcapacitances, and the core currents' blending across the source-bulk voltage.
+  With these in the model it reads 0.2° to 0.8° low and the UGF 2 % to 4 % high
+  (reports/opamp_model_bench.md).
+- The power-down current is 708 nA at ff_hot and 109 nA at ss_hot, over the 100 nA stretch row.
+  With EN low, the off core device Mb2 leaks 452 nA at ff_hot from the switch that holds pbias at
+  VDD, and the tail M5 158 nA through M2 from the switch on n1. Series switches at the foot of Rb
+  and of the tail would block both paths. They are not drawn, so the row stands as
+  unmet:opamp:powerdown_current.
+- The input noise at 100 kHz is 38 to 61 nV/√Hz, over the 40 nV/√Hz stretch row at four corners.
+  The thermal floor at 10 MHz is 22 to 33 nV/√Hz, 20 % to 30 % above the hand estimate of the
+  pair and mirror, and flicker noise of the pair and of the 0.5 µm mirror doubles it at 100 kHz.
 
 The reviewers found these sound: the worked-example figures, the UGF of about 28 MHz at tt and
 22 MHz at ss_hot, the tracking of gm6·Rc through the rppd bias, saturation of M6 and M7 at VOUT

@@ -1,6 +1,6 @@
 //! Cells: typed pins, device instances and the SPICE subcircuit written from them.
 
-use crate::device::{Mos, MosKind};
+use crate::device::{Cmim, Mos, MosKind, Rppd};
 use crate::geom::Layout;
 use crate::units::{format_um, Nm};
 
@@ -70,8 +70,89 @@ impl<P: PinSet> MosInstance<P> {
     }
 }
 
-/// A cell that Echpole describes, draws and writes as a subcircuit.
-pub trait Cell {
+/// An rppd resistor of the kit's three-terminal subcircuit: the two ends and the body.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ResistorInstance<P: PinSet> {
+    pub name: String,
+    pub ends: [Net<P>; 2],
+    pub body: Net<P>,
+    pub resistor: Rppd,
+}
+
+/// A cap_cmim capacitor, top plate first.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CapacitorInstance<P: PinSet> {
+    pub name: String,
+    pub top: Net<P>,
+    pub bottom: Net<P>,
+    pub capacitor: Cmim,
+}
+
+/// An instance of another cell of our own, by name, with its nets in the order of its pins.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SubcellInstance<P: PinSet> {
+    pub name: String,
+    pub cell: &'static str,
+    pub nets: Vec<Net<P>>,
+}
+
+/// One element of a cell's netlist.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Instance<P: PinSet> {
+    Mos(MosInstance<P>),
+    Resistor(ResistorInstance<P>),
+    Capacitor(CapacitorInstance<P>),
+    Subcell(SubcellInstance<P>),
+}
+
+impl<P: PinSet> From<MosInstance<P>> for Instance<P> {
+    fn from(instance: MosInstance<P>) -> Instance<P> {
+        Instance::Mos(instance)
+    }
+}
+
+impl<P: PinSet> Instance<P> {
+    pub fn name(&self) -> &str {
+        match self {
+            Instance::Mos(m) => &m.name,
+            Instance::Resistor(r) => &r.name,
+            Instance::Capacitor(c) => &c.name,
+            Instance::Subcell(x) => &x.name,
+        }
+    }
+
+    pub fn spice_line(&self) -> String {
+        match self {
+            Instance::Mos(m) => m.spice_line(),
+            Instance::Resistor(r) => format!(
+                "X{} {} {} {} {} w={}u l={}u b=0",
+                r.name,
+                r.ends[0].name(),
+                r.ends[1].name(),
+                r.body.name(),
+                Rppd::MODEL,
+                format_um(r.resistor.width()),
+                format_um(r.resistor.length())
+            ),
+            Instance::Capacitor(c) => format!(
+                "X{} {} {} {} w={}u l={}u",
+                c.name,
+                c.top.name(),
+                c.bottom.name(),
+                Cmim::MODEL,
+                format_um(c.capacitor.width()),
+                format_um(c.capacitor.length())
+            ),
+            Instance::Subcell(x) => {
+                let nets: Vec<&str> = x.nets.iter().map(|net| net.name()).collect();
+                format!("X{} {} {}", x.name, nets.join(" "), x.cell)
+            }
+        }
+    }
+}
+
+/// A cell that Echpole describes and writes as a subcircuit.
+pub trait Schematic {
     type Pin: PinSet;
 
     fn name(&self) -> &'static str;
@@ -79,9 +160,7 @@ pub trait Cell {
     /// Source file of the cell's description, named in the generated views.
     fn source(&self) -> &'static str;
 
-    fn instances(&self) -> Vec<MosInstance<Self::Pin>>;
-
-    fn layout(&self) -> Result<Layout, String>;
+    fn instances(&self) -> Vec<Instance<Self::Pin>>;
 
     /// The LVS schematic: one subcircuit with the pins in the order of the pin enum.
     fn spice(&self) -> String {
@@ -100,6 +179,11 @@ pub trait Cell {
         text.push_str(".ends\n");
         text
     }
+}
+
+/// A cell that Echpole also draws.
+pub trait Cell: Schematic {
+    fn layout(&self) -> Result<Layout, String>;
 }
 
 #[cfg(test)]

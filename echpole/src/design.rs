@@ -6,9 +6,13 @@ use std::path::Path;
 
 use serde::Deserialize;
 
-use crate::cells::{MirrorCell, PairCell};
-use crate::device::{Mos, MosKind};
-use crate::units::{ChannelLength, ChannelWidth};
+use crate::cells::{MirrorCell, OpampCell, PairCell};
+use crate::device::{Cmim, Mos, MosKind, Rppd};
+use crate::kit::Cards;
+use crate::units::{ChannelLength, ChannelWidth, Nm};
+
+/// Drawn width of Rc and Rb, which are drawn alike so that they track.
+pub const RESISTOR_WIDTH: Nm = Nm(1000);
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -25,6 +29,8 @@ pub struct SizedDevice {
 pub struct SizedPassives {
     pub cc_f: f64,
     pub rc_ohm: f64,
+    /// Rc times gm6 at tt.
+    pub rc_gm6: f64,
     pub rb_ohm: f64,
     pub core_ratio: u32,
 }
@@ -65,22 +71,54 @@ impl SizedDescription {
     }
 }
 
-/// Every cell of the op-amp that has a layout.
+/// Every cell of the op-amp.
 pub struct Design {
     pub pair: PairCell,
     pub mirror: MirrorCell,
+    pub opamp: OpampCell,
 }
 
 impl Design {
-    pub fn from_sized(sized: &SizedDescription) -> Result<Design, String> {
+    /// The cells of a sized description, the passives drawn at the kit's typical sheet
+    /// resistance and area capacitance.
+    pub fn from_sized(sized: &SizedDescription, cards: &Cards) -> Result<Design, String> {
+        let pair = PairCell::new(sized.mos("M1")?)?;
+        let mirror = MirrorCell::new(sized.mos("M3")?)?;
+        let passive = &sized.passive;
+        if passive.core_ratio == 0 {
+            return Err("the bias core's ratio is 0".to_string());
+        }
+        let core_narrow = sized.mos("Mb1")?;
+        let core_wide = sized.mos("Mb2")?;
+        if core_wide.total_width() != core_narrow.total_width() * passive.core_ratio as i64 {
+            return Err(format!(
+                "Mb2 is not {} times as wide as Mb1",
+                passive.core_ratio
+            ));
+        }
+        let sheet = cards.rppd.sheet_typ;
+        let opamp = OpampCell {
+            pair,
+            mirror,
+            tail: sized.mos("M5")?,
+            stage2: sized.mos("M6")?,
+            sink: sized.mos("M7")?,
+            core_narrow,
+            core_wide,
+            core_mirror: sized.mos("Mb3")?,
+            rc: Rppd::of_resistance(passive.rc_ohm, RESISTOR_WIDTH, sheet)?,
+            rb: Rppd::of_resistance(passive.rb_ohm, RESISTOR_WIDTH, sheet)?,
+            cc: Cmim::square_of(passive.cc_f, cards.cmim_area)?,
+        };
         Ok(Design {
-            pair: PairCell::new(sized.mos("M1")?)?,
-            mirror: MirrorCell::new(sized.mos("M3")?)?,
+            pair,
+            mirror,
+            opamp,
         })
     }
 
-    pub fn load(path: &Path) -> Result<Design, String> {
-        Design::from_sized(&SizedDescription::load(path)?)
+    pub fn load(path: &Path, cards: &Cards) -> Result<Design, String> {
+        Design::from_sized(&SizedDescription::load(path)?, cards)
     }
 }
 
@@ -104,19 +142,75 @@ length_um = 1
 fingers = 4
 current_ua = 5.0
 
+[device.M5]
+model = "sg13_lv_nmos"
+finger_width_um = 2.5
+length_um = 2
+fingers = 4
+current_ua = 10.0
+
+[device.M6]
+model = "sg13_lv_pmos"
+finger_width_um = 2.5
+length_um = 0.5
+fingers = 16
+current_ua = 20.0
+
+[device.M7]
+model = "sg13_lv_nmos"
+finger_width_um = 2.5
+length_um = 8
+fingers = 21
+current_ua = 20.0
+
+[device.Mb1]
+model = "sg13_lv_nmos"
+finger_width_um = 2.5
+length_um = 2
+fingers = 2
+current_ua = 5.0
+
+[device.Mb2]
+model = "sg13_lv_nmos"
+finger_width_um = 2.5
+length_um = 2
+fingers = 8
+current_ua = 5.0
+
+[device.Mb3]
+model = "sg13_lv_pmos"
+finger_width_um = 2.5
+length_um = 2
+fingers = 3
+current_ua = 5.0
+
 [passive]
 cc_f = 4e-13
 rc_ohm = 6000.0
+rc_gm6 = 4.0
 rb_ohm = 9000.0
 core_ratio = 4
 "#;
 
     #[test]
     fn the_cells_take_their_devices_from_the_description() {
-        let design =
-            Design::from_sized(&SizedDescription::parse(SAMPLE, "sample").unwrap()).unwrap();
+        let design = Design::from_sized(
+            &SizedDescription::parse(SAMPLE, "sample").unwrap(),
+            &crate::kit::sample_cards(),
+        )
+        .unwrap();
         assert!(design.pair.device.gate_area_um2() >= 40.0);
         assert_eq!(design.mirror.device.fingers(), 4);
+        assert_eq!(design.opamp.pair, design.pair);
+        assert!((design.opamp.rc.resistance(260.0) / 6000.0 - 1.0).abs() < 1e-3);
+        assert!((design.opamp.cc.capacitance(1.5e-15) / 4e-13 - 1.0).abs() < 1e-3);
+    }
+
+    #[test]
+    fn a_core_whose_wide_device_is_not_ratio_times_the_narrow_is_refused() {
+        let text = SAMPLE.replace("core_ratio = 4", "core_ratio = 3");
+        let sized = SizedDescription::parse(&text, "ratio").unwrap();
+        assert!(Design::from_sized(&sized, &crate::kit::sample_cards()).is_err());
     }
 
     #[test]

@@ -129,6 +129,95 @@ impl<K: MosKind> Mos<K> {
     }
 }
 
+/// End resistance of an rppd, rzspec in the kit's rppd subcircuit (resistors_mod.lib), in Ω·µm:
+/// each end adds rzspec/w.
+pub const RPPD_END_OHM_UM: f64 = 35.0;
+/// Width that the rppd's current sees beyond its drawn width: the subcircuit's weff adds 6 nm and
+/// the res_rppd card's xw 6 nm more.
+pub const RPPD_WIDTH_GROWTH: Nm = Nm(12);
+/// Sidewall capacitance of a cap_cmim per µm of perimeter, CJSW of the kit's cmim_core card.
+pub const CMIM_PERIMETER_F_UM: f64 = 40e-18;
+
+/// A straight rppd resistor of the kit, by its drawn width and length.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub struct Rppd {
+    width: Nm,
+    length: Nm,
+}
+
+impl Rppd {
+    pub const MODEL: &'static str = "rppd";
+
+    /// The rppd of `width` whose resistance at the sheet resistance `sheet` (Ω per square) is
+    /// `ohm`, its length on the grid.
+    pub fn of_resistance(ohm: f64, width: Nm, sheet: f64) -> Result<Rppd, String> {
+        let ends = 2.0 * RPPD_END_OHM_UM / width.um();
+        let squares = (ohm - ends) / sheet;
+        if !(ohm.is_finite() && squares > 1.0 && width.is_on(GRID)) {
+            return Err(format!(
+                "no rppd of {} um width gives {ohm} Ohm at {sheet} Ohm per square",
+                width.um()
+            ));
+        }
+        let length = Nm::from_um(squares * (width + RPPD_WIDTH_GROWTH).um()).floor_to(GRID);
+        Ok(Rppd { width, length })
+    }
+
+    pub fn width(&self) -> Nm {
+        self.width
+    }
+
+    pub fn length(&self) -> Nm {
+        self.length
+    }
+
+    /// Resistance at the sheet resistance `sheet`, ends included.
+    pub fn resistance(&self, sheet: f64) -> f64 {
+        sheet * self.length.um() / (self.width + RPPD_WIDTH_GROWTH).um()
+            + 2.0 * RPPD_END_OHM_UM / self.width.um()
+    }
+}
+
+/// A rectangular cap_cmim of the kit, by its drawn width and length.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub struct Cmim {
+    width: Nm,
+    length: Nm,
+}
+
+impl Cmim {
+    pub const MODEL: &'static str = "cap_cmim";
+
+    /// The square cap_cmim of `farad` at the area capacitance `area` (F per µm²), its side on
+    /// the grid.
+    pub fn square_of(farad: f64, area: f64) -> Result<Cmim, String> {
+        if !(farad.is_finite() && farad > 0.0 && area > 0.0) {
+            return Err(format!("no cap_cmim gives {farad} F at {area} F per um2"));
+        }
+        // area·s² + 4·perimeter·s = C
+        let p = 4.0 * CMIM_PERIMETER_F_UM;
+        let side = (-p + (p * p + 4.0 * area * farad).sqrt()) / (2.0 * area);
+        let side = Nm::from_um(side).ceil_to(GRID);
+        Ok(Cmim {
+            width: side,
+            length: side,
+        })
+    }
+
+    pub fn width(&self) -> Nm {
+        self.width
+    }
+
+    pub fn length(&self) -> Nm {
+        self.length
+    }
+
+    pub fn capacitance(&self, area: f64) -> f64 {
+        let (w, l) = (self.width.um(), self.length.um());
+        area * w * l + CMIM_PERIMETER_F_UM * 2.0 * (w + l)
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -167,5 +256,31 @@ mod tests {
         let l = ChannelLength::from_um(1.0);
         assert!(Mos::<LvNmos>::new(ChannelWidth::from_nm(1002), l, 1).is_err());
         assert!(Mos::<LvNmos>::new(ChannelWidth::from_nm(1000), l, 0).is_err());
+    }
+
+    #[test]
+    fn an_rppd_gives_its_resistance_back_within_a_grid_step() {
+        let r = Rppd::of_resistance(13197.0, Nm(1000), 260.0).unwrap();
+        // (13197 - 70) / 260 squares of 1.012 um: 51.09 um
+        assert!((r.length().um() - 51.09).abs() < 0.01, "{}", r.length());
+        assert!((r.resistance(260.0) / 13197.0 - 1.0).abs() < 1e-4);
+        assert!(r.resistance(234.0) < r.resistance(260.0));
+    }
+
+    #[test]
+    fn an_rppd_too_short_or_off_grid_is_refused() {
+        assert!(Rppd::of_resistance(100.0, Nm(1000), 260.0).is_err());
+        assert!(Rppd::of_resistance(f64::NAN, Nm(1000), 260.0).is_err());
+        assert!(Rppd::of_resistance(10e3, Nm(1002), 260.0).is_err());
+    }
+
+    #[test]
+    fn a_cmim_gives_its_capacitance_back() {
+        let c = Cmim::square_of(0.6e-12, 1.5e-15).unwrap();
+        // 1.5 fF/um2 * s^2 + 0.16 fF/um * s = 600 fF: s = 19.947 um
+        assert!((c.width().um() - 19.95).abs() < 0.006, "{}", c.width());
+        assert!((c.capacitance(1.5e-15) / 0.6e-12 - 1.0).abs() < 1e-3);
+        assert!(Cmim::square_of(-1e-12, 1.5e-15).is_err());
+        assert!(Cmim::square_of(1e-12, 0.0).is_err());
     }
 }

@@ -113,6 +113,29 @@ impl Cards {
     }
 }
 
+/// The cards as the kit on this machine gives them, for unit tests that need no kit.
+#[cfg(test)]
+pub(crate) fn sample_cards() -> Cards {
+    Cards {
+        nmos: MosMismatch {
+            vt_v_um: 0.0039,
+            beta_um: 0.005,
+        },
+        pmos: MosMismatch {
+            vt_v_um: 0.0022,
+            beta_um: 0.0033,
+        },
+        rppd: Rppd {
+            sheet_typ: 260.0,
+            sheet_bcs: 234.0,
+            sheet_wcs: 286.0,
+            tc1: 170e-6,
+            tc2: 0.4e-6,
+        },
+        cmim_area: 1.5e-15,
+    }
+}
+
 /// The text from the first line that starts with `marker` on.
 fn section_after<'a>(text: &'a str, marker: &str) -> Result<&'a str, String> {
     let start = text

@@ -4,7 +4,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use echpole::cell::Cell;
+use echpole::cell::{Cell, Schematic};
 use echpole::design::Design;
 
 #[derive(Parser)]
@@ -26,6 +26,12 @@ enum Command {
         /// The sized description that `echpole size` wrote
         #[arg(long, default_value = "build/sizing/opamp.toml")]
         sized: PathBuf,
+        /// The specification, which names the kit
+        #[arg(long, default_value = "signoff/opamp.limits.toml")]
+        limits: PathBuf,
+        /// One cell only, such as opamp
+        #[arg(long)]
+        only: Option<String>,
     },
     /// Sizes the op-amp from the specification, our margins and the gm/ID tables
     Size {
@@ -41,6 +47,19 @@ enum Command {
         /// Threads of the search
         #[arg(long, default_value_t = 2)]
         workers: usize,
+    },
+    /// Sets the sizing's predictions beside the benches of a sign-off run
+    Compare {
+        /// The predictions that `echpole size` wrote
+        #[arg(long, default_value = "build/sizing/opamp_corners.csv")]
+        predictions: PathBuf,
+        /// The sign-off run's folder
+        #[arg(long, default_value = "build/signoff/opamp")]
+        signoff: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        #[arg(long, default_value = "build/reports/opamp_model_bench.md")]
+        out: PathBuf,
     },
     /// Sweeps every device kind at every corner into gm/ID tables
     Sweep {
@@ -69,16 +88,25 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
     fs::write(path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
 }
 
+fn build_netlist(cell: &impl Schematic, out: &Path) -> Result<(), String> {
+    let path = out.join("netlist").join(format!("{}.spice", cell.name()));
+    write(&path, &cell.spice())?;
+    println!(
+        "{}: {} instances, {}",
+        cell.name(),
+        cell.instances().len(),
+        path.display()
+    );
+    Ok(())
+}
+
 fn build_cell(cell: &impl Cell, out: &Path) -> Result<(), String> {
     let layout = cell.layout()?;
     let gds = out.join("gds").join(format!("{}.gds", cell.name()));
     fs::create_dir_all(gds.parent().unwrap())
         .map_err(|e| format!("cannot create {}: {e}", gds.display()))?;
     layout.write_gds(&gds)?;
-    write(
-        &out.join("netlist").join(format!("{}.spice", cell.name())),
-        &cell.spice(),
-    )?;
+    build_netlist(cell, out)?;
     println!(
         "{}: {} shapes, {}",
         cell.name(),
@@ -88,10 +116,33 @@ fn build_cell(cell: &impl Cell, out: &Path) -> Result<(), String> {
     Ok(())
 }
 
-fn build(out: &Path, sized: &Path) -> Result<(), String> {
-    let design = Design::load(sized)?;
-    build_cell(&design.pair, out)?;
-    build_cell(&design.mirror, out)?;
+fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<(), String> {
+    let limits = echpole::spec::Limits::load(limits)?;
+    let cards = echpole::kit::Cards::load(&pdk_root()?, &limits.kit)?;
+    let design = Design::load(sized, &cards)?;
+    let names = [
+        design.pair.name(),
+        design.mirror.name(),
+        design.opamp.name(),
+    ];
+    if let Some(name) = only {
+        if !names.contains(&name) {
+            return Err(format!(
+                "no cell {name}; the cells are {}",
+                names.join(", ")
+            ));
+        }
+    }
+    let wanted = |name: &str| only.map_or(true, |o| o == name);
+    if wanted(design.pair.name()) {
+        build_cell(&design.pair, out)?;
+    }
+    if wanted(design.mirror.name()) {
+        build_cell(&design.mirror, out)?;
+    }
+    if wanted(design.opamp.name()) {
+        build_netlist(&design.opamp, out)?;
+    }
     Ok(())
 }
 
@@ -118,6 +169,10 @@ fn size(
         &out.join("reports").join("opamp_sizing.md"),
         &echpole::sizing::report::markdown(&inputs, &outcome),
     )?;
+    write(
+        &out.join("sizing").join("opamp_corners.csv"),
+        &echpole::sizing::report::corners_csv(&inputs, &outcome)?,
+    )?;
     for budget in outcome.budgets.iter().filter(|b| !b.met()) {
         println!(
             "size: {} does not close: {:.2} {} at {}, limit {:.2} {}",
@@ -134,7 +189,12 @@ fn size(
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
-        Command::Build { out, sized } => build(&out, &sized),
+        Command::Build {
+            out,
+            sized,
+            limits,
+            only,
+        } => build(&out, &sized, &limits, only.as_deref()),
         Command::Size {
             limits,
             margins,
@@ -142,6 +202,12 @@ fn main() -> ExitCode {
             out,
             workers,
         } => size(&limits, &margins, &tables, &out, workers),
+        Command::Compare {
+            predictions,
+            signoff,
+            pending,
+            out,
+        } => echpole::compare::run_cli(&predictions, &signoff, &pending, &out),
         Command::Sweep {
             out,
             work,

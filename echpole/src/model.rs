@@ -240,26 +240,42 @@ const MIRROR: usize = 0;
 const N1: usize = 1;
 const BRANCH: usize = 2;
 const OUT: usize = 3;
-const NODES: usize = 4;
+const TAIL: usize = 4;
+const NODES: usize = 5;
 
 /// Steps per decade of the crossover search and of the phase walk from DC.
 const STEPS_PER_DECADE: f64 = 20.0;
 
-/// The two-stage op-amp as a small-signal circuit. M4 mirrors M3 one to one, the tail is ideal and
-/// the input pair's gate capacitance is left out.
+/// The crossover in rad/s, or why the loop gain never falls through 1.
+enum Crossing {
+    At(f64),
+    Missing(String),
+}
+
+/// The two-stage op-amp as a small-signal circuit. M4 mirrors M3 one to one, the tail current is
+/// ideal and the input pair's gate capacitance is left out. The pair's sources meet at the tail
+/// node, so a drain voltage common to M1 and M2 moves the tail instead of the drain currents.
 #[derive(Copy, Clone, Debug, PartialEq)]
 pub struct TwoStage {
     // first stage
     pub gm1: Siemens,
-    /// Drain-gate transcapacitance of each pair device: its drain current is (gm1 − s·cdg1)·vgs,
-    /// a right-half-plane zero at gm1/cdg1 that a long pair brings near the UGF.
+    /// Drain-gate transcapacitance of each pair device: its gate drives the drain with
+    /// −s·cdg1·vg beside gm1·vgs, a right-half-plane zero at gm1/cdg1 that a long pair brings near
+    /// the UGF.
     pub cdg1: Farad,
+    /// M1, drain on the mirror node
+    pub gds1: Siemens,
+    /// M2, drain on n1
     pub gds2: Siemens,
     pub gds4: Siemens,
     pub gm3: Siemens,
-    /// Mirror node to ground: Cgs3 + Cgs4 and the drain capacitance there.
+    /// Drain-gate transcapacitance of M4: the mirror gate drives n1 with −s·cdg4·vg beside gm3.
+    pub cdg4: Farad,
+    /// Gate-drain overlap of M4, by which n1 moves the charge of the mirror gate.
+    pub cgd4: Farad,
+    /// Mirror node to ground: the diode M3, the gate of M4 and the drain capacitance there.
     pub cm: Farad,
-    /// n1 to ground: the gate of M6 and the drains of M2, M4.
+    /// n1 to ground: the gate of M6 and the drains of M2, M4 and MP3.
     pub c1: Farad,
 
     // second stage
@@ -272,8 +288,14 @@ pub struct TwoStage {
     // compensation
     pub cc: Farad,
     pub rc: Ohm,
-    /// Gate-drain capacitance of M6 from n1 to VOUT, beside the Cc–Rc branch.
+    /// Capacitance of Rc to VSS at each of its ends, n1 and the node before Cc.
+    pub crc: Farad,
+    /// Gate-drain overlap of M6, by which VOUT moves the charge of n1.
     pub cgd6: Farad,
+    /// Drain-gate transcapacitance of M6, overlap included: n1 drives VOUT with −s·cdg6·vg beside
+    /// gm6. The channel's share puts a right-half-plane zero near gm6/(cdg6 − cgd6), which costs
+    /// more than a degree at the UGF.
+    pub cdg6: Farad,
 
     // the parts of cm, c1 and c2 that return to VDD rather than VSS, for supply rejection
     pub cm_vdd: Farad,
@@ -290,7 +312,8 @@ impl TwoStage {
         output_resistance(self.gds6, self.gds7)
     }
 
-    /// Open-loop gain vout/vin at DC from the nodal model, A1·A2.
+    /// Open-loop gain vout/vin at DC from the nodal model. This is A1·A2 to within gds4/(2·gm3),
+    /// because the tail and the mirror node move a little with n1.
     pub fn dc_gain(&self) -> f64 {
         self.response(Complex::ZERO).re
     }
@@ -304,6 +327,25 @@ impl TwoStage {
 
     /// Frequency at which the loop gain first falls through 1.
     pub fn ugf(&self) -> Result<Hertz, String> {
+        match self.crossing()? {
+            Crossing::At(w) => Ok(RadPerSec(w).cyclic()),
+            Crossing::Missing(reason) => Err(reason),
+        }
+    }
+
+    /// The crossover and the phase margin there, None where the loop gain never falls through 1.
+    /// An error means that the model cannot be evaluated.
+    pub fn crossover(&self) -> Result<Option<(Hertz, Degrees)>, String> {
+        match self.crossing()? {
+            Crossing::At(w) => {
+                let (_, phase) = self.loop_gain(RadPerSec(w));
+                Ok(Some((RadPerSec(w).cyclic(), Degrees(180.0 + phase.0))))
+            }
+            Crossing::Missing(_) => Ok(None),
+        }
+    }
+
+    fn crossing(&self) -> Result<Crossing, String> {
         let dc = self.dc_gain();
         if !dc.is_finite() {
             return Err(format!(
@@ -311,19 +353,24 @@ impl TwoStage {
             ));
         }
         if dc <= 1.0 {
-            return Err(format!(
+            return Ok(Crossing::Missing(format!(
                 "the DC loop gain {dc:.3} does not exceed 1, so there is no crossover"
-            ));
+            )));
         }
 
         let limit = CROSSOVER_LIMIT.angular().0;
         let step = 10f64.powf(1.0 / STEPS_PER_DECADE);
         let mut below = self.start_frequency();
         let gain_start = self.magnitude(below);
-        if gain_start.is_nan() || gain_start <= 1.0 {
+        if gain_start.is_nan() {
             return Err(format!(
-                "the loop gain is already {gain_start:.3} at {below:.3e} rad/s"
+                "the model cannot be evaluated at {below:.3e} rad/s"
             ));
+        }
+        if gain_start <= 1.0 {
+            return Ok(Crossing::Missing(format!(
+                "the loop gain is already {gain_start:.3} at {below:.3e} rad/s"
+            )));
         }
 
         // bracket
@@ -332,9 +379,9 @@ impl TwoStage {
             above *= step;
             if above > limit {
                 let limit_ghz = CROSSOVER_LIMIT.0 / 1e9;
-                return Err(format!(
+                return Ok(Crossing::Missing(format!(
                     "the loop gain does not fall through 1 below {limit_ghz} GHz"
-                ));
+                )));
             }
             let gain = self.magnitude(above);
             if !gain.is_finite() {
@@ -360,7 +407,7 @@ impl TwoStage {
                 break;
             }
         }
-        Ok(RadPerSec((below * above).sqrt()).cyclic())
+        Ok(Crossing::At((below * above).sqrt()))
     }
 
     /// 180° plus the loop phase at the crossover.
@@ -378,15 +425,18 @@ impl TwoStage {
     /// Supply rejection of the unity-gain follower at f in dB, |vdd/vout|, by nodal analysis with
     /// the output fed back to VINN. The PMOS devices M3, M4 and M6 have their sources on VDD, so a
     /// supply signal drives their drains through gm and gds and through the capacitances that
-    /// return to VDD; M6 then makes n1 follow VDD, and Cc carries that to VOUT. Well below the
-    /// UGF this comes to about 20·log10(fu/f).
+    /// return to VDD. The mirror node and n1 both follow VDD, which the pair's common tail
+    /// rejects, and Cc carries n1's swing to VOUT, so well below the UGF this comes to
+    /// 20·log10(gm1/(2π·f·Cc)).
     pub fn psrr_follower_db(&self, f: Hertz) -> f64 {
         let s = Complex::new(0.0, f.angular().0);
         let mut y = self.admittance(s);
-        // closed loop: VINN is VOUT, so the pair's currents follow VOUT
-        let half = (Complex::real(self.gm1.0) - s * self.cdg1.0) * 0.5;
-        y[MIRROR][OUT] = y[MIRROR][OUT] + half;
-        y[N1][OUT] = y[N1][OUT] - half;
+
+        // closed loop: M1's gate is VOUT, M2's gate stays at VINP
+        y[MIRROR][OUT] = y[MIRROR][OUT] + Complex::real(self.gm1.0) - s * self.cdg1.0;
+        y[TAIL][OUT] = y[TAIL][OUT] - Complex::real(self.gm1.0);
+
+        // VDD on the PMOS sources and wells
         let mut j = [Complex::ZERO; NODES];
         j[MIRROR] = Complex::real(self.gm3.0) + s * self.cm_vdd.0;
         j[N1] = Complex::real((self.gm3 + self.gds4).0) + s * self.c1_vdd.0;
@@ -405,11 +455,22 @@ impl TwoStage {
         // mirror node: diode M3 and Cm
         y[MIRROR][MIRROR] = Complex::real(self.gm3.0) + capacitor(self.cm);
 
-        // n1: output conductance and C1
-        y[N1][N1] = Complex::real((self.gds2 + self.gds4).0) + capacitor(self.c1);
+        // n1: M4's output conductance and C1
+        y[N1][N1] = Complex::real(self.gds4.0) + capacitor(self.c1);
 
-        // M4 drain current out of n1
-        y[N1][MIRROR] = Complex::real(self.gm3.0);
+        // M4: its gate on the mirror node, its drain on n1
+        y[N1][MIRROR] = Complex::real(self.gm3.0) - capacitor(self.cdg4);
+        y[MIRROR][N1] = -capacitor(self.cgd4);
+
+        // pair: drain current gm1·(vg − vtail) + gds·(vdrain − vtail), the gate driven from outside
+        for (drain, gds) in [(MIRROR, self.gds1), (N1, self.gds2)] {
+            let conductance = Complex::real(gds.0);
+            let through = Complex::real((self.gm1 + gds).0);
+            y[drain][drain] = y[drain][drain] + conductance;
+            y[drain][TAIL] = y[drain][TAIL] - through;
+            y[TAIL][TAIL] = y[TAIL][TAIL] + through;
+            y[TAIL][drain] = y[TAIL][drain] - conductance;
+        }
 
         // VOUT: output conductance and C2
         y[OUT][OUT] = Complex::real((self.gds6 + self.gds7).0) + capacitor(self.c2);
@@ -417,23 +478,29 @@ impl TwoStage {
         // M6 drain current out of VOUT
         y[OUT][N1] = Complex::real(self.gm6.0);
 
-        // Cgd6
-        stamp(&mut y, N1, OUT, capacitor(self.cgd6));
+        // M6's charges between n1 and VOUT, which are not reciprocal
+        y[N1][N1] = y[N1][N1] + capacitor(self.cgd6);
+        y[N1][OUT] = y[N1][OUT] - capacitor(self.cgd6);
+        y[OUT][OUT] = y[OUT][OUT] + capacitor(self.cgd6);
+        y[OUT][N1] = y[OUT][N1] - capacitor(self.cdg6);
 
         // Cc and Rc
         if self.rc.0 == 0.0 {
             // Without Rc the branch node merges into n1, so it is left tied to ground here.
             stamp(&mut y, N1, OUT, capacitor(self.cc));
+            y[N1][N1] = y[N1][N1] + capacitor(self.crc * 2.0);
             y[BRANCH][BRANCH] = Complex::real(1.0);
         } else {
             stamp(&mut y, N1, BRANCH, Complex::real(self.rc.inverse().0));
             stamp(&mut y, BRANCH, OUT, capacitor(self.cc));
+            y[N1][N1] = y[N1][N1] + capacitor(self.crc);
+            y[BRANCH][BRANCH] = y[BRANCH][BRANCH] + capacitor(self.crc);
         }
         y
     }
 
     /// Currents injected by the pair for vin = 1 V, half on each gate. M2 (VINP) drives n1 and M1
-    /// (VINN) drives the mirror.
+    /// (VINN) drives the mirror; the gates' shares into the tail cancel.
     fn excitation(&self, s: Complex) -> [Complex; NODES] {
         let half = (Complex::real(self.gm1.0) - s * self.cdg1.0) * 0.5;
         let mut j = [Complex::ZERO; NODES];
@@ -596,9 +663,12 @@ mod tests {
         TwoStage {
             gm1: Siemens(100e-6),
             cdg1: Farad(0.0),
+            gds1: Siemens(0.5e-6),
             gds2: Siemens(0.5e-6),
             gds4: Siemens(0.5e-6),
             gm3: Siemens(100e-6),
+            cdg4: Farad(0.0),
+            cgd4: Farad(0.0),
             cm: Farad(10e-15),
             c1: Farad(20e-15),
             gm6: Siemens(1e-3),
@@ -607,7 +677,9 @@ mod tests {
             c2: Farad(1e-12),
             cc: Farad(0.5e-12),
             rc: Ohm(1e3),
+            crc: Farad(0.0),
             cgd6: Farad(0.0),
+            cdg6: Farad(0.0),
             cm_vdd: Farad(0.0),
             c1_vdd: Farad(0.0),
             c2_vdd: Farad(0.0),
@@ -619,9 +691,12 @@ mod tests {
         TwoStage {
             gm1: Siemens(100e-6),
             cdg1: Farad(0.0),
+            gds1: Siemens(0.5e-6),
             gds2: Siemens(0.5e-6),
             gds4: Siemens(0.5e-6),
             gm3: Siemens(1e-3),
+            cdg4: Farad(0.0),
+            cgd4: Farad(0.0),
             cm: Farad(1e-15),
             c1: Farad(1e-15),
             gm6: Siemens(10e-3),
@@ -630,7 +705,9 @@ mod tests {
             c2: Farad(0.1e-12),
             cc: Farad(1e-12),
             rc: Ohm(100.0),
+            crc: Farad(0.0),
             cgd6: Farad(0.0),
+            cdg6: Farad(0.0),
             cm_vdd: Farad(0.0),
             c1_vdd: Farad(0.0),
             c2_vdd: Farad(0.0),
@@ -759,14 +836,20 @@ mod tests {
     }
 
     #[test]
-    fn dc_gain_is_a1_times_a2() {
+    fn dc_gain_is_a1_times_a2_less_the_mirror_share() {
         let model = well_split();
-        let expected = total_gain(model.gm1, model.rds1(), model.gm6, model.rds2());
+        let hand = total_gain(model.gm1, model.rds1(), model.gm6, model.rds2());
+        assert!(relative_error(hand, 1e4) < 1e-12);
+
+        // M1 and M2 alike on an ideal tail: A1 = gm1/(gds2 + gds4 + gds2·gds4/(2·gm3))
+        let (gds2, gds4, gm3) = (model.gds2.0, model.gds4.0, model.gm3.0);
+        let a1 = model.gm1.0 / (gds2 + gds4 + gds2 * gds4 / (2.0 * gm3));
+        let expected = a1 * stage_gain(model.gm6, model.rds2());
         assert!(relative_error(model.dc_gain(), expected) < 1e-9);
-        assert!(relative_error(expected, 1e4) < 1e-12);
+        assert!(relative_error(model.dc_gain(), hand) < gds4 / (2.0 * gm3));
 
         let (magnitude, phase) = model.loop_gain(RadPerSec(1.0));
-        assert!(relative_error(magnitude, 1e4) < 1e-6);
+        assert!(relative_error(magnitude, model.dc_gain()) < 1e-6);
         assert!(phase.0.abs() < 0.01);
     }
 
@@ -884,6 +967,7 @@ mod tests {
         assert!(too_little_gain.dc_gain() < 1.0);
         assert!(too_little_gain.ugf().is_err());
         assert!(too_little_gain.phase_margin().is_err());
+        assert_eq!(too_little_gain.crossover(), Ok(None));
 
         let no_capacitance = TwoStage {
             cm: Farad(0.0),
@@ -895,6 +979,18 @@ mod tests {
         };
         let error = no_capacitance.ugf().unwrap_err();
         assert!(error.contains("100 GHz"), "{error}");
+        assert_eq!(no_capacitance.crossover(), Ok(None));
+    }
+
+    #[test]
+    fn a_model_that_cannot_be_evaluated_is_an_error_not_a_missing_crossover() {
+        let broken = TwoStage {
+            gm6: Siemens(f64::NAN),
+            ..well_split()
+        };
+        assert!(broken.crossover().is_err());
+        assert!(broken.ugf().is_err());
+        assert!(well_split().crossover().unwrap().is_some());
     }
 
     #[test]
@@ -906,14 +1002,124 @@ mod tests {
         };
         let fu = unity_gain_estimate(model.gm1, model.cc).cyclic();
         let at = |f: Hertz| model.psrr_follower_db(f);
-        assert!((at(fu / 100.0) - 40.0).abs() < 1.5, "{}", at(fu / 100.0));
-        assert!((at(fu / 10.0) - 20.0).abs() < 1.5, "{}", at(fu / 10.0));
+        assert!((at(fu / 100.0) - 40.0).abs() < 0.5, "{}", at(fu / 100.0));
+        assert!((at(fu / 10.0) - 20.0).abs() < 0.5, "{}", at(fu / 10.0));
         // a conductance from VDD to VOUT only lowers the rejection
         let leaky = TwoStage {
             gds6: Siemens(50e-6),
             ..model
         };
         assert!(leaky.psrr_follower_db(fu / 100.0) < at(fu / 100.0));
+    }
+
+    /// A core sized for the locked specification, at tt and rounded.
+    fn sized_core() -> TwoStage {
+        TwoStage {
+            gm1: Siemens(100e-6),
+            cdg1: Farad(94e-15),
+            gds1: Siemens(2.7e-6),
+            gds2: Siemens(2.8e-6),
+            gds4: Siemens(1.0e-6),
+            gm3: Siemens(91e-6),
+            cdg4: Farad(11e-15),
+            cgd4: Farad(4e-15),
+            cm: Farad(88e-15),
+            c1: Farad(142e-15),
+            gm6: Siemens(384e-6),
+            gds6: Siemens(2.6e-6),
+            gds7: Siemens(4.3e-6),
+            c2: Farad(1.19e-12),
+            cc: Farad(0.6e-12),
+            rc: Ohm(13.2e3),
+            crc: Farad(3.7e-15),
+            cgd6: Farad(15e-15),
+            cdg6: Farad(42e-15),
+            cm_vdd: Farad(85e-15),
+            c1_vdd: Farad(130e-15),
+            c2_vdd: Farad(7e-15),
+        }
+    }
+
+    #[test]
+    fn supply_rejection_of_the_sized_core_is_gm1_over_2_pi_f_cc() {
+        // Cgd6, the ground share of C1 and the swing of the mirror node and of M6's gate add a
+        // few tenths of a dB below the formula; a factor of 2 is 6 dB and a swapped sense 57 dB
+        let model = sized_core();
+        let f = Hertz(1e6);
+        let hand = 20.0 * (model.gm1.0 / (2.0 * std::f64::consts::PI * f.0 * model.cc.0)).log10();
+        let psrr = model.psrr_follower_db(f);
+        assert!((hand - 28.47).abs() < 0.01);
+        assert!(psrr < hand && psrr > hand - 1.0, "{psrr} against {hand}");
+    }
+
+    #[test]
+    fn the_transcapacitances_of_m4_and_m6_are_not_reciprocal() {
+        let model = sized_core();
+        let w = 2e8;
+        let y = model.admittance(Complex::new(0.0, w));
+        let close = |a: Complex, b: Complex| (a - b).norm() < 1e-12 * b.norm().max(1e-6);
+        assert!(close(
+            y[OUT][N1],
+            Complex::new(model.gm6.0, -w * model.cdg6.0)
+        ));
+        assert!(close(y[N1][OUT], Complex::new(0.0, -w * model.cgd6.0)));
+        assert!(close(
+            y[N1][MIRROR],
+            Complex::new(model.gm3.0, -w * model.cdg4.0)
+        ));
+        assert!(close(y[MIRROR][N1], Complex::new(0.0, -w * model.cgd4.0)));
+    }
+
+    #[test]
+    fn the_channel_share_of_m6_and_the_rppd_cost_phase_margin() {
+        // a right-half-plane zero at gm6/(cdg6 - cgd6) and a pole of Rc against its own
+        // capacitance each take about atan(wu/w) at the crossover
+        let model = sized_core();
+        let pm = model.phase_margin().unwrap().0;
+        let wu = model.ugf().unwrap().angular().0;
+
+        let reciprocal = TwoStage {
+            cdg6: model.cgd6,
+            ..model
+        };
+        let zero = model.gm6.0 / (model.cdg6.0 - model.cgd6.0);
+        let hand = (wu / zero).atan().to_degrees();
+        let lost = reciprocal.phase_margin().unwrap().0 - pm;
+        assert!(
+            lost > 0.5 * hand && lost < 2.0 * hand,
+            "{lost} deg against {hand} deg"
+        );
+
+        let bare = TwoStage {
+            crc: Farad(0.0),
+            ..model
+        };
+        let pole = 1.0 / (model.rc.0 * model.crc.0);
+        let hand = (wu / pole).atan().to_degrees();
+        let lost = bare.phase_margin().unwrap().0 - pm;
+        assert!(
+            lost > 0.5 * hand && lost < 2.0 * hand,
+            "{lost} deg against {hand} deg"
+        );
+    }
+
+    #[test]
+    fn the_common_tail_rejects_the_pair_drain_conductance() {
+        // both pair drains follow VDD, so equal gds1 and gds2 mostly move the tail
+        let f = Hertz(1e6);
+        let pair = |gds1: f64, gds2: f64| {
+            TwoStage {
+                gds1: Siemens(gds1),
+                gds2: Siemens(gds2),
+                ..sized_core()
+            }
+            .psrr_follower_db(f)
+        };
+        let stiff = pair(0.1e-6, 0.1e-6);
+        let both = pair(3e-6, 3e-6);
+        let one_sided = pair(0.0, 3e-6);
+        assert!((stiff - both).abs() < 0.3, "{stiff} against {both}");
+        assert!(stiff - one_sided > 1.5, "{stiff} against {one_sided}");
     }
 
     #[test]

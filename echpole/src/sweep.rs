@@ -8,7 +8,6 @@
 
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 use std::time::Instant;
@@ -44,7 +43,6 @@ const VARIABLES: [&str; 13] = [
 
 const DECK: &str = "sweep.cir";
 const OUTPUT: &str = "sweep.dat";
-const LOG: &str = "ngspice.log";
 
 /// The device's own VGS, VDS and VSB may differ from the swept values by this much.
 const BIAS_TOLERANCE_V: f64 = 1e-6;
@@ -190,45 +188,6 @@ pub fn deck(job: &Job) -> Result<String, String> {
     Ok(text)
 }
 
-/// Runs ngspice in the run folder and returns what it printed.
-fn run_ngspice(folder: &Path, pdk_root: &Path, kit: &str) -> Result<String, String> {
-    let init = pdk_root.join(kit).join("libs.tech/ngspice/.spiceinit");
-    std::fs::copy(&init, folder.join(".spiceinit"))
-        .map_err(|e| format!("cannot copy {}: {e}", init.display()))?;
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg(DECK)
-        .current_dir(folder)
-        .env("PDK_ROOT", pdk_root)
-        .env("PDK", kit)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .map_err(|e| format!("cannot start ngspice in {}: {e}", folder.display()))?;
-    let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
-    log.push_str(&String::from_utf8_lossy(&output.stderr));
-    let log_path = folder.join(LOG);
-    std::fs::write(&log_path, &log)
-        .map_err(|e| format!("cannot write {}: {e}", log_path.display()))?;
-    if !output.status.success() {
-        let tail: Vec<&str> = log
-            .lines()
-            .rev()
-            .take(5)
-            .collect::<Vec<_>>()
-            .into_iter()
-            .rev()
-            .collect();
-        return Err(format!(
-            "ngspice failed in {} ({}), see {}:\n{}",
-            folder.display(),
-            output.status,
-            log_path.display(),
-            tail.join("\n")
-        ));
-    }
-    Ok(log)
-}
-
 /// Checks that ngspice simulated at the temperature of the corner.
 fn check_temperature(log: &str, job: &Job, folder: &Path) -> Result<(), String> {
     let temperatures: Vec<f64> = log
@@ -240,7 +199,7 @@ fn check_temperature(log: &str, job: &Job, folder: &Path) -> Result<(), String> 
     if temperatures.is_empty() {
         return Err(format!(
             "{}: ngspice reported no analysis temperature",
-            folder.join(LOG).display()
+            folder.join(crate::ngspice::LOG).display()
         ));
     }
     if let Some(t) = temperatures
@@ -249,7 +208,7 @@ fn check_temperature(log: &str, job: &Job, folder: &Path) -> Result<(), String> 
     {
         return Err(format!(
             "{}: ngspice ran at {t} C, not at {} C",
-            folder.join(LOG).display(),
+            folder.join(crate::ngspice::LOG).display(),
             job.corner.temp
         ));
     }
@@ -391,13 +350,13 @@ pub fn sweep(job: &Job, kit: &str, pdk_root: &Path, folder: &Path) -> Result<Tab
     std::fs::write(&deck_path, deck(job)?)
         .map_err(|e| format!("cannot write {}: {e}", deck_path.display()))?;
 
-    let log = run_ngspice(folder, pdk_root, kit)?;
+    let log = crate::ngspice::run(folder, DECK, pdk_root, kit)?;
     check_temperature(&log, job, folder)?;
     let text = std::fs::read_to_string(&output).map_err(|e| {
         format!(
             "ngspice wrote no {} (see {}): {e}",
             output.display(),
-            folder.join(LOG).display()
+            folder.join(crate::ngspice::LOG).display()
         )
     })?;
     let origin = output.display().to_string();

@@ -1,6 +1,6 @@
 // The sizing's predictions for the kept design, set beside a schematic ngspice run of the sized
 // core at tt: gain within 3 dB, UGF within 25 %, phase margin within 8 degrees, the stages'
-// supply current within 10 % and the PSRR at 1 MHz within 3 dB, tight enough to catch a factor
+// supply current within 10 % and the PSRR at 1 MHz within 1 dB, tight enough to catch a factor
 // of 2 or a swapped sense.
 mod common;
 
@@ -9,10 +9,8 @@ use echpole::sizing::{crosscheck, search};
 #[test]
 fn the_model_agrees_with_a_schematic_simulation_at_tt() {
     let inputs = common::inputs();
-    let workers = std::thread::available_parallelism()
-        .map(|n| n.get())
-        .unwrap_or(2);
-    let outcome = search::search(&inputs, workers).unwrap();
+    // two workers, as make sizing runs, because the machine is shared
+    let outcome = search::search(&inputs, 2).unwrap();
     let tt = inputs.typical().unwrap();
     let predicted = outcome
         .evaluation
@@ -57,7 +55,7 @@ fn the_model_agrees_with_a_schematic_simulation_at_tt() {
         "supply current"
     );
     assert!(
-        (predicted.psrr_1mhz_db - simulated.psrr_1mhz_db).abs() <= 3.0,
+        (predicted.psrr_1mhz_db - simulated.psrr_1mhz_db).abs() <= 1.0,
         "PSRR"
     );
 }

@@ -1,5 +1,5 @@
 // The sizing's supply current at tt against a hand sum of the currents it was built for: two
-// core branches, the tail (twice one pair branch) and the second stage.
+// core branches, the start-up pull-up, the tail (twice one pair branch) and the second stage.
 mod common;
 
 use echpole::sizing::{evaluate, Choice};
@@ -35,9 +35,12 @@ fn supply_current_at_tt_is_the_sum_of_the_branches() {
     .unwrap();
 
     // by hand: gm1 = 2 pi 30 MHz 0.5 pF = 94.2 uS, one branch 94.2/22 = 4.28 uA, tail 8.57 uA,
-    // second stage 2.5 times the tail, 21.4 uA, and two core branches of 5 uA
+    // second stage 2.5 times the tail, 21.4 uA, two core branches of 5 uA, and the pull-up, a
+    // 0.5 um by 40 um PMOS at full VGS, of a few tenths of a uA
+    let pull_up = figures.start_up_current.0;
+    assert!(pull_up > 0.1e-6 && pull_up < 1e-6, "pull-up {pull_up:e} A");
     let branch = 94.248e-6 / 22.0;
-    let hand = 2.0 * 5e-6 + 2.0 * branch + 2.5 * 2.0 * branch;
+    let hand = 2.0 * 5e-6 + pull_up + 2.0 * branch + 2.5 * 2.0 * branch;
     let model = figures.idd.0;
     println!(
         "supply current at tt: model {:.2} uA, by hand {:.2} uA",

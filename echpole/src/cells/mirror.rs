@@ -5,7 +5,7 @@
 //! D3: the drain straps of M3 run down into its pad. Sources run up to the ring, and the drain
 //! of M4 runs on a Metal2 bus above the row.
 
-use crate::cell::{Cell, MosInstance, Net, PinSet};
+use crate::cell::{Cell, Instance, MosInstance, Net, PinSet, Schematic};
 use crate::device::{LvPmos, Mos};
 use crate::geom::{Layout, Rect};
 use crate::mosgen::{FingerRow, Place, VIA1_LANDING};
@@ -87,7 +87,7 @@ impl MirrorCell {
     }
 }
 
-impl Cell for MirrorCell {
+impl Schematic for MirrorCell {
     type Pin = MirrorPin;
 
     fn name(&self) -> &'static str {
@@ -98,7 +98,7 @@ impl Cell for MirrorCell {
         "echpole/src/cells/mirror.rs"
     }
 
-    fn instances(&self) -> Vec<MosInstance<MirrorPin>> {
+    fn instances(&self) -> Vec<Instance<MirrorPin>> {
         let vdd = Net::Pin(MirrorPin::Vdd);
         let d3 = Net::Pin(MirrorPin::D3);
         let dummy = self
@@ -111,8 +111,13 @@ impl Cell for MirrorCell {
             MosInstance::new("MD1", &dummy, vdd, vdd, vdd, vdd),
             MosInstance::new("MD2", &dummy, vdd, vdd, vdd, vdd),
         ]
+        .into_iter()
+        .map(Instance::from)
+        .collect()
     }
+}
 
+impl Cell for MirrorCell {
     fn layout(&self) -> Result<Layout, String> {
         let row = self.row();
         let w = row.finger_width;

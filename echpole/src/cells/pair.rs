@@ -6,7 +6,7 @@
 //! rows, joined from row to row by Metal3 at the right side; the gates run on two Metal2 buses
 //! between the rows. A dummy finger on its own Activ ends each row, tied to VSS.
 
-use crate::cell::{Cell, MosInstance, Net, PinSet};
+use crate::cell::{Cell, Instance, MosInstance, Net, PinSet, Schematic};
 use crate::device::{LvNmos, Mos};
 use crate::geom::{Layout, Rect};
 use crate::mosgen::{FingerRow, Place, STRAP_WIDTH, VIA1_LANDING};
@@ -141,7 +141,7 @@ fn via1(layout: &mut Layout, x: Nm, y: Nm) {
     layout.rect(Layer::Via1, Rect::centred(x, y, V1_A, V1_A));
 }
 
-impl Cell for PairCell {
+impl Schematic for PairCell {
     type Pin = PairPin;
 
     fn name(&self) -> &'static str {
@@ -152,7 +152,7 @@ impl Cell for PairCell {
         "echpole/src/cells/pair.rs"
     }
 
-    fn instances(&self) -> Vec<MosInstance<PairPin>> {
+    fn instances(&self) -> Vec<Instance<PairPin>> {
         let vss = Net::Pin(PairPin::Vss);
         let dummy = self
             .device
@@ -186,9 +186,11 @@ impl Cell for PairCell {
                 vss,
             ));
         }
-        list
+        list.into_iter().map(Instance::from).collect()
     }
+}
 
+impl Cell for PairCell {
     fn layout(&self) -> Result<Layout, String> {
         let row = self.row();
         let dummy = self.dummy();

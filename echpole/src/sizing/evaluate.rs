@@ -1,16 +1,19 @@
 //! Building a design at tt from a choice, and evaluating it at any corner.
 
+use crate::cells::opamp::{START_PULL_UP, START_SENSE, SWITCH};
 use crate::device::Polarity;
 use crate::headroom::{PairLevels, Range};
 use crate::model::TwoStage;
 use crate::spec::Corner;
-use crate::table::OperatingPoint;
+use crate::table::{OperatingPoint, Table};
 use crate::units::{db, Ampere, ChannelLength, Farad, Ohm, PerVolt, Siemens, Volt};
 
-use super::ops::{at_gm_id, at_id_w, at_vgs, diode_at_gm_id, diode_at_id_w};
+use super::ops::{at_gm_id, at_id_w, at_vgs, diode_at_gm_id, diode_at_id_w, VDS_SWEPT};
+use super::rppd::RppdCapacitance;
 use super::{Choice, Device, Inputs, Sized};
 
-/// Gate-drain overlap of M6 per metre of width, as PSP gives it for sg13_lv_pmos (cgdol).
+/// Gate-drain overlap of sg13_lv_pmos per metre of width, as PSP gives it (cgdol), for M3, M4 and
+/// M6.
 pub const OVERLAP_CAP_PER_WIDTH: f64 = 0.38e-9;
 /// Share of the pair's gate capacitance that loads VOUT in the follower: VOUT drives the gate of
 /// M1, whose source, the tail, moves by half the differential input.
@@ -18,10 +21,120 @@ pub const INPUT_SHARE: f64 = 0.5;
 /// Gain and transconductance of the core's PMOS mirror.
 const CORE_MIRROR_GM_ID: f64 = 10.0;
 const CORE_MIRROR_LENGTH_UM: f64 = 2.0;
-/// VDS of the core's wide device, about VDD less a PMOS VSG.
-const CORE_WIDE_VDS: f64 = 0.6;
 /// The frequency of the PSRR row.
-const PSRR_FREQUENCY: f64 = 1e6;
+pub const PSRR_FREQUENCY: f64 = 1e6;
+/// Rc·gm6 of rc_rhp_zero, gm6 the design's at tt.
+pub const FAULT_RC_GM6: f64 = 0.5;
+/// Width of M6 and M7 under stage2_width_halved.
+const FAULT_STAGE2_SCALE: f64 = 0.5;
+/// The wake row's band of 1 %, as the step over the error that is left.
+const SETTLING_RATIO: f64 = 100.0;
+/// Channel thermal-noise factor of the long-channel estimate.
+pub const NOISE_GAMMA: f64 = 2.0 / 3.0;
+const BOLTZMANN: f64 = 1.380_649e-23;
+const ZERO_CELSIUS: f64 = 273.15;
+
+/// The sizing faults planted in the op-amp, whose loop figures sizing predicts beside the nominal.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum Fault {
+    /// Rc cut to 0.5/gm6, which puts the zero in the right half-plane.
+    RcRhpZero,
+    /// M6 and M7 halved in width at the same gate bias, Rc unchanged in ohms: the second-stage
+    /// current, gm6, gds6, gds7 and their capacitances halve.
+    Stage2WidthHalved,
+}
+
+impl Fault {
+    pub const ALL: [Fault; 2] = [Fault::RcRhpZero, Fault::Stage2WidthHalved];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Fault::RcRhpZero => "rc_rhp_zero",
+            Fault::Stage2WidthHalved => "stage2_width_halved",
+        }
+    }
+
+    /// The fault's loop figures at one corner, None where the loop gain never falls through 1.
+    pub fn figures(self, corner: &CornerFigures) -> Option<LoopFigures> {
+        match self {
+            Fault::RcRhpZero => corner.rc_rhp_zero,
+            Fault::Stage2WidthHalved => corner.stage2_width_halved,
+        }
+    }
+}
+
+/// The crossover of a loop and its phase margin.
+#[derive(Copy, Clone, Debug, PartialEq)]
+pub struct LoopFigures {
+    pub ugf_mhz: f64,
+    pub pm_deg: f64,
+}
+
+impl LoopFigures {
+    /// The figures of a model, None without a crossover.
+    pub fn of(model: &TwoStage) -> Result<Option<LoopFigures>, String> {
+        let Some((ugf, pm)) = model.crossover()? else {
+            return Ok(None);
+        };
+        if !(ugf.0.is_finite() && pm.0.is_finite()) {
+            return Err(format!("the loop figures are {ugf} and {pm}"));
+        }
+        Ok(Some(LoopFigures {
+            ugf_mhz: ugf.0 / 1e6,
+            pm_deg: pm.0,
+        }))
+    }
+}
+
+/// The time from EN to VOUT within 1 % of its final value, as three terms in a row: the core
+/// charges nbias from VSS to its VGS, the tail's current slews VOUT through Cc from VSS to VCM,
+/// and the loop settles to 1 % at its UGF.
+#[derive(Copy, Clone, Debug, PartialEq)]
+pub struct WakeEstimate {
+    /// The gates on nbias: M5, M7, Mb1, Mb2 and MS2.
+    pub gate_capacitance: Farad,
+    pub gate_voltage: f64,
+    /// Mb4's current into nbias.
+    pub charging_current: Ampere,
+    pub slew_current: Ampere,
+    pub cc: Farad,
+    pub swing: f64,
+    pub ugf_mhz: f64,
+}
+
+impl WakeEstimate {
+    pub fn charge_s(&self) -> f64 {
+        self.gate_capacitance.0 * self.gate_voltage / self.charging_current.0
+    }
+
+    pub fn slew_s(&self) -> f64 {
+        self.cc.0 * self.swing / self.slew_current.0
+    }
+
+    pub fn settle_s(&self) -> f64 {
+        SETTLING_RATIO.ln() / (2.0 * std::f64::consts::PI * self.ugf_mhz * 1e6)
+    }
+
+    pub fn total_s(&self) -> f64 {
+        self.charge_s() + self.slew_s() + self.settle_s()
+    }
+}
+
+/// Input-referred thermal noise of the pair and the mirror, 2·4kTγ/gm1·(1 + gm3/gm1).
+#[derive(Copy, Clone, Debug, PartialEq)]
+pub struct NoiseEstimate {
+    pub gm1: Siemens,
+    pub gm3: Siemens,
+    pub kelvin: f64,
+}
+
+impl NoiseEstimate {
+    /// The density in V/√Hz.
+    pub fn density(&self) -> f64 {
+        let (gm1, gm3) = (self.gm1.0, self.gm3.0);
+        (2.0 * 4.0 * BOLTZMANN * self.kelvin * NOISE_GAMMA / gm1 * (1.0 + gm3 / gm1)).sqrt()
+    }
+}
 
 /// Resistor corner of the rppd for a supply-current check.
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
@@ -36,7 +149,8 @@ pub struct CornerFigures {
     pub corner: String,
     pub resistors: ResistorCorner,
     pub vcm: f64,
-    pub core_current: Ampere,
+    pub core: CoreSolution,
+    pub start_up_current: Ampere,
     pub tail_current: Ampere,
     pub stage2_current: Ampere,
     pub idd: Ampere,
@@ -47,9 +161,12 @@ pub struct CornerFigures {
     pub gain_db: f64,
     pub ugf_mhz: f64,
     pub pm_deg: f64,
-    /// Phase margin with Rc cut to 0.5/gm6, the planted fault.
-    pub pm_rc_fault_deg: f64,
+    /// UGF and PM under each planted fault, None without a crossover.
+    pub rc_rhp_zero: Option<LoopFigures>,
+    pub stage2_width_halved: Option<LoopFigures>,
     pub psrr_1mhz_db: f64,
+    pub wake: WakeEstimate,
+    pub noise: NoiseEstimate,
     /// (VSG6 − VSG3)/A1.
     pub offset_systematic: f64,
     pub vtail: f64,
@@ -94,7 +211,27 @@ fn length(um: f64) -> ChannelLength {
     ChannelLength::from_um(um)
 }
 
-/// The bias core: its devices, Rb, and its branch current and gate voltage at every corner.
+/// The bias core's operating point at one corner.
+#[derive(Copy, Clone, Debug, PartialEq)]
+pub struct CoreSolution {
+    /// Current of the wide branch: Mb3, Mb2 and Rb.
+    pub wide_current: f64,
+    /// Current of the diode Mb1, which Mb4 copies from Mb3 at its own, higher VDS.
+    pub narrow_current: f64,
+    /// VGS of Mb1, the gate voltage of the tail and the sink.
+    pub gate_voltage: f64,
+    pub narrow_point: OperatingPoint,
+    pub wide_point: OperatingPoint,
+}
+
+impl CoreSolution {
+    /// Both branches' current from VDD.
+    pub fn supply(&self) -> f64 {
+        self.wide_current + self.narrow_current
+    }
+}
+
+/// The bias core: its devices, Rb, and its operating point at every corner.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Core {
     pub narrow: Device,
@@ -102,12 +239,12 @@ pub struct Core {
     pub mirror: Device,
     pub ratio: u32,
     pub rb: Ohm,
-    /// (corner, resistor corner) to (branch current, gate voltage).
-    pub solutions: Vec<((String, ResistorCorner), (f64, f64))>,
+    /// (corner, resistor corner) to the core's operating point.
+    pub solutions: Vec<((String, ResistorCorner), CoreSolution)>,
 }
 
 impl Core {
-    pub fn at(&self, corner: &str, resistors: ResistorCorner) -> Result<(f64, f64), String> {
+    pub fn at(&self, corner: &str, resistors: ResistorCorner) -> Result<CoreSolution, String> {
         self.solutions
             .iter()
             .find(|((name, res), _)| name == corner && *res == resistors)
@@ -154,15 +291,16 @@ pub fn build_core(inputs: &Inputs) -> Result<Core, String> {
         1,
         Ampere(current),
     )?;
-    let rb = core_resistor(inputs, tt, &narrow, &wide, current)?;
     let mut core = Core {
         narrow,
         wide,
         mirror,
         ratio,
-        rb: Ohm(rb),
+        rb: Ohm(0.0),
         solutions: Vec::new(),
     };
+    let rb = core_resistor(inputs, tt, &core, current)?;
+    core.rb = Ohm(rb);
     let rppd = &inputs.cards.rppd;
     for corner in &inputs.limits.corners {
         for resistors in [ResistorCorner::Typical, ResistorCorner::Low] {
@@ -186,7 +324,7 @@ pub fn build(inputs: &Inputs, core: &Core, choice: &Choice) -> Result<Sized, Str
     let (vdd, vcm, cl) = (tt.vdd, tt.vcm()?.0, tt.cload()?.0);
     let n = inputs.tables.get(Polarity::N, tt)?;
     let p = inputs.tables.get(Polarity::P, tt)?;
-    let vgs_bias = core.at(&tt.name, ResistorCorner::Typical)?.1;
+    let vgs_bias = core.at(&tt.name, ResistorCorner::Typical)?.gate_voltage;
     let unit = n.finger_width_um();
 
     // mirror load, diode-connected
@@ -290,20 +428,13 @@ pub fn build(inputs: &Inputs, core: &Core, choice: &Choice) -> Result<Sized, Str
     })
 }
 
-/// Rb that gives the core its current at tt: VGS of the narrow device less VGS of the wide one
-/// (whose source sits at I·Rb) over I.
-fn core_resistor(
-    inputs: &Inputs,
-    tt: &Corner,
-    narrow: &Device,
-    wide: &Device,
-    current: f64,
-) -> Result<f64, String> {
-    let n = inputs.tables.get(Polarity::N, tt)?;
+/// Rb that gives the core's wide branch its current at tt: VGS of the narrow device less VGS of
+/// the wide one (whose source sits at I·Rb) over I.
+fn core_resistor(inputs: &Inputs, tt: &Corner, core: &Core, current: f64) -> Result<f64, String> {
     let mut rb = 0.05 / current;
     for _ in 0..30 {
-        let (vgs_narrow, vgs_wide) = core_gate_voltages(n, narrow, wide, current, rb)?;
-        rb = (vgs_narrow - vgs_wide) / current;
+        let branches = core_branches(inputs, tt, core, current, rb)?;
+        rb = (branches.narrow_vgs - branches.wide_vgs) / current;
         if rb <= 0.0 {
             return Err(
                 "the bias core's wide device needs more VGS than the narrow one: no Rb".to_string(),
@@ -313,42 +444,71 @@ fn core_resistor(
     Ok(rb)
 }
 
-/// VGS of the core's diode-connected narrow device and of its wide device, whose source sits at
-/// I·Rb, at a branch current.
-fn core_gate_voltages(
-    n: &crate::table::Table,
-    narrow: &Device,
-    wide: &Device,
-    current: f64,
-    rb: f64,
-) -> Result<(f64, f64), String> {
-    let vgs_narrow = diode_at_id_w(n, narrow.length, 0.0, current / narrow.width_m())?
-        .vgs
-        .0;
-    let vgs_wide = at_id_w(
-        n,
-        wide.length,
-        CORE_WIDE_VDS,
-        current * rb,
-        current / wide.width_m(),
-    )?
-    .vgs
-    .0;
-    Ok((vgs_narrow, vgs_wide))
+/// Both branches of the core at a wide-branch current.
+struct Branches {
+    narrow_current: f64,
+    narrow_vgs: f64,
+    wide_vgs: f64,
+    narrow_point: OperatingPoint,
+    wide_point: OperatingPoint,
 }
 
-/// The core's branch current and gate voltage at a corner, solved from the tables:
-/// VGS(narrow) = VGS(wide) + I·Rb.
-fn core_at(inputs: &Inputs, core: &Core, corner: &Corner, rb: f64) -> Result<(f64, f64), String> {
+/// The core's branches at a wide-branch current I and a resistance Rb. Mb2 has its source at
+/// I·Rb and its drain at VDD less Mb3's VSG. Mb4 copies Mb3's current at the VDS that Mb1's VGS
+/// leaves it, which is larger than Mb3's own, so Mb1 carries a little more than I.
+fn core_branches(
+    inputs: &Inputs,
+    corner: &Corner,
+    core: &Core,
+    current: f64,
+    rb: f64,
+) -> Result<Branches, String> {
     let n = inputs.tables.get(Polarity::N, corner)?;
-    let narrow = &core.narrow;
-    let wide = &core.wide;
-    let balance = |current: f64| -> Result<(f64, f64), String> {
-        let (vgs_narrow, vgs_wide) = core_gate_voltages(n, narrow, wide, current, rb)?;
-        Ok((vgs_narrow - vgs_wide - current * rb, vgs_narrow))
+    let p = inputs.tables.get(Polarity::P, corner)?;
+    let (narrow, wide, mirror) = (&core.narrow, &core.wide, &core.mirror);
+    let vsg3 = diode_at_id_w(p, mirror.length, 0.0, current / mirror.width_m())?
+        .vgs
+        .0;
+    let source = current * rb;
+    let wide_point = at_id_w(
+        n,
+        wide.length,
+        corner.vdd - vsg3 - source,
+        source,
+        current / wide.width_m(),
+    )?;
+
+    // Mb4 at Mb3's VSG, its drain on Mb1's gate
+    let diode_density = at_vgs(p, mirror.length, vsg3, 0.0, vsg3)?.id_w;
+    let mut narrow_current = current;
+    let mut narrow_point = None;
+    for _ in 0..4 {
+        let point = diode_at_id_w(n, narrow.length, 0.0, narrow_current / narrow.width_m())?;
+        let copy_density = at_vgs(p, mirror.length, corner.vdd - point.vgs.0, 0.0, vsg3)?.id_w;
+        narrow_current = current * copy_density / diode_density;
+        narrow_point = Some(point);
+    }
+    let narrow_point = narrow_point.expect("the loop runs");
+    Ok(Branches {
+        narrow_current,
+        narrow_vgs: narrow_point.vgs.0,
+        wide_vgs: wide_point.vgs.0,
+        narrow_point,
+        wide_point,
+    })
+}
+
+/// The core's operating point at a corner, solved from the tables: VGS(narrow) = VGS(wide) + I·Rb.
+fn core_at(inputs: &Inputs, core: &Core, corner: &Corner, rb: f64) -> Result<CoreSolution, String> {
+    let balance = |current: f64| -> Result<(f64, Branches), String> {
+        let branches = core_branches(inputs, corner, core, current, rb)?;
+        Ok((
+            branches.narrow_vgs - branches.wide_vgs - current * rb,
+            branches,
+        ))
     };
-    let nominal = narrow.current.0;
-    let (mut low, mut high) = (nominal / 4.0, nominal * 20.0);
+    let nominal = core.narrow.current.0;
+    let (mut low, mut high) = (nominal / 4.0, nominal * 4.0);
     if balance(low)?.0 <= 0.0 || balance(high)?.0 >= 0.0 {
         return Err(format!(
             "{}: the bias core has no operating point between {low:.2e} A and {high:.2e} A",
@@ -364,7 +524,14 @@ fn core_at(inputs: &Inputs, core: &Core, corner: &Corner, rb: f64) -> Result<(f6
         }
     }
     let current = (low * high).sqrt();
-    Ok((current, balance(current)?.1))
+    let (_, branches) = balance(current)?;
+    Ok(CoreSolution {
+        wide_current: current,
+        narrow_current: branches.narrow_current,
+        gate_voltage: branches.narrow_vgs,
+        narrow_point: branches.narrow_point,
+        wide_point: branches.wide_point,
+    })
 }
 
 /// Operating points of a design at one corner, which the second stage's scale leaves alone: M6
@@ -374,7 +541,9 @@ pub struct Points {
     pub corner: Corner,
     pub resistors: ResistorCorner,
     pub resistor_factor: f64,
-    pub core_current: f64,
+    pub core: CoreSolution,
+    /// Current of the start-up pull-up MS1, which flows while EN is high.
+    pub start_up_current: f64,
     pub tail_current: f64,
     pub stage2_current: f64,
     pub vtail: f64,
@@ -387,6 +556,35 @@ pub struct Points {
     pub tail: OperatingPoint,
     pub stage2: OperatingPoint,
     pub sink: OperatingPoint,
+    /// The start-up sense MS2, its gate on nbias.
+    pub start_up_sense: OperatingPoint,
+    /// The power-down switches MP3 on n1 and MP2 on the mirror gate, off.
+    pub switch_n1: OperatingPoint,
+    pub switch_mirror: OperatingPoint,
+    pub rppd: RppdCapacitance,
+}
+
+impl Points {
+    /// The whole op-amp's current from VDD with the second stage scaled: both core branches, the
+    /// start-up pull-up, the tail and the second stage.
+    pub fn supply(&self, stage2_scale: f64) -> f64 {
+        self.core.supply()
+            + self.start_up_current
+            + self.tail_current
+            + self.stage2_current * stage2_scale
+    }
+}
+
+/// Current of the start-up pull-up MS1, its gate at VSS and its drain near VSS while the core
+/// runs. It is far longer than the tables' longest device, so it is read there at VGS = VDD and
+/// scaled by the lengths, as a long channel is; the kit's device, 0.5 um wide, draws about 15 %
+/// more than this.
+fn start_up_current(p: &Table, corner: &Corner) -> Result<f64, String> {
+    let longest = *p.lengths().last().ok_or("the PMOS table has no lengths")?;
+    let pull_up = START_PULL_UP;
+    let length_um = pull_up.length_nm as f64 / 1e3;
+    let density = at_vgs(p, longest, corner.vdd, 0.0, corner.vdd)?.id_w;
+    Ok(density * pull_up.width_nm as f64 * 1e-9 * longest.um() / length_um)
 }
 
 /// Operating points of a design at one corner.
@@ -406,7 +604,8 @@ pub fn points_at(
         ResistorCorner::Low => rppd.sheet_bcs / rppd.sheet_typ,
     };
     let resistor_factor = rppd.temperature_factor(corner.temp) * sheet;
-    let (core_current, vgs_bias) = core.at(&corner.name, resistors)?;
+    let core_solution = core.at(&corner.name, resistors)?;
+    let vgs_bias = core_solution.gate_voltage;
 
     // first stage, with the tail node found by iteration
     let (pair, mirror, tail) = (&sized.pair, &sized.mirror, &sized.tail);
@@ -457,11 +656,26 @@ pub fn points_at(
         branch / pair.width_m(),
     )?;
 
+    // MS2 pulls the start-up node to VSS, below the tables' VDS, and is read at their edge
+    let start_up_sense = at_vgs(
+        n,
+        ChannelLength::from_nm(START_SENSE.length_nm),
+        VDS_SWEPT[0],
+        0.0,
+        vgs_bias,
+    )?;
+
+    // power-down switches, off with their gates on EN
+    let switch_length = ChannelLength::from_nm(SWITCH.length_nm);
+    let switch_n1 = at_vgs(p, switch_length, vsg6, 0.0, 0.0)?;
+    let switch_mirror = at_vgs(p, switch_length, vsg3, 0.0, 0.0)?;
+
     Ok(Points {
         corner: corner.clone(),
         resistors,
         resistor_factor,
-        core_current,
+        core: core_solution,
+        start_up_current: start_up_current(p, corner)?,
         tail_current,
         stage2_current,
         vtail,
@@ -474,11 +688,15 @@ pub fn points_at(
         tail: tail_point,
         stage2: stage2_point,
         sink: sink_point,
+        start_up_sense,
+        switch_n1,
+        switch_mirror,
+        rppd: inputs.rppd,
     })
 }
 
-/// The small-signal model of a design at one corner, the second stage scaled.
-fn figures_model(sized: &Sized, points: &Points, scale: f64) -> Result<TwoStage, String> {
+/// The small-signal model of a design at one corner, the second stage scaled and Rc given at tt.
+fn figures_model(sized: &Sized, points: &Points, scale: f64, rc: Ohm) -> Result<TwoStage, String> {
     let cl = points.corner.cload()?.0;
     let (pair, mirror) = (&sized.pair, &sized.mirror);
     let stage2_width = sized.stage2.width_m() * scale;
@@ -489,30 +707,52 @@ fn figures_model(sized: &Sized, points: &Points, scale: f64) -> Result<TwoStage,
         (&points.pair, &points.mirror, &points.load, &points.output);
     let (stage2_point, sink_point) = (&points.stage2, &points.sink);
     let gm1 = pair_point.gm_id.0 * branch;
+    let gds1 = pair_point.gds_id.0 * branch;
     let gds2 = out_point.gds_id.0 * branch;
     let gds4 = load_point.gds_id.0 * branch;
     let gm3 = mirror_point.gm_id.0 * branch;
     let gm6 = stage2_point.gm_id.0 * stage2_current;
     let gds6 = stage2_point.gds_id.0 * stage2_current;
     let gds7 = sink_point.gds_id.0 * stage2_current;
-    let cm = (mirror_point.cgg_w + load_point.cgg_w) * mirror.width_m()
-        + pair_point.cdd_w * pair.width_m()
-        + mirror_point.cdd_w * mirror.width_m();
+    let width3 = mirror.width_m();
+
+    // the mirror node: the diode M3, whose drain is its gate, M4's gate and M1's drain
+    let overlap3 = OVERLAP_CAP_PER_WIDTH * width3;
+    let diode3 = (mirror_point.cgg_w + mirror_point.cdd_w - mirror_point.cdg_w) * width3 - overlap3;
+    let gate4 = load_point.cgg_w * width3;
+    let switch_width = SWITCH.width_nm as f64 * 1e-9;
+    let switch_mirror = points.switch_mirror.cdd_w * switch_width;
+    let cm = diode3 + gate4 + pair_point.cdd_w * pair.width_m() + switch_mirror;
+
+    // n1: M6's gate, the drains of M2, M4 and MP3
     let cgd6 = OVERLAP_CAP_PER_WIDTH * stage2_width;
-    // M6's Cgg holds its gate-drain overlap, which the model places from n1 to VOUT instead
-    let c1 = stage2_point.cgg_w * stage2_width - cgd6
-        + out_point.cdd_w * pair.width_m()
-        + load_point.cdd_w * mirror.width_m();
+    let cdg6 = stage2_point.cdg_w * stage2_width;
+    // M6's Cgg and Cdd both hold its gate-drain overlap, which the model places from n1 to VOUT
+    let gate6 = stage2_point.cgg_w * stage2_width - cgd6;
+    let drain6 = stage2_point.cdd_w * stage2_width - cgd6;
+    let drain4 = load_point.cdd_w * width3;
+    let cdg4 = load_point.cdg_w * width3;
+    let switch_n1 = points.switch_n1.cdd_w * switch_width;
+    let c1 = gate6 + out_point.cdd_w * pair.width_m() + drain4 + switch_n1;
+
+    // VOUT
     let c2 = cl
-        + stage2_point.cdd_w * stage2_width
+        + drain6
         + sink_point.cdd_w * sink_width
         + INPUT_SHARE * pair_point.cgg_w * pair.width_m();
+
+    // PMOS sources and wells on VDD: a supply signal drives each node through the charges of its
+    // PMOS devices that answer to their gate and drain, with the transcapacitances' sign
+    let switch_vdd = |point: &OperatingPoint| (point.cdd_w - point.cdg_w) * switch_width;
     let model = TwoStage {
         gm1: Siemens(gm1),
         cdg1: Farad(pair_point.cdg_w * pair.width_m()),
+        gds1: Siemens(gds1),
         gds2: Siemens(gds2),
         gds4: Siemens(gds4),
         gm3: Siemens(gm3),
+        cdg4: Farad(cdg4),
+        cgd4: Farad(overlap3),
         cm: Farad(cm),
         c1: Farad(c1),
         gm6: Siemens(gm6),
@@ -520,11 +760,13 @@ fn figures_model(sized: &Sized, points: &Points, scale: f64) -> Result<TwoStage,
         gds7: Siemens(gds7),
         c2: Farad(c2),
         cc: sized.cc,
-        rc: Ohm(sized.rc.0 / scale * points.resistor_factor),
+        rc: Ohm(rc.0 * points.resistor_factor),
+        crc: points.rppd.end_capacitance(rc)?,
         cgd6: Farad(cgd6),
-        cm_vdd: Farad((mirror_point.cgg_w + load_point.cgg_w) * mirror.width_m()),
-        c1_vdd: Farad(stage2_point.cgg_w * stage2_width - cgd6),
-        c2_vdd: Farad(stage2_point.cdd_w * stage2_width),
+        cdg6: Farad(cdg6),
+        cm_vdd: Farad(diode3 + gate4 - overlap3 + switch_vdd(&points.switch_mirror)),
+        c1_vdd: Farad(gate6 + drain4 - cdg4 + switch_vdd(&points.switch_n1)),
+        c2_vdd: Farad(drain6 + cgd6 - cdg6),
     };
     Ok(model)
 }
@@ -538,18 +780,44 @@ pub fn figures(sized: &Sized, points: &Points, scale: f64) -> Result<CornerFigur
     let (pair_point, mirror_point) = (&points.pair, &points.mirror);
     let (stage2_point, sink_point, tail_point) = (&points.stage2, &points.sink, &points.tail);
 
-    let model = figures_model(sized, points, scale)?;
+    let rc = sized.rc / scale;
+    let model = figures_model(sized, points, scale, rc)?;
     let (gm1, gm6) = (model.gm1.0, model.gm6.0);
     let (gds2, gds4, gds6, gds7) = (model.gds2.0, model.gds4.0, model.gds6.0, model.gds7.0);
-    let faulted = TwoStage {
-        rc: Ohm(0.5 / (sized.gm6.0 * scale) * points.resistor_factor),
-        ..model
-    };
     let a1 = gm1 / (gds2 + gds4);
     let a2 = gm6 / (gds6 + gds7);
     let (ugf, pm) = model.ugf_and_phase_margin()?;
     let (ugf, pm) = (ugf.0, pm.0);
-    let pm_rc_fault = faulted.phase_margin()?.0;
+
+    // planted faults
+    let fault_rc = Ohm(FAULT_RC_GM6 / (sized.gm6.0 * scale));
+    let rc_rhp_zero = TwoStage {
+        rc: Ohm(fault_rc.0 * points.resistor_factor),
+        crc: points.rppd.end_capacitance(fault_rc)?,
+        ..model
+    };
+    let stage2_width_halved = figures_model(sized, points, scale * FAULT_STAGE2_SCALE, rc)?;
+
+    // wake: the gates on nbias, each at its own operating point
+    let nbias = tail_point.cgg_w * sized.tail.width_m()
+        + sink_point.cgg_w * sized.sink.width_m() * scale
+        + points.core.narrow_point.cgg_w * sized.core_narrow.width_m()
+        + points.core.wide_point.cgg_w * sized.core_wide.width_m()
+        + points.start_up_sense.cgg_w * START_SENSE.width_nm as f64 * 1e-9;
+    let wake = WakeEstimate {
+        gate_capacitance: Farad(nbias),
+        gate_voltage: points.core.gate_voltage,
+        charging_current: Ampere(points.core.narrow_current),
+        slew_current: Ampere(points.tail_current),
+        cc: sized.cc,
+        swing: vcm,
+        ugf_mhz: ugf / 1e6,
+    };
+    let noise = NoiseEstimate {
+        gm1: model.gm1,
+        gm3: model.gm3,
+        kelvin: corner.temp + ZERO_CELSIUS,
+    };
 
     // headroom
     let vdsat = |gm_id: f64| crate::headroom::vdsat_from_gm_id(PerVolt(gm_id), corner.temp);
@@ -573,10 +841,11 @@ pub fn figures(sized: &Sized, points: &Points, scale: f64) -> Result<CornerFigur
         corner: corner.name.clone(),
         resistors: points.resistors,
         vcm,
-        core_current: Ampere(points.core_current),
+        core: points.core,
+        start_up_current: Ampere(points.start_up_current),
         tail_current: Ampere(points.tail_current),
         stage2_current: Ampere(stage2_current),
-        idd: Ampere(2.0 * points.core_current + points.tail_current + stage2_current),
+        idd: Ampere(points.supply(scale)),
         gm1: Siemens(gm1),
         gm6: Siemens(gm6),
         a1,
@@ -584,8 +853,11 @@ pub fn figures(sized: &Sized, points: &Points, scale: f64) -> Result<CornerFigur
         gain_db: db(a1 * a2),
         ugf_mhz: ugf / 1e6,
         pm_deg: pm,
-        pm_rc_fault_deg: pm_rc_fault,
+        rc_rhp_zero: LoopFigures::of(&rc_rhp_zero)?,
+        stage2_width_halved: LoopFigures::of(&stage2_width_halved)?,
         psrr_1mhz_db: model.psrr_follower_db(crate::units::Hertz(PSRR_FREQUENCY)),
+        wake,
+        noise,
         offset_systematic: (points.vsg6 - points.vsg3) / a1,
         vtail: points.vtail,
         input_range,
@@ -603,7 +875,9 @@ pub fn figures(sized: &Sized, points: &Points, scale: f64) -> Result<CornerFigur
 
 /// The phase margin alone at a scale of the second stage, for the search.
 pub fn phase_margin_at(sized: &Sized, points: &Points, scale: f64) -> Result<f64, String> {
-    Ok(figures_model(sized, points, scale)?.phase_margin()?.0)
+    Ok(figures_model(sized, points, scale, sized.rc / scale)?
+        .phase_margin()?
+        .0)
 }
 
 /// Figures of a design at one corner.
@@ -718,33 +992,45 @@ pub fn evaluate(inputs: &Inputs, core: &Core, sized: &Sized) -> Result<Evaluatio
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::kit::{Cards, MosMismatch, Rppd};
 
-    /// The kit's cards as they stand on this machine.
-    fn kit_cards() -> Cards {
-        Cards {
-            nmos: MosMismatch {
-                vt_v_um: 0.0039,
-                beta_um: 0.005,
-            },
-            pmos: MosMismatch {
-                vt_v_um: 0.0022,
-                beta_um: 0.0033,
-            },
-            rppd: Rppd {
-                sheet_typ: 260.0,
-                sheet_bcs: 234.0,
-                sheet_wcs: 286.0,
-                tc1: 170e-6,
-                tc2: 0.4e-6,
-            },
-            cmim_area: 1.5e-15,
-        }
+    #[test]
+    fn the_wake_terms_are_charge_slew_and_settling() {
+        // 2.5 pF to 0.3 V at 5 uA is 150 ns, 0.5 pF through 0.6 V at 7.5 uA is 40 ns, and
+        // ln(100)/(2 pi 30 MHz) is 24.4 ns
+        let wake = WakeEstimate {
+            gate_capacitance: Farad(2.5e-12),
+            gate_voltage: 0.3,
+            charging_current: Ampere(5e-6),
+            slew_current: Ampere(7.5e-6),
+            cc: Farad(0.5e-12),
+            swing: 0.6,
+            ugf_mhz: 30.0,
+        };
+        assert!((wake.charge_s() * 1e9 - 150.0).abs() < 1e-9);
+        assert!((wake.slew_s() * 1e9 - 40.0).abs() < 1e-9);
+        assert!((wake.settle_s() * 1e9 - 24.43).abs() < 0.01);
+        assert!((wake.total_s() * 1e9 - 214.43).abs() < 0.01);
+    }
+
+    #[test]
+    fn the_thermal_noise_matches_a_hand_calculation() {
+        // 2 4kT (2/3)/100 uS at 300 K is (14.86 nV)^2, and a mirror of gm3 = gm1 doubles it
+        let pair = NoiseEstimate {
+            gm1: Siemens(100e-6),
+            gm3: Siemens(0.0),
+            kelvin: 300.0,
+        };
+        assert!((pair.density() * 1e9 - 14.86).abs() < 0.01);
+        let both = NoiseEstimate {
+            gm3: Siemens(100e-6),
+            ..pair
+        };
+        assert!((both.density() / pair.density() - 2f64.sqrt()).abs() < 1e-12);
     }
 
     #[test]
     fn the_offset_matches_a_hand_calculation() {
-        let cards = kit_cards();
+        let cards = crate::kit::sample_cards();
         // pair 60 um2: sqrt(2)*3.9/sqrt(60) = 0.712 mV; mirror 5 um2 at gm3/gm1 0.9:
         // 0.9*sqrt(2)*2.2/sqrt(5) = 1.252 mV; current factors over gm/ID 20: 0.046 and 0.104 mV
         let parts = offset_parts(&cards, 60.0, 5.0, 20.0, 0.9);
@@ -757,7 +1043,7 @@ mod tests {
 
     #[test]
     fn a_larger_area_gives_less_offset_and_a_larger_gm_ratio_more() {
-        let cards = kit_cards();
+        let cards = crate::kit::sample_cards();
         let small = offset_parts(&cards, 40.0, 5.0, 20.0, 0.9).total();
         let large = offset_parts(&cards, 80.0, 5.0, 20.0, 0.9).total();
         assert!(large < small);

@@ -80,6 +80,10 @@ impl Margins {
                 return Err(format!("search.{name} must list positive numbers"));
             }
         }
+        let rc = &self.search.rc_gm6;
+        if rc.iter().enumerate().any(|(k, v)| rc[..k].contains(v)) {
+            return Err("search.rc_gm6 must not list a value twice".to_string());
+        }
         let [first, last, step] = self.search.stage2_ratio;
         if !(first > 0.0 && last >= first && step > 0.0) {
             return Err("search.stage2_ratio must be a first, last and step that rise".to_string());
@@ -105,6 +109,7 @@ mod tests {
         let margins = Margins::parse(&committed(), "margins").unwrap();
         assert_eq!(margins.pm_window_deg, [63.0, 70.0]);
         assert_eq!(margins.bias.core_ratio, 4);
+        assert_eq!(margins.search.rc_gm6, [3.0, 4.0, 5.0]);
     }
 
     #[test]
@@ -125,6 +130,9 @@ mod tests {
             .collect::<Vec<_>>()
             .join("\n");
         assert!(Margins::parse(&emptied, "empty").is_err());
+        let repeated = text.replace("rc_gm6 = [3.0, 4.0, 5.0]", "rc_gm6 = [3.0, 4.0, 4.0]");
+        assert_ne!(repeated, text);
+        assert!(Margins::parse(&repeated, "repeated").is_err());
         assert!(Margins::load(Path::new("tests/cases/no_such_margins.toml")).is_err());
     }
 }

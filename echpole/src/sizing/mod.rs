@@ -5,14 +5,15 @@
 //! second-stage current): the first stage is sized for the UGF floor, the mirrored devices take
 //! their currents from the bias core's gate voltage, and M6 runs at M3's current density so that
 //! the stages balance. Every design is then evaluated at every corner with the bias core solved
-//! from the tables, and the search keeps the design that meets every budget with the least
-//! supply current at tt.
+//! from the tables. For each Rc the search keeps the design that meets every budget with the
+//! least supply current at tt, and then the Rc whose design has the most PM and UGF margin.
 
 pub mod crosscheck;
 pub mod evaluate;
 pub mod margins;
 pub mod ops;
 pub mod report;
+pub mod rppd;
 pub mod search;
 
 use std::collections::BTreeMap;
@@ -24,7 +25,7 @@ use crate::spec::{Corner, Limits};
 use crate::table::Table;
 use crate::units::{Ampere, ChannelLength, ChannelWidth, Farad, Ohm, Siemens};
 
-pub use evaluate::{CornerFigures, Evaluation};
+pub use evaluate::{CornerFigures, Evaluation, Fault, LoopFigures};
 pub use margins::Margins;
 
 /// One device of the op-amp as sized.
@@ -174,6 +175,7 @@ pub struct Inputs {
     pub margins: Margins,
     pub tables: Tables,
     pub cards: Cards,
+    pub rppd: rppd::RppdCapacitance,
 }
 
 impl Inputs {
@@ -186,12 +188,14 @@ impl Inputs {
         let limits = Limits::load(limits)?;
         let margins = Margins::load(margins)?;
         let cards = Cards::load(pdk_root, &limits.kit)?;
+        let rppd = rppd::RppdCapacitance::load(pdk_root, &limits.kit, cards.rppd.sheet_typ)?;
         let tables = Tables::load(tables_dir, pdk_root, &limits)?;
         Ok(Inputs {
             limits,
             margins,
             tables,
             cards,
+            rppd,
         })
     }
 
@@ -201,6 +205,37 @@ impl Inputs {
             .iter()
             .find(|corner| corner.process == "tt")
             .ok_or_else(|| "the specification has no typical corner".to_string())
+    }
+}
+
+/// The locked floors of the phase margin and the UGF, by which faults are judged and Rc is chosen.
+#[derive(Copy, Clone, Debug, PartialEq)]
+pub struct LoopLimits {
+    pub pm_deg: f64,
+    pub ugf_mhz: f64,
+}
+
+impl LoopLimits {
+    pub fn from_limits(limits: &Limits) -> Result<LoopLimits, String> {
+        let loop_limits = LoopLimits {
+            pm_deg: limits.min_of("phase_margin")?,
+            ugf_mhz: limits.min_of("unity_gain_frequency")?,
+        };
+        if !(loop_limits.pm_deg > 0.0 && loop_limits.ugf_mhz > 0.0) {
+            return Err(format!(
+                "the phase margin and UGF floors {} deg and {} MHz must be positive",
+                loop_limits.pm_deg, loop_limits.ugf_mhz
+            ));
+        }
+        Ok(loop_limits)
+    }
+
+    /// Whether loop figures fall below either floor; a loop without a crossover fails.
+    pub fn fails(&self, figures: Option<LoopFigures>) -> bool {
+        match figures {
+            Some(f) => f.pm_deg < self.pm_deg || f.ugf_mhz < self.ugf_mhz,
+            None => true,
+        }
     }
 }
 

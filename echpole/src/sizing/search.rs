@@ -3,7 +3,7 @@
 use crate::units::Siemens;
 
 use super::evaluate::{all_points, build, build_core, evaluate, phase_margin_at, Core, Evaluation};
-use super::{worst, Budget, Choice, Inputs, Sized};
+use super::{worst, Budget, Choice, Fault, Inputs, LoopFigures, LoopLimits, Sized};
 
 /// The design kept, with its figures and budgets.
 #[derive(Clone, Debug)]
@@ -15,6 +15,12 @@ pub struct Outcome {
     pub tried: usize,
     /// Choices that close every binding budget.
     pub feasible: usize,
+    /// The best design of each Rc value, in the order of the search list.
+    pub candidates: Vec<RcCandidate>,
+    /// The candidate kept.
+    pub chosen: usize,
+    /// The locked floors of the PM and the UGF.
+    pub loop_limits: LoopLimits,
 }
 
 impl Outcome {
@@ -196,6 +202,101 @@ fn better(a: &(Vec<Budget>, f64), b: &(Vec<Budget>, f64)) -> bool {
     }
 }
 
+/// The best design of one Rc value, as the choice of Rc weighs it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct RcCandidate {
+    pub rc_gm6: f64,
+    pub binding_missed: usize,
+    /// Worst-corner phase margin and UGF, None where the figure is missing.
+    pub worst_pm_deg: Option<f64>,
+    pub worst_ugf_mhz: Option<f64>,
+    pub tt_current_ua: f64,
+    /// Worst-corner loop figures under each fault, None where a corner has no crossover. They
+    /// are reported and play no part in the choice.
+    pub faults: Vec<(Fault, Option<LoopFigures>)>,
+}
+
+impl RcCandidate {
+    fn of(rc_gm6: f64, evaluation: &Evaluation, budgets: &[Budget], tt: &str) -> RcCandidate {
+        let worst_of = |figure: &dyn Fn(&super::CornerFigures) -> f64| {
+            worst(&per_corner(evaluation, figure), false).map(|(_, value)| *value)
+        };
+        let faults = Fault::ALL
+            .iter()
+            .map(|&fault| {
+                let figures: Option<Vec<LoopFigures>> = evaluation
+                    .corners
+                    .iter()
+                    .map(|c| fault.figures(c))
+                    .collect();
+                let worst_figures = figures.filter(|f| !f.is_empty()).map(|f| LoopFigures {
+                    ugf_mhz: f.iter().map(|x| x.ugf_mhz).fold(f64::INFINITY, f64::min),
+                    pm_deg: f.iter().map(|x| x.pm_deg).fold(f64::INFINITY, f64::min),
+                });
+                (fault, worst_figures)
+            })
+            .collect();
+        RcCandidate {
+            rc_gm6,
+            binding_missed: budgets.iter().filter(|b| !b.stretch && !b.met()).count(),
+            worst_pm_deg: worst_of(&|c| c.pm_deg),
+            worst_ugf_mhz: worst_of(&|c| c.ugf_mhz),
+            tt_current_ua: tt_idd(evaluation, tt) * 1e6,
+            faults,
+        }
+    }
+
+    /// The smaller of the relative margins (PM − PMmin)/PMmin and (UGF − UGFmin)/UGFmin.
+    pub fn margin(&self, limits: &LoopLimits) -> Result<f64, String> {
+        let (pm, ugf) = self.relative_margins(limits)?;
+        Ok(pm.min(ugf))
+    }
+
+    /// The relative margins of the worst-corner PM and UGF over their floors.
+    pub fn relative_margins(&self, limits: &LoopLimits) -> Result<(f64, f64), String> {
+        let figure = |value: Option<f64>, name: &str| match value {
+            Some(v) if v.is_finite() => Ok(v),
+            Some(v) => Err(format!("Rc = {}/gm6: the worst {name} is {v}", self.rc_gm6)),
+            None => Err(format!("Rc = {}/gm6: no worst {name}", self.rc_gm6)),
+        };
+        let pm = figure(self.worst_pm_deg, "phase margin")?;
+        let ugf = figure(self.worst_ugf_mhz, "UGF")?;
+        Ok((
+            (pm - limits.pm_deg) / limits.pm_deg,
+            (ugf - limits.ugf_mhz) / limits.ugf_mhz,
+        ))
+    }
+}
+
+/// The candidate whose smaller relative margin is largest, among those that miss the fewest
+/// binding budgets; the smaller Rc on equal margins. Any missing or NaN figure is an error.
+pub fn pick_rc(candidates: &[RcCandidate], limits: &LoopLimits) -> Result<usize, String> {
+    let mut margins = Vec::with_capacity(candidates.len());
+    for candidate in candidates {
+        if !(candidate.rc_gm6.is_finite() && candidate.rc_gm6 > 0.0) {
+            return Err(format!("Rc·gm6 of {} cannot be chosen", candidate.rc_gm6));
+        }
+        margins.push(candidate.margin(limits)?);
+    }
+    let mut best: Option<usize> = None;
+    for (k, candidate) in candidates.iter().enumerate() {
+        let replace = match best {
+            None => true,
+            Some(b) => {
+                let kept = &candidates[b];
+                (candidate.binding_missed, -margins[k], candidate.rc_gm6)
+                    .partial_cmp(&(kept.binding_missed, -margins[b], kept.rc_gm6))
+                    .ok_or("the Rc candidates cannot be ordered")?
+                    .is_lt()
+            }
+        };
+        if replace {
+            best = Some(k);
+        }
+    }
+    best.ok_or_else(|| "there is no Rc candidate to choose from".to_string())
+}
+
 /// Every combination of the search lists, with gm1 and the second-stage ratio left to fill.
 pub fn choices(inputs: &Inputs) -> Vec<Choice> {
     let s = &inputs.margins.search;
@@ -286,9 +387,7 @@ pub fn size_choice(
             },
         )?;
         let points = all_points(inputs, core, &sized)?;
-        let supply = |p: &super::evaluate::Points, ratio: f64| {
-            (2.0 * p.core_current + p.tail_current + p.stage2_current * ratio / first) * 1e6
-        };
+        let supply = |p: &super::evaluate::Points, ratio: f64| p.supply(ratio / first) * 1e6;
         let tt_points = points
             .0
             .iter()
@@ -330,8 +429,9 @@ pub fn size_choice(
     result.ok_or_else(|| "no design was built".to_string())
 }
 
-/// Searches every choice on `workers` threads and keeps the best design. The choices are judged
-/// in their listed order, so the outcome does not depend on the number of workers.
+/// Searches every choice on `workers` threads, keeps the best design of each Rc and then the Rc
+/// picked by `pick_rc`. The choices are judged in their listed order, so the outcome does not
+/// depend on the number of workers.
 pub fn search(inputs: &Inputs, workers: usize) -> Result<Outcome, String> {
     let core = build_core(inputs)?;
     let tt = inputs.typical()?.name.clone();
@@ -357,7 +457,9 @@ pub fn search(inputs: &Inputs, workers: usize) -> Result<Outcome, String> {
             }
         }
     });
-    let mut best: Option<(Sized, Evaluation, Vec<Budget>)> = None;
+    // the best design of each Rc value
+    let rc_values = &inputs.margins.search.rc_gm6;
+    let mut best: Vec<Option<(Sized, Evaluation, Vec<Budget>)>> = vec![None; rc_values.len()];
     let mut feasible = 0;
     let mut first_error = None;
     for result in results.into_iter().flatten() {
@@ -372,7 +474,11 @@ pub fn search(inputs: &Inputs, workers: usize) -> Result<Outcome, String> {
         if list.iter().filter(|b| !b.stretch).all(Budget::met) {
             feasible += 1;
         }
-        let replace = match &best {
+        let slot = rc_values
+            .iter()
+            .position(|&rc| rc == sized.choice.rc_gm6)
+            .ok_or_else(|| format!("Rc = {}/gm6 is not in the search", sized.choice.rc_gm6))?;
+        let replace = match &best[slot] {
             None => true,
             Some((_, best_evaluation, best_list)) => better(
                 &(list.clone(), tt_idd(&evaluation, &tt)),
@@ -380,15 +486,24 @@ pub fn search(inputs: &Inputs, workers: usize) -> Result<Outcome, String> {
             ),
         };
         if replace {
-            best = Some((sized, evaluation, list));
+            best[slot] = Some((sized, evaluation, list));
         }
     }
-    let (sized, evaluation, budgets) = best.ok_or_else(|| {
-        format!(
-            "no choice could be sized; the first error: {}",
-            first_error.unwrap_or_else(|| "none".to_string())
-        )
-    })?;
+
+    // Rc by the design's own margins
+    let limits = LoopLimits::from_limits(&inputs.limits)?;
+    let mut candidates = Vec::with_capacity(rc_values.len());
+    for (&rc_gm6, design) in rc_values.iter().zip(&best) {
+        let (_, evaluation, list) = design.as_ref().ok_or_else(|| {
+            format!(
+                "no choice at Rc = {rc_gm6}/gm6 could be sized; the first error: {}",
+                first_error.as_deref().unwrap_or("none")
+            )
+        })?;
+        candidates.push(RcCandidate::of(rc_gm6, evaluation, list, &tt));
+    }
+    let chosen = pick_rc(&candidates, &limits)?;
+    let (sized, evaluation, budgets) = best[chosen].take().ok_or("the Rc chosen has no design")?;
     Ok(Outcome {
         core,
         sized,
@@ -396,6 +511,9 @@ pub fn search(inputs: &Inputs, workers: usize) -> Result<Outcome, String> {
         budgets,
         tried: list.len(),
         feasible,
+        candidates,
+        chosen,
+        loop_limits: limits,
     })
 }
 
@@ -441,6 +559,80 @@ mod tests {
         let large = (vec![budget("a", -2.0)], 1e-6);
         assert!(better(&small, &large));
         assert!(!better(&large, &small));
+    }
+
+    const FLOORS: LoopLimits = LoopLimits {
+        pm_deg: 60.0,
+        ugf_mhz: 20.0,
+    };
+
+    fn candidate(rc_gm6: f64, pm: Option<f64>, ugf: Option<f64>) -> RcCandidate {
+        RcCandidate {
+            rc_gm6,
+            binding_missed: 0,
+            worst_pm_deg: pm,
+            worst_ugf_mhz: ugf,
+            tt_current_ua: 40.0,
+            faults: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn the_rc_with_the_larger_smaller_margin_is_kept_in_either_order() {
+        // 3/gm6: PM 10 %, UGF 40 %, so 10 %; 5/gm6: PM 15 %, UGF 12.5 %, so 12.5 %
+        let narrow = candidate(3.0, Some(66.0), Some(28.0));
+        let wide = candidate(5.0, Some(69.0), Some(22.5));
+        assert!((narrow.margin(&FLOORS).unwrap() - 0.10).abs() < 1e-12);
+        assert!((wide.margin(&FLOORS).unwrap() - 0.125).abs() < 1e-12);
+        assert_eq!(pick_rc(&[narrow.clone(), wide.clone()], &FLOORS), Ok(1));
+        assert_eq!(pick_rc(&[wide.clone(), narrow.clone()], &FLOORS), Ok(0));
+
+        // the UGF now the smaller margin of 5/gm6, 5 %, below the 10 % of 3/gm6
+        let slow = candidate(5.0, Some(69.0), Some(21.0));
+        assert_eq!(pick_rc(&[narrow.clone(), slow.clone()], &FLOORS), Ok(0));
+        assert_eq!(pick_rc(&[slow, narrow], &FLOORS), Ok(1));
+    }
+
+    #[test]
+    fn an_rc_whose_design_misses_a_binding_budget_comes_after() {
+        let short = RcCandidate {
+            binding_missed: 1,
+            ..candidate(3.0, Some(70.0), Some(30.0))
+        };
+        let closed = candidate(4.0, Some(63.0), Some(25.0));
+        assert_eq!(pick_rc(&[short.clone(), closed.clone()], &FLOORS), Ok(1));
+        assert_eq!(pick_rc(&[closed, short], &FLOORS), Ok(0));
+    }
+
+    #[test]
+    fn equal_margins_keep_the_smaller_rc() {
+        let four = candidate(4.0, Some(66.0), Some(25.0));
+        let three = candidate(3.0, Some(66.0), Some(30.0));
+        assert_eq!(four.margin(&FLOORS), three.margin(&FLOORS));
+        assert_eq!(pick_rc(&[four.clone(), three.clone()], &FLOORS), Ok(1));
+        assert_eq!(pick_rc(&[three, four], &FLOORS), Ok(0));
+    }
+
+    #[test]
+    fn a_missing_or_nan_figure_is_refused() {
+        let good = candidate(4.0, Some(66.0), Some(25.0));
+        for bad in [
+            candidate(3.0, None, Some(25.0)),
+            candidate(3.0, Some(66.0), None),
+            candidate(3.0, Some(f64::NAN), Some(25.0)),
+            candidate(3.0, Some(66.0), Some(f64::NAN)),
+            candidate(f64::NAN, Some(66.0), Some(25.0)),
+        ] {
+            assert!(
+                pick_rc(&[good.clone(), bad.clone()], &FLOORS).is_err(),
+                "{bad:?}"
+            );
+            assert!(
+                pick_rc(&[bad.clone(), good.clone()], &FLOORS).is_err(),
+                "{bad:?}"
+            );
+        }
+        assert!(pick_rc(&[], &FLOORS).is_err());
     }
 
     #[test]

@@ -1,0 +1,42 @@
+ac: follower loop gain of the op-amp, broken at VINN by Middlebrook's double injection
+* A voltage in series between VOUT and VINN, then a current into VINN, give Tv and Ti;
+* T = (Tv·Ti − 1)/(Tv + Ti + 2) holds whatever the impedances on either side of the break.
+
+VDD vdd 0 dc {vdd}
+VEN en 0 dc {vdd}
+VINP inp 0 dc {vcm}
+XDUT inp inn out en vdd 0 opamp
+CL out 0 {cload}
+VINJ inn out dc 0 ac 1
+IINJ 0 inn dc 0 ac 0
+
+.control
+set num_threads=1
+op
+ac dec 50 1 1G
+let tv = -v(out) / v(inn)
+alter @VINJ[acmag]=0
+alter @IINJ[acmag]=1
+ac dec 50 1 1G
+* The injected current splits into VINJ, toward VOUT, and into VINN. With r the part toward
+* VOUT, Ti = r/(1 - r); T is written without that division, because r is one where VINN draws
+* no current.
+let r = ac2.i(vinj)
+let loop = (ac1.tv * r - 1 + r) / ((ac1.tv + 2) * (1 - r) + r)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac gain_low find loop_db at=1
+meas ac crossover when loop_db=0
+meas ac phase_at_crossover find loop_deg when loop_db=0
+let dc_gain_db = gain_low
+let ugf_mhz = crossover / 1e6
+let pm_deg = 180 + phase_at_crossover
+echo "dc_gain_db = $&dc_gain_db"
+echo "ugf_mhz = $&ugf_mhz"
+if real(loop[0]) > 0
+  echo "pm_deg = $&pm_deg"
+else
+  echo "ac: the loop is positive feedback at low frequency, so it has no phase margin"
+end
+.endc
+.end

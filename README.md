@@ -14,11 +14,29 @@ make tables   # the gm/ID tables swept again from the kit
 
 `make` needs cargo, ngspice and the kit under `$PDK_ROOT` (default /opt/pdk). It first runs `echpole size`, which reads the locked limits (signoff/opamp.limits.toml), our design margins (sizing/margins.toml), the committed gm/ID tables (tables/) and the kit's mismatch, rppd and cap_cmim cards, and writes build/sizing/opamp.toml and build/reports/opamp_sizing.md. `echpole build` then draws the cells from that description into build/gds/CELL.gds and writes build/netlist/CELL.spice. The report and the SPICE views are also committed, under reports/ and netlist/, as generated files, and sign-off holds each committed copy to the one just built.
 
-`make test` also reruns one sweep deck against the committed table, and runs the sized two-stage core in ngspice at tt to compare its gain, UGF, phase margin, PSRR and current with the sizing's model.
+`make test` also reruns one sweep deck against the committed table, runs the sized two-stage core in ngspice at tt to compare its gain, UGF, phase margin, PSRR and current with the sizing's model, and runs the benches on the whole op-amp's schematic at every corner beside the model, holding tt to it.
 
 ## Sizing
 
-Sizing evaluates every design at every corner of the specification. It solves the constant-gm bias core from the tables at each corner, takes each mirrored current at the core's gate voltage, and reads every device's gm, gds and capacitances at its own current density and bias. A nodal small-signal model of the two stages gives the gain, UGF, phase margin and PSRR; the kit's mismatch cards give the offset. The search keeps the design that closes every binding budget (the locked rows with our margins) with the least supply current, and meets the stretch budgets where it can. The report says which budgets close and by how much.
+Sizing evaluates every design at every corner of the specification. It solves the constant-gm bias core from the tables at each corner, takes each mirrored current at the core's gate voltage, and reads every device's gm, gds and capacitances at its own current density and bias. A nodal small-signal model of the two stages, with Rc's own capacitance and the drain-gate transcapacitances, gives the gain, UGF, phase margin and PSRR; the kit's mismatch cards give the offset. For each Rc of 3/gm6, 4/gm6 and 5/gm6 the search keeps the design that closes every binding budget (the locked rows with our margins), meets the stretch budgets where it can, and then draws the least supply current. Rc is then chosen by the design's own PM and UGF margins. The report says which budgets close and by how much, and gives the UGF and phase margin with each planted sizing fault (rc_rhp_zero, stage2_width_halved) at every corner.
+
+After a sign-off run, `echpole compare` sets the sizing's predictions beside the schematic benches at every corner and writes reports/opamp_model_bench.md. .ci/run makes it again and fails when it differs from the committed copy, or when a corner that misses by more than 10 % in UGF, 5° in PM or 2 dB in gain is not listed as `miss:model_bench:CORNER:FIGURE` in signoff/pending.
+
+`make psrr-attempts` runs three searches beyond our ranges for the PSRR stretch row and their schematic benches (doc/design_review.rst).
+
+## Benches
+
+The sign-off benches are plain ngspice decks in benches/, each run by `signoff` at every corner with the cell under test instantiated by name. The op-amp runs as a unity-gain follower at vcm into cload.
+
+| bench | set-up | prints |
+| --- | --- | --- |
+| ac | follower loop broken at VINN by Middlebrook's double injection | dc_gain_db, ugf_mhz, pm_deg |
+| dc | operating point with EN high, then with EN low | idd_ua, vos_mv (VOUT − VINP), ipd_na |
+| wake | EN rises at 100 ns with VOUT at 0 V; final value from the EN-high operating point | t_settle_ns, only when VOUT ends within 1 % |
+| psrr | follower with an AC signal on VDD | psrr_1mhz_db |
+| noise | follower, input-referred noise | vn_100khz_nv, vn_10mhz_nv |
+
+`signoff sim signoff/opamp.toml BENCH --schematic` runs one bench while designing.
 
 ## Sign-off
 
@@ -36,7 +54,9 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | --- | --- | --- |
 | opamp_pair | M1, M2 as a common-centroid array (ABBA over BAAB), a dummy finger at each row end, closed ptap ring | D1, D2, G1, G2, S, VSS |
 | opamp_mirror | M3, M4 interdigitated in one n-well, a dummy finger at each end, closed ntap ring | D3, D4, VDD |
-| opamp | the whole op-amp, not laid out yet | VINP, VINN, VOUT, EN, VDD, VSS |
+| opamp | the whole op-amp: opamp_pair and opamp_mirror, the tail M5, the second stage M6 and M7, Rc (rppd) and Cc (cap_cmim) from n1 to VOUT, the constant-gm bias core with its rppd Rb and start-up branch, and the EN inverter with the power-down switches; its schematic only, not laid out yet | VINP, VINN, VOUT, EN, VDD, VSS |
+
+EN is active high. While it is low, the power-down switches pull pbias, the mirror gate and n1 to VDD and nbias to VSS, so no branch conducts and VOUT is high impedance. The start-up branch injects current from pbias into nbias while the core sits at zero current and turns off once nbias rises.
 
 ## Crates
 
@@ -50,7 +70,9 @@ GDS is written with gds21 0.2.0, the GDSII crate of the layout21 project and the
 | netlist | generated SPICE subcircuits (the LVS schematics) |
 | tables | generated gm/ID tables, one per device kind and corner |
 | sizing | our design margins and search ranges |
-| reports | the generated sizing report |
+| reports | the generated sizing report and the model against the benches |
+| benches | the sign-off benches |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests/cases | test inputs that we write |
-| doc | the design review table and the rules of benches still to be written |
+| tests/faults | the planted faults, patches that sign-off applies to a copy |
+| doc | the design review table and the rules of the benches |
