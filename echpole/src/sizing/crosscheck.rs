@@ -9,7 +9,6 @@
 
 use std::fmt::Write;
 use std::path::Path;
-use std::process::Command;
 
 use crate::spec::Corner;
 
@@ -149,15 +148,10 @@ pub fn parse_loop(text: &str) -> Result<(f64, f64, f64), String> {
 
 /// Reads a `print NAME > FILE` line, `NAME = number`.
 pub fn parse_printed(text: &str, name: &str) -> Result<f64, String> {
-    let line = text
-        .lines()
-        .find(|l| l.split('=').next().map(str::trim) == Some(name))
-        .ok_or_else(|| format!("no {name} was printed"))?;
-    line.split('=')
-        .nth(1)
-        .and_then(|v| v.trim().parse::<f64>().ok())
-        .filter(|v| v.is_finite())
-        .ok_or_else(|| format!("{name} is not a number: {line}"))
+    crate::bench::figures(text)?
+        .get(name)
+        .copied()
+        .ok_or_else(|| format!("no {name} was printed"))
 }
 
 /// Runs the deck in `folder` with the kit's .spiceinit beside it.
@@ -169,29 +163,17 @@ pub fn simulate(
 ) -> Result<Simulated, String> {
     std::fs::create_dir_all(folder)
         .map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
-    let spiceinit = pdk_root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
-    std::fs::copy(&spiceinit, folder.join(".spiceinit"))
-        .map_err(|e| format!("cannot copy {}: {e}", spiceinit.display()))?;
     std::fs::write(folder.join("core.sp"), deck(sized, corner)?)
         .map_err(|e| format!("cannot write the deck: {e}"))?;
     for name in ["ac.txt", "op.txt", "psrr.txt"] {
         let _ = std::fs::remove_file(folder.join(name));
     }
-    let output = Command::new("ngspice")
-        .args(["-b", "core.sp"])
-        .current_dir(folder)
-        .env("PDK_ROOT", pdk_root)
-        .env("PDK", "ihp-sg13g2")
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .map_err(|e| format!("cannot run ngspice: {e}"))?;
-    let log = String::from_utf8_lossy(&output.stdout).to_string()
-        + &String::from_utf8_lossy(&output.stderr);
-    let _ = std::fs::write(folder.join("core.log"), &log);
-    if !output.status.success() || log.contains("Error") {
+    let log = crate::ngspice::run(folder, "core.sp", pdk_root, "ihp-sg13g2")?;
+    if log.contains("Error") {
         return Err(format!(
-            "ngspice failed in {}; see core.log",
-            folder.display()
+            "ngspice reported an error in {}; see {}",
+            folder.display(),
+            crate::ngspice::LOG
         ));
     }
     let read = |name: &str| {
