@@ -6,8 +6,9 @@ use std::path::Path;
 
 use serde::Deserialize;
 
-use crate::cells::{MirrorCell, OpampCell, PairCell};
-use crate::device::{Cmim, Mos, MosKind, Rppd};
+use crate::cell::Schematic;
+use crate::cells::{BiasCell, CcCell, MirrorCell, OpampCell, PairCell, RcCell};
+use crate::device::{Mos, MosKind, RppdChain};
 use crate::kit::Cards;
 use crate::units::{ChannelLength, ChannelWidth, Nm};
 
@@ -75,6 +76,9 @@ impl SizedDescription {
 pub struct Design {
     pub pair: PairCell,
     pub mirror: MirrorCell,
+    pub rc: RcCell,
+    pub cc: CcCell,
+    pub bias: BiasCell,
     pub opamp: OpampCell,
 }
 
@@ -97,24 +101,49 @@ impl Design {
             ));
         }
         let sheet = cards.rppd.sheet_typ;
+        let rc = RcCell::new(RppdChain::of_resistance(
+            passive.rc_ohm,
+            RESISTOR_WIDTH,
+            sheet,
+        )?)?;
+        let cc = CcCell::of_capacitance(passive.cc_f, cards.cmim_area)?;
+        let bias = BiasCell::new(
+            core_narrow,
+            core_wide,
+            sized.mos("Mb3")?,
+            RppdChain::of_resistance(passive.rb_ohm, RESISTOR_WIDTH, sheet)?,
+        )?;
         let opamp = OpampCell {
             pair,
             mirror,
             tail: sized.mos("M5")?,
             stage2: sized.mos("M6")?,
             sink: sized.mos("M7")?,
-            core_narrow,
-            core_wide,
-            core_mirror: sized.mos("Mb3")?,
-            rc: Rppd::of_resistance(passive.rc_ohm, RESISTOR_WIDTH, sheet)?,
-            rb: Rppd::of_resistance(passive.rb_ohm, RESISTOR_WIDTH, sheet)?,
-            cc: Cmim::square_of(passive.cc_f, cards.cmim_area)?,
+            rc,
+            cc,
+            bias: bias.clone(),
         };
         Ok(Design {
             pair,
             mirror,
+            rc,
+            cc,
+            bias,
             opamp,
         })
+    }
+
+    /// Every cell's subcircuit, the op-amp last.
+    pub fn spice(&self) -> String {
+        [
+            self.pair.spice(),
+            self.mirror.spice(),
+            self.rc.spice(),
+            self.cc.spice(),
+            self.bias.spice(),
+            self.opamp.spice(),
+        ]
+        .join("\n")
     }
 
     pub fn load(path: &Path, cards: &Cards) -> Result<Design, String> {
@@ -202,8 +231,10 @@ core_ratio = 4
         assert!(design.pair.device.gate_area_um2() >= 40.0);
         assert_eq!(design.mirror.device.fingers(), 4);
         assert_eq!(design.opamp.pair, design.pair);
-        assert!((design.opamp.rc.resistance(260.0) / 6000.0 - 1.0).abs() < 1e-3);
-        assert!((design.opamp.cc.capacitance(1.5e-15) / 4e-13 - 1.0).abs() < 1e-3);
+        assert!((design.rc.chain.resistance(260.0) / 6000.0 - 1.0).abs() < 1e-3);
+        assert!((design.bias.rb.resistance(260.0) / 9000.0 - 1.0).abs() < 1e-3);
+        assert!((design.cc.capacitance(1.5e-15) / 4e-13 - 1.0).abs() < 1e-3);
+        assert_eq!(design.opamp.bias, design.bias);
     }
 
     #[test]

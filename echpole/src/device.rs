@@ -178,6 +178,42 @@ impl Rppd {
     }
 }
 
+/// Longest segment of a drawn rppd chain, which keeps Rc and Rb compact and folds them without
+/// bends.
+pub const RPPD_SEGMENT_MAX: Nm = Nm(10000);
+
+/// An rppd drawn as equal straight segments in series, joined on Metal1. Each segment carries its
+/// own two end resistances, so the segments are sized from the resistance per segment.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub struct RppdChain {
+    unit: Rppd,
+    segments: u32,
+}
+
+impl RppdChain {
+    /// The chain of `width` whose resistance at the sheet resistance `sheet` is `ohm`, with the
+    /// fewest segments no longer than RPPD_SEGMENT_MAX.
+    pub fn of_resistance(ohm: f64, width: Nm, sheet: f64) -> Result<RppdChain, String> {
+        let single = Rppd::of_resistance(ohm, width, sheet)?;
+        let segments = ((single.length().0 + RPPD_SEGMENT_MAX.0 - 1) / RPPD_SEGMENT_MAX.0).max(1) as u32;
+        let unit = Rppd::of_resistance(ohm / segments as f64, width, sheet)?;
+        Ok(RppdChain { unit, segments })
+    }
+
+    pub fn unit(&self) -> Rppd {
+        self.unit
+    }
+
+    pub fn segments(&self) -> u32 {
+        self.segments
+    }
+
+    /// Resistance at the sheet resistance `sheet`, every segment's ends included.
+    pub fn resistance(&self, sheet: f64) -> f64 {
+        self.unit.resistance(sheet) * self.segments as f64
+    }
+}
+
 /// A rectangular cap_cmim of the kit, by its drawn width and length.
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
 pub struct Cmim {
@@ -272,6 +308,17 @@ mod tests {
         assert!(Rppd::of_resistance(100.0, Nm(1000), 260.0).is_err());
         assert!(Rppd::of_resistance(f64::NAN, Nm(1000), 260.0).is_err());
         assert!(Rppd::of_resistance(10e3, Nm(1002), 260.0).is_err());
+    }
+
+    #[test]
+    fn a_chain_splits_a_long_rppd_into_equal_segments_of_the_same_total() {
+        let chain = RppdChain::of_resistance(13197.0, Nm(1000), 260.0).unwrap();
+        // 51.09 um in one piece: six segments, each with its own two ends
+        assert_eq!(chain.segments(), 6);
+        assert!(chain.unit().length() <= RPPD_SEGMENT_MAX);
+        assert!((chain.resistance(260.0) / 13197.0 - 1.0).abs() < 1e-3);
+        let short = RppdChain::of_resistance(2000.0, Nm(1000), 260.0).unwrap();
+        assert_eq!(short.segments(), 1);
     }
 
     #[test]

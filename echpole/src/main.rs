@@ -101,12 +101,12 @@ fn build_netlist(cell: &impl Schematic, out: &Path) -> Result<(), String> {
 }
 
 fn build_cell(cell: &impl Cell, out: &Path) -> Result<(), String> {
+    build_netlist(cell, out)?;
     let layout = cell.layout()?;
     let gds = out.join("gds").join(format!("{}.gds", cell.name()));
     fs::create_dir_all(gds.parent().unwrap())
         .map_err(|e| format!("cannot create {}: {e}", gds.display()))?;
     layout.write_gds(&gds)?;
-    build_netlist(cell, out)?;
     println!(
         "{}: {} shapes, {}",
         cell.name(),
@@ -123,6 +123,9 @@ fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<
     let names = [
         design.pair.name(),
         design.mirror.name(),
+        design.rc.name(),
+        design.cc.name(),
+        design.bias.name(),
         design.opamp.name(),
     ];
     if let Some(name) = only {
@@ -139,6 +142,15 @@ fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<
     }
     if wanted(design.mirror.name()) {
         build_cell(&design.mirror, out)?;
+    }
+    if wanted(design.rc.name()) {
+        build_cell(&design.rc, out)?;
+    }
+    if wanted(design.cc.name()) {
+        build_cell(&design.cc, out)?;
+    }
+    if wanted(design.bias.name()) {
+        build_cell(&design.bias, out)?;
     }
     if wanted(design.opamp.name()) {
         build_netlist(&design.opamp, out)?;

@@ -20,6 +20,17 @@ pub enum Layer {
     Metal2,
     Via2,
     Metal3,
+    Via3,
+    Metal4,
+    Via4,
+    Metal5,
+    TopVia1,
+    TopMetal1,
+    Mim,
+    Vmim,
+    SalBlock,
+    ExtBlock,
+    PolyRes,
     PrBoundary,
 }
 
@@ -32,7 +43,7 @@ pub enum Purpose {
 }
 
 impl Layer {
-    pub const ALL: [Layer; 11] = [
+    pub const ALL: [Layer; 22] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -43,6 +54,17 @@ impl Layer {
         Layer::Metal2,
         Layer::Via2,
         Layer::Metal3,
+        Layer::Via3,
+        Layer::Metal4,
+        Layer::Via4,
+        Layer::Metal5,
+        Layer::TopVia1,
+        Layer::TopMetal1,
+        Layer::Mim,
+        Layer::Vmim,
+        Layer::SalBlock,
+        Layer::ExtBlock,
+        Layer::PolyRes,
         Layer::PrBoundary,
     ];
 
@@ -59,6 +81,17 @@ impl Layer {
             Layer::Via2 => 29,
             Layer::Metal3 => 30,
             Layer::NWell => 31,
+            Layer::Via3 => 49,
+            Layer::Metal4 => 50,
+            Layer::Via4 => 66,
+            Layer::Metal5 => 67,
+            Layer::TopVia1 => 125,
+            Layer::TopMetal1 => 126,
+            Layer::Mim => 36,
+            Layer::Vmim => 129,
+            Layer::SalBlock => 28,
+            Layer::ExtBlock => 111,
+            Layer::PolyRes => 128,
             Layer::PrBoundary => 189,
         }
     }
@@ -69,19 +102,24 @@ impl Layer {
             (Layer::PrBoundary, Purpose::Drawing) => Some(4),
             (Layer::PrBoundary, _) => None,
             (_, Purpose::Drawing) => Some(0),
-            (
-                Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Activ | Layer::GatPoly,
-                Purpose::Pin,
-            ) => Some(2),
-            (Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::NWell, Purpose::Text) => {
-                Some(25)
-            }
+            (layer, Purpose::Pin) if layer.is_metal() => Some(2),
+            (Layer::Activ | Layer::GatPoly, Purpose::Pin) => Some(2),
+            (layer, Purpose::Text) if layer.is_metal() => Some(25),
+            (Layer::NWell, Purpose::Text) => Some(25),
             _ => None,
         }
     }
 
     pub fn is_metal(self) -> bool {
-        matches!(self, Layer::Metal1 | Layer::Metal2 | Layer::Metal3)
+        matches!(
+            self,
+            Layer::Metal1
+                | Layer::Metal2
+                | Layer::Metal3
+                | Layer::Metal4
+                | Layer::Metal5
+                | Layer::TopMetal1
+        )
     }
 
     /// LEF name of a routing or cut layer, as in the kit's technology LEF.
@@ -92,6 +130,12 @@ impl Layer {
             Layer::Metal2 => Some("Metal2"),
             Layer::Via2 => Some("Via2"),
             Layer::Metal3 => Some("Metal3"),
+            Layer::Via3 => Some("Via3"),
+            Layer::Metal4 => Some("Metal4"),
+            Layer::Via4 => Some("Via4"),
+            Layer::Metal5 => Some("Metal5"),
+            Layer::TopVia1 => Some("TopVia1"),
+            Layer::TopMetal1 => Some("TopMetal1"),
             _ => None,
         }
     }
@@ -186,6 +230,70 @@ pub const NW_E: Nm = Nm(240);
 /// NW.f: minimum NWell space to a substrate tie in P+Activ outside ThickGateOx.
 pub const NW_F: Nm = Nm(240);
 
+// pSD around poly resistors
+/// pSD.n: minimum pSD enclosure of p-type poly resistors.
+pub const PSD_N: Nm = Nm(180);
+
+// SalBlock and EXTBlock
+/// Sal.a: minimum SalBlock width.
+pub const SAL_A: Nm = Nm(420);
+/// Sal.b: minimum SalBlock space or notch.
+pub const SAL_B: Nm = Nm(420);
+/// Sal.c: minimum SalBlock extension over Activ or GatPoly.
+pub const SAL_C: Nm = Nm(200);
+/// Sal.d: minimum SalBlock space to unrelated Activ or GatPoly.
+pub const SAL_D: Nm = Nm(200);
+/// Sal.e: minimum SalBlock space to Cont.
+pub const SAL_E: Nm = Nm(200);
+/// EXTB.a: minimum EXTBlock width.
+pub const EXTB_A: Nm = Nm(310);
+/// EXTB.b: minimum EXTBlock space or notch.
+pub const EXTB_B: Nm = Nm(310);
+/// EXTB.c: minimum EXTBlock space to pSD.
+pub const EXTB_C: Nm = Nm(310);
+
+// Rppd
+/// Rppd.a: minimum GatPoly width of an rppd.
+pub const RPPD_A: Nm = Nm(500);
+/// Rppd.b: minimum pSD enclosure of the rppd's GatPoly.
+pub const RPPD_B: Nm = Nm(180);
+/// Rppd.c: SalBlock space to the rppd's Cont, both minimum and maximum.
+pub const RPPD_C: Nm = Nm(200);
+/// Rppd.d: minimum EXTBlock enclosure of the rppd's GatPoly.
+pub const RPPD_D: Nm = Nm(180);
+/// Rppd.e: minimum SalBlock length of an rppd.
+pub const RPPD_E: Nm = Nm(500);
+
+// Via3, Via4 and Metal3 to Metal5 follow Vn and Mn
+/// Vn.c: minimum Metaln enclosure of Vian.
+pub const VN_C: Nm = Nm(5);
+
+// TopVia1 and TopMetal1
+/// TV1.a: width of a TopVia1 (minimum and maximum).
+pub const TV1_A: Nm = Nm(420);
+/// TV1.b: minimum TopVia1 space.
+pub const TV1_B: Nm = Nm(420);
+/// TV1.c: minimum Metal5 enclosure of TopVia1.
+pub const TV1_C: Nm = Nm(100);
+/// TV1.d: minimum TopMetal1 enclosure of TopVia1.
+pub const TV1_D: Nm = Nm(420);
+/// TM1.a: minimum TopMetal1 width.
+pub const TM1_A: Nm = Nm(1640);
+/// TM1.b: minimum TopMetal1 space or notch.
+pub const TM1_B: Nm = Nm(1640);
+
+// MIM
+/// MIM.a: minimum MIM width.
+pub const MIM_A: Nm = Nm(1140);
+/// MIM.b: minimum MIM space.
+pub const MIM_B: Nm = Nm(600);
+/// MIM.c: minimum Metal5 enclosure of MIM.
+pub const MIM_C: Nm = Nm(600);
+/// MIM.d: minimum MIM enclosure of a TopVia1 (Vmim) on it.
+pub const MIM_D: Nm = Nm(360);
+/// MIM.e: minimum TopMetal1 space to MIM.
+pub const MIM_E: Nm = Nm(600);
+
 // Latch-up
 /// LU.a: maximum distance from any P+Activ in NWell to an nSD-NWell tie.
 pub const LU_A: Nm = Nm(20000);
@@ -233,6 +341,32 @@ pub const RULES: &[(&str, Nm)] = &[
     ("NW_d", NW_D),
     ("NW_e", NW_E),
     ("NW_f", NW_F),
+    ("pSD_n", PSD_N),
+    ("Sal_a", SAL_A),
+    ("Sal_b", SAL_B),
+    ("Sal_c", SAL_C),
+    ("Sal_d", SAL_D),
+    ("Sal_e", SAL_E),
+    ("EXTB_a", EXTB_A),
+    ("EXTB_b", EXTB_B),
+    ("EXTB_c", EXTB_C),
+    ("Rppd_a", RPPD_A),
+    ("Rppd_b", RPPD_B),
+    ("Rppd_c", RPPD_C),
+    ("Rppd_d", RPPD_D),
+    ("Rppd_e", RPPD_E),
+    ("Vn_c", VN_C),
+    ("TV1_a", TV1_A),
+    ("TV1_b", TV1_B),
+    ("TV1_c", TV1_C),
+    ("TV1_d", TV1_D),
+    ("TM1_a", TM1_A),
+    ("TM1_b", TM1_B),
+    ("Mim_a", MIM_A),
+    ("Mim_b", MIM_B),
+    ("Mim_c", MIM_C),
+    ("Mim_d", MIM_D),
+    ("Mim_e", MIM_E),
     ("LU_a", LU_A),
     ("LU_b", LU_B),
     ("LU_d", LU_D),

@@ -10,7 +10,6 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use echpole::bench;
-use echpole::cell::Schematic;
 use echpole::design::{Design, SizedDescription};
 use echpole::kit::Cards;
 use echpole::sizing::{report, search, CornerFigures};
@@ -189,12 +188,7 @@ fn the_model_tracks_the_benches_at_every_corner() {
         SizedDescription::parse(&report::description(&outcome), "the kept design").unwrap();
     let cards = Cards::load(&common::pdk_root(), &inputs.limits.kit).unwrap();
     let design = Design::from_sized(&description, &cards).unwrap();
-    let cells = [
-        design.pair.spice(),
-        design.mirror.spice(),
-        design.opamp.spice(),
-    ]
-    .join("\n");
+    let cells = design.spice();
 
     let corners = &inputs.limits.corners;
     let results = run_benches(corners, &cells, &inputs.limits.kit);

@@ -9,7 +9,14 @@ use echpole::spec::Limits;
 fn cells(without: Option<&str>) -> String {
     let root = common::root();
     let mut text = String::new();
-    for cell in ["opamp_pair", "opamp_mirror", "opamp"] {
+    for cell in [
+        "opamp_pair",
+        "opamp_mirror",
+        "opamp_rc",
+        "opamp_cc",
+        "opamp_bias",
+        "opamp",
+    ] {
         let path = root.join("netlist").join(format!("{cell}.spice"));
         let netlist = std::fs::read_to_string(&path)
             .unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()));

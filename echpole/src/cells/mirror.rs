@@ -18,16 +18,23 @@ pub enum MirrorPin {
     D3,
     D4,
     Vdd,
+    Vss,
 }
 
 impl PinSet for MirrorPin {
-    const ALL: &'static [MirrorPin] = &[MirrorPin::D3, MirrorPin::D4, MirrorPin::Vdd];
+    const ALL: &'static [MirrorPin] = &[
+        MirrorPin::D3,
+        MirrorPin::D4,
+        MirrorPin::Vdd,
+        MirrorPin::Vss,
+    ];
 
     fn name(self) -> &'static str {
         match self {
             MirrorPin::D3 => "D3",
             MirrorPin::D4 => "D4",
             MirrorPin::Vdd => "VDD",
+            MirrorPin::Vss => "VSS",
         }
     }
 }
@@ -37,6 +44,9 @@ const BUS_HEIGHT: Nm = crate::cells::pair::BUS_HEIGHT;
 const BUS_CLEARANCE: Nm = Nm(500);
 /// Space from the pSD of the devices to the ntap ring's Activ; above pSD.d1 and Cnt.g1.
 const RING_CLEARANCE: Nm = Nm(500);
+
+/// Space from the n-well to the substrate tie's Activ; above NW.f.
+const TIE_CLEARANCE: Nm = Nm(500);
 
 /// M3 and M4 of the op-amp with the generator's parameters.
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
@@ -164,6 +174,7 @@ impl Cell for MirrorCell {
                         Rect::centred(row.diffusion_x(i), bus_via_y, V1_A, V1_A),
                     );
                 }
+                MirrorPin::Vss => unreachable!("no diffusion of the row is on VSS"),
             }
         }
         for pad in [left_dummy, right_dummy] {
@@ -180,7 +191,13 @@ impl Cell for MirrorCell {
         cell.pin(MirrorPin::D3.name(), Layer::Metal1, gate);
         ring.draw(&mut cell);
         cell.pin(MirrorPin::Vdd.name(), Layer::Metal1, ring.metal_bottom());
-        cell.rect(Layer::NWell, ring.outer().grow(NW_E));
+        let well = ring.outer().grow(NW_E);
+        cell.rect(Layer::NWell, well);
+
+        // substrate tie around the well
+        let tie = Ring::new(Tap::Ptap, well.grow(TIE_CLEARANCE));
+        tie.draw(&mut cell);
+        cell.pin(MirrorPin::Vss.name(), Layer::Metal1, tie.metal_bottom());
         let boundary = cell.bbox().ok_or("opamp_mirror: nothing drawn")?;
         cell.rect(Layer::PrBoundary, boundary);
 
@@ -226,7 +243,7 @@ mod tests {
     #[test]
     fn m3_is_diode_connected_in_the_schematic() {
         let text = mirror().spice();
-        assert!(text.contains(".subckt opamp_mirror D3 D4 VDD\n"));
+        assert!(text.contains(".subckt opamp_mirror D3 D4 VDD VSS\n"));
         assert!(text.contains("XM3 D3 D3 VDD VDD sg13_lv_pmos w=8u l=1u ng=4\n"));
         assert!(text.contains("XM4 D4 D3 VDD VDD sg13_lv_pmos w=8u l=1u ng=4\n"));
     }
@@ -235,9 +252,13 @@ mod tests {
     fn the_well_covers_the_ring_by_nw_e() {
         let layout = mirror().layout().unwrap();
         let well = layout.drawn(Layer::NWell).next().unwrap();
+        let tie = Ring::new(Tap::Ptap, well.grow(TIE_CLEARANCE));
         for activ in layout.drawn(Layer::Activ) {
-            assert!(well.grow(-NW_E).contains(activ));
+            let in_well = well.grow(-NW_E).contains(activ);
+            let in_tie = tie.outer().contains(activ) && !well.grow(crate::tech::NW_F).overlaps(activ);
+            assert!(in_well || in_tie, "{activ:?}");
         }
+        assert!(TIE_CLEARANCE >= crate::tech::NW_F);
         assert!(layout.faults().is_empty());
     }
 }

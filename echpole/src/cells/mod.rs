@@ -1,9 +1,15 @@
 //! The op-amp's cells.
 
+pub mod bias;
+pub mod cc;
 pub mod mirror;
 pub mod opamp;
 pub mod pair;
+pub mod rc;
 
+pub use bias::{BiasCell, BiasPin};
+pub use cc::{CcCell, CcPin};
 pub use mirror::{MirrorCell, MirrorPin};
 pub use opamp::{OpampCell, OpampPin};
 pub use pair::{PairCell, PairPin};
+pub use rc::{RcCell, RcPin};

@@ -1,6 +1,6 @@
 //! Building a design at tt from a choice, and evaluating it at any corner.
 
-use crate::cells::opamp::{START_PULL_UP, START_SENSE, SWITCH};
+use crate::cells::bias::{START_PULL_UP, START_SENSE, SWITCH};
 use crate::device::Polarity;
 use crate::headroom::{PairLevels, Range};
 use crate::model::TwoStage;

@@ -5,7 +5,7 @@
 use std::path::Path;
 
 use crate::design::RESISTOR_WIDTH;
-use crate::device::Rppd;
+use crate::device::RppdChain;
 use crate::units::{Farad, Ohm};
 
 /// The rppd's capacitance parameters from the kit's resistors_mod.lib.
@@ -53,13 +53,15 @@ impl RppdCapacitance {
     }
 
     /// Capacitance at each end of an rppd of `resistance` at the typical sheet, drawn as Echpole
-    /// draws Rc and Rb.
+    /// draws Rc and Rb: a chain of segments, whose capacitance is split evenly between the ends.
     pub fn end_capacitance(&self, resistance: Ohm) -> Result<Farad, String> {
-        let resistor = Rppd::of_resistance(resistance.0, RESISTOR_WIDTH, self.sheet)?;
-        let (length, width) = (resistor.length().um(), resistor.width().um());
+        let chain = RppdChain::of_resistance(resistance.0, RESISTOR_WIDTH, self.sheet)?;
+        let unit = chain.unit();
+        let (length, width) = (unit.length().um(), unit.width().um());
         let area = 0.5 * (length + self.head_um) * width;
         let perimeter = length + self.head_um + width;
-        Ok(Farad(self.area * area + self.perimeter * perimeter))
+        let per_segment = self.area * area + self.perimeter * perimeter;
+        Ok(Farad(per_segment * chain.segments() as f64))
     }
 }
 
@@ -132,12 +134,13 @@ mod tests {
     }
 
     #[test]
-    fn rc_of_26_kohm_carries_7_ff_at_each_end() {
-        // 100.6 um by 1 um: 0.5 (100.6 + 0.86) 1 um2 at 90 aF and 102.5 um at 25 aF; ngspice
-        // gave 7.11 fF on the kit's subcircuit
+    fn rc_of_26_kohm_carries_8_ff_at_each_end() {
+        // eleven segments of 8.895 um by 1 um: each 0.5 (8.895 + 0.86) 1 um2 at 90 aF and
+        // 10.755 um at 25 aF at each end; ngspice gave 15.57 fF from the chain to its body on
+        // the kit's subcircuit, 7.79 fF for each end
         let card = RppdCapacitance::parse(CARD, 260.0).unwrap();
         let end = card.end_capacitance(Ohm(25915.0)).unwrap();
-        assert!((end.0 * 1e15 - 7.12).abs() < 0.02, "{end}");
+        assert!((end.0 * 1e15 - 7.79).abs() < 0.02, "{end}");
     }
 
     #[test]

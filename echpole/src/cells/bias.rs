@@ -1,0 +1,283 @@
+//! The bias cell: the constant-gm core with its rppd Rb, the start-up branch, the EN inverter and
+//! the power-down switches.
+//!
+//! The core is a beta multiplier: Mb1 is the diode, Mb2 is ratio times wider with Rb at its source,
+//! and Mb3, Mb4 mirror Mb2's current into Mb1, so every gm mirrored from nbias scales with 1/Rb.
+//! While EN is low the switches pull pbias, the mirror gate and n1 to VDD and nbias to VSS, so no
+//! branch of the op-amp conducts.
+
+use crate::cell::{Cell, Instance, MosInstance, Net, PinSet, ResistorInstance, Schematic};
+use crate::device::{LvNmos, LvPmos, Mos, MosKind, RppdChain};
+use crate::units::{ChannelLength, ChannelWidth};
+
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum BiasPin {
+    En,
+    Nbias,
+    Mir,
+    N1,
+    Vdd,
+    Vss,
+}
+
+impl PinSet for BiasPin {
+    const ALL: &'static [BiasPin] = &[
+        BiasPin::En,
+        BiasPin::Nbias,
+        BiasPin::Mir,
+        BiasPin::N1,
+        BiasPin::Vdd,
+        BiasPin::Vss,
+    ];
+
+    fn name(self) -> &'static str {
+        match self {
+            BiasPin::En => "EN",
+            BiasPin::Nbias => "NBIAS",
+            BiasPin::Mir => "MIR",
+            BiasPin::N1 => "N1",
+            BiasPin::Vdd => "VDD",
+            BiasPin::Vss => "VSS",
+        }
+    }
+}
+
+// inner nets
+pub const PBIAS: Net<BiasPin> = Net::Inner("pbias");
+pub const RB_TOP: Net<BiasPin> = Net::Inner("nrb");
+pub const EN_BAR: Net<BiasPin> = Net::Inner("enb");
+pub const START: Net<BiasPin> = Net::Inner("nstart");
+/// Nets between the segments of Rb, from nrb towards VSS.
+pub const RB_JOINTS: [&str; 15] = [
+    "rb1", "rb2", "rb3", "rb4", "rb5", "rb6", "rb7", "rb8", "rb9", "rb10", "rb11", "rb12", "rb13",
+    "rb14", "rb15",
+];
+
+/// A device of fixed size that sizing does not set: the switches, the inverter and the start-up
+/// branch. Widths and lengths in nm.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub struct Fixed {
+    pub width_nm: i64,
+    pub length_nm: i64,
+}
+
+impl Fixed {
+    pub fn mos<K: MosKind>(self) -> Mos<K> {
+        Mos::new(
+            ChannelWidth::from_nm(self.width_nm),
+            ChannelLength::from_nm(self.length_nm),
+            1,
+        )
+        .expect("the fixed devices are drawable")
+    }
+}
+
+/// EN inverter.
+pub const INVERTER_PMOS: Fixed = Fixed {
+    width_nm: 1000,
+    length_nm: 130,
+};
+pub const INVERTER_NMOS: Fixed = Fixed {
+    width_nm: 500,
+    length_nm: 130,
+};
+/// Power-down switches. They sit on high-impedance nodes while EN is high, so they are longer
+/// than the minimum to keep their leakage well below the branch currents.
+pub const SWITCH: Fixed = Fixed {
+    width_nm: 500,
+    length_nm: 500,
+};
+/// Start-up pull-up: its current flows for as long as EN is high, so it is long and narrow.
+pub const START_PULL_UP: Fixed = Fixed {
+    width_nm: 500,
+    length_nm: 40000,
+};
+/// Start-up sense: nbias turns it on once the core conducts, and it pulls the start-up node low
+/// against the pull-up at every corner.
+pub const START_SENSE: Fixed = Fixed {
+    width_nm: 5000,
+    length_nm: 2000,
+};
+/// Start-up injector from pbias into nbias.
+pub const START_INJECT: Fixed = Fixed {
+    width_nm: 500,
+    length_nm: 1000,
+};
+
+/// The bias cell with the core's devices as sized.
+#[derive(Clone, Debug, PartialEq)]
+pub struct BiasCell {
+    pub core_narrow: Mos<LvNmos>,
+    pub core_wide: Mos<LvNmos>,
+    /// Each of the core's two PMOS devices.
+    pub core_mirror: Mos<LvPmos>,
+    pub rb: RppdChain,
+}
+
+impl BiasCell {
+    pub fn new(
+        core_narrow: Mos<LvNmos>,
+        core_wide: Mos<LvNmos>,
+        core_mirror: Mos<LvPmos>,
+        rb: RppdChain,
+    ) -> Result<BiasCell, String> {
+        if rb.segments() as usize > RB_JOINTS.len() + 1 {
+            return Err(format!(
+                "opamp_bias: Rb of {} segments has more joints than are named",
+                rb.segments()
+            ));
+        }
+        Ok(BiasCell {
+            core_narrow,
+            core_wide,
+            core_mirror,
+            rb,
+        })
+    }
+
+    /// The nets from nrb to VSS along Rb, one more than its segments.
+    pub fn rb_nets(&self) -> Vec<Net<BiasPin>> {
+        let segments = self.rb.segments() as usize;
+        let mut nets = vec![RB_TOP];
+        nets.extend(RB_JOINTS[..segments - 1].iter().map(|name| Net::Inner(name)));
+        nets.push(Net::Pin(BiasPin::Vss));
+        nets
+    }
+}
+
+fn mos_n(
+    name: &str,
+    device: &Mos<LvNmos>,
+    d: Net<BiasPin>,
+    g: Net<BiasPin>,
+    s: Net<BiasPin>,
+) -> Instance<BiasPin> {
+    MosInstance::new(name, device, d, g, s, Net::Pin(BiasPin::Vss)).into()
+}
+
+fn mos_p(
+    name: &str,
+    device: &Mos<LvPmos>,
+    d: Net<BiasPin>,
+    g: Net<BiasPin>,
+    s: Net<BiasPin>,
+) -> Instance<BiasPin> {
+    MosInstance::new(name, device, d, g, s, Net::Pin(BiasPin::Vdd)).into()
+}
+
+impl Schematic for BiasCell {
+    type Pin = BiasPin;
+
+    fn name(&self) -> &'static str {
+        "opamp_bias"
+    }
+
+    fn source(&self) -> &'static str {
+        "echpole/src/cells/bias.rs"
+    }
+
+    fn instances(&self) -> Vec<Instance<BiasPin>> {
+        let vdd = Net::Pin(BiasPin::Vdd);
+        let vss = Net::Pin(BiasPin::Vss);
+        let en = Net::Pin(BiasPin::En);
+        let nbias = Net::Pin(BiasPin::Nbias);
+
+        // constant-gm core, Rb as its chain of segments
+        let mut list = vec![
+            mos_n("MB1", &self.core_narrow, nbias, nbias, vss),
+            mos_n("MB2", &self.core_wide, PBIAS, nbias, RB_TOP),
+        ];
+        let nets = self.rb_nets();
+        for (k, ends) in nets.windows(2).enumerate() {
+            list.push(Instance::Resistor(ResistorInstance {
+                name: format!("RB{}", k + 1),
+                ends: [ends[0], ends[1]],
+                body: vss,
+                resistor: self.rb.unit(),
+            }));
+        }
+        list.extend([
+            mos_p("MB3", &self.core_mirror, PBIAS, PBIAS, vdd),
+            mos_p("MB4", &self.core_mirror, nbias, PBIAS, vdd),
+        ]);
+
+        // start-up: pulled up while the core is off, it injects from pbias into nbias
+        list.extend([
+            mos_p("MS1", &START_PULL_UP.mos(), START, EN_BAR, vdd),
+            mos_n("MS2", &START_SENSE.mos(), START, nbias, vss),
+            mos_n("MS3", &START_INJECT.mos(), PBIAS, START, nbias),
+            mos_n("MS4", &SWITCH.mos(), START, EN_BAR, vss),
+        ]);
+
+        // EN inverter and power-down switches
+        list.extend([
+            mos_p("MI1", &INVERTER_PMOS.mos(), EN_BAR, en, vdd),
+            mos_n("MI2", &INVERTER_NMOS.mos(), EN_BAR, en, vss),
+            mos_p("MP1", &SWITCH.mos(), PBIAS, en, vdd),
+            mos_p("MP2", &SWITCH.mos(), Net::Pin(BiasPin::Mir), en, vdd),
+            mos_p("MP3", &SWITCH.mos(), Net::Pin(BiasPin::N1), en, vdd),
+            mos_n("MP4", &SWITCH.mos(), nbias, EN_BAR, vss),
+        ]);
+        list
+    }
+}
+
+impl Cell for BiasCell {
+    fn layout(&self) -> Result<crate::geom::Layout, String> {
+        Err("opamp_bias: the layout is not drawn yet".to_string())
+    }
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::*;
+    use crate::units::Nm;
+
+    pub(crate) fn bias() -> BiasCell {
+        let mos_n = |w: f64, l: f64, f: u32| {
+            Mos::<LvNmos>::new(ChannelWidth::from_um(w), ChannelLength::from_um(l), f).unwrap()
+        };
+        let mos_p = |w: f64, l: f64, f: u32| {
+            Mos::<LvPmos>::new(ChannelWidth::from_um(w), ChannelLength::from_um(l), f).unwrap()
+        };
+        BiasCell::new(
+            mos_n(2.5, 2.0, 2),
+            mos_n(2.5, 2.0, 8),
+            mos_p(2.5, 2.0, 3),
+            RppdChain::of_resistance(15300.0, Nm(1000), 260.0).unwrap(),
+        )
+        .unwrap()
+    }
+
+    fn line<'a>(text: &'a str, name: &str) -> &'a str {
+        text.lines()
+            .find(|l| l.split_whitespace().next() == Some(name))
+            .unwrap_or_else(|| panic!("no {name} in\n{text}"))
+    }
+
+    #[test]
+    fn rb_runs_as_a_chain_from_nrb_to_vss() {
+        let cell = bias();
+        let text = cell.spice();
+        let segments = cell.rb.segments() as usize;
+        assert!(segments > 1);
+        assert!(line(&text, "XRB1").starts_with("XRB1 nrb rb1 VSS rppd w=1u"));
+        let last = format!("XRB{segments}");
+        assert!(line(&text, &last).starts_with(&format!("{last} rb{} VSS VSS rppd", segments - 1)));
+    }
+
+    #[test]
+    fn every_switch_turns_off_its_branch_while_en_is_low() {
+        let text = bias().spice();
+        assert!(text.contains(".subckt opamp_bias EN NBIAS MIR N1 VDD VSS\n"));
+        // PMOS switches with their gate on EN pull to VDD; the NMOS one on enb pulls to VSS
+        for (name, net) in [("XMP1", "pbias"), ("XMP2", "MIR"), ("XMP3", "N1")] {
+            let fields: Vec<&str> = line(&text, name).split_whitespace().collect();
+            assert_eq!(fields[1..5], [net, "EN", "VDD", "VDD"], "{name}");
+        }
+        let fields: Vec<&str> = line(&text, "XMP4").split_whitespace().collect();
+        assert_eq!(fields[1..5], ["NBIAS", "enb", "VSS", "VSS"]);
+        let fields: Vec<&str> = line(&text, "XMS4").split_whitespace().collect();
+        assert_eq!(fields[1..5], ["nstart", "enb", "VSS", "VSS"]);
+    }
+}

@@ -1,0 +1,23 @@
+* opamp_bias: written by echpole build from echpole/src/cells/bias.rs; do not edit
+.subckt opamp_bias EN NBIAS MIR N1 VDD VSS
+XMB1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=5u l=2u ng=2
+XMB2 pbias NBIAS nrb VSS sg13_lv_nmos w=20u l=2u ng=8
+XRB1 nrb rb1 VSS rppd w=1u l=9.65u b=0
+XRB2 rb1 rb2 VSS rppd w=1u l=9.65u b=0
+XRB3 rb2 rb3 VSS rppd w=1u l=9.65u b=0
+XRB4 rb3 rb4 VSS rppd w=1u l=9.65u b=0
+XRB5 rb4 rb5 VSS rppd w=1u l=9.65u b=0
+XRB6 rb5 VSS VSS rppd w=1u l=9.65u b=0
+XMB3 pbias pbias VDD VDD sg13_lv_pmos w=7.5u l=2u ng=3
+XMB4 NBIAS pbias VDD VDD sg13_lv_pmos w=7.5u l=2u ng=3
+XMS1 nstart enb VDD VDD sg13_lv_pmos w=0.5u l=40u ng=1
+XMS2 nstart NBIAS VSS VSS sg13_lv_nmos w=5u l=2u ng=1
+XMS3 pbias nstart NBIAS VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMS4 nstart enb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XMI1 enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMI2 enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMP1 pbias EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMP2 MIR EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMP3 N1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMP4 NBIAS enb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+.ends

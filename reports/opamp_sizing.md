@@ -3,7 +3,7 @@
 
 Every binding budget closes at every corner. 972 choices were tried and 5 of them close every binding budget. For each Rc the best design meets the stretch budgets where it can and then draws the least supply current at tt, and the Rc is then chosen by its design's PM and UGF margins (see Rc choice).
 
-These stretch budgets do not close: PSRR at 1 MHz (3.18 dB short at ss_hot).
+These stretch budgets do not close: PSRR at 1 MHz (3.19 dB short at ss_hot).
 
 ## Devices
 
@@ -31,9 +31,9 @@ M2 equals M1, M4 equals M3, and the core's second PMOS equals Mb3. Mb2 is 4 time
 | budget | kind | limit | worst | at | margin | closes |
 | --- | --- | --- | --- | --- | --- | --- |
 | DC gain | binding | 61.50 dB | 61.89 dB | ss_hot | 0.39 dB | yes |
-| unity-gain frequency | binding | 20.00 MHz | 29.25 MHz | ss_hot | 9.25 MHz | yes |
-| PSRR at 1 MHz | stretch | 31.00 dB | 27.82 dB | ss_hot | -3.18 dB | no |
-| phase margin | binding | 63.00 deg | 67.87 deg | ff_hot | 4.87 deg | yes |
+| unity-gain frequency | binding | 20.00 MHz | 29.26 MHz | ss_hot | 9.26 MHz | yes |
+| PSRR at 1 MHz | stretch | 31.00 dB | 27.81 dB | ss_hot | -3.19 dB | no |
+| phase margin | binding | 63.00 deg | 67.83 deg | ff_hot | 4.83 deg | yes |
 | supply current at tt | binding | 70.00 uA | 36.28 uA | tt | 33.72 uA | yes |
 | supply current | binding | 150.00 uA | 53.45 uA | ss_hot with res_bcs | 96.55 uA | yes |
 | input offset, mean + 3 sigma | binding | 4.50 mV | 4.46 mV | tt | 0.04 mV | yes |
@@ -47,10 +47,10 @@ Predicted at VCM with the output at VCM, as in the follower. Beside the nominal 
 | corner | IDD (uA) | gain (dB) | UGF (MHz) | PM (deg) | rc_rhp_zero UGF (MHz) | rc_rhp_zero PM (deg) | stage2_width_halved UGF (MHz) | stage2_width_halved PM (deg) | PSRR 1 MHz (dB) | wake (ns) | thermal noise (nV/√Hz) | tail (uA) | systematic offset (mV) | input range (V) | output range (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 36.3 | 64.1 | 32.8 | 71.5 | 22.6 | 44.3 | 22.1 | 59.9 | 28.4 | 240 | 21.2 | 7.7 | -0.07 | 0.403 to 0.964 | 0.161 to 1.097 |
-| ss_cold | 30.4 | 65.7 | 33.4 | 77.3 | 22.0 | 50.4 | 22.8 | 65.9 | 27.9 | 354 | 19.4 | 5.3 | 0.38 | 0.436 to 0.993 | 0.129 to 1.119 |
-| ss_hot | 47.3 | 61.9 | 29.3 | 72.5 | 21.1 | 44.5 | 20.2 | 59.3 | 27.8 | 198 | 25.6 | 10.4 | -0.32 | 0.460 to 0.920 | 0.239 to 1.063 |
+| ss_cold | 30.4 | 65.7 | 33.4 | 77.2 | 22.0 | 50.4 | 22.8 | 65.9 | 27.9 | 354 | 19.4 | 5.3 | 0.38 | 0.436 to 0.993 | 0.129 to 1.119 |
+| ss_hot | 47.3 | 61.9 | 29.3 | 72.4 | 21.1 | 44.5 | 20.2 | 59.3 | 27.8 | 198 | 25.6 | 10.4 | -0.32 | 0.460 to 0.920 | 0.239 to 1.063 |
 | ff_cold | 29.6 | 66.1 | 37.2 | 68.8 | 24.3 | 43.4 | 24.2 | 60.0 | 29.1 | 277 | 17.9 | 6.2 | -0.03 | 0.363 to 1.007 | 0.118 to 1.120 |
-| ff_hot | 47.6 | 62.5 | 31.9 | 67.9 | 22.6 | 40.5 | 21.3 | 56.4 | 28.7 | 160 | 24.4 | 11.5 | -0.86 | 0.384 to 0.934 | 0.226 to 1.063 |
+| ff_hot | 47.6 | 62.5 | 31.9 | 67.8 | 22.6 | 40.5 | 21.3 | 56.4 | 28.6 | 160 | 24.4 | 11.5 | -0.86 | 0.384 to 0.934 | 0.226 to 1.063 |
 
 The kept design is predicted to fail rc_rhp_zero at every corner and stage2_width_halved at tt, ss_hot and ff_hot (it passes at ss_cold and ff_cold) (PM below 60 deg or UGF below 20 MHz, the floors of the locked rows).
 
@@ -72,11 +72,11 @@ For each Rc of the search list the search keeps its best design (fewest binding 
 
 | Rc | binding budgets missed | worst PM (deg) | worst UGF (MHz) | IDD at tt (uA) | margin | rc_rhp_zero UGF (MHz) | rc_rhp_zero PM (deg) | stage2_width_halved UGF (MHz) | stage2_width_halved PM (deg) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 3/gm6 | 1 | 64.5 | 35.5 | 45.2 | 7.4 % | 27.9 | 24.1 | 22.3 | 43.1 |
+| 3/gm6 | 1 | 64.6 | 35.9 | 45.2 | 7.7 % | 27.8 | 24.3 | 22.3 | 43.8 |
 | 4/gm6 | 0 | 66.9 | 26.5 | 36.7 | 11.5 % | 19.5 | 33.9 | 17.4 | 51.6 |
-| 5/gm6 | 0 | 67.9 | 29.3 | 36.3 | 13.1 % | 21.1 | 40.5 | 20.2 | 56.4 |
+| 5/gm6 | 0 | 67.8 | 29.3 | 36.3 | 13.1 % | 21.1 | 40.5 | 20.2 | 56.4 |
 
-We keep Rc = 5/gm6 (13471 Ohm at tt), whose smaller relative margin, 13.1 % on the worst-corner PM, is the largest among the Rc values whose best design closes every binding budget, against 7.4 % at 3/gm6 (its best design misses one binding budget) and 11.5 % at 4/gm6.
+We keep Rc = 5/gm6 (13471 Ohm at tt), whose smaller relative margin, 13.1 % on the worst-corner PM, is the largest among the Rc values whose best design closes every binding budget, against 7.7 % at 3/gm6 (its best design misses one binding budget) and 11.5 % at 4/gm6.
 
 ## Offset at tt
 
@@ -86,10 +86,10 @@ From the kit's mismatch cards (sg13g2_moslv_mismatch.lib), referred to the input
 
 Every device is drawn from fingers of the tables' width (2.5 um), so that their current per width is the tables' own; narrower or wider fingers would carry a different current per width. Capacitances come from the tables, which give Cgg, the drain node's capacitance and the drain-gate transcapacitance per width. Between the two swept VSB values the current density is interpolated in its logarithm, because below threshold it falls exponentially with VSB. A device below the tables' VDS range (0.3 V to 0.9 V), such as the tail at the foot of the pair, is carried down from the edge along its own output conductance, and one above it is read at the edge.
 
-The nodal model holds each device's charges as the kit's model has them, which are not reciprocal. M6's gate-drain overlap (18.0 fF at tt, 0.38 fF per um) returns n1's charge from VOUT, while n1 drives VOUT through M6's whole drain-gate transcapacitance (50.8 fF), so the channel's share puts a right-half-plane zero at gm6/(Cdg6 − Cgd6). M4 does the same from the mirror gate into n1 (11.0 fF), the diode M3 loads the mirror node with Cgg + Cdd − Cgd − Cdg, and the pair's transcapacitance puts a right-half-plane zero at gm1/Cdg1. Rc stands as the kit's rppd, whose area and perimeter capacitance to VSS sits at each end (3.74 fF at tt), on n1 and on the node before Cc. The drains of the power-down switches MP3 and MP2, off, load n1 and the mirror gate.
+The nodal model holds each device's charges as the kit's model has them, which are not reciprocal. M6's gate-drain overlap (18.0 fF at tt, 0.38 fF per um) returns n1's charge from VOUT, while n1 drives VOUT through M6's whole drain-gate transcapacitance (50.8 fF), so the channel's share puts a right-half-plane zero at gm6/(Cdg6 − Cgd6). M4 does the same from the mirror gate into n1 (11.0 fF), the diode M3 loads the mirror node with Cgg + Cdd − Cgd − Cdg, and the pair's transcapacitance puts a right-half-plane zero at gm1/Cdg1. Rc stands as the kit's rppd, whose area and perimeter capacitance to VSS sits at each end (4.07 fF at tt), on n1 and on the node before Cc. The drains of the power-down switches MP3 and MP2, off, load n1 and the mirror gate.
 
 The bias core is solved at every corner with Mb2's source at I·Rb and its drain below Mb3's VSG, and with Mb4 copying Mb3's current at the VDS that Mb1's VGS leaves it, so at tt the diode Mb1 carries 5.08 uA against 5.00 uA in the wide branch. The supply current holds both core branches, the start-up pull-up MS1 (0.36 uA at tt, read from the tables' longest PMOS at VGS = VDD and scaled by the lengths, about 15 % below the kit's 0.5 um wide device), the tail and the second stage.
 
-The PSRR column is the follower's rejection of VDD at 1 MHz from the nodal model. The mirror node and n1 follow VDD, the pair's common tail rejects the drain swing that M1 and M2 share, and Cc carries n1's swing to VOUT, so the figure follows 20·log10(gm1/(2π·1 MHz·Cc)). At tt the model gives 28.43 dB and the formula 29.16 dB. The 0.73 dB between them comes from M6's charges between n1 and VOUT beside Cc, the share of C1 that returns to VSS (the drain of M2 and Rc's end) and the small swings of the mirror node and of M6's gate, which the formula leaves out.
+The PSRR column is the follower's rejection of VDD at 1 MHz from the nodal model. The mirror node and n1 follow VDD, the pair's common tail rejects the drain swing that M1 and M2 share, and Cc carries n1's swing to VOUT, so the figure follows 20·log10(gm1/(2π·1 MHz·Cc)). At tt the model gives 28.42 dB and the formula 29.16 dB. The 0.74 dB between them comes from M6's charges between n1 and VOUT beside Cc, the share of C1 that returns to VSS (the drain of M2 and Rc's end) and the small swings of the mirror node and of M6's gate, which the formula leaves out.
 
 The tables hold no gate-source capacitance, so VOUT carries 0.5 of M1's Cgg in the model, where the follower's tail, which moves by half the input, leaves M1's gate loading VOUT with Cgg − Cgs/2, about two thirds of Cgg in the kit's pair. The model's UGF therefore reads a few per cent above the schematic's. The noise estimate leaves out the mirror's channel noise above γ = 0.67 at its short length, the gate noise that the kit's model induces at high frequency, Rc and the second stage, so it stays below the noise bench's figure at 10 MHz. The schematic simulation of the sized core at tt (make test) checks the gain, UGF, phase margin, stage current and PSRR, and tests/model_against_benches.rs sets every corner's figures beside the ac, dc and psrr benches, and the two estimates beside the wake and noise benches, on the whole op-amp's schematic.
