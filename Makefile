@@ -8,7 +8,7 @@ CARGO ?= cargo
 ECHPOLE := target/release/echpole
 WORKERS ?= 2
 
-.PHONY: all views sizing tables test echpole opamp-netlist psrr-attempts clean
+.PHONY: all views sizing tables test echpole cell psrr-attempts clean
 
 all: views
 
@@ -22,11 +22,11 @@ sizing: echpole
 views: sizing
 	$(ECHPOLE) build --out build --sized build/sizing/opamp.toml
 
-# the op-amp's netlist alone, into the schematic that sign-off reads, for a fault whose patch
-# touches only the op-amp's description
-opamp-netlist: echpole
-	$(ECHPOLE) build --out build --sized build/sizing/opamp.toml --only opamp
-	cp build/netlist/opamp.spice netlist/opamp.spice
+# one cell's netlist and layout, the netlist also into the schematic that sign-off reads, for a
+# fault whose patch touches only that cell: make cell CELL=opamp_rc
+cell: echpole
+	$(ECHPOLE) build --out build --sized build/sizing/opamp.toml --only $(CELL)
+	cp build/netlist/$(CELL).spice netlist/$(CELL).spice
 
 # Three searches beyond our ranges for the PSRR stretch row, each sized, built and run on the
 # schematic ac, psrr and dc benches into build/attempts/NAME: a smaller Cc, a stronger pair for
