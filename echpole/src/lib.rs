@@ -14,6 +14,7 @@ pub mod model;
 pub mod mosgen;
 pub mod ngspice;
 pub mod ring;
+pub mod route;
 pub mod sizing;
 pub mod spec;
 pub mod sweep;

@@ -8,7 +8,11 @@
 
 use crate::cell::{Cell, Instance, MosInstance, Net, PinSet, ResistorInstance, Schematic};
 use crate::device::{LvNmos, LvPmos, Mos, MosKind, RppdChain};
-use crate::units::{ChannelLength, ChannelWidth};
+use crate::geom::{Layout, Rect};
+use crate::ring::{Ring, Tap, RING_ACTIV, RING_PSD_OVERLAP};
+use crate::route::{self, Channel, Side, Tile, Wiring};
+use crate::tech::{Layer, NW_E};
+use crate::units::{ChannelLength, ChannelWidth, Nm};
 
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
 pub enum BiasPin {
@@ -222,9 +226,154 @@ impl Schematic for BiasCell {
     }
 }
 
+/// The NMOS row from the left, Rb at its right end; the gates face the channel above.
+const NMOS_ROW: [&str; 7] = ["MI2", "MP4", "MS4", "MS3", "MS2", "MB1", "MB2"];
+/// The PMOS row from the left; the gates face the channel below.
+const PMOS_ROW: [&str; 7] = ["MS1", "MB3", "MB4", "MI1", "MP1", "MP2", "MP3"];
+/// Pins that leave the channel at the cell's left edge; the others leave at the right.
+const LEFT_PINS: [BiasPin; 1] = [BiasPin::En];
+
+/// Space between the outlines of neighbouring tiles; above pSD.b, EXTB.c and Act.b.
+const TILE_GAP: Nm = Nm(500);
+/// Space from the NMOS row to the inner edge of the ptap ring.
+const PTAP_CLEARANCE: Nm = Nm(700);
+/// Space from the pSD of the PMOS row to the ntap ring's Activ; above pSD.d1 and Cnt.g1.
+const NTAP_CLEARANCE: Nm = Nm(500);
+/// Space from the ptap ring's pSD to the NWell; the Activ lies further, above NW.f.
+const WELL_CLEARANCE: Nm = Nm(500);
+/// Metal2 space from a row's bars to the nearest track.
+const TRACK_CLEARANCE: Nm = Nm(500);
+
+/// The drawn cell and the channel's wiring, which the tests inspect.
+pub(crate) struct Drawn {
+    pub layout: Layout,
+    pub wiring: Wiring,
+}
+
+impl BiasCell {
+    fn tiles(&self, names: &[&str], rail: BiasPin, gate_faces: Side) -> Result<Vec<Tile>, String> {
+        let instances = self.instances();
+        names
+            .iter()
+            .map(|name| {
+                let device = instances
+                    .iter()
+                    .find_map(|instance| match instance {
+                        Instance::Mos(m) if m.name == *name => Some(m),
+                        _ => None,
+                    })
+                    .ok_or_else(|| format!("opamp_bias: no device {name} to place"))?;
+                route::mos_tile(device, Net::Pin(rail), gate_faces)
+            })
+            .collect()
+    }
+
+    pub(crate) fn draw(&self) -> Result<Drawn, String> {
+        let vss = BiasPin::Vss.name();
+        let vdd = BiasPin::Vdd.name();
+
+        // NMOS row, tops at y = 0, inside the ptap ring
+        let lower = route::row(
+            self.tiles(&NMOS_ROW, BiasPin::Vss, Side::Top)?,
+            Nm::ZERO,
+            Nm::ZERO,
+            TILE_GAP,
+            Side::Top,
+        );
+        let lower_box = route::outline_of(&lower).ok_or("opamp_bias: no NMOS row")?;
+        let ptap = Ring::new(Tap::Ptap, lower_box.grow(PTAP_CLEARANCE));
+
+        // channel, one track a routed net in the order the ports appear
+        let mut nets: Vec<String> = Vec::new();
+        for port in lower.iter().flat_map(|tile| &tile.ports) {
+            if !nets.contains(&port.net) {
+                nets.push(port.net.clone());
+            }
+        }
+        let upper_tiles = self.tiles(&PMOS_ROW, BiasPin::Vdd, Side::Bottom)?;
+        for port in upper_tiles.iter().flat_map(|tile| &tile.ports) {
+            if !nets.contains(&port.net) {
+                nets.push(port.net.clone());
+            }
+        }
+        let channel = Channel::new(lower_box.y1 + TRACK_CLEARANCE, nets);
+
+        // PMOS row above the channel and clear of the ptap ring, in its well and ntap ring
+        let well_floor = ptap.outer().y1 + RING_PSD_OVERLAP + WELL_CLEARANCE;
+        let upper_y = (channel.y1() + TRACK_CLEARANCE)
+            .max(well_floor + NW_E + RING_ACTIV + NTAP_CLEARANCE);
+        let upper = route::row(upper_tiles, Nm::ZERO, upper_y, TILE_GAP, Side::Bottom);
+        let upper_box = route::outline_of(&upper).ok_or("opamp_bias: no PMOS row")?;
+        let ntap = Ring::new(Tap::Ntap, upper_box.grow(NTAP_CLEARANCE));
+        let well = ntap.outer().grow(NW_E);
+
+        let mut cell = Layout::new(self.name());
+        for tile in lower.iter().chain(&upper) {
+            tile.draw_into(&mut cell);
+        }
+
+        // rails: every stub runs straight on to its ring
+        for tile in lower.iter().chain(&upper) {
+            for stub in &tile.stubs {
+                let ring = if stub.net == vss {
+                    &ptap
+                } else if stub.net == vdd {
+                    &ntap
+                } else {
+                    return Err(format!("opamp_bias: {} has a stub on {}", tile.name, stub.net));
+                };
+                let side = match stub.toward {
+                    Side::Top => ring.metal_top(),
+                    Side::Bottom => ring.metal_bottom(),
+                };
+                cell.rect(Layer::Metal1, stub.run_to(side.centre().1));
+            }
+        }
+        ptap.draw(&mut cell);
+        ntap.draw(&mut cell);
+        cell.rect(Layer::NWell, well);
+        cell.pin(vss, Layer::Metal1, ptap.metal_bottom());
+        cell.pin(vdd, Layer::Metal1, ntap.metal_top());
+
+        // channel wiring, the signal pins at the cell's edges
+        let ports: Vec<_> = lower
+            .iter()
+            .chain(&upper)
+            .flat_map(|tile| tile.ports.iter().cloned())
+            .collect();
+        let mut wiring = channel
+            .route(&ports)
+            .map_err(|e| format!("opamp_bias: {e}"))?;
+        let edges = cell.bbox().ok_or("opamp_bias: nothing drawn")?;
+        for pin in [BiasPin::En, BiasPin::Nbias, BiasPin::Mir, BiasPin::N1] {
+            let x = if LEFT_PINS.contains(&pin) {
+                edges.x0
+            } else {
+                edges.x1
+            };
+            let shape = wiring
+                .reach(pin.name(), x)
+                .map_err(|e| format!("opamp_bias: {e}"))?;
+            cell.pin(pin.name(), Layer::Metal2, shape);
+        }
+        wiring.draw(&mut cell);
+
+        let boundary = cell.bbox().ok_or("opamp_bias: nothing drawn")?;
+        cell.rect(Layer::PrBoundary, boundary);
+        let faults = cell.faults();
+        if !faults.is_empty() {
+            return Err(format!("opamp_bias: {}", faults.join("; ")));
+        }
+        Ok(Drawn {
+            layout: cell,
+            wiring,
+        })
+    }
+}
+
 impl Cell for BiasCell {
-    fn layout(&self) -> Result<crate::geom::Layout, String> {
-        Err("opamp_bias: the layout is not drawn yet".to_string())
+    fn layout(&self) -> Result<Layout, String> {
+        Ok(self.draw()?.layout)
     }
 }
 

@@ -1,0 +1,494 @@
+//! Device tiles placed side by side from their outlines, and nets wired through a channel.
+//!
+//! A tile is a piece of layout with its outline, its ports (Metal2 bars on which a riser may land
+//! anywhere along their length) and its rail stubs (Metal1 that runs on to a supply ring). Rows
+//! place tiles from their outlines, so a resized device moves its neighbours. A channel gives each
+//! routed net one horizontal Metal2 track and joins every port to its net's track with a vertical
+//! Metal3 riser, a Via2 at each end and every riser at an x of its own, so no two nets can touch.
+
+use std::cmp::Reverse;
+use std::collections::BinaryHeap;
+
+use crate::cell::{MosInstance, Net, PinSet};
+use crate::device::{LvNmos, LvPmos, MosKind};
+use crate::geom::{Layout, Rect};
+use crate::mosgen::{FingerRow, Place, VIA1_LANDING};
+use crate::tech::{Layer, GAT_C, GRID, PSD_I, V1_A, VN_A, VN_C1};
+use crate::units::Nm;
+
+/// Height of a Metal2 bar or track: a Via1 or Via2 with its end-cap enclosure on both sides.
+pub const BAR_WIDTH: Nm = VIA1_LANDING;
+/// Pitch of the bars of one tile, nearly twice Mn.b between them.
+pub const BAR_PITCH: Nm = Nm(700);
+/// Space from the poly ends of a row to its first bar.
+pub const BAR_CLEARANCE: Nm = Nm(500);
+/// Length of the Metal1 under a gate's Via1, which keeps M1.d (0.09 um2) at VIA1_LANDING height.
+pub const GATE_LANDING_LENGTH: Nm = Nm(400);
+/// Shortest bar or track, which keeps M2.d (0.144 um2) at BAR_WIDTH.
+pub const BAR_MIN_LENGTH: Nm = Nm(500);
+/// Width of a Metal3 riser: a Via2 with Vn.c1 on each side.
+pub const RISER_WIDTH: Nm = Nm(VN_A.0 + 2 * VN_C1.0);
+/// Pitch of the risers, a third above Mn.b between them.
+pub const RISER_PITCH: Nm = Nm(600);
+/// Pitch of the channel's tracks.
+pub const TRACK_PITCH: Nm = Nm(700);
+/// Length of a pin at the end of a track.
+pub const PIN_LENGTH: Nm = Nm(1000);
+
+/// An edge of a tile or a row.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum Side {
+    Top,
+    Bottom,
+}
+
+impl Side {
+    pub fn opposite(self) -> Side {
+        match self {
+            Side::Top => Side::Bottom,
+            Side::Bottom => Side::Top,
+        }
+    }
+}
+
+/// A Metal2 bar of one net, on which a riser lands.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Port {
+    pub net: String,
+    pub bar: Rect,
+}
+
+/// Metal1 of a supply net that is run on, straight up or down, to the ring on `toward`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Stub {
+    pub net: String,
+    pub metal: Rect,
+    pub toward: Side,
+}
+
+impl Stub {
+    /// The Metal1 from the stub to the ring's metal side, whose centre lies at `ring_y`.
+    pub fn run_to(&self, ring_y: Nm) -> Rect {
+        match self.toward {
+            Side::Top => Rect::new(self.metal.x0, self.metal.y0, self.metal.x1, ring_y),
+            Side::Bottom => Rect::new(self.metal.x0, ring_y, self.metal.x1, self.metal.y1),
+        }
+    }
+}
+
+/// A placed piece of layout, its outline and what the cell connects to it.
+#[derive(Clone, Debug)]
+pub struct Tile {
+    pub name: String,
+    pub layout: Layout,
+    pub outline: Rect,
+    pub ports: Vec<Port>,
+    pub stubs: Vec<Stub>,
+}
+
+fn shifted(rect: Rect, dx: Nm, dy: Nm) -> Rect {
+    Rect::new(rect.x0 + dx, rect.y0 + dy, rect.x1 + dx, rect.y1 + dy)
+}
+
+impl Tile {
+    /// The tile with its ports and stubs found in `layout`, the outline its bounding box.
+    pub fn new(name: &str, layout: Layout, ports: Vec<Port>, stubs: Vec<Stub>) -> Result<Tile, String> {
+        let outline = layout
+            .bbox()
+            .ok_or_else(|| format!("{name}: the tile is empty"))?;
+        Ok(Tile {
+            name: name.to_string(),
+            layout,
+            outline,
+            ports,
+            stubs,
+        })
+    }
+
+    pub fn moved(mut self, dx: Nm, dy: Nm) -> Tile {
+        for shape in &mut self.layout.shapes {
+            shape.rect = shifted(shape.rect, dx, dy);
+        }
+        for port in &mut self.ports {
+            port.bar = shifted(port.bar, dx, dy);
+        }
+        for stub in &mut self.stubs {
+            stub.metal = shifted(stub.metal, dx, dy);
+        }
+        self.outline = shifted(self.outline, dx, dy);
+        self
+    }
+
+    /// The tile moved so that its outline's lower-left corner lies at (x, y).
+    pub fn at(self, x: Nm, y: Nm) -> Tile {
+        let (dx, dy) = (x - self.outline.x0, y - self.outline.y0);
+        self.moved(dx, dy)
+    }
+
+    pub fn draw_into(&self, cell: &mut Layout) {
+        cell.shapes.extend(self.layout.shapes.iter().cloned());
+    }
+}
+
+/// Places tiles left to right from `x`, `gap` apart, with the `align` edge of every outline at `y`.
+pub fn row(tiles: Vec<Tile>, x: Nm, y: Nm, gap: Nm, align: Side) -> Vec<Tile> {
+    let mut next_x = x;
+    tiles
+        .into_iter()
+        .map(|tile| {
+            let bottom = match align {
+                Side::Bottom => y,
+                Side::Top => y - tile.outline.height(),
+            };
+            let placed = tile.at(next_x, bottom);
+            next_x = placed.outline.x1 + gap;
+            placed
+        })
+        .collect()
+}
+
+/// Bounding box of the tiles' outlines.
+pub fn outline_of(tiles: &[Tile]) -> Option<Rect> {
+    tiles.iter().map(|tile| tile.outline).reduce(|a, b| a.union(&b))
+}
+
+fn via(layout: &mut Layout, layer: Layer, x: Nm, y: Nm) {
+    let side = if layer == Layer::Via1 { V1_A } else { VN_A };
+    layout.rect(layer, Rect::centred(x, y, side, side));
+}
+
+/// A MOS device of a schematic as a tile: one finger row, sources and drains alternating from the
+/// left, every diffusion and the gate strapped on Metal1. Diffusions on `rail` run on as stubs
+/// away from the gate; every other net gets one Metal2 bar across the tile, the gate beside its
+/// strap and the diffusions' beyond the poly ends. The bars are long enough for one riser each.
+pub fn mos_tile<P: PinSet>(
+    device: &MosInstance<P>,
+    rail: Net<P>,
+    gate_faces: Side,
+) -> Result<Tile, String> {
+    let [drain, gate, source, body] = device.terminals;
+    let p_type = match device.model {
+        LvPmos::MODEL => true,
+        LvNmos::MODEL => false,
+        other => return Err(format!("{}: no tile for the model {other}", device.name)),
+    };
+    if body != rail {
+        return Err(format!(
+            "{}: its body {} is not the rail {} of its row",
+            device.name,
+            body.name(),
+            rail.name()
+        ));
+    }
+    let fingers = device.fingers as usize;
+    let row = FingerRow::new(device.total_width / device.fingers as i64, device.length, fingers);
+    let diffusion_net = |i: usize| if i % 2 == 0 { source } else { drain };
+    let mut bar_nets: Vec<Net<P>> = Vec::new();
+    for i in 0..=fingers {
+        let net = diffusion_net(i);
+        if net != rail && !bar_nets.contains(&net) {
+            bar_nets.push(net);
+        }
+    }
+    let ports_count = bar_nets.len() + usize::from(gate != rail);
+
+    // drawn upright, gate strap below the Activ, then flipped if the gate faces up
+    let mut local = Layout::new(&device.name);
+    row.draw(&mut local);
+    let pad = row.gate_pad(&mut local, 0, fingers - 1);
+    let w = row.finger_width;
+    let bar_y0 = |k: usize| w + GAT_C + BAR_CLEARANCE + BAR_PITCH * k as i64;
+    let rail_y = match bar_nets.len() {
+        0 => w + GAT_C + BAR_CLEARANCE,
+        n => bar_y0(n - 1) + BAR_WIDTH,
+    };
+
+    // bars across the device, widened to hold their risers
+    let device_x0 = (row.diffusion_x(0) - VIA1_LANDING / 2).min(pad.x0);
+    let device_x1 = (row.diffusion_x(fingers) + VIA1_LANDING / 2).max(pad.x1);
+    let span = (device_x1 - device_x0)
+        .max(RISER_PITCH * ports_count as i64)
+        .max(BAR_MIN_LENGTH);
+    let bar_x0 = ((device_x0 + device_x1 - span) / 2).floor_to(GRID);
+    let bar_x1 = bar_x0 + span.ceil_to(GRID);
+    let bar = |y0: Nm| Rect::new(bar_x0, y0, bar_x1, y0 + BAR_WIDTH);
+
+    let mut local_ports = Vec::new();
+    let mut local_stubs = Vec::new();
+    for (k, net) in bar_nets.iter().enumerate() {
+        local.rect(Layer::Metal2, bar(bar_y0(k)));
+        local_ports.push((*net, bar(bar_y0(k))));
+    }
+    for i in 0..=fingers {
+        let net = diffusion_net(i);
+        if net == rail {
+            let strap = row.strap(&mut local, i, rail_y);
+            local_stubs.push((strap, gate_faces.opposite()));
+            continue;
+        }
+        let k = bar_nets
+            .iter()
+            .position(|n| *n == net)
+            .expect("every diffusion net off the rail has a bar");
+        let via_y = bar_y0(k) + BAR_WIDTH / 2;
+        row.strap(&mut local, i, via_y + VIA1_LANDING / 2);
+        via(&mut local, Layer::Via1, row.diffusion_x(i), via_y);
+    }
+
+    // gate
+    let (pad_x, pad_y) = pad.centre();
+    if gate == rail {
+        local_stubs.push((pad, gate_faces));
+    } else {
+        let landing = Rect::centred(
+            pad_x,
+            pad_y,
+            pad.width().max(GATE_LANDING_LENGTH),
+            VIA1_LANDING,
+        );
+        local.rect(Layer::Metal1, landing);
+        via(&mut local, Layer::Via1, pad_x, pad_y);
+        let gate_bar = bar(pad_y - BAR_WIDTH / 2);
+        local.rect(Layer::Metal2, gate_bar);
+        local_ports.push((gate, gate_bar));
+    }
+
+    if p_type {
+        let devices = row.activ().union(&row.gate_strap(0, fingers - 1));
+        local.rect(Layer::PSd, devices.grow(PSD_I));
+    }
+
+    let place = match gate_faces {
+        Side::Bottom => Place::upright(Nm::ZERO, Nm::ZERO),
+        Side::Top => Place::flipped(Nm::ZERO, Nm::ZERO),
+    };
+    let mut layout = Layout::new(&device.name);
+    place.draw_into(&local, &mut layout);
+    let ports = local_ports
+        .into_iter()
+        .map(|(net, rect)| Port {
+            net: net.name().to_string(),
+            bar: place.rect(rect),
+        })
+        .collect();
+    let stubs = local_stubs
+        .into_iter()
+        .map(|(rect, toward)| Stub {
+            net: rail.name().to_string(),
+            metal: place.rect(rect),
+            toward,
+        })
+        .collect();
+    Tile::new(&device.name, layout, ports, stubs)
+}
+
+/// A vertical Metal3 riser from a port at y `from` to a track at y `to`, both via centres.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Riser {
+    pub net: String,
+    pub x: Nm,
+    pub from: Nm,
+    pub to: Nm,
+}
+
+impl Riser {
+    pub fn metal(&self) -> Rect {
+        let half = RISER_WIDTH / 2;
+        Rect::new(
+            self.x - half,
+            self.from.min(self.to) - half,
+            self.x + half,
+            self.from.max(self.to) + half,
+        )
+    }
+}
+
+/// The channel's tracks and risers.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Wiring {
+    pub tracks: Vec<(String, Rect)>,
+    pub risers: Vec<Riser>,
+}
+
+impl Wiring {
+    pub fn track(&self, net: &str) -> Option<Rect> {
+        self.tracks.iter().find(|(n, _)| n == net).map(|(_, r)| *r)
+    }
+
+    /// Runs the track of `net` on to `x`, and returns its last PIN_LENGTH there as the pin.
+    pub fn reach(&mut self, net: &str, x: Nm) -> Result<Rect, String> {
+        let (_, track) = self
+            .tracks
+            .iter_mut()
+            .find(|(n, _)| n == net)
+            .ok_or_else(|| format!("no track for the pin {net}"))?;
+        *track = track.union(&Rect::new(x, track.y0, x, track.y1));
+        Ok(if x <= track.x0 {
+            Rect::new(x, track.y0, x + PIN_LENGTH, track.y1)
+        } else {
+            Rect::new(x - PIN_LENGTH, track.y0, x, track.y1)
+        })
+    }
+
+    pub fn draw(&self, layout: &mut Layout) {
+        for (_, track) in &self.tracks {
+            layout.rect(Layer::Metal2, *track);
+        }
+        for riser in &self.risers {
+            layout.rect(Layer::Metal3, riser.metal());
+            via(layout, Layer::Via2, riser.x, riser.from);
+            via(layout, Layer::Via2, riser.x, riser.to);
+        }
+    }
+}
+
+/// Horizontal Metal2 tracks, one a net from `y0` upwards in the given order.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Channel {
+    pub y0: Nm,
+    pub nets: Vec<String>,
+}
+
+impl Channel {
+    pub fn new(y0: Nm, nets: Vec<String>) -> Channel {
+        Channel { y0, nets }
+    }
+
+    /// Upper edge of the last track.
+    pub fn y1(&self) -> Nm {
+        self.y0 + TRACK_PITCH * (self.nets.len() as i64 - 1) + BAR_WIDTH
+    }
+
+    /// Centre line of the track of `net`.
+    pub fn track_y(&self, net: &str) -> Option<Nm> {
+        let k = self.nets.iter().position(|n| n == net)?;
+        Some(self.y0 + TRACK_PITCH * k as i64 + BAR_WIDTH / 2)
+    }
+
+    /// Gives every port a riser to its net's track. The risers' x are chosen earliest deadline
+    /// first along the bars, RISER_PITCH apart, so that no two risers share an x anywhere.
+    pub fn route(&self, ports: &[Port]) -> Result<Wiring, String> {
+        let half = RISER_WIDTH / 2;
+        let windows: Vec<(Nm, Nm)> = ports
+            .iter()
+            .map(|p| ((p.bar.x0 + half).ceil_to(GRID), (p.bar.x1 - half).floor_to(GRID)))
+            .collect();
+        for (port, (lo, hi)) in ports.iter().zip(&windows) {
+            if lo > hi {
+                return Err(format!("the bar of {} at {:?} is too short for a riser", port.net, port.bar));
+            }
+            if self.track_y(&port.net).is_none() {
+                return Err(format!("no track for the net {}", port.net));
+            }
+        }
+
+        let mut order: Vec<usize> = (0..ports.len()).collect();
+        order.sort_by_key(|&i| (windows[i].0, i));
+        let mut xs = vec![Nm::ZERO; ports.len()];
+        let mut waiting = BinaryHeap::new();
+        let mut next = 0;
+        let mut x = windows.iter().map(|w| w.0).min().unwrap_or(Nm::ZERO);
+        while next < order.len() || !waiting.is_empty() {
+            if waiting.is_empty() {
+                x = x.max(windows[order[next]].0);
+            }
+            while next < order.len() && windows[order[next]].0 <= x {
+                let i = order[next];
+                waiting.push(Reverse((windows[i].1, i)));
+                next += 1;
+            }
+            let Reverse((hi, i)) = waiting.pop().expect("a port is waiting");
+            if x > hi {
+                return Err(format!(
+                    "no free x for a riser of {} on its bar {:?}; widen the tiles or their gap",
+                    ports[i].net, ports[i].bar
+                ));
+            }
+            xs[i] = x;
+            x = x + RISER_PITCH;
+        }
+
+        let risers: Vec<Riser> = ports
+            .iter()
+            .zip(&xs)
+            .map(|(port, x)| Riser {
+                net: port.net.clone(),
+                x: *x,
+                from: port.bar.centre().1,
+                to: self.track_y(&port.net).expect("checked above"),
+            })
+            .collect();
+        let mut tracks = Vec::new();
+        for net in &self.nets {
+            let mine: Vec<Nm> = risers.iter().filter(|r| &r.net == net).map(|r| r.x).collect();
+            let Some(first) = mine.iter().min() else {
+                return Err(format!("the track {net} has no port"));
+            };
+            let last = *mine.iter().max().expect("not empty");
+            let y = self.track_y(net).expect("a track of the channel");
+            let mut track = Rect::new(*first - half, y - BAR_WIDTH / 2, last + half, y + BAR_WIDTH / 2);
+            if track.width() < BAR_MIN_LENGTH {
+                track.x1 = track.x0 + BAR_MIN_LENGTH;
+            }
+            tracks.push((net.clone(), track));
+        }
+        Ok(Wiring { tracks, risers })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn port(net: &str, x0: i64, x1: i64, y: i64) -> Port {
+        Port {
+            net: net.to_string(),
+            bar: Rect::new(Nm(x0), Nm(y), Nm(x1), Nm(y) + BAR_WIDTH),
+        }
+    }
+
+    fn channel() -> Channel {
+        Channel::new(Nm(0), vec!["a".to_string(), "b".to_string(), "c".to_string()])
+    }
+
+    #[test]
+    fn risers_keep_their_pitch_and_land_on_their_own_bars_and_tracks() {
+        let ports = vec![
+            port("a", 0, 1000, 5000),
+            port("b", 0, 1000, 5700),
+            port("c", 200, 2400, -3000),
+            port("a", 500, 1400, -2000),
+            port("b", 3000, 4000, -2000),
+        ];
+        let channel = channel();
+        let wiring = channel.route(&ports).unwrap();
+        let mut xs: Vec<Nm> = wiring.risers.iter().map(|r| r.x).collect();
+        xs.sort();
+        assert!(xs.windows(2).all(|w| w[1] - w[0] >= RISER_PITCH), "{xs:?}");
+        for (riser, port) in wiring.risers.iter().zip(&ports) {
+            let via = Rect::centred(riser.x, riser.from, VN_A, VN_A);
+            let capped = Rect::new(via.x0 - VN_C1, via.y0, via.x1 + VN_C1, via.y1);
+            assert!(port.bar.contains(&capped));
+            let track = wiring.track(&riser.net).unwrap();
+            assert!(track.contains(&Rect::centred(riser.x, riser.to, VN_A, VN_A)));
+        }
+    }
+
+    #[test]
+    fn a_crowded_bar_is_refused_rather_than_shared() {
+        let ports = vec![port("a", 0, 700, 5000), port("b", 0, 700, 5700)];
+        assert!(channel().route(&ports).is_err());
+    }
+
+    #[test]
+    fn a_row_places_each_tile_beside_the_last() {
+        let tile = |width: i64, height: i64| {
+            let mut layout = Layout::new("t");
+            layout.rect(Layer::Metal1, Rect::new(Nm(0), Nm(0), Nm(width), Nm(height)));
+            Tile::new("t", layout, vec![], vec![]).unwrap()
+        };
+        let placed = row(vec![tile(1000, 500), tile(3000, 2000)], Nm(0), Nm(0), Nm(400), Side::Top);
+        assert_eq!(placed[1].outline.x0, Nm(1400));
+        assert!(placed.iter().all(|t| t.outline.y1 == Nm(0)));
+    }
+}
