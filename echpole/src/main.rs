@@ -61,6 +61,21 @@ enum Command {
         #[arg(long, default_value = "build/reports/opamp_model_bench.md")]
         out: PathBuf,
     },
+    /// Sets Rc and Cc of the sign-off's extracted netlists beside the hand calculation
+    Passives {
+        #[arg(long, default_value = "build/sizing/opamp.toml")]
+        sized: PathBuf,
+        #[arg(long, default_value = "signoff/opamp.limits.toml")]
+        limits: PathBuf,
+        /// The extracted netlists of opamp_rc and opamp_cc
+        #[arg(long, default_value = "build/signoff/opamp/netlists")]
+        netlists: PathBuf,
+        /// Run folder of the ngspice deck
+        #[arg(long, default_value = "build/passives")]
+        work: PathBuf,
+        #[arg(long, default_value = "build/reports/opamp_passives.md")]
+        out: PathBuf,
+    },
     /// Sweeps every device kind at every corner into gm/ID tables
     Sweep {
         /// Folder of the tables
@@ -158,6 +173,20 @@ fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<
     Ok(())
 }
 
+fn passives(
+    sized: &Path,
+    limits: &Path,
+    netlists: &Path,
+    work: &Path,
+    out: &Path,
+) -> Result<(), String> {
+    let limits = echpole::spec::Limits::load(limits)?;
+    let root = pdk_root()?;
+    let cards = echpole::kit::Cards::load(&root, &limits.kit)?;
+    let design = Design::load(sized, &cards)?;
+    echpole::extracted::run_cli(&design, &cards, &root, &limits.kit, netlists, work, out)
+}
+
 fn pdk_root() -> Result<PathBuf, String> {
     std::env::var("PDK_ROOT")
         .map(PathBuf::from)
@@ -220,6 +249,13 @@ fn main() -> ExitCode {
             pending,
             out,
         } => echpole::compare::run_cli(&predictions, &signoff, &pending, &out),
+        Command::Passives {
+            sized,
+            limits,
+            netlists,
+            work,
+            out,
+        } => passives(&sized, &limits, &netlists, &work, &out),
         Command::Sweep {
             out,
             work,

@@ -3,6 +3,20 @@
 
 use crate::cell::{Cell, Instance, Net, PinSet, ResistorInstance, Schematic};
 use crate::device::RppdChain;
+use crate::geom::{Layout, Rect};
+use crate::mosgen::VIA1_LANDING;
+use crate::ring::{Ring, Tap};
+use crate::rppd::{chain_outline, draw_chain};
+use crate::tech::{Layer, V1_A};
+use crate::units::Nm;
+
+/// Space from the chain's pSD and EXTBlock to the ring's Activ: the ring's own pSD stays beyond
+/// EXTB.c and pSD.b, and the pin tabs fit below the chain.
+const RING_CLEARANCE: Nm = Nm(1500);
+/// Length of the Metal1 tab from an end head down to its Via1.
+const TAB_DROP: Nm = Nm(700);
+/// Side of a Metal2 pin pad over its Via1.
+const PIN_PAD: Nm = Nm(600);
 
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
 pub enum RcPin {
@@ -82,8 +96,46 @@ impl Schematic for RcCell {
 }
 
 impl Cell for RcCell {
-    fn layout(&self) -> Result<crate::geom::Layout, String> {
-        Err("opamp_rc: the layout is not drawn yet".to_string())
+    fn layout(&self) -> Result<Layout, String> {
+        let mut cell = Layout::new(self.name());
+        let outline = chain_outline(&self.chain);
+        let ends = draw_chain(&self.chain, &mut cell, Nm::ZERO, Nm::ZERO);
+
+        // each end: a Metal1 tab below the chain, a Via1 and a Metal2 pin pad
+        for (pin, head) in [(RcPin::A, ends.first), (RcPin::B, ends.last)] {
+            let (x, _) = head.centre();
+            let via_y = outline.y0 - TAB_DROP;
+            let tab = Rect::new(
+                x - VIA1_LANDING / 2,
+                via_y - VIA1_LANDING / 2,
+                x + VIA1_LANDING / 2,
+                head.y1,
+            );
+            if head.y0 > outline.centre().1 {
+                return Err(format!(
+                    "opamp_rc: the {} end leaves at the top of the chain",
+                    pin.name()
+                ));
+            }
+            cell.rect(Layer::Metal1, tab);
+            cell.rect(Layer::Via1, Rect::centred(x, via_y, V1_A, V1_A));
+            cell.pin(pin.name(), Layer::Metal2, Rect::centred(x, via_y, PIN_PAD, PIN_PAD));
+        }
+
+        // substrate tie, which is also the body of every segment
+        let contents = cell.bbox().ok_or("opamp_rc: nothing drawn")?;
+        let ring = Ring::new(Tap::Ptap, contents.union(&outline).grow(RING_CLEARANCE));
+        ring.draw(&mut cell);
+        cell.pin(RcPin::Vss.name(), Layer::Metal1, ring.metal_bottom());
+        let boundary = cell.bbox().ok_or("opamp_rc: nothing drawn")?;
+        cell.rect(Layer::PrBoundary, boundary);
+
+        let mut faults = cell.faults();
+        faults.extend(crate::rppd::chain_faults(&cell));
+        if !faults.is_empty() {
+            return Err(format!("opamp_rc: {}", faults.join("; ")));
+        }
+        Ok(cell)
     }
 }
 
@@ -105,5 +157,18 @@ pub(crate) mod tests {
         assert!(text.contains("XR1 A r1 VSS rppd w=1u"));
         assert!(text.contains(&format!("XR{n} r{} B VSS rppd w=1u", n - 1)));
         assert_eq!(text.matches(" rppd ").count(), n as usize);
+    }
+
+    #[test]
+    fn every_pin_is_labelled_once_on_metal_inside_the_ring() {
+        let layout = rc().layout().unwrap();
+        let ring_activ = layout.drawn(Layer::Activ).copied().reduce(|a, b| a.union(&b)).unwrap();
+        for pin in RcPin::ALL {
+            let shapes: Vec<_> = layout.pins.iter().filter(|p| p.name == pin.name()).collect();
+            assert_eq!(shapes.len(), 1, "{pin:?}");
+            assert!(shapes[0].layer.is_metal());
+            assert!(ring_activ.contains(&shapes[0].rect), "{pin:?}");
+        }
+        assert!(layout.faults().is_empty());
     }
 }
