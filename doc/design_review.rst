@@ -63,8 +63,8 @@ whose op-amp rows are judged on the schematic until the layout exists.
        fault's build reruns only the view its patch touches.
      - .ci/run pins itself to cores 0 and 1 and prints its own time; each issue's closing note
        gives the time measured. ``tests/sweep_rerun.rs`` reruns the sg13_lv_pmos deck at tt. The
-       fault builds run ``make opamp-netlist``, which rebuilds the echpole binary and the op-amp's
-       netlist alone.
+       fault builds run ``make cell CELL=NAME``, which rebuilds the echpole binary and the one
+       cell that the patch touches.
    * - R5
      - high
      - The supply current was budgeted at 27 °C. A constant-gm core holds gm, so every mirrored

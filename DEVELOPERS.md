@@ -16,7 +16,7 @@ A generated view names its generator in its first line. The SPICE subcircuits un
 
 The benches in benches/ are what sign-off runs; doc/benches.rst gives their rules. While designing, `signoff sim signoff/opamp.toml BENCH --schematic` runs one bench, and `-D netlist=FOLDER` runs it on the netlists in another folder, as `make psrr-attempts` does. echpole/src/bench.rs runs a bench the same way for our own tests.
 
-A planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug. Sign-off applies it to a copy of the project and runs the entry's build, `make opamp-netlist`, which rebuilds the echpole binary and writes the op-amp's netlist alone into netlist/ of that copy.
+A planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug. Sign-off applies it to a copy of the project and runs the entry's build, `make cell CELL=NAME`, which rebuilds the echpole binary and remakes that one cell, its GDS in build/gds/ and its netlist in netlist/ of that copy.
 
 After a sizing change, run `make`, copy build/netlist/*.spice and build/reports/opamp_sizing.md over the committed ones, run `signoff run signoff/opamp.toml`, then `target/release/echpole compare` and copy build/reports/opamp_model_bench.md to reports/. The compare step fails while a model-against-bench miss is missing from signoff/pending or a listed one no longer misses.
 
