@@ -195,7 +195,8 @@ impl RppdChain {
     /// fewest segments no longer than RPPD_SEGMENT_MAX.
     pub fn of_resistance(ohm: f64, width: Nm, sheet: f64) -> Result<RppdChain, String> {
         let single = Rppd::of_resistance(ohm, width, sheet)?;
-        let segments = ((single.length().0 + RPPD_SEGMENT_MAX.0 - 1) / RPPD_SEGMENT_MAX.0).max(1) as u32;
+        let segments =
+            ((single.length().0 + RPPD_SEGMENT_MAX.0 - 1) / RPPD_SEGMENT_MAX.0).max(1) as u32;
         let unit = Rppd::of_resistance(ohm / segments as f64, width, sheet)?;
         Ok(RppdChain { unit, segments })
     }

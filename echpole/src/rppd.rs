@@ -215,7 +215,9 @@ pub fn chain_faults(layout: &Layout) -> Vec<String> {
             .drawn(layer)
             .any(|shape| shape.contains(&extent.grow(least)))
         {
-            faults.push(format!("{rule}: {layer:?} encloses the GatPoly by less than {least}"));
+            faults.push(format!(
+                "{rule}: {layer:?} encloses the GatPoly by less than {least}"
+            ));
         }
     }
     faults
@@ -250,7 +252,10 @@ mod tests {
         assert!(layout.faults().is_empty());
         let outline = chain_outline(&chain);
         let bbox = layout.bbox().unwrap();
-        assert_eq!((bbox.width(), bbox.height()), (outline.width(), outline.height()));
+        assert_eq!(
+            (bbox.width(), bbox.height()),
+            (outline.width(), outline.height())
+        );
     }
 
     #[test]
@@ -288,7 +293,9 @@ mod tests {
         for gap in [RPPD_C - GRID, RPPD_C + GRID] {
             let layout = drawn(&chain, &rules_with(|r| r.contact_gap = gap));
             assert!(
-                chain_faults(&layout).iter().any(|f| f.starts_with("Rppd.c")),
+                chain_faults(&layout)
+                    .iter()
+                    .any(|f| f.starts_with("Rppd.c")),
                 "{gap}"
             );
         }

@@ -139,7 +139,11 @@ impl BiasCell {
     pub fn rb_nets(&self) -> Vec<Net<BiasPin>> {
         let segments = self.rb.segments() as usize;
         let mut nets = vec![RB_TOP];
-        nets.extend(RB_JOINTS[..segments - 1].iter().map(|name| Net::Inner(name)));
+        nets.extend(
+            RB_JOINTS[..segments - 1]
+                .iter()
+                .map(|name| Net::Inner(name)),
+        );
         nets.push(Net::Pin(BiasPin::Vss));
         nets
     }

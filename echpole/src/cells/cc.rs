@@ -1,7 +1,7 @@
 //! The compensation capacitor Cc: equal cap_cmim units side by side on one Metal5 bottom plate,
 //! their top plates joined on TopMetal1.
 
-use crate::cell::{Cell, CapacitorInstance, Instance, Net, PinSet, Schematic};
+use crate::cell::{CapacitorInstance, Cell, Instance, Net, PinSet, Schematic};
 use crate::device::Cmim;
 
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]

@@ -22,12 +22,8 @@ pub enum MirrorPin {
 }
 
 impl PinSet for MirrorPin {
-    const ALL: &'static [MirrorPin] = &[
-        MirrorPin::D3,
-        MirrorPin::D4,
-        MirrorPin::Vdd,
-        MirrorPin::Vss,
-    ];
+    const ALL: &'static [MirrorPin] =
+        &[MirrorPin::D3, MirrorPin::D4, MirrorPin::Vdd, MirrorPin::Vss];
 
     fn name(self) -> &'static str {
         match self {
@@ -255,7 +251,8 @@ mod tests {
         let tie = Ring::new(Tap::Ptap, well.grow(TIE_CLEARANCE));
         for activ in layout.drawn(Layer::Activ) {
             let in_well = well.grow(-NW_E).contains(activ);
-            let in_tie = tie.outer().contains(activ) && !well.grow(crate::tech::NW_F).overlaps(activ);
+            let in_tie =
+                tie.outer().contains(activ) && !well.grow(crate::tech::NW_F).overlaps(activ);
             assert!(in_well || in_tie, "{activ:?}");
         }
         assert!(TIE_CLEARANCE >= crate::tech::NW_F);

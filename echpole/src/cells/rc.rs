@@ -13,7 +13,7 @@ use crate::units::Nm;
 /// Space from the chain's pSD and EXTBlock to the ring's Activ: the ring's own pSD stays beyond
 /// EXTB.c and pSD.b, and the pin tabs fit below the chain.
 const RING_CLEARANCE: Nm = Nm(1500);
-/// Length of the Metal1 tab from an end head down to its Via1.
+/// Length of the Metal1 tab from an end head out to its Via1.
 const TAB_DROP: Nm = Nm(700);
 /// Side of a Metal2 pin pad over its Via1.
 const PIN_PAD: Nm = Nm(600);
@@ -101,25 +101,39 @@ impl Cell for RcCell {
         let outline = chain_outline(&self.chain);
         let ends = draw_chain(&self.chain, &mut cell, Nm::ZERO, Nm::ZERO);
 
-        // each end: a Metal1 tab below the chain, a Via1 and a Metal2 pin pad
+        // each end: a Metal1 tab out of the chain, a Via1 and a Metal2 pin pad
         for (pin, head) in [(RcPin::A, ends.first), (RcPin::B, ends.last)] {
-            let (x, _) = head.centre();
-            let via_y = outline.y0 - TAB_DROP;
-            let tab = Rect::new(
-                x - VIA1_LANDING / 2,
-                via_y - VIA1_LANDING / 2,
-                x + VIA1_LANDING / 2,
-                head.y1,
-            );
-            if head.y0 > outline.centre().1 {
-                return Err(format!(
-                    "opamp_rc: the {} end leaves at the top of the chain",
-                    pin.name()
-                ));
-            }
+            let (x, y) = head.centre();
+            let (via_y, tab) = if y < outline.centre().1 {
+                let via_y = outline.y0 - TAB_DROP;
+                (
+                    via_y,
+                    Rect::new(
+                        x - VIA1_LANDING / 2,
+                        via_y - VIA1_LANDING / 2,
+                        x + VIA1_LANDING / 2,
+                        head.y1,
+                    ),
+                )
+            } else {
+                let via_y = outline.y1 + TAB_DROP;
+                (
+                    via_y,
+                    Rect::new(
+                        x - VIA1_LANDING / 2,
+                        head.y0,
+                        x + VIA1_LANDING / 2,
+                        via_y + VIA1_LANDING / 2,
+                    ),
+                )
+            };
             cell.rect(Layer::Metal1, tab);
             cell.rect(Layer::Via1, Rect::centred(x, via_y, V1_A, V1_A));
-            cell.pin(pin.name(), Layer::Metal2, Rect::centred(x, via_y, PIN_PAD, PIN_PAD));
+            cell.pin(
+                pin.name(),
+                Layer::Metal2,
+                Rect::centred(x, via_y, PIN_PAD, PIN_PAD),
+            );
         }
 
         // substrate tie, which is also the body of every segment
@@ -161,10 +175,26 @@ pub(crate) mod tests {
 
     #[test]
     fn every_pin_is_labelled_once_on_metal_inside_the_ring() {
-        let layout = rc().layout().unwrap();
-        let ring_activ = layout.drawn(Layer::Activ).copied().reduce(|a, b| a.union(&b)).unwrap();
+        let one_segment =
+            RcCell::new(RppdChain::of_resistance(1500.0, Nm(1000), 260.0).unwrap()).unwrap();
+        assert_eq!(one_segment.chain.segments(), 1);
+        for layout in [rc().layout().unwrap(), one_segment.layout().unwrap()] {
+            every_pin_inside_the_ring(&layout);
+        }
+    }
+
+    fn every_pin_inside_the_ring(layout: &Layout) {
+        let ring_activ = layout
+            .drawn(Layer::Activ)
+            .copied()
+            .reduce(|a, b| a.union(&b))
+            .unwrap();
         for pin in RcPin::ALL {
-            let shapes: Vec<_> = layout.pins.iter().filter(|p| p.name == pin.name()).collect();
+            let shapes: Vec<_> = layout
+                .pins
+                .iter()
+                .filter(|p| p.name == pin.name())
+                .collect();
             assert_eq!(shapes.len(), 1, "{pin:?}");
             assert!(shapes[0].layer.is_metal());
             assert!(ring_activ.contains(&shapes[0].rect), "{pin:?}");
