@@ -10,9 +10,10 @@ use std::cmp::Reverse;
 use std::collections::BinaryHeap;
 
 use crate::cell::{MosInstance, Net, PinSet};
-use crate::device::{LvNmos, LvPmos, MosKind};
+use crate::device::{LvNmos, LvPmos, MosKind, RppdChain};
 use crate::geom::{Layout, Rect};
 use crate::mosgen::{FingerRow, Place, VIA1_LANDING};
+use crate::rppd::{chain_outline, draw_chain};
 use crate::tech::{Layer, GAT_C, GRID, PSD_I, V1_A, VN_A, VN_C1};
 use crate::units::Nm;
 
@@ -92,7 +93,12 @@ fn shifted(rect: Rect, dx: Nm, dy: Nm) -> Rect {
 
 impl Tile {
     /// The tile with its ports and stubs found in `layout`, the outline its bounding box.
-    pub fn new(name: &str, layout: Layout, ports: Vec<Port>, stubs: Vec<Stub>) -> Result<Tile, String> {
+    pub fn new(
+        name: &str,
+        layout: Layout,
+        ports: Vec<Port>,
+        stubs: Vec<Stub>,
+    ) -> Result<Tile, String> {
         let outline = layout
             .bbox()
             .ok_or_else(|| format!("{name}: the tile is empty"))?;
@@ -149,7 +155,10 @@ pub fn row(tiles: Vec<Tile>, x: Nm, y: Nm, gap: Nm, align: Side) -> Vec<Tile> {
 
 /// Bounding box of the tiles' outlines.
 pub fn outline_of(tiles: &[Tile]) -> Option<Rect> {
-    tiles.iter().map(|tile| tile.outline).reduce(|a, b| a.union(&b))
+    tiles
+        .iter()
+        .map(|tile| tile.outline)
+        .reduce(|a, b| a.union(&b))
 }
 
 fn via(layout: &mut Layout, layer: Layer, x: Nm, y: Nm) {
@@ -181,7 +190,11 @@ pub fn mos_tile<P: PinSet>(
         ));
     }
     let fingers = device.fingers as usize;
-    let row = FingerRow::new(device.total_width / device.fingers as i64, device.length, fingers);
+    let row = FingerRow::new(
+        device.total_width / device.fingers as i64,
+        device.length,
+        fingers,
+    );
     let diffusion_net = |i: usize| if i % 2 == 0 { source } else { drain };
     let mut bar_nets: Vec<Net<P>> = Vec::new();
     for i in 0..=fingers {
@@ -282,6 +295,48 @@ pub fn mos_tile<P: PinSet>(
     Tile::new(&device.name, layout, ports, stubs)
 }
 
+/// An rppd chain as a tile from its outline. An end on `rail` runs on as a stub away from the
+/// chain; the other end gets a Via1 on its head under a Metal2 bar as long as the head.
+pub fn chain_tile<P: PinSet>(
+    name: &str,
+    chain: &RppdChain,
+    first: Net<P>,
+    last: Net<P>,
+    rail: Net<P>,
+) -> Result<Tile, String> {
+    let outline = chain_outline(chain);
+    let mut layout = Layout::new(name);
+    let ends = draw_chain(chain, &mut layout, outline.x0, outline.y0);
+    let mut ports = Vec::new();
+    let mut stubs = Vec::new();
+    for (net, head) in [(first, ends.first), (last, ends.last)] {
+        let (x, y) = head.centre();
+        if net == rail {
+            let toward = if y < outline.centre().1 {
+                Side::Bottom
+            } else {
+                Side::Top
+            };
+            stubs.push(Stub {
+                net: net.name().to_string(),
+                metal: head,
+                toward,
+            });
+        } else {
+            via(&mut layout, Layer::Via1, x, y);
+            let bar = Rect::new(head.x0, y - BAR_WIDTH / 2, head.x1, y + BAR_WIDTH / 2);
+            layout.rect(Layer::Metal2, bar);
+            ports.push(Port {
+                net: net.name().to_string(),
+                bar,
+            });
+        }
+    }
+    let mut tile = Tile::new(name, layout, ports, stubs)?;
+    tile.outline = outline;
+    Ok(tile)
+}
+
 /// A vertical Metal3 riser from a port at y `from` to a track at y `to`, both via centres.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Riser {
@@ -312,7 +367,10 @@ pub struct Wiring {
 
 impl Wiring {
     pub fn track(&self, net: &str) -> Option<Rect> {
-        self.tracks.iter().find(|(n, _)| n == net).map(|(_, r)| *r)
+        self.tracks
+            .iter()
+            .find(|(name, _)| name == net)
+            .map(|(_, rect)| *rect)
     }
 
     /// Runs the track of `net` on to `x`, and returns its last PIN_LENGTH there as the pin.
@@ -320,10 +378,11 @@ impl Wiring {
         let (_, track) = self
             .tracks
             .iter_mut()
-            .find(|(n, _)| n == net)
+            .find(|(name, _)| name == net)
             .ok_or_else(|| format!("no track for the pin {net}"))?;
+        let leftwards = x <= track.x0;
         *track = track.union(&Rect::new(x, track.y0, x, track.y1));
-        Ok(if x <= track.x0 {
+        Ok(if leftwards {
             Rect::new(x, track.y0, x + PIN_LENGTH, track.y1)
         } else {
             Rect::new(x - PIN_LENGTH, track.y0, x, track.y1)
@@ -361,7 +420,7 @@ impl Channel {
 
     /// Centre line of the track of `net`.
     pub fn track_y(&self, net: &str) -> Option<Nm> {
-        let k = self.nets.iter().position(|n| n == net)?;
+        let k = self.nets.iter().position(|name| name == net)?;
         Some(self.y0 + TRACK_PITCH * k as i64 + BAR_WIDTH / 2)
     }
 
@@ -371,17 +430,26 @@ impl Channel {
         let half = RISER_WIDTH / 2;
         let windows: Vec<(Nm, Nm)> = ports
             .iter()
-            .map(|p| ((p.bar.x0 + half).ceil_to(GRID), (p.bar.x1 - half).floor_to(GRID)))
+            .map(|port| {
+                (
+                    (port.bar.x0 + half).ceil_to(GRID),
+                    (port.bar.x1 - half).floor_to(GRID),
+                )
+            })
             .collect();
-        for (port, (lo, hi)) in ports.iter().zip(&windows) {
-            if lo > hi {
-                return Err(format!("the bar of {} at {:?} is too short for a riser", port.net, port.bar));
+        for (port, (earliest, latest)) in ports.iter().zip(&windows) {
+            if earliest > latest {
+                return Err(format!(
+                    "the bar of {} at {:?} is too short for a riser",
+                    port.net, port.bar
+                ));
             }
             if self.track_y(&port.net).is_none() {
                 return Err(format!("no track for the net {}", port.net));
             }
         }
 
+        // sweep from the left, the waiting port whose bar ends first taking the next x
         let mut order: Vec<usize> = (0..ports.len()).collect();
         order.sort_by_key(|&i| (windows[i].0, i));
         let mut xs = vec![Nm::ZERO; ports.len()];
@@ -397,8 +465,8 @@ impl Channel {
                 waiting.push(Reverse((windows[i].1, i)));
                 next += 1;
             }
-            let Reverse((hi, i)) = waiting.pop().expect("a port is waiting");
-            if x > hi {
+            let Reverse((latest, i)) = waiting.pop().expect("a port is waiting");
+            if x > latest {
                 return Err(format!(
                     "no free x for a riser of {} on its bar {:?}; widen the tiles or their gap",
                     ports[i].net, ports[i].bar
@@ -420,13 +488,22 @@ impl Channel {
             .collect();
         let mut tracks = Vec::new();
         for net in &self.nets {
-            let mine: Vec<Nm> = risers.iter().filter(|r| &r.net == net).map(|r| r.x).collect();
+            let mine: Vec<Nm> = risers
+                .iter()
+                .filter(|r| &r.net == net)
+                .map(|r| r.x)
+                .collect();
             let Some(first) = mine.iter().min() else {
                 return Err(format!("the track {net} has no port"));
             };
             let last = *mine.iter().max().expect("not empty");
             let y = self.track_y(net).expect("a track of the channel");
-            let mut track = Rect::new(*first - half, y - BAR_WIDTH / 2, last + half, y + BAR_WIDTH / 2);
+            let mut track = Rect::new(
+                *first - half,
+                y - BAR_WIDTH / 2,
+                last + half,
+                y + BAR_WIDTH / 2,
+            );
             if track.width() < BAR_MIN_LENGTH {
                 track.x1 = track.x0 + BAR_MIN_LENGTH;
             }
@@ -448,7 +525,10 @@ mod tests {
     }
 
     fn channel() -> Channel {
-        Channel::new(Nm(0), vec!["a".to_string(), "b".to_string(), "c".to_string()])
+        Channel::new(
+            Nm(0),
+            vec!["a".to_string(), "b".to_string(), "c".to_string()],
+        )
     }
 
     #[test]
@@ -457,7 +537,7 @@ mod tests {
             port("a", 0, 1000, 5000),
             port("b", 0, 1000, 5700),
             port("c", 200, 2400, -3000),
-            port("a", 500, 1400, -2000),
+            port("a", 500, 2000, -2000),
             port("b", 3000, 4000, -2000),
         ];
         let channel = channel();
@@ -474,6 +554,60 @@ mod tests {
         }
     }
 
+    #[derive(Copy, Clone, Debug, PartialEq, Eq)]
+    enum ProbePin {
+        D,
+        G,
+        Vss,
+    }
+
+    impl PinSet for ProbePin {
+        const ALL: &'static [ProbePin] = &[ProbePin::D, ProbePin::G, ProbePin::Vss];
+        fn name(self) -> &'static str {
+            match self {
+                ProbePin::D => "D",
+                ProbePin::G => "G",
+                ProbePin::Vss => "VSS",
+            }
+        }
+    }
+
+    #[test]
+    fn a_tile_gives_each_net_off_the_rail_one_bar_and_runs_the_rail_on() {
+        use crate::device::Mos;
+        use crate::units::{ChannelLength, ChannelWidth};
+        let device =
+            Mos::<LvNmos>::new(ChannelWidth::from_um(2.5), ChannelLength::from_um(2.0), 3).unwrap();
+        let (d, g, vss) = (
+            Net::Pin(ProbePin::D),
+            Net::Pin(ProbePin::G),
+            Net::Pin(ProbePin::Vss),
+        );
+        let tile = mos_tile(
+            &MosInstance::new("M1", &device, d, g, vss, vss),
+            vss,
+            Side::Top,
+        )
+        .unwrap();
+        let nets: Vec<&str> = tile.ports.iter().map(|p| p.net.as_str()).collect();
+        assert_eq!(nets, ["D", "G"]);
+        // sources at diffusions 0 and 2 run down, away from the gate that faces up
+        assert_eq!(tile.stubs.len(), 2);
+        assert!(tile
+            .stubs
+            .iter()
+            .all(|s| s.toward == Side::Bottom && s.net == "VSS"));
+        let (drain, gate) = (tile.ports[0].bar, tile.ports[1].bar);
+        assert!(gate.y0 > drain.y1);
+        assert!(tile.ports.iter().all(|p| p.bar.width() >= RISER_PITCH * 2));
+        assert!(tile.outline.contains(&drain) && tile.outline.contains(&gate));
+
+        let pmos =
+            Mos::<LvPmos>::new(ChannelWidth::from_um(1.0), ChannelLength::from_um(0.5), 1).unwrap();
+        let wrong_body = MosInstance::new("M2", &pmos, d, g, vss, d);
+        assert!(mos_tile(&wrong_body, vss, Side::Bottom).is_err());
+    }
+
     #[test]
     fn a_crowded_bar_is_refused_rather_than_shared() {
         let ports = vec![port("a", 0, 700, 5000), port("b", 0, 700, 5700)];
@@ -484,10 +618,19 @@ mod tests {
     fn a_row_places_each_tile_beside_the_last() {
         let tile = |width: i64, height: i64| {
             let mut layout = Layout::new("t");
-            layout.rect(Layer::Metal1, Rect::new(Nm(0), Nm(0), Nm(width), Nm(height)));
+            layout.rect(
+                Layer::Metal1,
+                Rect::new(Nm(0), Nm(0), Nm(width), Nm(height)),
+            );
             Tile::new("t", layout, vec![], vec![]).unwrap()
         };
-        let placed = row(vec![tile(1000, 500), tile(3000, 2000)], Nm(0), Nm(0), Nm(400), Side::Top);
+        let placed = row(
+            vec![tile(1000, 500), tile(3000, 2000)],
+            Nm(0),
+            Nm(0),
+            Nm(400),
+            Side::Top,
+        );
         assert_eq!(placed[1].outline.x0, Nm(1400));
         assert!(placed.iter().all(|t| t.outline.y1 == Nm(0)));
     }

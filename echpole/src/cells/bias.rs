@@ -8,7 +8,7 @@
 
 use crate::cell::{Cell, Instance, MosInstance, Net, PinSet, ResistorInstance, Schematic};
 use crate::device::{LvNmos, LvPmos, Mos, MosKind, RppdChain};
-use crate::geom::{Layout, Rect};
+use crate::geom::Layout;
 use crate::ring::{Ring, Tap, RING_ACTIV, RING_PSD_OVERLAP};
 use crate::route::{self, Channel, Side, Tile, Wiring};
 use crate::tech::{Layer, NW_E};
@@ -236,6 +236,18 @@ const NMOS_ROW: [&str; 7] = ["MI2", "MP4", "MS4", "MS3", "MS2", "MB1", "MB2"];
 const PMOS_ROW: [&str; 7] = ["MS1", "MB3", "MB4", "MI1", "MP1", "MP2", "MP3"];
 /// Pins that leave the channel at the cell's left edge; the others leave at the right.
 const LEFT_PINS: [BiasPin; 1] = [BiasPin::En];
+/// The channel's tracks from the bottom. NBIAS runs between the two quiet bias nets, away from
+/// EN and enb, which swing at every power-up.
+const TRACKS: [Net<BiasPin>; 8] = [
+    EN_BAR,
+    Net::Pin(BiasPin::En),
+    START,
+    Net::Pin(BiasPin::Mir),
+    Net::Pin(BiasPin::N1),
+    PBIAS,
+    Net::Pin(BiasPin::Nbias),
+    RB_TOP,
+];
 
 /// Space between the outlines of neighbouring tiles; above pSD.b, EXTB.c and Act.b.
 const TILE_GAP: Nm = Nm(500);
@@ -248,9 +260,11 @@ const WELL_CLEARANCE: Nm = Nm(500);
 /// Metal2 space from a row's bars to the nearest track.
 const TRACK_CLEARANCE: Nm = Nm(500);
 
-/// The drawn cell and the channel's wiring, which the tests inspect.
-pub(crate) struct Drawn {
+/// The drawn cell with its rings and the channel's wiring.
+pub struct Drawn {
     pub layout: Layout,
+    pub ptap: Ring,
+    pub ntap: Ring,
     pub wiring: Wiring,
 }
 
@@ -272,41 +286,49 @@ impl BiasCell {
             .collect()
     }
 
-    pub(crate) fn draw(&self) -> Result<Drawn, String> {
+    /// The NMOS row with Rb at its right end inside a ptap ring, a channel of tracks above it, and
+    /// the PMOS row above the channel in one NWell inside an ntap ring. Gates face the channel;
+    /// sources on VSS or VDD run straight on to the far side of their ring.
+    pub fn draw(&self) -> Result<Drawn, String> {
         let vss = BiasPin::Vss.name();
         let vdd = BiasPin::Vdd.name();
+        for instance in self.instances() {
+            if let Instance::Mos(m) = instance {
+                if !NMOS_ROW.contains(&m.name.as_str()) && !PMOS_ROW.contains(&m.name.as_str()) {
+                    return Err(format!("opamp_bias: {} has no place in a row", m.name));
+                }
+            }
+        }
 
-        // NMOS row, tops at y = 0, inside the ptap ring
-        let lower = route::row(
-            self.tiles(&NMOS_ROW, BiasPin::Vss, Side::Top)?,
-            Nm::ZERO,
-            Nm::ZERO,
-            TILE_GAP,
-            Side::Top,
-        );
+        // NMOS row and Rb, tops at y = 0, inside the ptap ring
+        let mut lower_tiles = self.tiles(&NMOS_ROW, BiasPin::Vss, Side::Top)?;
+        let rb_nets = self.rb_nets();
+        lower_tiles.push(route::chain_tile(
+            "RB",
+            &self.rb,
+            rb_nets[0],
+            rb_nets[rb_nets.len() - 1],
+            Net::Pin(BiasPin::Vss),
+        )?);
+        let lower = route::row(lower_tiles, Nm::ZERO, Nm::ZERO, TILE_GAP, Side::Top);
         let lower_box = route::outline_of(&lower).ok_or("opamp_bias: no NMOS row")?;
         let ptap = Ring::new(Tap::Ptap, lower_box.grow(PTAP_CLEARANCE));
 
-        // channel, one track a routed net in the order the ports appear
-        let mut nets: Vec<String> = Vec::new();
-        for port in lower.iter().flat_map(|tile| &tile.ports) {
-            if !nets.contains(&port.net) {
-                nets.push(port.net.clone());
-            }
-        }
-        let upper_tiles = self.tiles(&PMOS_ROW, BiasPin::Vdd, Side::Bottom)?;
-        for port in upper_tiles.iter().flat_map(|tile| &tile.ports) {
-            if !nets.contains(&port.net) {
-                nets.push(port.net.clone());
-            }
-        }
+        // channel above the ptap ring
+        let nets = TRACKS.iter().map(|net| net.name().to_string()).collect();
         let channel = Channel::new(lower_box.y1 + TRACK_CLEARANCE, nets);
 
         // PMOS row above the channel and clear of the ptap ring, in its well and ntap ring
         let well_floor = ptap.outer().y1 + RING_PSD_OVERLAP + WELL_CLEARANCE;
-        let upper_y = (channel.y1() + TRACK_CLEARANCE)
-            .max(well_floor + NW_E + RING_ACTIV + NTAP_CLEARANCE);
-        let upper = route::row(upper_tiles, Nm::ZERO, upper_y, TILE_GAP, Side::Bottom);
+        let upper_y =
+            (channel.y1() + TRACK_CLEARANCE).max(well_floor + NW_E + RING_ACTIV + NTAP_CLEARANCE);
+        let upper = route::row(
+            self.tiles(&PMOS_ROW, BiasPin::Vdd, Side::Bottom)?,
+            Nm::ZERO,
+            upper_y,
+            TILE_GAP,
+            Side::Bottom,
+        );
         let upper_box = route::outline_of(&upper).ok_or("opamp_bias: no PMOS row")?;
         let ntap = Ring::new(Tap::Ntap, upper_box.grow(NTAP_CLEARANCE));
         let well = ntap.outer().grow(NW_E);
@@ -324,7 +346,10 @@ impl BiasCell {
                 } else if stub.net == vdd {
                     &ntap
                 } else {
-                    return Err(format!("opamp_bias: {} has a stub on {}", tile.name, stub.net));
+                    return Err(format!(
+                        "opamp_bias: {} has a stub on {}",
+                        tile.name, stub.net
+                    ));
                 };
                 let side = match stub.toward {
                     Side::Top => ring.metal_top(),
@@ -370,6 +395,8 @@ impl BiasCell {
         }
         Ok(Drawn {
             layout: cell,
+            ptap,
+            ntap,
             wiring,
         })
     }
@@ -384,7 +411,9 @@ impl Cell for BiasCell {
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
-    use crate::units::Nm;
+    use crate::geom::Rect;
+    use crate::route::RISER_PITCH;
+    use crate::tech::VN_A;
 
     pub(crate) fn bias() -> BiasCell {
         let mos_n = |w: f64, l: f64, f: u32| {
@@ -432,5 +461,92 @@ pub(crate) mod tests {
         assert_eq!(fields[1..5], ["NBIAS", "enb", "VSS", "VSS"]);
         let fields: Vec<&str> = line(&text, "XMS4").split_whitespace().collect();
         assert_eq!(fields[1..5], ["nstart", "enb", "VSS", "VSS"]);
+    }
+
+    #[test]
+    fn every_device_has_one_place() {
+        let mut placed: Vec<&str> = NMOS_ROW.iter().chain(&PMOS_ROW).copied().collect();
+        placed.sort();
+        let mut devices: Vec<String> = bias()
+            .instances()
+            .iter()
+            .filter_map(|instance| match instance {
+                Instance::Mos(m) => Some(m.name.clone()),
+                _ => None,
+            })
+            .collect();
+        devices.sort();
+        assert_eq!(placed, devices);
+    }
+
+    #[test]
+    fn every_pin_is_labelled_once_on_metal() {
+        let drawn = bias().draw().unwrap();
+        let edges = drawn.layout.bbox().unwrap();
+        for pin in BiasPin::ALL {
+            let shapes: Vec<_> = drawn
+                .layout
+                .pins
+                .iter()
+                .filter(|p| p.name == pin.name())
+                .collect();
+            assert_eq!(shapes.len(), 1, "{pin:?}");
+            assert!(shapes[0].layer.is_metal());
+            if !matches!(pin, BiasPin::Vdd | BiasPin::Vss) {
+                let rect = shapes[0].rect;
+                assert!(
+                    rect.x0 == edges.x0 || rect.x1 == edges.x1,
+                    "{pin:?} is off the edge"
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn every_activ_sits_inside_its_ring() {
+        let drawn = bias().draw().unwrap();
+        let well = *drawn.layout.drawn(Layer::NWell).next().unwrap();
+        let in_ring = |ring: &Ring, a: &Rect| ring.outer().contains(a) && !ring.inner.overlaps(a);
+        for activ in drawn.layout.drawn(Layer::Activ) {
+            let in_ptap = drawn.ptap.inner.contains(activ) && !well.overlaps(activ);
+            let in_ntap = drawn.ntap.inner.contains(activ) && well.contains(activ);
+            let ring = in_ring(&drawn.ptap, activ) || in_ring(&drawn.ntap, activ);
+            assert!(in_ptap || in_ntap || ring, "{activ:?}");
+        }
+        for body in drawn.layout.drawn(Layer::PolyRes) {
+            assert!(drawn.ptap.inner.contains(body));
+        }
+        // the PMOS devices' pSD lies in the well, clear of the ntap ring's Activ
+        for psd in drawn.layout.drawn(Layer::PSd).filter(|p| well.overlaps(p)) {
+            assert!(drawn.ntap.inner.contains(psd), "{psd:?}");
+        }
+        assert!(drawn.layout.faults().is_empty());
+    }
+
+    #[test]
+    fn no_two_risers_share_an_x_and_each_lands_on_its_own_track() {
+        let drawn = bias().draw().unwrap();
+        let mut xs: Vec<Nm> = drawn.wiring.risers.iter().map(|r| r.x).collect();
+        xs.sort();
+        assert!(xs.windows(2).all(|w| w[1] - w[0] >= RISER_PITCH), "{xs:?}");
+        for riser in &drawn.wiring.risers {
+            let track = drawn.wiring.track(&riser.net).unwrap();
+            assert!(track.contains(&Rect::centred(riser.x, riser.to, VN_A, VN_A)));
+            // no other net's track meets the riser's Via2 ends
+            for (net, other) in &drawn.wiring.tracks {
+                if *net != riser.net {
+                    assert!(!other.overlaps(&Rect::centred(riser.x, riser.to, VN_A, VN_A)));
+                    assert!(!other.overlaps(&Rect::centred(riser.x, riser.from, VN_A, VN_A)));
+                }
+            }
+        }
+        // every track of the list carries a net that some device reaches
+        assert_eq!(drawn.wiring.tracks.len(), TRACKS.len());
+    }
+
+    #[test]
+    fn the_cell_stays_compact() {
+        let area = bias().layout().unwrap().bbox().unwrap().area_um2();
+        assert!(area < 3000.0, "{area} um2");
     }
 }
