@@ -165,6 +165,8 @@ pub const GAT_D: Nm = Nm(70);
 // pSD
 /// pSD.a: minimum pSD width.
 pub const PSD_A: Nm = Nm(310);
+/// pSD.b: minimum pSD space or notch.
+pub const PSD_B: Nm = Nm(310);
 /// pSD.c: minimum pSD enclosure of P+Activ in NWell.
 pub const PSD_C: Nm = Nm(180);
 /// pSD.c1: minimum pSD enclosure of P+Activ in PWell.
@@ -313,6 +315,7 @@ pub const RULES: &[(&str, Nm)] = &[
     ("Gat_c", GAT_C),
     ("Gat_d", GAT_D),
     ("pSD_a", PSD_A),
+    ("pSD_b", PSD_B),
     ("pSD_c", PSD_C),
     ("pSD_c1", PSD_C1),
     ("pSD_d", PSD_D),

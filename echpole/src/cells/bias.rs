@@ -232,8 +232,11 @@ impl Schematic for BiasCell {
 
 /// The NMOS row from the left, Rb at its right end; the gates face the channel above.
 const NMOS_ROW: [&str; 7] = ["MI2", "MP4", "MS4", "MS3", "MS2", "MB1", "MB2"];
-/// The PMOS row from the left; the gates face the channel below.
-const PMOS_ROW: [&str; 7] = ["MS1", "MB3", "MB4", "MI1", "MP1", "MP2", "MP3"];
+/// The PMOS row from the left; the gates face up, to the pull-up's row.
+const PMOS_ROW: [&str; 6] = ["MB3", "MB4", "MI1", "MP1", "MP2", "MP3"];
+/// The start-up pull-up, 40 um long, on a row of its own above the PMOS row and in the same well;
+/// its gate faces down.
+const PULL_UP_ROW: [&str; 1] = ["MS1"];
 /// Pins that leave the channel at the cell's left edge; the others leave at the right.
 const LEFT_PINS: [BiasPin; 1] = [BiasPin::En];
 /// The channel's tracks from the bottom. NBIAS runs between the two quiet bias nets, away from
@@ -287,14 +290,18 @@ impl BiasCell {
     }
 
     /// The NMOS row with Rb at its right end inside a ptap ring, a channel of tracks above it, and
-    /// the PMOS row above the channel in one NWell inside an ntap ring. Gates face the channel;
-    /// sources on VSS or VDD run straight on to the far side of their ring.
+    /// two PMOS rows above the channel in one NWell inside an ntap ring. The gates of each row
+    /// face away from its ring side, and sources on VSS or VDD run straight on to that side.
     pub fn draw(&self) -> Result<Drawn, String> {
         let vss = BiasPin::Vss.name();
         let vdd = BiasPin::Vdd.name();
         for instance in self.instances() {
             if let Instance::Mos(m) = instance {
-                if !NMOS_ROW.contains(&m.name.as_str()) && !PMOS_ROW.contains(&m.name.as_str()) {
+                let name = m.name.as_str();
+                if ![&NMOS_ROW[..], &PMOS_ROW, &PULL_UP_ROW]
+                    .iter()
+                    .any(|row| row.contains(&name))
+                {
                     return Err(format!("opamp_bias: {} has no place in a row", m.name));
                 }
             }
@@ -318,17 +325,27 @@ impl BiasCell {
         let nets = TRACKS.iter().map(|net| net.name().to_string()).collect();
         let channel = Channel::new(lower_box.y1 + TRACK_CLEARANCE, nets);
 
-        // PMOS row above the channel and clear of the ptap ring, in its well and ntap ring
+        // PMOS rows above the channel and clear of the ptap ring, in one well and ntap ring
         let well_floor = ptap.outer().y1 + RING_PSD_OVERLAP + WELL_CLEARANCE;
         let upper_y =
             (channel.y1() + TRACK_CLEARANCE).max(well_floor + NW_E + RING_ACTIV + NTAP_CLEARANCE);
-        let upper = route::row(
-            self.tiles(&PMOS_ROW, BiasPin::Vdd, Side::Bottom)?,
+        let mut upper = route::row(
+            self.tiles(&PMOS_ROW, BiasPin::Vdd, Side::Top)?,
             Nm::ZERO,
             upper_y,
             TILE_GAP,
             Side::Bottom,
         );
+        let pmos_top = route::outline_of(&upper)
+            .ok_or("opamp_bias: no PMOS row")?
+            .y1;
+        upper.extend(route::row(
+            self.tiles(&PULL_UP_ROW, BiasPin::Vdd, Side::Bottom)?,
+            Nm::ZERO,
+            pmos_top + TILE_GAP,
+            TILE_GAP,
+            Side::Bottom,
+        ));
         let upper_box = route::outline_of(&upper).ok_or("opamp_bias: no PMOS row")?;
         let ntap = Ring::new(Tap::Ntap, upper_box.grow(NTAP_CLEARANCE));
         let well = ntap.outer().grow(NW_E);
@@ -465,7 +482,12 @@ pub(crate) mod tests {
 
     #[test]
     fn every_device_has_one_place() {
-        let mut placed: Vec<&str> = NMOS_ROW.iter().chain(&PMOS_ROW).copied().collect();
+        let mut placed: Vec<&str> = NMOS_ROW
+            .iter()
+            .chain(&PMOS_ROW)
+            .chain(&PULL_UP_ROW)
+            .copied()
+            .collect();
         placed.sort();
         let mut devices: Vec<String> = bias()
             .instances()
@@ -542,6 +564,14 @@ pub(crate) mod tests {
         }
         // every track of the list carries a net that some device reaches
         assert_eq!(drawn.wiring.tracks.len(), TRACKS.len());
+    }
+
+    #[test]
+    fn the_gaps_keep_their_rules() {
+        use crate::tech::{ACT_B, EXTB_C, MN_B, NW_F, PSD_B};
+        assert!(TILE_GAP >= PSD_B.max(EXTB_C).max(ACT_B).max(MN_B));
+        assert!(WELL_CLEARANCE + RING_PSD_OVERLAP >= NW_F);
+        assert!(TRACK_CLEARANCE >= MN_B);
     }
 
     #[test]
