@@ -4,6 +4,7 @@
 pub mod bench;
 pub mod cell;
 pub mod cells;
+pub mod cmim;
 pub mod compare;
 pub mod design;
 pub mod device;

@@ -267,6 +267,20 @@ pub const RPPD_E: Nm = Nm(500);
 // Via3, Via4 and Metal3 to Metal5 follow Vn and Mn
 /// Vn.c: minimum Metaln enclosure of Vian.
 pub const VN_C: Nm = Nm(5);
+/// Mn.e: minimum Metal2 to Metal5 space next to a line wider than Mn.e's width over a run
+/// longer than Mn.e's run.
+pub const MN_E: Nm = Nm(240);
+/// Mn.e: the width past which a line is wide.
+pub const MN_E_WIDTH: Nm = Nm(390);
+/// Mn.e: the parallel run past which the wider space applies.
+pub const MN_E_RUN: Nm = Nm(1000);
+/// Mn.f: minimum Metal2 to Metal5 space next to a line wider than Mn.f's width over a run
+/// longer than Mn.f's run.
+pub const MN_F: Nm = Nm(600);
+/// Mn.f: the width past which a line is wide.
+pub const MN_F_WIDTH: Nm = Nm(10000);
+/// Mn.f: the parallel run past which the wider space applies.
+pub const MN_F_RUN: Nm = Nm(10000);
 
 // TopVia1 and TopMetal1
 /// TV1.a: width of a TopVia1 (minimum and maximum).
@@ -356,6 +370,12 @@ pub const RULES: &[(&str, Nm)] = &[
     ("Rppd_d", RPPD_D),
     ("Rppd_e", RPPD_E),
     ("Vn_c", VN_C),
+    ("Mn_e", MN_E),
+    ("Mn_e_w", MN_E_WIDTH),
+    ("Mn_e_cr", MN_E_RUN),
+    ("Mn_f", MN_F),
+    ("Mn_f_w", MN_F_WIDTH),
+    ("Mn_f_cr", MN_F_RUN),
     ("TV1_a", TV1_A),
     ("TV1_b", TV1_B),
     ("TV1_c", TV1_C),

@@ -2,7 +2,10 @@
 //! their top plates joined on TopMetal1.
 
 use crate::cell::{Cell, CapacitorInstance, Instance, Net, PinSet, Schematic};
+use crate::cmim::CmimArray;
 use crate::device::Cmim;
+use crate::geom::Layout;
+use crate::tech::Layer;
 
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
 pub enum CcPin {
@@ -42,6 +45,10 @@ impl CcCell {
     pub fn capacitance(&self, area: f64) -> f64 {
         self.unit.capacitance(area) * self.units as f64
     }
+
+    pub fn array(&self) -> CmimArray {
+        CmimArray::new(self.unit.width(), self.unit.length(), self.units as usize)
+    }
 }
 
 impl Schematic for CcCell {
@@ -70,8 +77,19 @@ impl Schematic for CcCell {
 }
 
 impl Cell for CcCell {
-    fn layout(&self) -> Result<crate::geom::Layout, String> {
-        Err("opamp_cc: the layout is not drawn yet".to_string())
+    fn layout(&self) -> Result<Layout, String> {
+        let mut cell = Layout::new(self.name());
+        self.array()
+            .draw(&mut cell, CcPin::Top.name(), CcPin::Bottom.name())
+            .map_err(|e| format!("opamp_cc: {e}"))?;
+        let boundary = cell.bbox().ok_or("opamp_cc: nothing drawn")?;
+        cell.rect(Layer::PrBoundary, boundary);
+
+        let faults = cell.faults();
+        if !faults.is_empty() {
+            return Err(format!("opamp_cc: {}", faults.join("; ")));
+        }
+        Ok(cell)
     }
 }
 
@@ -90,5 +108,48 @@ pub(crate) mod tests {
         let text = cell.spice();
         assert!(text.contains(".subckt opamp_cc TOP BOTTOM\n"));
         assert_eq!(text.matches("TOP BOTTOM cap_cmim").count(), UNITS as usize);
+    }
+
+    #[test]
+    fn every_mim_is_the_netlist_unit() {
+        let cell = cc();
+        let text = cell.spice();
+        let layout = cell.layout().unwrap();
+        let mims: Vec<_> = layout.drawn(Layer::Mim).collect();
+        assert_eq!(mims.len(), UNITS as usize);
+        for mim in mims {
+            let size = format!(
+                "cap_cmim w={}u l={}u",
+                crate::units::format_um(mim.width()),
+                crate::units::format_um(mim.height())
+            );
+            assert_eq!(text.matches(&size).count(), UNITS as usize, "{size}");
+        }
+    }
+
+    #[test]
+    fn every_pin_is_labelled_on_metal() {
+        let layout = cc().layout().unwrap();
+        for pin in CcPin::ALL {
+            let shapes: Vec<_> = layout
+                .pins
+                .iter()
+                .filter(|p| p.name == pin.name())
+                .collect();
+            assert_eq!(shapes.len(), 1, "{pin:?}");
+            assert_eq!(shapes[0].layer, Layer::Metal3);
+            assert!(layout
+                .labels
+                .iter()
+                .any(|l| l.text == pin.name() && l.layer == Layer::Metal3));
+        }
+    }
+
+    #[test]
+    fn the_cell_keeps_the_rules_of_its_array() {
+        let layout = cc().layout().unwrap();
+        assert_eq!(crate::cmim::faults(&layout), Vec::<String>::new());
+        let boundary = layout.drawn(Layer::PrBoundary).next().unwrap();
+        assert_eq!(Some(*boundary), layout.bbox());
     }
 }
