@@ -53,10 +53,15 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | cell | contents | pins |
 | --- | --- | --- |
 | opamp_pair | M1, M2 as a common-centroid array (ABBA over BAAB), a dummy finger at each row end, closed ptap ring | D1, D2, G1, G2, S, VSS |
-| opamp_mirror | M3, M4 interdigitated in one n-well, a dummy finger at each end, closed ntap ring | D3, D4, VDD |
-| opamp | the whole op-amp: opamp_pair and opamp_mirror, the tail M5, the second stage M6 and M7, Rc (rppd) and Cc (cap_cmim) from n1 to VOUT, the constant-gm bias core with its rppd Rb and start-up branch, and the EN inverter with the power-down switches; its schematic only, not laid out yet | VINP, VINN, VOUT, EN, VDD, VSS |
+| opamp_mirror | M3, M4 interdigitated in one n-well, a dummy finger at each end, closed ntap ring, and a ptap ring around the well as the substrate tie | D3, D4, VDD, VSS |
+| opamp_rc | Rc as a chain of equal rppd segments joined head to head on Metal1, inside a closed ptap ring that is also the body of every segment | A, B, VSS |
+| opamp_cc | Cc as two equal cap_cmim units on one Metal5 bottom plate, their top plates joined on TopMetal1, both terminals brought down to Metal3 | TOP, BOTTOM |
+| opamp_bias | the constant-gm core (Mb1 to Mb4 and its rppd Rb), the start-up branch, the EN inverter and the power-down switches | EN, NBIAS, MIR, N1, VDD, VSS |
+| opamp | the whole op-amp: the cells above, the tail M5 and the second stage M6 and M7; its schematic only, not laid out yet | VINP, VINN, VOUT, EN, VDD, VSS |
 
 EN is active high. While it is low, the power-down switches pull pbias, the mirror gate and n1 to VDD and nbias to VSS, so no branch conducts and VOUT is high impedance. The start-up branch injects current from pbias into nbias while the core sits at zero current and turns off once nbias rises.
+
+Rc and Rb are drawn as chains of straight rppd segments of 1 µm width and at most 10 µm length, side by side under one SalBlock and joined on Metal1, so that neither needs a bent resistor. Every segment carries its own two end resistances (35 Ω·µm per end in the kit's rppd subcircuit), so a chain is sized from the resistance per segment: Rc of 13.47 kΩ is six segments of 8.465 µm. The Cont rows sit exactly 0.2 µm from the SalBlock (Rppd.c), so the drawn body length is the netlist's l. Cc is split into two equal square cap_cmim units 0.6 µm apart (MIM.b), each sized with its own perimeter term. `echpole passives` runs the sign-off's extracted opamp_rc and opamp_cc in ngspice and holds them within 5 % of the hand figures from the kit's sheet resistance and area and perimeter capacitance; the result is reports/opamp_passives.md.
 
 ## Crates
 
@@ -70,7 +75,7 @@ GDS is written with gds21 0.2.0, the GDSII crate of the layout21 project and the
 | netlist | generated SPICE subcircuits (the LVS schematics) |
 | tables | generated gm/ID tables, one per device kind and corner |
 | sizing | our design margins and search ranges |
-| reports | the generated sizing report and the model against the benches |
+| reports | the generated sizing report, the model against the benches, and Rc and Cc after extraction |
 | benches | the sign-off benches |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests/cases | test inputs that we write |

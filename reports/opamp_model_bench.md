@@ -5,11 +5,11 @@ The sizing's predictions (echpole size) beside the schematic benches of the whol
 
 | corner | gain model (dB) | gain bench (dB) | UGF model (MHz) | UGF bench (MHz) | PM model (deg) | PM bench (deg) | IDD model (uA) | IDD bench (uA) | PSRR model (dB) | PSRR bench (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 64.1 | 64.4 | 32.8 | 31.9 | 71.5 | 72.0 | 36.3 | 36.2 | 28.4 | 28.5 |
-| ss_cold | 65.7 | 66.0 | 33.4 | 32.7 | 77.3 | 77.5 | 30.4 | 30.5 | 27.9 | 28.0 |
-| ss_hot | 61.9 | 62.1 | 29.3 | 28.5 | 72.5 | 72.7 | 47.3 | 47.2 | 27.8 | 27.9 |
-| ff_cold | 66.1 | 66.4 | 37.2 | 36.2 | 68.8 | 69.5 | 29.6 | 29.7 | 29.1 | 29.1 |
-| ff_hot | 62.5 | 62.2 | 31.9 | 30.7 | 67.9 | 68.7 | 47.6 | 47.4 | 28.7 | 28.7 |
+| tt | 64.1 | 64.4 | 32.8 | 31.8 | 71.5 | 72.1 | 36.3 | 36.2 | 28.4 | 28.5 |
+| ss_cold | 65.7 | 66.0 | 33.4 | 32.6 | 77.2 | 77.7 | 30.4 | 30.5 | 27.9 | 27.9 |
+| ss_hot | 61.9 | 62.1 | 29.3 | 28.5 | 72.4 | 72.8 | 47.3 | 47.3 | 27.8 | 27.9 |
+| ff_cold | 66.1 | 66.4 | 37.2 | 36.1 | 68.8 | 69.7 | 29.6 | 29.6 | 29.1 | 29.1 |
+| ff_hot | 62.5 | 62.2 | 31.9 | 30.7 | 67.8 | 68.8 | 47.6 | 47.5 | 28.6 | 28.7 |
 
 The input offset's σ from the kit's mismatch cards is 1.46 mV, and the dc bench gives 1.48 mV with a mean of -0.04 mV (tt, 3sigma of 40 samples).
 
@@ -20,10 +20,10 @@ The wake estimate is the time for the bias core to charge nbias, the slew of VOU
 | corner | wake estimate (ns) | wake bench (ns) | thermal noise estimate (nV/rtHz) | noise bench at 10 MHz (nV/rtHz) | noise bench at 100 kHz (nV/rtHz) |
 | --- | --- | --- | --- | --- | --- |
 | tt | 240 | 246 | 21.2 | 26.9 | 47.4 |
-| ss_cold | 354 | 327 | 19.4 | 24.2 | 41.6 |
-| ss_hot | 198 | 280 | 25.6 | 33.3 | 61.1 |
-| ff_cold | 277 | 217 | 17.9 | 22.2 | 38.1 |
-| ff_hot | 160 | 210 | 24.4 | 31.6 | 56.9 |
+| ss_cold | 354 | 327 | 19.4 | 24.2 | 41.7 |
+| ss_hot | 198 | 280 | 25.6 | 33.2 | 61.1 |
+| ff_cold | 277 | 217 | 17.9 | 22.3 | 38.1 |
+| ff_hot | 160 | 210 | 24.4 | 31.5 | 56.9 |
 
 ## Misses
 

@@ -1,0 +1,8 @@
+# Rc and Cc after extraction
+
+Written by `echpole passives` from the extracted netlists in build/signoff/opamp/netlists (signoff run, typical corner, 27 °C); do not edit. The hand figures come from the kit's cards and the drawn sizes, and each must lie within 5 % of ngspice on the extracted cell.
+
+| passive | hand | extracted | ratio |
+| --- | --- | --- | --- |
+| Rc (opamp_rc) | 13625 Ohm | 13469 Ohm | 0.989 |
+| Cc (opamp_cc) | 500.3 fF | 506.6 fF | 1.013 |
