@@ -92,7 +92,7 @@ fn shifted(rect: Rect, dx: Nm, dy: Nm) -> Rect {
 }
 
 impl Tile {
-    /// The tile with its ports and stubs found in `layout`, the outline its bounding box.
+    /// A tile of `layout`, its outline the layout's bounding box.
     pub fn new(
         name: &str,
         layout: Layout,
@@ -209,10 +209,10 @@ pub fn mos_tile<P: PinSet>(
     let mut local = Layout::new(&device.name);
     row.draw(&mut local);
     let pad = row.gate_pad(&mut local, 0, fingers - 1);
-    let w = row.finger_width;
-    let bar_y0 = |k: usize| w + GAT_C + BAR_CLEARANCE + BAR_PITCH * k as i64;
+    let poly_end = row.finger_width + GAT_C;
+    let bar_y0 = |k: usize| poly_end + BAR_CLEARANCE + BAR_PITCH * k as i64;
     let rail_y = match bar_nets.len() {
-        0 => w + GAT_C + BAR_CLEARANCE,
+        0 => poly_end + BAR_CLEARANCE,
         n => bar_y0(n - 1) + BAR_WIDTH,
     };
 
