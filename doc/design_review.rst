@@ -275,6 +275,23 @@ Found while building the op-amp
   The thermal floor at 10 MHz is 22 to 33 nV/√Hz, 20 % to 30 % above the hand estimate of the
   pair and mirror, and flicker noise of the pair and of the 0.5 µm mirror doubles it at 100 kHz.
 
+Found while drawing the passives and the bias cell
+--------------------------------------------------
+
+- A straight Rc of 52 µm and Rb of 59 µm would each be the longest shape of the block. Both are
+  drawn as chains of straight segments of at most 10 µm, so no bent resistor is needed, whose
+  length the kit's LVS reads up to one width per bend higher. Every segment carries its own two
+  end resistances, so the chain is sized from the resistance per segment, and Rc's capacitance in
+  the model follows the chain: ``sizing::rppd::tests::rc_of_26_kohm_carries_8_ff_at_each_end``
+  holds it to ngspice on the kit's subcircuit (15.57 fF for an eleven-segment chain).
+- Magic's extraction of opamp_rc gives each resistor body a node of its own that only wiring
+  capacitors reach. ngspice solves the operating point with them
+  (``echpole passives``, reports/opamp_passives.md).
+- While any cell of the library has no layout, the sign-off's DRC of the clean copy already fails,
+  and the faults check then counts no new DRC item of a planted copy as a catch. A first
+  cmim_spacing run was therefore not counted although the patched opamp_cc showed MIM.b; with
+  every cell drawn it is judged as planned.
+
 The reviewers found these sound: the worked-example figures, the UGF of about 28 MHz at tt and
 22 MHz at ss_hot, the tracking of gm6·Rc through the rppd bias, saturation of M6 and M7 at VOUT
 0.6 V, the bench-to-row mapping, MIM.b for the cmim_spacing fault, cc_open for LVS, and no DC path
