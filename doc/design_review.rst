@@ -48,7 +48,7 @@ whose op-amp rows are judged on the schematic until the layout exists.
      - Sizing gets an offset step for the pair, the mirror and the systematic part, with
        mean + 3σ ≤ 4.5 mV, which needs W·L ≥ 40 µm² per pair device and ≥ 5 µm² per mirror device.
        Sizing holds both areas as lower bounds on the devices.
-     - The offset step reads the mismatch cards from the kit (``kit.rs``) and is checked against
+     - The offset step reads the mismatch cards from the kit (``kit/cards.rs``) and is checked against
        a hand calculation (``sizing::evaluate::tests::the_offset_matches_a_hand_calculation``).
        The kept sizing predicts σ = 1.46 mV and mean + 3σ of 4.46 mV at tt with W·L of 40 µm² per
        pair device and 5 µm² per mirror device (reports/opamp_sizing.md). The dc bench's 40

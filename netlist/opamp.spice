@@ -1,4 +1,4 @@
-* opamp: written by echpole build from echpole/src/cells/opamp.rs; do not edit
+* opamp: written by echpole build from echpole/src/layout/cells/opamp.rs; do not edit
 .subckt opamp VINP VINN VOUT EN VDD VSS
 XPAIR mir n1 VINN VINP tail VSS opamp_pair
 XMIRROR mir n1 VDD VSS opamp_mirror

@@ -1,4 +1,4 @@
-* opamp_bias: written by echpole build from echpole/src/cells/bias.rs; do not edit
+* opamp_bias: written by echpole build from echpole/src/layout/cells/bias.rs; do not edit
 .subckt opamp_bias EN NBIAS MIR N1 VDD VSS
 XMB1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=5u l=2u ng=2
 XMB2 pbias NBIAS nrb VSS sg13_lv_nmos w=20u l=2u ng=8

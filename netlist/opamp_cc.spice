@@ -1,4 +1,4 @@
-* opamp_cc: written by echpole build from echpole/src/cells/cc.rs; do not edit
+* opamp_cc: written by echpole build from echpole/src/layout/cells/cc.rs; do not edit
 .subckt opamp_cc TOP BOTTOM
 XC1 TOP BOTTOM cap_cmim w=12.86u l=12.86u
 XC2 TOP BOTTOM cap_cmim w=12.86u l=12.86u

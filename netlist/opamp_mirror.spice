@@ -1,4 +1,4 @@
-* opamp_mirror: written by echpole build from echpole/src/cells/mirror.rs; do not edit
+* opamp_mirror: written by echpole build from echpole/src/layout/cells/mirror.rs; do not edit
 .subckt opamp_mirror D3 D4 VDD VSS
 XM3 D3 D3 VDD VDD sg13_lv_pmos w=10u l=0.5u ng=4
 XM4 D4 D3 VDD VDD sg13_lv_pmos w=10u l=0.5u ng=4

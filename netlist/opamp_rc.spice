@@ -1,4 +1,4 @@
-* opamp_rc: written by echpole build from echpole/src/cells/rc.rs; do not edit
+* opamp_rc: written by echpole build from echpole/src/layout/cells/rc.rs; do not edit
 .subckt opamp_rc A B VSS
 XR1 A r1 VSS rppd w=1u l=8.465u b=0
 XR2 r1 r2 VSS rppd w=1u l=8.465u b=0

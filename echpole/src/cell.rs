@@ -2,7 +2,7 @@
 
 use crate::device::{Cmim, Mos, MosKind, Rppd};
 use crate::geom::Layout;
-use crate::units::{format_um, Nm};
+use crate::units::Nm;
 
 /// The pins of one cell, in the order of its subcircuit.
 pub trait PinSet: Copy + Eq + std::fmt::Debug + 'static {
@@ -54,19 +54,6 @@ impl<P: PinSet> MosInstance<P> {
             length: device.length().nm(),
             fingers: device.fingers(),
         }
-    }
-
-    pub fn spice_line(&self) -> String {
-        let nets: Vec<&str> = self.terminals.iter().map(|net| net.name()).collect();
-        format!(
-            "X{} {} {} w={}u l={}u ng={}",
-            self.name,
-            nets.join(" "),
-            self.model,
-            format_um(self.total_width),
-            format_um(self.length),
-            self.fingers
-        )
     }
 }
 
@@ -120,35 +107,6 @@ impl<P: PinSet> Instance<P> {
             Instance::Subcell(x) => &x.name,
         }
     }
-
-    pub fn spice_line(&self) -> String {
-        match self {
-            Instance::Mos(m) => m.spice_line(),
-            Instance::Resistor(r) => format!(
-                "X{} {} {} {} {} w={}u l={}u b=0",
-                r.name,
-                r.ends[0].name(),
-                r.ends[1].name(),
-                r.body.name(),
-                Rppd::MODEL,
-                format_um(r.resistor.width()),
-                format_um(r.resistor.length())
-            ),
-            Instance::Capacitor(c) => format!(
-                "X{} {} {} {} w={}u l={}u",
-                c.name,
-                c.top.name(),
-                c.bottom.name(),
-                Cmim::MODEL,
-                format_um(c.capacitor.width()),
-                format_um(c.capacitor.length())
-            ),
-            Instance::Subcell(x) => {
-                let nets: Vec<&str> = x.nets.iter().map(|net| net.name()).collect();
-                format!("X{} {} {}", x.name, nets.join(" "), x.cell)
-            }
-        }
-    }
 }
 
 /// A cell that Echpole describes and writes as a subcircuit.
@@ -164,20 +122,7 @@ pub trait Schematic {
 
     /// The LVS schematic: one subcircuit with the pins in the order of the pin enum.
     fn spice(&self) -> String {
-        let pins: Vec<&str> = Self::Pin::ALL.iter().map(|pin| pin.name()).collect();
-        let mut text = format!(
-            "* {}: written by echpole build from {}; do not edit\n.subckt {} {}\n",
-            self.name(),
-            self.source(),
-            self.name(),
-            pins.join(" ")
-        );
-        for instance in self.instances() {
-            text.push_str(&instance.spice_line());
-            text.push('\n');
-        }
-        text.push_str(".ends\n");
-        text
+        crate::views::spice::subcircuit(self)
     }
 }
 

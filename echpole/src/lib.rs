@@ -1,26 +1,28 @@
 //! Echpole sizes the two-stage Miller op-amp that buffers a PLL charge pump on IHP SG13G2 and
 //! writes its views from one typed description.
+//!
+//! The folders follow the flow: kit (the kit's cards, layers, rules and gm/ID tables), sizing
+//! (the model and the search), layout (geometry, MOS rows, rings, passives, routing and the
+//! cells) and views (the SPICE, GDS and LEF writers). The modules keep their earlier names at the
+//! crate's root as well.
 
 pub mod bench;
 pub mod cell;
-pub mod cells;
-pub mod cmim;
 pub mod compare;
 pub mod design;
 pub mod device;
 pub mod extracted;
-pub mod geom;
-pub mod headroom;
 pub mod kit;
-pub mod model;
-pub mod mosgen;
+pub mod layout;
 pub mod ngspice;
-pub mod ring;
-pub mod route;
-pub mod rppd;
 pub mod sizing;
 pub mod spec;
-pub mod sweep;
-pub mod table;
-pub mod tech;
 pub mod units;
+pub mod views;
+
+pub use kit::{sweep, table, tech};
+pub use layout::geometry as geom;
+pub use layout::mos as mosgen;
+pub use layout::passives::{cmim, rppd};
+pub use layout::{cells, ring, route};
+pub use sizing::{headroom, model};

@@ -10,7 +10,9 @@
 
 pub mod crosscheck;
 pub mod evaluate;
+pub mod headroom;
 pub mod margins;
+pub mod model;
 pub mod ops;
 pub mod report;
 pub mod rppd;

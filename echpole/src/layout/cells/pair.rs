@@ -149,7 +149,7 @@ impl Schematic for PairCell {
     }
 
     fn source(&self) -> &'static str {
-        "echpole/src/cells/pair.rs"
+        "echpole/src/layout/cells/pair.rs"
     }
 
     fn instances(&self) -> Vec<Instance<PairPin>> {

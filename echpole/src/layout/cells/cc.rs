@@ -59,7 +59,7 @@ impl Schematic for CcCell {
     }
 
     fn source(&self) -> &'static str {
-        "echpole/src/cells/cc.rs"
+        "echpole/src/layout/cells/cc.rs"
     }
 
     fn instances(&self) -> Vec<Instance<CcPin>> {

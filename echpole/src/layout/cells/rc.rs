@@ -76,7 +76,7 @@ impl Schematic for RcCell {
     }
 
     fn source(&self) -> &'static str {
-        "echpole/src/cells/rc.rs"
+        "echpole/src/layout/cells/rc.rs"
     }
 
     fn instances(&self) -> Vec<Instance<RcPin>> {

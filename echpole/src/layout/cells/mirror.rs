@@ -101,7 +101,7 @@ impl Schematic for MirrorCell {
     }
 
     fn source(&self) -> &'static str {
-        "echpole/src/cells/mirror.rs"
+        "echpole/src/layout/cells/mirror.rs"
     }
 
     fn instances(&self) -> Vec<Instance<MirrorPin>> {

@@ -181,7 +181,7 @@ impl Schematic for BiasCell {
     }
 
     fn source(&self) -> &'static str {
-        "echpole/src/cells/bias.rs"
+        "echpole/src/layout/cells/bias.rs"
     }
 
     fn instances(&self) -> Vec<Instance<BiasPin>> {

@@ -90,7 +90,7 @@ impl Schematic for OpampCell {
     }
 
     fn source(&self) -> &'static str {
-        "echpole/src/cells/opamp.rs"
+        "echpole/src/layout/cells/opamp.rs"
     }
 
     fn instances(&self) -> Vec<Instance<OpampPin>> {

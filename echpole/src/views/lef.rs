@@ -1,0 +1,1 @@
+//! The LEF abstract of a drawn block, written with lef21.

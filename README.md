@@ -71,7 +71,7 @@ GDS is written with gds21 0.2.0, the GDSII crate of the layout21 project and the
 
 | path | contents |
 | --- | --- |
-| echpole/src | the typed core, rules, generators, cells, sweeps, tables, model and sizing |
+| echpole/src | the typed description (units, devices, cells), and a folder per stage: kit (cards, layers and rules, gm/ID tables and their sweeps), sizing (the model and the search), layout (geometry, MOS rows, rings, passives, routing and the cells) and views (SPICE, GDS and LEF writers) |
 | netlist | generated SPICE subcircuits (the LVS schematics) |
 | tables | generated gm/ID tables, one per device kind and corner |
 | sizing | our design margins and search ranges |
