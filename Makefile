@@ -8,7 +8,7 @@ CARGO ?= cargo
 ECHPOLE := target/release/echpole
 WORKERS ?= 2
 
-.PHONY: all views sizing tables test echpole cell psrr-attempts clean
+.PHONY: all views sizing tables test echpole cell cells psrr-attempts clean
 
 all: views
 
@@ -27,6 +27,14 @@ views: sizing
 cell: echpole
 	$(ECHPOLE) build --out build --sized build/sizing/opamp.toml --only $(CELL)
 	cp build/netlist/$(CELL).spice netlist/$(CELL).spice
+
+# several cells in order, for a fault whose patch touches a cell that the op-amp's layout holds:
+# make cells CELLS="opamp_rc opamp"
+cells: echpole
+	for cell in $(CELLS); do \
+	  $(ECHPOLE) build --out build --sized build/sizing/opamp.toml --only $$cell && \
+	  cp build/netlist/$$cell.spice netlist/$$cell.spice || exit 1; \
+	done
 
 # Three searches beyond our ranges for the PSRR stretch row, each sized, built and run on the
 # schematic ac, psrr and dc benches into build/attempts/NAME: a smaller Cc, a stronger pair for

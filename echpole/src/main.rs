@@ -131,6 +131,30 @@ fn build_cell(cell: &impl Cell, out: &Path) -> Result<(), String> {
     Ok(())
 }
 
+/// The op-amp's LEF abstract, with the kind of every pin.
+fn build_lef(cell: &echpole::cells::OpampCell, out: &Path) -> Result<(), String> {
+    use echpole::cells::OpampPin;
+    use echpole::views::lef::PinKind;
+    let kinds: Vec<(&str, PinKind)> = <OpampPin as echpole::cell::PinSet>::ALL
+        .iter()
+        .map(|pin| {
+            let kind = match pin {
+                OpampPin::Vinp | OpampPin::Vinn => PinKind::AnalogInput,
+                OpampPin::Vout => PinKind::AnalogTristate,
+                OpampPin::En => PinKind::DigitalInput,
+                OpampPin::Vdd => PinKind::Power,
+                OpampPin::Vss => PinKind::Ground,
+            };
+            (echpole::cell::PinSet::name(*pin), kind)
+        })
+        .collect();
+    let text = echpole::views::lef::block(&cell.layout()?, &kinds, "echpole/src/views/lef.rs")?;
+    let path = out.join("lef").join(format!("{}.lef", cell.name()));
+    write(&path, &text)?;
+    println!("{}: {}", cell.name(), path.display());
+    Ok(())
+}
+
 fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<(), String> {
     let limits = echpole::spec::Limits::load(limits)?;
     let cards = echpole::kit::Cards::load(&pdk_root()?, &limits.kit)?;
@@ -168,7 +192,8 @@ fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<
         build_cell(&design.bias, out)?;
     }
     if wanted(design.opamp.name()) {
-        build_netlist(&design.opamp, out)?;
+        build_cell(&design.opamp, out)?;
+        build_lef(&design.opamp, out)?;
     }
     Ok(())
 }

@@ -14,7 +14,7 @@ use crate::device::{LvNmos, LvPmos, MosKind, RppdChain};
 use crate::geom::{Layout, Rect};
 use crate::mosgen::{FingerRow, Place, VIA1_LANDING};
 use crate::rppd::{chain_outline, draw_chain};
-use crate::tech::{Layer, GAT_C, GRID, PSD_I, V1_A, VN_A, VN_C1};
+use crate::tech::{Layer, GAT_C, GRID, MN_E, PSD_I, V1_A, VN_A, VN_C1};
 use crate::units::Nm;
 
 /// Height of a Metal2 bar or track: a Via1 or Via2 with its end-cap enclosure on both sides.
@@ -25,6 +25,8 @@ pub const BAR_PITCH: Nm = Nm(700);
 pub const BAR_CLEARANCE: Nm = Nm(500);
 /// Length of the Metal1 under a gate's Via1, which keeps M1.d (0.09 um2) at VIA1_LANDING height.
 pub const GATE_LANDING_LENGTH: Nm = Nm(400);
+/// Length of a gate's bar: room for two risers.
+pub const GATE_BAR_LENGTH: Nm = Nm(1500);
 /// Shortest bar or track, which keeps M2.d (0.144 um2) at BAR_WIDTH.
 pub const BAR_MIN_LENGTH: Nm = Nm(500);
 /// Width of a Metal3 riser: a Via2 with Vn.c1 on each side.
@@ -169,7 +171,8 @@ fn via(layout: &mut Layout, layer: Layer, x: Nm, y: Nm) {
 /// A MOS device of a schematic as a tile: one finger row, sources and drains alternating from the
 /// left, every diffusion and the gate strapped on Metal1. Diffusions on `rail` run on as stubs
 /// away from the gate; every other net gets one Metal2 bar across the tile, the gate beside its
-/// strap and the diffusions' beyond the poly ends. The bars are long enough for one riser each.
+/// strap and the diffusions' beyond the poly ends. The diffusions' bars span the tile and leave
+/// room for one riser each; the gate's bar is short and centred on its pad.
 pub fn mos_tile<P: PinSet>(
     device: &MosInstance<P>,
     rail: Net<P>,
@@ -261,7 +264,8 @@ pub fn mos_tile<P: PinSet>(
         );
         local.rect(Layer::Metal1, landing);
         via(&mut local, Layer::Via1, pad_x, pad_y);
-        let gate_bar = bar(pad_y - BAR_WIDTH / 2);
+        // a short gate bar keeps the gate's capacitance to the rail under it small
+        let gate_bar = Rect::centred(pad_x, pad_y, GATE_BAR_LENGTH, BAR_WIDTH);
         local.rect(Layer::Metal2, gate_bar);
         local_ports.push((gate, gate_bar));
     }
@@ -337,6 +341,53 @@ pub fn chain_tile<P: PinSet>(
     Ok(tile)
 }
 
+/// The longest part of `port`'s bar from which a riser can run straight to `to_y` without coming
+/// within Mn.e of any of `obstacles` (Metal3 and Via2 already drawn). A bar with no such part
+/// fails.
+pub fn clear_of(port: &Port, to_y: Nm, obstacles: &[Rect]) -> Result<Port, String> {
+    let half = RISER_WIDTH / 2;
+    let from_y = port.bar.centre().1;
+    let corridor = Rect::new(
+        port.bar.x0,
+        from_y.min(to_y) - half - MN_E,
+        port.bar.x1,
+        from_y.max(to_y) + half + MN_E,
+    );
+    let mut blocked: Vec<(Nm, Nm)> = obstacles
+        .iter()
+        .filter(|o| o.y0 < corridor.y1 && o.y1 > corridor.y0)
+        .map(|o| (o.x0 - MN_E - half, o.x1 + MN_E + half))
+        .collect();
+    blocked.sort();
+
+    // free stretches of riser centres along the bar
+    let (first, last) = (port.bar.x0 + half, port.bar.x1 - half);
+    let mut free = Vec::new();
+    let mut start = first;
+    for (x0, x1) in blocked {
+        if x0 > start {
+            free.push((start, x0.min(last)));
+        }
+        start = start.max(x1);
+    }
+    free.push((start, last));
+    let (x0, x1) = free
+        .into_iter()
+        .map(|(a, b)| ((a).ceil_to(GRID), (b).floor_to(GRID)))
+        .filter(|(a, b)| a <= b)
+        .max_by_key(|(a, b)| (*b - *a, -(a.0)))
+        .ok_or_else(|| {
+            format!(
+                "no riser of {} can leave its bar {:?} clear of the metal in its way",
+                port.net, port.bar
+            )
+        })?;
+    Ok(Port {
+        net: port.net.clone(),
+        bar: Rect::new(x0 - half, port.bar.y0, x1 + half, port.bar.y1),
+    })
+}
+
 /// A vertical Metal3 riser from a port at y `from` to a track at y `to`, both via centres.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Riser {
@@ -401,7 +452,11 @@ impl Wiring {
     }
 }
 
-/// Horizontal Metal2 tracks, one a net from `y0` upwards in the given order.
+/// A track left empty, which keeps its neighbours a pitch further apart.
+pub const SPACER: &str = "";
+
+/// Horizontal Metal2 tracks, one a net from `y0` upwards in the given order; a SPACER keeps a
+/// track empty.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Channel {
     pub y0: Nm,
@@ -420,6 +475,9 @@ impl Channel {
 
     /// Centre line of the track of `net`.
     pub fn track_y(&self, net: &str) -> Option<Nm> {
+        if net == SPACER {
+            return None;
+        }
         let k = self.nets.iter().position(|name| name == net)?;
         Some(self.y0 + TRACK_PITCH * k as i64 + BAR_WIDTH / 2)
     }
@@ -487,7 +545,7 @@ impl Channel {
             })
             .collect();
         let mut tracks = Vec::new();
-        for net in &self.nets {
+        for net in self.nets.iter().filter(|net| *net != SPACER) {
             let mine: Vec<Nm> = risers
                 .iter()
                 .filter(|r| &r.net == net)
@@ -633,5 +691,30 @@ mod tests {
         );
         assert_eq!(placed[1].outline.x0, Nm(1400));
         assert!(placed.iter().all(|t| t.outline.y1 == Nm(0)));
+    }
+
+    #[test]
+    fn a_bar_is_clipped_to_the_longest_part_clear_of_metal3() {
+        let bar = port("n1", 0, 10000, 0);
+        // one riser of another net crosses the corridor at x 3 to 3.29 um, another lies beyond it
+        let obstacles = [
+            Rect::new(Nm(3000), Nm(-2000), Nm(3290), Nm(2000)),
+            Rect::new(Nm(6000), Nm(5000), Nm(6290), Nm(9000)),
+        ];
+        let clear = clear_of(&bar, Nm(4000), &obstacles).unwrap();
+        // a riser's edge keeps Mn.b from the first obstacle; the second is out of the corridor
+        assert_eq!(clear.bar.x0, Nm(3290) + MN_E);
+        assert_eq!(clear.bar.x1, Nm(10000));
+        // the same obstacles in the other order give the same part
+        let reversed = [obstacles[1], obstacles[0]];
+        assert_eq!(clear_of(&bar, Nm(4000), &reversed).unwrap(), clear);
+        // an obstacle beyond the bar's end leaves the bar whole
+        let beyond = [Rect::new(Nm(12000), Nm(-2000), Nm(12290), Nm(2000))];
+        assert_eq!(clear_of(&bar, Nm(4000), &beyond).unwrap().bar, bar.bar);
+        // an obstacle that spans the bar leaves nothing
+        let wall = [Rect::new(Nm(-500), Nm(1000), Nm(10500), Nm(1500))];
+        assert!(clear_of(&bar, Nm(4000), &wall).is_err());
+        // but not when the riser runs the other way
+        assert!(clear_of(&bar, Nm(-4000), &wall).is_ok());
     }
 }

@@ -123,8 +123,9 @@ impl Schematic for MirrorCell {
     }
 }
 
-impl Cell for MirrorCell {
-    fn layout(&self) -> Result<Layout, String> {
+impl MirrorCell {
+    /// The layout, its ntap ring on VDD and the ptap ring around the well on VSS.
+    pub fn draw(&self) -> Result<(Layout, Ring, Ring), String> {
         let row = self.row();
         let w = row.finger_width;
         let last = row.fingers - 1;
@@ -201,7 +202,13 @@ impl Cell for MirrorCell {
         if !faults.is_empty() {
             return Err(format!("opamp_mirror: {}", faults.join("; ")));
         }
-        Ok(cell)
+        Ok((cell, ring, tie))
+    }
+}
+
+impl Cell for MirrorCell {
+    fn layout(&self) -> Result<Layout, String> {
+        Ok(self.draw()?.0)
     }
 }
 

@@ -2,6 +2,7 @@
 
 pub mod bias;
 pub mod cc;
+pub mod floorplan;
 pub mod mirror;
 pub mod opamp;
 pub mod pair;

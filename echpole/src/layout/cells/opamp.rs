@@ -154,11 +154,11 @@ impl Schematic for OpampCell {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::units::{ChannelLength, ChannelWidth};
 
-    fn opamp() -> OpampCell {
+    pub(crate) fn opamp() -> OpampCell {
         let mos_n = |w: f64, l: f64, f: u32| {
             Mos::<LvNmos>::new(ChannelWidth::from_um(w), ChannelLength::from_um(l), f).unwrap()
         };

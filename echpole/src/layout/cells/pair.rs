@@ -49,7 +49,7 @@ impl PinSet for PairPin {
 /// Height of a Metal2 bus.
 pub const BUS_HEIGHT: Nm = Nm(400);
 /// Pitch of neighbouring Metal2 buses.
-pub const BUS_PITCH: Nm = Nm(700);
+pub const BUS_PITCH: Nm = Nm(1200);
 /// Space from the rows' poly ends to the first bus.
 const BUS_CLEARANCE: Nm = Nm(500);
 /// Space between a gate pad and the nearer gate bus.
@@ -190,8 +190,9 @@ impl Schematic for PairCell {
     }
 }
 
-impl Cell for PairCell {
-    fn layout(&self) -> Result<Layout, String> {
+impl PairCell {
+    /// The layout and its ptap guard ring.
+    pub fn draw(&self) -> Result<(Layout, Ring), String> {
         let row = self.row();
         let dummy = self.dummy();
         let w = row.finger_width;
@@ -356,7 +357,13 @@ impl Cell for PairCell {
         if !faults.is_empty() {
             return Err(format!("opamp_pair: {}", faults.join("; ")));
         }
-        Ok(cell)
+        Ok((cell, ring))
+    }
+}
+
+impl Cell for PairCell {
+    fn layout(&self) -> Result<Layout, String> {
+        Ok(self.draw()?.0)
     }
 }
 

@@ -15,8 +15,10 @@ use crate::units::Nm;
 const RING_CLEARANCE: Nm = Nm(1500);
 /// Length of the Metal1 tab from an end head out to its Via1.
 const TAB_DROP: Nm = Nm(700);
-/// Side of a Metal2 pin pad over its Via1.
-const PIN_PAD: Nm = Nm(600);
+/// Width and height of a Metal2 pin pad over its Via1: room for two risers side by side, since a
+/// chain of one segment has both pads at the same x.
+const PIN_PAD_WIDTH: Nm = Nm(1600);
+const PIN_PAD_HEIGHT: Nm = Nm(600);
 
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
 pub enum RcPin {
@@ -95,8 +97,9 @@ impl Schematic for RcCell {
     }
 }
 
-impl Cell for RcCell {
-    fn layout(&self) -> Result<Layout, String> {
+impl RcCell {
+    /// The layout and its ptap ring.
+    pub fn draw(&self) -> Result<(Layout, Ring), String> {
         let mut cell = Layout::new(self.name());
         let outline = chain_outline(&self.chain);
         let ends = draw_chain(&self.chain, &mut cell, Nm::ZERO, Nm::ZERO);
@@ -132,7 +135,7 @@ impl Cell for RcCell {
             cell.pin(
                 pin.name(),
                 Layer::Metal2,
-                Rect::centred(x, via_y, PIN_PAD, PIN_PAD),
+                Rect::centred(x, via_y, PIN_PAD_WIDTH, PIN_PAD_HEIGHT),
             );
         }
 
@@ -149,7 +152,13 @@ impl Cell for RcCell {
         if !faults.is_empty() {
             return Err(format!("opamp_rc: {}", faults.join("; ")));
         }
-        Ok(cell)
+        Ok((cell, ring))
+    }
+}
+
+impl Cell for RcCell {
+    fn layout(&self) -> Result<Layout, String> {
+        Ok(self.draw()?.0)
     }
 }
 

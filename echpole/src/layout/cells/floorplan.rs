@@ -1,0 +1,645 @@
+//! The op-amp laid out whole: the cells and the loose devices in two rows around one channel.
+//!
+//! The lower row holds the pair, Rc and the NMOS group (M5 and two thirds of M7); the upper row
+//! holds the bias cell, the mirror, the M6 group, Cc and the rest of M7. The tiles of n1 and mir
+//! sit at the left, so that those two high-impedance nets stay short. Every tile is placed from
+//! its neighbour's outline, every signal runs from a Metal2 bar of its tile up or down a Metal3
+//! riser to its Metal2 track in the channel, and the supplies run as Metal1 rails along the
+//! bottom (VSS) and the top (VDD), fed from each ring by Metal1 stubs or Metal2 straps. The
+//! subcells are copied in flat, without their labels, so that the top cell holds only its own
+//! pins.
+
+use crate::cell::{Cell, Instance, MosInstance, Net, PinSet, Schematic};
+use crate::cells::{CcPin, OpampCell, OpampPin};
+use crate::geom::{Layout, Rect};
+use crate::mosgen::VIA1_LANDING;
+use crate::ring::{Ring, Tap};
+use crate::route::{self, Channel, Port, Side, Tile, BAR_MIN_LENGTH, BAR_WIDTH, SPACER};
+use crate::tech::{Layer, Purpose, NW_E, V1_A, VN_A};
+use crate::units::Nm;
+
+/// Space between neighbouring tiles of a row; the Metal2 runs out of the Cc and bias pins lie in
+/// it.
+const TILE_GAP: Nm = Nm(4000);
+/// Length of the Metal2 run out of a pin at a tile's edge, where its riser finds room.
+const PIN_RUN: Nm = Nm(2500);
+/// Space from a row's outlines to the nearest track.
+const TRACK_CLEARANCE: Nm = Nm(1000);
+/// Space between the devices of a group.
+const DEVICE_GAP: Nm = Nm(500);
+/// Space from a group's NMOS devices to its ptap ring.
+const PTAP_CLEARANCE: Nm = Nm(700);
+/// Space from a group's PMOS pSD to its ntap ring; above pSD.d1 and Cnt.g1.
+const NTAP_CLEARANCE: Nm = Nm(500);
+/// Space from the rows' outlines to their supply rail, and the rails' width.
+const RAIL_GAP: Nm = Nm(1000);
+const RAIL_WIDTH: Nm = Nm(1000);
+/// Width of a Metal1 stub from a ring to a rail, and its inset from the ring's corner.
+const STUB_WIDTH: Nm = Nm(1000);
+const STUB_INSET: Nm = Nm(1000);
+/// Inset of a Metal2 bar on a ring side from the ring's corners, and the step of its Via1s.
+const RING_PORT_INSET: Nm = Nm(800);
+const RING_VIA_STEP: Nm = Nm(4000);
+/// Length of the end of a bar that keeps a riser near the other tiles of its net.
+const NEAR_END: Nm = Nm(2000);
+/// M7 is drawn as this many parallel tiles, so that the rows stay near the same length.
+pub const SINK_TILES: u32 = 3;
+
+/// The tracks of the channel from the bottom.
+/// Every capacitance on n1 and mir lowers the Rc·C1 pole and the mirror pole, so both run between
+/// empty tracks, and n1 has VSS and nbias beside it rather than a signal of the loop.
+const TRACKS: [&str; 14] = [
+    "VINN", "VINP", "tail", SPACER, "mir", SPACER, "VSS", SPACER, "n1", SPACER, "nbias", "EN",
+    "ncc", "VOUT",
+];
+/// Pins that leave the channel at the left edge; VOUT leaves at the right.
+const LEFT_PINS: [OpampPin; 3] = [OpampPin::Vinn, OpampPin::Vinp, OpampPin::En];
+
+/// A port with the metal of its own net that its riser may touch.
+struct Landing {
+    port: Port,
+    own: Vec<Rect>,
+    /// Keeps the riser near the right end of the bar, towards the other tiles of its net.
+    rightmost: bool,
+}
+
+/// A tile of the floorplan, the ports of its signals and how its rings reach the supplies.
+struct Piece {
+    tile: Tile,
+    landings: Vec<Landing>,
+    /// Ring sides joined to the rail beyond the row by Metal1 stubs.
+    stubs: Vec<Rect>,
+    /// Points on a ring of VDD inside a ring of VSS, joined to the VDD rail by a Metal2 strap.
+    straps: Vec<(Nm, Nm)>,
+}
+
+impl Piece {
+    fn new(tile: Tile) -> Piece {
+        Piece {
+            tile,
+            landings: Vec::new(),
+            stubs: Vec::new(),
+            straps: Vec::new(),
+        }
+    }
+
+    fn port(&mut self, net: &str, bar: Rect) {
+        self.landings.push(Landing {
+            port: Port {
+                net: net.to_string(),
+                bar,
+            },
+            own: Vec::new(),
+            rightmost: false,
+        });
+    }
+
+    /// A Metal2 bar along a ring side, tied to it by Via1s, as a port of `net`.
+    fn ring_port(&mut self, side: Rect, net: &str) {
+        let y = side.centre().1;
+        let bar = Rect::new(
+            side.x0 + RING_PORT_INSET,
+            y - BAR_WIDTH / 2,
+            side.x1 - RING_PORT_INSET,
+            y + BAR_WIDTH / 2,
+        );
+        self.tile.layout.rect(Layer::Metal2, bar);
+        let (first, last) = (bar.x0 + VIA1_LANDING, bar.x1 - VIA1_LANDING);
+        let steps = ((last - first).0 / RING_VIA_STEP.0).max(1);
+        for k in 0..=steps {
+            let x = (first + Nm((last - first).0 * k / steps)).floor_to(crate::tech::GRID);
+            self.tile
+                .layout
+                .rect(Layer::Via1, Rect::centred(x, y, V1_A, V1_A));
+        }
+        self.port(net, bar);
+    }
+
+    fn moved(mut self, dx: Nm, dy: Nm) -> Piece {
+        let shift = |r: Rect| Rect::new(r.x0 + dx, r.y0 + dy, r.x1 + dx, r.y1 + dy);
+        self.tile = self.tile.moved(dx, dy);
+        for landing in &mut self.landings {
+            landing.port.bar = shift(landing.port.bar);
+            landing.own = landing.own.iter().map(|r| shift(*r)).collect();
+        }
+        self.stubs = self.stubs.iter().map(|r| shift(*r)).collect();
+        self.straps = self
+            .straps
+            .iter()
+            .map(|(x, y)| (*x + dx, *y + dy))
+            .collect();
+        self
+    }
+
+    /// Metal3 and Via2 of the tile that a riser must keep clear of, but its own.
+    fn obstacles(&self, landing: &Landing) -> Vec<Rect> {
+        self.tile
+            .layout
+            .shapes
+            .iter()
+            .filter(|s| matches!(s.layer, Layer::Metal3 | Layer::Via2))
+            .map(|s| s.rect)
+            .filter(|r| !landing.own.iter().any(|own| own.contains(r)))
+            .collect()
+    }
+}
+
+/// A subcell's drawn shapes, without its labels, pin shapes and boundary.
+fn bare(name: &str, layout: Layout) -> Result<Tile, String> {
+    let mut drawn = Layout::new(name);
+    drawn.shapes = layout
+        .shapes
+        .into_iter()
+        .filter(|s| s.purpose == Purpose::Drawing && s.layer != Layer::PrBoundary)
+        .collect();
+    Tile::new(name, drawn, Vec::new(), Vec::new())
+}
+
+/// The rect of `layout`'s pin `name`.
+fn pin_of(layout: &Layout, name: &str) -> Result<Rect, String> {
+    layout
+        .pins
+        .iter()
+        .find(|p| p.name == name)
+        .map(|p| p.rect)
+        .ok_or_else(|| format!("{}: no pin {name}", layout.name))
+}
+
+/// A Metal2 pin of `layout` run on outwards by PIN_RUN, beyond the edge it touches.
+fn run_out(tile: &mut Tile, pin: Rect) -> Rect {
+    let outline = tile.outline;
+    let run = if pin.x1 >= outline.x1 {
+        Rect::new(pin.x0, pin.y0, pin.x1 + PIN_RUN, pin.y1)
+    } else {
+        Rect::new(pin.x0 - PIN_RUN, pin.y0, pin.x1, pin.y1)
+    };
+    tile.layout.rect(Layer::Metal2, run);
+    run
+}
+
+/// `layout` shifted by (dx, dy), its labels and pins too.
+fn moved(mut layout: Layout, dx: Nm, dy: Nm) -> Layout {
+    let shift = |r: Rect| Rect::new(r.x0 + dx, r.y0 + dy, r.x1 + dx, r.y1 + dy);
+    for shape in &mut layout.shapes {
+        shape.rect = shift(shape.rect);
+    }
+    for pin in &mut layout.pins {
+        pin.rect = shift(pin.rect);
+    }
+    for label in &mut layout.labels {
+        label.x = label.x + dx;
+        label.y = label.y + dy;
+    }
+    layout
+}
+
+/// `layout` mirrored left to right within its bounding box.
+fn mirrored(layout: Layout) -> Layout {
+    let Some(bbox) = layout.bbox() else {
+        return layout;
+    };
+    let flip = |r: Rect| {
+        Rect::new(
+            bbox.x0 + bbox.x1 - r.x1,
+            r.y0,
+            bbox.x0 + bbox.x1 - r.x0,
+            r.y1,
+        )
+    };
+    let mut out = layout.clone();
+    for shape in &mut out.shapes {
+        shape.rect = flip(shape.rect);
+    }
+    for pin in &mut out.pins {
+        pin.rect = flip(pin.rect);
+    }
+    for label in &mut out.labels {
+        label.x = bbox.x0 + bbox.x1 - label.x;
+    }
+    out
+}
+
+/// Loose devices of one polarity in a row inside their own ring, gates facing `gate_faces`.
+fn group(
+    name: &str,
+    devices: &[MosInstance<OpampPin>],
+    rail: OpampPin,
+    gate_faces: Side,
+) -> Result<(Piece, Ring), String> {
+    let tiles = devices
+        .iter()
+        .map(|device| route::mos_tile(device, Net::Pin(rail), gate_faces))
+        .collect::<Result<Vec<_>, _>>()?;
+    let placed = route::row(tiles, Nm::ZERO, Nm::ZERO, DEVICE_GAP, Side::Bottom);
+    let inner = route::outline_of(&placed).ok_or_else(|| format!("{name}: no device"))?;
+    let (tap, clearance) = match rail {
+        OpampPin::Vdd => (Tap::Ntap, NTAP_CLEARANCE),
+        _ => (Tap::Ptap, PTAP_CLEARANCE),
+    };
+    let ring = Ring::new(tap, inner.grow(clearance));
+
+    let mut layout = Layout::new(name);
+    let mut ports = Vec::new();
+    for tile in &placed {
+        tile.draw_into(&mut layout);
+        for stub in &tile.stubs {
+            let side = match stub.toward {
+                Side::Top => ring.metal_top(),
+                Side::Bottom => ring.metal_bottom(),
+            };
+            layout.rect(Layer::Metal1, stub.run_to(side.centre().1));
+        }
+        ports.extend(tile.ports.iter().cloned());
+    }
+    ring.draw(&mut layout);
+    if tap == Tap::Ntap {
+        layout.rect(Layer::NWell, ring.outer().grow(NW_E));
+    }
+    let mut piece = Piece::new(Tile::new(name, layout, Vec::new(), Vec::new())?);
+    for port in ports {
+        piece.port(&port.net, port.bar);
+    }
+    Ok((piece, ring))
+}
+
+/// Two Metal1 stubs from a ring side towards the rail at `rail_y`.
+fn stubs_of(side: Rect) -> Vec<Rect> {
+    vec![
+        Rect::new(
+            side.x0 + STUB_INSET,
+            side.y0,
+            side.x0 + STUB_INSET + STUB_WIDTH,
+            side.y1,
+        ),
+        Rect::new(
+            side.x1 - STUB_INSET - STUB_WIDTH,
+            side.y0,
+            side.x1 - STUB_INSET,
+            side.y1,
+        ),
+    ]
+}
+
+impl OpampCell {
+    /// M7 as SINK_TILES parallel devices of near-equal finger counts, each its own instance.
+    fn sink_parts(&self) -> Result<Vec<MosInstance<OpampPin>>, String> {
+        let sink = self
+            .instances()
+            .into_iter()
+            .find_map(|instance| match instance {
+                Instance::Mos(m) if m.name == "M7" => Some(m),
+                _ => None,
+            })
+            .ok_or("opamp: no M7")?;
+        let fingers = sink.fingers;
+        if fingers < SINK_TILES {
+            return Err(format!("opamp: M7 has fewer than {SINK_TILES} fingers"));
+        }
+        let finger_width = sink.total_width / fingers as i64;
+        Ok((0..SINK_TILES)
+            .map(|k| {
+                let mine = fingers / SINK_TILES + u32::from(k < fingers % SINK_TILES);
+                MosInstance {
+                    name: format!("M7{}", (b'A' + k as u8) as char),
+                    fingers: mine,
+                    total_width: finger_width * mine as i64,
+                    ..sink.clone()
+                }
+            })
+            .collect())
+    }
+
+    fn device(&self, name: &str) -> Result<MosInstance<OpampPin>, String> {
+        self.instances()
+            .into_iter()
+            .find_map(|instance| match instance {
+                Instance::Mos(m) if m.name == name => Some(m),
+                _ => None,
+            })
+            .ok_or_else(|| format!("opamp: no device {name}"))
+    }
+
+    /// The lower row from the left: pair, Rc, NMOS group. Its rings' bottoms feed the VSS rail.
+    fn lower_row(&self) -> Result<Vec<Piece>, String> {
+        let mut pieces = Vec::new();
+
+        let (layout, ring) = self.pair.draw()?;
+        let mut pair = Piece::new(bare("pair", layout.clone())?);
+        for (pin, net) in [
+            ("G1", "VINN"),
+            ("G2", "VINP"),
+            ("S", "tail"),
+            ("D1", "mir"),
+            ("D2", "n1"),
+        ] {
+            pair.port(net, pin_of(&layout, pin)?);
+        }
+        for landing in &mut pair.landings {
+            landing.rightmost = matches!(landing.port.net.as_str(), "mir" | "n1");
+        }
+        pair.ring_port(ring.metal_top(), "VSS");
+        pair.stubs = stubs_of(ring.metal_bottom());
+        pieces.push(pair);
+
+        let (layout, ring) = self.rc.draw()?;
+        let mut rc = Piece::new(bare("rc", layout.clone())?);
+        rc.port("n1", pin_of(&layout, "A")?);
+        rc.port("ncc", pin_of(&layout, "B")?);
+        rc.stubs = stubs_of(ring.metal_bottom());
+        pieces.push(rc);
+        let sink = self.sink_parts()?;
+        let mut devices = vec![self.device("M5")?];
+        devices.extend(sink[..SINK_TILES as usize - 1].iter().cloned());
+        let (mut nmos, ring) = group("nmos", &devices, OpampPin::Vss, Side::Top)?;
+        nmos.ring_port(ring.metal_top(), "VSS");
+        nmos.stubs = stubs_of(ring.metal_bottom());
+        pieces.push(nmos);
+
+        Ok(pieces)
+    }
+
+    /// The upper row from the left: mirror, M6 group, Cc, the last part of M7, bias cell. Its VDD
+    /// rings feed the VDD rail above it, and its VSS rings face the channel.
+    fn upper_row(&self) -> Result<Vec<Piece>, String> {
+        let mut pieces = Vec::new();
+
+        let drawn = self.bias.draw()?;
+        let mut bias = Piece::new(bare("bias", drawn.layout.clone())?);
+        for (pin, net) in [
+            ("EN", "EN"),
+            ("NBIAS", "nbias"),
+            ("MIR", "mir"),
+            ("N1", "n1"),
+        ] {
+            let rect = pin_of(&drawn.layout, pin)?;
+            let run = run_out(&mut bias.tile, rect);
+            bias.port(net, run);
+        }
+        bias.ring_port(drawn.ptap.metal_bottom(), "VSS");
+        bias.stubs = stubs_of(drawn.ntap.metal_top());
+        pieces.push(bias);
+        let (layout, well_ring, tie) = self.mirror.draw()?;
+        let mut mirror = Piece::new(bare("mirror", layout.clone())?);
+        mirror.port("n1", pin_of(&layout, "D4")?);
+        let pad = pin_of(&layout, "D3")?;
+        let (x, y) = pad.centre();
+        let landing = Rect::centred(x, y, pad.width().min(Nm(400)), VIA1_LANDING);
+        mirror.tile.layout.rect(Layer::Metal1, landing);
+        mirror
+            .tile
+            .layout
+            .rect(Layer::Via1, Rect::centred(x, y, V1_A, V1_A));
+        let bar = Rect::centred(x, y, pad.width().max(BAR_MIN_LENGTH), BAR_WIDTH);
+        mirror.tile.layout.rect(Layer::Metal2, bar);
+        mirror.port("mir", bar);
+        mirror.ring_port(tie.metal_bottom(), "VSS");
+        let top = well_ring.metal_top();
+        mirror.straps = vec![(top.centre().0, top.centre().1)];
+        pieces.push(mirror);
+
+        let stage2 = self.device("M6")?;
+        let (mut pmos, ring) = group("pmos", &[stage2], OpampPin::Vdd, Side::Bottom)?;
+        pmos.stubs = stubs_of(ring.metal_top());
+        pieces.push(pmos);
+
+        // Cc, mirrored so that its pads face Rc: the pad nearer the channel lands where it is, the
+        // other runs out to the left
+        let layout = mirrored(self.cc.layout()?);
+        let mut cc = Piece::new(bare("cc", layout.clone())?);
+        let top_pad = pin_of(&layout, CcPin::Top.name())?;
+        let bottom_pad = pin_of(&layout, CcPin::Bottom.name())?;
+        let (near, far) = if bottom_pad.y0 < top_pad.y0 {
+            ((bottom_pad, "VOUT"), (top_pad, "ncc"))
+        } else {
+            ((top_pad, "ncc"), (bottom_pad, "VOUT"))
+        };
+        let under = |pad: Rect| {
+            let (x, y) = pad.centre();
+            Rect::centred(x, y, pad.width(), BAR_WIDTH)
+        };
+        cc.tile.layout.rect(Layer::Metal2, under(near.0));
+        cc.landings.push(Landing {
+            port: Port {
+                net: near.1.to_string(),
+                bar: under(near.0),
+            },
+            own: vec![near.0],
+            rightmost: false,
+        });
+        let (x, y) = far.0.centre();
+        cc.tile
+            .layout
+            .rect(Layer::Via2, Rect::centred(x, y, VN_A, VN_A));
+        cc.tile.layout.rect(Layer::Metal2, under(far.0));
+        let run = run_out(&mut cc.tile, under(far.0));
+        cc.landings.push(Landing {
+            port: Port {
+                net: far.1.to_string(),
+                bar: run,
+            },
+            own: vec![far.0],
+            rightmost: false,
+        });
+        pieces.push(cc);
+
+        let sink = self.sink_parts()?;
+        let last = &sink[SINK_TILES as usize - 1..];
+        let (mut nmos, ring) = group("nmos_upper", last, OpampPin::Vss, Side::Bottom)?;
+        nmos.ring_port(ring.metal_bottom(), "VSS");
+        pieces.push(nmos);
+
+        Ok(pieces)
+    }
+
+    /// Places both rows around the channel, routes it and draws the rails and pins.
+    pub fn draw(&self) -> Result<Layout, String> {
+        let place = |pieces: Vec<Piece>, y: Nm, align: Side| -> Vec<Piece> {
+            let mut x = Nm::ZERO;
+            pieces
+                .into_iter()
+                .map(|piece| {
+                    let outline = piece.tile.outline;
+                    let bottom = match align {
+                        Side::Bottom => y,
+                        Side::Top => y - outline.height(),
+                    };
+                    let placed = piece.moved(x - outline.x0, bottom - outline.y0);
+                    x = placed.tile.outline.x1 + TILE_GAP;
+                    placed
+                })
+                .collect()
+        };
+        let lower = place(self.lower_row()?, Nm::ZERO, Side::Top);
+        let channel = Channel::new(
+            TRACK_CLEARANCE,
+            TRACKS.iter().map(|net| net.to_string()).collect(),
+        );
+        let upper = place(
+            self.upper_row()?,
+            channel.y1() + TRACK_CLEARANCE,
+            Side::Bottom,
+        );
+
+        // every riser clear of the metal of its own tile
+        let mut ports = Vec::new();
+        for (pieces, to_y) in [(&lower, channel.y0), (&upper, channel.y1())] {
+            for piece in pieces.iter() {
+                for landing in &piece.landings {
+                    let mut port = route::clear_of(&landing.port, to_y, &piece.obstacles(landing))
+                        .map_err(|e| {
+                            format!("opamp: {} of {}: {e}", landing.port.net, piece.tile.name)
+                        })?;
+                    if landing.rightmost {
+                        port.bar.x0 = port.bar.x0.max(port.bar.x1 - NEAR_END);
+                    }
+                    ports.push(port);
+                }
+            }
+        }
+        let mut wiring = channel.route(&ports).map_err(|e| format!("opamp: {e}"))?;
+
+        let mut cell = Layout::new(self.name());
+        for piece in lower.iter().chain(&upper) {
+            piece.tile.draw_into(&mut cell);
+        }
+        let contents = cell.bbox().ok_or("opamp: nothing drawn")?;
+
+        // supply rails and what feeds them
+        let lower_y0 = lower
+            .iter()
+            .map(|p| p.tile.outline.y0)
+            .min()
+            .ok_or("opamp: no lower row")?;
+        let upper_y1 = upper
+            .iter()
+            .map(|p| p.tile.outline.y1)
+            .max()
+            .ok_or("opamp: no upper row")?;
+        let vss_rail = Rect::new(
+            contents.x0,
+            lower_y0 - RAIL_GAP - RAIL_WIDTH,
+            contents.x1,
+            lower_y0 - RAIL_GAP,
+        );
+        let vdd_rail = Rect::new(
+            contents.x0,
+            upper_y1 + RAIL_GAP,
+            contents.x1,
+            upper_y1 + RAIL_GAP + RAIL_WIDTH,
+        );
+        for piece in &lower {
+            for stub in &piece.stubs {
+                cell.rect(
+                    Layer::Metal1,
+                    Rect::new(stub.x0, vss_rail.y0, stub.x1, stub.y1),
+                );
+            }
+        }
+        for piece in &upper {
+            for stub in &piece.stubs {
+                cell.rect(
+                    Layer::Metal1,
+                    Rect::new(stub.x0, stub.y0, stub.x1, vdd_rail.y1),
+                );
+            }
+            for (x, y) in &piece.straps {
+                let rail_y = vdd_rail.centre().1;
+                cell.rect(
+                    Layer::Metal2,
+                    Rect::new(
+                        *x - VIA1_LANDING / 2,
+                        *y - VIA1_LANDING / 2,
+                        *x + VIA1_LANDING / 2,
+                        rail_y + VIA1_LANDING / 2,
+                    ),
+                );
+                for at in [*y, rail_y] {
+                    cell.rect(Layer::Via1, Rect::centred(*x, at, V1_A, V1_A));
+                }
+            }
+        }
+
+        // signal pins at the ends of their tracks
+        for pin in [OpampPin::Vinn, OpampPin::Vinp, OpampPin::En, OpampPin::Vout] {
+            let x = if LEFT_PINS.contains(&pin) {
+                contents.x0
+            } else {
+                contents.x1
+            };
+            let shape = wiring
+                .reach(pin.name(), x)
+                .map_err(|e| format!("opamp: {e}"))?;
+            cell.pin(pin.name(), Layer::Metal2, shape);
+        }
+        wiring.draw(&mut cell);
+        cell.pin(OpampPin::Vss.name(), Layer::Metal1, vss_rail);
+        cell.pin(OpampPin::Vdd.name(), Layer::Metal1, vdd_rail);
+
+        // lower-left corner at the origin, where the LEF abstract has it
+        let boundary = cell.bbox().ok_or("opamp: nothing drawn")?;
+        let cell = moved(cell, -boundary.x0, -boundary.y0);
+        let boundary = cell.bbox().ok_or("opamp: nothing drawn")?;
+        let mut cell = cell;
+        cell.rect(Layer::PrBoundary, boundary);
+        let faults = cell.faults();
+        if !faults.is_empty() {
+            return Err(format!("opamp: {}", faults.join("; ")));
+        }
+        Ok(cell)
+    }
+}
+
+impl Cell for OpampCell {
+    fn layout(&self) -> Result<Layout, String> {
+        self.draw()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn opamp() -> OpampCell {
+        crate::cells::opamp::tests::opamp()
+    }
+
+    #[test]
+    fn every_pin_is_labelled_once_on_metal() {
+        let layout = opamp().layout().unwrap();
+        for pin in OpampPin::ALL {
+            let shapes: Vec<_> = layout
+                .pins
+                .iter()
+                .filter(|p| p.name == pin.name())
+                .collect();
+            assert_eq!(shapes.len(), 1, "{pin:?}");
+            assert!(shapes[0].layer.is_metal());
+        }
+        // no label of a subcell is left in the top cell
+        assert_eq!(layout.labels.len(), OpampPin::ALL.len());
+    }
+
+    #[test]
+    fn m7_is_split_into_parts_of_its_whole_width() {
+        let cell = opamp();
+        let parts = cell.sink_parts().unwrap();
+        let whole = cell.device("M7").unwrap();
+        let width: i64 = parts.iter().map(|p| p.total_width.0).sum();
+        assert_eq!(width, whole.total_width.0);
+        let fingers: u32 = parts.iter().map(|p| p.fingers).sum();
+        assert_eq!(fingers, whole.fingers);
+        assert!(parts.iter().all(|p| p.length == whole.length));
+    }
+
+    #[test]
+    fn cc_lies_over_no_gate() {
+        let layout = opamp().layout().unwrap();
+        let mims: Vec<&Rect> = layout.drawn(Layer::Mim).collect();
+        let pair_gates: Vec<&Rect> = layout.drawn(Layer::GatPoly).collect();
+        assert!(!mims.is_empty());
+        for mim in &mims {
+            assert!(!pair_gates.iter().any(|g| g.overlaps(mim)));
+        }
+        assert!(layout.faults().is_empty());
+    }
+}
