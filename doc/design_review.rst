@@ -292,6 +292,29 @@ Found while drawing the passives and the bias cell
   cmim_spacing run was therefore not counted although the patched opamp_cc showed MIM.b; with
   every cell drawn it is judged as planned.
 
+Found while laying out the whole op-amp
+---------------------------------------
+
+- The first floorplan ran every net through one channel in the order of the cells' pins, with
+  the bias cell at the far right. n1 then carried 75 fF and mir 67 fF of wiring, n1 and mir ran
+  side by side over about 180 µm, and the extracted phase margin fell to 57.0° at ff_hot, below
+  the row (a signoff run of that tree). Removing the wiring capacitance of n1 alone from the
+  extracted netlist gave back 6.2°, of mir alone 5.6°, and of every other net less than 1.1°
+  each (ngspice at ff_hot on copies of the extracted netlist). The kept floorplan puts the bias
+  cell, the mirror and M6 at the left beside the pair and Rc, runs n1 and mir between empty
+  tracks, keeps the pair's risers for n1 and mir at the right end of their buses, and spaces the
+  pair's buses 1.2 µm apart. n1 now carries 41 fF and mir 33 fF, and the phase margin after
+  extraction is 62.8° to 70.9°, 6.0° to 6.8° below the schematic (reports/opamp_extraction.md).
+  Those moves stand as miss:extraction rows.
+- A riser's free stretch along its bar was first allowed to run past the bar's end when an
+  obstacle lay beyond it, so the riser of EN landed beside its bar and LVS found EN open. The
+  stretch now ends at the bar (``route::tests::a_bar_is_clipped_to_the_longest_part_clear_of_metal3``).
+- With Rc cut to 0.5/gm6 (the fault rc_rhp_zero) the chain has one segment, so both pins of
+  opamp_rc lie at the same x, and the channel could not give them two risers. The pins are now
+  1.6 µm wide, room for two risers.
+- lef21 0.2.0 writes ``MACRO name ;``, which LEF does not allow and lef21 itself refuses on
+  reading. views/lef.rs takes the semicolon off, and a test reads the written LEF back with lef21.
+
 The reviewers found these sound: the worked-example figures, the UGF of about 28 MHz at tt and
 22 MHz at ss_hot, the tracking of gm6·Rc through the rppd bias, saturation of M6 and M7 at VOUT
 0.6 V, the bench-to-row mapping, MIM.b for the cmim_spacing fault, cc_open for LVS, and no DC path

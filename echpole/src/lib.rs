@@ -15,6 +15,7 @@ pub mod extracted;
 pub mod kit;
 pub mod layout;
 pub mod ngspice;
+pub mod postlayout;
 pub mod sizing;
 pub mod spec;
 pub mod units;

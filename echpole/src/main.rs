@@ -61,6 +61,18 @@ enum Command {
         #[arg(long, default_value = "build/reports/opamp_model_bench.md")]
         out: PathBuf,
     },
+    /// Sets the rows after extraction beside the schematic's at every corner
+    Postlayout {
+        #[arg(long, default_value = "signoff/opamp.limits.toml")]
+        limits: PathBuf,
+        /// The sign-off run's folder; the schematic runs lie beside it
+        #[arg(long, default_value = "build/signoff/opamp")]
+        signoff: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        #[arg(long, default_value = "build/reports/opamp_extraction.md")]
+        out: PathBuf,
+    },
     /// Sets Rc and Cc of the sign-off's extracted netlists beside the hand calculation
     Passives {
         #[arg(long, default_value = "build/sizing/opamp.toml")]
@@ -274,6 +286,13 @@ fn main() -> ExitCode {
             pending,
             out,
         } => echpole::compare::run_cli(&predictions, &signoff, &pending, &out),
+        Command::Postlayout {
+            limits,
+            signoff,
+            pending,
+            out,
+        } => echpole::spec::Limits::load(&limits)
+            .and_then(|limits| echpole::postlayout::run_cli(&limits, &signoff, &pending, &out)),
         Command::Passives {
             sized,
             limits,

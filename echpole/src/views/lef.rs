@@ -119,9 +119,19 @@ pub fn block(layout: &Layout, pins: &[(&str, PinKind)], source: &str) -> Result<
     let mut library = LefLibrary::new();
     library.version = Some(LefDecimal::new(58, 1));
     library.macros.push(block);
-    let text = library
+    let written = library
         .to_string()
         .map_err(|e| format!("{}: cannot write the LEF: {e:?}", layout.name))?;
+    // lef21 0.2.0 ends the MACRO line with a semicolon, which LEF does not allow and which lef21
+    // itself refuses on reading (fixed upstream in Layout21 pull request 50, not yet released)
+    let macro_line = format!("MACRO {} ; ", layout.name);
+    if !written.contains(&macro_line) {
+        return Err(format!(
+            "{}: lef21 wrote no line {macro_line:?}",
+            layout.name
+        ));
+    }
+    let text = written.replacen(&macro_line, &format!("MACRO {}", layout.name), 1);
     Ok(format!(
         "# {}: written by echpole build from {source}; do not edit\n{text}",
         layout.name
@@ -157,11 +167,15 @@ mod tests {
         )
         .unwrap();
         assert!(text.starts_with("# probe: written by echpole build from probe.rs"));
-        assert!(text.contains("SIZE 5 BY 3"), "{text}");
+        assert!(text.contains("SIZE 5.000 BY 3.000"), "{text}");
         assert!(text.contains("PIN A"));
         assert!(text.contains("USE GROUND"));
         assert!(text.contains("OBS"));
-        let read = lef21::LefLibrary::from_str(text.split_once('\n').unwrap().1).unwrap();
+        // lef21 reads back what it wrote, with our comment line
+        let path = std::env::temp_dir().join(format!("echpole_probe_{}.lef", std::process::id()));
+        std::fs::write(&path, &text).unwrap();
+        let read = lef21::LefLibrary::open(&path).unwrap();
+        std::fs::remove_file(&path).unwrap();
         assert_eq!(read.macros[0].pins.len(), 2);
     }
 

@@ -57,15 +57,25 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | opamp_rc | Rc as a chain of equal rppd segments joined head to head on Metal1, inside a closed ptap ring that is also the body of every segment | A, B, VSS |
 | opamp_cc | Cc as two equal cap_cmim units on one Metal5 bottom plate, their top plates joined on TopMetal1, both terminals brought down to Metal3 | TOP, BOTTOM |
 | opamp_bias | the constant-gm core (Mb1 to Mb4 and its rppd Rb), the start-up branch, the EN inverter and the power-down switches | EN, NBIAS, MIR, N1, VDD, VSS |
-| opamp | the whole op-amp: the cells above, the tail M5 and the second stage M6 and M7; its schematic only, not laid out yet | VINP, VINN, VOUT, EN, VDD, VSS |
+| opamp | the whole op-amp: the cells above, the tail M5 and the second stage M6 and M7, laid out in two rows around one routing channel, with its LEF abstract in lef/opamp.lef | VINP, VINN, VOUT, EN, VDD, VSS |
 
 EN is active high. While it is low, the power-down switches pull pbias, the mirror gate and n1 to VDD and nbias to VSS, so no branch conducts and VOUT is high impedance. The start-up branch injects current from pbias into nbias while the core sits at zero current and turns off once nbias rises.
 
 Rc and Rb are drawn as chains of straight rppd segments of 1 µm width and at most 10 µm length, side by side under one SalBlock and joined on Metal1, so that neither needs a bent resistor. Every segment carries its own two end resistances (35 Ω·µm per end in the kit's rppd subcircuit), so a chain is sized from the resistance per segment: Rc of 13.47 kΩ is six segments of 8.465 µm. The Cont rows sit exactly 0.2 µm from the SalBlock (Rppd.c), so the drawn body length is the netlist's l. Cc is split into two equal square cap_cmim units 0.6 µm apart (MIM.b), each sized with its own perimeter term. `echpole passives` runs the sign-off's extracted opamp_rc and opamp_cc in ngspice and holds them within 5 % of the hand figures from the kit's sheet resistance and area and perimeter capacitance; the result is reports/opamp_passives.md.
 
+## Layout of the op-amp
+
+The whole op-amp is drawn flat into build/gds/opamp.gds from the cells above and three groups of loose devices, each in its own ring: M5 and two thirds of M7 in a ptap ring, M6 in an n-well inside an ntap ring, and the last third of M7 in a ptap ring. M7 is drawn as three parallel devices of six fingers, so that the rows stay near the same length; LVS merges them. The lower row holds the pair, Rc and the NMOS group; the upper row holds the bias cell, the mirror, the M6 group, Cc and the rest of M7. Cc sits beside Rc and the mirror and never over the pair.
+
+Every signal leaves its tile on a Metal2 bar and runs up or down a vertical Metal3 riser to its own horizontal Metal2 track in the channel between the rows. No two risers share an x, and each riser keeps Mn.e from the Metal3 of its own tile. The high-impedance nodes n1 and mir run between empty tracks, and n1 has VSS and nbias beside it, because every femtofarad on them lowers the Rc·C1 pole and the mirror pole. VSS runs as a Metal1 rail along the bottom and VDD along the top; each ring feeds its rail by Metal1 stubs, or, for the mirror's n-well ring inside its substrate tie, by a Metal2 strap. The pins VINP, VINN and EN leave the channel at the left edge and VOUT at the right, on Metal2; VDD and VSS are the rails.
+
+The largest branch currents are the second stage's (18.6 µA at tt in the sizing, about 24 µA at ff_hot, where the supply current is highest) and the tail's (7.4 µA at tt, about 10 µA at ff_hot). They run on Metal1 straps of 0.26 µm per finger, Metal2 bars and tracks of 0.29 µm, Metal3 risers of 0.29 µm and 1 µm rails and stubs. We held these widths to an assumed DC limit of 0.5 mA per µm of width at 125 °C, which leaves a factor of five on the narrowest wire that carries the whole second-stage current (the VOUT track, 0.29 µm). The kit's own figure is in its process specification (libs.doc/doc/SG13G2_os_process_spec.pdf), which has no text layer that the tools on this machine can read, so that limit is an assumption to be confirmed there.
+
+`echpole postlayout` sets every row after extraction beside the schematic at every corner (reports/opamp_extraction.md). Extraction costs 6.0° to 6.8° of phase margin, past our 5° bound, and these corners stand as miss:extraction rows in signoff/pending, while the phase-margin row itself holds (62.8° at ff_hot).
+
 ## Crates
 
-GDS is written with gds21 0.2.0, the GDSII crate of the layout21 project and the newest release on crates.io. It reads and writes whole libraries as plain Rust structs, which is all we need for flat cells of rectangles and labels. The version is pinned exactly in echpole/Cargo.toml, and Echpole writes fixed dates into every GDS, so a rebuilt GDS equals the previous one byte for byte. The command line uses clap, TOML files are read with serde and toml, and trybuild runs the compile-fail tests.
+GDS is written with gds21 0.2.0, the GDSII crate of the layout21 project and the newest release on crates.io, and LEF with lef21 0.2.0 of the same project. lef21 0.2.0 ends the MACRO line with a semicolon, which LEF does not allow; views/lef.rs takes it off, until a release carries the upstream fix. It reads and writes whole libraries as plain Rust structs, which is all we need for flat cells of rectangles and labels. The version is pinned exactly in echpole/Cargo.toml, and Echpole writes fixed dates into every GDS, so a rebuilt GDS equals the previous one byte for byte. The command line uses clap, TOML files are read with serde and toml, and trybuild runs the compile-fail tests.
 
 ## Layout of the repository
 
@@ -75,7 +85,8 @@ GDS is written with gds21 0.2.0, the GDSII crate of the layout21 project and the
 | netlist | generated SPICE subcircuits (the LVS schematics) |
 | tables | generated gm/ID tables, one per device kind and corner |
 | sizing | our design margins and search ranges |
-| reports | the generated sizing report, the model against the benches, and Rc and Cc after extraction |
+| reports | the generated sizing report, the model against the benches, the op-amp after extraction, and Rc and Cc after extraction |
+| lef | the generated LEF abstract of the op-amp |
 | benches | the sign-off benches |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests/cases | test inputs that we write |
