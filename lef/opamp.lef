@@ -1,6 +1,6 @@
 # opamp: written by echpole build from echpole/src/views/lef.rs; do not edit
 VERSION 5.8 ; 
-MACRO opamp ; 
+MACRO opamp
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
     SIZE 182.730 BY 59.190 ;
