@@ -42,7 +42,7 @@ fn the_committed_pmos_table_equals_a_rerun() {
         (committed.process.as_str(), committed.temp),
         (rerun.process.as_str(), rerun.temp)
     );
-    assert_eq!(committed.points().len(), 7 * 3 * 121);
+    assert_eq!(committed.points().len(), 7 * 6 * 121);
     assert_eq!(committed.points().len(), rerun.points().len());
 
     // point by point

@@ -22,7 +22,11 @@ pub const WIDTH_UM: f64 = 10.0;
 /// current per width lies well below that of one 10 um finger (narrow-width effect).
 pub const FINGERS: u32 = 4;
 pub const LENGTHS_UM: [f64; 7] = [0.13, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0];
-pub const VDS_V: [f64; 3] = [0.3, 0.6, 0.9];
+/// The tail sits at VDS 0.2 to 0.35 V, so the grid starts at 0.15 V to hold it inside the table.
+/// The values must keep one step, because the deck sweeps VDS as the outer source of one dc
+/// analysis. Above 0.3 V the 0.15 V step keeps the current density read between two lines within
+/// 2 % of the kit's (L of 0.5 um and more, gm/ID of 8 to 25 /V), where a 0.3 V step missed by 6 %.
+pub const VDS_V: [f64; 6] = [0.15, 0.3, 0.45, 0.6, 0.75, 0.9];
 pub const VGS_STEP_MV: usize = 10;
 pub const VGS_STEPS: usize = 120;
 const NMOS_VSB_V: [f64; 2] = [0.0, 0.3];
@@ -489,7 +493,7 @@ mod tests {
         assert!(!text.contains("option temp"));
         assert!(text.contains("\nxl130v300 d g 0 b300 sg13_lv_nmos w=10u l=0.13u ng=4\n"));
         assert!(text.contains("\nvb300 b300 0 -0.3\n"));
-        assert!(text.contains("\ndc vg 0 1.2 0.01 vd 0.3 0.9 0.300\n"));
+        assert!(text.contains("\ndc vg 0 1.2 0.01 vd 0.15 0.9 0.150\n"));
         assert!(text.contains("@n.xl8000v0.nsg13_lv_nmos[cgg]"));
         assert!(text.contains("@n.xl8000v0.nsg13_lv_nmos[cdg]"));
         assert!(text.contains("@n.xl8000v0.nsg13_lv_nmos[cjd]"));
@@ -501,6 +505,14 @@ mod tests {
         assert!(text.contains("\nvg top g 0\n"));
         assert!(text.contains("\nxl1000v0 d g top top sg13_lv_pmos w=10u l=1u ng=4\n"));
         assert!(!text.contains("v300"));
+    }
+
+    #[test]
+    fn the_vds_values_keep_one_step() {
+        let step = VDS_V[1] - VDS_V[0];
+        for pair in VDS_V.windows(2) {
+            assert!((pair[1] - pair[0] - step).abs() < 1e-9, "{pair:?}");
+        }
     }
 
     /// An output of the right shape with every value set to `value`, the bias columns excepted.
@@ -533,7 +545,7 @@ mod tests {
     fn an_output_of_the_right_shape_is_read() {
         let job = job(LvPmos::MODEL, Polarity::P);
         let points = parse_output(&output(&job, "1e-6"), "good", &job).unwrap();
-        assert_eq!(points.len(), 7 * 3 * 121);
+        assert_eq!(points.len(), 7 * 6 * 121);
         assert!((points[0].id_w - 0.1).abs() < 1e-12);
         assert_eq!(points[0].gm_id, PerVolt(1.0));
         assert!((points[0].cdd_w - 3e-1).abs() < 1e-12);
@@ -550,7 +562,7 @@ mod tests {
         let text = output(&job, "1e-6");
         let short: Vec<&str> = text.lines().take(100).collect();
         let error = parse_output(&short.join("\n"), "short", &job).unwrap_err();
-        assert!(error.contains("rows where the sweep has 363"), "{error}");
+        assert!(error.contains("rows where the sweep has 726"), "{error}");
         assert!(parse_output("", "empty", &job).is_err());
     }
 }

@@ -1029,6 +1029,46 @@ mod tests {
     }
 
     #[test]
+    fn the_committed_tables_are_read_at_the_lowest_vds_and_between_lines() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../tables");
+        let table = Table::load(&root, &pdk_root(), KIT, MODEL, "tt").unwrap();
+        assert_eq!(table.vds_values(), &crate::sweep::VDS_V);
+        let (l, vsb, vgs, target) = (um(2.0), Volt(0.0), Volt(0.4), PerVolt(14.0));
+
+        // lowest line
+        let edge = row(&table, 2.0, 0.15, 0.4);
+        assert_eq!(table.at_vgs(l, Volt(0.15), vsb, vgs).unwrap(), edge);
+        assert_eq!(
+            table.at_gm_id(l, Volt(0.15), vsb, edge.gm_id).unwrap(),
+            edge
+        );
+        let error = table.at_vgs(l, Volt(0.14), vsb, vgs).unwrap_err();
+        assert!(
+            error.contains("outside the swept VDS 0.15 to 0.9 V"),
+            "{error}"
+        );
+
+        // between the two neighbouring lines only
+        for (vds, low, high) in [(0.2, 0.15, 0.3), (0.35, 0.3, 0.45)] {
+            let t = (vds - low) / (high - low);
+            let mix = |a: f64, b: f64| a + (b - a) * t;
+            let (a, b) = (row(&table, 2.0, low, 0.4), row(&table, 2.0, high, 0.4));
+            let point = table.at_vgs(l, Volt(vds), vsb, vgs).unwrap();
+            assert_eq!(point.vds, Volt(vds));
+            assert!(close(point.id_w, mix(a.id_w, b.id_w)), "VDS = {vds} V");
+            assert!(close(point.gds_id.0, mix(a.gds_id.0, b.gds_id.0)));
+            assert!(close(point.cdd_w, mix(a.cdd_w, b.cdd_w)));
+
+            let a = table.at_gm_id(l, Volt(low), vsb, target).unwrap();
+            let b = table.at_gm_id(l, Volt(high), vsb, target).unwrap();
+            let point = table.at_gm_id(l, Volt(vds), vsb, target).unwrap();
+            assert!(close(point.vgs.0, mix(a.vgs.0, b.vgs.0)), "VDS = {vds} V");
+            assert!(close(point.id_w, mix(a.id_w, b.id_w)));
+            assert!(close(point.gds_id.0, mix(a.gds_id.0, b.gds_id.0)));
+        }
+    }
+
+    #[test]
     fn a_bias_outside_the_sweep_is_refused() {
         let table = small();
         let target = PerVolt(12.0);
