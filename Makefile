@@ -44,13 +44,13 @@ ATTEMPTS := cc_small pair_strong pmos_short
 psrr-attempts: echpole
 	mkdir -p $(ATTEMPTS:%=build/attempts/%)
 	sed -e 's/^cc_over_cl = .*/cc_over_cl = [0.3, 0.35, 0.4]/' \
-	    -e 's/^ugf_aim_mhz = .*/ugf_aim_mhz = [35.5, 40.0]/' \
+	    -e 's/^ugf_over_limit = .*/ugf_over_limit = [2.0]/' \
 	    sizing/margins.toml > build/attempts/cc_small/margins.toml
-	sed -e 's/^ugf_aim_mhz = .*/ugf_aim_mhz = [40.0, 45.0, 50.0]/' \
+	sed -e 's/^ugf_over_limit = .*/ugf_over_limit = [2.0, 2.25, 2.5]/' \
 	    sizing/margins.toml > build/attempts/pair_strong/margins.toml
 	sed -e 's/^mirror_length_um = .*/mirror_length_um = [0.25, 0.35]/' \
 	    -e 's/^stage2_length_um = .*/stage2_length_um = [0.25, 0.35]/' \
-	    -e 's/^ugf_aim_mhz = .*/ugf_aim_mhz = [35.5, 40.0, 45.0]/' \
+	    -e 's/^ugf_over_limit = .*/ugf_over_limit = [2.0, 2.25]/' \
 	    sizing/margins.toml > build/attempts/pmos_short/margins.toml
 	for attempt in $(ATTEMPTS); do \
 	  folder=build/attempts/$$attempt; \

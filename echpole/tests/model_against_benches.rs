@@ -1,5 +1,6 @@
-// The sizing's predictions for the kept design set beside our sign-off benches (ac, dc and psrr)
-// on its own schematic, bias core, start-up branch and switches included, at every corner. The
+// The sizing's predictions for the kept design, without the layout's wiring, set beside our
+// sign-off benches (ac, dc and psrr) on its own schematic, bias core, start-up branch and
+// switches included, at every corner. The
 // table is printed for every corner; at tt the gain must agree within 2 dB, the UGF within 10 %,
 // the phase margin within 5 degrees, the supply current within 10 % and the PSRR at 1 MHz within
 // 1 dB, tight enough to catch a factor of 2 or a swapped sense. The hand estimates of the wake
@@ -203,9 +204,16 @@ fn the_model_tracks_the_benches_at_every_corner() {
             .unwrap_or_else(|| panic!("{bench} at {corner} printed no {name}"))
     };
     let bench_value = |figure: &Figure, corner: &str| printed(figure.bench, figure.printed, corner);
+    // the schematic has none of the layout's wiring that the sizing's model holds
+    let schematic = echpole::sizing::Sized {
+        wiring_n1: echpole::units::Farad(0.0),
+        wiring_mirror: echpole::units::Farad(0.0),
+        ..outcome.sized.clone()
+    };
+    let evaluation =
+        echpole::sizing::evaluate::evaluate(&inputs, &outcome.core, &schematic).unwrap();
     let predicted_at = |corner: &Corner| -> &CornerFigures {
-        outcome
-            .evaluation
+        evaluation
             .corners
             .iter()
             .find(|c| c.corner == corner.name)

@@ -425,6 +425,8 @@ pub fn build(inputs: &Inputs, core: &Core, choice: &Choice) -> Result<Sized, Str
         rc: Ohm(choice.rc_gm6 / gm6.0),
         rb: core.rb,
         gm6,
+        wiring_n1: Farad(margins.layout.n1_wiring_ff * 1e-15),
+        wiring_mirror: Farad(margins.layout.mirror_wiring_ff * 1e-15),
     })
 }
 
@@ -722,7 +724,8 @@ fn figures_model(sized: &Sized, points: &Points, scale: f64, rc: Ohm) -> Result<
     let gate4 = load_point.cgg_w * width3;
     let switch_width = SWITCH.width_nm as f64 * 1e-9;
     let switch_mirror = points.switch_mirror.cdd_w * switch_width;
-    let cm = diode3 + gate4 + pair_point.cdd_w * pair.width_m() + switch_mirror;
+    let cm =
+        diode3 + gate4 + pair_point.cdd_w * pair.width_m() + switch_mirror + sized.wiring_mirror.0;
 
     // n1: M6's gate, the drains of M2, M4 and MP3
     let cgd6 = OVERLAP_CAP_PER_WIDTH * stage2_width;
@@ -733,7 +736,7 @@ fn figures_model(sized: &Sized, points: &Points, scale: f64, rc: Ohm) -> Result<
     let drain4 = load_point.cdd_w * width3;
     let cdg4 = load_point.cdg_w * width3;
     let switch_n1 = points.switch_n1.cdd_w * switch_width;
-    let c1 = gate6 + out_point.cdd_w * pair.width_m() + drain4 + switch_n1;
+    let c1 = gate6 + out_point.cdd_w * pair.width_m() + drain4 + switch_n1 + sized.wiring_n1.0;
 
     // VOUT
     let c2 = cl

@@ -16,7 +16,8 @@ pub struct Bias {
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Search {
-    pub ugf_aim_mhz: Vec<f64>,
+    /// UGF aims over the UGF limit; the PSRR aim comes first, from the PSRR row.
+    pub ugf_over_limit: Vec<f64>,
     pub rc_gm6: Vec<f64>,
     pub cc_over_cl: Vec<f64>,
     pub pair_gm_id: Vec<f64>,
@@ -30,18 +31,29 @@ pub struct Search {
     pub stage2_ratio: [f64; 3],
 }
 
+/// Wiring capacitance that the layout adds, in fF, from the extraction of the laid-out op-amp.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct LayoutWiring {
+    pub n1_wiring_ff: f64,
+    pub mirror_wiring_ff: f64,
+}
+
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Margins {
     pub psrr_margin_db: f64,
     pub pm_window_deg: [f64; 2],
     pub gain_margin_db: f64,
-    pub offset_target_mv: f64,
+    /// Mean + 3σ of the offset below the offset row's limit.
+    pub offset_margin_mv: f64,
     pub sigma_count: f64,
-    pub idd_tt_max_ua: f64,
+    /// Supply current at tt over the supply-current row's limit.
+    pub idd_tt_share: f64,
     pub pair_area_um2: f64,
     pub mirror_area_um2: f64,
     pub bias: Bias,
+    pub layout: LayoutWiring,
     pub search: Search,
 }
 
@@ -64,7 +76,7 @@ impl Margins {
             return Err(format!("the phase margin window {low} to {high} is empty"));
         }
         let lists = [
-            ("ugf_aim_mhz", &self.search.ugf_aim_mhz),
+            ("ugf_over_limit", &self.search.ugf_over_limit),
             ("rc_gm6", &self.search.rc_gm6),
             ("cc_over_cl", &self.search.cc_over_cl),
             ("pair_gm_id", &self.search.pair_gm_id),
@@ -88,6 +100,21 @@ impl Margins {
         if !(first > 0.0 && last >= first && step > 0.0) {
             return Err("search.stage2_ratio must be a first, last and step that rise".to_string());
         }
+        if !(self.idd_tt_share > 0.0 && self.idd_tt_share <= 1.0) {
+            return Err(format!(
+                "idd_tt_share of {} must lie in (0, 1]",
+                self.idd_tt_share
+            ));
+        }
+        if !(self.offset_margin_mv >= 0.0) || self.search.ugf_over_limit.iter().any(|v| *v < 1.0) {
+            return Err(
+                "offset_margin_mv must not be negative and no UGF aim may lie below the limit"
+                    .to_string(),
+            );
+        }
+        if !(self.layout.n1_wiring_ff >= 0.0 && self.layout.mirror_wiring_ff >= 0.0) {
+            return Err("layout wiring capacitances must not be negative".to_string());
+        }
         if self.bias.core_ratio < 2 {
             return Err("bias.core_ratio must be 2 or more".to_string());
         }
@@ -107,7 +134,7 @@ mod tests {
     #[test]
     fn the_committed_margins_are_read() {
         let margins = Margins::parse(&committed(), "margins").unwrap();
-        assert_eq!(margins.pm_window_deg, [63.0, 70.0]);
+        assert_eq!(margins.pm_window_deg, [65.0, 72.0]);
         assert_eq!(margins.bias.core_ratio, 4);
         assert_eq!(margins.search.rc_gm6, [3.0, 4.0, 5.0]);
     }
@@ -117,7 +144,7 @@ mod tests {
         let text = committed();
         assert!(Margins::parse(&text.replace("gain_margin_db", "gain_margin"), "renamed").is_err());
         assert!(Margins::parse(&text.replace("= 1.5", "= one"), "garbled").is_err());
-        assert!(Margins::parse(&text.replace("[63.0, 70.0]", "[70.0, 63.0]"), "window").is_err());
+        assert!(Margins::parse(&text.replace("[65.0, 72.0]", "[72.0, 65.0]"), "window").is_err());
         let emptied: String = text
             .lines()
             .map(|line| {
@@ -134,5 +161,11 @@ mod tests {
         assert_ne!(repeated, text);
         assert!(Margins::parse(&repeated, "repeated").is_err());
         assert!(Margins::load(Path::new("tests/cases/no_such_margins.toml")).is_err());
+        let below = text.replace("ugf_over_limit = [1.5, 1.3]", "ugf_over_limit = [0.9, 1.3]");
+        assert_ne!(below, text);
+        assert!(Margins::parse(&below, "below").is_err());
+        let share = text.replace("idd_tt_share = 0.47", "idd_tt_share = 1.2");
+        assert_ne!(share, text);
+        assert!(Margins::parse(&share, "share").is_err());
     }
 }

@@ -128,6 +128,9 @@ pub struct Sized {
     pub rb: Ohm,
     /// gm6 at tt, from which Rc is set.
     pub gm6: Siemens,
+    /// Wiring capacitance of the layout on n1 and on the mirror node.
+    pub wiring_n1: Farad,
+    pub wiring_mirror: Farad,
 }
 
 impl Sized {
@@ -208,7 +211,81 @@ impl Inputs {
             .find(|corner| corner.process == "tt")
             .ok_or_else(|| "the specification has no typical corner".to_string())
     }
+
+    /// The UGF aims of the search, in MHz: first the one that the PSRR row with our margin asks
+    /// for, gm1/(2π·Cc) at 1 MHz times 10^(PSRR/20), then the multiples of the UGF limit.
+    pub fn ugf_aims_mhz(&self) -> Result<Vec<f64>, String> {
+        let psrr_db = self.limits.min_of("psrr_1mhz")? + self.margins.psrr_margin_db;
+        let mut aims = vec![evaluate::PSRR_FREQUENCY * 1e-6 * 10f64.powf(psrr_db / 20.0)];
+        let ugf = self.limits.min_of("unity_gain_frequency")?;
+        aims.extend(self.margins.search.ugf_over_limit.iter().map(|k| k * ugf));
+        Ok(aims)
+    }
+
+    /// The least supply current at tt that any design of the family needs for the UGF row, in µA:
+    /// gm1 of 2π·UGF·Cc at the smallest Cc of the search, gm6 of 2π·UGF·CL for a second pole no
+    /// lower than the UGF, both at the highest gm/ID that weak inversion gives, and the bias
+    /// core's branches. A specification above the supply-current row by this bound is refused
+    /// before any search.
+    pub fn least_supply_ua(&self) -> Result<f64, String> {
+        let tt = self.typical()?;
+        let cl = tt.cload()?.0;
+        let ugf = self.limits.min_of("unity_gain_frequency")? * 1e6;
+        let least_cc = self
+            .margins
+            .search
+            .cc_over_cl
+            .iter()
+            .fold(f64::INFINITY, |a, b| a.min(*b))
+            * cl;
+        let omega = 2.0 * std::f64::consts::PI * ugf;
+        let pair = 2.0 * omega * least_cc / WEAK_INVERSION_GM_ID;
+        let stage2 = omega * cl / WEAK_INVERSION_GM_ID;
+        let core = 2.0 * self.margins.bias.core_current_ua * 1e-6;
+        Ok((pair + stage2 + core) * 1e6)
+    }
+
+    /// Refuses a specification that no design of the family can meet, naming the budget.
+    pub fn check_reach(&self) -> Result<(), String> {
+        let least = self.least_supply_ua()?;
+        let limit = self.limits.max_of("supply_current")?;
+        if least > limit {
+            return Err(format!(
+                "the supply-current budget cannot close: a UGF of {} MHz into {} pF needs at least {least:.0} uA at tt, over the row's {limit} uA at every corner",
+                self.limits.min_of("unity_gain_frequency")?,
+                self.typical()?.cload()?.0 * 1e12
+            ));
+        }
+        Ok(())
+    }
+
+    /// The most supply current at tt that the search allows, in µA.
+    pub fn idd_tt_max_ua(&self) -> Result<f64, String> {
+        Ok(self.margins.idd_tt_share * self.limits.max_of("supply_current")?)
+    }
+
+    /// The most mean + 3σ offset that the search allows, in mV: the offset row's limit less our
+    /// margin.
+    pub fn offset_target_mv(&self) -> Result<f64, String> {
+        let row = self.limits.row("input_offset")?;
+        let limit = match (row.min, row.max) {
+            (Some(low), Some(high)) => low.abs().min(high.abs()),
+            (Some(bound), None) | (None, Some(bound)) => bound.abs(),
+            (None, None) => return Err("the offset row has no limit".to_string()),
+        };
+        let target = limit - self.margins.offset_margin_mv;
+        if !(target > 0.0) {
+            return Err(format!(
+                "the offset row's limit {limit} mV leaves no room for our margin of {} mV",
+                self.margins.offset_margin_mv
+            ));
+        }
+        Ok(target)
+    }
 }
+
+/// The highest gm/ID of a MOS device, in 1/V, which weak inversion bounds near q/(n·kT).
+pub const WEAK_INVERSION_GM_ID: f64 = 25.0;
 
 /// The locked floors of the phase margin and the UGF, by which faults are judged and Rc is chosen.
 #[derive(Copy, Clone, Debug, PartialEq)]

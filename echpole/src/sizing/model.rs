@@ -146,6 +146,11 @@ impl Complex {
         self.re.hypot(self.im)
     }
 
+    /// The squared magnitude, which orders pivots as the magnitude does without a square root.
+    fn norm_sqr(self) -> f64 {
+        self.re * self.re + self.im * self.im
+    }
+
     fn arg(self) -> f64 {
         self.im.atan2(self.re)
     }
@@ -204,9 +209,9 @@ impl Div for Complex {
 fn solve<const N: usize>(mut a: [[Complex; N]; N], mut b: [Complex; N]) -> Option<[Complex; N]> {
     for column in 0..N {
         let pivot = (column..N)
-            .max_by(|&i, &j| a[i][column].norm().total_cmp(&a[j][column].norm()))
+            .max_by(|&i, &j| a[i][column].norm_sqr().total_cmp(&a[j][column].norm_sqr()))
             .unwrap_or(column);
-        let size = a[pivot][column].norm();
+        let size = a[pivot][column].norm_sqr();
         if size == 0.0 || !size.is_finite() {
             return None;
         }

@@ -6,7 +6,7 @@ use crate::units::{ChannelLength, PerVolt, Volt};
 /// VSB values of the NMOS tables; between them points are interpolated linearly.
 pub const VSB_SWEPT: [f64; 2] = [0.0, 0.3];
 /// VDS range of the tables; a device outside it is read at the nearer end.
-pub const VDS_SWEPT: [f64; 2] = [0.3, 0.9];
+pub const VDS_SWEPT: [f64; 2] = [0.15, 0.9];
 /// VGS range of the tables.
 const VGS_SWEPT: [f64; 2] = [0.0, 1.2];
 

@@ -128,7 +128,7 @@ pub fn budgets(inputs: &Inputs, evaluation: &Evaluation) -> Result<Vec<Budget>, 
     list.push(upper_bound(
         "supply current at tt",
         &tt_idd,
-        margins.idd_tt_max_ua,
+        inputs.idd_tt_max_ua()?,
         "uA",
     ));
     let mut all_idd = per_corner(evaluation, |c| c.idd.0 * 1e6);
@@ -151,7 +151,7 @@ pub fn budgets(inputs: &Inputs, evaluation: &Evaluation) -> Result<Vec<Budget>, 
     list.push(upper_bound(
         "input offset, mean + 3 sigma",
         &[(tt, offset)],
-        margins.offset_target_mv,
+        inputs.offset_target_mv()?,
         "mV",
     ));
     list.push(lower_bound(
@@ -173,9 +173,10 @@ pub fn budgets(inputs: &Inputs, evaluation: &Evaluation) -> Result<Vec<Budget>, 
     Ok(list)
 }
 
-/// Orders two designs: fewer binding budgets missed first, then fewer stretch budgets missed;
-/// between designs that miss equally, less supply current at tt where they miss nothing, else
-/// the smaller sum of shortfalls relative to each limit.
+/// Orders two designs: fewer binding budgets missed first, and between designs that miss equally
+/// many, the smaller sum of binding shortfalls relative to each limit. Between designs that close
+/// every binding budget, fewer stretch budgets missed, then less supply current at tt: a stretch
+/// row that stays missed buys no current.
 fn better(a: &(Vec<Budget>, f64), b: &(Vec<Budget>, f64)) -> bool {
     let missed = |budgets: &Vec<Budget>, stretch: bool| {
         budgets
@@ -186,20 +187,22 @@ fn better(a: &(Vec<Budget>, f64), b: &(Vec<Budget>, f64)) -> bool {
     let shortfall = |budgets: &Vec<Budget>| -> f64 {
         budgets
             .iter()
-            .filter(|x| !x.met())
+            .filter(|x| !x.stretch && !x.met())
             .map(|x| -x.margin / x.limit.abs().max(1.0))
             .sum()
     };
-    let key = |x: &(Vec<Budget>, f64)| (missed(&x.0, false), missed(&x.0, true));
-    let (ka, kb) = (key(a), key(b));
-    if ka != kb {
-        return ka < kb;
+    let (binding_a, binding_b) = (missed(&a.0, false), missed(&b.0, false));
+    if binding_a != binding_b {
+        return binding_a < binding_b;
     }
-    if ka == (0, 0) {
-        a.1 < b.1
-    } else {
-        shortfall(&a.0) < shortfall(&b.0)
+    if binding_a > 0 {
+        return shortfall(&a.0) < shortfall(&b.0);
     }
+    let (stretch_a, stretch_b) = (missed(&a.0, true), missed(&b.0, true));
+    if stretch_a != stretch_b {
+        return stretch_a < stretch_b;
+    }
+    a.1 < b.1
 }
 
 /// The best design of one Rc value, as the choice of Rc weighs it.
@@ -298,10 +301,11 @@ pub fn pick_rc(candidates: &[RcCandidate], limits: &LoopLimits) -> Result<usize,
 }
 
 /// Every combination of the search lists, with gm1 and the second-stage ratio left to fill.
-pub fn choices(inputs: &Inputs) -> Vec<Choice> {
+pub fn choices(inputs: &Inputs) -> Result<Vec<Choice>, String> {
     let s = &inputs.margins.search;
+    let aims = inputs.ugf_aims_mhz()?;
     let axes: [&[f64]; 10] = [
-        &s.ugf_aim_mhz,
+        &aims,
         &s.cc_over_cl,
         &s.pair_gm_id,
         &s.pair_length_um,
@@ -313,7 +317,7 @@ pub fn choices(inputs: &Inputs) -> Vec<Choice> {
         &s.rc_gm6,
     ];
     let count: usize = axes.iter().map(|axis| axis.len()).product();
-    (0..count)
+    Ok((0..count)
         .map(|index| {
             let mut rest = index;
             let mut pick = [0.0; 10];
@@ -336,7 +340,7 @@ pub fn choices(inputs: &Inputs) -> Vec<Choice> {
                 gm1: Siemens(0.0),
             }
         })
-        .collect()
+        .collect())
 }
 
 fn tt_idd(evaluation: &Evaluation, tt: &str) -> f64 {
@@ -367,6 +371,7 @@ pub fn size_choice(
     let margins = &inputs.margins;
     let tt = inputs.typical()?;
     let idd_limit = inputs.limits.max_of("supply_current")?;
+    let idd_tt_max = inputs.idd_tt_max_ua()?;
     let cc = base.cc_over_cl * tt.cload()?.0;
     let [first, last, step] = margins.search.stage2_ratio;
     let steps = ((last - first) / step).round() as usize;
@@ -394,7 +399,7 @@ pub fn size_choice(
             .find(|p| p.corner.name == tt.name)
             .ok_or("no points at tt")?;
         let within_supply = |ratio: f64| {
-            supply(tt_points, ratio) <= margins.idd_tt_max_ua
+            supply(tt_points, ratio) <= idd_tt_max
                 && points
                     .1
                     .as_ref()
@@ -433,9 +438,10 @@ pub fn size_choice(
 /// picked by `pick_rc`. The choices are judged in their listed order, so the outcome does not
 /// depend on the number of workers.
 pub fn search(inputs: &Inputs, workers: usize) -> Result<Outcome, String> {
+    inputs.check_reach()?;
     let core = build_core(inputs)?;
     let tt = inputs.typical()?.name.clone();
-    let list = choices(inputs);
+    let list = choices(inputs)?;
     let workers = workers.max(1);
     let mut results: Vec<Option<Result<(Sized, Evaluation), String>>> = vec![None; list.len()];
     std::thread::scope(|scope| {
@@ -559,6 +565,25 @@ mod tests {
         let large = (vec![budget("a", -2.0)], 1e-6);
         assert!(better(&small, &large));
         assert!(!better(&large, &small));
+    }
+
+    fn stretch(margin: f64) -> Budget {
+        Budget {
+            stretch: true,
+            ..budget("psrr", margin)
+        }
+    }
+
+    #[test]
+    fn a_stretch_row_missed_by_less_buys_no_current_either_way_round() {
+        let lean = (vec![budget("a", 1.0), stretch(-3.0)], 40e-6);
+        let heavy = (vec![budget("a", 1.0), stretch(-2.8)], 56e-6);
+        assert!(better(&lean, &heavy));
+        assert!(!better(&heavy, &lean));
+        // a stretch row that closes still counts before the current
+        let closes = (vec![budget("a", 1.0), stretch(0.1)], 60e-6);
+        assert!(better(&closes, &lean));
+        assert!(!better(&lean, &closes));
     }
 
     const FLOORS: LoopLimits = LoopLimits {
