@@ -8,7 +8,7 @@ CARGO ?= cargo
 ECHPOLE := target/release/echpole
 WORKERS ?= 2
 
-.PHONY: all views sizing tables test echpole cell cells psrr-attempts clean
+.PHONY: all views sizing tables test echpole cell cells psrr-attempts compensation-sweep clean
 
 all: views
 
@@ -62,6 +62,13 @@ psrr-attempts: echpole
 	    echo "signoff sim exit status $$?" >> $$folder/$$bench.txt; \
 	  done || exit 1; \
 	done
+
+# A study outside CI: the ac bench on the schematic over Rc·gm6 and Cc around the sized values,
+# at tt and at the corner of the least phase margin, beside the model, into
+# doc/compensation_sweep.md and .csv, and the plot of it.
+compensation-sweep: echpole
+	$(ECHPOLE) compensation --out doc --work build/compensation --workers $(WORKERS)
+	python3 doc/plot_compensation.py doc/compensation_sweep.csv doc/compensation_sweep.png
 
 # sweeps the gm/ID tables again from the kit
 tables: echpole

@@ -9,6 +9,7 @@
 pub mod bench;
 pub mod cell;
 pub mod compare;
+pub mod compensation;
 pub mod design;
 pub mod device;
 pub mod extracted;

@@ -88,6 +88,27 @@ enum Command {
         #[arg(long, default_value = "build/reports/opamp_passives.md")]
         out: PathBuf,
     },
+    /// Runs the ac bench over a grid of Rc·gm6 and Cc at tt and at the corner of the least phase
+    /// margin, beside the sizing model
+    Compensation {
+        #[arg(long, default_value = "signoff/opamp.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "sizing/margins.toml")]
+        margins: PathBuf,
+        #[arg(long, default_value = "tables")]
+        tables: PathBuf,
+        #[arg(long, default_value = "benches/ac.sp")]
+        bench: PathBuf,
+        /// Folder of the run folders, one per corner and variant
+        #[arg(long, default_value = "build/compensation")]
+        work: PathBuf,
+        /// Writes compensation_sweep.md and compensation_sweep.csv into this folder
+        #[arg(long, default_value = "doc")]
+        out: PathBuf,
+        /// Threads of the search and ngspice runs at once, each on one thread
+        #[arg(long, default_value_t = 2)]
+        workers: usize,
+    },
     /// Sweeps every device kind at every corner into gm/ID tables
     Sweep {
         /// Folder of the tables
@@ -300,6 +321,19 @@ fn main() -> ExitCode {
             work,
             out,
         } => passives(&sized, &limits, &netlists, &work, &out),
+        Command::Compensation {
+            limits,
+            margins,
+            tables,
+            bench,
+            work,
+            out,
+            workers,
+        } => pdk_root().and_then(|root| {
+            echpole::compensation::run_cli(
+                &limits, &margins, &tables, &bench, &work, &out, &root, workers,
+            )
+        }),
         Command::Sweep {
             out,
             work,
