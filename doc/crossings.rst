@@ -1,0 +1,371 @@
+Corner crossings
+================
+
+The locked specification judges the op-amp at five corners (tt at 27 °C, mos_ss and mos_ff at
+−40 °C and 125 °C), all at VDD 1.2 V with the resistors and capacitors typical. Its ranges also
+allow the supply down to 1.08 V and the rppd and cap_cmim corners of the kit, and these move the
+loop in ways that the five corners do not show. The constant-gm core sets every gm through the
+rppd Rb, so the spread of rppd works against that of the transistors, and Cc is a cap_cmim whose
+spread moves both the UGF and the phase margin. We therefore ran the shortest bench of the block
+once at the crossings of these ranges, outside CI, with our own configuration
+signoff/crossings.toml. It does not include the locked limits. It holds its own corners, the cells
+of signoff/opamp.toml, the ac bench and the three binding rows that the ac bench prints, at the
+limits of signoff/opamp.limits.toml.
+
+Choice of bench
+---------------
+
+We timed each bench at tt on the extracted op-amp with
+``signoff sim signoff/opamp.toml BENCH --corner tt`` on the tree of commit 5d9e2f6. Every run also
+extracts the op-amp again, which takes about 2.3 s of each figure below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 15 15
+
+   * - bench
+     - binding rows it prints and judges
+     - runs
+     - time (s)
+   * - ac
+     - dc_gain, unity_gain_frequency, phase_margin
+     - 5
+     - 6.0 to 7.5
+   * - dc
+     - supply_current, input_offset (40 samples at tt)
+     - 4
+     - 14.1 to 16.8
+   * - dc, ``--samples 0``
+     - supply_current (vos_mv is printed but input_offset is not judged)
+     - 4
+     - 4.0 to 6.6
+   * - wake
+     - wake_time
+     - 1
+     - 22.0
+   * - psrr
+     - none (psrr_1mhz is a stretch row)
+     - 1
+     - 4.8
+   * - noise
+     - none (input_noise_100khz is a stretch row)
+     - 1
+     - 4.7
+
+The dc bench judges the offset only on its mismatch samples, which signoff runs at the typical
+corner alone. Without them it is shorter than ac but leaves a binding row that it prints unjudged,
+so we chose ac, which judges all three of its binding rows at every corner.
+
+Crossings
+---------
+
+Every crossing runs the follower at vcm = 0.6 V into cload = 1 pF. Settings that the table leaves
+out are typical (hbt is typical throughout). The tt corner is there because signoff asks every
+analog configuration for a typical corner, and it serves as the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 10 10 28
+
+   * - crossing
+     - process
+     - VDD (V)
+     - temp (°C)
+     - res
+     - cap
+     - why
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typ
+     - typ
+     - reference
+   * - ss_cold_1v08
+     - ss
+     - 1.08
+     - −40
+     - typ
+     - typ
+     - slow and cold at the low supply
+   * - ff_hot_1v08
+     - ff
+     - 1.08
+     - 125
+     - typ
+     - typ
+     - fast and hot at the low supply
+   * - ff_cold_res_wcs
+     - ff
+     - 1.2
+     - −40
+     - wcs
+     - typ
+     - rppd high against fast MOS
+   * - ff_hot_res_wcs
+     - ff
+     - 1.2
+     - 125
+     - wcs
+     - typ
+     - rppd high against fast MOS
+   * - ss_cold_res_bcs
+     - ss
+     - 1.2
+     - −40
+     - bcs
+     - typ
+     - rppd low against slow MOS
+   * - ss_hot_res_bcs
+     - ss
+     - 1.2
+     - 125
+     - bcs
+     - typ
+     - rppd low against slow MOS
+   * - ff_hot_cap_bcs
+     - ff
+     - 1.2
+     - 125
+     - typ
+     - bcs
+     - Cc low at the least PM
+   * - ff_hot_cap_wcs
+     - ff
+     - 1.2
+     - 125
+     - typ
+     - wcs
+     - Cc high at the least PM
+   * - ss_hot_cap_bcs
+     - ss
+     - 1.2
+     - 125
+     - typ
+     - bcs
+     - Cc low at the least UGF
+   * - ss_hot_cap_wcs
+     - ss
+     - 1.2
+     - 125
+     - typ
+     - wcs
+     - Cc high at the least UGF
+
+In the kit, res_bcs and res_wcs set the rppd sheet resistance to 234 Ω and 286 Ω per square
+(260 Ω typical), and cap_bcs and cap_wcs scale the cap_cmim area and perimeter capacitance by 0.9
+and 1.1. The locked run below shows ff_hot with the least phase margin and ss_hot with the least
+UGF, which is why the cap_cmim crossings sit at those two corners.
+
+Results
+-------
+
+The run is ``signoff sim signoff/crossings.toml ac`` on the tree of commit bad8bcd, on the
+extracted op-amp with its RC parasitics, and took 15.0 s for the eleven corners. The schematic
+columns come from the same command with ``--schematic`` on the same tree (2.6 s). The bench also
+prints its measures before scaling, gain_low (equal to dc_gain_db), crossover (ugf_mhz in Hz) and
+phase_at_crossover (pm_deg − 180°), so the table gives every figure that it printed. A PM below the
+60° row is marked in bold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - crossing
+     - dc_gain_db
+     - ugf_mhz
+     - pm_deg
+     - dc_gain_db, schematic
+     - ugf_mhz, schematic
+     - pm_deg, schematic
+   * - tt
+     - 64.355
+     - 29.759
+     - 65.726
+     - 64.358
+     - 31.814
+     - 72.149
+   * - ss_cold_1v08
+     - 64.185
+     - 27.403
+     - 72.287
+     - 64.186
+     - 28.991
+     - 78.827
+   * - ff_hot_1v08
+     - 60.718
+     - 27.047
+     - 63.258
+     - 60.726
+     - 28.780
+     - 69.141
+   * - ff_cold_res_wcs
+     - 66.584
+     - 31.428
+     - 64.175
+     - 66.582
+     - 33.924
+     - 70.640
+   * - ff_hot_res_wcs
+     - 62.323
+     - 26.869
+     - 63.504
+     - 62.328
+     - 28.722
+     - 69.675
+   * - ss_cold_res_bcs
+     - 65.727
+     - 32.908
+     - 69.576
+     - 65.727
+     - 35.104
+     - 76.233
+   * - ss_hot_res_bcs
+     - 62.018
+     - 28.949
+     - 65.535
+     - 62.027
+     - 30.774
+     - 71.660
+   * - ff_hot_cap_bcs
+     - 62.217
+     - 29.660
+     - **58.300**
+     - 62.223
+     - 31.836
+     - 64.248
+   * - ff_hot_cap_wcs
+     - 62.217
+     - 27.921
+     - 66.888
+     - 62.223
+     - 29.697
+     - 72.973
+   * - ss_hot_cap_bcs
+     - 62.134
+     - 27.882
+     - 61.841
+     - 62.142
+     - 29.816
+     - 68.081
+   * - ss_hot_cap_wcs
+     - 62.134
+     - 25.892
+     - 70.826
+     - 62.142
+     - 27.371
+     - 77.109
+
+For reading each crossing against its own MOS corner, the locked corners at 1.2 V with the passives
+typical give the following on the extracted op-amp (``signoff sim signoff/opamp.toml ac`` on the
+tree of commit 5d9e2f6). Its tt figures equal those of the crossings run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - dc_gain_db
+     - ugf_mhz
+     - pm_deg
+   * - ss_cold
+     - 65.959
+     - 30.563
+     - 70.916
+   * - ss_hot
+     - 62.134
+     - 26.850
+     - 66.542
+   * - ff_cold
+     - 66.360
+     - 33.525
+     - 63.356
+   * - ff_hot
+     - 62.217
+     - 28.749
+     - 62.800
+
+Verdicts
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 22 14 30
+
+   * - row
+     - limit
+     - worst, extracted
+     - verdict
+     - worst, schematic
+   * - dc_gain
+     - ≥ 60 dB
+     - 60.718 dB at ff_hot_1v08
+     - met
+     - 60.726 dB at ff_hot_1v08
+   * - unity_gain_frequency
+     - ≥ 20 MHz
+     - 25.892 MHz at ss_hot_cap_wcs
+     - met
+     - 27.371 MHz at ss_hot_cap_wcs
+   * - phase_margin
+     - ≥ 60°
+     - 58.300° at ff_hot_cap_bcs
+     - missed (1 of 11)
+     - 64.248° at ff_hot_cap_bcs
+
+The block keeps working at every crossing. Each run printed all three figures, and the loop is
+negative feedback at low frequency everywhere.
+
+The low supply costs gain. At ff_hot the DC gain falls from 62.2 dB to 60.7 dB at 1.08 V, which
+leaves 0.7 dB on the row, and at ss_cold the UGF falls from 30.6 MHz to 27.4 MHz. The rppd
+crossings behave as a constant-gm core should. A higher Rb at res_wcs lowers every current, so
+the UGF at ff_hot falls to 26.9 MHz and the phase margin rises a little (63.5°). A lower Rb at
+res_bcs raises the UGF at ss_hot to 28.9 MHz for 1° of phase margin. Every rppd crossing holds all
+three rows. cap_cmim leaves the gain alone and sets the loop through Cc. At cap_wcs the UGF at
+ss_hot falls to 25.9 MHz, the least of the study, with 5.9 MHz to spare.
+
+The miss at ff_hot_cap_bcs
+--------------------------
+
+With cap_cmim at bcs, Cc is 10 % smaller, so the UGF at ff_hot rises from 28.7 MHz to 29.7 MHz
+toward the second pole, and the phase margin falls from 62.8° to 58.3°, 1.7° under the row. The
+schematic holds 64.2° there, so the miss is the 5.9° that extraction takes (mostly through the
+wiring on n1 and mir, as signoff/pending records for the locked corners) on top of the 10 % in Cc.
+Sizing aims the worst-corner phase margin of its model at 63° to 70° with cap_cmim typical, which
+leaves 3° above the row for both.
+ss_hot_cap_bcs holds with 1.8° to spare (61.8°). ff_cold, whose phase margin with typical passives
+is only 0.6° above ff_hot's, was not among the crossings, and at cap_bcs it would likely miss as
+well.
+
+We did not change the design, and the phase_margin row stays in signoff/crossings.toml. A mend
+belongs to the sizing and the layout. The sizing could evaluate the phase margin with cap_cmim at
+bcs and the UGF at wcs. Across the cap crossings, 10 % of Cc moves the extracted phase margin at
+ff_hot by about 4.3° and the UGF at ss_hot by about 1.0 MHz. Cc drawn about 10 % larger (0.55 pF
+for 0.50 pF) would therefore give about 62° at ff_hot_cap_bcs and keep about 25 MHz at
+ss_hot_cap_wcs, at a cost of about 0.8 dB of PSRR at 1 MHz, a stretch row that is already unmet.
+These figures are estimates from the table above, not runs. Winning back part of the 6° that
+extraction takes on n1 and mir would serve as well and costs no UGF.
+
+Commands
+--------
+
+Every command ran from the root of the project, pinned to cores 2 to 7.
+
+.. code-block:: sh
+
+   cargo build --release
+   target/release/echpole size --out build --workers 2
+   target/release/echpole build --out build
+
+   # timing, at tt (likewise dc, dc --samples 0, wake, psrr and noise)
+   taskset -c 2-7 signoff sim signoff/opamp.toml ac --corner tt
+
+   # the locked corners, for reference
+   taskset -c 2-7 signoff sim signoff/opamp.toml ac
+
+   # the crossings, extracted and then on the schematic
+   signoff validate signoff/crossings.toml
+   taskset -c 2-7 signoff sim signoff/crossings.toml ac
+   taskset -c 2-7 signoff sim signoff/crossings.toml ac --schematic
+
+The views built from commit 5d9e2f6 equal the committed netlists, LEF and sizing report.
