@@ -6,7 +6,10 @@ built, and a second review read the changed plan after sizing had landed. These 
 finding in the project's terms, with the case that fails, the fix, and the test or run that now
 covers it. "Not run yet" means that the part does not exist yet, and the finding stays open until
 it does. "signoff run" is ``signoff run signoff/opamp.toml`` on the tree that holds this file,
-whose op-amp rows are judged on the schematic until the layout exists.
+which judges the extracted op-amp. Figures marked "(commit f43084e)" were made by the same command
+on that earlier tree, whose rows were judged on the schematic of the design kept then, before the
+layout, the rppd chains and the sizing for the family; the figures of the design kept now are in
+reports/.
 
 .. list-table::
    :header-rows: 1
@@ -28,18 +31,16 @@ whose op-amp rows are judged on the schematic until the layout exists.
        the design is never weakened to catch it.
      - ``echpole size`` models the Rc zero, Rc's own capacitance, the Rc·C1 pole, the mirror
        doublet and the drain-gate transcapacitances of the pair, M4 and M6, and prints the UGF and
-       phase margin under the fault beside the nominal at every corner: 40.5° to 50.4° with Rc cut
-       to 0.5/gm6 (reports/opamp_sizing.md). The fault entry rc_rhp_zero
-       (tests/faults/rc_rhp_zero.patch) is caught in the signoff run: the phase margin falls to
-       40.8° to 50.4° on the schematic.
+       phase margin under the fault beside the nominal at every corner (reports/opamp_sizing.md).
+       The fault entry rc_rhp_zero (tests/faults/rc_rhp_zero.patch) is caught in the signoff run:
+       the phase margin of the extracted block falls to 41.5° to 50.3°.
    * - R2
      - medium
      - Halving M6 and M7 keeps the UGF near gm1/Cc (23 to 25 MHz, which passes) and only the phase
        margin falls, so a fault entry that names "UGF or PM" cannot work: an entry names one row.
      - The stage2_width_halved fault names spec:phase_margin alone.
-     - The fault entry stage2_width_halved names spec:phase_margin (its schematic item while the
-       layout is missing) and is caught in the signoff run: 56.1° to 65.3°, below 60° at four of
-       the five corners.
+     - The fault entry stage2_width_halved names spec:phase_margin and is caught in the signoff
+       run on the extracted block: 51.9° to 60.7°, below 60° at four of the five corners.
    * - R3
      - high
      - The offset budget left out the kit's mismatch cards. With σ(ΔVT) of 3.9 mV·µm/√(WL)
@@ -50,10 +51,10 @@ whose op-amp rows are judged on the schematic until the layout exists.
        Sizing holds both areas as lower bounds on the devices.
      - The offset step reads the mismatch cards from the kit (``kit/cards.rs``) and is checked against
        a hand calculation (``sizing::evaluate::tests::the_offset_matches_a_hand_calculation``).
-       The kept sizing predicts σ = 1.46 mV and mean + 3σ of 4.46 mV at tt with W·L of 40 µm² per
-       pair device and 5 µm² per mirror device (reports/opamp_sizing.md). The dc bench's 40
+       The sizing kept then predicted σ = 1.46 mV and mean + 3σ of 4.46 mV at tt with W·L of
+       40 µm² per pair device and 5 µm² per mirror device (commit f43084e). The dc bench's 40
        fixed-seed samples give σ = 1.48 mV and a mean of −0.04 mV, so ±4.5 mV at 3σ
-       (signoff run, reports/opamp_model_bench.md).
+       (commit f43084e).
    * - R4
      - high
      - CI planned for 30 minutes on 8 cores takes 85 to 113 minutes on the 2 cores of CI, over the
@@ -74,8 +75,8 @@ whose op-amp rows are judged on the schematic until the layout exists.
        at 70 µA or less, and the sizing report gives idd at 125 °C.
      - Sizing solves the bias core from the tables at every corner and budgets the supply at
        ss_hot with res_bcs: 53.5 µA there and 36.3 µA at tt, with the core at gm/ID 14
-       (reports/opamp_sizing.md). The dc bench on the whole op-amp gives 29.7 µA to 47.4 µA over
-       the corners, within 0.3 µA of the model at each (signoff run,
+       (commit f43084e). The dc bench on the whole op-amp gave 29.7 µA to 47.4 µA over
+       the corners, within 0.3 µA of the model at each (commit f43084e,
        reports/opamp_model_bench.md), and ``tests/model_against_benches.rs`` holds the two within
        10 % at tt.
    * - R6
@@ -85,8 +86,8 @@ whose op-amp rows are judged on the schematic until the layout exists.
      - A per-corner gain budget with 1.5 dB of margin, reached by raising gm/ID (pair near 20, M6
        near 16) as well as L, after which p2 and C1 are checked again.
      - The gain budget holds at every corner with the margin: 61.89 dB at ss_hot
-       (reports/opamp_sizing.md). The ac bench on the whole op-amp gives 62.1 dB to 66.4 dB over
-       the corners, within 0.3 dB of the model (signoff run, reports/opamp_model_bench.md).
+       (commit f43084e). The ac bench on the whole op-amp gave 62.1 dB to 66.4 dB over the
+       corners, within 0.3 dB of the model (commit f43084e).
    * - R7
      - high
      - The locked pending list copied as it stands fails CI at the first landing, because a row
@@ -133,10 +134,10 @@ Second review of the plan (R11 to R13)
        corner, and picks Rc inside 3/gm6 to 5/gm6 by the design's own PM and UGF margins. A fault
        that the design does not fail stands under opamp:faults:NAME with its figures.
      - The fault columns of reports/opamp_sizing.md (``tests/sizing_faults.rs`` holds them to
-       models built by hand). Rc = 5/gm6 is kept for its 13.1 % margin on the worst-corner phase
-       margin, against 11.5 % at 4/gm6; 3/gm6 misses the gain budget. The model predicts the
-       halved design at 56.4° to 65.9°, and the fault entry is caught in the signoff run at
-       56.1° to 65.3° (below 60° at four corners), so no opamp:faults row is needed.
+       models built by hand). Rc is chosen among 3/gm6 to 5/gm6 by the design's own PM and UGF
+       margins (reports/opamp_sizing.md gives each candidate's). The fault entry is caught in the
+       signoff run at 51.9° to 60.7° (below 60° at four corners), so no opamp:faults row is
+       needed.
    * - R12
      - high
      - The PSRR aim conflicts with the phase margin: 31 dB at 1 MHz needs gm1/(2π·Cc) of
@@ -146,10 +147,10 @@ Second review of the plan (R11 to R13)
      - The PSRR aim is a stretch aim that never overrides a binding aim. The model's PSRR was
        corrected, and three searches beyond our ranges were run for the row; its best figure
        stands as unmet:opamp:psrr_1mhz.
-     - The psrr bench at every corner (signoff run): 27.9 dB to 29.1 dB. The model's PSRR had
-       tied M2's drain conductance to ground; with the pair's common tail it now agrees with the
-       bench within 0.1 dB at every corner (reports/opamp_model_bench.md) and with the core at tt
-       within 1 dB (``tests/second_simulation.rs``). The three attempts are below.
+     - The psrr bench at every corner (commit f43084e): 27.9 dB to 29.1 dB. The model's PSRR had
+       tied M2's drain conductance to ground; with the pair's common tail it agreed with the
+       bench within 0.1 dB at every corner (commit f43084e) and with the core at tt within 1 dB
+       (``tests/second_simulation.rs``). The three attempts are below.
    * - R13
      - high
      - ``unmet:`` and ``miss:`` rows failed the lock unless the locked list held them, and an escaped
@@ -224,8 +225,8 @@ A reading of the plan's benches raised three cases. Each is kept here with what 
        (doc/benches.rst).
      - ``tests/start_up.rs``: the op-amp wakes in 246 ns at tt, and with its start-up injector
        MS3 removed it stays off and the bench prints nothing. ``tests/benches.rs`` holds the rule
-       on cells of ideal elements. The wake bench gives 210 ns to 327 ns over the corners
-       (signoff run).
+       on cells of ideal elements. The wake bench gives 254 ns to 398 ns over the corners on the
+       extracted block (signoff run).
    * - 2
      - No limited row sees the replica buffer fail to track at VCTRL of 0.3 V or 0.9 V. The
        mismatch bench holds VCTRL, and the wake step has no limit.
@@ -298,14 +299,17 @@ Found while laying out the whole op-amp
 - The first floorplan ran every net through one channel in the order of the cells' pins, with
   the bias cell at the far right. n1 then carried 75 fF and mir 67 fF of wiring, n1 and mir ran
   side by side over about 180 µm, and the extracted phase margin fell to 57.0° at ff_hot, below
-  the row (a signoff run of that tree). Removing the wiring capacitance of n1 alone from the
+  the row (a signoff run of that floorplan, which was not kept). Removing the wiring capacitance of n1 alone from the
   extracted netlist gave back 6.2°, of mir alone 5.6°, and of every other net less than 1.1°
   each (ngspice at ff_hot on copies of the extracted netlist). The kept floorplan puts the bias
   cell, the mirror and M6 at the left beside the pair and Rc, runs n1 and mir between empty
   tracks, keeps the pair's risers for n1 and mir at the right end of their buses, and spaces the
-  pair's buses 1.2 µm apart. n1 now carries 41 fF and mir 33 fF, and the phase margin after
-  extraction is 62.8° to 70.9°, 6.0° to 6.8° below the schematic (reports/opamp_extraction.md).
-  Those moves stand as miss:extraction rows.
+  pair's buses 1.2 µm apart. n1 then carried 41 fF and mir 33 fF, and the phase margin after
+  extraction was 62.8° to 70.9°, 6.0° to 6.8° below the schematic (signoff run on the tree of
+  commit d0e9758). The sizing now holds that wiring in its model (sizing/margins.toml), so the
+  design kept since meets its phase-margin window after extraction: 65.1° to 74.3°, 5.6° to 6.2°
+  below the schematic (reports/opamp_extraction.md). The moves past 5° stand as miss:extraction
+  rows.
 - A riser's free stretch along its bar was first allowed to run past the bar's end when an
   obstacle lay beyond it, so the riser of EN landed beside its bar and LVS found EN open. The
   stretch now ends at the bar (``route::tests::a_bar_is_clipped_to_the_longest_part_clear_of_metal3``).

@@ -3,7 +3,7 @@ VERSION 5.8 ;
 MACRO opamp
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 182.730 BY 59.190 ;
+    SIZE 194.630 BY 59.180 ;
     PIN VINP 
         DIRECTION INPUT ; 
         USE ANALOG ; 
@@ -25,7 +25,7 @@ MACRO opamp
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 181.730 29.520 182.730 29.810 ; 
+                RECT 193.630 29.520 194.630 29.810 ; 
         END 
     END VOUT 
     PIN EN 
@@ -41,7 +41,7 @@ MACRO opamp
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 58.190 182.730 59.190 ; 
+                RECT 0.000 58.180 194.630 59.180 ; 
         END 
     END VDD 
     PIN VSS 
@@ -49,22 +49,22 @@ MACRO opamp
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 0.000 182.730 1.000 ; 
+                RECT 0.000 0.000 194.630 1.000 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.000 0.000 182.730 59.190 ; 
+            RECT 0.000 0.000 194.630 59.180 ; 
         LAYER Metal2 ;
-            RECT 0.000 3.100 182.730 58.835 ; 
+            RECT 0.000 3.100 194.630 58.825 ; 
         LAYER Metal3 ;
-            RECT 0.000 3.155 155.880 56.150 ; 
+            RECT 0.000 3.155 163.590 56.140 ; 
         LAYER Metal4 ;
-            RECT 95.260 30.810 96.370 44.375 ; 
+            RECT 98.780 30.810 99.890 44.375 ; 
         LAYER Metal5 ;
-            RECT 95.260 30.810 125.950 44.870 ; 
+            RECT 98.780 30.810 129.470 44.870 ; 
         LAYER TopMetal1 ;
-            RECT 96.050 30.810 125.950 44.870 ; 
+            RECT 99.570 30.810 129.470 44.870 ; 
     END 
 END opamp 
 END LIBRARY 

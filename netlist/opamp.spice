@@ -3,8 +3,8 @@
 XPAIR mir n1 VINN VINP tail VSS opamp_pair
 XMIRROR mir n1 VDD VSS opamp_mirror
 XM5 tail nbias VSS VSS sg13_lv_nmos w=7.5u l=2u ng=3
-XM6 VOUT n1 VDD VDD sg13_lv_pmos w=47.5u l=0.5u ng=19
-XM7 VOUT nbias VSS VSS sg13_lv_nmos w=45u l=8u ng=18
+XM6 VOUT n1 VDD VDD sg13_lv_pmos w=57.5u l=0.5u ng=23
+XM7 VOUT nbias VSS VSS sg13_lv_nmos w=55u l=8u ng=22
 XRC n1 ncc VSS opamp_rc
 XCC ncc VOUT opamp_cc
 XBIAS EN nbias mir n1 VDD VSS opamp_bias

@@ -190,7 +190,12 @@ pub fn model_at(
     corner: &Corner,
     variants: &[Variant],
 ) -> Result<Vec<Option<LoopFigures>>, String> {
-    let sized = &outcome.sized;
+    // the bench runs on the schematic, which has none of the layout's wiring
+    let sized = &Sized {
+        wiring_n1: Farad(0.0),
+        wiring_mirror: Farad(0.0),
+        ..outcome.sized.clone()
+    };
     let points = evaluate::points_at(
         inputs,
         &outcome.core,

@@ -49,13 +49,13 @@ fn every_variant_draws_its_rc_and_cc_within_a_grid_step() {
         assert_eq!(changed.passive.rc_gm6, variant.rc_gm6);
         let design = Design::from_sized(&changed, &cards).unwrap();
 
-        // Rc: each segment's length is floored to the grid
+        // Rc: each segment's length lies on the grid
         let asked = variant.rc_gm6 * inverse_gm6;
         let drawn = design.rc.chain.resistance(sheet);
         let step = design.rc.chain.segments() as f64 * sheet * GRID.um()
             / (RESISTOR_WIDTH + RPPD_WIDTH_GROWTH).um();
         assert!(
-            drawn <= asked + 1e-9 && asked - drawn <= step,
+            (drawn - asked).abs() <= step,
             "{}: Rc {drawn:.1} Ohm drawn for {asked:.1} Ohm, step {step:.2} Ohm",
             variant.name()
         );
@@ -109,9 +109,16 @@ fn the_model_gives_the_sizing_figures_at_the_kept_design_and_the_fault() {
         rc_gm6: outcome.sized.choice.rc_gm6,
         cc_ratio: 1.0,
     };
+    // the sweep's model is the schematic's, without the layout's wiring
+    let schematic = echpole::sizing::Sized {
+        wiring_n1: echpole::units::Farad(0.0),
+        wiring_mirror: echpole::units::Farad(0.0),
+        ..outcome.sized.clone()
+    };
+    let evaluation =
+        echpole::sizing::evaluate::evaluate(inputs, &outcome.core, &schematic).unwrap();
     for corner in corners {
-        let evaluated = outcome
-            .evaluation
+        let evaluated = evaluation
             .corners
             .iter()
             .find(|c| c.corner == corner.name)
@@ -130,9 +137,9 @@ fn the_model_gives_the_sizing_figures_at_the_kept_design_and_the_fault() {
     }
 }
 
-/// A figure of the tt row of reports/opamp_model_bench.md under the column `column`.
+/// A figure of the tt row of reports/opamp_extraction.md under the column `column`.
 fn committed_tt(column: &str) -> f64 {
-    let path = common::root().join("reports/opamp_model_bench.md");
+    let path = common::root().join("reports/opamp_extraction.md");
     let text = std::fs::read_to_string(&path).unwrap();
     let cells = |line: &str| -> Vec<String> {
         line.trim()
@@ -177,7 +184,7 @@ fn the_bench_at_the_kept_design_gives_the_committed_phase_margin() {
     )
     .unwrap();
     let figures = BenchFigures::from_printed(&printed).unwrap();
-    let committed = committed_tt("PM bench (deg)");
+    let committed = committed_tt("PM sch. (deg)");
     assert!(
         (figures.pm_deg - committed).abs() <= PM_AGREEMENT_DEG,
         "PM {:.2} deg against {committed} deg committed",

@@ -194,9 +194,9 @@ mod tests {
     #[test]
     fn a_device_below_the_range_follows_its_output_conductance() {
         let edge = point(0.0, 0.2, 28.0);
-        assert_eq!(below_range(edge, 0.3).id_w, 0.2);
+        assert_eq!(below_range(edge, 0.15).id_w, 0.2);
         assert_eq!(below_range(edge, 0.6).id_w, 0.2);
         // 0.6 /V over 50 mV takes 3 %
-        assert!((below_range(edge, 0.25).id_w - 0.2 * 0.97).abs() < 1e-12);
+        assert!((below_range(edge, 0.10).id_w - 0.2 * 0.97).abs() < 1e-12);
     }
 }

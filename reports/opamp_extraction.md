@@ -5,20 +5,20 @@ Each row of the specification at every corner, on the schematic (signoff sim --s
 
 | corner | gain sch. (dB) | gain ext. (dB) | UGF sch. (MHz) | UGF ext. (MHz) | PM sch. (deg) | PM ext. (deg) | IDD sch. (uA) | IDD ext. (uA) | wake sch. (ns) | wake ext. (ns) | PSRR sch. (dB) | PSRR ext. (dB) | noise sch. (nV/rtHz) | noise ext. (nV/rtHz) | IPD sch. (nA) | IPD ext. (nA) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 64.4 | 64.4 | 31.8 | 29.8 | 72.1 | 65.7 | 36.2 | 36.0 | 246 | 286 | 28.5 | 28.2 | 47.4 | 47.5 | 8.26 | 8.22 |
-| ss_cold | 66.0 | 66.0 | 32.6 | 30.6 | 77.7 | 70.9 | 30.5 | 30.3 | 327 | 375 | 27.9 | 27.6 | 41.7 | 41.7 | 0.10 | 0.10 |
-| ss_hot | 62.1 | 62.1 | 28.5 | 26.9 | 72.8 | 66.5 | 47.3 | 47.0 | 280 | 318 | 27.9 | 27.6 | 61.1 | 61.2 | 115 | 115 |
-| ff_cold | 66.4 | 66.4 | 36.1 | 33.5 | 69.7 | 63.4 | 29.6 | 29.5 | 217 | 251 | 29.1 | 28.8 | 38.1 | 38.1 | 1.78 | 1.70 |
-| ff_hot | 62.2 | 62.2 | 30.7 | 28.7 | 68.8 | 62.8 | 47.5 | 47.3 | 210 | 228 | 28.7 | 28.4 | 56.9 | 57.0 | 709 | 708 |
+| tt | 64.3 | 64.3 | 30.2 | 28.5 | 74.5 | 68.5 | 40.3 | 40.1 | 253 | 300 | 28.5 | 28.1 | 47.4 | 47.5 | 8.31 | 8.26 |
+| ss_cold | 65.9 | 65.9 | 29.9 | 28.4 | 80.5 | 74.3 | 34.3 | 34.2 | 348 | 398 | 27.9 | 27.6 | 41.6 | 41.7 | 0.11 | 0.10 |
+| ss_hot | 62.1 | 62.1 | 27.3 | 25.9 | 74.5 | 68.7 | 52.4 | 52.2 | 292 | 346 | 27.9 | 27.6 | 61.1 | 61.1 | 118 | 118 |
+| ff_cold | 66.3 | 66.3 | 34.0 | 32.0 | 73.0 | 67.0 | 33.0 | 32.8 | 225 | 260 | 29.1 | 28.8 | 38.1 | 38.1 | 1.80 | 1.72 |
+| ff_hot | 62.2 | 62.2 | 29.6 | 28.0 | 70.7 | 65.1 | 52.3 | 52.1 | 219 | 254 | 28.7 | 28.3 | 56.9 | 57.0 | 723 | 722 |
 
-The input offset over 40 samples at tt: mean -0.04 mV and σ 1.48 mV on the schematic, mean 0.20 mV and σ 1.23 mV after extraction.
+The input offset over 40 samples at tt: mean -0.06 mV and σ 1.48 mV on the schematic, mean 0.58 mV and σ 1.54 mV after extraction.
 
-The area that LVS gives for the whole op-amp is 10816 µm², against the stretch row of at most 20000 µm².
+The area that LVS gives for the whole op-amp is 11518 µm², against the stretch row of at most 20000 µm².
 
 ## Misses
 
-- miss:extraction:tt:pm: schematic 72.1 deg, extracted 65.7 deg, -6.4 deg
-- miss:extraction:ss_cold:pm: schematic 77.7 deg, extracted 70.9 deg, -6.8 deg
-- miss:extraction:ss_hot:pm: schematic 72.8 deg, extracted 66.5 deg, -6.3 deg
-- miss:extraction:ff_cold:pm: schematic 69.7 deg, extracted 63.4 deg, -6.3 deg
-- miss:extraction:ff_hot:pm: schematic 68.8 deg, extracted 62.8 deg, -6.0 deg
+- miss:extraction:tt:pm: schematic 74.5 deg, extracted 68.5 deg, -6.0 deg
+- miss:extraction:ss_cold:pm: schematic 80.5 deg, extracted 74.3 deg, -6.2 deg
+- miss:extraction:ss_hot:pm: schematic 74.5 deg, extracted 68.7 deg, -5.8 deg
+- miss:extraction:ff_cold:pm: schematic 73.0 deg, extracted 67.0 deg, -6.0 deg
+- miss:extraction:ff_hot:pm: schematic 70.7 deg, extracted 65.1 deg, -5.6 deg

@@ -4,5 +4,5 @@ Written by `echpole passives` from the extracted netlists in build/signoff/opamp
 
 | passive | hand | extracted | ratio |
 | --- | --- | --- | --- |
-| Rc (opamp_rc) | 13625 Ohm | 13469 Ohm | 0.989 |
+| Rc (opamp_rc) | 11329 Ohm | 11198 Ohm | 0.989 |
 | Cc (opamp_cc) | 500.3 fF | 506.6 fF | 1.013 |
