@@ -324,27 +324,90 @@ res_bcs raises the UGF at ss_hot to 28.9 MHz for 1° of phase margin. Every rppd
 three rows. cap_cmim leaves the gain alone and sets the loop through Cc. At cap_wcs the UGF at
 ss_hot falls to 25.9 MHz, the least of the study, with 5.9 MHz to spare.
 
-The miss at ff_hot_cap_bcs
---------------------------
+The miss at ff_hot_cap_bcs on the first design
+----------------------------------------------
 
 With cap_cmim at bcs, Cc is 10 % smaller, so the UGF at ff_hot rises from 28.7 MHz to 29.7 MHz
 toward the second pole, and the phase margin falls from 62.8° to 58.3°, 1.7° under the row. The
 schematic holds 64.2° there, so the miss is the 5.9° that extraction takes (mostly through the
 wiring on n1 and mir, as signoff/pending records for the locked corners) on top of the 10 % in Cc.
-Sizing aims the worst-corner phase margin of its model at 63° to 70° with cap_cmim typical, which
-leaves 3° above the row for both.
+Sizing then aimed the worst-corner phase margin of its model, which left the layout's wiring out,
+at 63° to 70° with cap_cmim typical, which left 3° above the row for both.
 ss_hot_cap_bcs holds with 1.8° to spare (61.8°). ff_cold, whose phase margin with typical passives
 is only 0.6° above ff_hot's, was not among the crossings, and at cap_bcs it would likely miss as
 well.
 
-We did not change the design, and the phase_margin row stays in signoff/crossings.toml. A mend
-belongs to the sizing and the layout. The sizing could evaluate the phase margin with cap_cmim at
-bcs and the UGF at wcs. Across the cap crossings, 10 % of Cc moves the extracted phase margin at
-ff_hot by about 4.3° and the UGF at ss_hot by about 1.0 MHz. Cc drawn about 10 % larger (0.55 pF
-for 0.50 pF) would therefore give about 62° at ff_hot_cap_bcs and keep about 25 MHz at
-ss_hot_cap_wcs, at a cost of about 0.8 dB of PSRR at 1 MHz, a stretch row that is already unmet.
-These figures are estimates from the table above, not runs. Winning back part of the 6° that
-extraction takes on n1 and mir would serve as well and costs no UGF.
+The mend
+--------
+
+The miss was the design's, not the bench's, so we mended the sizing rather than the row. The
+sizing's model now holds the wiring that the layout adds on n1 (41 fF) and on the mirror node
+(33 fF), taken from the extraction of the laid-out op-amp, and its worst-corner phase-margin
+window moved from 63° to 70° to 65° to 72°, whose bottom covers the 60° row, the 4.5° that
+cap_cmim at bcs takes at ff_hot and the model's error (sizing/margins.toml). The design kept under
+it has M6 of 23 fingers at 22.3 µA for 19 fingers at 18.6 µA, M7 of 22 fingers, Rc of 11.2 kΩ
+(5/gm6) and the same Cc of 0.5 pF; the rest is unchanged (reports/opamp_sizing.md).
+
+We ran the crossings again with ``signoff sim signoff/crossings.toml ac`` on the tree of commit
+0863052, on the extracted op-amp. Every row holds at every crossing, and the phase_margin row stays
+in signoff/crossings.toml as a case of our own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - crossing
+     - dc_gain_db
+     - ugf_mhz
+     - pm_deg
+   * - tt
+     - 64.322
+     - 28.521
+     - 68.510
+   * - ss_cold_1v08
+     - 64.149
+     - 25.740
+     - 74.717
+   * - ff_hot_1v08
+     - 60.689
+     - 26.436
+     - 65.240
+   * - ff_cold_res_wcs
+     - 66.551
+     - 29.837
+     - 68.091
+   * - ff_hot_res_wcs
+     - 62.296
+     - 26.094
+     - 65.969
+   * - ss_cold_res_bcs
+     - 65.691
+     - 30.852
+     - 72.706
+   * - ss_hot_res_bcs
+     - 61.985
+     - 28.054
+     - 67.563
+   * - ff_hot_cap_bcs
+     - 62.190
+     - 29.215
+     - 60.283
+   * - ff_hot_cap_wcs
+     - 62.190
+     - 26.846
+     - 69.531
+   * - ss_hot_cap_bcs
+     - 62.102
+     - 27.257
+     - 63.799
+   * - ss_hot_cap_wcs
+     - 62.102
+     - 24.673
+     - 73.165
+
+The least figures are 60.69 dB of gain at ff_hot_1v08, 24.67 MHz of UGF at ss_hot_cap_wcs and
+60.28° of phase margin at ff_hot_cap_bcs. The phase margin there holds with 0.28° to spare, so
+ff_hot_cap_bcs is the crossing to watch when the design changes again.
 
 Commands
 --------
