@@ -342,9 +342,9 @@ The mend
 
 The miss was the design's, not the bench's, so we mended the sizing rather than the row. The
 sizing's model now holds the wiring that the layout adds on n1 (41 fF) and on the mirror node
-(33 fF), taken from the extraction of the laid-out op-amp, and its worst-corner phase-margin
-window moved from 63° to 70° to 65° to 72°, whose bottom covers the 60° row, the 4.5° that
-cap_cmim at bcs takes at ff_hot and the model's error (sizing/margins.toml). The design kept under
+(33 fF), taken from the extraction of the laid-out op-amp, and its worst-corner phase margin must
+lie 5° above the 60° row instead of 3°, which covers the 4.5° that cap_cmim at bcs takes at ff_hot
+and the model's error (sizing/margins.toml). The design kept under
 it has M6 of 23 fingers at 22.3 µA for 19 fingers at 18.6 µA, M7 of 22 fingers, Rc of 11.2 kΩ
 (5/gm6) and the same Cc of 0.5 pF; the rest is unchanged (reports/opamp_sizing.md).
 

@@ -26,8 +26,8 @@ reports/.
        gm6 is sized only for p2 at 2.5 times the UGF: the nominal margin then sits at 74° to 82°,
        and the fault costs only about 13°.
      - Sizing sets gm6 from the full model (Rc zero, the Rc·C1 pole, the mirror doublet) for a
-       worst-corner phase margin of 63° to 70°, and prints the margin with the fault beside the
-       nominal one at every corner. A fault that sign-off still does not catch is listed as a miss;
+       worst-corner phase margin at least 5° above the row (63° to 70° when the review was read),
+       and prints the margin with the fault beside the nominal one at every corner. A fault that sign-off still does not catch is listed as a miss;
        the design is never weakened to catch it.
      - ``echpole size`` models the Rc zero, Rc's own capacitance, the Rc·C1 pole, the mirror
        doublet and the drain-gate transcapacitances of the pair, M4 and M6, and prints the UGF and
@@ -307,7 +307,7 @@ Found while laying out the whole op-amp
   pair's buses 1.2 µm apart. n1 then carried 41 fF and mir 33 fF, and the phase margin after
   extraction was 62.8° to 70.9°, 6.0° to 6.8° below the schematic (signoff run on the tree of
   commit d0e9758). The sizing now holds that wiring in its model (sizing/margins.toml), so the
-  design kept since meets its phase-margin window after extraction: 65.1° to 74.3°, 5.6° to 6.2°
+  design kept since meets its phase-margin aim after extraction: 65.1° to 74.3°, 5.6° to 6.2°
   below the schematic (reports/opamp_extraction.md). The moves past 5° stand as miss:extraction
   rows.
 - A riser's free stretch along its bar was first allowed to run past the bar's end when an

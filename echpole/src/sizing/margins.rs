@@ -43,7 +43,8 @@ pub struct LayoutWiring {
 #[serde(deny_unknown_fields)]
 pub struct Margins {
     pub psrr_margin_db: f64,
-    pub pm_window_deg: [f64; 2],
+    /// Worst-corner phase margin above the phase-margin row.
+    pub pm_margin_deg: f64,
     pub gain_margin_db: f64,
     /// Mean + 3σ of the offset below the offset row's limit.
     pub offset_margin_mv: f64,
@@ -71,9 +72,11 @@ impl Margins {
     }
 
     fn check(&self) -> Result<(), String> {
-        let [low, high] = self.pm_window_deg;
-        if !(low < high) {
-            return Err(format!("the phase margin window {low} to {high} is empty"));
+        if !(self.pm_margin_deg >= 0.0) {
+            return Err(format!(
+                "the phase-margin margin of {} deg must not be negative",
+                self.pm_margin_deg
+            ));
         }
         let lists = [
             ("ugf_over_limit", &self.search.ugf_over_limit),
@@ -134,17 +137,17 @@ mod tests {
     #[test]
     fn the_committed_margins_are_read() {
         let margins = Margins::parse(&committed(), "margins").unwrap();
-        assert_eq!(margins.pm_window_deg, [65.0, 72.0]);
+        assert_eq!(margins.pm_margin_deg, 5.0);
         assert_eq!(margins.bias.core_ratio, 4);
         assert_eq!(margins.search.rc_gm6, [3.0, 4.0, 5.0]);
     }
 
     #[test]
-    fn an_unknown_key_a_garbled_value_or_an_empty_window_is_refused() {
+    fn an_unknown_key_a_garbled_value_or_a_negative_margin_is_refused() {
         let text = committed();
         assert!(Margins::parse(&text.replace("gain_margin_db", "gain_margin"), "renamed").is_err());
         assert!(Margins::parse(&text.replace("= 1.5", "= one"), "garbled").is_err());
-        assert!(Margins::parse(&text.replace("[65.0, 72.0]", "[72.0, 65.0]"), "window").is_err());
+        assert!(Margins::parse(&text.replace("pm_margin_deg = 5.0", "pm_margin_deg = -1.0"), "negative").is_err());
         let emptied: String = text
             .lines()
             .map(|line| {

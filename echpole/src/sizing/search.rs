@@ -115,7 +115,7 @@ pub fn budgets(inputs: &Inputs, evaluation: &Evaluation) -> Result<Vec<Budget>, 
         lower_bound(
             "phase margin",
             &per_corner(evaluation, |c| c.pm_deg),
-            margins.pm_window_deg[0],
+            limits.min_of("phase_margin")? + margins.pm_margin_deg,
             "deg",
         ),
     ];
@@ -361,7 +361,7 @@ fn least_ugf_mhz(evaluation: &Evaluation) -> f64 {
 }
 
 /// Sizes one choice: gm1 for the UGF aim, then the least second-stage ratio that reaches the
-/// bottom of the phase margin window at every corner, or the ratio with the best worst-corner
+/// phase-margin row with our margin at every corner, or the ratio with the best worst-corner
 /// phase margin where none reaches it.
 pub fn size_choice(
     inputs: &Inputs,
@@ -372,6 +372,7 @@ pub fn size_choice(
     let tt = inputs.typical()?;
     let idd_limit = inputs.limits.max_of("supply_current")?;
     let idd_tt_max = inputs.idd_tt_max_ua()?;
+    let pm_floor = inputs.limits.min_of("phase_margin")? + margins.pm_margin_deg;
     let cc = base.cc_over_cl * tt.cload()?.0;
     let [first, last, step] = margins.search.stage2_ratio;
     let steps = ((last - first) / step).round() as usize;
@@ -411,7 +412,7 @@ pub fn size_choice(
             for corner in &points.0 {
                 pm = pm.min(phase_margin_at(&sized, corner, ratio / first)?);
             }
-            if pm >= margins.pm_window_deg[0] {
+            if pm >= pm_floor {
                 best = Some((ratio, pm));
                 break;
             }
