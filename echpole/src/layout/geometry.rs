@@ -146,6 +146,16 @@ impl Layout {
         });
     }
 
+    /// The one pin shape of `name`; none or more than one fails.
+    pub fn pin_shape(&self, name: &str) -> Result<&PinShape, String> {
+        let mut shapes = self.pins.iter().filter(|p| p.name == name);
+        match (shapes.next(), shapes.next()) {
+            (Some(shape), None) => Ok(shape),
+            (None, _) => Err(format!("{}: no pin {name}", self.name)),
+            (Some(_), Some(_)) => Err(format!("{}: more than one pin {name}", self.name)),
+        }
+    }
+
     /// Bounding box of the drawn shapes, or None for an empty layout.
     pub fn bbox(&self) -> Option<Rect> {
         self.shapes
@@ -201,6 +211,17 @@ mod tests {
         assert!(!a.overlaps(&touching));
         assert!(a.overlaps(&crossing));
         assert!(crossing.overlaps(&a));
+    }
+
+    #[test]
+    fn a_pin_is_found_once_and_a_missing_or_doubled_one_fails() {
+        let mut layout = Layout::new("probe");
+        let rect = Rect::new(Nm(0), Nm(0), Nm(500), Nm(290));
+        layout.pin("A", Layer::Metal2, rect);
+        assert_eq!(layout.pin_shape("A").unwrap().rect, rect);
+        assert!(layout.pin_shape("B").is_err());
+        layout.pin("A", Layer::Metal1, rect);
+        assert!(layout.pin_shape("A").is_err());
     }
 
     #[test]

@@ -440,6 +440,13 @@ impl Wiring {
         })
     }
 
+    /// Runs the track of `net` on to `x` and labels its end as the pin of `net` in `cell`.
+    pub fn pin_out(&mut self, cell: &mut Layout, net: &str, x: Nm) -> Result<(), String> {
+        let shape = self.reach(net, x)?;
+        cell.pin(net, Layer::Metal2, shape);
+        Ok(())
+    }
+
     pub fn draw(&self, layout: &mut Layout) {
         for (_, track) in &self.tracks {
             layout.rect(Layer::Metal2, *track);

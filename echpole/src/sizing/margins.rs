@@ -147,7 +147,11 @@ mod tests {
         let text = committed();
         assert!(Margins::parse(&text.replace("gain_margin_db", "gain_margin"), "renamed").is_err());
         assert!(Margins::parse(&text.replace("= 1.5", "= one"), "garbled").is_err());
-        assert!(Margins::parse(&text.replace("pm_margin_deg = 5.0", "pm_margin_deg = -1.0"), "negative").is_err());
+        assert!(Margins::parse(
+            &text.replace("pm_margin_deg = 5.0", "pm_margin_deg = -1.0"),
+            "negative"
+        )
+        .is_err());
         let emptied: String = text
             .lines()
             .map(|line| {

@@ -397,10 +397,9 @@ impl BiasCell {
             } else {
                 edges.x1
             };
-            let shape = wiring
-                .reach(pin.name(), x)
+            wiring
+                .pin_out(&mut cell, pin.name(), x)
                 .map_err(|e| format!("opamp_bias: {e}"))?;
-            cell.pin(pin.name(), Layer::Metal2, shape);
         }
         wiring.draw(&mut cell);
 
@@ -506,16 +505,10 @@ pub(crate) mod tests {
         let drawn = bias().draw().unwrap();
         let edges = drawn.layout.bbox().unwrap();
         for pin in BiasPin::ALL {
-            let shapes: Vec<_> = drawn
-                .layout
-                .pins
-                .iter()
-                .filter(|p| p.name == pin.name())
-                .collect();
-            assert_eq!(shapes.len(), 1, "{pin:?}");
-            assert!(shapes[0].layer.is_metal());
+            let shape = drawn.layout.pin_shape(pin.name()).unwrap();
+            assert!(shape.layer.is_metal());
             if !matches!(pin, BiasPin::Vdd | BiasPin::Vss) {
-                let rect = shapes[0].rect;
+                let rect = shape.rect;
                 assert!(
                     rect.x0 == edges.x0 || rect.x1 == edges.x1,
                     "{pin:?} is off the edge"

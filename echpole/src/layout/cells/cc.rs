@@ -131,13 +131,8 @@ pub(crate) mod tests {
     fn every_pin_is_labelled_on_metal() {
         let layout = cc().layout().unwrap();
         for pin in CcPin::ALL {
-            let shapes: Vec<_> = layout
-                .pins
-                .iter()
-                .filter(|p| p.name == pin.name())
-                .collect();
-            assert_eq!(shapes.len(), 1, "{pin:?}");
-            assert_eq!(shapes[0].layer, Layer::Metal3);
+            let shape = layout.pin_shape(pin.name()).unwrap();
+            assert_eq!(shape.layer, Layer::Metal3);
             assert!(layout
                 .labels
                 .iter()

@@ -157,12 +157,7 @@ fn bare(name: &str, layout: Layout) -> Result<Tile, String> {
 
 /// The rect of `layout`'s pin `name`.
 fn pin_of(layout: &Layout, name: &str) -> Result<Rect, String> {
-    layout
-        .pins
-        .iter()
-        .find(|p| p.name == name)
-        .map(|p| p.rect)
-        .ok_or_else(|| format!("{}: no pin {name}", layout.name))
+    Ok(layout.pin_shape(name)?.rect)
 }
 
 /// A Metal2 pin of `layout` run on outwards by PIN_RUN, beyond the edge it touches.
@@ -566,10 +561,9 @@ impl OpampCell {
             } else {
                 contents.x1
             };
-            let shape = wiring
-                .reach(pin.name(), x)
+            wiring
+                .pin_out(&mut cell, pin.name(), x)
                 .map_err(|e| format!("opamp: {e}"))?;
-            cell.pin(pin.name(), Layer::Metal2, shape);
         }
         wiring.draw(&mut cell);
         cell.pin(OpampPin::Vss.name(), Layer::Metal1, vss_rail);
@@ -607,13 +601,7 @@ mod tests {
     fn every_pin_is_labelled_once_on_metal() {
         let layout = opamp().layout().unwrap();
         for pin in OpampPin::ALL {
-            let shapes: Vec<_> = layout
-                .pins
-                .iter()
-                .filter(|p| p.name == pin.name())
-                .collect();
-            assert_eq!(shapes.len(), 1, "{pin:?}");
-            assert!(shapes[0].layer.is_metal());
+            assert!(layout.pin_shape(pin.name()).unwrap().layer.is_metal());
         }
         // no label of a subcell is left in the top cell
         assert_eq!(layout.labels.len(), OpampPin::ALL.len());

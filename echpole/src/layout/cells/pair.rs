@@ -413,13 +413,8 @@ mod tests {
     fn every_pin_is_labelled_on_metal() {
         let layout = pair().layout().unwrap();
         for pin in PairPin::ALL {
-            let shapes: Vec<_> = layout
-                .pins
-                .iter()
-                .filter(|p| p.name == pin.name())
-                .collect();
-            assert_eq!(shapes.len(), 1, "{pin:?}");
-            assert!(shapes[0].layer.is_metal());
+            let shape = layout.pin_shape(pin.name()).unwrap();
+            assert!(shape.layer.is_metal());
         }
     }
 

@@ -199,14 +199,9 @@ pub(crate) mod tests {
             .reduce(|a, b| a.union(&b))
             .unwrap();
         for pin in RcPin::ALL {
-            let shapes: Vec<_> = layout
-                .pins
-                .iter()
-                .filter(|p| p.name == pin.name())
-                .collect();
-            assert_eq!(shapes.len(), 1, "{pin:?}");
-            assert!(shapes[0].layer.is_metal());
-            assert!(ring_activ.contains(&shapes[0].rect), "{pin:?}");
+            let shape = layout.pin_shape(pin.name()).unwrap();
+            assert!(shape.layer.is_metal());
+            assert!(ring_activ.contains(&shape.rect), "{pin:?}");
         }
         assert!(layout.faults().is_empty());
     }
