@@ -406,6 +406,11 @@ pub fn markdown(inputs: &Inputs, outcome: &Outcome) -> String {
         text,
         "Every device is drawn from fingers of the tables' width (2.5 um), so that their current per width is the tables' own; narrower or wider fingers would carry a different current per width. Capacitances come from the tables, which give Cgg, the drain node's capacitance and the drain-gate transcapacitance per width. Between the two swept VSB values the current density is interpolated in its logarithm, because below threshold it falls exponentially with VSB. The tables span VDS from 0.15 V to 0.9 V, so the tail at the foot of the pair (0.2 V to 0.35 V) is read inside them; a device below that range is carried down from its edge along its own output conductance, and one above it is read at the edge.\n"
     );
+    let _ = writeln!(
+        text,
+        "The model holds the wiring that the layout adds, {:.0} fF on n1 and {:.0} fF on the mirror node (sizing/margins.toml), so its loop figures are those of the extracted block; the schematic has neither.\n",
+        inputs.margins.layout.n1_wiring_ff, inputs.margins.layout.mirror_wiring_ff
+    );
     let _ = writeln!(text, "{}\n", parasitics(tt));
     let _ = writeln!(text, "{}\n", currents(tt));
     let _ = writeln!(

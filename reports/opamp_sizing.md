@@ -86,6 +86,8 @@ From the kit's mismatch cards (sg13g2_moslv_mismatch.lib), referred to the input
 
 Every device is drawn from fingers of the tables' width (2.5 um), so that their current per width is the tables' own; narrower or wider fingers would carry a different current per width. Capacitances come from the tables, which give Cgg, the drain node's capacitance and the drain-gate transcapacitance per width. Between the two swept VSB values the current density is interpolated in its logarithm, because below threshold it falls exponentially with VSB. The tables span VDS from 0.15 V to 0.9 V, so the tail at the foot of the pair (0.2 V to 0.35 V) is read inside them; a device below that range is carried down from its edge along its own output conductance, and one above it is read at the edge.
 
+The model holds the wiring that the layout adds, 41 fF on n1 and 33 fF on the mirror node (sizing/margins.toml), so its loop figures are those of the extracted block; the schematic has neither.
+
 The nodal model holds each device's charges as the kit's model has them, which are not reciprocal. M6's gate-drain overlap (21.8 fF at tt, 0.38 fF per um) returns n1's charge from VOUT, while n1 drives VOUT through M6's whole drain-gate transcapacitance (61.6 fF), so the channel's share puts a right-half-plane zero at gm6/(Cdg6 − Cgd6). M4 does the same from the mirror gate into n1 (11.0 fF), the diode M3 loads the mirror node with Cgg + Cdd − Cgd − Cdg, and the pair's transcapacitance puts a right-half-plane zero at gm1/Cdg1. Rc stands as the kit's rppd, whose area and perimeter capacitance to VSS sits at each end (3.38 fF at tt), on n1 and on the node before Cc. The drains of the power-down switches MP3 and MP2, off, load n1 and the mirror gate.
 
 The bias core is solved at every corner with Mb2's source at I·Rb and its drain below Mb3's VSG, and with Mb4 copying Mb3's current at the VDS that Mb1's VGS leaves it, so at tt the diode Mb1 carries 5.07 uA against 5.00 uA in the wide branch. The supply current holds both core branches, the start-up pull-up MS1 (0.36 uA at tt, read from the tables' longest PMOS at VGS = VDD and scaled by the lengths, about 15 % below the kit's 0.5 um wide device), the tail and the second stage.
