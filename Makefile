@@ -7,8 +7,9 @@ export PDK := ihp-sg13g2
 CARGO ?= cargo
 ECHPOLE := target/release/echpole
 WORKERS ?= 2
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all views sizing tables test echpole cell cells psrr-attempts compensation-sweep clean
+.PHONY: all views sizing tables test check echpole cell cells psrr-attempts compensation-sweep clean
 
 all: views
 
@@ -76,6 +77,22 @@ tables: echpole
 
 test:
 	$(CARGO) test --release --locked
+	$(PYTHON_EXE) rules/test_rules.py
+
+# Our own rule scripts (doc/rules.rst) on every layout in build/gds/, which `make` draws. Every
+# script runs on every cell, so that all figures are printed, and the target fails after them
+# when any found a violation or could not judge: make check CHECK_RULES=guard_ring CHECK_CELLS=opamp
+CHECK_RULES ?= lu_b wide_metal guard_ring
+CHECK_CELLS ?= opamp_pair opamp_mirror opamp_rc opamp_cc opamp_bias opamp
+check:
+	@status=0; \
+	for cell in $(CHECK_CELLS); do \
+	  for rule in $(CHECK_RULES); do \
+	    echo "check: rules/$$rule.py on build/gds/$$cell.gds"; \
+	    $(PYTHON_EXE) rules/$$rule.py build/gds/$$cell.gds $$cell || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

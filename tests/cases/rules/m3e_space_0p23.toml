@@ -1,0 +1,17 @@
+# M3.e past its space: a 0.5 um line and a neighbour 0.23 um away over a run of 5 um
+script = "wide_metal.py"
+status = 1
+violations = 1
+says = ["M3.e violation: Metal3 space 0.230 um"]
+
+[[figure]]
+line = "M3.e Metal3: smallest space"
+value = 0.23
+
+[[box]]
+layer = "Metal3"
+at = [0.0, 0.0, 10.0, 0.5]
+
+[[box]]
+layer = "Metal3"
+at = [2.0, 0.73, 7.0, 0.93]

@@ -1,0 +1,17 @@
+# M4.e past its space: a 0.5 um line and a neighbour 0.23 um away over a run of 5 um
+script = "wide_metal.py"
+status = 1
+violations = 1
+says = ["M4.e violation: Metal4 space 0.230 um"]
+
+[[figure]]
+line = "M4.e Metal4: smallest space"
+value = 0.23
+
+[[box]]
+layer = "Metal4"
+at = [0.0, 0.0, 10.0, 0.5]
+
+[[box]]
+layer = "Metal4"
+at = [2.0, 0.73, 7.0, 0.93]

@@ -1,0 +1,13 @@
+# M4.f does not govern a line of exactly 10 um: its neighbour may keep 0.59 um
+script = "wide_metal.py"
+status = 0
+violations = 0
+says = ["M4.f Metal4: no line wider than 10 um"]
+
+[[box]]
+layer = "Metal4"
+at = [0.0, 0.0, 30.0, 10.0]
+
+[[box]]
+layer = "Metal4"
+at = [5.0, 10.59, 20.0, 11.09]

@@ -1,0 +1,17 @@
+# M5.e past its space: a 0.5 um line and a neighbour 0.23 um away over a run of 5 um
+script = "wide_metal.py"
+status = 1
+violations = 1
+says = ["M5.e violation: Metal5 space 0.230 um"]
+
+[[figure]]
+line = "M5.e Metal5: smallest space"
+value = 0.23
+
+[[box]]
+layer = "Metal5"
+at = [0.0, 0.0, 10.0, 0.5]
+
+[[box]]
+layer = "Metal5"
+at = [2.0, 0.73, 7.0, 0.93]
