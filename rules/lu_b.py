@@ -64,10 +64,13 @@ def halves(box, segments):
     x0, y0, x1, y1 = box
     xm, ym = (x0 + x1) / 2, (y0 + y1) / 2
     cuts = [((x0, y0, xm, y1), (xm, y0, x1, y1)), ((x0, y0, x1, ym), (x0, ym, x1, y1))]
-    measured = [[(bounds(half, segments), half) for half in cut] for cut in cuts]
-    return min(measured, key=lambda cut: (max(found[0][0] for found in cut),
-                                          sum(found[0][0] for found in cut),
-                                          (cut[0][1][2] - cut[0][1][0] + cut[0][1][3] - cut[0][1][1])))
+    measured = []
+    for cut in cuts:
+        found = [(bounds(half, segments), half) for half in cut]
+        uppers = [bounded[0] for bounded, _ in found]
+        size = cut[0][2] - cut[0][0] + cut[0][3] - cut[0][1]
+        measured.append(((max(uppers), sum(uppers), size), found))
+    return min(measured, key=lambda entry: entry[0])[1]
 
 
 def farthest(rectangles, segments):
@@ -96,6 +99,10 @@ def farthest(rectangles, segments):
                 count += 1
                 heapq.heappush(queue, (-upper, count, half, near))
     raise Unresolved(best[0], -queue[0][0])
+
+
+def at(top, point):
+    return f"({top.um(point[0]):.3f}, {top.um(point[1]):.3f}) um"
 
 
 def main():
@@ -146,10 +153,6 @@ def main():
     print(f"LU.b {top.name}: {violations} violations, largest distance {top.um(figure):.3f} um "
           f"at {at(top, point)} (max {LU_B:g} um)")
     return VIOLATION if violations else PASS
-
-
-def at(top, point):
-    return f"({top.um(point[0]):.3f}, {top.um(point[1]):.3f}) um"
 
 
 if __name__ == "__main__":
