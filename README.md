@@ -50,6 +50,8 @@ signoff run signoff/opamp.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The specification is the locked signoff/opamp.limits.toml and signoff/chargepump.limits.toml.
 
+Beside the kit's deck, our own scripts measure LU.b, the wide-metal spacing rules and the pair's guard ring on every layout and print the distance or space that each shape keeps. `make check` runs them (doc/rules.rst).
+
 ## Cells
 
 | cell | contents | pins |
