@@ -457,9 +457,7 @@ pub fn run_cli(
     pending: &Path,
     out: &Path,
 ) -> Result<(), String> {
-    let read = |path: &Path| {
-        std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))
-    };
+    let read = crate::files::read;
     let predictions = parse_predictions(&read(predictions)?)?;
     let values = parse_values(&read(&signoff.join("spec/values.csv"))?, "layout")?;
     let noise_floor = |corner: &str| -> Result<f64, String> {
@@ -467,12 +465,7 @@ pub fn run_cli(
         logged(&read(&log)?, "vn_10mhz_nv").map_err(|e| format!("{}: {e}", log.display()))
     };
     let comparison = compare(&predictions, &values, noise_floor)?;
-    if let Some(folder) = out.parent() {
-        std::fs::create_dir_all(folder)
-            .map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
-    }
-    std::fs::write(out, markdown(&comparison))
-        .map_err(|e| format!("cannot write {}: {e}", out.display()))?;
+    crate::files::write(out, &markdown(&comparison))?;
     for miss in &comparison.misses {
         println!("compare: {} {}", miss.key, miss.text);
     }

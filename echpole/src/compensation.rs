@@ -633,14 +633,6 @@ pub fn markdown(sweep: &Sweep) -> String {
     text
 }
 
-fn write(path: &Path, text: &str) -> Result<(), String> {
-    if let Some(folder) = path.parent() {
-        std::fs::create_dir_all(folder)
-            .map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
-    }
-    std::fs::write(path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
-}
-
 /// Sizes from the committed inputs, sweeps, and writes compensation_sweep.md and .csv into `out`.
 #[allow(clippy::too_many_arguments)]
 pub fn run_cli(
@@ -657,8 +649,8 @@ pub fn run_cli(
     let inputs = Inputs::load(limits, margins, tables, pdk_root)?;
     let outcome = search::search(&inputs, workers)?;
     let sweep = sweep(&inputs, &outcome, bench, work, pdk_root, workers)?;
-    write(&out.join("compensation_sweep.md"), &markdown(&sweep))?;
-    write(&out.join("compensation_sweep.csv"), &csv(&sweep))?;
+    crate::files::write(&out.join("compensation_sweep.md"), &markdown(&sweep))?;
+    crate::files::write(&out.join("compensation_sweep.csv"), &csv(&sweep))?;
     println!(
         "compensation: {} runs at {} on {} workers in {:.0} s, {}",
         sweep.rows.len(),

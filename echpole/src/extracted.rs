@@ -156,8 +156,7 @@ pub fn run_cli(
     }
     let models = pdk_root.join(kit).join("libs.tech/ngspice/models");
     let text = deck(&models, "opamp_rc.spice", "opamp_cc.spice");
-    std::fs::write(work.join(DECK), text)
-        .map_err(|e| format!("cannot write {}: {e}", work.join(DECK).display()))?;
+    crate::files::write(&work.join(DECK), &text)?;
     let log = crate::ngspice::run(work, DECK, pdk_root, kit)?;
     let (ohm, farad) = read(&log)?;
     let rc = Figure {
@@ -168,12 +167,7 @@ pub fn run_cli(
         hand: cc_hand(&design.cc, cards),
         extracted: farad,
     };
-    if let Some(folder) = out.parent() {
-        std::fs::create_dir_all(folder)
-            .map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
-    }
-    std::fs::write(out, markdown(&rc, &cc, netlists))
-        .map_err(|e| format!("cannot write {}: {e}", out.display()))?;
+    crate::files::write(out, &markdown(&rc, &cc, netlists))?;
     println!(
         "passives: Rc {:.0} Ohm extracted, {:.0} Ohm by hand; Cc {:.1} fF extracted, {:.1} fF by hand",
         rc.extracted,

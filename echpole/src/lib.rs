@@ -13,6 +13,7 @@ pub mod compensation;
 pub mod design;
 pub mod device;
 pub mod extracted;
+pub mod files;
 pub mod kit;
 pub mod layout;
 pub mod ngspice;

@@ -128,17 +128,9 @@ enum Command {
     },
 }
 
-fn write(path: &Path, text: &str) -> Result<(), String> {
-    if let Some(folder) = path.parent() {
-        fs::create_dir_all(folder)
-            .map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
-    }
-    fs::write(path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
-}
-
 fn build_netlist(cell: &impl Schematic, out: &Path) -> Result<(), String> {
     let path = out.join("netlist").join(format!("{}.spice", cell.name()));
-    write(&path, &cell.spice())?;
+    echpole::files::write(&path, &cell.spice())?;
     println!(
         "{}: {} instances, {}",
         cell.name(),
@@ -183,7 +175,7 @@ fn build_lef(cell: &echpole::cells::OpampCell, out: &Path) -> Result<(), String>
         .collect();
     let text = echpole::views::lef::block(&cell.layout()?, &kinds, "echpole/src/views/lef.rs")?;
     let path = out.join("lef").join(format!("{}.lef", cell.name()));
-    write(&path, &text)?;
+    echpole::files::write(&path, &text)?;
     println!("{}: {}", cell.name(), path.display());
     Ok(())
 }
@@ -260,15 +252,15 @@ fn size(
 ) -> Result<(), String> {
     let inputs = echpole::sizing::Inputs::load(limits, margins, tables, &pdk_root()?)?;
     let outcome = echpole::sizing::search::search(&inputs, workers)?;
-    write(
+    echpole::files::write(
         &out.join("sizing").join("opamp.toml"),
         &echpole::sizing::report::description(&outcome),
     )?;
-    write(
+    echpole::files::write(
         &out.join("reports").join("opamp_sizing.md"),
         &echpole::sizing::report::markdown(&inputs, &outcome),
     )?;
-    write(
+    echpole::files::write(
         &out.join("sizing").join("opamp_corners.csv"),
         &echpole::sizing::report::corners_csv(&inputs, &outcome)?,
     )?;

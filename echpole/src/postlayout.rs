@@ -192,21 +192,14 @@ pub fn run_cli(
     pending: &Path,
     out: &Path,
 ) -> Result<(), String> {
-    let read = |path: &Path| {
-        std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))
-    };
+    let read = crate::files::read;
     let extracted = parse_values(&read(&signoff.join("spec/values.csv"))?, "layout")?;
     let schematic = schematic_values(signoff)?;
     let area_um2 = area(&read(&signoff.join("report.json"))?, "opamp")?;
     let corners: Vec<String> = limits.corners.iter().map(|c| c.name.clone()).collect();
     let area_limit = limits.max_of("area")?;
     let comparison = compare(&corners, &schematic, &extracted, area_um2)?;
-    if let Some(folder) = out.parent() {
-        std::fs::create_dir_all(folder)
-            .map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
-    }
-    std::fs::write(out, markdown(&comparison, area_limit))
-        .map_err(|e| format!("cannot write {}: {e}", out.display()))?;
+    crate::files::write(out, &markdown(&comparison, area_limit))?;
     for miss in &comparison.misses {
         println!("postlayout: {} {}", miss.key, miss.text);
     }

@@ -44,6 +44,10 @@ impl Rect {
         ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
     }
 
+    pub fn shifted(&self, dx: Nm, dy: Nm) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
+
     pub fn grow(&self, by: Nm) -> Rect {
         Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
     }
@@ -144,6 +148,21 @@ impl Layout {
             layer,
             rect,
         });
+    }
+
+    /// The layout shifted by (dx, dy), its labels and pins too.
+    pub fn shifted(mut self, dx: Nm, dy: Nm) -> Layout {
+        for shape in &mut self.shapes {
+            shape.rect = shape.rect.shifted(dx, dy);
+        }
+        for pin in &mut self.pins {
+            pin.rect = pin.rect.shifted(dx, dy);
+        }
+        for label in &mut self.labels {
+            label.x = label.x + dx;
+            label.y = label.y + dy;
+        }
+        self
     }
 
     /// The one pin shape of `name`; none or more than one fails.

@@ -89,10 +89,6 @@ pub struct Tile {
     pub stubs: Vec<Stub>,
 }
 
-fn shifted(rect: Rect, dx: Nm, dy: Nm) -> Rect {
-    Rect::new(rect.x0 + dx, rect.y0 + dy, rect.x1 + dx, rect.y1 + dy)
-}
-
 impl Tile {
     /// A tile of `layout`, its outline the layout's bounding box.
     pub fn new(
@@ -114,16 +110,14 @@ impl Tile {
     }
 
     pub fn moved(mut self, dx: Nm, dy: Nm) -> Tile {
-        for shape in &mut self.layout.shapes {
-            shape.rect = shifted(shape.rect, dx, dy);
-        }
+        self.layout = self.layout.shifted(dx, dy);
         for port in &mut self.ports {
-            port.bar = shifted(port.bar, dx, dy);
+            port.bar = port.bar.shifted(dx, dy);
         }
         for stub in &mut self.stubs {
-            stub.metal = shifted(stub.metal, dx, dy);
+            stub.metal = stub.metal.shifted(dx, dy);
         }
-        self.outline = shifted(self.outline, dx, dy);
+        self.outline = self.outline.shifted(dx, dy);
         self
     }
 

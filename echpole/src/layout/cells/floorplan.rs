@@ -116,13 +116,12 @@ impl Piece {
     }
 
     fn moved(mut self, dx: Nm, dy: Nm) -> Piece {
-        let shift = |r: Rect| Rect::new(r.x0 + dx, r.y0 + dy, r.x1 + dx, r.y1 + dy);
         self.tile = self.tile.moved(dx, dy);
         for landing in &mut self.landings {
-            landing.port.bar = shift(landing.port.bar);
-            landing.own = landing.own.iter().map(|r| shift(*r)).collect();
+            landing.port.bar = landing.port.bar.shifted(dx, dy);
+            landing.own = landing.own.iter().map(|r| r.shifted(dx, dy)).collect();
         }
-        self.stubs = self.stubs.iter().map(|r| shift(*r)).collect();
+        self.stubs = self.stubs.iter().map(|r| r.shifted(dx, dy)).collect();
         self.straps = self
             .straps
             .iter()
@@ -170,22 +169,6 @@ fn run_out(tile: &mut Tile, pin: Rect) -> Rect {
     };
     tile.layout.rect(Layer::Metal2, run);
     run
-}
-
-/// `layout` shifted by (dx, dy), its labels and pins too.
-fn moved(mut layout: Layout, dx: Nm, dy: Nm) -> Layout {
-    let shift = |r: Rect| Rect::new(r.x0 + dx, r.y0 + dy, r.x1 + dx, r.y1 + dy);
-    for shape in &mut layout.shapes {
-        shape.rect = shift(shape.rect);
-    }
-    for pin in &mut layout.pins {
-        pin.rect = shift(pin.rect);
-    }
-    for label in &mut layout.labels {
-        label.x = label.x + dx;
-        label.y = label.y + dy;
-    }
-    layout
 }
 
 /// `layout` mirrored left to right within its bounding box.
@@ -571,7 +554,7 @@ impl OpampCell {
 
         // lower-left corner at the origin, where the LEF abstract has it
         let boundary = cell.bbox().ok_or("opamp: nothing drawn")?;
-        let cell = moved(cell, -boundary.x0, -boundary.y0);
+        let cell = cell.shifted(-boundary.x0, -boundary.y0);
         let boundary = cell.bbox().ok_or("opamp: nothing drawn")?;
         let mut cell = cell;
         cell.rect(Layer::PrBoundary, boundary);
