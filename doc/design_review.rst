@@ -157,8 +157,10 @@ Second review of the plan (R11 to R13)
        fault's miss: row would not cover its signoff key.
      - The locked list holds ``unmet:*`` and ``miss:*``, which the project narrows to named rows, and an
        escaped fault stands under opamp:faults:NAME.
-     - ``signoff lock`` passes with signoff/pending holding unmet:opamp:psrr_1mhz,
-       unmet:opamp:input_noise_100khz and unmet:opamp:powerdown_current.
+     - ``signoff lock`` passes with signoff/pending holding unmet:opamp:psrr_1mhz and
+       unmet:opamp:input_noise_100khz (unmet:opamp:powerdown_current left the list once the foot
+       switches met the row), and the miss:extraction rows of the layout and the miss:family rows
+       of the family's sizing cases, each with its figures.
        ``echpole compare`` (run by .ci/run after sign-off) fails when a model-against-bench miss
        is not listed as miss:model_bench:CORNER:FIGURE or a listed one no longer misses; there
        is none now.
@@ -267,11 +269,25 @@ Found while building the op-amp
   drain-gate transcapacitances, and the core currents' blending across the source-bulk voltage.
   With these in the model it reads 0.2° to 0.8° low and the UGF 2 % to 4 % high
   (reports/opamp_model_bench.md).
-- The power-down current is 708 nA at ff_hot and 109 nA at ss_hot, over the 100 nA stretch row.
-  With EN low, the off core device Mb2 leaks 452 nA at ff_hot from the switch that holds pbias at
-  VDD, and the tail M5 158 nA through M2 from the switch on n1. Series switches at the foot of Rb
-  and of the tail would block both paths. They are not drawn, so the row stands as
-  unmet:opamp:powerdown_current.
+- The power-down current was 722 nA at ff_hot and 118 nA at ss_hot after extraction, over the
+  100 nA stretch row (reports/opamp_extraction.md as committed at f08ec05). At ff_hot an lv NMOS has a
+  threshold of about 0.11 V, and with its gate at its source it still leaks 20 to 40 nA per µm.
+  With EN low, the core's Mb2 (20 µm) leaked 474 nA from the switch that holds pbias at VDD, the
+  tail M5 158 nA through M2 from the switch on n1, and M6 73 nA into VOUT, which M7 held near VSS
+  (ngspice on copies of the schematic's dc bench, with a zero-volt source beside each pull-up).
+  Tried on such copies, at ff_hot: an NMOS in series above Mb2 and another above M5 gave 215 nA,
+  because a narrow switch over a wide device stacks little; a PMOS switch above Mb2 gave 129 nA
+  but starved the core at ss_cold (34.3 to 28.1 µA of supply); one switch under Mb1 and Rb
+  together let Rb's branch leak through Mb1 backwards (114 nA). The kept design puts foot
+  switches on EN under Mb1, under Rb and under M5 and M7 together, so that every branch's
+  foot opens and the device above rises off VSS with its gate below its source. The two core
+  switches are equal and carry the same current, so their drops cancel around the core's loop;
+  the one under M5 and M7 is as many core switches in parallel as M5 and M7 carry Mb1's current
+  (design.rs, ``the_foot_switch_carries_m5_and_m7_at_the_core_switch_current_density``), so the
+  mirrors stand on the same source voltage. The schematic then gives 48.1 nA at ff_hot and
+  0.07 to 3.7 nA at the other corners, with the supply current, gain, UGF, PM and wake within
+  0.3 % to 2 % of the design without the switches (signoff sim on the schematic); the figures
+  after extraction are in reports/opamp_extraction.md.
 - The input noise at 100 kHz is 38 to 61 nV/√Hz, over the 40 nV/√Hz stretch row at four corners.
   The thermal floor at 10 MHz is 22 to 33 nV/√Hz, 20 % to 30 % above the hand estimate of the
   pair and mirror, and flicker noise of the pair and of the 0.5 µm mirror doubles it at 100 kHz.

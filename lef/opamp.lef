@@ -3,7 +3,7 @@ VERSION 5.8 ;
 MACRO opamp
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 194.630 BY 59.180 ;
+    SIZE 198.630 BY 61.280 ;
     PIN VINP 
         DIRECTION INPUT ; 
         USE ANALOG ; 
@@ -25,7 +25,7 @@ MACRO opamp
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 193.630 29.520 194.630 29.810 ; 
+                RECT 197.630 30.220 198.630 30.510 ; 
         END 
     END VOUT 
     PIN EN 
@@ -33,7 +33,7 @@ MACRO opamp
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0.000 28.120 1.000 28.410 ; 
+                RECT 0.000 28.820 1.000 29.110 ; 
         END 
     END EN 
     PIN VDD 
@@ -41,7 +41,7 @@ MACRO opamp
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 58.180 194.630 59.180 ; 
+                RECT 0.000 60.280 198.630 61.280 ; 
         END 
     END VDD 
     PIN VSS 
@@ -49,22 +49,22 @@ MACRO opamp
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 0.000 194.630 1.000 ; 
+                RECT 0.000 0.000 198.630 1.000 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.000 0.000 194.630 59.180 ; 
+            RECT 0.000 0.000 198.630 61.280 ; 
         LAYER Metal2 ;
-            RECT 0.000 3.100 194.630 58.825 ; 
+            RECT 0.000 3.100 198.630 60.925 ; 
         LAYER Metal3 ;
-            RECT 0.000 3.155 163.590 56.140 ; 
+            RECT 0.000 3.155 188.505 58.240 ; 
         LAYER Metal4 ;
-            RECT 98.780 30.810 99.890 44.375 ; 
+            RECT 102.780 31.510 103.890 45.075 ; 
         LAYER Metal5 ;
-            RECT 98.780 30.810 129.470 44.870 ; 
+            RECT 102.780 31.510 133.470 45.570 ; 
         LAYER TopMetal1 ;
-            RECT 99.570 30.810 129.470 44.870 ; 
+            RECT 103.570 31.510 133.470 45.570 ; 
     END 
 END opamp 
 END LIBRARY 

@@ -1,13 +1,15 @@
 * opamp_bias: written by echpole build from echpole/src/layout/cells/bias.rs; do not edit
 .subckt opamp_bias EN NBIAS MIR N1 VDD VSS
-XMB1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=5u l=2u ng=2
+XMB1 NBIAS NBIAS mb1foot VSS sg13_lv_nmos w=5u l=2u ng=2
+XMFB mb1foot EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMB2 pbias NBIAS nrb VSS sg13_lv_nmos w=20u l=2u ng=8
 XRB1 nrb rb1 VSS rppd w=1u l=9.64u b=0
 XRB2 rb1 rb2 VSS rppd w=1u l=9.64u b=0
 XRB3 rb2 rb3 VSS rppd w=1u l=9.64u b=0
 XRB4 rb3 rb4 VSS rppd w=1u l=9.64u b=0
 XRB5 rb4 rb5 VSS rppd w=1u l=9.64u b=0
-XRB6 rb5 VSS VSS rppd w=1u l=9.64u b=0
+XRB6 rb5 rbfoot VSS rppd w=1u l=9.64u b=0
+XMFR rbfoot EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMB3 pbias pbias VDD VDD sg13_lv_pmos w=7.5u l=2u ng=3
 XMB4 NBIAS pbias VDD VDD sg13_lv_pmos w=7.5u l=2u ng=3
 XMS1 nstart enb VDD VDD sg13_lv_pmos w=0.5u l=40u ng=1

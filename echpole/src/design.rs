@@ -7,8 +7,8 @@ use std::path::Path;
 use serde::Deserialize;
 
 use crate::cell::Schematic;
-use crate::cells::{BiasCell, CcCell, MirrorCell, OpampCell, PairCell, RcCell};
-use crate::device::{Mos, MosKind, RppdChain};
+use crate::cells::{BiasCell, CcCell, MirrorCell, OpampCell, PairCell, RcCell, FOOT_SWITCH};
+use crate::device::{LvNmos, Mos, MosKind, RppdChain};
 use crate::kit::Cards;
 use crate::units::{ChannelLength, ChannelWidth, Nm};
 
@@ -70,6 +70,28 @@ impl SizedDescription {
             device.fingers,
         )
     }
+
+    /// Sized current of device `name` at tt.
+    pub fn current_ua(&self, name: &str) -> Result<f64, String> {
+        let device = self
+            .device
+            .get(name)
+            .ok_or_else(|| format!("the sized description has no device {name}"))?;
+        if !(device.current_ua.is_finite() && device.current_ua > 0.0) {
+            return Err(format!("{name} has no positive current"));
+        }
+        Ok(device.current_ua)
+    }
+
+    /// The foot switch under M5 and M7: as many of the core's foot switches in parallel as M5 and
+    /// M7 carry Mb1's current, rounded to the nearest, so that the drop across it equals the drop
+    /// under Mb1 and the mirror ratios stay as sized.
+    pub fn foot_switch(&self) -> Result<Mos<LvNmos>, String> {
+        let ratio =
+            (self.current_ua("M5")? + self.current_ua("M7")?) / self.current_ua("Mb1")?;
+        let fingers = ratio.round().max(1.0) as u32;
+        FOOT_SWITCH.mos::<LvNmos>().with_fingers(fingers)
+    }
 }
 
 /// Every cell of the op-amp.
@@ -119,6 +141,7 @@ impl Design {
             tail: sized.mos("M5")?,
             stage2: sized.mos("M6")?,
             sink: sized.mos("M7")?,
+            foot_switch: sized.foot_switch()?,
             rc,
             cc,
             bias: bias.clone(),
@@ -235,6 +258,31 @@ core_ratio = 4
         assert!((design.bias.rb.resistance(260.0) / 9000.0 - 1.0).abs() < 1e-3);
         assert!((design.cc.capacitance(1.5e-15) / 4e-13 - 1.0).abs() < 1e-3);
         assert_eq!(design.opamp.bias, design.bias);
+    }
+
+    #[test]
+    fn the_foot_switch_carries_m5_and_m7_at_the_core_switch_current_density() {
+        // (10 + 20) uA over Mb1's 5 uA: six of the core's 1 um switches
+        let sized = SizedDescription::parse(SAMPLE, "sample").unwrap();
+        let switch = sized.foot_switch().unwrap();
+        assert_eq!(switch.fingers(), 6);
+        assert_eq!(switch.total_width(), Nm(6000));
+        // M7's current set apart; rounded to the nearest: 32.4 / 5 gives 6, 32.6 / 5 gives 7
+        let with_m7 = |current: &str| {
+            let (head, tail) = SAMPLE.split_at(SAMPLE.find("[device.M7]").unwrap());
+            let tail = tail.replacen("current_ua = 20.0", current, 1);
+            SizedDescription::parse(&format!("{head}{tail}"), "m7")
+                .unwrap()
+                .foot_switch()
+                .unwrap()
+                .fingers()
+        };
+        assert_eq!(with_m7("current_ua = 22.4"), 6);
+        assert_eq!(with_m7("current_ua = 22.6"), 7);
+        // Mb1 without a current leaves the switch unsized
+        let (head, tail) = SAMPLE.split_at(SAMPLE.find("[device.Mb1]").unwrap());
+        let none = format!("{head}{}", tail.replacen("current_ua = 5.0", "current_ua = 0.0", 1));
+        assert!(SizedDescription::parse(&none, "none").unwrap().foot_switch().is_err());
     }
 
     #[test]

@@ -4,7 +4,9 @@
 //! The core is a beta multiplier: Mb1 is the diode, Mb2 is ratio times wider with Rb at its source,
 //! and Mb3, Mb4 mirror Mb2's current into Mb1, so every gm mirrored from nbias scales with 1/Rb.
 //! While EN is low the switches pull pbias, the mirror gate and n1 to VDD and nbias to VSS, so no
-//! branch of the op-amp conducts.
+//! branch of the op-amp conducts, and two foot switches open the core's branches at their feet:
+//! an off device with its gate at its source still leaks tens of nA per um at ff 125 C, and an
+//! open foot lets the device above it rise off VSS, so that its gate lies below its source.
 
 use crate::cell::{Cell, Instance, MosInstance, Net, PinSet, ResistorInstance, Schematic};
 use crate::device::{LvNmos, LvPmos, Mos, MosKind, RppdChain};
@@ -51,6 +53,9 @@ pub const PBIAS: Net<BiasPin> = Net::Inner("pbias");
 pub const RB_TOP: Net<BiasPin> = Net::Inner("nrb");
 pub const EN_BAR: Net<BiasPin> = Net::Inner("enb");
 pub const START: Net<BiasPin> = Net::Inner("nstart");
+/// The foot of Mb1 and the foot of Rb, each above its own switch to VSS.
+pub const MB1_FOOT: Net<BiasPin> = Net::Inner("mb1foot");
+pub const RB_FOOT: Net<BiasPin> = Net::Inner("rbfoot");
 /// Nets between the segments of Rb, from nrb towards VSS.
 pub const RB_JOINTS: [&str; 15] = [
     "rb1", "rb2", "rb3", "rb4", "rb5", "rb6", "rb7", "rb8", "rb9", "rb10", "rb11", "rb12", "rb13",
@@ -90,6 +95,14 @@ pub const INVERTER_NMOS: Fixed = Fixed {
 pub const SWITCH: Fixed = Fixed {
     width_nm: 500,
     length_nm: 500,
+};
+/// Foot switches, on EN. Mb1's and Rb's are equal and carry the same current, so their drops
+/// cancel around the core's loop (VGS1 + I·Rs = VGS2 + I·Rb + I·Rs) and the core's current is the
+/// one sized; the op-amp's foot switch under M5 and M7 is as wide per current as these, so that
+/// M5 and M7 stand on the same source voltage as Mb1.
+pub const FOOT_SWITCH: Fixed = Fixed {
+    width_nm: 1000,
+    length_nm: 130,
 };
 /// Start-up pull-up: its current flows for as long as EN is high, so it is long and narrow.
 pub const START_PULL_UP: Fixed = Fixed {
@@ -139,7 +152,7 @@ impl BiasCell {
         })
     }
 
-    /// The nets from nrb to VSS along Rb, one more than its segments.
+    /// The nets from nrb to Rb's foot switch along Rb, one more than its segments.
     pub fn rb_nets(&self) -> Vec<Net<BiasPin>> {
         let segments = self.rb.segments() as usize;
         let mut nets = vec![RB_TOP];
@@ -148,7 +161,7 @@ impl BiasCell {
                 .iter()
                 .map(|name| Net::Inner(name)),
         );
-        nets.push(Net::Pin(BiasPin::Vss));
+        nets.push(RB_FOOT);
         nets
     }
 }
@@ -190,9 +203,10 @@ impl Schematic for BiasCell {
         let en = Net::Pin(BiasPin::En);
         let nbias = Net::Pin(BiasPin::Nbias);
 
-        // constant-gm core, Rb as its chain of segments
+        // constant-gm core, Rb as its chain of segments, each branch on its foot switch
         let mut list = vec![
-            mos_n("MB1", &self.core_narrow, nbias, nbias, vss),
+            mos_n("MB1", &self.core_narrow, nbias, nbias, MB1_FOOT),
+            mos_n("MFB", &FOOT_SWITCH.mos(), MB1_FOOT, en, vss),
             mos_n("MB2", &self.core_wide, PBIAS, nbias, RB_TOP),
         ];
         let nets = self.rb_nets();
@@ -204,6 +218,7 @@ impl Schematic for BiasCell {
                 resistor: self.rb.unit(),
             }));
         }
+        list.push(mos_n("MFR", &FOOT_SWITCH.mos(), RB_FOOT, en, vss));
         list.extend([
             mos_p("MB3", &self.core_mirror, PBIAS, PBIAS, vdd),
             mos_p("MB4", &self.core_mirror, nbias, PBIAS, vdd),
@@ -231,7 +246,9 @@ impl Schematic for BiasCell {
 }
 
 /// The NMOS row from the left, Rb at its right end; the gates face the channel above.
-const NMOS_ROW: [&str; 7] = ["MI2", "MP4", "MS4", "MS3", "MS2", "MB1", "MB2"];
+const NMOS_ROW: [&str; 9] = [
+    "MI2", "MP4", "MS4", "MS3", "MS2", "MFB", "MB1", "MB2", "MFR",
+];
 /// The PMOS row from the left; the gates face up, to the pull-up's row.
 const PMOS_ROW: [&str; 6] = ["MB3", "MB4", "MI1", "MP1", "MP2", "MP3"];
 /// The start-up pull-up, 40 um long, on a row of its own above the PMOS row and in the same well;
@@ -241,7 +258,9 @@ const PULL_UP_ROW: [&str; 1] = ["MS1"];
 const LEFT_PINS: [BiasPin; 1] = [BiasPin::En];
 /// The channel's tracks from the bottom. NBIAS runs between the two quiet bias nets, away from
 /// EN and enb, which swing at every power-up.
-const TRACKS: [Net<BiasPin>; 8] = [
+const TRACKS: [Net<BiasPin>; 10] = [
+    MB1_FOOT,
+    RB_FOOT,
     EN_BAR,
     Net::Pin(BiasPin::En),
     START,
@@ -454,14 +473,28 @@ pub(crate) mod tests {
     }
 
     #[test]
-    fn rb_runs_as_a_chain_from_nrb_to_vss() {
+    fn rb_runs_as_a_chain_from_nrb_to_its_foot_switch() {
         let cell = bias();
         let text = cell.spice();
         let segments = cell.rb.segments() as usize;
         assert!(segments > 1);
         assert!(line(&text, "XRB1").starts_with("XRB1 nrb rb1 VSS rppd w=1u"));
         let last = format!("XRB{segments}");
-        assert!(line(&text, &last).starts_with(&format!("{last} rb{} VSS VSS rppd", segments - 1)));
+        assert!(line(&text, &last)
+            .starts_with(&format!("{last} rb{} rbfoot VSS rppd", segments - 1)));
+    }
+
+    #[test]
+    fn the_core_stands_on_two_equal_foot_switches_on_en() {
+        let text = bias().spice();
+        assert!(line(&text, "XMB1").starts_with("XMB1 NBIAS NBIAS mb1foot VSS sg13_lv_nmos"));
+        let mfb: Vec<&str> = line(&text, "XMFB").split_whitespace().collect();
+        let mfr: Vec<&str> = line(&text, "XMFR").split_whitespace().collect();
+        assert_eq!(mfb[1..5], ["mb1foot", "EN", "VSS", "VSS"]);
+        assert_eq!(mfr[1..5], ["rbfoot", "EN", "VSS", "VSS"]);
+        // equal devices, so that their drops cancel around the core's loop
+        assert_eq!(mfb[5..], mfr[5..]);
+        assert_eq!(mfb[5..], ["sg13_lv_nmos", "w=1u", "l=0.13u", "ng=1"]);
     }
 
     #[test]

@@ -1,6 +1,7 @@
 //! The op-amp laid out whole: the cells and the loose devices in two rows around one channel.
 //!
-//! The lower row holds the pair, Rc and the NMOS group (M5 and two thirds of M7); the upper row
+//! The lower row holds the pair, Rc and the NMOS group (M5, two thirds of M7 and the foot switch
+//! under both); the upper row
 //! holds the bias cell, the mirror, the M6 group, Cc and the rest of M7. The tiles of n1 and mir
 //! sit at the left, so that those two high-impedance nets stay short. Every tile is placed from
 //! its neighbour's outline, every signal runs from a Metal2 bar of its tile up or down a Metal3
@@ -48,9 +49,9 @@ pub const SINK_TILES: u32 = 3;
 /// The tracks of the channel from the bottom.
 /// Every capacitance on n1 and mir lowers the Rc·C1 pole and the mirror pole, so both run between
 /// empty tracks, and n1 has VSS and nbias beside it rather than a signal of the loop.
-const TRACKS: [&str; 14] = [
-    "VINN", "VINP", "tail", SPACER, "mir", SPACER, "VSS", SPACER, "n1", SPACER, "nbias", "EN",
-    "ncc", "VOUT",
+const TRACKS: [&str; 15] = [
+    "VINN", "VINP", "tail", SPACER, "mir", SPACER, "VSS", "foot", SPACER, "n1", SPACER, "nbias",
+    "EN", "ncc", "VOUT",
 ];
 /// Pins that leave the channel at the left edge; VOUT leaves at the right.
 const LEFT_PINS: [OpampPin; 3] = [OpampPin::Vinn, OpampPin::Vinp, OpampPin::En];
@@ -328,6 +329,7 @@ impl OpampCell {
         let sink = self.sink_parts()?;
         let mut devices = vec![self.device("M5")?];
         devices.extend(sink[..SINK_TILES as usize - 1].iter().cloned());
+        devices.push(self.device("MF")?);
         let (mut nmos, ring) = group("nmos", &devices, OpampPin::Vss, Side::Top)?;
         nmos.ring_port(ring.metal_top(), "VSS");
         nmos.stubs = stubs_of(ring.metal_bottom());

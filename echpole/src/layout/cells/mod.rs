@@ -8,7 +8,7 @@ pub mod opamp;
 pub mod pair;
 pub mod rc;
 
-pub use bias::{BiasCell, BiasPin};
+pub use bias::{BiasCell, BiasPin, FOOT_SWITCH};
 pub use cc::{CcCell, CcPin};
 pub use mirror::{MirrorCell, MirrorPin};
 pub use opamp::{OpampCell, OpampPin};

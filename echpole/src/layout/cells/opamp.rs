@@ -46,6 +46,8 @@ const MIRROR_GATE: Net<OpampPin> = Net::Inner("mir");
 const TAIL: Net<OpampPin> = Net::Inner("tail");
 const NBIAS: Net<OpampPin> = Net::Inner("nbias");
 const CC_TOP: Net<OpampPin> = Net::Inner("ncc");
+/// The sources of M5 and M7, above their foot switch.
+const FOOT: Net<OpampPin> = Net::Inner("foot");
 
 /// The op-amp with every device as sized.
 #[derive(Clone, Debug, PartialEq)]
@@ -55,6 +57,8 @@ pub struct OpampCell {
     pub tail: Mos<LvNmos>,
     pub stage2: Mos<LvPmos>,
     pub sink: Mos<LvNmos>,
+    /// The switch under M5 and M7, on EN: as wide per current as the bias core's foot switches.
+    pub foot_switch: Mos<LvNmos>,
     pub rc: RcCell,
     pub cc: CcCell,
     pub bias: BiasCell,
@@ -141,10 +145,11 @@ impl Schematic for OpampCell {
         vec![
             subcell("PAIR", self.pair.name(), pair_nets.collect()),
             subcell("MIRROR", self.mirror.name(), mirror_nets.collect()),
-            n("M5", &self.tail, TAIL, NBIAS, vss),
+            n("M5", &self.tail, TAIL, NBIAS, FOOT),
             // second stage and compensation
             p("M6", &self.stage2, vout, N1, vdd),
-            n("M7", &self.sink, vout, NBIAS, vss),
+            n("M7", &self.sink, vout, NBIAS, FOOT),
+            n("MF", &self.foot_switch, FOOT, Net::Pin(OpampPin::En), vss),
             subcell("RC", self.rc.name(), rc_nets.collect()),
             subcell("CC", self.cc.name(), cc_nets.collect()),
             // bias core, start-up and power-down
@@ -171,6 +176,7 @@ pub(crate) mod tests {
             tail: mos_n(2.5, 2.0, 4),
             stage2: mos_p(2.5, 0.5, 16),
             sink: mos_n(2.5, 8.0, 21),
+            foot_switch: mos_n(1.0, 0.13, 6),
             rc: crate::cells::rc::tests::rc(),
             cc: crate::cells::cc::tests::cc(),
             bias: crate::cells::bias::tests::bias(),
@@ -209,7 +215,14 @@ pub(crate) mod tests {
             "XMIRROR mir n1 VDD VSS opamp_mirror"
         );
         assert!(line(&text, "XM6").starts_with("XM6 VOUT n1 VDD VDD sg13_lv_pmos"));
-        assert!(line(&text, "XM7").starts_with("XM7 VOUT nbias VSS VSS sg13_lv_nmos"));
+        assert!(line(&text, "XM7").starts_with("XM7 VOUT nbias foot VSS sg13_lv_nmos"));
+    }
+
+    #[test]
+    fn the_tail_and_the_sink_stand_on_one_foot_switch_on_en() {
+        let text = opamp().spice();
+        assert!(line(&text, "XM5").starts_with("XM5 tail nbias foot VSS sg13_lv_nmos"));
+        assert!(line(&text, "XMF").starts_with("XMF foot EN VSS VSS sg13_lv_nmos"));
     }
 
     #[test]

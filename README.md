@@ -60,10 +60,10 @@ Beside the kit's deck, our own scripts measure LU.b, the wide-metal spacing rule
 | opamp_mirror | M3, M4 interdigitated in one n-well, a dummy finger at each end, closed ntap ring, and a ptap ring around the well as the substrate tie | D3, D4, VDD, VSS |
 | opamp_rc | Rc as a chain of equal rppd segments joined head to head on Metal1, inside a closed ptap ring that is also the body of every segment | A, B, VSS |
 | opamp_cc | Cc as two equal cap_cmim units on one Metal5 bottom plate, their top plates joined on TopMetal1, both terminals brought down to Metal3 | TOP, BOTTOM |
-| opamp_bias | the constant-gm core (Mb1 to Mb4 and its rppd Rb), the start-up branch, the EN inverter and the power-down switches | EN, NBIAS, MIR, N1, VDD, VSS |
+| opamp_bias | the constant-gm core (Mb1 to Mb4 and its rppd Rb) on its two foot switches, the start-up branch, the EN inverter and the power-down switches | EN, NBIAS, MIR, N1, VDD, VSS |
 | opamp | the whole op-amp: the cells above, the tail M5 and the second stage M6 and M7, laid out in two rows around one routing channel, with its LEF abstract in lef/opamp.lef | VINP, VINN, VOUT, EN, VDD, VSS |
 
-EN is active high. While it is low, the power-down switches pull pbias, the mirror gate and n1 to VDD and nbias to VSS, so no branch conducts and VOUT is high impedance. The start-up branch injects current from pbias into nbias while the core sits at zero current and turns off once nbias rises.
+EN is active high. While it is low, the power-down switches pull pbias, the mirror gate and n1 to VDD and nbias to VSS, and foot switches on EN open the branches at their feet: one under Mb1, one under Rb (equal devices, whose drops cancel around the core's loop) and one under M5 and M7 (as wide per current as the core's, so that the mirrors keep their ratios). No branch conducts and VOUT is high impedance. An lv NMOS with its gate at its source still leaks about 20 nA per µm at ff_hot; an open foot lets the device above it rise off VSS, so that its gate lies below its source. The start-up branch injects current from pbias into nbias while the core sits at zero current and turns off once nbias rises.
 
 Rc and Rb are drawn as chains of straight rppd segments of 1 µm width and at most 10 µm length, side by side under one SalBlock and joined on Metal1, so that neither needs a bent resistor. Every segment carries its own two end resistances (35 Ω·µm per end in the kit's rppd subcircuit), so a chain is sized from the resistance per segment: Rc of 11.2 kΩ is five segments of 8.445 µm. The Cont rows sit exactly 0.2 µm from the SalBlock (Rppd.c), so the drawn body length is the netlist's l. Cc is split into two equal square cap_cmim units 0.6 µm apart (MIM.b), each sized with its own perimeter term. `echpole passives` runs the sign-off's extracted opamp_rc and opamp_cc in ngspice and holds them within 5 % of the hand figures from the kit's sheet resistance and area and perimeter capacitance; the result is reports/opamp_passives.md.
 

@@ -5,13 +5,13 @@ The sizing's predictions (echpole size), whose model holds the layout's wiring o
 
 | corner | gain model (dB) | gain bench (dB) | UGF model (MHz) | UGF bench (MHz) | PM model (deg) | PM bench (deg) | IDD model (uA) | IDD bench (uA) | PSRR model (dB) | PSRR bench (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 64.3 | 64.3 | 30.0 | 28.5 | 69.5 | 68.5 | 40.3 | 40.1 | 28.2 | 28.1 |
-| ss_cold | 66.0 | 65.9 | 29.5 | 28.4 | 75.8 | 74.3 | 34.2 | 34.2 | 27.6 | 27.6 |
-| ss_hot | 62.1 | 62.1 | 27.2 | 25.9 | 69.8 | 68.7 | 52.3 | 52.2 | 27.6 | 27.6 |
-| ff_cold | 66.3 | 66.3 | 33.7 | 32.0 | 67.7 | 67.0 | 32.9 | 32.8 | 28.9 | 28.8 |
-| ff_hot | 61.8 | 62.2 | 30.3 | 28.0 | 65.5 | 65.1 | 53.1 | 52.1 | 28.6 | 28.3 |
+| tt | 64.3 | 64.3 | 30.0 | 27.5 | 69.5 | 68.0 | 40.3 | 39.5 | 28.2 | 27.9 |
+| ss_cold | 66.0 | 65.9 | 29.5 | 27.0 | 75.8 | 73.9 | 34.2 | 33.3 | 27.6 | 27.3 |
+| ss_hot | 62.1 | 62.0 | 27.2 | 25.2 | 69.8 | 68.1 | 52.3 | 51.5 | 27.6 | 27.4 |
+| ff_cold | 66.3 | 66.3 | 33.7 | 30.7 | 67.7 | 66.6 | 32.9 | 32.2 | 28.9 | 28.5 |
+| ff_hot | 61.8 | 62.1 | 30.3 | 27.4 | 65.5 | 64.5 | 53.1 | 51.6 | 28.6 | 28.2 |
 
-The input offset's σ from the kit's mismatch cards is 1.47 mV, and the dc bench gives 1.54 mV with a mean of 0.58 mV (tt, 3sigma of 40 samples).
+The input offset's σ from the kit's mismatch cards is 1.47 mV, and the dc bench gives 1.33 mV with a mean of 0.40 mV (tt, 3sigma of 40 samples).
 
 ## Hand estimates
 
@@ -19,12 +19,12 @@ The wake estimate is the time for the bias core to charge nbias, the slew of VOU
 
 | corner | wake estimate (ns) | wake bench (ns) | thermal noise estimate (nV/rtHz) | noise bench at 10 MHz (nV/rtHz) | noise bench at 100 kHz (nV/rtHz) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 276 | 300 | 21.3 | 26.9 | 47.5 |
-| ss_cold | 410 | 398 | 19.4 | 24.2 | 41.7 |
-| ss_hot | 227 | 346 | 25.7 | 33.3 | 61.1 |
-| ff_cold | 320 | 260 | 17.9 | 22.3 | 38.1 |
-| ff_hot | 183 | 254 | 24.2 | 31.6 | 57.0 |
+| tt | 276 | 314 | 21.3 | 27.2 | 47.6 |
+| ss_cold | 410 | 415 | 19.4 | 24.7 | 42.0 |
+| ss_hot | 227 | 363 | 25.7 | 33.6 | 61.2 |
+| ff_cold | 320 | 273 | 17.9 | 22.6 | 38.3 |
+| ff_hot | 183 | 270 | 24.2 | 31.8 | 57.0 |
 
 ## Misses
 
-None: the model holds every corner within the bounds.
+- miss:model_bench:ff_hot:ugf: model 30.3 MHz, bench 27.4 MHz, +10.6 %
