@@ -24,6 +24,8 @@ Sizing evaluates every design at every corner of the specification. It solves th
 
 After a sign-off run, `echpole compare` sets the sizing's predictions beside the benches of the extracted block at every corner and writes reports/opamp_model_bench.md. .ci/run makes it again and fails when it differs from the committed copy, or when a corner that misses by more than 10 % in UGF, 5° in PM or 2 dB in gain is not listed as `miss:model_bench:CORNER:FIGURE` in signoff/pending.
 
+`make test` sets the sizing's predictions without the layout's wiring beside the same benches on the schematic at every corner (tests/model_against_benches.rs) and writes reports/opamp_model_schematic.md; the test fails when the report differs from the committed copy, when tt misses its bounds, or when another corner that misses is not listed as `miss:model_schematic:CORNER:FIGURE`. None misses now.
+
 `make psrr-attempts` runs three searches beyond our ranges for the PSRR stretch row and their schematic benches (doc/design_review.rst). `make compensation-sweep` runs the ac bench over Rc·gm6 from 0.5 to 6 and Cc from 0.5 to 1.5 times its sized value beside the model (doc/compensation_sweep.md, with its plot), and signoff/crossings.toml holds the ac bench at the crossings of the supply, rppd and cap_cmim ranges with the MOS corners (doc/crossings.rst). Both are studies, run outside CI.
 
 ## Benches
