@@ -342,9 +342,9 @@ The mend
 
 The miss was the design's, not the bench's, so we mended the sizing rather than the row. The
 sizing's model now holds the wiring that the layout adds on n1 (41 fF) and on the mirror node
-(33 fF), taken from the extraction of the laid-out op-amp, and its worst-corner phase margin must
-lie 5° above the 60° row instead of 3°, which covers the 4.5° that cap_cmim at bcs takes at ff_hot
-and the model's error (sizing/margins.toml). The design kept under
+(33 fF), as the signoff run on the tree of commit d0e9758 gave it, and its worst-corner phase
+margin must lie 5° above the 60° row instead of 3°, which covers the 4.5° that cap_cmim at bcs
+takes at ff_hot and the model's error (sizing/margins.toml). The design kept under
 it has M6 of 23 fingers at 22.3 µA for 19 fingers at 18.6 µA, M7 of 22 fingers, Rc of 11.2 kΩ
 (5/gm6) and the same Cc of 0.5 pF; the rest is unchanged (reports/opamp_sizing.md).
 
@@ -431,4 +431,8 @@ Every command ran from the root of the project, pinned to cores 2 to 7.
    taskset -c 2-7 signoff sim signoff/crossings.toml ac
    taskset -c 2-7 signoff sim signoff/crossings.toml ac --schematic
 
-The views built from commit 5d9e2f6 equal the committed netlists, LEF and sizing report.
+The timing, the locked corners and the first crossings run used the views built from commit
+5d9e2f6, which equalled the netlists, LEF and sizing report committed then (commit bad8bcd added
+only signoff/crossings.toml). The crossings after the mend ran on the tree of commit 0863052, which
+made the netlists, LEF and sizing report again. Later commits changed the netlists, the foot
+switches of commit 2fa8b1e among them, so every figure above belongs to the tree named with it.

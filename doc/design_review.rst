@@ -75,10 +75,13 @@ reports/.
        at 70 µA or less, and the sizing report gives idd at 125 °C.
      - Sizing solves the bias core from the tables at every corner and budgets the supply at
        ss_hot with res_bcs: 53.5 µA there and 36.3 µA at tt, with the core at gm/ID 14
-       (commit f43084e). The dc bench on the whole op-amp gave 29.7 µA to 47.4 µA over
-       the corners, within 0.3 µA of the model at each (commit f43084e,
-       reports/opamp_model_bench.md), and ``tests/model_against_benches.rs`` holds the two within
-       10 % at tt.
+       (commit f43084e). The dc bench on the schematic of the whole op-amp gave 29.7 µA to
+       47.4 µA over the corners, within 0.3 µA of the model at each (reports/opamp_model_bench.md
+       as committed at f43084e). For the design kept now the sizing gives 59.2 µA at ss_hot with
+       res_bcs and 40.3 µA at tt (reports/opamp_sizing.md), and the dc bench on the extracted
+       block gives 32.2 µA to 51.6 µA, 0.7 µA to 1.5 µA below the model
+       (reports/opamp_model_bench.md). ``tests/model_against_benches.rs`` holds the model and the
+       schematic's dc bench within 10 % at tt.
    * - R6
      - high
      - Longer channels alone top the DC gain out at 58.3 to 59.4 dB at the worst corner, because
@@ -159,21 +162,25 @@ Second review of the plan (R11 to R13)
        escaped fault stands under opamp:faults:NAME.
      - ``signoff lock`` passes with signoff/pending holding unmet:opamp:psrr_1mhz and
        unmet:opamp:input_noise_100khz (unmet:opamp:powerdown_current left the list once the foot
-       switches met the row), and the miss:extraction rows of the layout and the miss:family rows
-       of the family's sizing cases, each with its figures.
+       switches met the row), the miss:extraction rows of the layout, the miss:model_bench row
+       and the miss:family rows of the family's sizing cases, each with its figures.
        ``echpole compare`` (run by .ci/run after sign-off) fails when a model-against-bench miss
-       is not listed as miss:model_bench:CORNER:FIGURE or a listed one no longer misses; there
-       is none now.
+       is not listed as miss:model_bench:CORNER:FIGURE or a listed one no longer misses. The one
+       listed now is miss:model_bench:ff_hot:ugf, where the model's UGF is 10.6 % above the
+       extracted block's (reports/opamp_model_bench.md).
 
 Attempts at the PSRR row
 ------------------------
 
 The PSRR of the follower at 1 MHz follows 20·log10(gm1/(2π·1 MHz·Cc)), so the row needs a larger
-gm1 for the same Cc or a smaller Cc for the same gm1. The kept design meets every binding budget
-and gives 27.9 dB at ss_hot. ``make psrr-attempts`` runs three searches beyond our ranges, each
+gm1 for the same Cc or a smaller Cc for the same gm1. The kept design meets every binding budget,
+and its worst PSRR is 27.3 dB at ss_cold after extraction and 27.8 dB at ss_cold on the schematic
+(reports/opamp_extraction.md). ``make psrr-attempts`` runs three searches beyond our ranges, each
 sized by ``echpole size`` with its own margins file under build/attempts/NAME and run on the
-schematic ac, psrr and dc benches with ``signoff sim``. Each reaches the row, and each gives up
-the DC gain budget (60 dB and our 1.5 dB), so none is kept.
+schematic ac, psrr and dc benches with ``signoff sim``. The table below comes from that target on
+the tree of commit 16e24d7, with the margins of that time, before the sizing for the family
+(commit 203cbee). Each attempt reaches the row, and each gives up the DC gain budget (60 dB and our
+1.5 dB), so none is kept.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +209,8 @@ the DC gain budget (60 dB and our 1.5 dB), so none is kept.
      - 58.8 / 58.7 dB, below the row
      - 67.5°, 64.7 µA
 
-So the Miller variant holds 27.9 dB. The cascode-compensated variant of the next release takes Cc's
-path from VDD away.
+So the Miller variant stays below the row. The cascode-compensated variant of the next release
+takes Cc's path from VDD away.
 
 Cases from a reading of the benches' plan
 -----------------------------------------
@@ -225,10 +232,12 @@ A reading of the plan's benches raised three cases. Each is kept here with what 
      - The bench takes the final value from the EN-high operating point at the same corner, times
        the last entry into ±1 % of it, and prints no figure when the run ends outside the band
        (doc/benches.rst).
-     - ``tests/start_up.rs``: the op-amp wakes in 246 ns at tt, and with its start-up injector
-       MS3 removed it stays off and the bench prints nothing. ``tests/benches.rs`` holds the rule
-       on cells of ideal elements. The wake bench gives 254 ns to 398 ns over the corners on the
-       extracted block (signoff run).
+     - ``tests/start_up.rs``: the op-amp's schematic wakes within the row at tt, and with its
+       start-up injector MS3 removed it stays off and the bench prints nothing. The wake bench on
+       the schematic at tt gave 246 ns on the tree of commit 16e24d7 and gives 256 ns now
+       (reports/opamp_extraction.md). ``tests/benches.rs`` holds the rule on cells of ideal
+       elements. The wake bench gives 270 ns to 415 ns over the corners on the extracted block
+       (signoff run, reports/opamp_extraction.md).
    * - 2
      - No limited row sees the replica buffer fail to track at VCTRL of 0.3 V or 0.9 V. The
        mismatch bench holds VCTRL, and the wake step has no limit.
@@ -267,8 +276,12 @@ Found while building the op-amp
 - The model's phase margin read 1.3° to 4.2° high against the first benches of the whole op-amp.
   The causes were Rc's own capacitance (about 7 fF at each end of the rppd), M6's and M4's
   drain-gate transcapacitances, and the core currents' blending across the source-bulk voltage.
-  With these in the model it reads 0.2° to 0.8° low and the UGF 2 % to 4 % high
-  (reports/opamp_model_bench.md).
+  With these in the model it read 0.2° to 0.8° low and the UGF 2 % to 4 % high against the
+  schematic benches of the signoff run on the tree of commit 16e24d7, before the layout
+  (reports/opamp_model_bench.md as committed then). The report now sets the model, which also
+  holds the layout's wiring, beside the benches of the extracted block. There the model reads the
+  phase margin 1.0° to 1.9° high and the UGF 7.9 % to 10.6 % high, and the UGF at ff_hot stands
+  as miss:model_bench:ff_hot:ugf (reports/opamp_model_bench.md).
 - The power-down current was 722 nA at ff_hot and 118 nA at ss_hot after extraction, over the
   100 nA stretch row (reports/opamp_extraction.md as committed at f08ec05). At ff_hot an lv NMOS has a
   threshold of about 0.11 V, and with its gate at its source it still leaks 20 to 40 nA per µm.
@@ -322,10 +335,12 @@ Found while laying out the whole op-amp
   tracks, keeps the pair's risers for n1 and mir at the right end of their buses, and spaces the
   pair's buses 1.2 µm apart. n1 then carried 41 fF and mir 33 fF, and the phase margin after
   extraction was 62.8° to 70.9°, 6.0° to 6.8° below the schematic (signoff run on the tree of
-  commit d0e9758). The sizing now holds that wiring in its model (sizing/margins.toml), so the
-  design kept since meets its phase-margin aim after extraction: 65.1° to 74.3°, 5.6° to 6.2°
-  below the schematic (reports/opamp_extraction.md). The moves past 5° stand as miss:extraction
-  rows.
+  commit d0e9758). The sizing now holds that wiring in its model (sizing/margins.toml). The design
+  kept since gave 65.1° to 74.3° after extraction on the tree of commit 0863052, and with the foot
+  switches it gives 64.5° to 73.9°, 6.2° to 6.7° below the schematic
+  (reports/opamp_extraction.md). That holds the 60° row at every corner but falls 0.5° short of
+  the sizing's 65° aim at ff_hot, where the model gives 65.5° (reports/opamp_model_bench.md). The
+  moves past 5° stand as miss:extraction rows.
 - A riser's free stretch along its bar was first allowed to run past the bar's end when an
   obstacle lay beyond it, so the riser of EN landed beside its bar and LVS found EN open. The
   stretch now ends at the bar (``route::tests::a_bar_is_clipped_to_the_longest_part_clear_of_metal3``).

@@ -2,7 +2,11 @@
 
 ## The pending list
 
-The specification is locked in ../shared/lock. We copy it with `rsync -rl --exclude pending ../shared/lock/ .` and never edit the copies. signoff/pending is a narrowing of the locked pending list. It holds only rows with something failing under them, plus the `unbuilt:` rows for every part not built yet. A row under which nothing fails makes `signoff run` fail, so a row is dropped as soon as it is met, and a wildcard is narrowed to the items that still fail. The only rows we may add are those whose reason starts with `tool:`, for a fault in the `signoff` command itself.
+The specification is locked in ../shared/lock. We copy it with `rsync -rl --exclude pending ../shared/lock/ .` and never edit the copies. signoff/pending is a narrowing of the locked pending list. It holds only rows with something failing under them, plus the `unbuilt:` rows for every part not built yet. A row under which nothing fails makes `signoff run` fail, so a row is dropped as soon as it is met, and a wildcard is narrowed to the items that still fail. We may add rows of three kinds:
+
+- `unmet:NAME`, narrowed from the locked `unmet:*`, for a stretch row or own check that is measured and missed, with its best figure and the run that made it
+- `miss:NAME`, narrowed from the locked `miss:*`, for an own test case that fails, with its figures
+- a row whose reason starts with `tool:`, for a fault in the `signoff` command itself
 
 ## Runs
 
