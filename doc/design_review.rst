@@ -298,7 +298,7 @@ Found while building the op-amp
   the one under M5 and M7 is as many core switches in parallel as M5 and M7 carry Mb1's current
   (design.rs, ``the_foot_switch_carries_m5_and_m7_at_the_core_switch_current_density``), so the
   mirrors stand on the same source voltage. The schematic then gives 48.1 nA at ff_hot and
-  0.07 to 3.7 nA at the other corners, with the supply current, gain, UGF, PM and wake within
+  0.07 to 3.6 nA at the other corners, with the supply current, gain, UGF, PM and wake within
   0.3 % to 2 % of the design without the switches (signoff sim on the schematic); the figures
   after extraction are in reports/opamp_extraction.md.
 - The input noise at 100 kHz is 38 to 61 nV/√Hz, over the 40 nV/√Hz stretch row at four corners.
