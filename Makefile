@@ -9,7 +9,7 @@ ECHPOLE := target/release/echpole
 WORKERS ?= 2
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all views sizing tables test check echpole cell cells psrr-attempts compensation-sweep clean
+.PHONY: all views sizing tables test check echpole cell cells psrr-attempts noise-attempts compensation-sweep clean
 
 all: views
 
@@ -37,10 +37,27 @@ cells: echpole
 	  cp build/netlist/$$cell.spice netlist/$$cell.spice || exit 1; \
 	done
 
+# sizes, builds and runs the schematic benches $(2) for each attempt in $(1), from the margins
+# file in build/attempts/NAME; size.txt keeps what the sizing printed, a budget that does not
+# close included, and a bench that misses a row exits non-zero, which is recorded beside its
+# figures and does not stop the others
+define run-attempts
+for attempt in $(1); do \
+  folder=build/attempts/$$attempt; \
+  $(ECHPOLE) size --margins $$folder/margins.toml --out $$folder --workers $(WORKERS) \
+    > $$folder/size.txt 2>&1; status=$$?; cat $$folder/size.txt; test $$status = 0 && \
+  $(ECHPOLE) build --out $$folder --sized $$folder/sizing/opamp.toml && \
+  for bench in $(2); do \
+    signoff sim signoff/opamp.toml $$bench --schematic -D netlist=$$folder/netlist \
+      > $$folder/$$bench.txt; \
+    echo "signoff sim exit status $$?" >> $$folder/$$bench.txt; \
+  done || exit 1; \
+done
+endef
+
 # Three searches beyond our ranges for the PSRR stretch row, each sized, built and run on the
 # schematic ac, psrr and dc benches into build/attempts/NAME: a smaller Cc, a stronger pair for
-# the same Cc, and shorter PMOS devices for the mirror and M6. A bench that misses a row exits
-# non-zero, which is recorded beside its figures and does not stop the others.
+# the same Cc, and shorter PMOS devices for the mirror and M6.
 ATTEMPTS := cc_small pair_strong pmos_short
 psrr-attempts: echpole
 	mkdir -p $(ATTEMPTS:%=build/attempts/%)
@@ -53,16 +70,29 @@ psrr-attempts: echpole
 	    -e 's/^stage2_length_um = .*/stage2_length_um = [0.25, 0.35]/' \
 	    -e 's/^ugf_over_limit = .*/ugf_over_limit = [2.0, 2.25]/' \
 	    sizing/margins.toml > build/attempts/pmos_short/margins.toml
-	for attempt in $(ATTEMPTS); do \
-	  folder=build/attempts/$$attempt; \
-	  $(ECHPOLE) size --margins $$folder/margins.toml --out $$folder --workers $(WORKERS) && \
-	  $(ECHPOLE) build --out $$folder --sized $$folder/sizing/opamp.toml && \
-	  for bench in ac psrr dc; do \
-	    signoff sim signoff/opamp.toml $$bench --schematic -D netlist=$$folder/netlist \
-	      > $$folder/$$bench.txt; \
-	    echo "signoff sim exit status $$?" >> $$folder/$$bench.txt; \
-	  done || exit 1; \
-	done
+	$(call run-attempts,$(ATTEMPTS),ac psrr dc)
+
+# A study outside CI for the noise stretch row. The mirror's flicker noise dominates at 100 kHz,
+# so three searches beyond our ranges aim at it, each sized, built and run on the schematic ac,
+# noise and dc benches into build/attempts/NAME: a 1 um mirror of four times the least area, a
+# 2 um mirror of eight times that area, and the 1 um mirror with a larger Cc, so that gm1 rises
+# for the same UGF. The last asks the model for 0.2 dB more gain, which the foot switch under M5
+# and M7 takes from the bench and the model leaves out.
+NOISE_ATTEMPTS := mirror_1um mirror_2um mirror_1um_cc
+noise-attempts: echpole
+	mkdir -p $(NOISE_ATTEMPTS:%=build/attempts/%)
+	sed -e 's/^mirror_area_um2 = .*/mirror_area_um2 = 20.0/' \
+	    -e 's/^mirror_length_um = .*/mirror_length_um = [1.0]/' \
+	    sizing/margins.toml > build/attempts/mirror_1um/margins.toml
+	sed -e 's/^mirror_area_um2 = .*/mirror_area_um2 = 40.0/' \
+	    -e 's/^mirror_length_um = .*/mirror_length_um = [2.0]/' \
+	    sizing/margins.toml > build/attempts/mirror_2um/margins.toml
+	sed -e 's/^mirror_area_um2 = .*/mirror_area_um2 = 20.0/' \
+	    -e 's/^mirror_length_um = .*/mirror_length_um = [1.0]/' \
+	    -e 's/^cc_over_cl = .*/cc_over_cl = [0.8, 1.0]/' \
+	    -e 's/^gain_margin_db = .*/gain_margin_db = 1.7/' \
+	    sizing/margins.toml > build/attempts/mirror_1um_cc/margins.toml
+	$(call run-attempts,$(NOISE_ATTEMPTS),ac noise dc)
 
 # A study outside CI: the ac bench on the schematic over Rc·gm6 and Cc around the sized values,
 # at tt and at the corner of the least phase margin, beside the model, into

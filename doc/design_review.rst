@@ -355,3 +355,121 @@ The reviewers found these sound: the worked-example figures, the UGF of about 28
 0.6 V, the bench-to-row mapping, MIM.b for the cmim_spacing fault, cc_open for LVS, and no DC path
 in power-down. No reviewer worked flicker noise, power-down leakage at 125 °C, the pair's headroom
 at ss −40 °C, or the charge pump at VCTRL of 0.3 V and 0.9 V.
+
+Attempts at the noise row
+-------------------------
+
+The kept design's input noise at 100 kHz is 38.1 to 61.1 nV/√Hz on the schematic, over the
+40 nV/√Hz stretch row at every corner but ff_cold. To see which devices set it, we copied the tt
+and ss_hot decks that ``signoff sim signoff/opamp.toml noise --schematic`` writes, put the kit's
+.spiceinit beside them, and ran them in ngspice with a summary of every noise generator
+(``noise v(out) VINP dec 1 100k 10meg 1``). The follower's gain at 100 kHz is 1.000 to 1.001, so
+each generator's density at the output is also its part of the input noise. The shares are of the
+noise power at 100 kHz. "Thermal" holds every white source of every device, almost all of it
+channel noise and induced gate noise, and "other" the flicker noise of M5, M6, M7, the bias cell
+and Rc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - source
+     - tt, 47.4 nV/√Hz in all
+     - ss_hot, 61.1 nV/√Hz in all
+   * - mirror flicker (M3, M4)
+     - 67.0 %, 38.8 nV/√Hz
+     - 69.5 %, 50.9 nV/√Hz
+   * - pair flicker (M1, M2)
+     - 3.9 %, 9.4 nV/√Hz
+     - 3.9 %, 12.1 nV/√Hz
+   * - thermal
+     - 29.0 %, 25.5 nV/√Hz
+     - 26.5 %, 31.5 nV/√Hz
+   * - of the thermal, the mirror's and the pair's
+     - 17.8 % and 11.2 %
+     - 16.5 % and 10.0 %
+   * - other
+     - below 0.1 %, 0.7 nV/√Hz
+     - below 0.1 %, 1.0 nV/√Hz
+
+So the mirror sets the noise, and the pair's flicker noise is a small part of it. The mirror is
+held at its least area (10 µm/0.5 µm, 5 µm² from the offset budget) and runs at a gm/ID of 19.8
+at tt, near the pair's 23.5. Its gate noise therefore reaches the input with gm3/gm1 of about
+0.84, and its flicker noise is that of a 5 µm² PMOS. Referred to the input, the mirror's flicker
+noise falls with its area and with gm3/gm1 but hardly with the current, while both thermal terms
+fall as gm1 rises. A larger pair would cut only the 4 % of pair flicker, so none of the attempts
+enlarges it.
+
+``make noise-attempts`` runs three searches beyond our ranges, each sized by ``echpole size`` with
+its own margins file under build/attempts/NAME and run on the schematic ac, noise and dc benches
+with ``signoff sim``. The bench figures below come from that run on the tree that holds this
+file, and the model's from each attempt's reports/opamp_sizing.md. The kept design's row comes
+from the same benches on netlist/. Each design is built, but its layout was neither checked nor
+extracted, and its wake and psrr benches and its planted faults were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 12 16 20 20
+
+   * - attempt
+     - search
+     - noise at 100 kHz, worst corner (bench)
+     - DC gain, worst corner (model / bench)
+     - UGF, PM and supply at the worst corner, offset 3σ at tt (bench)
+     - what it gives up
+   * - kept design
+     - mirror of 10 µm/0.5 µm, Cc 0.5 pF, 3.71 µA in each pair device
+     - 61.1 nV/√Hz at ss_hot
+     - 61.83 dB at ff_hot / 62.03 dB at ss_hot
+     - 27.4 MHz, 70.7°, 52.6 µA, 4.51 mV
+     - the noise row at four corners
+   * - mirror_1um
+     - the mirror at 1 µm with at least 20 µm², four times our least area. The design kept has
+       a 20 µm/1 µm mirror, Cc 0.6 pF and 4.87 µA in each pair device, and 2 of 486 choices close
+       every binding budget.
+     - 40.7 nV/√Hz at ss_hot, 0.7 over the row there and below it at the other corners
+     - 62.46 dB at ff_hot / 62.74 dB at ss_hot
+     - 27.0 MHz, 68.3°, 64.8 µA, 2.79 mV
+     - 9.6 µA more at tt (49.8 µA), and the model's PM margin falls to 0.10°
+   * - mirror_2um
+     - the mirror at 2 µm with at least 40 µm². No design closes every binding budget, and the
+       sizing prints "DC gain does not close: 60.09 dB at ss_hot, limit 61.50 dB" and "486
+       choices, 0 close every binding budget". The design it keeps has a 20 µm/2 µm mirror, Cc
+       0.6 pF, and M6 at 0.35 µm and a gm/ID of 17.3.
+     - 33.5 nV/√Hz at ss_hot
+     - 60.09 dB at ss_hot / 60.36 dB at ss_hot, below the budget
+     - 25.9 MHz, 70.0°, 52.7 µA, 2.24 mV
+     - the DC gain budget (60 dB and our 1.5 dB)
+   * - mirror_1um_cc
+     - the mirror of mirror_1um with Cc of 0.8 or 1.0 pF, so that gm1 rises for the same UGF, and
+       a gain margin of 1.7 dB in the model. The design kept has Cc 0.8 pF and 5.94 µA in each
+       pair device, and 15 of 324 choices close every binding budget.
+     - 39.5 nV/√Hz at ss_hot
+     - 62.31 dB at ss_hot / 62.24 dB at ss_hot
+     - 28.4 MHz, 78.0°, 68.2 µA, 2.81 mV
+     - 11.9 µA more at tt (52.2 µA), the catch of stage2_width_halved, which the model
+       predicts to escape at every corner, 0.7 dB of the PSRR stretch row in the model (26.94 dB
+       against 27.62 dB), the input headroom at ss_hot (108 mV against 140 mV in the model), and
+       a block 240.0 µm wide against 198.6 µm
+
+The first run of mirror_1um_cc asked for our 1.5 dB with Cc of 0.7 to 1.0 pF. It kept Cc 0.8 pF
+and 7.84 µA in each pair device, gave 38.5 nV/√Hz at ss_hot, and had 61.50 dB in the model but
+61.45 dB on the bench, under the budget. The same design gave 61.53 dB on the tree before the foot
+switches (commit f08ec05), and the kept design lost the same 0.08 dB to them (62.11 dB to
+62.03 dB). The model leaves out the foot switch under M5 and M7. Asking the model for
+1.7 dB with Cc of 0.7 to 1.0 pF kept Cc 0.7 pF and gave 40.7 nV/√Hz at ss_hot (``echpole size``
+and the same benches with that margins file). The search has no noise budget and keeps the least
+supply current, so the range of Cc has to hold gm1 up.
+
+mirror_1um_cc reaches the row at every corner (25.0 to 39.5 nV/√Hz) and keeps every binding row
+on the schematic with our margins: DC gain 62.24 dB against 61.5 dB, UGF 28.4 MHz, PM 78.0°,
+supply 68.2 µA and an offset of 2.81 mV at 3σ. Its sizing closes every binding budget. So the
+Miller variant can meet the noise row, and the design should move to such a sizing once its
+layout passes sign-off on the extracted block. Two things stand against taking this one as it
+is. Its noise at ss_hot is only 0.5 nV/√Hz inside the row, and its phase margin is large enough
+that halving M6 and M7 no longer fails the phase-margin row in the model. A noise budget in the
+sizing would let the search weigh both. The same ngspice breakdown at ss_hot gives 44.0 % mirror
+flicker (26.2 nV/√Hz), 45.8 % thermal (26.7 nV/√Hz) and 10.2 % pair flicker (12.6 nV/√Hz) for
+mirror_1um_cc, against a mirror flicker of 26.1 nV/√Hz and a thermal part of 28.7 nV/√Hz for
+mirror_1um, and 20.9 % mirror flicker (15.3 nV/√Hz) and 65.1 % thermal (27.1 nV/√Hz) for
+mirror_2um.
