@@ -302,8 +302,10 @@ Found while building the op-amp
   0.3 % to 2 % of the design without the switches (signoff sim on the schematic); the figures
   after extraction are in reports/opamp_extraction.md.
 - The input noise at 100 kHz is 38 to 61 nV/√Hz, over the 40 nV/√Hz stretch row at four corners.
-  The thermal floor at 10 MHz is 22 to 33 nV/√Hz, 20 % to 30 % above the hand estimate of the
-  pair and mirror, and flicker noise of the pair and of the 0.5 µm mirror doubles it at 100 kHz.
+  The thermal floor at 10 MHz is 22.6 to 33.6 nV/√Hz after extraction, 26 % to 31 % above the
+  hand estimate of the pair and mirror (reports/opamp_model_bench.md), and at 100 kHz the flicker noise of the
+  0.5 µm mirror, not of the pair, makes up two thirds of the noise power (see 'Attempts at the
+  noise row').
 
 Found while drawing the passives and the bias cell
 --------------------------------------------------
