@@ -209,8 +209,43 @@ the tree of commit 16e24d7, with the margins of that time, before the sizing for
      - 58.8 / 58.7 dB, below the row
      - 67.5°, 64.7 µA
 
-So the Miller variant stays below the row. The cascode-compensated variant of the next release
-takes Cc's path from VDD away.
+``make psrr-attempts`` run again on the tree of commit a505507, after the sizing for the family and
+the foot switches, gives other designs, because the search now takes its aims from the limits:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 18 18 18
+
+   * - attempt
+     - design kept by the search
+     - PSRR, worst corner (bench)
+     - DC gain, worst corner (model / bench)
+     - PM and supply at the worst corner (bench)
+   * - cc_small
+     - Cc 0.35 pF, a 20 µm/3 µm pair at 4.90 µA each; no choice closes every binding budget, and the
+       sizing prints "phase margin does not close: 43.11 deg at ff_hot, limit 65.00 deg"
+     - 31.4 dB at ss_hot
+     - 62.0 dB at ff_hot on the bench
+     - 48.2° at ff_hot, below the row; 83.9 µA
+   * - pair_strong
+     - Cc 0.6 pF, a 20 µm/2 µm pair at 7.43 µA each; the sizing prints "DC gain does not close:
+       60.14 dB at ss_hot, limit 61.50 dB"
+     - 30.6 dB at ss_hot
+     - 60.14 / 60.04 dB at ss_hot, 1.46 dB inside our 1.5 dB margin
+     - 71.6° at ff_hot, 81.5 µA
+   * - pmos_short
+     - Cc 0.6 pF, a 40 µm/2 µm pair at 7.71 µA each, PMOS devices at 0.25 or 0.35 µm; the sizing
+       prints "DC gain does not close: 57.78 dB at ff_hot, limit 61.50 dB"
+     - 32.1 dB at ss_cold
+     - 57.8 / 58.6 dB at ff_hot, below the row
+     - 72.7° at ff_hot, 83.3 µA
+
+pair_strong meets every row of the specification on the schematic, PSRR included, but keeps only
+0.04 dB of the gain row where our budget asks for 1.5 dB, so it is not kept; the other two miss a
+binding row. Each design was built and run on the schematic's ac, psrr and dc benches only; none
+was laid out, extracted or run through the planted faults. So the Miller variant stays below the
+PSRR row within our budgets. The cascode-compensated variant of the next release takes Cc's path
+from VDD away.
 
 Cases from a reading of the benches' plan
 -----------------------------------------
