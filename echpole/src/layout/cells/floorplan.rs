@@ -1,14 +1,13 @@
 //! The op-amp laid out whole: the cells and the loose devices in two rows around one channel.
 //!
-//! The lower row holds the pair, Rc and the NMOS group (M5, two thirds of M7 and the foot switch
-//! under both); the upper row
-//! holds the bias cell, the mirror, the M6 group, Cc and the rest of M7. The tiles of n1 and mir
-//! sit at the left, so that those two high-impedance nets stay short. Every tile is placed from
-//! its neighbour's outline, every signal runs from a Metal2 bar of its tile up or down a Metal3
-//! riser to its Metal2 track in the channel, and the supplies run as Metal1 rails along the
-//! bottom (VSS) and the top (VDD), fed from each ring by Metal1 stubs or Metal2 straps. The
-//! subcells are copied in flat, without their labels, so that the top cell holds only its own
-//! pins.
+//! The lower row holds the pair, Cc beside it and the NMOS group (M5, two thirds of M7 and the
+//! foot switch under both); the upper row holds the bias cell, the mirror, the M6 group, Rc beside
+//! it and the rest of M7. The tiles of n1 and mir sit at the left, so that those two
+//! high-impedance nets stay short. Every tile is placed from its neighbour's outline, every signal
+//! runs from a Metal2 bar of its tile up or down a Metal3 riser to its Metal2 track in the
+//! channel, and the supplies run as Metal1 rails along the bottom (VSS) and the top (VDD), fed
+//! from each ring by Metal1 stubs or Metal2 straps, or through the VSS track. The subcells are
+//! copied in flat, without their labels, so that the top cell holds only its own pins.
 
 use crate::cell::{Cell, Instance, MosInstance, Net, PinSet, Schematic};
 use crate::cells::{CcPin, OpampCell, OpampPin};
@@ -172,32 +171,6 @@ fn run_out(tile: &mut Tile, pin: Rect) -> Rect {
     run
 }
 
-/// `layout` mirrored left to right within its bounding box.
-fn mirrored(layout: Layout) -> Layout {
-    let Some(bbox) = layout.bbox() else {
-        return layout;
-    };
-    let flip = |r: Rect| {
-        Rect::new(
-            bbox.x0 + bbox.x1 - r.x1,
-            r.y0,
-            bbox.x0 + bbox.x1 - r.x0,
-            r.y1,
-        )
-    };
-    let mut out = layout.clone();
-    for shape in &mut out.shapes {
-        shape.rect = flip(shape.rect);
-    }
-    for pin in &mut out.pins {
-        pin.rect = flip(pin.rect);
-    }
-    for label in &mut out.labels {
-        label.x = bbox.x0 + bbox.x1 - label.x;
-    }
-    out
-}
-
 /// Loose devices of one polarity in a row inside their own ring, gates facing `gate_faces`.
 fn group(
     name: &str,
@@ -259,6 +232,52 @@ fn stubs_of(side: Rect) -> Vec<Rect> {
     ]
 }
 
+/// Cc as a piece whose risers run to the channel on its `channel` side. The pad nearer the
+/// channel lands where it is. The other gets a Via2 and runs out on Metal2 beyond the edge that
+/// the pads touch, so that its riser passes the first pad.
+fn cc_piece(layout: Layout, channel: Side) -> Result<Piece, String> {
+    let mut cc = Piece::new(bare("cc", layout.clone())?);
+    let top_pad = pin_of(&layout, CcPin::Top.name())?;
+    let bottom_pad = pin_of(&layout, CcPin::Bottom.name())?;
+    let bottom_nearer = match channel {
+        Side::Top => bottom_pad.y1 > top_pad.y1,
+        Side::Bottom => bottom_pad.y0 < top_pad.y0,
+    };
+    let (near, far) = if bottom_nearer {
+        ((bottom_pad, "VOUT"), (top_pad, "ncc"))
+    } else {
+        ((top_pad, "ncc"), (bottom_pad, "VOUT"))
+    };
+    let under = |pad: Rect| {
+        let (x, y) = pad.centre();
+        Rect::centred(x, y, pad.width(), BAR_WIDTH)
+    };
+    cc.tile.layout.rect(Layer::Metal2, under(near.0));
+    cc.landings.push(Landing {
+        port: Port {
+            net: near.1.to_string(),
+            bar: under(near.0),
+        },
+        own: vec![near.0],
+        rightmost: false,
+    });
+    let (x, y) = far.0.centre();
+    cc.tile
+        .layout
+        .rect(Layer::Via2, Rect::centred(x, y, VN_A, VN_A));
+    cc.tile.layout.rect(Layer::Metal2, under(far.0));
+    let run = run_out(&mut cc.tile, under(far.0));
+    cc.landings.push(Landing {
+        port: Port {
+            net: far.1.to_string(),
+            bar: run,
+        },
+        own: vec![far.0],
+        rightmost: false,
+    });
+    Ok(cc)
+}
+
 impl OpampCell {
     /// M7 as SINK_TILES parallel devices of near-equal finger counts, each its own instance.
     fn sink_parts(&self) -> Result<Vec<MosInstance<OpampPin>>, String> {
@@ -298,7 +317,7 @@ impl OpampCell {
             .ok_or_else(|| format!("opamp: no device {name}"))
     }
 
-    /// The lower row from the left: pair, Rc, NMOS group. Its rings' bottoms feed the VSS rail.
+    /// The lower row from the left: pair, Cc, NMOS group. Its rings' bottoms feed the VSS rail.
     fn lower_row(&self) -> Result<Vec<Piece>, String> {
         let mut pieces = Vec::new();
 
@@ -320,12 +339,9 @@ impl OpampCell {
         pair.stubs = stubs_of(ring.metal_bottom());
         pieces.push(pair);
 
-        let (layout, ring) = self.rc.draw()?;
-        let mut rc = Piece::new(bare("rc", layout.clone())?);
-        rc.port("n1", pin_of(&layout, "A")?);
-        rc.port("ncc", pin_of(&layout, "B")?);
-        rc.stubs = stubs_of(ring.metal_bottom());
-        pieces.push(rc);
+        // Cc as drawn, its pads on the right towards the NMOS group and Rc
+        pieces.push(cc_piece(self.cc.layout()?, Side::Top)?);
+
         let sink = self.sink_parts()?;
         let mut devices = vec![self.device("M5")?];
         devices.extend(sink[..SINK_TILES as usize - 1].iter().cloned());
@@ -338,7 +354,7 @@ impl OpampCell {
         Ok(pieces)
     }
 
-    /// The upper row from the left: mirror, M6 group, Cc, the last part of M7, bias cell. Its VDD
+    /// The upper row from the left: bias cell, mirror, M6 group, Rc, the last part of M7. Its VDD
     /// rings feed the VDD rail above it, and its VSS rings face the channel.
     fn upper_row(&self) -> Result<Vec<Piece>, String> {
         let mut pieces = Vec::new();
@@ -382,45 +398,13 @@ impl OpampCell {
         pmos.stubs = stubs_of(ring.metal_top());
         pieces.push(pmos);
 
-        // Cc, mirrored so that its pads face Rc: the pad nearer the channel lands where it is, the
-        // other runs out to the left
-        let layout = mirrored(self.cc.layout()?);
-        let mut cc = Piece::new(bare("cc", layout.clone())?);
-        let top_pad = pin_of(&layout, CcPin::Top.name())?;
-        let bottom_pad = pin_of(&layout, CcPin::Bottom.name())?;
-        let (near, far) = if bottom_pad.y0 < top_pad.y0 {
-            ((bottom_pad, "VOUT"), (top_pad, "ncc"))
-        } else {
-            ((top_pad, "ncc"), (bottom_pad, "VOUT"))
-        };
-        let under = |pad: Rect| {
-            let (x, y) = pad.centre();
-            Rect::centred(x, y, pad.width(), BAR_WIDTH)
-        };
-        cc.tile.layout.rect(Layer::Metal2, under(near.0));
-        cc.landings.push(Landing {
-            port: Port {
-                net: near.1.to_string(),
-                bar: under(near.0),
-            },
-            own: vec![near.0],
-            rightmost: false,
-        });
-        let (x, y) = far.0.centre();
-        cc.tile
-            .layout
-            .rect(Layer::Via2, Rect::centred(x, y, VN_A, VN_A));
-        cc.tile.layout.rect(Layer::Metal2, under(far.0));
-        let run = run_out(&mut cc.tile, under(far.0));
-        cc.landings.push(Landing {
-            port: Port {
-                net: far.1.to_string(),
-                bar: run,
-            },
-            own: vec![far.0],
-            rightmost: false,
-        });
-        pieces.push(cc);
+        // Rc beside M6, its end A on n1 at the left
+        let (layout, ring) = self.rc.draw()?;
+        let mut rc = Piece::new(bare("rc", layout.clone())?);
+        rc.port("n1", pin_of(&layout, "A")?);
+        rc.port("ncc", pin_of(&layout, "B")?);
+        rc.ring_port(ring.metal_bottom(), "VSS");
+        pieces.push(rc);
 
         let sink = self.sink_parts()?;
         let last = &sink[SINK_TILES as usize - 1..];
@@ -602,6 +586,19 @@ mod tests {
         let fingers: u32 = parts.iter().map(|p| p.fingers).sum();
         assert_eq!(fingers, whole.fingers);
         assert!(parts.iter().all(|p| p.length == whole.length));
+    }
+
+    #[test]
+    fn cc_sits_beside_the_pair_and_rc_beside_the_second_stage() {
+        let cell = opamp();
+        let names = |pieces: Vec<Piece>| -> Vec<String> {
+            pieces.into_iter().map(|piece| piece.tile.name).collect()
+        };
+        assert_eq!(names(cell.lower_row().unwrap()), ["pair", "cc", "nmos"]);
+        assert_eq!(
+            names(cell.upper_row().unwrap()),
+            ["bias", "mirror", "pmos", "rc", "nmos_upper"]
+        );
     }
 
     #[test]

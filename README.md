@@ -69,7 +69,7 @@ Rc and Rb are drawn as chains of straight rppd segments of 1 µm width and at mo
 
 ## Layout of the op-amp
 
-The whole op-amp is drawn flat into build/gds/opamp.gds from the cells above and three groups of loose devices, each in its own ring: M5 and two thirds of M7 in a ptap ring, M6 in an n-well inside an ntap ring, and the last third of M7 in a ptap ring. M7 is drawn as three parallel devices of six fingers, so that the rows stay near the same length; LVS merges them. The lower row holds the pair, Rc and the NMOS group; the upper row holds the bias cell, the mirror, the M6 group, Cc and the rest of M7. Cc sits beside Rc and the mirror and never over the pair.
+The whole op-amp is drawn flat into build/gds/opamp.gds from the cells above and three groups of loose devices, each in its own ring: M5 and two thirds of M7 in a ptap ring, M6 in an n-well inside an ntap ring, and the last third of M7 in a ptap ring. M7 is drawn as three parallel devices of six fingers, so that the rows stay near the same length; LVS merges them. The lower row holds the pair, Cc and the NMOS group; the upper row holds the bias cell, the mirror, the M6 group, Rc and the rest of M7. Cc sits beside the pair and never over it, and Rc sits beside M6, the second stage. Rc's ptap ring is tied to the VSS track in the channel, as the other substrate ties of the upper row are.
 
 Every signal leaves its tile on a Metal2 bar and runs up or down a vertical Metal3 riser to its own horizontal Metal2 track in the channel between the rows. No two risers share an x, and each riser keeps Mn.e from the Metal3 of its own tile. The high-impedance nodes n1 and mir run between empty tracks, and n1 has VSS and nbias beside it, because every femtofarad on them lowers the Rc·C1 pole and the mirror pole. VSS runs as a Metal1 rail along the bottom and VDD along the top; each ring feeds its rail by Metal1 stubs, or, for the mirror's n-well ring inside its substrate tie, by a Metal2 strap. The pins VINP, VINN and EN leave the channel at the left edge and VOUT at the right, on Metal2; VDD and VSS are the rails.
 

@@ -5,20 +5,21 @@ Each row of the specification at every corner, on the schematic (signoff sim --s
 
 | corner | gain sch. (dB) | gain ext. (dB) | UGF sch. (MHz) | UGF ext. (MHz) | PM sch. (deg) | PM ext. (deg) | IDD sch. (uA) | IDD ext. (uA) | wake sch. (ns) | wake ext. (ns) | PSRR sch. (dB) | PSRR ext. (dB) | noise sch. (nV/rtHz) | noise ext. (nV/rtHz) | IPD sch. (nA) | IPD ext. (nA) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 64.3 | 64.3 | 30.1 | 27.5 | 74.5 | 68.0 | 40.3 | 39.5 | 256 | 314 | 28.5 | 27.9 | 47.4 | 47.6 | 0.67 | 0.63 |
-| ss_cold | 65.9 | 65.9 | 29.5 | 27.0 | 80.6 | 73.9 | 34.1 | 33.3 | 352 | 415 | 27.8 | 27.3 | 41.7 | 42.0 | 0.07 | 0.06 |
-| ss_hot | 62.0 | 62.0 | 27.4 | 25.2 | 74.5 | 68.1 | 52.5 | 51.5 | 295 | 363 | 27.9 | 27.4 | 61.1 | 61.2 | 3.62 | 3.60 |
-| ff_cold | 66.3 | 66.3 | 33.9 | 30.7 | 73.1 | 66.6 | 32.9 | 32.2 | 227 | 273 | 29.1 | 28.5 | 38.1 | 38.3 | 0.88 | 0.84 |
-| ff_hot | 62.1 | 62.1 | 29.9 | 27.4 | 70.7 | 64.5 | 52.6 | 51.6 | 220 | 270 | 28.7 | 28.2 | 56.9 | 57.0 | 48.1 | 47.8 |
+| tt | 64.3 | 64.3 | 30.1 | 27.4 | 74.5 | 68.1 | 40.3 | 39.4 | 256 | 313 | 28.5 | 27.9 | 47.4 | 47.6 | 0.67 | 0.63 |
+| ss_cold | 65.9 | 65.9 | 29.5 | 26.8 | 80.6 | 74.0 | 34.1 | 33.3 | 352 | 414 | 27.8 | 27.2 | 41.7 | 42.0 | 0.07 | 0.06 |
+| ss_hot | 62.0 | 62.0 | 27.4 | 25.1 | 74.5 | 68.2 | 52.5 | 51.5 | 295 | 362 | 27.9 | 27.4 | 61.1 | 61.3 | 3.62 | 3.60 |
+| ff_cold | 66.3 | 66.3 | 33.9 | 30.5 | 73.1 | 66.8 | 32.9 | 32.2 | 227 | 272 | 29.1 | 28.5 | 38.1 | 38.3 | 0.88 | 0.84 |
+| ff_hot | 62.1 | 62.1 | 29.9 | 27.2 | 70.7 | 64.6 | 52.6 | 51.5 | 220 | 269 | 28.7 | 28.2 | 56.9 | 57.0 | 48.1 | 47.8 |
 
-The input offset over 40 samples at tt: mean -0.06 mV and σ 1.48 mV on the schematic, mean 0.40 mV and σ 1.33 mV after extraction.
+The input offset over 40 samples at tt: mean -0.06 mV and σ 1.48 mV on the schematic, mean -0.41 mV and σ 1.71 mV after extraction.
 
-The area that LVS gives for the whole op-amp is 12172 µm², against the stretch row of at most 20000 µm².
+The area that LVS gives for the whole op-amp is 12957 µm², against the stretch row of at most 20000 µm².
 
 ## Misses
 
-- miss:extraction:tt:pm: schematic 74.5 deg, extracted 68.0 deg, -6.5 deg
-- miss:extraction:ss_cold:pm: schematic 80.6 deg, extracted 73.9 deg, -6.7 deg
-- miss:extraction:ss_hot:pm: schematic 74.5 deg, extracted 68.1 deg, -6.4 deg
-- miss:extraction:ff_cold:pm: schematic 73.1 deg, extracted 66.6 deg, -6.4 deg
-- miss:extraction:ff_hot:pm: schematic 70.7 deg, extracted 64.5 deg, -6.2 deg
+- miss:extraction:tt:pm: schematic 74.5 deg, extracted 68.1 deg, -6.4 deg
+- miss:extraction:ss_cold:pm: schematic 80.6 deg, extracted 74.0 deg, -6.6 deg
+- miss:extraction:ss_hot:pm: schematic 74.5 deg, extracted 68.2 deg, -6.3 deg
+- miss:extraction:ff_cold:ugf: schematic 33.9 MHz, extracted 30.5 MHz, -10.2 %
+- miss:extraction:ff_cold:pm: schematic 73.1 deg, extracted 66.8 deg, -6.3 deg
+- miss:extraction:ff_hot:pm: schematic 70.7 deg, extracted 64.6 deg, -6.1 deg
