@@ -174,7 +174,7 @@ Attempts at the PSRR row
 
 The PSRR of the follower at 1 MHz follows 20·log10(gm1/(2π·1 MHz·Cc)), so the row needs a larger
 gm1 for the same Cc or a smaller Cc for the same gm1. The kept design meets every binding budget,
-and its worst PSRR is 27.3 dB at ss_cold after extraction and 27.8 dB at ss_cold on the schematic
+and its worst PSRR is 27.2 dB at ss_cold after extraction and 27.8 dB at ss_cold on the schematic
 (reports/opamp_extraction.md). ``make psrr-attempts`` runs three searches beyond our ranges, each
 sized by ``echpole size`` with its own margins file under build/attempts/NAME and run on the
 schematic ac, psrr and dc benches with ``signoff sim``. The table below comes from that target on
@@ -367,17 +367,28 @@ Found while laying out the whole op-amp
   side by side over about 180 µm, and the extracted phase margin fell to 57.0° at ff_hot, below
   the row (a signoff run of that floorplan, which was not kept). Removing the wiring capacitance of n1 alone from the
   extracted netlist gave back 6.2°, of mir alone 5.6°, and of every other net less than 1.1°
-  each (ngspice at ff_hot on copies of the extracted netlist). The kept floorplan puts the bias
-  cell, the mirror and M6 at the left beside the pair and Rc, runs n1 and mir between empty
-  tracks, keeps the pair's risers for n1 and mir at the right end of their buses, and spaces the
+  each (ngspice at ff_hot on copies of the extracted netlist). The next floorplan put the bias
+  cell, the mirror and M6 at the left beside the pair and Rc, ran n1 and mir between empty
+  tracks, kept the pair's risers for n1 and mir at the right end of their buses, and spaced the
   pair's buses 1.2 µm apart. n1 then carried 41 fF and mir 33 fF, and the phase margin after
   extraction was 62.8° to 70.9°, 6.0° to 6.8° below the schematic (signoff run on the tree of
   commit d0e9758). The sizing now holds that wiring in its model (sizing/margins.toml). The design
   kept since gave 65.1° to 74.3° after extraction on the tree of commit 0863052, and with the foot
-  switches it gives 64.5° to 73.9°, 6.2° to 6.7° below the schematic
-  (reports/opamp_extraction.md). That holds the 60° row at every corner but falls 0.5° short of
-  the sizing's 65° aim at ff_hot, where the model gives 65.5° (reports/opamp_model_bench.md). The
-  moves past 5° stand as miss:extraction rows.
+  switches 64.5° to 73.9° (signoff run on the tree of commit 2fa8b1e, reports/opamp_extraction.md
+  as committed there).
+- That floorplan had Rc beside the pair and Cc beside M6, the reverse of the plan, which puts Cc
+  beside the pair and Rc beside the second stage. The floorplan now follows the plan: the lower
+  row holds the pair, Cc and the NMOS group, and the upper row the bias cell, the mirror, M6, Rc
+  and the last third of M7 (``floorplan::tests::cc_sits_beside_the_pair_and_rc_beside_the_second_stage``).
+  The extracted phase margin is 64.6° to 74.0°, 6.1° to 6.6° below the schematic, 0.1° above the
+  floorplan before; the UGF is 0.5 % to 0.7 % lower at every corner and the block 12957 µm²
+  against 12172 µm² (signoff run on the tree of commit 18670ee, reports/opamp_extraction.md). n1
+  and mir carry 45.3 and 34.8 fF of wiring, and ncc couples 8.1 fF to VOUT beside Cc (capacitors
+  of the extracted netlist counted per net). The order bias, mirror, Rc, M6 in the upper row
+  gave 64.4° at ff_hot, and an empty track between ncc and VOUT gave 64.3° with the UGF 0.1 MHz
+  higher at three corners (signoff runs of those layouts, not kept). The phase margin holds the
+  60° row at every corner but falls 0.4° short of the sizing's 65° aim at ff_hot
+  (reports/opamp_model_bench.md), and the moves past 5° and 10 % stand as miss:extraction rows.
 - A riser's free stretch along its bar was first allowed to run past the bar's end when an
   obstacle lay beyond it, so the riser of EN landed beside its bar and LVS found EN open. The
   stretch now ends at the bar (``route::tests::a_bar_is_clipped_to_the_longest_part_clear_of_metal3``).

@@ -47,7 +47,8 @@ pub const SINK_TILES: u32 = 3;
 
 /// The tracks of the channel from the bottom.
 /// Every capacitance on n1 and mir lowers the Rc·C1 pole and the mirror pole, so both run between
-/// empty tracks, and n1 has VSS and nbias beside it rather than a signal of the loop.
+/// empty tracks, with the quiet nets VSS, foot and nbias beyond them rather than a signal of the
+/// loop.
 const TRACKS: [&str; 15] = [
     "VINN", "VINP", "tail", SPACER, "mir", SPACER, "VSS", "foot", SPACER, "n1", SPACER, "nbias",
     "EN", "ncc", "VOUT",

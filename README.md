@@ -73,7 +73,7 @@ Rc and Rb are drawn as chains of straight rppd segments of 1 µm width and at mo
 
 The whole op-amp is drawn flat into build/gds/opamp.gds from the cells above and three groups of loose devices, each in its own ring: M5 and two thirds of M7 in a ptap ring, M6 in an n-well inside an ntap ring, and the last third of M7 in a ptap ring. M7 is drawn as three parallel devices of six fingers, so that the rows stay near the same length; LVS merges them. The lower row holds the pair, Cc and the NMOS group; the upper row holds the bias cell, the mirror, the M6 group, Rc and the rest of M7. Cc sits beside the pair and never over it, and Rc sits beside M6, the second stage. Rc's ptap ring is tied to the VSS track in the channel, as the other substrate ties of the upper row are.
 
-Every signal leaves its tile on a Metal2 bar and runs up or down a vertical Metal3 riser to its own horizontal Metal2 track in the channel between the rows. No two risers share an x, and each riser keeps Mn.e from the Metal3 of its own tile. The high-impedance nodes n1 and mir run between empty tracks, and n1 has VSS and nbias beside it, because every femtofarad on them lowers the Rc·C1 pole and the mirror pole. VSS runs as a Metal1 rail along the bottom and VDD along the top; each ring feeds its rail by Metal1 stubs, or, for the mirror's n-well ring inside its substrate tie, by a Metal2 strap. The pins VINP, VINN and EN leave the channel at the left edge and VOUT at the right, on Metal2; VDD and VSS are the rails.
+Every signal leaves its tile on a Metal2 bar and runs up or down a vertical Metal3 riser to its own horizontal Metal2 track in the channel between the rows. No two risers share an x, and each riser keeps Mn.e from the Metal3 of its own tile. The high-impedance nodes n1 and mir run between empty tracks, with the quiet nets VSS, foot and nbias beyond them, because every femtofarad on them lowers the Rc·C1 pole and the mirror pole. VSS runs as a Metal1 rail along the bottom and VDD along the top; each ring feeds its rail by Metal1 stubs, or, for the mirror's n-well ring inside its substrate tie, by a Metal2 strap. The pins VINP, VINN and EN leave the channel at the left edge and VOUT at the right, on Metal2; VDD and VSS are the rails.
 
 The largest branch currents are the second stage's (22.3 µA at tt) and the tail's (7.4 µA at tt, and 11.7 µA at ff_hot in the corners table), both from reports/opamp_sizing.md. They run on Metal1 straps of 0.26 µm per finger, Metal2 bars and tracks of 0.29 µm, Metal3 risers of 0.29 µm and 1 µm rails and stubs. We held these widths to an assumed DC limit of 0.5 mA per µm of width at 125 °C, which is 145 µA on the narrowest wire that carries the whole second-stage current (the VOUT track, 0.29 µm). That is 6.5 times the second stage's current at tt, and 2.4 times the highest supply current of the sizing (59.2 µA at ss_hot with the rppd at res_bcs), of which the second stage's current is a part. The kit's own figure is in its process specification (libs.doc/doc/SG13G2_os_process_spec.pdf), which has no text layer that the tools on this machine can read, so that limit is an assumption to be confirmed there.
 
