@@ -111,7 +111,7 @@ failure, so it is reported as a miss without failing ``make test``.
 Figures on our layouts
 ----------------------
 
-From ``make check`` on the tree of commit 0229df4. Coordinates are in micrometres in each
+From ``make check`` on the tree of commit 7d2fbcd. Coordinates are in micrometres in each
 cell's own frame.
 
 LU.b, the largest distance from N+ Activ to a substrate tie (limit 20 µm):
@@ -135,10 +135,10 @@ govern no pair.
 cell          smallest governed space
 ============  =================================================================================
 opamp_pair    M1.e 0.340 µm (run 3.425 µm), M2.e 0.800 µm (run 19.340 µm)
-opamp_bias    M1.e 0.950 µm (run 1.200 µm)
+opamp_bias    no line governed (the script: "no line of any layer is governed by these rules")
 opamp_cc      M5.e 0.600 µm (run 1.460 µm), from the bottom plate to the top terminal's pad
-opamp         M1.e 0.340 µm, M2.e 0.705 µm (run 24.405 µm), M3.e 2.210 µm (run 1.110 µm),
-              M5.e 0.600 µm
+opamp         M1.e 0.340 µm, M2.e 0.705 µm (run 24.405 µm), M3.e 0.240 µm (run 1.110 µm, at
+              (66.755, 18.370), on the limit), M5.e 0.600 µm
 opamp_mirror  no line governed (no wide Metal1; the wide Metal2 has no neighbour within 2.4 µm)
 opamp_rc      no line governed (as opamp_mirror)
 ============  =================================================================================
@@ -149,9 +149,9 @@ Guard ring:
 cell          rings
 ============  ==========================================================================
 opamp_pair    1 ring around 20 NMOS gates (M1, M2 and the four dummies; G1, G2, VSS)
-opamp_bias    1 ring around 15 NMOS gates
-opamp         4 rings around 60 NMOS gates: the pair (VINN, VINP), M5 with two thirds of
-              M7, the last third of M7, and the bias cell
+opamp_bias    1 ring around 17 NMOS gates
+opamp         4 rings around 68 NMOS gates: the pair (VINN, VINP), M5 with two thirds of
+              M7 and the foot switch, the last third of M7, and the bias cell
 opamp_mirror  no NMOS
 opamp_rc      no NMOS
 opamp_cc      no NMOS
