@@ -409,6 +409,95 @@ The least figures are 60.69 dB of gain at ff_hot_1v08, 24.67 MHz of UGF at ss_ho
 60.28° of phase margin at ff_hot_cap_bcs. The phase margin there holds with 0.28° to spare, so
 ff_hot_cap_bcs is the crossing to watch when the design changes again.
 
+The run after the foot switches and the floorplan of the plan
+--------------------------------------------------------------
+
+The foot switches (commit 2fa8b1e) and the floorplan with Cc beside the pair and Rc beside M6
+(commit 18670ee) changed the layout, so we ran the crossings again with ``signoff sim
+signoff/crossings.toml ac`` on the tree of commit 7d2fbcd, on the extracted op-amp, and with
+``--schematic`` on the same tree for the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - crossing
+     - dc_gain_db
+     - ugf_mhz
+     - pm_deg
+     - pm_deg, schematic
+   * - tt
+     - 64.287
+     - 27.374
+     - 68.080
+     - 74.473
+   * - ss_cold_1v08
+     - 64.169
+     - 24.222
+     - 74.276
+     - 80.603
+   * - ff_hot_1v08
+     - 60.619
+     - 25.731
+     - 64.701
+     - 70.678
+   * - ff_cold_res_wcs
+     - 66.552
+     - 28.445
+     - 67.887
+     - 74.294
+   * - ff_hot_res_wcs
+     - 62.228
+     - 25.364
+     - 65.467
+     - 71.690
+   * - ss_cold_res_bcs
+     - 65.707
+     - 29.030
+     - 72.427
+     - 78.855
+   * - ss_hot_res_bcs
+     - 61.898
+     - 27.157
+     - 67.030
+     - 73.199
+   * - ff_hot_cap_bcs
+     - 62.116
+     - 28.410
+     - 59.812
+     - 65.838
+   * - ff_hot_cap_wcs
+     - 62.116
+     - 26.084
+     - 69.019
+     - 75.132
+   * - ss_hot_cap_bcs
+     - 62.022
+     - 26.395
+     - 63.295
+     - 69.594
+   * - ss_hot_cap_wcs
+     - 62.022
+     - 23.873
+     - 72.600
+     - 78.837
+
+The least figures are 60.62 dB of gain at ff_hot_1v08, 23.87 MHz of UGF at ss_hot_cap_wcs
+and 59.81° of phase margin at ff_hot_cap_bcs, 0.19° under the row: the crossing we watched now
+misses, 0.47° below its figure on the tree of 0863052. The schematic gives 65.84° there, so
+extraction takes 6.0° (n1 and mir carry 45.3 and 34.8 fF in the extracted netlist of the
+signoff run on the same tree, counted per net).
+
+We tried to mend it as before, in the sizing. With the wiring counted now (sizing/margins.toml,
+45.3 and 34.8 fF) the search keeps the same design, whose model gives 65.15° at ff_hot against
+64.6° after extraction (reports/opamp_sizing.md, reports/opamp_model_bench.md). Asking for 5.6°
+or 6° of phase-margin margin instead of 5°, to cover the crossing, closes no design: the best
+keeps 68.7° but misses the gain budget at 61.02 dB against 61.5 dB, and with Cc of 0.45 and
+0.55 pF added to the search it misses it at 59.76 dB (``echpole size --margins`` with each
+margins file, on the same tree). So the crossing stands as
+miss:crossings:ff_hot_cap_bcs:phase_margin in signoff/pending, with its figure, and the row stays
+in signoff/crossings.toml.
+
 Commands
 --------
 

@@ -26,7 +26,7 @@ After a sign-off run, `echpole compare` sets the sizing's predictions beside the
 
 `make test` sets the sizing's predictions without the layout's wiring beside the same benches on the schematic at every corner (tests/model_against_benches.rs) and writes reports/opamp_model_schematic.md; the test fails when the report differs from the committed copy, when tt misses its bounds, or when another corner that misses is not listed as `miss:model_schematic:CORNER:FIGURE`. None misses now.
 
-`make psrr-attempts` runs three searches beyond our ranges for the PSRR stretch row and their schematic benches (doc/design_review.rst). `make compensation-sweep` runs the ac bench over Rc·gm6 from 0.5 to 6 and Cc from 0.5 to 1.5 times its sized value beside the model (doc/compensation_sweep.md, with its plot), and signoff/crossings.toml holds the ac bench at the crossings of the supply, rppd and cap_cmim ranges with the MOS corners (doc/crossings.rst). Both are studies, run outside CI.
+`make psrr-attempts` and `make noise-attempts` run three searches each beyond our ranges for the PSRR and the noise stretch rows and their schematic benches (doc/design_review.rst). `make compensation-sweep` runs the ac bench over Rc·gm6 from 0.5 to 6 and Cc from 0.5 to 1.5 times its sized value beside the model (doc/compensation_sweep.md, with its plot), and signoff/crossings.toml holds the ac bench at the crossings of the supply, rppd and cap_cmim ranges with the MOS corners (doc/crossings.rst); its last run, on the tree of commit 7d2fbcd, misses the phase-margin row at ff_hot with cap_cmim at cap_bcs by 0.19°, which stands in signoff/pending. These are studies, run outside CI.
 
 ## Benches
 

@@ -5,11 +5,11 @@ The sizing's predictions (echpole size), whose model holds the layout's wiring o
 
 | corner | gain model (dB) | gain bench (dB) | UGF model (MHz) | UGF bench (MHz) | PM model (deg) | PM bench (deg) | IDD model (uA) | IDD bench (uA) | PSRR model (dB) | PSRR bench (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 64.3 | 64.3 | 30.0 | 27.4 | 69.5 | 68.1 | 40.3 | 39.4 | 28.2 | 27.9 |
-| ss_cold | 66.0 | 65.9 | 29.5 | 26.8 | 75.8 | 74.0 | 34.2 | 33.3 | 27.6 | 27.2 |
-| ss_hot | 62.1 | 62.0 | 27.2 | 25.1 | 69.8 | 68.2 | 52.3 | 51.5 | 27.6 | 27.4 |
-| ff_cold | 66.3 | 66.3 | 33.7 | 30.5 | 67.7 | 66.8 | 32.9 | 32.2 | 28.9 | 28.5 |
-| ff_hot | 61.8 | 62.1 | 30.3 | 27.2 | 65.5 | 64.6 | 53.1 | 51.5 | 28.6 | 28.2 |
+| tt | 64.3 | 64.3 | 30.0 | 27.4 | 69.1 | 68.1 | 40.3 | 39.4 | 28.2 | 27.9 |
+| ss_cold | 66.0 | 65.9 | 29.5 | 26.8 | 75.4 | 74.0 | 34.2 | 33.3 | 27.6 | 27.2 |
+| ss_hot | 62.1 | 62.0 | 27.1 | 25.1 | 69.5 | 68.2 | 52.3 | 51.5 | 27.6 | 27.4 |
+| ff_cold | 66.3 | 66.3 | 33.6 | 30.5 | 67.3 | 66.8 | 32.9 | 32.2 | 28.8 | 28.5 |
+| ff_hot | 61.8 | 62.1 | 30.2 | 27.2 | 65.1 | 64.6 | 53.1 | 51.5 | 28.5 | 28.2 |
 
 The input offset's σ from the kit's mismatch cards is 1.47 mV, and the dc bench gives 1.71 mV with a mean of -0.41 mV (tt, 3sigma of 40 samples).
 
@@ -21,12 +21,12 @@ The wake estimate is the time for the bias core to charge nbias, the slew of VOU
 | --- | --- | --- | --- | --- | --- |
 | tt | 276 | 313 | 21.3 | 27.3 | 47.6 |
 | ss_cold | 410 | 414 | 19.4 | 24.7 | 42.0 |
-| ss_hot | 227 | 362 | 25.7 | 33.6 | 61.3 |
+| ss_hot | 228 | 362 | 25.7 | 33.6 | 61.3 |
 | ff_cold | 320 | 272 | 17.9 | 22.6 | 38.3 |
 | ff_hot | 183 | 269 | 24.2 | 31.8 | 57.0 |
 
 ## Misses
 
-- miss:model_bench:ss_cold:ugf: model 29.5 MHz, bench 26.8 MHz, +10.4 %
-- miss:model_bench:ff_cold:ugf: model 33.7 MHz, bench 30.5 MHz, +10.5 %
-- miss:model_bench:ff_hot:ugf: model 30.3 MHz, bench 27.2 MHz, +11.2 %
+- miss:model_bench:ss_cold:ugf: model 29.5 MHz, bench 26.8 MHz, +10.2 %
+- miss:model_bench:ff_cold:ugf: model 33.6 MHz, bench 30.5 MHz, +10.1 %
+- miss:model_bench:ff_hot:ugf: model 30.2 MHz, bench 27.2 MHz, +10.9 %
