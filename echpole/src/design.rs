@@ -55,12 +55,15 @@ impl SizedDescription {
         SizedDescription::parse(&text, &path.display().to_string())
     }
 
+    fn sized(&self, name: &str) -> Result<&SizedDevice, String> {
+        self.device
+            .get(name)
+            .ok_or_else(|| format!("the sized description has no device {name}"))
+    }
+
     /// Device `name` as a MOS of kind K, which must be the kind the description names.
     pub fn mos<K: MosKind>(&self, name: &str) -> Result<Mos<K>, String> {
-        let device = self
-            .device
-            .get(name)
-            .ok_or_else(|| format!("the sized description has no device {name}"))?;
+        let device = self.sized(name)?;
         if device.model != K::MODEL {
             return Err(format!("{name} is a {}, not a {}", device.model, K::MODEL));
         }
@@ -73,10 +76,7 @@ impl SizedDescription {
 
     /// Sized current of device `name` at tt.
     pub fn current_ua(&self, name: &str) -> Result<f64, String> {
-        let device = self
-            .device
-            .get(name)
-            .ok_or_else(|| format!("the sized description has no device {name}"))?;
+        let device = self.sized(name)?;
         if !(device.current_ua.is_finite() && device.current_ua > 0.0) {
             return Err(format!("{name} has no positive current"));
         }
