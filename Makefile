@@ -8,8 +8,9 @@ CARGO ?= cargo
 ECHPOLE := target/release/echpole
 WORKERS ?= 2
 PYTHON_EXE ?= /opt/eda/bin/python3
+OPENVAF ?= openvaf
 
-.PHONY: all views sizing tables test check echpole cell cells psrr-attempts noise-attempts compensation-sweep clean
+.PHONY: all views model model-corners sizing tables test check echpole cell cells psrr-attempts noise-attempts compensation-sweep clean
 
 all: views
 
@@ -22,6 +23,25 @@ sizing: echpole
 
 views: sizing
 	$(ECHPOLE) build --out build --sized build/sizing/opamp.toml
+	$(MAKE) model
+
+# the Verilog-A model that `echpole build` wrote, compiled for ngspice
+model:
+	@command -v $(OPENVAF) >/dev/null 2>&1 || \
+	  { echo "make: $(OPENVAF) (OpenVAF) is not on this machine; it compiles build/va/opamp.va" >&2; exit 1; }
+	@$(OPENVAF) build/va/opamp.va -o build/va/opamp.osdi || \
+	  { echo "make: $(OPENVAF) could not compile build/va/opamp.va" >&2; exit 1; }
+
+# The model bench at every corner of the specification on the last sign-off's extracted block,
+# each corner's log kept as build/signoff/model/CORNER.log for `echpole compare`
+CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+model-corners:
+	mkdir -p build/signoff/model
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/opamp.toml model --corner $$corner > build/signoff/model/$$corner.txt 2>&1 || \
+	    { cat build/signoff/model/$$corner.txt; echo "make: the model bench failed at $$corner" >&2; exit 1; }; \
+	  cp build/signoff/opamp.sim.model/spec/model/$$corner/command.log build/signoff/model/$$corner.log || exit 1; \
+	done
 
 # one cell's netlist and layout, the netlist also into the schematic that sign-off reads, for a
 # fault whose patch touches only that cell: make cell CELL=opamp_rc

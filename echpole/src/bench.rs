@@ -72,7 +72,7 @@ pub fn figures(log: &str) -> Result<BTreeMap<String, f64>, String> {
 }
 
 /// Runs `bench` at `corner` in `folder` with `cells` as the netlist of every cell, and returns
-/// the figures it printed.
+/// the figures it printed. Compiled Verilog-A models in `osdi` are loaded after the kit's own.
 pub fn run(
     bench: &Path,
     corner: &Corner,
@@ -80,6 +80,7 @@ pub fn run(
     folder: &Path,
     pdk_root: &Path,
     kit: &str,
+    osdi: &[&Path],
 ) -> Result<BTreeMap<String, f64>, String> {
     let text = std::fs::read_to_string(bench)
         .map_err(|e| format!("cannot read {}: {e}", bench.display()))?;
@@ -90,7 +91,7 @@ pub fn run(
         .map_err(|e| format!("cannot write the deck in {}: {e}", folder.display()))?;
     std::fs::write(folder.join(CELLS), cells)
         .map_err(|e| format!("cannot write the cells in {}: {e}", folder.display()))?;
-    let log = crate::ngspice::run(folder, DECK, pdk_root, kit)?;
+    let log = crate::ngspice::run_with_osdi(folder, DECK, pdk_root, kit, osdi)?;
     figures(&log).map_err(|e| format!("{}: {e}", folder.display()))
 }
 

@@ -228,7 +228,8 @@ pub fn sweep(
     pdk_root: &Path,
     workers: usize,
 ) -> Result<Sweep, String> {
-    let description = SizedDescription::parse(&report::description(outcome), "the kept design")?;
+    let description =
+        SizedDescription::parse(&report::description(inputs, outcome)?, "the kept design")?;
     let cards = Cards::load(pdk_root, &inputs.limits.kit)?;
     let corners = corners(inputs, outcome)?;
     let variants = Variant::grid();
@@ -274,6 +275,7 @@ pub fn sweep(
                     &job.folder,
                     pdk_root,
                     &inputs.limits.kit,
+                    &[],
                 )
                 .and_then(|printed| BenchFigures::from_printed(&printed))
                 .map_err(|e| format!("{} at {}: {e}", job.variant.name(), job.corner.name));

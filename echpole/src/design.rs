@@ -7,9 +7,11 @@ use std::path::Path;
 use serde::Deserialize;
 
 use crate::cell::Schematic;
+use crate::cells::bias::foot_switch_fingers;
 use crate::cells::{BiasCell, CcCell, MirrorCell, OpampCell, PairCell, RcCell, FOOT_SWITCH};
 use crate::device::{LvNmos, Mos, MosKind, RppdChain};
 use crate::kit::Cards;
+use crate::sizing::card::ModelCard;
 use crate::units::{ChannelLength, ChannelWidth, Nm};
 
 /// Drawn width of Rc and Rb, which are drawn alike so that they track.
@@ -42,6 +44,9 @@ pub struct SizedPassives {
 pub struct SizedDescription {
     pub device: BTreeMap<String, SizedDevice>,
     pub passive: SizedPassives,
+    /// The Verilog-A model's card at each corner.
+    #[serde(default)]
+    pub model: BTreeMap<String, ModelCard>,
 }
 
 impl SizedDescription {
@@ -87,9 +92,11 @@ impl SizedDescription {
     /// M7 carry Mb1's current, rounded to the nearest, so that the drop across it equals the drop
     /// under Mb1 and the mirror ratios stay as sized.
     pub fn foot_switch(&self) -> Result<Mos<LvNmos>, String> {
-        let ratio =
-            (self.current_ua("M5")? + self.current_ua("M7")?) / self.current_ua("Mb1")?;
-        let fingers = ratio.round().max(1.0) as u32;
+        let fingers = foot_switch_fingers(
+            self.current_ua("M5")?,
+            self.current_ua("M7")?,
+            self.current_ua("Mb1")?,
+        );
         FOOT_SWITCH.mos::<LvNmos>().with_fingers(fingers)
     }
 }
@@ -281,8 +288,14 @@ core_ratio = 4
         assert_eq!(with_m7("current_ua = 22.6"), 7);
         // Mb1 without a current leaves the switch unsized
         let (head, tail) = SAMPLE.split_at(SAMPLE.find("[device.Mb1]").unwrap());
-        let none = format!("{head}{}", tail.replacen("current_ua = 5.0", "current_ua = 0.0", 1));
-        assert!(SizedDescription::parse(&none, "none").unwrap().foot_switch().is_err());
+        let none = format!(
+            "{head}{}",
+            tail.replacen("current_ua = 5.0", "current_ua = 0.0", 1)
+        );
+        assert!(SizedDescription::parse(&none, "none")
+            .unwrap()
+            .foot_switch()
+            .is_err());
     }
 
     #[test]

@@ -16,6 +16,7 @@ pub mod extracted;
 pub mod files;
 pub mod kit;
 pub mod layout;
+pub mod model_va;
 pub mod ngspice;
 pub mod postlayout;
 pub mod sizing;

@@ -56,6 +56,9 @@ enum Command {
         /// The sign-off run's folder
         #[arg(long, default_value = "build/signoff/opamp")]
         signoff: PathBuf,
+        /// The model bench's log at every corner, CORNER.log, that `make model-corners` writes
+        #[arg(long, default_value = "build/signoff/model")]
+        model_runs: PathBuf,
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
         #[arg(long, default_value = "build/reports/opamp_model_bench.md")]
@@ -180,6 +183,22 @@ fn build_lef(cell: &echpole::cells::OpampCell, out: &Path) -> Result<(), String>
     Ok(())
 }
 
+/// The Verilog-A model and its card at every corner.
+fn build_model(sized: &Path, out: &Path) -> Result<(), String> {
+    use echpole::views::verilog_a;
+    let description = echpole::design::SizedDescription::load(sized)?;
+    let origin = "echpole build (views/verilog_a.rs)";
+    let cards = verilog_a::cards(
+        &description.model,
+        &format!("{origin} from {}", sized.display()),
+    )?;
+    let folder = out.join("va");
+    echpole::files::write(&folder.join("opamp.va"), &verilog_a::source(origin))?;
+    echpole::files::write(&folder.join("opamp_cards.spice"), &cards)?;
+    println!("opamp: {}", folder.display());
+    Ok(())
+}
+
 fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<(), String> {
     let limits = echpole::spec::Limits::load(limits)?;
     let cards = echpole::kit::Cards::load(&pdk_root()?, &limits.kit)?;
@@ -220,6 +239,9 @@ fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<
         build_cell(&design.opamp, out)?;
         build_lef(&design.opamp, out)?;
     }
+    if only.is_none() {
+        build_model(sized, out)?;
+    }
     Ok(())
 }
 
@@ -254,7 +276,7 @@ fn size(
     let outcome = echpole::sizing::search::search(&inputs, workers)?;
     echpole::files::write(
         &out.join("sizing").join("opamp.toml"),
-        &echpole::sizing::report::description(&outcome),
+        &echpole::sizing::report::description(&inputs, &outcome)?,
     )?;
     echpole::files::write(
         &out.join("reports").join("opamp_sizing.md"),
@@ -296,9 +318,10 @@ fn main() -> ExitCode {
         Command::Compare {
             predictions,
             signoff,
+            model_runs,
             pending,
             out,
-        } => echpole::compare::run_cli(&predictions, &signoff, &pending, &out),
+        } => echpole::compare::run_cli(&predictions, &signoff, &model_runs, &pending, &out),
         Command::Postlayout {
             limits,
             signoff,

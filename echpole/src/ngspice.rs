@@ -8,9 +8,28 @@ pub const LOG: &str = "ngspice.log";
 /// Runs `deck` in `folder` and returns what ngspice printed, which is also left in ngspice.log.
 /// A run that exits with an error fails.
 pub fn run(folder: &Path, deck: &str, pdk_root: &Path, kit: &str) -> Result<String, String> {
+    run_with_osdi(folder, deck, pdk_root, kit, &[])
+}
+
+/// As `run`, with compiled Verilog-A models loaded after the kit's own.
+pub fn run_with_osdi(
+    folder: &Path,
+    deck: &str,
+    pdk_root: &Path,
+    kit: &str,
+    osdi: &[&Path],
+) -> Result<String, String> {
     let init = pdk_root.join(kit).join("libs.tech/ngspice/.spiceinit");
-    std::fs::copy(&init, folder.join(".spiceinit"))
-        .map_err(|e| format!("cannot copy {}: {e}", init.display()))?;
+    let mut text = std::fs::read_to_string(&init)
+        .map_err(|e| format!("cannot read {}: {e}", init.display()))?;
+    for model in osdi {
+        if !model.is_file() {
+            return Err(format!("the compiled model {} is missing", model.display()));
+        }
+        text.push_str(&format!("\nosdi {}\n", model.display()));
+    }
+    let local = folder.join(".spiceinit");
+    std::fs::write(&local, text).map_err(|e| format!("cannot write {}: {e}", local.display()))?;
     let output = Command::new("ngspice")
         .arg("-b")
         .arg(deck)

@@ -40,6 +40,7 @@ impl Run {
             &folder,
             &common::pdk_root(),
             &limits.kit,
+            &[],
         )?;
         Ok(Run { case, figures })
     }

@@ -31,14 +31,15 @@ fn kept() -> &'static (Inputs, Outcome) {
     })
 }
 
-fn description(outcome: &Outcome) -> SizedDescription {
-    SizedDescription::parse(&report::description(outcome), "the kept design").unwrap()
+fn description(inputs: &Inputs, outcome: &Outcome) -> SizedDescription {
+    let text = report::description(inputs, outcome).unwrap();
+    SizedDescription::parse(&text, "the kept design").unwrap()
 }
 
 #[test]
 fn every_variant_draws_its_rc_and_cc_within_a_grid_step() {
     let (inputs, outcome) = kept();
-    let sized = description(outcome);
+    let sized = description(inputs, outcome);
     let cards = Cards::load(&common::pdk_root(), &inputs.limits.kit).unwrap();
     let (sheet, area) = (cards.rppd.sheet_typ, cards.cmim_area);
     let inverse_gm6 = sized.passive.rc_ohm / sized.passive.rc_gm6;
@@ -76,8 +77,8 @@ fn every_variant_draws_its_rc_and_cc_within_a_grid_step() {
 
 #[test]
 fn a_variant_refuses_passives_that_are_not_positive() {
-    let (_, outcome) = kept();
-    let mut sized = description(outcome);
+    let (inputs, outcome) = kept();
+    let mut sized = description(inputs, outcome);
     assert!(Variant {
         rc_gm6: 0.0,
         cc_ratio: 1.0
@@ -165,7 +166,7 @@ fn committed_tt(column: &str) -> f64 {
 #[test]
 fn the_bench_at_the_kept_design_gives_the_committed_phase_margin() {
     let (inputs, outcome) = kept();
-    let sized = description(outcome);
+    let sized = description(inputs, outcome);
     let cards = Cards::load(&common::pdk_root(), &inputs.limits.kit).unwrap();
     let variant = Variant {
         rc_gm6: sized.passive.rc_gm6,
@@ -181,6 +182,7 @@ fn the_bench_at_the_kept_design_gives_the_committed_phase_margin() {
         &root.join("target/compensation").join(variant.name()),
         &common::pdk_root(),
         &inputs.limits.kit,
+        &[],
     )
     .unwrap();
     let figures = BenchFigures::from_printed(&printed).unwrap();

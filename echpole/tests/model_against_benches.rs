@@ -182,7 +182,7 @@ fn run_one(
     kit: &str,
 ) -> BTreeMap<String, f64> {
     assert!(deck.is_file(), "the bench {} is missing", deck.display());
-    bench::run(deck, corner, cells, folder, pdk_root, kit)
+    bench::run(deck, corner, cells, folder, pdk_root, kit, &[])
         .unwrap_or_else(|e| panic!("{} at {}: {e}", deck.display(), corner.name))
 }
 
@@ -191,8 +191,11 @@ fn the_model_tracks_the_benches_at_every_corner() {
     let inputs = common::inputs();
     // two workers, as make sizing runs
     let outcome = search::search(&inputs, 2).unwrap();
-    let description =
-        SizedDescription::parse(&report::description(&outcome), "the kept design").unwrap();
+    let description = SizedDescription::parse(
+        &report::description(&inputs, &outcome).unwrap(),
+        "the kept design",
+    )
+    .unwrap();
     let cards = Cards::load(&common::pdk_root(), &inputs.limits.kit).unwrap();
     let design = Design::from_sized(&description, &cards).unwrap();
     let cells = design.spice();
@@ -273,7 +276,9 @@ fn the_model_tracks_the_benches_at_every_corner() {
     print!("{table}");
     let mut report = format!("<!-- {HEADER} -->\n# Sizing model against the schematic benches\n\n{INTRO}\n\n{table}\n## Misses\n\n");
     if misses.is_empty() {
-        report.push_str("None: the model holds gain, UGF and PM within the bounds at every corner.\n");
+        report.push_str(
+            "None: the model holds gain, UGF and PM within the bounds at every corner.\n",
+        );
     }
     for miss in &misses {
         report.push_str(&format!("- {}: {}\n", miss.key, miss.text));
@@ -283,7 +288,8 @@ fn the_model_tracks_the_benches_at_every_corner() {
     echpole::files::write(&built, &report).unwrap();
     let committed = echpole::files::read(&root.join("reports/opamp_model_schematic.md")).unwrap();
     assert_eq!(
-        committed, report,
+        committed,
+        report,
         "reports/opamp_model_schematic.md differs from {}",
         built.display()
     );

@@ -41,6 +41,7 @@ fn wake(case: &str, cells: &str) -> Option<f64> {
         &root.join("target/start_up").join(case),
         &common::pdk_root(),
         &limits.kit,
+        &[],
     )
     .unwrap_or_else(|e| panic!("wake on {case}: {e}"));
     figures.get("t_settle_ns").copied()

@@ -1,6 +1,6 @@
 //! Building a design at tt from a choice, and evaluating it at any corner.
 
-use crate::cells::bias::{START_PULL_UP, START_SENSE, SWITCH};
+use crate::cells::bias::{foot_switch_fingers, FOOT_SWITCH, START_PULL_UP, START_SENSE, SWITCH};
 use crate::device::Polarity;
 use crate::headroom::{PairLevels, Range};
 use crate::model::TwoStage;
@@ -96,6 +96,8 @@ pub struct WakeEstimate {
     pub gate_voltage: f64,
     /// Mb4's current into nbias.
     pub charging_current: Ampere,
+    /// gm of the diode Mb1, which sets the core's time constant on nbias once it conducts.
+    pub core_gm: Siemens,
     pub slew_current: Ampere,
     pub cc: Farad,
     pub swing: f64,
@@ -117,6 +119,11 @@ impl WakeEstimate {
 
     pub fn total_s(&self) -> f64 {
         self.charge_s() + self.slew_s() + self.settle_s()
+    }
+
+    /// The time constant of nbias once the core conducts, its gates over Mb1's gm.
+    pub fn core_time_constant_s(&self) -> f64 {
+        self.gate_capacitance.0 / self.core_gm.0
     }
 }
 
@@ -154,6 +161,8 @@ pub struct CornerFigures {
     pub tail_current: Ampere,
     pub stage2_current: Ampere,
     pub idd: Ampere,
+    /// Leakage of the foot switches with EN low: MF under M5 and M7, MFB and MFR.
+    pub ipd: Ampere,
     pub gm1: Siemens,
     pub gm6: Siemens,
     pub a1: f64,
@@ -563,6 +572,8 @@ pub struct Points {
     /// The power-down switches MP3 on n1 and MP2 on the mirror gate, off.
     pub switch_n1: OperatingPoint,
     pub switch_mirror: OperatingPoint,
+    /// Drain current per width of an off foot switch, at the tables' highest VDS.
+    pub foot_leakage_density: f64,
     pub rppd: RppdCapacitance,
 }
 
@@ -671,6 +682,8 @@ pub fn points_at(
     let switch_length = ChannelLength::from_nm(SWITCH.length_nm);
     let switch_n1 = at_vgs(p, switch_length, vsg6, 0.0, 0.0)?;
     let switch_mirror = at_vgs(p, switch_length, vsg3, 0.0, 0.0)?;
+    let foot_length = ChannelLength::from_nm(FOOT_SWITCH.length_nm);
+    let foot_leakage_density = at_vgs(n, foot_length, VDS_SWEPT[1], 0.0, 0.0)?.id_w;
 
     Ok(Points {
         corner: corner.clone(),
@@ -693,6 +706,7 @@ pub fn points_at(
         start_up_sense,
         switch_n1,
         switch_mirror,
+        foot_leakage_density,
         rppd: inputs.rppd,
     })
 }
@@ -811,6 +825,7 @@ pub fn figures(sized: &Sized, points: &Points, scale: f64) -> Result<CornerFigur
         gate_capacitance: Farad(nbias),
         gate_voltage: points.core.gate_voltage,
         charging_current: Ampere(points.core.narrow_current),
+        core_gm: Siemens(points.core.narrow_point.gm_id.0 * points.core.narrow_current),
         slew_current: Ampere(points.tail_current),
         cc: sized.cc,
         swing: vcm,
@@ -849,6 +864,7 @@ pub fn figures(sized: &Sized, points: &Points, scale: f64) -> Result<CornerFigur
         tail_current: Ampere(points.tail_current),
         stage2_current: Ampere(stage2_current),
         idd: Ampere(points.supply(scale)),
+        ipd: Ampere(points.foot_leakage_density * foot_width(sized)),
         gm1: Siemens(gm1),
         gm6: Siemens(gm6),
         a1,
@@ -874,6 +890,17 @@ pub fn figures(sized: &Sized, points: &Points, scale: f64) -> Result<CornerFigur
         ],
         model,
     })
+}
+
+/// Width of every foot switch on EN together: MF under M5 and M7, MFB and MFR.
+fn foot_width(sized: &Sized) -> f64 {
+    let to_ua = |device: &Device| device.current.0 * 1e6;
+    let fingers = foot_switch_fingers(
+        to_ua(&sized.tail),
+        to_ua(&sized.sink),
+        to_ua(&sized.core_narrow),
+    );
+    (fingers + 2) as f64 * FOOT_SWITCH.width_nm as f64 * 1e-9
 }
 
 /// The phase margin alone at a scale of the second stage, for the search.
@@ -999,11 +1026,12 @@ mod tests {
     #[test]
     fn the_wake_terms_are_charge_slew_and_settling() {
         // 2.5 pF to 0.3 V at 5 uA is 150 ns, 0.5 pF through 0.6 V at 7.5 uA is 40 ns, and
-        // ln(100)/(2 pi 30 MHz) is 24.4 ns
+        // ln(100)/(2 pi 30 MHz) is 24.4 ns; 2.5 pF over 100 uS is 25 ns
         let wake = WakeEstimate {
             gate_capacitance: Farad(2.5e-12),
             gate_voltage: 0.3,
             charging_current: Ampere(5e-6),
+            core_gm: Siemens(100e-6),
             slew_current: Ampere(7.5e-6),
             cc: Farad(0.5e-12),
             swing: 0.6,
@@ -1013,6 +1041,7 @@ mod tests {
         assert!((wake.slew_s() * 1e9 - 40.0).abs() < 1e-9);
         assert!((wake.settle_s() * 1e9 - 24.43).abs() < 0.01);
         assert!((wake.total_s() * 1e9 - 214.43).abs() < 0.01);
+        assert!((wake.core_time_constant_s() * 1e9 - 25.0).abs() < 1e-9);
     }
 
     #[test]

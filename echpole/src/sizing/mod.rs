@@ -8,6 +8,7 @@
 //! from the tables. For each Rc the search keeps the design that meets every budget with the
 //! least supply current at tt, and then the Rc whose design has the most PM and UGF margin.
 
+pub mod card;
 pub mod crosscheck;
 pub mod evaluate;
 pub mod headroom;

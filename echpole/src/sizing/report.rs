@@ -4,6 +4,7 @@ use std::fmt::Write;
 
 use crate::units::format_um;
 
+use super::card::{ModelCard, PARAMETERS};
 use super::evaluate::{
     CornerFigures, Evaluation, Fault, LoopFigures, FAULT_RC_GM6, INPUT_SHARE, NOISE_GAMMA,
     OVERLAP_CAP_PER_WIDTH, PSRR_FREQUENCY,
@@ -473,7 +474,7 @@ fn device_entry(text: &mut String, device: &Device) {
 }
 
 /// The sized description in TOML, read back by `echpole build`.
-pub fn description(outcome: &Outcome) -> String {
+pub fn description(inputs: &Inputs, outcome: &Outcome) -> Result<String, String> {
     let sized = &outcome.sized;
     let mut text = format!("# {HEADER}\n");
     for device in sized.devices() {
@@ -485,7 +486,34 @@ pub fn description(outcome: &Outcome) -> String {
     let _ = writeln!(text, "rc_gm6 = {}", sized.choice.rc_gm6);
     let _ = writeln!(text, "rb_ohm = {:.6e}", sized.rb.0);
     let _ = writeln!(text, "core_ratio = {}", sized.core_ratio);
-    text
+    for (corner, card) in model_cards(inputs, outcome)? {
+        let _ = writeln!(text, "\n[model.{corner}]");
+        for ((name, _, _), value) in PARAMETERS.iter().zip(card.values()) {
+            let _ = writeln!(text, "{name} = {value:.6e}");
+        }
+    }
+    Ok(text)
+}
+
+/// The Verilog-A model's card at every corner of the specification.
+pub fn model_cards(inputs: &Inputs, outcome: &Outcome) -> Result<Vec<(String, ModelCard)>, String> {
+    let mut cards = Vec::new();
+    for (corner, figures) in inputs
+        .limits
+        .corners
+        .iter()
+        .zip(&outcome.evaluation.corners)
+    {
+        if corner.name != figures.corner {
+            return Err(format!(
+                "the figures of {} stand where {} should",
+                figures.corner, corner.name
+            ));
+        }
+        let card = ModelCard::of(figures, corner.vdd, corner.cload()?.0);
+        cards.push((corner.name.clone(), card));
+    }
+    Ok(cards)
 }
 
 /// The model's PSRR at tt beside the formula, and what lies between them.

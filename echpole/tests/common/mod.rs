@@ -1,4 +1,6 @@
 // Inputs of the sizing as the repository holds them, with the kit of this machine.
+// Not every test uses every helper.
+#![allow(dead_code)]
 use std::path::{Path, PathBuf};
 
 use echpole::sizing::Inputs;

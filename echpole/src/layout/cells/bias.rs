@@ -104,6 +104,12 @@ pub const FOOT_SWITCH: Fixed = Fixed {
     width_nm: 1000,
     length_nm: 130,
 };
+
+/// Fingers of FOOT_SWITCH under M5 and M7: as many as M5 and M7 carry Mb1's current, rounded to
+/// the nearest.
+pub fn foot_switch_fingers(tail_ua: f64, sink_ua: f64, core_ua: f64) -> u32 {
+    ((tail_ua + sink_ua) / core_ua).round().max(1.0) as u32
+}
 /// Start-up pull-up: its current flows for as long as EN is high, so it is long and narrow.
 pub const START_PULL_UP: Fixed = Fixed {
     width_nm: 500,
@@ -480,8 +486,9 @@ pub(crate) mod tests {
         assert!(segments > 1);
         assert!(line(&text, "XRB1").starts_with("XRB1 nrb rb1 VSS rppd w=1u"));
         let last = format!("XRB{segments}");
-        assert!(line(&text, &last)
-            .starts_with(&format!("{last} rb{} rbfoot VSS rppd", segments - 1)));
+        assert!(
+            line(&text, &last).starts_with(&format!("{last} rb{} rbfoot VSS rppd", segments - 1))
+        );
     }
 
     #[test]

@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# The model bench for signoff's command bench: benches/model.sp at SIGNOFF_CORNER, with that
+# corner's card, on the netlist and header that signoff gives, in SIGNOFF_DIR.
+set -euo pipefail
+root=$PWD
+corner=${SIGNOFF_CORNER:?signoff sets SIGNOFF_CORNER}
+osdi=$root/build/va/opamp.osdi
+[ -f "$osdi" ] || { echo "model: $osdi is missing; make builds it" >&2; exit 1; }
+grep -q "^\.model opamp_va_$corner " "$root/va/opamp_cards.spice" ||
+  { echo "model: va/opamp_cards.spice has no card opamp_va_$corner" >&2; exit 1; }
+
+cd "$SIGNOFF_DIR"
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .spiceinit
+echo "osdi $osdi" >> .spiceinit
+{
+  head -n 1 "$root/benches/model.sp"
+  cat "$SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  tail -n +2 "$root/benches/model.sp" | sed "s/opamp_va_tt\b/opamp_va_$corner/"
+} > model.cir
+if ! ngspice -b model.cir > model.log 2>&1; then
+  cat model.log >&2
+  echo "model: ngspice failed at $corner" >&2
+  exit 1
+fi
+grep -E '^[a-z_0-9]+ = ' model.log
