@@ -9,7 +9,7 @@ ECHPOLE := target/release/echpole
 WORKERS ?= 2
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all views sizing tables test check echpole cell cells psrr-attempts noise-attempts compensation-sweep clean
+.PHONY: all views sizing tables flicker test check echpole cell cells psrr-attempts noise-attempts compensation-sweep clean
 
 all: views
 
@@ -101,9 +101,13 @@ compensation-sweep: echpole
 	$(ECHPOLE) compensation --out doc --work build/compensation --workers $(WORKERS)
 	python3 doc/plot_compensation.py doc/compensation_sweep.csv doc/compensation_sweep.png
 
-# sweeps the gm/ID tables again from the kit
-tables: echpole
+# sweeps the gm/ID tables and the flicker-noise table again from the kit
+tables: flicker
 	$(ECHPOLE) sweep --out tables --work build/sweep --workers $(WORKERS)
+
+# the gate-referred flicker noise of both device kinds at every corner, tables/flicker.tsv
+flicker: echpole
+	$(ECHPOLE) sweep --flicker --out tables --work build/flicker --workers $(WORKERS)
 
 test:
 	$(CARGO) test --release --locked

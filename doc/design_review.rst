@@ -448,6 +448,11 @@ noise falls with its area and with gm3/gm1 but hardly with the current, while bo
 fall as gm1 rises. A larger pair would cut only the 4 % of pair flicker, so none of the attempts
 enlarges it.
 
+The sizing now estimates this flicker noise from the kit's coefficients (tables/flicker.tsv, and
+the flicker column of reports/opamp_sizing.md). Its flicker part at 100 kHz, 39.8 nV/√Hz at tt
+and 52.2 nV/√Hz at ss_hot, matches the mirror and pair flicker of the table above taken together
+(39.9 and 52.3 nV/√Hz), so what the estimate lacks against the bench lies in its thermal part.
+
 ``make noise-attempts`` runs three searches beyond our ranges, each sized by ``echpole size`` with
 its own margins file under build/attempts/NAME and run on the schematic ac, noise and dc benches
 with ``signoff sim``. The bench figures below come from that run on the tree that holds this

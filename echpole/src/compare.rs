@@ -67,6 +67,8 @@ pub fn parse_predictions(text: &str) -> Result<Vec<Prediction>, String> {
             } else {
                 Some(number(8)?)
             },
+            noise_flicker_uv2: number(9)?,
+            noise_100khz_nv: number(10)?,
         });
     }
     if list.is_empty() {
@@ -219,8 +221,8 @@ pub struct CornerComparison {
     pub wake_ns: Pair,
     /// Thermal estimate against the bench at 10 MHz.
     pub noise_floor_nv: Pair,
-    /// The bench at 100 kHz, with flicker noise.
-    pub noise_100khz_nv: f64,
+    /// Thermal and flicker estimate against the bench at 100 kHz.
+    pub noise_100khz_nv: Pair,
 }
 
 /// A corner and figure where the model misses the bench.
@@ -268,7 +270,7 @@ pub fn compare(
                 model: p.noise_thermal_nv,
                 bench: noise_floor(c)?,
             },
-            noise_100khz_nv: bench_value(values, "input_noise_100khz", c)?,
+            noise_100khz_nv: pair(p.noise_100khz_nv, "input_noise_100khz")?,
         };
         // (figure, pair, unit, difference, bound)
         let checks = [
@@ -415,23 +417,24 @@ pub fn markdown(comparison: &Comparison) -> String {
     let _ = writeln!(text, "## Hand estimates\n");
     let _ = writeln!(
         text,
-        "The wake estimate is the time for the bias core to charge nbias, the slew of VOUT at the tail current over Cc and the settling to 1 %. The noise estimate is the thermal noise of the pair and the mirror, 2·4kTγ/gm1·(1 + gm3/gm1) with γ = 2/3, which the bench's floor at 10 MHz should match; at 100 kHz the bench adds flicker noise.\n"
+        "The wake estimate is the time for the bias core to charge nbias, the slew of VOUT at the tail current over Cc and the settling to 1 %. The thermal noise estimate is that of the pair and the mirror, 2·4kTγ/gm1·(1 + gm3/gm1) with γ = 2/3, which the bench's floor at 10 MHz should match. At 100 kHz the estimate adds the flicker noise of the pair and the mirror, with their coefficients from tables/flicker.tsv.\n"
     );
     let _ = writeln!(
         text,
-        "| corner | wake estimate (ns) | wake bench (ns) | thermal noise estimate (nV/rtHz) | noise bench at 10 MHz (nV/rtHz) | noise bench at 100 kHz (nV/rtHz) |"
+        "| corner | wake estimate (ns) | wake bench (ns) | thermal noise estimate (nV/rtHz) | noise bench at 10 MHz (nV/rtHz) | noise estimate at 100 kHz (nV/rtHz) | noise bench at 100 kHz (nV/rtHz) |"
     );
-    let _ = writeln!(text, "| --- | --- | --- | --- | --- | --- |");
+    let _ = writeln!(text, "| --- | --- | --- | --- | --- | --- | --- |");
     for c in &comparison.corners {
         let _ = writeln!(
             text,
-            "| {} | {:.0} | {:.0} | {:.1} | {:.1} | {:.1} |",
+            "| {} | {:.0} | {:.0} | {:.1} | {:.1} | {:.1} | {:.1} |",
             c.corner,
             c.wake_ns.model,
             c.wake_ns.bench,
             c.noise_floor_nv.model,
             c.noise_floor_nv.bench,
-            c.noise_100khz_nv
+            c.noise_100khz_nv.model,
+            c.noise_100khz_nv.bench
         );
     }
 
@@ -476,9 +479,9 @@ pub fn run_cli(
 mod tests {
     use super::*;
 
-    const PREDICTIONS: &str = "corner,gain_db,ugf_mhz,pm_deg,idd_ua,psrr_1mhz_db,wake_ns,noise_thermal_nv,offset_sigma_mv\n\
-        tt,64.0,31.3,66.6,25.5,28.5,120,22.0,1.46\n\
-        ss_hot,61.7,28.7,67.8,34.8,28.1,150,24.0,\n";
+    const PREDICTIONS: &str = "corner,gain_db,ugf_mhz,pm_deg,idd_ua,psrr_1mhz_db,wake_ns,noise_thermal_nv,offset_sigma_mv,noise_flicker_uv2,noise_100khz_nv\n\
+        tt,64.0,31.3,66.6,25.5,28.5,120,22.0,1.46,158.1,45.3\n\
+        ss_hot,61.7,28.7,67.8,34.8,28.1,150,24.0,,240.2,57.4\n";
 
     fn values(pm_tt: f64, ugf_hot: f64) -> String {
         format!(
@@ -513,6 +516,13 @@ mod tests {
         assert!((c.offset_sigma_mv.bench - 1.5).abs() < 1e-12);
         assert!((c.offset_mean_mv + 0.1).abs() < 1e-12);
         assert_eq!(c.offset_sigma_mv.model, 1.46);
+        assert_eq!(
+            c.corners[1].noise_100khz_nv,
+            Pair {
+                model: 57.4,
+                bench: 61.2
+            }
+        );
         assert!(c.misses.is_empty(), "{:?}", c.misses);
     }
 
@@ -574,6 +584,11 @@ mod tests {
         assert!(parse_predictions(&PREDICTIONS.replace("pm_deg", "pm")).is_err());
         assert!(parse_predictions(&PREDICTIONS.replace("66.6", "x")).is_err());
         assert!(parse_predictions(&PREDICTIONS.replace("66.6", "nan")).is_err());
+        assert!(parse_predictions(&PREDICTIONS.replace(",57.4", "")).is_err());
+        assert!(parse_predictions(&PREDICTIONS.replace("240.2", "")).is_err());
+        let old_header = PREDICTIONS.replace(",noise_flicker_uv2,noise_100khz_nv", "");
+        let error = parse_predictions(&old_header).unwrap_err();
+        assert!(error.contains("noise_100khz_nv"), "{error}");
         assert!(parse_values("", "schematic").is_err());
         assert!(parse_values(&values(63.6, 26.7), "extracted_rc").is_err());
         assert!(parse_values(&values(63.6, 26.7).replace("64.2", "6x"), "schematic").is_err());

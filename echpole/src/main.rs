@@ -109,7 +109,7 @@ enum Command {
         #[arg(long, default_value_t = 2)]
         workers: usize,
     },
-    /// Sweeps every device kind at every corner into gm/ID tables
+    /// Sweeps every device kind at every corner into gm/ID tables, or into the flicker-noise table
     Sweep {
         /// Folder of the tables
         #[arg(long, default_value = "tables")]
@@ -125,6 +125,9 @@ enum Command {
         /// One table only, such as sg13_lv_pmos_tt
         #[arg(long)]
         only: Option<String>,
+        /// Writes the flicker-noise table flicker.tsv of every kind and corner instead
+        #[arg(long, conflicts_with = "only")]
+        flicker: bool,
     },
 }
 
@@ -332,7 +335,14 @@ fn main() -> ExitCode {
             limits,
             workers,
             only,
-        } => echpole::sweep::run_cli(&out, &work, &limits, workers, only.as_deref()),
+            flicker,
+        } => {
+            if flicker {
+                echpole::kit::flicker::run_cli(&out, &work, &limits, workers)
+            } else {
+                echpole::sweep::run_cli(&out, &work, &limits, workers, only.as_deref())
+            }
+        }
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -125,7 +125,7 @@ const ESTIMATES: [Estimate; 2] = [
         unit: "nV/√Hz",
         bench: "noise",
         printed: "vn_10mhz_nv",
-        model: |c| c.noise.density() * 1e9,
+        model: |c| c.noise.white_density() * 1e9,
     },
 ];
 

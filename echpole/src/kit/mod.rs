@@ -1,7 +1,8 @@
 //! What Echpole reads from the kit: the model cards, the layers and layout rules, and the gm/ID
-//! tables swept from the kit's devices.
+//! and flicker-noise tables swept from the kit's devices.
 
 pub mod cards;
+pub mod flicker;
 pub mod sweep;
 pub mod table;
 pub mod tech;

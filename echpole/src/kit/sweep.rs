@@ -33,7 +33,7 @@ const NMOS_VSB_V: [f64; 2] = [0.0, 0.3];
 const PMOS_VSB_V: [f64; 1] = [0.0];
 
 /// Source and bulk node of the PMOS devices.
-const PMOS_TOP_V: f64 = 1.2;
+pub(crate) const PMOS_TOP_V: f64 = 1.2;
 
 /// Operating-point variables of the PSP instance that a run writes. PSP takes gm and gds of the
 /// drain terminal current ide, so ID is ide rather than the channel current ids. Its cgg, cdd and
@@ -95,30 +95,33 @@ fn vgs_value(step: usize) -> f64 {
     (step * VGS_STEP_MV) as f64 / 1000.0
 }
 
-fn instance(l_um: f64, vsb: f64) -> String {
-    format!(
-        "xl{}v{}",
-        (l_um * 1000.0).round() as i64,
-        (vsb * 1000.0).round() as i64
-    )
+/// The instance name of a device of length `l_um`, such as xl500 for 0.5 um.
+pub(crate) fn length_name(l_um: f64) -> String {
+    format!("xl{}", (l_um * 1000.0).round() as i64)
 }
 
-fn vector(model: &str, instance: &str, variable: &str) -> String {
+fn instance(l_um: f64, vsb: f64) -> String {
+    format!("{}v{}", length_name(l_um), (vsb * 1000.0).round() as i64)
+}
+
+pub(crate) fn vector(model: &str, instance: &str, variable: &str) -> String {
     format!("@n.{instance}.n{model}[{variable}]")
+}
+
+/// The title line of a deck of one job, naming what it does and its generator, and the corner's
+/// library section and temperature.
+pub(crate) fn deck_head(job: &Job, what: &str, generator: &str) -> Result<String, String> {
+    let section = job.corner.mos_lib_section()?;
+    let corner = &job.corner;
+    Ok(format!(
+        "{what} of {} at corner {} ({}, {} C), written by {generator}\n.lib cornerMOSlv.lib {section}\n.temp {}\n",
+        job.model, corner.name, corner.process, corner.temp, corner.temp
+    ))
 }
 
 /// The ngspice deck of one job.
 pub fn deck(job: &Job) -> Result<String, String> {
-    let section = job.corner.mos_lib_section()?;
-    let corner = &job.corner;
-    let mut text = String::new();
-    let _ = writeln!(
-        text,
-        "gm/ID sweep of {} at corner {} ({}, {} C), written by echpole sweep",
-        job.model, corner.name, corner.process, corner.temp
-    );
-    let _ = writeln!(text, ".lib cornerMOSlv.lib {section}");
-    let _ = writeln!(text, ".temp {}", corner.temp);
+    let mut text = deck_head(job, "gm/ID sweep", "echpole sweep")?;
 
     // bias
     let _ = writeln!(
@@ -341,21 +344,34 @@ pub fn parse_output(text: &str, origin: &str, job: &Job) -> Result<Vec<Operating
     Ok(points)
 }
 
-/// Writes the deck of one job into its run folder, runs it and reads the result.
-pub fn sweep(job: &Job, kit: &str, pdk_root: &Path, folder: &Path) -> Result<Table, String> {
+/// Writes `text` as the deck of one job into its run folder, runs it there and checks the
+/// temperature of its analyses; returns the log.
+pub(crate) fn run_deck(
+    job: &Job,
+    text: &str,
+    deck: &str,
+    kit: &str,
+    pdk_root: &Path,
+    folder: &Path,
+) -> Result<String, String> {
     std::fs::create_dir_all(folder)
         .map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
+    let deck_path = folder.join(deck);
+    std::fs::write(&deck_path, text)
+        .map_err(|e| format!("cannot write {}: {e}", deck_path.display()))?;
+    let log = crate::ngspice::run(folder, deck, pdk_root, kit)?;
+    check_temperature(&log, job, folder)?;
+    Ok(log)
+}
+
+/// Writes the deck of one job into its run folder, runs it and reads the result.
+pub fn sweep(job: &Job, kit: &str, pdk_root: &Path, folder: &Path) -> Result<Table, String> {
     let output = folder.join(OUTPUT);
     if output.exists() {
         std::fs::remove_file(&output)
             .map_err(|e| format!("cannot remove {}: {e}", output.display()))?;
     }
-    let deck_path = folder.join(DECK);
-    std::fs::write(&deck_path, deck(job)?)
-        .map_err(|e| format!("cannot write {}: {e}", deck_path.display()))?;
-
-    let log = crate::ngspice::run(folder, DECK, pdk_root, kit)?;
-    check_temperature(&log, job, folder)?;
+    run_deck(job, &deck(job)?, DECK, kit, pdk_root, folder)?;
     let text = std::fs::read_to_string(&output).map_err(|e| {
         format!(
             "ngspice wrote no {} (see {}): {e}",
@@ -379,18 +395,8 @@ pub fn sweep(job: &Job, kit: &str, pdk_root: &Path, folder: &Path) -> Result<Tab
     )
 }
 
-/// Sweeps every job, or the one named by `only`, into tables under `out`.
-pub fn run_cli(
-    out: &Path,
-    work: &Path,
-    limits: &Path,
-    workers: usize,
-    only: Option<&str>,
-) -> Result<(), String> {
-    let limits = Limits::load(limits)?;
-    if workers == 0 {
-        return Err("at least one worker is needed".to_string());
-    }
+/// The folder of the kits from PDK_ROOT, which must hold the kit of the limits.
+pub(crate) fn kit_root(limits: &Limits) -> Result<PathBuf, String> {
     let root = std::env::var("PDK_ROOT")
         .map_err(|_| "PDK_ROOT must name the folder that holds the kits".to_string())?;
     let pdk_root = PathBuf::from(root);
@@ -401,6 +407,75 @@ pub fn run_cli(
             pdk_root.join(kit).display()
         ));
     }
+    Ok(pdk_root)
+}
+
+/// Runs every job on `workers` threads and gives the results in the order of the jobs. `run`
+/// returns its result and a few words on it, which are printed with the job's name and time;
+/// the failures of all jobs are given together.
+pub(crate) fn run_jobs<T: Send>(
+    jobs: &[Job],
+    workers: usize,
+    run: impl Fn(&Job) -> Result<(T, String), String> + Sync,
+) -> Result<Vec<T>, String> {
+    if workers == 0 {
+        return Err("at least one worker is needed".to_string());
+    }
+    let next = AtomicUsize::new(0);
+    let results: Mutex<Vec<Option<Result<T, String>>>> =
+        Mutex::new(jobs.iter().map(|_| None).collect());
+    let started = Instant::now();
+    std::thread::scope(|scope| {
+        for _ in 0..workers.min(jobs.len()) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some(job) = jobs.get(index) else { break };
+                let name = job.name();
+                let start = Instant::now();
+                let result = match run(job) {
+                    Ok((value, words)) => {
+                        println!("{name}: {words} in {:.1} s", start.elapsed().as_secs_f64());
+                        Ok(value)
+                    }
+                    Err(error) => Err(format!("{name}: {error}")),
+                };
+                results.lock().expect("no worker panicked")[index] = Some(result);
+            });
+        }
+    });
+    println!(
+        "{} decks in {:.1} s with {} workers",
+        jobs.len(),
+        started.elapsed().as_secs_f64(),
+        workers.min(jobs.len())
+    );
+
+    let mut values = Vec::with_capacity(jobs.len());
+    let mut failures = Vec::new();
+    for result in results.into_inner().expect("no worker panicked") {
+        match result.expect("every job ran") {
+            Ok(value) => values.push(value),
+            Err(error) => failures.push(error),
+        }
+    }
+    if failures.is_empty() {
+        Ok(values)
+    } else {
+        Err(failures.join("\n"))
+    }
+}
+
+/// Sweeps every job, or the one named by `only`, into tables under `out`.
+pub fn run_cli(
+    out: &Path,
+    work: &Path,
+    limits: &Path,
+    workers: usize,
+    only: Option<&str>,
+) -> Result<(), String> {
+    let limits = Limits::load(limits)?;
+    let pdk_root = kit_root(&limits)?;
+    let kit = limits.kit.as_str();
 
     // jobs
     let mut jobs = jobs(&limits);
@@ -416,50 +491,18 @@ pub fn run_cli(
     }
     std::fs::create_dir_all(out).map_err(|e| format!("cannot create {}: {e}", out.display()))?;
 
-    // workers
-    let next = AtomicUsize::new(0);
-    let failures = Mutex::new(Vec::new());
-    let started = Instant::now();
-    std::thread::scope(|scope| {
-        for _ in 0..workers.min(jobs.len()) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(job) = jobs.get(index) else { break };
-                let name = job.name();
-                let start = Instant::now();
-                let result = sweep(job, kit, &pdk_root, &work.join(&name)).and_then(|table| {
-                    let path = out.join(format!("{name}.tsv"));
-                    std::fs::write(&path, table.to_text())
-                        .map_err(|e| format!("cannot write {}: {e}", path.display()))?;
-                    Ok((table.points().len(), path))
-                });
-                match result {
-                    Ok((count, path)) => println!(
-                        "{name}: {count} points in {:.1} s, {}",
-                        start.elapsed().as_secs_f64(),
-                        path.display()
-                    ),
-                    Err(error) => failures
-                        .lock()
-                        .expect("no worker panicked")
-                        .push(format!("{name}: {error}")),
-                }
-            });
-        }
-    });
-    println!(
-        "{} tables in {:.1} s with {} workers",
-        jobs.len(),
-        started.elapsed().as_secs_f64(),
-        workers.min(jobs.len())
-    );
-
-    let failures = failures.into_inner().expect("no worker panicked");
-    if failures.is_empty() {
-        Ok(())
-    } else {
-        Err(failures.join("\n"))
-    }
+    run_jobs(&jobs, workers, |job| {
+        let name = job.name();
+        let table = sweep(job, kit, &pdk_root, &work.join(&name))?;
+        let path = out.join(format!("{name}.tsv"));
+        std::fs::write(&path, table.to_text())
+            .map_err(|e| format!("cannot write {}: {e}", path.display()))?;
+        Ok((
+            (),
+            format!("{} points, {}", table.points().len(), path.display()),
+        ))
+    })?;
+    Ok(())
 }
 
 #[cfg(test)]

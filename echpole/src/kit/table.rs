@@ -161,7 +161,29 @@ fn position(axis: &[f64], value: f64) -> usize {
         .expect("value is on its own axis")
 }
 
-fn parse_number(field: &str, origin: &str, line: usize, column: &str) -> Result<f64, String> {
+/// The tab-separated fields of a row, which must be as many as the header's.
+pub(crate) fn row_fields<'a>(
+    line: &'a str,
+    count: usize,
+    origin: &str,
+    number: usize,
+) -> Result<Vec<&'a str>, String> {
+    let fields: Vec<&str> = line.split('\t').collect();
+    if fields.len() != count {
+        return Err(format!(
+            "{origin}:{number}: {} fields where the header has {count}",
+            fields.len()
+        ));
+    }
+    Ok(fields)
+}
+
+pub(crate) fn parse_number(
+    field: &str,
+    origin: &str,
+    line: usize,
+    column: &str,
+) -> Result<f64, String> {
     let value: f64 = field
         .parse()
         .map_err(|_| format!("{origin}:{line}: {column} `{field}` is not a number"))?;
@@ -406,14 +428,7 @@ impl Table {
         // rows
         let mut rows = Vec::new();
         for (number, line) in lines {
-            let fields: Vec<&str> = line.split('\t').collect();
-            if fields.len() != header.len() {
-                return Err(format!(
-                    "{origin}:{number}: {} fields where the header has {}",
-                    fields.len(),
-                    header.len()
-                ));
-            }
+            let fields = row_fields(line, header.len(), origin, number)?;
             let mut value = [0.0; COLUMNS.len()];
             for (slot, column) in columns.iter().enumerate() {
                 value[slot] = parse_number(fields[*column], origin, number, COLUMNS[slot])?;

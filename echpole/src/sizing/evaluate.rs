@@ -31,6 +31,8 @@ const FAULT_STAGE2_SCALE: f64 = 0.5;
 const SETTLING_RATIO: f64 = 100.0;
 /// Channel thermal-noise factor of the long-channel estimate.
 pub const NOISE_GAMMA: f64 = 2.0 / 3.0;
+/// The frequency of the noise row.
+pub const NOISE_FREQUENCY: f64 = 1e5;
 const BOLTZMANN: f64 = 1.380_649e-23;
 const ZERO_CELSIUS: f64 = 273.15;
 
@@ -120,19 +122,48 @@ impl WakeEstimate {
     }
 }
 
-/// Input-referred thermal noise of the pair and the mirror, 2·4kTγ/gm1·(1 + gm3/gm1).
+/// Input-referred noise of the pair and the mirror: the thermal part 2·4kTγ/gm1·(1 + gm3/gm1)
+/// and the flicker part 2·Kn/(W1·L1·f) + 2·Kp/(W3·L3·f)·(gm3/gm1)², with K of each device from
+/// the kit's flicker table at its corner, length and gm/ID.
 #[derive(Copy, Clone, Debug, PartialEq)]
 pub struct NoiseEstimate {
     pub gm1: Siemens,
     pub gm3: Siemens,
     pub kelvin: f64,
+    /// K of M1 and of M3 in V²·m².
+    pub k_pair: f64,
+    pub k_mirror: f64,
+    /// W·L of M1 and of M3 in m².
+    pub area_pair: f64,
+    pub area_mirror: f64,
 }
 
 impl NoiseEstimate {
-    /// The density in V/√Hz.
-    pub fn density(&self) -> f64 {
+    /// The white density in V²/Hz.
+    pub fn white(&self) -> f64 {
         let (gm1, gm3) = (self.gm1.0, self.gm3.0);
-        (2.0 * 4.0 * BOLTZMANN * self.kelvin * NOISE_GAMMA / gm1 * (1.0 + gm3 / gm1)).sqrt()
+        2.0 * 4.0 * BOLTZMANN * self.kelvin * NOISE_GAMMA / gm1 * (1.0 + gm3 / gm1)
+    }
+
+    /// The white density in V/√Hz.
+    pub fn white_density(&self) -> f64 {
+        self.white().sqrt()
+    }
+
+    /// The flicker density at 1 Hz, S(f)·f in V².
+    pub fn flicker(&self) -> f64 {
+        let ratio = self.gm3.0 / self.gm1.0;
+        2.0 * self.k_pair / self.area_pair + 2.0 * self.k_mirror / self.area_mirror * ratio * ratio
+    }
+
+    /// White and flicker noise at `frequency`, in V²/Hz.
+    pub fn total(&self, frequency: f64) -> f64 {
+        self.white() + self.flicker() / frequency
+    }
+
+    /// White and flicker noise at `frequency`, in V/√Hz.
+    pub fn density(&self, frequency: f64) -> f64 {
+        self.total(frequency).sqrt()
     }
 }
 
@@ -564,6 +595,9 @@ pub struct Points {
     pub switch_n1: OperatingPoint,
     pub switch_mirror: OperatingPoint,
     pub rppd: RppdCapacitance,
+    /// K of the pair and of the mirror here, in V²·m².
+    pub k_pair: f64,
+    pub k_mirror: f64,
 }
 
 impl Points {
@@ -635,6 +669,14 @@ pub fn points_at(
     let branch = tail_current / 2.0;
     let mirror_point = diode_at_id_w(p, mirror.length, 0.0, branch / mirror.width_m())?;
     let tail_point = at_vgs(n, tail.length, vtail, 0.0, vgs_bias)?;
+    let flicker = &inputs.flicker;
+    let k_pair = flicker.coefficient(Polarity::N, &corner.name, pair.length, pair_point.gm_id.0)?;
+    let k_mirror = flicker.coefficient(
+        Polarity::P,
+        &corner.name,
+        mirror.length,
+        mirror_point.gm_id.0,
+    )?;
 
     // second stage
     let (stage2, sink) = (&sized.stage2, &sized.sink);
@@ -694,6 +736,8 @@ pub fn points_at(
         switch_n1,
         switch_mirror,
         rppd: inputs.rppd,
+        k_pair,
+        k_mirror,
     })
 }
 
@@ -820,6 +864,10 @@ pub fn figures(sized: &Sized, points: &Points, scale: f64) -> Result<CornerFigur
         gm1: model.gm1,
         gm3: model.gm3,
         kelvin: corner.temp + ZERO_CELSIUS,
+        k_pair: points.k_pair,
+        k_mirror: points.k_mirror,
+        area_pair: sized.pair.area_um2() * 1e-12,
+        area_mirror: sized.mirror.area_um2() * 1e-12,
     };
 
     // headroom
@@ -1022,13 +1070,18 @@ mod tests {
             gm1: Siemens(100e-6),
             gm3: Siemens(0.0),
             kelvin: 300.0,
+            k_pair: 0.0,
+            k_mirror: 0.0,
+            area_pair: 40e-12,
+            area_mirror: 5e-12,
         };
-        assert!((pair.density() * 1e9 - 14.86).abs() < 0.01);
+        assert!((pair.white_density() * 1e9 - 14.86).abs() < 0.01);
+        assert_eq!(pair.density(NOISE_FREQUENCY), pair.white_density());
         let both = NoiseEstimate {
             gm3: Siemens(100e-6),
             ..pair
         };
-        assert!((both.density() / pair.density() - 2f64.sqrt()).abs() < 1e-12);
+        assert!((both.white_density() / pair.white_density() - 2f64.sqrt()).abs() < 1e-12);
     }
 
     #[test]

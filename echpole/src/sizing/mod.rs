@@ -22,6 +22,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::device::Polarity;
+use crate::kit::flicker::FlickerTable;
 use crate::kit::Cards;
 use crate::spec::{Corner, Limits};
 use crate::table::Table;
@@ -179,6 +180,7 @@ pub struct Inputs {
     pub limits: Limits,
     pub margins: Margins,
     pub tables: Tables,
+    pub flicker: FlickerTable,
     pub cards: Cards,
     pub rppd: rppd::RppdCapacitance,
 }
@@ -195,10 +197,13 @@ impl Inputs {
         let cards = Cards::load(pdk_root, &limits.kit)?;
         let rppd = rppd::RppdCapacitance::load(pdk_root, &limits.kit, cards.rppd.sheet_typ)?;
         let tables = Tables::load(tables_dir, pdk_root, &limits)?;
+        let flicker = FlickerTable::load(tables_dir, &limits.kit)?;
+        flicker.check_corners(&limits.corners)?;
         Ok(Inputs {
             limits,
             margins,
             tables,
+            flicker,
             cards,
             rppd,
         })

@@ -5,8 +5,8 @@ use std::fmt::Write;
 use crate::units::format_um;
 
 use super::evaluate::{
-    CornerFigures, Evaluation, Fault, LoopFigures, FAULT_RC_GM6, INPUT_SHARE, NOISE_GAMMA,
-    OVERLAP_CAP_PER_WIDTH, PSRR_FREQUENCY,
+    CornerFigures, Evaluation, Fault, LoopFigures, FAULT_RC_GM6, INPUT_SHARE, NOISE_FREQUENCY,
+    NOISE_GAMMA, OVERLAP_CAP_PER_WIDTH, PSRR_FREQUENCY,
 };
 use super::search::Outcome;
 use super::{Device, Inputs};
@@ -42,7 +42,7 @@ fn corner_row(c: &CornerFigures) -> String {
         fault_cells(c.stage2_width_halved),
         c.psrr_1mhz_db,
         c.wake.total_s() * 1e9,
-        c.noise.density() * 1e9,
+        c.noise.white_density() * 1e9,
         c.tail_current.0 * 1e6,
         c.offset_systematic * 1e3,
         c.input_range.lo.0,
@@ -55,22 +55,24 @@ fn corner_row(c: &CornerFigures) -> String {
 /// The terms of the wake and noise estimates at every corner.
 fn estimates(evaluation: &Evaluation) -> String {
     let mut text = format!(
-        "The wake and noise columns are hand estimates, whose terms follow. The wake time adds three terms: Mb4's current charges nbias, the gates of M5, M7, Mb1, Mb2 and MS2, from VSS to the core's VGS, the tail's current slews VOUT through Cc from VSS to VCM, and the loop settles to 1 % in ln(100)/(2π·UGF). The thermal noise is 2·4kTγ/gm1·(1 + gm3/gm1) with γ = {:.2}, the channel noise of the pair and of the mirror referred to the input.\n\n",
-        NOISE_GAMMA
+        "The wake and noise columns are hand estimates, whose terms follow. The wake time adds three terms: Mb4's current charges nbias, the gates of M5, M7, Mb1, Mb2 and MS2, from VSS to the core's VGS, the tail's current slews VOUT through Cc from VSS to VCM, and the loop settles to 1 % in ln(100)/(2π·UGF). The thermal noise is 2·4kTγ/gm1·(1 + gm3/gm1) with γ = {:.2}, the channel noise of the pair and of the mirror referred to the input. The flicker noise is S(f)·f = 2·Kn/(W1·L1) + 2·Kp/(W3·L3)·(gm3/gm1)², with Kn of M1 and Kp of M3 read from tables/flicker.tsv at the corner, the device's length and its gm/ID there, and the noise at {:.0} kHz adds both.\n\n",
+        NOISE_GAMMA,
+        NOISE_FREQUENCY / 1e3
     );
     let _ = writeln!(
         text,
-        "| corner | nbias (pF) | VGS (V) | Mb4 (uA) | charge (ns) | tail (uA) | slew (ns) | settle (ns) | wake (ns) | gm1 (uS) | gm3 (uS) | T (K) | noise (nV/√Hz) |"
+        "| corner | nbias (pF) | VGS (V) | Mb4 (uA) | charge (ns) | tail (uA) | slew (ns) | settle (ns) | wake (ns) | gm1 (uS) | gm3 (uS) | T (K) | thermal (nV/√Hz) | Kn (V²·m²) | Kp (V²·m²) | flicker S·f (µV²) | noise at {:.0} kHz (nV/√Hz) |",
+        NOISE_FREQUENCY / 1e3
     );
     let _ = writeln!(
         text,
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
     );
     for c in &evaluation.corners {
         let (wake, noise) = (&c.wake, &c.noise);
         let _ = writeln!(
             text,
-            "| {} | {:.2} | {:.3} | {:.2} | {:.0} | {:.2} | {:.0} | {:.0} | {:.0} | {:.1} | {:.1} | {:.0} | {:.1} |",
+            "| {} | {:.2} | {:.3} | {:.2} | {:.0} | {:.2} | {:.0} | {:.0} | {:.0} | {:.1} | {:.1} | {:.0} | {:.1} | {:.3e} | {:.3e} | {:.1} | {:.1} |",
             c.corner,
             wake.gate_capacitance.0 * 1e12,
             wake.gate_voltage,
@@ -83,7 +85,11 @@ fn estimates(evaluation: &Evaluation) -> String {
             noise.gm1.0 * 1e6,
             noise.gm3.0 * 1e6,
             noise.kelvin,
-            noise.density() * 1e9
+            noise.white_density() * 1e9,
+            noise.k_pair,
+            noise.k_mirror,
+            noise.flicker() * 1e12,
+            noise.density(NOISE_FREQUENCY) * 1e9
         );
     }
     text.truncate(text.trim_end().len());
@@ -103,11 +109,14 @@ pub struct CornerLine {
     pub noise_thermal_nv: f64,
     /// σ of the input offset, on the typical corner's line only.
     pub offset_sigma_mv: Option<f64>,
+    /// The flicker noise S(f)·f in µV².
+    pub noise_flicker_uv2: f64,
+    /// Thermal and flicker noise at 100 kHz.
+    pub noise_100khz_nv: f64,
 }
 
 /// The header of opamp_corners.csv.
-pub const CORNERS_HEADER: &str =
-    "corner,gain_db,ugf_mhz,pm_deg,idd_ua,psrr_1mhz_db,wake_ns,noise_thermal_nv,offset_sigma_mv";
+pub const CORNERS_HEADER: &str = "corner,gain_db,ugf_mhz,pm_deg,idd_ua,psrr_1mhz_db,wake_ns,noise_thermal_nv,offset_sigma_mv,noise_flicker_uv2,noise_100khz_nv";
 
 /// The lines of opamp_corners.csv, one per corner in the specification's order.
 pub fn corner_lines(inputs: &Inputs, outcome: &Outcome) -> Result<Vec<CornerLine>, String> {
@@ -131,8 +140,10 @@ pub fn corner_lines(inputs: &Inputs, outcome: &Outcome) -> Result<Vec<CornerLine
                 idd_ua: c.idd.0 * 1e6,
                 psrr_1mhz_db: c.psrr_1mhz_db,
                 wake_ns: c.wake.total_s() * 1e9,
-                noise_thermal_nv: c.noise.density() * 1e9,
+                noise_thermal_nv: c.noise.white_density() * 1e9,
                 offset_sigma_mv: (c.corner == tt.name).then_some(evaluation.offset_sigma * 1e3),
+                noise_flicker_uv2: c.noise.flicker() * 1e12,
+                noise_100khz_nv: c.noise.density(NOISE_FREQUENCY) * 1e9,
             })
         })
         .collect::<Result<_, String>>()?;
@@ -180,6 +191,12 @@ pub fn corners_csv_of(lines: &[CornerLine]) -> Result<String, String> {
             Some(sigma) => number(corner, "offset_sigma_mv", sigma)?,
             None => String::new(),
         });
+        for (name, value) in [
+            ("noise_flicker_uv2", line.noise_flicker_uv2),
+            ("noise_100khz_nv", line.noise_100khz_nv),
+        ] {
+            fields.push(number(corner, name, value)?);
+        }
         let _ = writeln!(text, "{}", fields.join(","));
     }
     Ok(text)
@@ -644,6 +661,8 @@ mod tests {
             wake_ns: 239.9,
             noise_thermal_nv: 21.24,
             offset_sigma_mv: offset,
+            noise_flicker_uv2: 160.3,
+            noise_100khz_nv: 45.2,
         }
     }
 
@@ -655,11 +674,11 @@ mod tests {
         assert_eq!(rows[0], CORNERS_HEADER);
         assert_eq!(
             rows[1],
-            "tt,64.1235,31.5000,66.0500,25.5200,28.5500,239.9000,21.2400,1.4634"
+            "tt,64.1235,31.5000,66.0500,25.5200,28.5500,239.9000,21.2400,1.4634,160.3000,45.2000"
         );
         assert_eq!(
             rows[2],
-            "ss_hot,64.1235,31.5000,66.0500,25.5200,28.5500,239.9000,21.2400,"
+            "ss_hot,64.1235,31.5000,66.0500,25.5200,28.5500,239.9000,21.2400,,160.3000,45.2000"
         );
         for row in &rows {
             assert_eq!(row.split(',').count(), CORNERS_HEADER.split(',').count());
@@ -670,6 +689,11 @@ mod tests {
     fn a_garbled_or_incomplete_corner_list_is_refused() {
         let nan = CornerLine {
             pm_deg: f64::NAN,
+            ..line("tt", Some(1.0))
+        };
+        assert!(corners_csv_of(&[nan]).is_err());
+        let nan = CornerLine {
+            noise_100khz_nv: f64::NAN,
             ..line("tt", Some(1.0))
         };
         assert!(corners_csv_of(&[nan]).is_err());

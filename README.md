@@ -9,7 +9,8 @@ In the typed description a channel length and a channel width are different type
 ```sh
 make          # sizing, then Echpole's views into build/
 make test     # the cargo tests, the compile-fail tests among them
-make tables   # the gm/ID tables swept again from the kit
+make tables   # the gm/ID tables and the flicker table swept again from the kit
+make flicker  # the flicker table alone
 ```
 
 `make` needs cargo, ngspice and the kit under `$PDK_ROOT` (default /opt/pdk). It first runs `echpole size`, which reads the locked limits (signoff/opamp.limits.toml), our design margins (sizing/margins.toml), the committed gm/ID tables (tables/) and the kit's mismatch, rppd and cap_cmim cards, and writes build/sizing/opamp.toml and build/reports/opamp_sizing.md. `echpole build` then draws the cells from that description into build/gds/CELL.gds and writes build/netlist/CELL.spice. The report and the SPICE views are also committed, under reports/ and netlist/, as generated files, and sign-off holds each committed copy to the one just built.
@@ -21,6 +22,8 @@ make tables   # the gm/ID tables swept again from the kit
 Sizing reads every figure of the specification from the limits file that `echpole size --limits` is given, and sizing/margins.toml holds only margins over those limits, shares of them and the search's ranges. The UGF aims are the one that the PSRR row asks for, 1 MHz times 10^((30 dB + 1 dB)/20), and 1.5 and 1.3 times the UGF limit; Cc is a share of CL; the second stage's current is the least that reaches the phase-margin row with our margin; the supply current at tt is held to 0.47 of the row's limit and the offset to 1.5 mV inside its row. The model holds the wiring capacitance that the layout adds on n1 and the mirror node, 41 fF and 33 fF, as the signoff run on the tree of commit d0e9758 gave them for the kept floorplan (doc/design_review.rst). The layout of commit 2fa8b1e carries 44.5 fF and 35.9 fF there, counted from the capacitors of the extracted netlist of its signoff run. The 5° of margin on the phase-margin row covers the cap_cmim corner at bcs (doc/crossings.rst) and the model's error. A specification that no design of the family can reach within the supply-current row is refused before the search, naming the budget, and nothing is written. The family of specifications that the sizing serves (CL from 0.5 pF to 2 pF with the UGF limit times CL at most 20 MHz·pF) has cases of its own in tests/cases/specs/, which `tests/sizing_family.rs` sizes. `echpole size` took 6.5 s to 13.7 s on each of them and 10.4 s on the locked specification, on two cores (tree of commit 318aae5), and those that do not close stand in signoff/pending as miss:family rows.
 
 Sizing evaluates every design at every corner of the specification. It solves the constant-gm bias core from the tables at each corner, takes each mirrored current at the core's gate voltage, and reads every device's gm, gds and capacitances at its own current density and bias. A nodal small-signal model of the two stages, with Rc's own capacitance and the drain-gate transcapacitances, gives the gain, UGF, phase margin and PSRR; the kit's mismatch cards give the offset. For each Rc of 3/gm6, 4/gm6 and 5/gm6 the search keeps the design that closes every binding budget (the locked rows with our margins), meets the stretch budgets where it can, and then draws the least supply current; a stretch row that stays missed buys no current. Rc is then chosen by the design's own PM and UGF margins. The report says which budgets close and by how much, and gives the UGF and phase margin with each planted sizing fault (rc_rhp_zero, stage2_width_halved) at every corner.
+
+The noise estimate adds the flicker noise of the pair and the mirror to their thermal noise. tables/flicker.tsv holds the kit's gate-referred flicker coefficient K = S_vg·f·W·L of both device kinds at every corner, from an ngspice noise analysis of the same 10 µm device of four fingers at every swept length, over steps of VGS at VDS 0.45 V (`make flicker`). The sizing reads K at each device's length and gm/ID at each corner, and the report and build/sizing/opamp_corners.csv give per corner the thermal density, the flicker part S(f)·f and the total at 100 kHz, which a model of the op-amp can take as its noise parameters. At 100 kHz the estimate lies 4.8 % to 5.6 % below the noise bench of the extracted block (reports/opamp_sizing.md beside reports/opamp_extraction.md), and the gap is the thermal part: its flicker part matches the flicker noise that ngspice gives the pair and the mirror at tt and ss_hot (doc/design_review.rst).
 
 After a sign-off run, `echpole compare` sets the sizing's predictions beside the benches of the extracted block at every corner and writes reports/opamp_model_bench.md. .ci/run makes it again and fails when it differs from the committed copy, or when a corner that misses by more than 10 % in UGF, 5° in PM or 2 dB in gain is not listed as `miss:model_bench:CORNER:FIGURE` in signoff/pending.
 

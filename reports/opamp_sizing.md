@@ -54,15 +54,15 @@ Predicted at VCM with the output at VCM, as in the follower. Beside the nominal 
 
 The kept design is predicted to fail rc_rhp_zero at every corner and stage2_width_halved at tt, ss_hot, ff_cold and ff_hot (it passes at ss_cold) (PM below 60 deg or UGF below 20 MHz, the floors of the locked rows).
 
-The wake and noise columns are hand estimates, whose terms follow. The wake time adds three terms: Mb4's current charges nbias, the gates of M5, M7, Mb1, Mb2 and MS2, from VSS to the core's VGS, the tail's current slews VOUT through Cc from VSS to VCM, and the loop settles to 1 % in ln(100)/(2π·UGF). The thermal noise is 2·4kTγ/gm1·(1 + gm3/gm1) with γ = 0.67, the channel noise of the pair and of the mirror referred to the input.
+The wake and noise columns are hand estimates, whose terms follow. The wake time adds three terms: Mb4's current charges nbias, the gates of M5, M7, Mb1, Mb2 and MS2, from VSS to the core's VGS, the tail's current slews VOUT through Cc from VSS to VCM, and the loop settles to 1 % in ln(100)/(2π·UGF). The thermal noise is 2·4kTγ/gm1·(1 + gm3/gm1) with γ = 0.67, the channel noise of the pair and of the mirror referred to the input. The flicker noise is S(f)·f = 2·Kn/(W1·L1) + 2·Kp/(W3·L3)·(gm3/gm1)², with Kn of M1 and Kp of M3 read from tables/flicker.tsv at the corner, the device's length and its gm/ID there, and the noise at 100 kHz adds both.
 
-| corner | nbias (pF) | VGS (V) | Mb4 (uA) | charge (ns) | tail (uA) | slew (ns) | settle (ns) | wake (ns) | gm1 (uS) | gm3 (uS) | T (K) | noise (nV/√Hz) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 3.35 | 0.322 | 5.07 | 213 | 7.65 | 39 | 24 | 276 | 90.1 | 76.0 | 300 | 21.3 |
-| ss_cold | 3.28 | 0.375 | 3.75 | 328 | 5.26 | 57 | 25 | 410 | 83.6 | 70.4 | 233 | 19.4 |
-| ss_hot | 3.40 | 0.349 | 6.91 | 172 | 10.36 | 29 | 27 | 228 | 84.5 | 75.8 | 398 | 25.7 |
-| ff_cold | 3.37 | 0.297 | 4.02 | 250 | 6.17 | 49 | 22 | 320 | 96.7 | 78.4 | 233 | 17.9 |
-| ff_hot | 3.56 | 0.272 | 7.29 | 133 | 11.65 | 26 | 24 | 183 | 94.1 | 83.3 | 398 | 24.2 |
+| corner | nbias (pF) | VGS (V) | Mb4 (uA) | charge (ns) | tail (uA) | slew (ns) | settle (ns) | wake (ns) | gm1 (uS) | gm3 (uS) | T (K) | thermal (nV/√Hz) | Kn (V²·m²) | Kp (V²·m²) | flicker S·f (µV²) | noise at 100 kHz (nV/√Hz) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 3.35 | 0.322 | 5.07 | 213 | 7.65 | 39 | 24 | 276 | 90.1 | 76.0 | 300 | 21.3 | 1.828e-22 | 5.246e-22 | 158.5 | 45.1 |
+| ss_cold | 3.28 | 0.375 | 3.75 | 328 | 5.26 | 57 | 25 | 410 | 83.6 | 70.4 | 233 | 19.4 | 1.379e-22 | 4.067e-22 | 122.1 | 40.0 |
+| ss_hot | 3.40 | 0.349 | 6.91 | 172 | 10.36 | 29 | 27 | 228 | 84.5 | 75.8 | 398 | 25.7 | 2.961e-22 | 8.020e-22 | 272.8 | 58.2 |
+| ff_cold | 3.37 | 0.297 | 4.02 | 250 | 6.17 | 49 | 22 | 320 | 96.7 | 78.4 | 233 | 17.9 | 1.204e-22 | 3.534e-22 | 99.0 | 36.2 |
+| ff_hot | 3.56 | 0.272 | 7.29 | 133 | 11.65 | 26 | 24 | 183 | 94.1 | 83.3 | 398 | 24.2 | 2.574e-22 | 6.963e-22 | 231.1 | 53.8 |
 
 At ss_hot with the rppd at res_bcs the supply current is 59.2 uA.
 
