@@ -98,8 +98,8 @@ impl ModelCard {
             ipd: figures.ipd.0,
             tdelay: wake.charge_s(),
             tstart: wake.core_time_constant_s(),
-            vn_white: figures.noise.density(),
-            vn_flicker: 0.0,
+            vn_white: figures.noise.white_density(),
+            vn_flicker: figures.noise.flicker(),
         }
     }
 
