@@ -10,7 +10,7 @@ WORKERS ?= 2
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF ?= openvaf
 
-.PHONY: all views model model-corners sizing tables flicker test check echpole cell cells psrr-attempts noise-attempts compensation-sweep clean
+.PHONY: all views model model-corners model-fault sizing tables flicker test check echpole cell cells psrr-attempts noise-attempts compensation-sweep clean
 
 all: views
 
@@ -42,6 +42,20 @@ model-corners:
 	    { cat build/signoff/model/$$corner.txt; echo "make: the model bench failed at $$corner" >&2; exit 1; }; \
 	  cp build/signoff/opamp.sim.model/spec/model/$$corner/command.log build/signoff/model/$$corner.log || exit 1; \
 	done
+
+# The planted fault of the model, written again from the committed cards after a sizing change:
+# the tt card with gm1 doubled, as a patch
+model-fault:
+	rm -rf build/model_fault && mkdir -p build/model_fault/a/va build/model_fault/b/va
+	cp va/opamp_cards.spice build/model_fault/a/va/
+	awk '/^\.model /{card=$$2} card=="opamp_va_tt" && /^\+ gm1=/{split($$2,v,"="); printf "+ gm1=%.6e\n", 2*v[2]; next} {print}' \
+	  va/opamp_cards.spice > build/model_fault/b/va/opamp_cards.spice
+	{ printf '%s\n' \
+	    'Deliberate test bug for the fault model_gm1_doubled: the tt card of the Verilog-A model carries' \
+	    "twice the sized gm1, so the model's UGF is about twice the op-amp's. Applied by sign-off to a" \
+	    'copy of the project with patch -p1; the product never carries it. Written by make model-fault.' ''; \
+	  cd build/model_fault && diff -u --label a/va/opamp_cards.spice --label b/va/opamp_cards.spice \
+	    a/va/opamp_cards.spice b/va/opamp_cards.spice; test $$? = 1; } > tests/faults/model_gm1_doubled.patch
 
 # one cell's netlist and layout, the netlist also into the schematic that sign-off reads, for a
 # fault whose patch touches only that cell: make cell CELL=opamp_rc

@@ -15,6 +15,8 @@ make flicker  # the flicker table alone
 
 `make` needs cargo, ngspice and the kit under `$PDK_ROOT` (default /opt/pdk). It first runs `echpole size`, which reads the locked limits (signoff/opamp.limits.toml), our design margins (sizing/margins.toml), the committed gm/ID tables (tables/) and the kit's mismatch, rppd and cap_cmim cards, and writes build/sizing/opamp.toml and build/reports/opamp_sizing.md. `echpole build` then draws the cells from that description into build/gds/CELL.gds and writes build/netlist/CELL.spice. The report and the SPICE views are also committed, under reports/ and netlist/, as generated files, and sign-off holds each committed copy to the one just built.
 
+`make` also needs OpenVAF (`openvaf`). `echpole build` writes the Verilog-A model of the op-amp, va/opamp.va, and its card at every corner, va/opamp_cards.spice, both committed as generated files, and `make` compiles the model into build/va/opamp.osdi; a missing openvaf or a compile error stops the build with a message that names it (doc/verilog_a.rst).
+
 `make test` also reruns one sweep deck against the committed table, runs the sized two-stage core in ngspice at tt to compare its gain, UGF, phase margin, PSRR and current with the sizing's model, and runs the benches on the whole op-amp's schematic at every corner beside the model, holding tt to it.
 
 ## Sizing
@@ -42,8 +44,9 @@ The sign-off benches are plain ngspice decks in benches/, each run by `signoff` 
 | wake | EN rises at 100 ns with VOUT at 0 V; final value from the EN-high operating point | t_settle_ns, only when VOUT ends within 1 % |
 | psrr | follower with an AC signal on VDD | psrr_1mhz_db |
 | noise | follower, input-referred noise | vn_100khz_nv, vn_10mhz_nv |
+| model | the Verilog-A model with the corner's card and the extracted op-amp, each its own follower broken by its own double injection in the same AC runs; then the model's dc and wake set-ups (a command bench, benches/model.sh runs benches/model.sp) | gain_err_db, ugf_ratio, pm_err_deg, and each side's figures |
 
-`signoff sim signoff/opamp.toml BENCH --schematic` runs one bench while designing.
+`signoff sim signoff/opamp.toml BENCH --schematic` runs one bench while designing. Sign-off runs the model bench at tt for the model's rows; `make model-corners` runs it at every corner after a sign-off run, and `echpole compare` adds the model beside the sizing and the extracted op-amp at every corner to reports/opamp_model_bench.md.
 
 ## Sign-off
 
@@ -90,12 +93,13 @@ GDS is written with gds21 0.2.0, the GDSII crate of the layout21 project and the
 
 | path | contents |
 | --- | --- |
-| echpole/src | the typed description (units, devices, cells), and a folder per stage: kit (cards, layers and rules, gm/ID tables and their sweeps), sizing (the model and the search), layout (geometry, MOS rows, rings, passives, routing and the cells) and views (SPICE, GDS and LEF writers) |
+| echpole/src | the typed description (units, devices, cells), and a folder per stage: kit (cards, layers and rules, gm/ID tables and their sweeps), sizing (the model and the search), layout (geometry, MOS rows, rings, passives, routing and the cells) and views (SPICE, GDS, LEF and Verilog-A writers) |
 | netlist | generated SPICE subcircuits (the LVS schematics) |
 | tables | generated gm/ID tables, one per device kind and corner |
 | sizing | our design margins and search ranges |
 | reports | the generated sizing report, the model against the benches, the op-amp after extraction, and Rc and Cc after extraction |
 | lef | the generated LEF abstract of the op-amp |
+| va | the generated Verilog-A model and its card at every corner |
 | benches | the sign-off benches |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests/cases | test inputs that we write |

@@ -15,15 +15,15 @@ The input offset's σ from the kit's mismatch cards is 1.47 mV, and the dc bench
 
 ## Hand estimates
 
-The wake estimate is the time for the bias core to charge nbias, the slew of VOUT at the tail current over Cc and the settling to 1 %. The noise estimate is the thermal noise of the pair and the mirror, 2·4kTγ/gm1·(1 + gm3/gm1) with γ = 2/3, which the bench's floor at 10 MHz should match; at 100 kHz the bench adds flicker noise.
+The wake estimate is the time for the bias core to charge nbias, the slew of VOUT at the tail current over Cc and the settling to 1 %. The thermal noise estimate is that of the pair and the mirror, 2·4kTγ/gm1·(1 + gm3/gm1) with γ = 2/3, which the bench's floor at 10 MHz should match. At 100 kHz the estimate adds the flicker noise of the pair and the mirror, with their coefficients from tables/flicker.tsv.
 
-| corner | wake estimate (ns) | wake bench (ns) | thermal noise estimate (nV/rtHz) | noise bench at 10 MHz (nV/rtHz) | noise bench at 100 kHz (nV/rtHz) |
-| --- | --- | --- | --- | --- | --- |
-| tt | 276 | 313 | 21.3 | 27.3 | 47.6 |
-| ss_cold | 410 | 414 | 19.4 | 24.7 | 42.0 |
-| ss_hot | 228 | 362 | 25.7 | 33.6 | 61.3 |
-| ff_cold | 320 | 272 | 17.9 | 22.6 | 38.3 |
-| ff_hot | 183 | 269 | 24.2 | 31.8 | 57.0 |
+| corner | wake estimate (ns) | wake bench (ns) | thermal noise estimate (nV/rtHz) | noise bench at 10 MHz (nV/rtHz) | noise estimate at 100 kHz (nV/rtHz) | noise bench at 100 kHz (nV/rtHz) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 276 | 313 | 21.3 | 27.3 | 45.1 | 47.6 |
+| ss_cold | 410 | 414 | 19.4 | 24.7 | 40.0 | 42.0 |
+| ss_hot | 228 | 362 | 25.7 | 33.6 | 58.2 | 61.3 |
+| ff_cold | 320 | 272 | 17.9 | 22.6 | 36.2 | 38.3 |
+| ff_hot | 183 | 269 | 24.2 | 31.8 | 53.8 | 57.0 |
 
 ## Misses
 
