@@ -10,7 +10,7 @@ WORKERS ?= 2
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF ?= openvaf
 
-.PHONY: all views model model-corners sizing tables flicker test check echpole cell cells psrr-attempts noise-attempts compensation-sweep clean
+.PHONY: all views model model-corners sizing tables flicker test check echpole cell cells psrr-attempts noise-attempts compensation-sweep offset-300 clean
 
 all: views
 
@@ -101,13 +101,13 @@ psrr-attempts: echpole
 NOISE_ATTEMPTS := mirror_1um mirror_2um mirror_1um_cc
 noise-attempts: echpole
 	mkdir -p $(NOISE_ATTEMPTS:%=build/attempts/%)
-	sed -e 's/^mirror_area_um2 = .*/mirror_area_um2 = 20.0/' \
+	sed -e 's/^mirror_area_um2 = .*/mirror_area_um2 = [20.0]/' \
 	    -e 's/^mirror_length_um = .*/mirror_length_um = [1.0]/' \
 	    sizing/margins.toml > build/attempts/mirror_1um/margins.toml
-	sed -e 's/^mirror_area_um2 = .*/mirror_area_um2 = 40.0/' \
+	sed -e 's/^mirror_area_um2 = .*/mirror_area_um2 = [40.0]/' \
 	    -e 's/^mirror_length_um = .*/mirror_length_um = [2.0]/' \
 	    sizing/margins.toml > build/attempts/mirror_2um/margins.toml
-	sed -e 's/^mirror_area_um2 = .*/mirror_area_um2 = 20.0/' \
+	sed -e 's/^mirror_area_um2 = .*/mirror_area_um2 = [20.0]/' \
 	    -e 's/^mirror_length_um = .*/mirror_length_um = [1.0]/' \
 	    -e 's/^cc_over_cl = .*/cc_over_cl = [0.8, 1.0]/' \
 	    -e 's/^gain_margin_db = .*/gain_margin_db = 1.7/' \
@@ -120,6 +120,21 @@ noise-attempts: echpole
 compensation-sweep: echpole
 	$(ECHPOLE) compensation --out doc --work build/compensation --workers $(WORKERS)
 	python3 doc/plot_compensation.py doc/compensation_sweep.csv doc/compensation_sweep.png
+
+# A study outside CI: the dc bench on 300 fixed-seed mismatch samples at tt, on the extracted
+# block, which needs the GDS of make views, and on the schematic. Each kind's printout and its
+# spec/ folder are kept in build/offset_300/KIND, and a row that misses is recorded beside its
+# figures without stopping the other run.
+OFFSET_SAMPLES ?= 300
+offset-300:
+	rm -rf build/offset_300
+	mkdir -p build/offset_300
+	for kind in extracted schematic; do \
+	  flag=; test $$kind = schematic && flag=--schematic; \
+	  signoff sim signoff/opamp.toml dc --samples $(OFFSET_SAMPLES) $$flag > build/offset_300/$$kind.txt 2>&1; \
+	  echo "signoff sim exit status $$?" >> build/offset_300/$$kind.txt; \
+	  cp -r build/signoff/opamp.sim.dc/spec build/offset_300/$$kind || exit 1; \
+	done
 
 # sweeps the gm/ID tables and the flicker-noise table again from the kit
 tables: flicker

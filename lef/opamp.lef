@@ -3,7 +3,7 @@ VERSION 5.8 ;
 MACRO opamp
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 211.435 BY 61.280 ;
+    SIZE 242.435 BY 61.280 ;
     PIN VINP 
         DIRECTION INPUT ; 
         USE ANALOG ; 
@@ -25,7 +25,7 @@ MACRO opamp
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 210.435 30.220 211.435 30.510 ; 
+                RECT 241.435 30.220 242.435 30.510 ; 
         END 
     END VOUT 
     PIN EN 
@@ -41,7 +41,7 @@ MACRO opamp
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 60.280 211.435 61.280 ; 
+                RECT 0.000 60.280 242.435 61.280 ; 
         END 
     END VDD 
     PIN VSS 
@@ -49,22 +49,22 @@ MACRO opamp
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 0.000 211.435 1.000 ; 
+                RECT 0.000 0.000 242.435 1.000 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.000 0.000 211.435 61.280 ; 
+            RECT 0.000 0.000 242.435 61.280 ; 
         LAYER Metal2 ;
-            RECT 0.000 3.100 211.435 60.925 ; 
+            RECT 0.000 3.100 242.435 60.925 ; 
         LAYER Metal3 ;
-            RECT 0.000 3.155 208.195 58.240 ; 
+            RECT 0.000 3.155 238.685 58.240 ; 
         LAYER Metal4 ;
-            RECT 65.525 5.360 66.635 18.925 ; 
+            RECT 67.985 4.130 69.095 18.925 ; 
         LAYER Metal5 ;
-            RECT 35.945 5.360 66.635 19.420 ; 
+            RECT 35.945 4.130 69.095 19.420 ; 
         LAYER TopMetal1 ;
-            RECT 35.945 5.360 65.845 19.420 ; 
+            RECT 35.945 4.130 68.305 19.420 ; 
     END 
 END opamp 
 END LIBRARY 

@@ -2,10 +2,10 @@
 .subckt opamp VINP VINN VOUT EN VDD VSS
 XPAIR mir n1 VINN VINP tail VSS opamp_pair
 XMIRROR mir n1 VDD VSS opamp_mirror
-XM5 tail nbias foot VSS sg13_lv_nmos w=7.5u l=2u ng=3
-XM6 VOUT n1 VDD VDD sg13_lv_pmos w=57.5u l=0.5u ng=23
-XM7 VOUT nbias foot VSS sg13_lv_nmos w=55u l=8u ng=22
-XMF foot EN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6
+XM5 tail nbias foot VSS sg13_lv_nmos w=10u l=2u ng=4
+XM6 VOUT n1 VDD VDD sg13_lv_pmos w=97.5u l=0.5u ng=39
+XM7 VOUT nbias foot VSS sg13_lv_nmos w=67.5u l=8u ng=27
+XMF foot EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8
 XRC n1 ncc VSS opamp_rc
 XCC ncc VOUT opamp_cc
 XBIAS EN nbias mir n1 VDD VSS opamp_bias

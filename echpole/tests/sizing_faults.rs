@@ -14,6 +14,8 @@ fn design(inputs: &echpole::sizing::Inputs, core: &evaluate::Core) -> Sized {
         cc_over_cl: 0.5,
         pair_gm_id: 22.0,
         pair_length_um: 2.0,
+        pair_area_um2: 40.0,
+        mirror_area_um2: 5.0,
         mirror_gm_id: 8.0,
         mirror_length_um: 0.5,
         stage2_length_um: 0.5,

@@ -13,6 +13,8 @@ fn supply_current_at_tt_is_the_sum_of_the_branches() {
         cc_over_cl: 0.5,
         pair_gm_id: 22.0,
         pair_length_um: 3.0,
+        pair_area_um2: 40.0,
+        mirror_area_um2: 5.0,
         mirror_gm_id: 8.0,
         mirror_length_um: 1.0,
         stage2_length_um: 0.5,

@@ -21,6 +21,9 @@ pub const INPUT_SHARE: f64 = 0.5;
 /// Gain and transconductance of the core's PMOS mirror.
 const CORE_MIRROR_GM_ID: f64 = 10.0;
 const CORE_MIRROR_LENGTH_UM: f64 = 2.0;
+/// Fingers of one mirror device and of one pair device come in these multiples.
+pub const MIRROR_FINGERS: u32 = 4;
+pub const PAIR_FINGERS: u32 = 8;
 /// The frequency of the PSRR row.
 pub const PSRR_FREQUENCY: f64 = 1e6;
 /// Rc·gm6 of rc_rhp_zero, gm6 the design's at tt.
@@ -179,6 +182,27 @@ impl NoiseEstimate {
 pub enum ResistorCorner {
     Typical,
     Low,
+}
+
+/// The fingers of the least width that a least gate area gives at a length. Fingers round
+/// monotonically, so two choices whose least areas come to the same fingers build the same device.
+pub fn least_fingers(
+    area_um2: f64,
+    length_um: f64,
+    unit_um: f64,
+    multiple: u32,
+) -> Result<u32, String> {
+    let least = Device::fingered(
+        "least",
+        "least area",
+        Polarity::N,
+        length_um,
+        area_um2 / length_um,
+        unit_um,
+        multiple,
+        Ampere(0.0),
+    )?;
+    Ok(least.fingers)
 }
 
 /// Figures of a design at one corner.
@@ -372,7 +396,7 @@ pub fn build(inputs: &Inputs, core: &Core, choice: &Choice) -> Result<Sized, Str
     let l3 = length(choice.mirror_length_um);
     let mirror_point = diode_at_gm_id(p, l3, 0.0, choice.mirror_gm_id)?;
     let mirror_width =
-        (pair_current / mirror_point.id_w * 1e6).max(margins.mirror_area_um2 / l3.um());
+        (pair_current / mirror_point.id_w * 1e6).max(choice.mirror_area_um2 / l3.um());
     let mirror = Device::fingered(
         "M3",
         "mirror load, each of M3 and M4",
@@ -380,7 +404,7 @@ pub fn build(inputs: &Inputs, core: &Core, choice: &Choice) -> Result<Sized, Str
         l3.um(),
         mirror_width,
         unit,
-        4,
+        MIRROR_FINGERS,
         Ampere(pair_current),
     )?;
     let vsg3 = diode_at_id_w(p, l3, 0.0, pair_current / mirror.width_m())?
@@ -395,7 +419,7 @@ pub fn build(inputs: &Inputs, core: &Core, choice: &Choice) -> Result<Sized, Str
         vtail = vcm - pair_point.vgs.0;
         pair_point = at_gm_id(n, l1, vdd - vsg3 - vtail, vtail, choice.pair_gm_id)?;
     }
-    let pair_width = (pair_current / pair_point.id_w * 1e6).max(margins.pair_area_um2 / l1.um());
+    let pair_width = (pair_current / pair_point.id_w * 1e6).max(choice.pair_area_um2 / l1.um());
     let pair = Device::fingered(
         "M1",
         "input pair, each of M1 and M2",
@@ -403,7 +427,7 @@ pub fn build(inputs: &Inputs, core: &Core, choice: &Choice) -> Result<Sized, Str
         l1.um(),
         pair_width,
         unit,
-        8,
+        PAIR_FINGERS,
         Ampere(pair_current),
     )?;
 
@@ -1124,6 +1148,21 @@ mod tests {
         assert!((parts.pair_beta * 1e3 - 0.0456).abs() < 0.0005);
         assert!((parts.mirror_beta * 1e3 - 0.1044).abs() < 0.0005);
         assert!((parts.total() * 1e3 - 1.445).abs() < 0.005);
+    }
+
+    #[test]
+    fn least_areas_that_round_to_the_same_fingers_are_one() {
+        // 40 and 80 um2 at 2 um are 20 and 40 um, at 3 um both come to one group of eight
+        let pair = |area: f64, length: f64| least_fingers(area, length, 2.5, PAIR_FINGERS).unwrap();
+        assert_eq!(pair(40.0, 2.0), 8);
+        assert_eq!(pair(80.0, 2.0), 16);
+        assert_eq!(pair(40.0, 3.0), pair(80.0, 3.0));
+        let mirror =
+            |area: f64, length: f64| least_fingers(area, length, 2.5, MIRROR_FINGERS).unwrap();
+        assert_eq!(mirror(5.0, 0.5), 4);
+        assert_eq!(mirror(10.0, 0.5), 8);
+        assert_eq!(mirror(5.0, 1.0), mirror(10.0, 1.0));
+        assert!(least_fingers(f64::NAN, 2.0, 2.5, PAIR_FINGERS).is_err());
     }
 
     #[test]

@@ -22,6 +22,9 @@ pub struct Search {
     pub cc_over_cl: Vec<f64>,
     pub pair_gm_id: Vec<f64>,
     pub pair_length_um: Vec<f64>,
+    /// Least W·L of one pair device and of one mirror device.
+    pub pair_area_um2: Vec<f64>,
+    pub mirror_area_um2: Vec<f64>,
     pub mirror_gm_id: Vec<f64>,
     pub mirror_length_um: Vec<f64>,
     pub stage2_length_um: Vec<f64>,
@@ -49,10 +52,10 @@ pub struct Margins {
     /// Mean + 3σ of the offset below the offset row's limit.
     pub offset_margin_mv: f64,
     pub sigma_count: f64,
+    /// Most sigma_count·σ of the random offset at tt, in mV.
+    pub random_offset_max_mv: f64,
     /// Supply current at tt over the supply-current row's limit.
     pub idd_tt_share: f64,
-    pub pair_area_um2: f64,
-    pub mirror_area_um2: f64,
     pub bias: Bias,
     pub layout: LayoutWiring,
     pub search: Search,
@@ -84,6 +87,8 @@ impl Margins {
             ("cc_over_cl", &self.search.cc_over_cl),
             ("pair_gm_id", &self.search.pair_gm_id),
             ("pair_length_um", &self.search.pair_length_um),
+            ("pair_area_um2", &self.search.pair_area_um2),
+            ("mirror_area_um2", &self.search.mirror_area_um2),
             ("mirror_gm_id", &self.search.mirror_gm_id),
             ("mirror_length_um", &self.search.mirror_length_um),
             ("stage2_length_um", &self.search.stage2_length_um),
@@ -118,6 +123,12 @@ impl Margins {
         if !(self.layout.n1_wiring_ff >= 0.0 && self.layout.mirror_wiring_ff >= 0.0) {
             return Err("layout wiring capacitances must not be negative".to_string());
         }
+        if !(self.random_offset_max_mv > 0.0 && self.sigma_count > 0.0) {
+            return Err(format!(
+                "random_offset_max_mv of {} and sigma_count of {} must be positive",
+                self.random_offset_max_mv, self.sigma_count
+            ));
+        }
         if self.bias.core_ratio < 2 {
             return Err("bias.core_ratio must be 2 or more".to_string());
         }
@@ -140,6 +151,7 @@ mod tests {
         assert_eq!(margins.pm_margin_deg, 5.0);
         assert_eq!(margins.bias.core_ratio, 4);
         assert_eq!(margins.search.rc_gm6, [3.0, 4.0, 5.0]);
+        assert_eq!(margins.random_offset_max_mv, 4.0);
     }
 
     #[test]
@@ -174,5 +186,8 @@ mod tests {
         let share = text.replace("idd_tt_share = 0.47", "idd_tt_share = 1.2");
         assert_ne!(share, text);
         assert!(Margins::parse(&share, "share").is_err());
+        let random = text.replace("random_offset_max_mv = 4.0", "random_offset_max_mv = 0.0");
+        assert_ne!(random, text);
+        assert!(Margins::parse(&random, "random").is_err());
     }
 }

@@ -97,6 +97,9 @@ pub struct Choice {
     pub cc_over_cl: f64,
     pub pair_gm_id: f64,
     pub pair_length_um: f64,
+    /// Least W·L of one pair device and of one mirror device, in um².
+    pub pair_area_um2: f64,
+    pub mirror_area_um2: f64,
     pub mirror_gm_id: f64,
     pub mirror_length_um: f64,
     pub stage2_length_um: f64,

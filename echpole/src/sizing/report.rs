@@ -418,6 +418,17 @@ pub fn markdown(inputs: &Inputs, outcome: &Outcome) -> String {
         inputs.margins.sigma_count,
         (systematic.abs() + inputs.margins.sigma_count * evaluation.offset_sigma) * 1e3
     );
+    let pair = &sized.pair;
+    let mirror = &sized.mirror;
+    let _ = writeln!(
+        text,
+        "\n{}σ of the random part alone is {:.2} mV, against our most of {:.2} mV (sizing/margins.toml), with W·L of {:.1} um² for each pair device and {:.1} um² for each mirror device.",
+        inputs.margins.sigma_count,
+        inputs.margins.sigma_count * evaluation.offset_sigma * 1e3,
+        inputs.margins.random_offset_max_mv,
+        pair.area_um2(),
+        mirror.area_um2()
+    );
 
     let _ = writeln!(text, "\n## Estimates\n");
     let _ = writeln!(

@@ -2,7 +2,10 @@
 
 use crate::units::Siemens;
 
-use super::evaluate::{all_points, build, build_core, evaluate, phase_margin_at, Core, Evaluation};
+use super::evaluate::{
+    all_points, build, build_core, evaluate, least_fingers, phase_margin_at, Core, Evaluation,
+    MIRROR_FINGERS, PAIR_FINGERS,
+};
 use super::{worst, Budget, Choice, Fault, Inputs, LoopFigures, LoopLimits, Sized};
 
 /// The design kept, with its figures and budgets.
@@ -150,10 +153,11 @@ pub fn budgets(inputs: &Inputs, evaluation: &Evaluation) -> Result<Vec<Budget>, 
     let offset = (systematic.abs() + margins.sigma_count * evaluation.offset_sigma) * 1e3;
     list.push(upper_bound(
         "input offset, mean + 3 sigma",
-        &[(tt, offset)],
+        &[(tt.clone(), offset)],
         inputs.offset_target_mv()?,
         "mV",
     ));
+    list.push(random_offset(margins, &tt, evaluation.offset_sigma));
     list.push(lower_bound(
         "input headroom at VCM",
         &per_corner(evaluation, |c| {
@@ -171,6 +175,17 @@ pub fn budgets(inputs: &Inputs, evaluation: &Evaluation) -> Result<Vec<Budget>, 
         "mV",
     ));
     Ok(list)
+}
+
+/// The random offset alone, sigma_count·σ at tt in mV, against our most; the pair's and the
+/// mirror's gate areas set it.
+fn random_offset(margins: &super::Margins, tt: &str, sigma: f64) -> Budget {
+    upper_bound(
+        "random input offset, 3 sigma",
+        &[(tt.to_string(), margins.sigma_count * sigma * 1e3)],
+        margins.random_offset_max_mv,
+        "mV",
+    )
 }
 
 /// Orders two designs: fewer binding budgets missed first, and between designs that miss equally
@@ -300,15 +315,23 @@ pub fn pick_rc(candidates: &[RcCandidate], limits: &LoopLimits) -> Result<usize,
     best.ok_or_else(|| "there is no Rc candidate to choose from".to_string())
 }
 
-/// Every combination of the search lists, with gm1 and the second-stage ratio left to fill.
+/// Every combination of the search lists, with gm1 and the second-stage ratio left to fill. A
+/// combination whose least pair and mirror areas round to the same fingers as an earlier one's
+/// builds the same design, so only the first is kept.
 pub fn choices(inputs: &Inputs) -> Result<Vec<Choice>, String> {
     let s = &inputs.margins.search;
+    let unit = inputs
+        .tables
+        .get(crate::device::Polarity::N, inputs.typical()?)?
+        .finger_width_um();
     let aims = inputs.ugf_aims_mhz()?;
-    let axes: [&[f64]; 10] = [
+    let axes: [&[f64]; 12] = [
         &aims,
         &s.cc_over_cl,
         &s.pair_gm_id,
         &s.pair_length_um,
+        &s.pair_area_um2,
+        &s.mirror_area_um2,
         &s.mirror_gm_id,
         &s.mirror_length_um,
         &s.stage2_length_um,
@@ -317,30 +340,40 @@ pub fn choices(inputs: &Inputs) -> Result<Vec<Choice>, String> {
         &s.rc_gm6,
     ];
     let count: usize = axes.iter().map(|axis| axis.len()).product();
-    Ok((0..count)
-        .map(|index| {
-            let mut rest = index;
-            let mut pick = [0.0; 10];
-            for (slot, axis) in axes.iter().enumerate().rev() {
-                pick[slot] = axis[rest % axis.len()];
-                rest /= axis.len();
-            }
-            Choice {
-                ugf_aim_mhz: pick[0],
-                cc_over_cl: pick[1],
-                pair_gm_id: pick[2],
-                pair_length_um: pick[3],
-                mirror_gm_id: pick[4],
-                mirror_length_um: pick[5],
-                stage2_length_um: pick[6],
-                tail_length_um: pick[7],
-                sink_length_um: pick[8],
-                rc_gm6: pick[9],
-                stage2_ratio: s.stage2_ratio[0],
-                gm1: Siemens(0.0),
-            }
-        })
-        .collect())
+    let mut seen = std::collections::HashSet::new();
+    let mut list = Vec::new();
+    for index in 0..count {
+        let mut rest = index;
+        let mut pick = [0.0; 12];
+        let mut key = [0usize; 12];
+        for (slot, axis) in axes.iter().enumerate().rev() {
+            key[slot] = rest % axis.len();
+            pick[slot] = axis[key[slot]];
+            rest /= axis.len();
+        }
+        key[4] = least_fingers(pick[4], pick[3], unit, PAIR_FINGERS)? as usize;
+        key[5] = least_fingers(pick[5], pick[7], unit, MIRROR_FINGERS)? as usize;
+        if !seen.insert(key) {
+            continue;
+        }
+        list.push(Choice {
+            ugf_aim_mhz: pick[0],
+            cc_over_cl: pick[1],
+            pair_gm_id: pick[2],
+            pair_length_um: pick[3],
+            pair_area_um2: pick[4],
+            mirror_area_um2: pick[5],
+            mirror_gm_id: pick[6],
+            mirror_length_um: pick[7],
+            stage2_length_um: pick[8],
+            tail_length_um: pick[9],
+            sink_length_um: pick[10],
+            rc_gm6: pick[11],
+            stage2_ratio: s.stage2_ratio[0],
+            gm1: Siemens(0.0),
+        });
+    }
+    Ok(list)
 }
 
 fn tt_idd(evaluation: &Evaluation, tt: &str) -> f64 {
@@ -659,6 +692,23 @@ mod tests {
             );
         }
         assert!(pick_rc(&[], &FLOORS).is_err());
+    }
+
+    #[test]
+    fn the_random_offset_closes_just_inside_its_most_and_not_just_past_it() {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../sizing/margins.toml");
+        let margins = super::super::Margins::load(&path).unwrap();
+        let most = margins.random_offset_max_mv;
+        assert_eq!(most, 4.0);
+        let sigma_at = |three_sigma_mv: f64| three_sigma_mv / margins.sigma_count * 1e-3;
+        let inside = random_offset(&margins, "tt", sigma_at(3.99));
+        assert!(inside.met(), "{inside:?}");
+        assert!((inside.worst - 3.99).abs() < 1e-9);
+        assert!((inside.margin - 0.01).abs() < 1e-9);
+        let past = random_offset(&margins, "tt", sigma_at(4.01));
+        assert!(!past.met(), "{past:?}");
+        assert!((past.margin + 0.01).abs() < 1e-9);
+        assert!(!past.stretch);
     }
 
     #[test]
