@@ -10,7 +10,7 @@ WORKERS ?= 2
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF ?= openvaf
 
-.PHONY: all views model model-corners sizing tables flicker test check echpole cell cells psrr-attempts noise-attempts compensation-sweep offset-300 clean
+.PHONY: all views model model-corners sizing tables flicker test check echpole cell cells psrr-attempts noise-attempts compensation-sweep offset-300 vcm-range clean
 
 all: views
 
@@ -121,20 +121,32 @@ compensation-sweep: echpole
 	$(ECHPOLE) compensation --out doc --work build/compensation --workers $(WORKERS)
 	python3 doc/plot_compensation.py doc/compensation_sweep.csv doc/compensation_sweep.png
 
-# A study outside CI: the dc bench on 300 fixed-seed mismatch samples at tt, on the extracted
-# block, which needs the GDS of make views, and on the schematic. Each kind's printout and its
-# spec/ folder are kept in build/offset_300/KIND, and a row that misses is recorded beside its
-# figures without stopping the other run.
+# runs `signoff sim $(1)` on the extracted block, which needs the GDS of make views, and with
+# --schematic, and keeps each kind's printout and the spec/ folder that it left in $(3) in
+# $(2)/KIND; a row that misses is recorded beside the figures and does not stop the other run
+define sim-both
+rm -rf $(2); mkdir -p $(2); \
+for kind in extracted schematic; do \
+  flag=; test $$kind = schematic && flag=--schematic; \
+  signoff sim $(1) $$flag > $(2)/$$kind.txt 2>&1; \
+  echo "signoff sim exit status $$?" >> $(2)/$$kind.txt; \
+  cp -r $(3)/spec $(2)/$$kind || exit 1; \
+done
+endef
+
+# A study outside CI: the dc bench on 300 fixed-seed mismatch samples at tt, extracted and on the
+# schematic, into build/offset_300 (doc/design_review.rst)
 OFFSET_SAMPLES ?= 300
 offset-300:
-	rm -rf build/offset_300
-	mkdir -p build/offset_300
-	for kind in extracted schematic; do \
-	  flag=; test $$kind = schematic && flag=--schematic; \
-	  signoff sim signoff/opamp.toml dc --samples $(OFFSET_SAMPLES) $$flag > build/offset_300/$$kind.txt 2>&1; \
-	  echo "signoff sim exit status $$?" >> build/offset_300/$$kind.txt; \
-	  cp -r build/signoff/opamp.sim.dc/spec build/offset_300/$$kind || exit 1; \
-	done
+	$(call sim-both,signoff/opamp.toml dc --samples $(OFFSET_SAMPLES),build/offset_300,build/signoff/opamp.sim.dc)
+
+# A study outside CI: the binding rows of the ac, dc and wake benches at every corner with vcm over
+# the charge pump's VCTRL range (signoff/vcm_range.toml, doc/vcm_range.rst), extracted and on the
+# schematic, into build/vcm_range; echpole vcm-range sets both into build/vcm_range/vcm_range.md
+# and fails when a point that misses is not in signoff/pending, or a listed one no longer misses
+vcm-range: echpole
+	$(call sim-both,signoff/vcm_range.toml ac dc wake,build/vcm_range,build/signoff/vcm_range.sim.ac+dc+wake)
+	$(ECHPOLE) vcm-range
 
 # sweeps the gm/ID tables and the flicker-noise table again from the kit
 tables: flicker

@@ -439,17 +439,22 @@ pub fn markdown(comparison: &Comparison) -> String {
     }
 
     let _ = writeln!(text, "\n## Misses\n");
-    if comparison.misses.is_empty() {
-        let _ = writeln!(
-            text,
-            "None: the model holds every corner within the bounds."
-        );
-    } else {
-        for miss in &comparison.misses {
-            let _ = writeln!(text, "- {}: {}", miss.key, miss.text);
-        }
-    }
+    text.push_str(&misses_list(
+        &comparison.misses,
+        "None: the model holds every corner within the bounds.",
+    ));
     text
+}
+
+/// A report's misses, a line each, or the sentence `none` where there are none.
+pub fn misses_list(misses: &[Miss], none: &str) -> String {
+    if misses.is_empty() {
+        return format!("{none}\n");
+    }
+    misses
+        .iter()
+        .map(|miss| format!("- {}: {}\n", miss.key, miss.text))
+        .collect()
 }
 
 /// Reads the predictions, the sign-off run's folder and the pending list, writes the report to

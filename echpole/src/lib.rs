@@ -22,6 +22,7 @@ pub mod postlayout;
 pub mod sizing;
 pub mod spec;
 pub mod units;
+pub mod vcm_range;
 pub mod views;
 
 pub use kit::{sweep, table, tech};

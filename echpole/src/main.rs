@@ -76,6 +76,20 @@ enum Command {
         #[arg(long, default_value = "build/reports/opamp_extraction.md")]
         out: PathBuf,
     },
+    /// Sets the rows of the VCTRL-range study at every corner and vcm, extracted beside the
+    /// schematic, with their limits
+    VcmRange {
+        #[arg(long, default_value = "signoff/vcm_range.toml")]
+        config: PathBuf,
+        /// The spec/ folders of `signoff sim signoff/vcm_range.toml ...`, extracted and with
+        /// --schematic, as extracted/ and schematic/
+        #[arg(long, default_value = "build/vcm_range")]
+        runs: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        #[arg(long, default_value = "build/vcm_range/vcm_range.md")]
+        out: PathBuf,
+    },
     /// Sets Rc and Cc of the sign-off's extracted netlists beside the hand calculation
     Passives {
         #[arg(long, default_value = "build/sizing/opamp.toml")]
@@ -332,6 +346,12 @@ fn main() -> ExitCode {
             out,
         } => echpole::spec::Limits::load(&limits)
             .and_then(|limits| echpole::postlayout::run_cli(&limits, &signoff, &pending, &out)),
+        Command::VcmRange {
+            config,
+            runs,
+            pending,
+            out,
+        } => echpole::vcm_range::run_cli(&config, &runs, &pending, &out),
         Command::Passives {
             sized,
             limits,

@@ -291,16 +291,10 @@ pub fn markdown(comparison: &ModelComparison) -> String {
         s.wake_ns.model, s.wake_ns.bench
     );
     let _ = writeln!(text, "\n### Misses of the model\n");
-    if comparison.misses.is_empty() {
-        let _ = writeln!(
-            text,
-            "None: the model holds every corner within the bounds."
-        );
-    } else {
-        for miss in &comparison.misses {
-            let _ = writeln!(text, "- {}: {}", miss.key, miss.text);
-        }
-    }
+    text.push_str(&crate::compare::misses_list(
+        &comparison.misses,
+        "None: the model holds every corner within the bounds.",
+    ));
     text
 }
 
@@ -400,9 +394,9 @@ mod tests {
         assert!(worst(&[], ModelCorner::pm_error_deg).is_none());
     }
 
-    const PREDICTIONS: &str = "corner,gain_db,ugf_mhz,pm_deg,idd_ua,psrr_1mhz_db,wake_ns,noise_thermal_nv,offset_sigma_mv\n\
-        tt,64.0,30.0,69.0,40.0,28.0,270,21.0,1.46\n\
-        ff_hot,61.0,30.0,66.0,50.0,28.0,220,25.0,\n";
+    const PREDICTIONS: &str = "corner,gain_db,ugf_mhz,pm_deg,idd_ua,psrr_1mhz_db,wake_ns,noise_thermal_nv,offset_sigma_mv,noise_flicker_uv2,noise_100khz_nv\n\
+        tt,64.0,30.0,69.0,40.0,28.0,270,21.0,1.46,158.1,45.3\n\
+        ff_hot,61.0,30.0,66.0,50.0,28.0,220,25.0,,231.1,53.8\n";
 
     const VALUES: &str = "row,where,value,unit,netlist\n\
         supply_current,tt,40.0,uA,layout\n\

@@ -163,13 +163,10 @@ pub fn markdown(comparison: &Comparison, area_limit_um2: f64) -> String {
         comparison.area_um2, area_limit_um2
     );
     let _ = writeln!(text, "## Misses\n");
-    if comparison.misses.is_empty() {
-        let _ = writeln!(text, "None: extraction moves no corner past the bounds.");
-    } else {
-        for miss in &comparison.misses {
-            let _ = writeln!(text, "- {}: {}", miss.key, miss.text);
-        }
-    }
+    text.push_str(&crate::compare::misses_list(
+        &comparison.misses,
+        "None: extraction moves no corner past the bounds.",
+    ));
     text
 }
 
