@@ -498,6 +498,85 @@ margins file, on the same tree). So the crossing stands as
 miss:crossings:ff_hot_cap_bcs:phase_margin in signoff/pending, with its figure, and the row stays
 in signoff/crossings.toml.
 
+The run after the offset budget
+-------------------------------
+
+The budget on the random offset (doc/design_review.rst) doubled the mirror to 20 µm/0.5 µm and
+gave a design with Cc of 0.6 pF and M6 of 39 fingers. We ran the crossings again with ``signoff
+sim signoff/crossings.toml ac`` on the tree of commit e3e31f0, on the extracted op-amp, and with
+``--schematic`` on the same tree for the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - crossing
+     - dc_gain_db
+     - ugf_mhz
+     - pm_deg
+     - pm_deg, schematic
+   * - tt
+     - 65.331
+     - 28.427
+     - 69.318
+     - 74.505
+   * - ss_cold_1v08
+     - 65.280
+     - 25.133
+     - 75.630
+     - 80.719
+   * - ff_hot_1v08
+     - 61.668
+     - 26.708
+     - 65.688
+     - 70.604
+   * - ff_cold_res_wcs
+     - 67.525
+     - 29.689
+     - 68.915
+     - 74.009
+   * - ff_hot_res_wcs
+     - 63.148
+     - 26.246
+     - 66.427
+     - 71.524
+   * - ss_cold_res_bcs
+     - 66.748
+     - 29.994
+     - 74.077
+     - 79.228
+   * - ss_hot_res_bcs
+     - 63.059
+     - 28.023
+     - 68.553
+     - 73.621
+   * - ff_hot_cap_bcs
+     - 63.059
+     - 29.512
+     - 60.741
+     - 65.613
+   * - ff_hot_cap_wcs
+     - 63.059
+     - 26.870
+     - 70.206
+     - 75.250
+   * - ss_hot_cap_bcs
+     - 63.166
+     - 27.365
+     - 64.606
+     - 69.747
+   * - ss_hot_cap_wcs
+     - 63.166
+     - 24.520
+     - 74.040
+     - 79.199
+
+Every row holds at every crossing. The least figures are 61.67 dB of gain at ff_hot_1v08,
+24.52 MHz of UGF at ss_hot_cap_wcs and 60.74° of phase margin at ff_hot_cap_bcs, 0.74° above the
+row, so miss:crossings:ff_hot_cap_bcs:phase_margin is dropped from signoff/pending. The sizing's
+model still holds the wiring of the layout of commit 7d2fbcd, and the floorplan is being changed
+in parallel, so ff_hot_cap_bcs stays the crossing to watch.
+
 Commands
 --------
 
