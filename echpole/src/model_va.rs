@@ -291,16 +291,10 @@ pub fn markdown(comparison: &ModelComparison) -> String {
         s.wake_ns.model, s.wake_ns.bench
     );
     let _ = writeln!(text, "\n### Misses of the model\n");
-    if comparison.misses.is_empty() {
-        let _ = writeln!(
-            text,
-            "None: the model holds every corner within the bounds."
-        );
-    } else {
-        for miss in &comparison.misses {
-            let _ = writeln!(text, "- {}: {}", miss.key, miss.text);
-        }
-    }
+    text.push_str(&crate::compare::misses_list(
+        &comparison.misses,
+        "None: the model holds every corner within the bounds.",
+    ));
     text
 }
 
