@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO opamp
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 211.435 BY 61.280 ;
+    SIZE 207.735 BY 61.680 ;
     PIN VINP 
         DIRECTION INPUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0.000 21.120 1.000 21.410 ; 
+                RECT 0.000 24.320 1.000 24.610 ; 
         END 
     END VINP 
     PIN VINN 
@@ -17,7 +17,7 @@ MACRO opamp
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0.000 20.420 1.000 20.710 ; 
+                RECT 0.000 23.620 1.000 23.910 ; 
         END 
     END VINN 
     PIN VOUT 
@@ -25,7 +25,7 @@ MACRO opamp
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 210.435 30.220 211.435 30.510 ; 
+                RECT 206.735 28.520 207.735 28.810 ; 
         END 
     END VOUT 
     PIN EN 
@@ -33,7 +33,7 @@ MACRO opamp
         USE SIGNAL ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0.000 28.820 1.000 29.110 ; 
+                RECT 0.000 29.220 1.000 29.510 ; 
         END 
     END EN 
     PIN VDD 
@@ -41,7 +41,7 @@ MACRO opamp
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 60.280 211.435 61.280 ; 
+                RECT 0.000 60.680 207.735 61.680 ; 
         END 
     END VDD 
     PIN VSS 
@@ -49,22 +49,22 @@ MACRO opamp
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 0.000 211.435 1.000 ; 
+                RECT 0.000 0.000 207.735 1.000 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.000 0.000 211.435 61.280 ; 
+            RECT 0.000 0.000 207.735 61.680 ; 
         LAYER Metal2 ;
-            RECT 0.000 3.100 211.435 60.925 ; 
+            RECT 0.000 3.100 207.735 61.325 ; 
         LAYER Metal3 ;
-            RECT 0.000 3.155 208.195 58.240 ; 
+            RECT 0.920 3.155 204.495 58.640 ; 
         LAYER Metal4 ;
-            RECT 65.525 5.360 66.635 18.925 ; 
+            RECT 61.825 8.560 62.935 22.125 ; 
         LAYER Metal5 ;
-            RECT 35.945 5.360 66.635 19.420 ; 
+            RECT 32.245 8.560 62.935 22.620 ; 
         LAYER TopMetal1 ;
-            RECT 35.945 5.360 65.845 19.420 ; 
+            RECT 32.245 8.560 62.145 22.620 ; 
     END 
 END opamp 
 END LIBRARY 

@@ -1,12 +1,13 @@
 * opamp: written by echpole build from echpole/src/layout/cells/opamp.rs; do not edit
 .subckt opamp VINP VINN VOUT EN VDD VSS
 XPAIR mir n1 VINN VINP tail VSS opamp_pair
-XMIRROR mir n1 VDD VSS opamp_mirror
+XMIRROR mir n1 EN VDD VSS opamp_mirror
 XM5 tail nbias foot VSS sg13_lv_nmos w=7.5u l=2u ng=3
 XM6 VOUT n1 VDD VDD sg13_lv_pmos w=57.5u l=0.5u ng=23
+XMP3 n1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XM7 VOUT nbias foot VSS sg13_lv_nmos w=55u l=8u ng=22
 XMF foot EN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6
 XRC n1 ncc VSS opamp_rc
 XCC ncc VOUT opamp_cc
-XBIAS EN nbias mir n1 VDD VSS opamp_bias
+XBIAS EN nbias VDD VSS opamp_bias
 .ends

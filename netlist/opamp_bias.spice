@@ -1,5 +1,5 @@
 * opamp_bias: written by echpole build from echpole/src/layout/cells/bias.rs; do not edit
-.subckt opamp_bias EN NBIAS MIR N1 VDD VSS
+.subckt opamp_bias EN NBIAS VDD VSS
 XMB1 NBIAS NBIAS mb1foot VSS sg13_lv_nmos w=5u l=2u ng=2
 XMFB mb1foot EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMB2 pbias NBIAS nrb VSS sg13_lv_nmos w=20u l=2u ng=8
@@ -19,7 +19,5 @@ XMS4 nstart enb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XMI1 enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMI2 enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP1 pbias EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMP2 MIR EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMP3 N1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XMP4 NBIAS enb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 .ends

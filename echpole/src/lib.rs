@@ -23,6 +23,7 @@ pub mod sizing;
 pub mod spec;
 pub mod units;
 pub mod views;
+pub mod wiring;
 
 pub use kit::{sweep, table, tech};
 pub use layout::geometry as geom;

@@ -91,6 +91,15 @@ enum Command {
         #[arg(long, default_value = "build/reports/opamp_passives.md")]
         out: PathBuf,
     },
+    /// Sums the wiring capacitance of nets in an extracted netlist, their pieces included
+    Wiring {
+        /// The flat extracted netlist of the op-amp
+        #[arg(long, default_value = "build/signoff/opamp/netlists/opamp.spice")]
+        netlist: PathBuf,
+        /// A net to count; n1 and the mirror node unless given
+        #[arg(long = "net", default_values_t = [String::from("n1"), String::from("mir")])]
+        nets: Vec<String>,
+    },
     /// Runs the ac bench over a grid of Rc·gm6 and Cc at tt and at the corner of the least phase
     /// margin, beside the sizing model
     Compensation {
@@ -339,6 +348,7 @@ fn main() -> ExitCode {
             work,
             out,
         } => passives(&sized, &limits, &netlists, &work, &out),
+        Command::Wiring { netlist, nets } => echpole::wiring::run_cli(&netlist, &nets),
         Command::Compensation {
             limits,
             margins,

@@ -54,6 +54,14 @@ impl Side {
     }
 }
 
+/// Where a tile's gate bar lies along its gate pad.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum GateBar {
+    Centre,
+    /// At the pad's left end, towards a tile on the left that shares the gate's net.
+    Left,
+}
+
 /// A Metal2 bar of one net, on which a riser lands.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Port {
@@ -166,11 +174,12 @@ fn via(layout: &mut Layout, layer: Layer, x: Nm, y: Nm) {
 /// left, every diffusion and the gate strapped on Metal1. Diffusions on `rail` run on as stubs
 /// away from the gate; every other net gets one Metal2 bar across the tile, the gate beside its
 /// strap and the diffusions' beyond the poly ends. The diffusions' bars span the tile and leave
-/// room for one riser each; the gate's bar is short and centred on its pad.
+/// room for one riser each; the gate's bar is short and lies where `gate_bar` asks.
 pub fn mos_tile<P: PinSet>(
     device: &MosInstance<P>,
     rail: Net<P>,
     gate_faces: Side,
+    gate_bar: GateBar,
 ) -> Result<Tile, String> {
     let [drain, gate, source, body] = device.terminals;
     let p_type = match device.model {
@@ -257,9 +266,23 @@ pub fn mos_tile<P: PinSet>(
             VIA1_LANDING,
         );
         local.rect(Layer::Metal1, landing);
-        via(&mut local, Layer::Via1, pad_x, pad_y);
         // a short gate bar keeps the gate's capacitance to the rail under it small
-        let gate_bar = Rect::centred(pad_x, pad_y, GATE_BAR_LENGTH, BAR_WIDTH);
+        let (via_x, gate_bar) = match gate_bar {
+            GateBar::Centre => (
+                pad_x,
+                Rect::centred(pad_x, pad_y, GATE_BAR_LENGTH, BAR_WIDTH),
+            ),
+            GateBar::Left => (
+                landing.x0 + GATE_LANDING_LENGTH / 2,
+                Rect::new(
+                    landing.x0,
+                    pad_y - BAR_WIDTH / 2,
+                    landing.x0 + GATE_BAR_LENGTH,
+                    pad_y + BAR_WIDTH / 2,
+                ),
+            ),
+        };
+        via(&mut local, Layer::Via1, via_x, pad_y);
         local.rect(Layer::Metal2, gate_bar);
         local_ports.push((gate, gate_bar));
     }
@@ -335,10 +358,9 @@ pub fn chain_tile<P: PinSet>(
     Ok(tile)
 }
 
-/// The longest part of `port`'s bar from which a riser can run straight to `to_y` without coming
-/// within Mn.e of any of `obstacles` (Metal3 and Via2 already drawn). A bar with no such part
-/// fails.
-pub fn clear_of(port: &Port, to_y: Nm, obstacles: &[Rect]) -> Result<Port, String> {
+/// The stretches of riser centres along `port`'s bar from which a riser can run straight to
+/// `to_y` without coming within Mn.e of any of `obstacles` (Metal3 and Via2 already drawn).
+fn free_stretches(port: &Port, to_y: Nm, obstacles: &[Rect]) -> Vec<(Nm, Nm)> {
     let half = RISER_WIDTH / 2;
     let from_y = port.bar.centre().1;
     let corridor = Rect::new(
@@ -354,7 +376,6 @@ pub fn clear_of(port: &Port, to_y: Nm, obstacles: &[Rect]) -> Result<Port, Strin
         .collect();
     blocked.sort();
 
-    // free stretches of riser centres along the bar
     let (first, last) = (port.bar.x0 + half, port.bar.x1 - half);
     let mut free = Vec::new();
     let mut start = first;
@@ -365,17 +386,56 @@ pub fn clear_of(port: &Port, to_y: Nm, obstacles: &[Rect]) -> Result<Port, Strin
         start = start.max(x1);
     }
     free.push((start, last));
-    let (x0, x1) = free
-        .into_iter()
-        .map(|(a, b)| ((a).ceil_to(GRID), (b).floor_to(GRID)))
+    free.into_iter()
+        .map(|(a, b)| (a.ceil_to(GRID), b.floor_to(GRID)))
         .filter(|(a, b)| a <= b)
+        .collect()
+}
+
+fn no_clear_part(port: &Port) -> String {
+    format!(
+        "no riser of {} can leave its bar {:?} clear of the metal in its way",
+        port.net, port.bar
+    )
+}
+
+/// The longest part of `port`'s bar from which a riser can run straight to `to_y` without coming
+/// within Mn.e of any of `obstacles` (Metal3 and Via2 already drawn). A bar with no such part
+/// fails.
+pub fn clear_of(port: &Port, to_y: Nm, obstacles: &[Rect]) -> Result<Port, String> {
+    let half = RISER_WIDTH / 2;
+    let (x0, x1) = free_stretches(port, to_y, obstacles)
+        .into_iter()
         .max_by_key(|(a, b)| (*b - *a, -(a.0)))
-        .ok_or_else(|| {
-            format!(
-                "no riser of {} can leave its bar {:?} clear of the metal in its way",
-                port.net, port.bar
-            )
-        })?;
+        .ok_or_else(|| no_clear_part(port))?;
+    Ok(Port {
+        net: port.net.clone(),
+        bar: Rect::new(x0 - half, port.bar.y0, x1 + half, port.bar.y1),
+    })
+}
+
+/// The part of `port`'s bar, at most `length` long, that lies clear as in `clear_of` and nearest
+/// to the x `aim`, so that its riser leaves the bar there.
+pub fn clear_near(
+    port: &Port,
+    to_y: Nm,
+    obstacles: &[Rect],
+    aim: Nm,
+    length: Nm,
+) -> Result<Port, String> {
+    let half = RISER_WIDTH / 2;
+    let distance = |(a, b): &(Nm, Nm)| (*a - aim).max(aim - *b).max(Nm::ZERO);
+    let (a, b) = free_stretches(port, to_y, obstacles)
+        .into_iter()
+        .min_by_key(distance)
+        .ok_or_else(|| no_clear_part(port))?;
+    let span = (length - RISER_WIDTH).max(Nm::ZERO);
+    let centre = aim.max(a).min(b);
+    let x0 = (centre - span / 2)
+        .max(a)
+        .min((b - span).max(a))
+        .floor_to(GRID);
+    let x1 = (x0 + span).min(b);
     Ok(Port {
         net: port.net.clone(),
         bar: Rect::new(x0 - half, port.bar.y0, x1 + half, port.bar.y1),
@@ -646,6 +706,7 @@ mod tests {
             &MosInstance::new("M1", &device, d, g, vss, vss),
             vss,
             Side::Top,
+            GateBar::Centre,
         )
         .unwrap();
         let nets: Vec<&str> = tile.ports.iter().map(|p| p.net.as_str()).collect();
@@ -664,7 +725,7 @@ mod tests {
         let pmos =
             Mos::<LvPmos>::new(ChannelWidth::from_um(1.0), ChannelLength::from_um(0.5), 1).unwrap();
         let wrong_body = MosInstance::new("M2", &pmos, d, g, vss, d);
-        assert!(mos_tile(&wrong_body, vss, Side::Bottom).is_err());
+        assert!(mos_tile(&wrong_body, vss, Side::Bottom, GateBar::Centre).is_err());
     }
 
     #[test]
@@ -717,5 +778,23 @@ mod tests {
         assert!(clear_of(&bar, Nm(4000), &wall).is_err());
         // but not when the riser runs the other way
         assert!(clear_of(&bar, Nm(-4000), &wall).is_ok());
+    }
+
+    #[test]
+    fn a_bar_aimed_at_an_x_keeps_its_riser_near_it() {
+        let bar = port("n1", 0, 10000, 0);
+        let obstacles = [Rect::new(Nm(3000), Nm(-2000), Nm(3290), Nm(2000))];
+        let half = RISER_WIDTH / 2;
+        // the aim lies in the shorter free stretch, left of the obstacle
+        let near = clear_near(&bar, Nm(4000), &obstacles, Nm(1000), Nm(2000)).unwrap();
+        assert_eq!(near.bar.width(), Nm(2000));
+        assert!(near.bar.x0 <= Nm(1000) && near.bar.x1 >= Nm(1000));
+        // an aim beyond the bar's end takes the end of the bar
+        let end = clear_near(&bar, Nm(4000), &obstacles, Nm(20000), Nm(2000)).unwrap();
+        assert_eq!(end.bar.x1, Nm(10000));
+        assert!(end.bar.width() <= Nm(2000) + GRID);
+        // an aim on the obstacle takes the nearest free stretch
+        let blocked = clear_near(&bar, Nm(4000), &obstacles, Nm(3100), Nm(2000)).unwrap();
+        assert!(blocked.bar.x1 <= Nm(3000) - MN_E + half || blocked.bar.x0 >= Nm(3290) + MN_E);
     }
 }

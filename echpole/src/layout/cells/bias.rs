@@ -1,10 +1,11 @@
 //! The bias cell: the constant-gm core with its rppd Rb, the start-up branch, the EN inverter and
-//! the power-down switches.
+//! the core's power-down switches.
 //!
 //! The core is a beta multiplier: Mb1 is the diode, Mb2 is ratio times wider with Rb at its source,
 //! and Mb3, Mb4 mirror Mb2's current into Mb1, so every gm mirrored from nbias scales with 1/Rb.
-//! While EN is low the switches pull pbias, the mirror gate and n1 to VDD and nbias to VSS, so no
-//! branch of the op-amp conducts, and two foot switches open the core's branches at their feet:
+//! While EN is low the switches pull pbias to VDD and nbias to VSS (the switches of the mirror gate
+//! and n1 sit beside the nodes they pull, in the mirror cell and beside M6), so no branch of the
+//! op-amp conducts, and two foot switches open the core's branches at their feet:
 //! an off device with its gate at its source still leaks tens of nA per um at ff 125 C, and an
 //! open foot lets the device above it rise off VSS, so that its gate lies below its source.
 
@@ -12,7 +13,7 @@ use crate::cell::{Cell, Instance, MosInstance, Net, PinSet, ResistorInstance, Sc
 use crate::device::{LvNmos, LvPmos, Mos, MosKind, RppdChain};
 use crate::geom::Layout;
 use crate::ring::{Ring, Tap, RING_ACTIV, RING_PSD_OVERLAP};
-use crate::route::{self, Channel, Side, Tile, Wiring};
+use crate::route::{self, Channel, GateBar, Side, Tile, Wiring};
 use crate::tech::{Layer, NW_E};
 use crate::units::{ChannelLength, ChannelWidth, Nm};
 
@@ -20,28 +21,17 @@ use crate::units::{ChannelLength, ChannelWidth, Nm};
 pub enum BiasPin {
     En,
     Nbias,
-    Mir,
-    N1,
     Vdd,
     Vss,
 }
 
 impl PinSet for BiasPin {
-    const ALL: &'static [BiasPin] = &[
-        BiasPin::En,
-        BiasPin::Nbias,
-        BiasPin::Mir,
-        BiasPin::N1,
-        BiasPin::Vdd,
-        BiasPin::Vss,
-    ];
+    const ALL: &'static [BiasPin] = &[BiasPin::En, BiasPin::Nbias, BiasPin::Vdd, BiasPin::Vss];
 
     fn name(self) -> &'static str {
         match self {
             BiasPin::En => "EN",
             BiasPin::Nbias => "NBIAS",
-            BiasPin::Mir => "MIR",
-            BiasPin::N1 => "N1",
             BiasPin::Vdd => "VDD",
             BiasPin::Vss => "VSS",
         }
@@ -243,8 +233,6 @@ impl Schematic for BiasCell {
             mos_p("MI1", &INVERTER_PMOS.mos(), EN_BAR, en, vdd),
             mos_n("MI2", &INVERTER_NMOS.mos(), EN_BAR, en, vss),
             mos_p("MP1", &SWITCH.mos(), PBIAS, en, vdd),
-            mos_p("MP2", &SWITCH.mos(), Net::Pin(BiasPin::Mir), en, vdd),
-            mos_p("MP3", &SWITCH.mos(), Net::Pin(BiasPin::N1), en, vdd),
             mos_n("MP4", &SWITCH.mos(), nbias, EN_BAR, vss),
         ]);
         list
@@ -256,7 +244,7 @@ const NMOS_ROW: [&str; 9] = [
     "MI2", "MP4", "MS4", "MS3", "MS2", "MFB", "MB1", "MB2", "MFR",
 ];
 /// The PMOS row from the left; the gates face up, to the pull-up's row.
-const PMOS_ROW: [&str; 6] = ["MB3", "MB4", "MI1", "MP1", "MP2", "MP3"];
+const PMOS_ROW: [&str; 4] = ["MB3", "MB4", "MI1", "MP1"];
 /// The start-up pull-up, 40 um long, on a row of its own above the PMOS row and in the same well;
 /// its gate faces down.
 const PULL_UP_ROW: [&str; 1] = ["MS1"];
@@ -264,14 +252,12 @@ const PULL_UP_ROW: [&str; 1] = ["MS1"];
 const LEFT_PINS: [BiasPin; 1] = [BiasPin::En];
 /// The channel's tracks from the bottom. NBIAS runs between the two quiet bias nets, away from
 /// EN and enb, which swing at every power-up.
-const TRACKS: [Net<BiasPin>; 10] = [
+const TRACKS: [Net<BiasPin>; 8] = [
     MB1_FOOT,
     RB_FOOT,
     EN_BAR,
     Net::Pin(BiasPin::En),
     START,
-    Net::Pin(BiasPin::Mir),
-    Net::Pin(BiasPin::N1),
     PBIAS,
     Net::Pin(BiasPin::Nbias),
     RB_TOP,
@@ -309,7 +295,7 @@ impl BiasCell {
                         _ => None,
                     })
                     .ok_or_else(|| format!("opamp_bias: no device {name} to place"))?;
-                route::mos_tile(device, Net::Pin(rail), gate_faces)
+                route::mos_tile(device, Net::Pin(rail), gate_faces, GateBar::Centre)
             })
             .collect()
     }
@@ -416,7 +402,7 @@ impl BiasCell {
             .route(&ports)
             .map_err(|e| format!("opamp_bias: {e}"))?;
         let edges = cell.bbox().ok_or("opamp_bias: nothing drawn")?;
-        for pin in [BiasPin::En, BiasPin::Nbias, BiasPin::Mir, BiasPin::N1] {
+        for pin in [BiasPin::En, BiasPin::Nbias] {
             let x = if LEFT_PINS.contains(&pin) {
                 edges.x0
             } else {
@@ -507,12 +493,10 @@ pub(crate) mod tests {
     #[test]
     fn every_switch_turns_off_its_branch_while_en_is_low() {
         let text = bias().spice();
-        assert!(text.contains(".subckt opamp_bias EN NBIAS MIR N1 VDD VSS\n"));
-        // PMOS switches with their gate on EN pull to VDD; the NMOS one on enb pulls to VSS
-        for (name, net) in [("XMP1", "pbias"), ("XMP2", "MIR"), ("XMP3", "N1")] {
-            let fields: Vec<&str> = line(&text, name).split_whitespace().collect();
-            assert_eq!(fields[1..5], [net, "EN", "VDD", "VDD"], "{name}");
-        }
+        assert!(text.contains(".subckt opamp_bias EN NBIAS VDD VSS\n"));
+        // the PMOS switch with its gate on EN pulls to VDD; the NMOS one on enb pulls to VSS
+        let fields: Vec<&str> = line(&text, "XMP1").split_whitespace().collect();
+        assert_eq!(fields[1..5], ["pbias", "EN", "VDD", "VDD"]);
         let fields: Vec<&str> = line(&text, "XMP4").split_whitespace().collect();
         assert_eq!(fields[1..5], ["NBIAS", "enb", "VSS", "VSS"]);
         let fields: Vec<&str> = line(&text, "XMS4").split_whitespace().collect();

@@ -1,10 +1,11 @@
 //! The op-amp laid out whole: the cells and the loose devices in two rows around one channel.
 //!
 //! The lower row holds the pair, Cc beside it and the NMOS group (M5, two thirds of M7 and the
-//! foot switch under both); the upper row holds the bias cell, the mirror, the M6 group, Rc beside
-//! it and the rest of M7. The tiles of n1 and mir sit at the left, so that those two
-//! high-impedance nets stay short. Every tile is placed from its neighbour's outline, every signal
-//! runs from a Metal2 bar of its tile up or down a Metal3 riser to its Metal2 track in the
+//! foot switch under both); the upper row holds the mirror centred above the pair, Rc, the M6
+//! group with n1's power-down switch MP3, the bias cell and the rest of M7. So the mirror's drains,
+//! Rc and M6's gate lie side by side, and n1 and mir cross the channel straight from the pair to
+//! tracks next to the upper row. Every tile is placed from its neighbour's outline, every
+//! signal runs from a Metal2 bar of its tile up or down a Metal3 riser to its Metal2 track in the
 //! channel, and the supplies run as Metal1 rails along the bottom (VSS) and the top (VDD), fed
 //! from each ring by Metal1 stubs or Metal2 straps, or through the VSS track. The subcells are
 //! copied in flat, without their labels, so that the top cell holds only its own pins.
@@ -14,8 +15,8 @@ use crate::cells::{CcPin, OpampCell, OpampPin};
 use crate::geom::{Layout, Rect};
 use crate::mosgen::VIA1_LANDING;
 use crate::ring::{Ring, Tap};
-use crate::route::{self, Channel, Port, Side, Tile, BAR_MIN_LENGTH, BAR_WIDTH, SPACER};
-use crate::tech::{Layer, Purpose, NW_E, V1_A, VN_A};
+use crate::route::{self, Channel, GateBar, Port, Side, Tile, BAR_WIDTH, SPACER};
+use crate::tech::{Layer, Purpose, GRID, NW_E, V1_A, VN_A};
 use crate::units::Nm;
 
 /// Space between neighbouring tiles of a row; the Metal2 runs out of the Cc and bias pins lie in
@@ -40,28 +41,38 @@ const STUB_INSET: Nm = Nm(1000);
 /// Inset of a Metal2 bar on a ring side from the ring's corners, and the step of its Via1s.
 const RING_PORT_INSET: Nm = Nm(800);
 const RING_VIA_STEP: Nm = Nm(4000);
-/// Length of the end of a bar that keeps a riser near the other tiles of its net.
+/// Length of the part of a bar that keeps a riser near where it is aimed.
 const NEAR_END: Nm = Nm(2000);
 /// M7 is drawn as this many parallel tiles, so that the rows stay near the same length.
 pub const SINK_TILES: u32 = 3;
 
 /// The tracks of the channel from the bottom.
-/// Every capacitance on n1 and mir lowers the Rc·C1 pole and the mirror pole, so both run between
-/// empty tracks, with the quiet nets VSS, foot and nbias beyond them rather than a signal of the
-/// loop.
-const TRACKS: [&str; 15] = [
-    "VINN", "VINP", "tail", SPACER, "mir", SPACER, "VSS", "foot", SPACER, "n1", SPACER, "nbias",
-    "EN", "ncc", "VOUT",
+/// Every capacitance on n1 and mir lowers the Rc·C1 pole and the mirror pole, so both take the
+/// tracks next to the upper row, where all their ports but the pair's lie, each between empty
+/// tracks and with EN, a static line, beyond them rather than a signal of the loop.
+const TRACKS: [&str; 13] = [
+    "VINN", "VINP", "tail", "VSS", "foot", "nbias", "ncc", "VOUT", "EN", SPACER, "mir", SPACER,
+    "n1",
 ];
 /// Pins that leave the channel at the left edge; VOUT leaves at the right.
 const LEFT_PINS: [OpampPin; 3] = [OpampPin::Vinn, OpampPin::Vinp, OpampPin::En];
+
+/// Where a riser leaves its bar.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+enum Aim {
+    Anywhere,
+    /// Near the right end of the bar, towards the other tiles of its net.
+    RightEnd,
+    /// Right below the riser of the same net from the upper row, so that the net crosses the
+    /// channel straight.
+    Partner,
+}
 
 /// A port with the metal of its own net that its riser may touch.
 struct Landing {
     port: Port,
     own: Vec<Rect>,
-    /// Keeps the riser near the right end of the bar, towards the other tiles of its net.
-    rightmost: bool,
+    aim: Aim,
 }
 
 /// A tile of the floorplan, the ports of its signals and how its rings reach the supplies.
@@ -91,7 +102,7 @@ impl Piece {
                 bar,
             },
             own: Vec::new(),
-            rightmost: false,
+            aim: Aim::Anywhere,
         });
     }
 
@@ -155,6 +166,15 @@ fn bare(name: &str, layout: Layout) -> Result<Tile, String> {
     Tile::new(name, drawn, Vec::new(), Vec::new())
 }
 
+/// The outline of the piece `name` of a row.
+fn piece_outline(pieces: &[Piece], name: &str) -> Result<Rect, String> {
+    pieces
+        .iter()
+        .find(|piece| piece.tile.name == name)
+        .map(|piece| piece.tile.outline)
+        .ok_or_else(|| format!("opamp: no {name} in its row"))
+}
+
 /// The rect of `layout`'s pin `name`.
 fn pin_of(layout: &Layout, name: &str) -> Result<Rect, String> {
     Ok(layout.pin_shape(name)?.rect)
@@ -178,10 +198,11 @@ fn group(
     devices: &[MosInstance<OpampPin>],
     rail: OpampPin,
     gate_faces: Side,
+    gate_bar: GateBar,
 ) -> Result<(Piece, Ring), String> {
     let tiles = devices
         .iter()
-        .map(|device| route::mos_tile(device, Net::Pin(rail), gate_faces))
+        .map(|device| route::mos_tile(device, Net::Pin(rail), gate_faces, gate_bar))
         .collect::<Result<Vec<_>, _>>()?;
     let placed = route::row(tiles, Nm::ZERO, Nm::ZERO, DEVICE_GAP, Side::Bottom);
     let inner = route::outline_of(&placed).ok_or_else(|| format!("{name}: no device"))?;
@@ -260,7 +281,7 @@ fn cc_piece(layout: Layout, channel: Side) -> Result<Piece, String> {
             bar: under(near.0),
         },
         own: vec![near.0],
-        rightmost: false,
+        aim: Aim::Anywhere,
     });
     let (x, y) = far.0.centre();
     cc.tile
@@ -274,7 +295,7 @@ fn cc_piece(layout: Layout, channel: Side) -> Result<Piece, String> {
             bar: run,
         },
         own: vec![far.0],
-        rightmost: false,
+        aim: Aim::Anywhere,
     });
     Ok(cc)
 }
@@ -334,7 +355,9 @@ impl OpampCell {
             pair.port(net, pin_of(&layout, pin)?);
         }
         for landing in &mut pair.landings {
-            landing.rightmost = matches!(landing.port.net.as_str(), "mir" | "n1");
+            if matches!(landing.port.net.as_str(), "mir" | "n1") {
+                landing.aim = Aim::Partner;
+            }
         }
         pair.ring_port(ring.metal_top(), "VSS");
         pair.stubs = stubs_of(ring.metal_bottom());
@@ -347,7 +370,7 @@ impl OpampCell {
         let mut devices = vec![self.device("M5")?];
         devices.extend(sink[..SINK_TILES as usize - 1].iter().cloned());
         devices.push(self.device("MF")?);
-        let (mut nmos, ring) = group("nmos", &devices, OpampPin::Vss, Side::Top)?;
+        let (mut nmos, ring) = group("nmos", &devices, OpampPin::Vss, Side::Top, GateBar::Centre)?;
         nmos.ring_port(ring.metal_top(), "VSS");
         nmos.stubs = stubs_of(ring.metal_bottom());
         pieces.push(nmos);
@@ -355,51 +378,28 @@ impl OpampCell {
         Ok(pieces)
     }
 
-    /// The upper row from the left: bias cell, mirror, M6 group, Rc, the last part of M7. Its VDD
+    /// The upper row from the left: mirror, Rc, M6 group, bias cell, the last part of M7. Its VDD
     /// rings feed the VDD rail above it, and its VSS rings face the channel.
     fn upper_row(&self) -> Result<Vec<Piece>, String> {
         let mut pieces = Vec::new();
 
-        let drawn = self.bias.draw()?;
-        let mut bias = Piece::new(bare("bias", drawn.layout.clone())?);
-        for (pin, net) in [
-            ("EN", "EN"),
-            ("NBIAS", "nbias"),
-            ("MIR", "mir"),
-            ("N1", "n1"),
-        ] {
-            let rect = pin_of(&drawn.layout, pin)?;
-            let run = run_out(&mut bias.tile, rect);
-            bias.port(net, run);
-        }
-        bias.ring_port(drawn.ptap.metal_bottom(), "VSS");
-        bias.stubs = stubs_of(drawn.ntap.metal_top());
-        pieces.push(bias);
+        // the mirror with MP2, its drains' risers at their right ends, towards Rc and M6
         let (layout, well_ring, tie) = self.mirror.draw()?;
         let mut mirror = Piece::new(bare("mirror", layout.clone())?);
-        mirror.port("n1", pin_of(&layout, "D4")?);
-        let pad = pin_of(&layout, "D3")?;
-        let (x, y) = pad.centre();
-        let landing = Rect::centred(x, y, pad.width().min(Nm(400)), VIA1_LANDING);
-        mirror.tile.layout.rect(Layer::Metal1, landing);
-        mirror
-            .tile
-            .layout
-            .rect(Layer::Via1, Rect::centred(x, y, V1_A, V1_A));
-        let bar = Rect::centred(x, y, pad.width().max(BAR_MIN_LENGTH), BAR_WIDTH);
-        mirror.tile.layout.rect(Layer::Metal2, bar);
-        mirror.port("mir", bar);
+        for (pin, net) in [("D3", "mir"), ("D4", "n1"), ("EN", "EN")] {
+            mirror.port(net, pin_of(&layout, pin)?);
+        }
+        for landing in &mut mirror.landings {
+            if matches!(landing.port.net.as_str(), "mir" | "n1") {
+                landing.aim = Aim::RightEnd;
+            }
+        }
         mirror.ring_port(tie.metal_bottom(), "VSS");
         let top = well_ring.metal_top();
         mirror.straps = vec![(top.centre().0, top.centre().1)];
         pieces.push(mirror);
 
-        let stage2 = self.device("M6")?;
-        let (mut pmos, ring) = group("pmos", &[stage2], OpampPin::Vdd, Side::Bottom)?;
-        pmos.stubs = stubs_of(ring.metal_top());
-        pieces.push(pmos);
-
-        // Rc beside M6, its end A on n1 at the left
+        // Rc between the mirror and M6, its end A on n1 at the left
         let (layout, ring) = self.rc.draw()?;
         let mut rc = Piece::new(bare("rc", layout.clone())?);
         rc.port("n1", pin_of(&layout, "A")?);
@@ -407,9 +407,34 @@ impl OpampCell {
         rc.ring_port(ring.metal_bottom(), "VSS");
         pieces.push(rc);
 
+        // M6 with n1's power-down switch MP3 at its left and its gate bar at its left end, so
+        // that n1 ends where the group begins
+        let devices = [self.device("MP3")?, self.device("M6")?];
+        let (mut pmos, ring) = group("pmos", &devices, OpampPin::Vdd, Side::Bottom, GateBar::Left)?;
+        pmos.stubs = stubs_of(ring.metal_top());
+        pieces.push(pmos);
+
+        // the bias cell after M6: EN and nbias, its only signals, are quiet lines
+        let drawn = self.bias.draw()?;
+        let mut bias = Piece::new(bare("bias", drawn.layout.clone())?);
+        for (pin, net) in [("EN", "EN"), ("NBIAS", "nbias")] {
+            let rect = pin_of(&drawn.layout, pin)?;
+            let run = run_out(&mut bias.tile, rect);
+            bias.port(net, run);
+        }
+        bias.ring_port(drawn.ptap.metal_bottom(), "VSS");
+        bias.stubs = stubs_of(drawn.ntap.metal_top());
+        pieces.push(bias);
+
         let sink = self.sink_parts()?;
         let last = &sink[SINK_TILES as usize - 1..];
-        let (mut nmos, ring) = group("nmos_upper", last, OpampPin::Vss, Side::Bottom)?;
+        let (mut nmos, ring) = group(
+            "nmos_upper",
+            last,
+            OpampPin::Vss,
+            Side::Bottom,
+            GateBar::Centre,
+        )?;
         nmos.ring_port(ring.metal_bottom(), "VSS");
         pieces.push(nmos);
 
@@ -418,8 +443,8 @@ impl OpampCell {
 
     /// Places both rows around the channel, routes it and draws the rails and pins.
     pub fn draw(&self) -> Result<Layout, String> {
-        let place = |pieces: Vec<Piece>, y: Nm, align: Side| -> Vec<Piece> {
-            let mut x = Nm::ZERO;
+        let place = |pieces: Vec<Piece>, x0: Nm, y: Nm, align: Side| -> Vec<Piece> {
+            let mut x = x0;
             pieces
                 .into_iter()
                 .map(|piece| {
@@ -434,29 +459,45 @@ impl OpampCell {
                 })
                 .collect()
         };
-        let lower = place(self.lower_row()?, Nm::ZERO, Side::Top);
+        let lower = place(self.lower_row()?, Nm::ZERO, Nm::ZERO, Side::Top);
         let channel = Channel::new(
             TRACK_CLEARANCE,
             TRACKS.iter().map(|net| net.to_string()).collect(),
         );
+
+        // the mirror centred above the pair, whose drains leave the middle of the array
+        let upper = self.upper_row()?;
+        let pair = piece_outline(&lower, "pair")?;
+        let mirror = piece_outline(&upper, "mirror")?;
         let upper = place(
-            self.upper_row()?,
+            upper,
+            (pair.centre().0 - mirror.width() / 2).floor_to(GRID),
             channel.y1() + TRACK_CLEARANCE,
             Side::Bottom,
         );
 
-        // every riser clear of the metal of its own tile
-        let mut ports = Vec::new();
-        for (pieces, to_y) in [(&lower, channel.y0), (&upper, channel.y1())] {
+        // every riser clear of the metal of its own tile, the upper row's first, so that the
+        // pair's drains can rise right below the mirror's
+        let mut ports: Vec<Port> = Vec::new();
+        for (pieces, to_y) in [(&upper, channel.y1()), (&lower, channel.y0)] {
             for piece in pieces.iter() {
                 for landing in &piece.landings {
-                    let mut port = route::clear_of(&landing.port, to_y, &piece.obstacles(landing))
-                        .map_err(|e| {
-                            format!("opamp: {} of {}: {e}", landing.port.net, piece.tile.name)
-                        })?;
-                    if landing.rightmost {
-                        port.bar.x0 = port.bar.x0.max(port.bar.x1 - NEAR_END);
+                    let aim = match landing.aim {
+                        Aim::Anywhere => None,
+                        Aim::RightEnd => Some(landing.port.bar.x1),
+                        Aim::Partner => ports
+                            .iter()
+                            .find(|port| port.net == landing.port.net)
+                            .map(|port| port.bar.centre().0),
+                    };
+                    let obstacles = piece.obstacles(landing);
+                    let port = match aim {
+                        Some(x) => route::clear_near(&landing.port, to_y, &obstacles, x, NEAR_END),
+                        None => route::clear_of(&landing.port, to_y, &obstacles),
                     }
+                    .map_err(|e| {
+                        format!("opamp: {} of {}: {e}", landing.port.net, piece.tile.name)
+                    })?;
                     ports.push(port);
                 }
             }
@@ -562,6 +603,7 @@ impl Cell for OpampCell {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cells::bias::SWITCH;
 
     fn opamp() -> OpampCell {
         crate::cells::opamp::tests::opamp()
@@ -598,8 +640,54 @@ mod tests {
         assert_eq!(names(cell.lower_row().unwrap()), ["pair", "cc", "nmos"]);
         assert_eq!(
             names(cell.upper_row().unwrap()),
-            ["bias", "mirror", "pmos", "rc", "nmos_upper"]
+            ["mirror", "rc", "pmos", "bias", "nmos_upper"]
         );
+    }
+
+    #[test]
+    fn mp2_sits_in_the_mirror_cell_and_mp3_beside_m6() {
+        let cell = opamp();
+        let switch = |name: &str, d: &str| {
+            format!("X{name} {d} EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1\n")
+        };
+        assert!(cell.mirror.spice().contains(&switch("MP2", "D3")));
+        assert!(cell.spice().contains(&switch("MP3", "n1")));
+        assert!(!cell.bias.spice().contains("XMP2") && !cell.bias.spice().contains("XMP3"));
+
+        // each switch's Activ inside the n-well of the tile it pulls
+        let upper = cell.upper_row().unwrap();
+        let wells = |piece: &Piece| -> Vec<Rect> {
+            piece.tile.layout.drawn(Layer::NWell).copied().collect()
+        };
+        let switches = |piece: &Piece| -> Vec<Rect> {
+            piece
+                .tile
+                .layout
+                .drawn(Layer::Activ)
+                .filter(|a| a.height() == Nm(SWITCH.width_nm))
+                .copied()
+                .collect()
+        };
+        let (mirror, pmos) = (&upper[0], &upper[2]);
+        let mp2 = switches(mirror);
+        assert_eq!(mp2.len(), 1);
+        assert!(wells(mirror).iter().any(|well| well.contains(&mp2[0])));
+
+        // MP3 and M6 side by side in one well, MP3 towards the mirror
+        let mp3 = switches(pmos);
+        assert_eq!(mp3.len(), 1);
+        let m6 = pmos
+            .tile
+            .layout
+            .drawn(Layer::Activ)
+            .filter(|a| a.height() == cell.stage2.finger_width().nm())
+            .copied()
+            .reduce(|a, b| a.union(&b))
+            .unwrap();
+        let well = wells(pmos);
+        assert_eq!(well.len(), 1);
+        assert!(well[0].contains(&mp3[0]) && well[0].contains(&m6));
+        assert!(mp3[0].x1 < m6.x0 && m6.x0 - mp3[0].x1 < Nm(5000));
     }
 
     #[test]

@@ -1,8 +1,10 @@
 //! The whole op-amp: the pair and mirror cells, the tail, the second stage, Rc and Cc as cells of
-//! their own, and the bias cell, which holds the constant-gm core, its start-up branch and the
-//! power-down switches.
+//! their own, and the bias cell, which holds the constant-gm core, its start-up branch and its own
+//! power-down switches. The switch of the mirror gate lies in the mirror cell and the switch of
+//! n1 beside M6, so that neither node runs to the bias cell.
 
 use crate::cell::{Instance, MosInstance, Net, PinSet, Schematic, SubcellInstance};
+use crate::cells::bias::SWITCH;
 use crate::cells::{
     BiasCell, BiasPin, CcCell, CcPin, MirrorCell, MirrorPin, PairCell, PairPin, RcCell, RcPin,
 };
@@ -115,6 +117,7 @@ impl Schematic for OpampCell {
         let mirror_nets = MirrorPin::ALL.iter().map(|pin| match pin {
             MirrorPin::D3 => MIRROR_GATE,
             MirrorPin::D4 => N1,
+            MirrorPin::En => Net::Pin(OpampPin::En),
             MirrorPin::Vdd => vdd,
             MirrorPin::Vss => vss,
         });
@@ -130,8 +133,6 @@ impl Schematic for OpampCell {
         let bias_nets = BiasPin::ALL.iter().map(|pin| match pin {
             BiasPin::En => Net::Pin(OpampPin::En),
             BiasPin::Nbias => NBIAS,
-            BiasPin::Mir => MIRROR_GATE,
-            BiasPin::N1 => N1,
             BiasPin::Vdd => vdd,
             BiasPin::Vss => vss,
         });
@@ -148,6 +149,7 @@ impl Schematic for OpampCell {
             n("M5", &self.tail, TAIL, NBIAS, FOOT),
             // second stage and compensation
             p("M6", &self.stage2, vout, N1, vdd),
+            p("MP3", &SWITCH.mos(), N1, Net::Pin(OpampPin::En), vdd),
             n("M7", &self.sink, vout, NBIAS, FOOT),
             n("MF", &self.foot_switch, FOOT, Net::Pin(OpampPin::En), vss),
             subcell("RC", self.rc.name(), rc_nets.collect()),
@@ -212,7 +214,7 @@ pub(crate) mod tests {
         );
         assert_eq!(
             line(&text, "XMIRROR"),
-            "XMIRROR mir n1 VDD VSS opamp_mirror"
+            "XMIRROR mir n1 EN VDD VSS opamp_mirror"
         );
         assert!(line(&text, "XM6").starts_with("XM6 VOUT n1 VDD VDD sg13_lv_pmos"));
         assert!(line(&text, "XM7").starts_with("XM7 VOUT nbias foot VSS sg13_lv_nmos"));
@@ -233,11 +235,12 @@ pub(crate) mod tests {
     }
 
     #[test]
-    fn the_bias_cell_holds_the_switches_of_the_first_stage() {
+    fn the_switches_of_the_first_stage_sit_outside_the_bias_cell() {
         let text = opamp().spice();
+        assert_eq!(line(&text, "XBIAS"), "XBIAS EN nbias VDD VSS opamp_bias");
         assert_eq!(
-            line(&text, "XBIAS"),
-            "XBIAS EN nbias mir n1 VDD VSS opamp_bias"
+            line(&text, "XMP3"),
+            "XMP3 n1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1"
         );
     }
 }

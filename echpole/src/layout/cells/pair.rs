@@ -3,8 +3,10 @@
 //! Each device is split into four units of equal fingers, placed ABBA in the upper row and BAAB
 //! in the lower one. Within a unit the diffusions alternate source and drain, so neighbouring
 //! units share a source diffusion. Drains and the common source run on Metal2 buses outside the
-//! rows, joined from row to row by Metal3 at the right side; the gates run on two Metal2 buses
-//! between the rows. A dummy finger on its own Activ ends each row, tied to VSS.
+//! rows; the gates run on two Metal2 buses between the rows. The source's buses span the rows and
+//! join by Metal3 at the right side. The drains are n1 and the mirror node, so each drain's bus
+//! spans only its own diffusions, and a Metal3 riser over the middle of the array, where both rows
+//! hold that drain, joins the rows. A dummy finger on its own Activ ends each row, tied to VSS.
 
 use crate::cell::{Cell, Instance, MosInstance, Net, PinSet, Schematic};
 use crate::device::{LvNmos, Mos};
@@ -48,8 +50,11 @@ impl PinSet for PairPin {
 
 /// Height of a Metal2 bus.
 pub const BUS_HEIGHT: Nm = Nm(400);
-/// Pitch of neighbouring Metal2 buses.
+/// Pitch of the gate buses.
 pub const BUS_PITCH: Nm = Nm(1200);
+/// Pitch of a row's source and drain buses, which keeps the drains' coupling to their
+/// neighbours small.
+const ROW_BUS_PITCH: Nm = Nm(2000);
 /// Space from the rows' poly ends to the first bus.
 const BUS_CLEARANCE: Nm = Nm(500);
 /// Space between a gate pad and the nearer gate bus.
@@ -58,8 +63,8 @@ const GATE_BUS_CLEARANCE: Nm = Nm(300);
 const DUMMY_GAP: Nm = Nm(300);
 /// Space from the contents to the inner edge of the guard ring.
 const RING_CLEARANCE: Nm = Nm(700);
-/// Pitch of the Metal3 risers at the right side.
-const RISER_PITCH: Nm = Nm(600);
+/// Space from the right dummy's Activ to the source's Metal3 riser.
+const RISER_GAP: Nm = Nm(600);
 /// Width of a Metal3 riser: a Via2 with end-cap enclosure.
 const RISER_WIDTH: Nm = Nm(VN_A.0 + 2 * VN_C1.0);
 
@@ -107,6 +112,20 @@ impl PairCell {
         )
     }
 
+    /// First and last diffusion of `net` in a row with the given unit pattern.
+    fn span(&self, pattern: [Side; 4], net: PairPin) -> (usize, usize) {
+        let on_net: Vec<usize> = (0..=self.row().fingers)
+            .filter(|&i| self.diffusion_net(pattern, i) == net)
+            .collect();
+        let first = *on_net
+            .first()
+            .expect("every row holds both drains and the source");
+        let last = *on_net
+            .last()
+            .expect("every row holds both drains and the source");
+        (first, last)
+    }
+
     fn pattern(upper: bool) -> [Side; 4] {
         if upper {
             [Side::A, Side::B, Side::B, Side::A]
@@ -127,6 +146,9 @@ impl PairCell {
         }
     }
 }
+
+/// The nets of a row's buses.
+const ROW_NETS: [PairPin; 3] = [PairPin::S, PairPin::D1, PairPin::D2];
 
 fn drain_or_source_bus(pin: PairPin) -> usize {
     match pin {
@@ -208,20 +230,44 @@ impl PairCell {
         let lower_dy = g2.y0 - GATE_BUS_CLEARANCE + pad_bottom;
         let lower = Place::flipped(Nm::ZERO, lower_dy);
 
-        // horizontal: dummy, row, dummy, risers
+        // horizontal: dummy, row, dummy, the source's riser
         let dummy_width = dummy.activ().width();
         let row_x = dummy_width + DUMMY_GAP;
         let upper = Place::upright(row_x, upper.dy);
         let lower = Place::flipped(row_x, lower.dy);
         let left_dummy_x = Nm::ZERO;
         let right_dummy_x = row_x + row.activ().width() + DUMMY_GAP;
-        let risers_x0 = right_dummy_x + dummy_width + RISER_PITCH;
-        let riser_x = |bus: usize| risers_x0 + RISER_PITCH * bus as i64;
-        let bus_y0 = |bus: usize| w + crate::tech::GAT_C + BUS_CLEARANCE + BUS_PITCH * bus as i64;
+        let source_riser_x = right_dummy_x + dummy_width + RISER_GAP;
+        let bus_y0 =
+            |bus: usize| w + crate::tech::GAT_C + BUS_CLEARANCE + ROW_BUS_PITCH * bus as i64;
+        let diffusion_x = |i: usize| row_x + row.diffusion_x(i);
+
+        // each bus's extent in a row, and each riser's x: a drain's riser at a diffusion that
+        // both rows' buses reach, D1 at the left end of that stretch and D2 at the right end
+        let bus_span = |pattern: [Side; 4], net: PairPin| -> (Nm, Nm) {
+            if net == PairPin::S {
+                return (
+                    diffusion_x(0) - VIA1_LANDING,
+                    source_riser_x + RISER_WIDTH / 2,
+                );
+            }
+            let (first, last) = self.span(pattern, net);
+            (
+                diffusion_x(first) - VIA1_LANDING,
+                diffusion_x(last) + VIA1_LANDING,
+            )
+        };
+        let riser_x = |net: PairPin| -> Nm {
+            let (upper_first, upper_last) = self.span(PairCell::pattern(true), net);
+            let (lower_first, lower_last) = self.span(PairCell::pattern(false), net);
+            match net {
+                PairPin::D1 => diffusion_x(upper_first.max(lower_first)),
+                PairPin::D2 => diffusion_x(upper_last.min(lower_last)),
+                _ => source_riser_x,
+            }
+        };
 
         let mut cell = Layout::new(self.name());
-        let bus_x0 = row_x + row.diffusion_x(0) - VIA1_LANDING;
-        let bus_x1 = |bus: usize| riser_x(bus) + RISER_WIDTH / 2;
 
         for (place, is_upper) in [(upper, true), (lower, false)] {
             let pattern = PairCell::pattern(is_upper);
@@ -236,16 +282,12 @@ impl PairCell {
                 row.strap(&mut local, i, via_y + VIA1_LANDING / 2);
                 via1(&mut local, row.diffusion_x(i), via_y);
             }
-            for bus in 0..3 {
-                let y0 = bus_y0(bus);
+            for net in ROW_NETS {
+                let (x0, x1) = bus_span(pattern, net);
+                let y0 = bus_y0(drain_or_source_bus(net));
                 local.rect(
                     Layer::Metal2,
-                    Rect::new(
-                        bus_x0 - place.dx,
-                        y0,
-                        bus_x1(bus) - place.dx,
-                        y0 + BUS_HEIGHT,
-                    ),
+                    Rect::new(x0 - place.dx, y0, x1 - place.dx, y0 + BUS_HEIGHT),
                 );
             }
 
@@ -282,10 +324,11 @@ impl PairCell {
         }
 
         // risers join each bus of the upper row to the same bus of the lower row
-        for bus in 0..3 {
+        for net in ROW_NETS {
+            let bus = drain_or_source_bus(net);
             let upper_y = upper.y(bus_y0(bus) + BUS_HEIGHT / 2);
             let lower_y = lower.y(bus_y0(bus) + BUS_HEIGHT / 2);
-            let x = riser_x(bus);
+            let x = riser_x(net);
             cell.rect(
                 Layer::Metal3,
                 Rect::new(
@@ -299,12 +342,13 @@ impl PairCell {
                 cell.rect(Layer::Via2, Rect::centred(x, y, VN_A, VN_A));
             }
         }
-        for (pin, bus) in [(PairPin::S, 0), (PairPin::D1, 1), (PairPin::D2, 2)] {
-            let y0 = upper.y(bus_y0(bus));
+        for net in ROW_NETS {
+            let (x0, x1) = bus_span(PairCell::pattern(true), net);
+            let y0 = upper.y(bus_y0(drain_or_source_bus(net)));
             cell.pin(
-                pin.name(),
+                net.name(),
                 Layer::Metal2,
-                Rect::new(bus_x0, y0, bus_x1(bus), y0 + BUS_HEIGHT),
+                Rect::new(x0, y0, x1, y0 + BUS_HEIGHT),
             );
         }
 
@@ -389,6 +433,31 @@ mod tests {
         use PairPin::*;
         assert_eq!(upper, vec![S, D1, S, D2, S, D2, S, D1, S]);
         assert_eq!(lower, vec![S, D2, S, D1, S, D1, S, D2, S]);
+    }
+
+    #[test]
+    fn each_drain_spans_its_own_diffusions_and_joins_the_rows_over_the_middle() {
+        let cell = pair();
+        // ABBA above: D1 at both ends, D2 in the middle; BAAB below the other way round
+        assert_eq!(cell.span(PairCell::pattern(true), PairPin::D1), (1, 7));
+        assert_eq!(cell.span(PairCell::pattern(true), PairPin::D2), (3, 5));
+        assert_eq!(cell.span(PairCell::pattern(false), PairPin::D1), (3, 5));
+        assert_eq!(cell.span(PairCell::pattern(false), PairPin::D2), (1, 7));
+
+        let layout = cell.layout().unwrap();
+        let d2 = layout.pin_shape("D2").unwrap().rect;
+        let s = layout.pin_shape("S").unwrap().rect;
+        assert!(d2.width() < s.width() / 2);
+        // three risers, the drains' over the middle and a unit apart, the source's at the right
+        let risers: Vec<&Rect> = layout.drawn(Layer::Metal3).collect();
+        assert_eq!(risers.len(), 3);
+        let middle: Vec<&&Rect> = risers
+            .iter()
+            .filter(|r| d2.x0 <= r.x0 && r.x1 <= d2.x1)
+            .collect();
+        assert_eq!(middle.len(), 2);
+        assert!((middle[0].x0 - middle[1].x0).0.abs() >= 4000);
+        assert!(risers.iter().any(|r| r.x0 > s.x1 - RISER_WIDTH - Nm(10)));
     }
 
     #[test]

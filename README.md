@@ -62,21 +62,23 @@ Beside the kit's deck, our own scripts measure LU.b, the wide-metal spacing rule
 | cell | contents | pins |
 | --- | --- | --- |
 | opamp_pair | M1, M2 as a common-centroid array (ABBA over BAAB), a dummy finger at each row end, closed ptap ring | D1, D2, G1, G2, S, VSS |
-| opamp_mirror | M3, M4 interdigitated in one n-well, a dummy finger at each end, closed ntap ring, and a ptap ring around the well as the substrate tie | D3, D4, VDD, VSS |
+| opamp_mirror | M3, M4 interdigitated in one n-well, a dummy finger at each end, the power-down switch MP2 of the mirror gate beside them, closed ntap ring, and a ptap ring around the well as the substrate tie | D3, D4, EN, VDD, VSS |
 | opamp_rc | Rc as a chain of equal rppd segments joined head to head on Metal1, inside a closed ptap ring that is also the body of every segment | A, B, VSS |
 | opamp_cc | Cc as two equal cap_cmim units on one Metal5 bottom plate, their top plates joined on TopMetal1, both terminals brought down to Metal3 | TOP, BOTTOM |
-| opamp_bias | the constant-gm core (Mb1 to Mb4 and its rppd Rb) on its two foot switches, the start-up branch, the EN inverter and the power-down switches | EN, NBIAS, MIR, N1, VDD, VSS |
-| opamp | the whole op-amp: the cells above, the tail M5 and the second stage M6 and M7, laid out in two rows around one routing channel, with its LEF abstract in lef/opamp.lef | VINP, VINN, VOUT, EN, VDD, VSS |
+| opamp_bias | the constant-gm core (Mb1 to Mb4 and its rppd Rb) on its two foot switches, the start-up branch, the EN inverter and the power-down switches of pbias and nbias | EN, NBIAS, VDD, VSS |
+| opamp | the whole op-amp: the cells above, the tail M5, the second stage M6 and M7 and n1's power-down switch MP3, laid out in two rows around one routing channel, with its LEF abstract in lef/opamp.lef | VINP, VINN, VOUT, EN, VDD, VSS |
 
-EN is active high. While it is low, the power-down switches pull pbias, the mirror gate and n1 to VDD and nbias to VSS, and foot switches on EN open the branches at their feet: one under Mb1, one under Rb (equal devices, whose drops cancel around the core's loop) and one under M5 and M7 (as wide per current as the core's, so that the mirrors keep their ratios). No branch conducts and VOUT is high impedance. An lv NMOS with its gate at its source still leaks about 20 nA per µm at ff_hot; an open foot lets the device above it rise off VSS, so that its gate lies below its source. The start-up branch injects current from pbias into nbias while the core sits at zero current and turns off once nbias rises.
+EN is active high. While it is low, the power-down switches pull pbias, the mirror gate and n1 to VDD and nbias to VSS (each switch sits beside the node it pulls: MP2 in the mirror cell, MP3 beside M6, the others in the bias cell), and foot switches on EN open the branches at their feet: one under Mb1, one under Rb (equal devices, whose drops cancel around the core's loop) and one under M5 and M7 (as wide per current as the core's, so that the mirrors keep their ratios). No branch conducts and VOUT is high impedance. An lv NMOS with its gate at its source still leaks about 20 nA per µm at ff_hot; an open foot lets the device above it rise off VSS, so that its gate lies below its source. The start-up branch injects current from pbias into nbias while the core sits at zero current and turns off once nbias rises.
 
 Rc and Rb are drawn as chains of straight rppd segments of 1 µm width and at most 10 µm length, side by side under one SalBlock and joined on Metal1, so that neither needs a bent resistor. Every segment carries its own two end resistances (35 Ω·µm per end in the kit's rppd subcircuit), so a chain is sized from the resistance per segment: Rc of 11.2 kΩ is five segments of 8.445 µm. The Cont rows sit exactly 0.2 µm from the SalBlock (Rppd.c), so the drawn body length is the netlist's l. Cc is split into two equal square cap_cmim units 0.6 µm apart (MIM.b), each sized with its own perimeter term. `echpole passives` runs the sign-off's extracted opamp_rc and opamp_cc in ngspice and holds them within 5 % of the hand figures from the kit's sheet resistance and area and perimeter capacitance; the result is reports/opamp_passives.md.
 
 ## Layout of the op-amp
 
-The whole op-amp is drawn flat into build/gds/opamp.gds from the cells above and three groups of loose devices, each in its own ring: M5 and two thirds of M7 in a ptap ring, M6 in an n-well inside an ntap ring, and the last third of M7 in a ptap ring. M7 is drawn as three parallel devices of six fingers, so that the rows stay near the same length; LVS merges them. The lower row holds the pair, Cc and the NMOS group; the upper row holds the bias cell, the mirror, the M6 group, Rc and the rest of M7. Cc sits beside the pair and never over it, and Rc sits beside M6, the second stage. Rc's ptap ring is tied to the VSS track in the channel, as the other substrate ties of the upper row are.
+The whole op-amp is drawn flat into build/gds/opamp.gds from the cells above and three groups of loose devices, each in its own ring: M5 and two thirds of M7 in a ptap ring, M6 with MP3 in an n-well inside an ntap ring, and the last third of M7 in a ptap ring. M7 is drawn as three parallel devices of six fingers, so that the rows stay near the same length; LVS merges them. The lower row holds the pair, Cc and the NMOS group; the upper row holds the mirror centred above the pair, Rc, the M6 group, the bias cell and the rest of M7. Cc sits beside the pair and never over it, and Rc sits beside M6, the second stage. Rc's ptap ring is tied to the VSS track in the channel, as the other substrate ties of the upper row are.
 
-Every signal leaves its tile on a Metal2 bar and runs up or down a vertical Metal3 riser to its own horizontal Metal2 track in the channel between the rows. No two risers share an x, and each riser keeps Mn.e from the Metal3 of its own tile. The high-impedance nodes n1 and mir run between empty tracks, with the quiet nets VSS, foot and nbias beyond them, because every femtofarad on them lowers the Rc·C1 pole and the mirror pole. VSS runs as a Metal1 rail along the bottom and VDD along the top; each ring feeds its rail by Metal1 stubs, or, for the mirror's n-well ring inside its substrate tie, by a Metal2 strap. The pins VINP, VINN and EN leave the channel at the left edge and VOUT at the right, on Metal2; VDD and VSS are the rails.
+The floorplan keeps n1 and the mirror node short. The mirror's drains, Rc's end on n1 and M6's gate lie side by side in the upper row, M6's gate bar sits at its left end, and the power-down switches of both nodes sit in their own tiles, so neither node runs to the bias cell. In the pair each drain's bus spans only that drain's own diffusions, and a Metal3 riser over the middle of the array joins the two rows. So n1 and mir each cross the channel once, straight from the pair to a track next to the upper row, and the pair's riser of each is aimed below the mirror's.
+
+Every signal leaves its tile on a Metal2 bar and runs up or down a vertical Metal3 riser to its own horizontal Metal2 track in the channel between the rows. No two risers share an x, and each riser keeps Mn.e from the Metal3 of its own tile. The high-impedance nodes n1 and mir take the two tracks next to the upper row, each between empty tracks, with EN, a static line, beyond them, because every femtofarad on them lowers the Rc·C1 pole and the mirror pole. VSS runs as a Metal1 rail along the bottom and VDD along the top; each ring feeds its rail by Metal1 stubs, or, for the mirror's n-well ring inside its substrate tie, by a Metal2 strap. The pins VINP, VINN and EN leave the channel at the left edge and VOUT at the right, on Metal2; VDD and VSS are the rails.
 
 The largest branch currents are the second stage's (22.3 µA at tt) and the tail's (7.4 µA at tt, and 11.7 µA at ff_hot in the corners table), both from reports/opamp_sizing.md. They run on Metal1 straps of 0.26 µm per finger, Metal2 bars and tracks of 0.29 µm, Metal3 risers of 0.29 µm and 1 µm rails and stubs. We held these widths to an assumed DC limit of 0.5 mA per µm of width at 125 °C, which is 145 µA on the narrowest wire that carries the whole second-stage current (the VOUT track, 0.29 µm). That is 6.5 times the second stage's current at tt, and 2.4 times the highest supply current of the sizing (59.2 µA at ss_hot with the rppd at res_bcs), of which the second stage's current is a part. The kit's own figure is in its process specification (libs.doc/doc/SG13G2_os_process_spec.pdf), which has no text layer that the tools on this machine can read, so that limit is an assumption to be confirmed there.
 
