@@ -389,6 +389,20 @@ Found while laying out the whole op-amp
   higher at three corners (signoff runs of those layouts, not kept). The phase margin holds the
   60° row at every corner but falls 0.4° short of the sizing's 65° aim at ff_hot
   (reports/opamp_model_bench.md), and the moves past 5° and 10 % stand as miss:extraction rows.
+- The next floorplan moved each power-down switch of the first stage beside the node it pulls
+  (MP2 into the mirror cell, MP3 into the M6 group), centred the mirror above the pair and put
+  Rc and then M6, with its gate bar at its left end, right of the mirror, so that the bias cell
+  carries neither n1 nor mir. The pair's drain buses now span only their own diffusions and join
+  the rows over the middle of the array. ``echpole wiring`` counts 26.2 fF on n1 and 11.7 fF on
+  mir, against 45.3 and 34.8 fF before, and the block is 12813 µm² (DRC, LVS and PEX of signoff
+  on the trees of commits 4d21d0e and c939f32). Most of n1's wiring lies inside devices and
+  cells: Magic on the M6 group cut out of the layout gives M6's own gate 10.8 fF, 8.2 fF of it to
+  its well and sources (its poly strap and the Metal1 straps beside its fingers) and 2.1 fF to
+  its drains, and inside their cells the pair's D2 carries 6.4 fF, the mirror's D4 2.1 fF, MP3
+  0.8 fF and Rc's end 0.5 fF (runs not kept). These 20.6 fF put 15 fF on n1 out of the
+  floorplan's reach, while mir holds it. The ac bench on that extraction gives 67.9° to 77.5°,
+  2.7° to 3.1° below the schematic, against 6.1° to 6.6° before, and a UGF 6.7 % to 8.1 % below
+  it (``signoff sim signoff/opamp.toml ac`` with and without ``--schematic``, every corner).
 - A riser's free stretch along its bar was first allowed to run past the bar's end when an
   obstacle lay beyond it, so the riser of EN landed beside its bar and LVS found EN open. The
   stretch now ends at the bar (``route::tests::a_bar_is_clipped_to_the_longest_part_clear_of_metal3``).
