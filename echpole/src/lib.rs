@@ -24,6 +24,7 @@ pub mod spec;
 pub mod units;
 pub mod vcm_range;
 pub mod views;
+pub mod wiring;
 
 pub use kit::{sweep, table, tech};
 pub use layout::geometry as geom;
