@@ -113,6 +113,9 @@ enum Command {
         /// A net to count; n1 and the mirror node unless given
         #[arg(long = "net", default_values_t = [String::from("n1"), String::from("mir")])]
         nets: Vec<String>,
+        /// The sized description, whose M5 and M7 currents load the foot net
+        #[arg(long, default_value = "build/sizing/opamp.toml")]
+        sized: PathBuf,
     },
     /// Runs the ac bench over a grid of Rc·gm6 and Cc at tt and at the corner of the least phase
     /// margin, beside the sizing model
@@ -368,7 +371,11 @@ fn main() -> ExitCode {
             work,
             out,
         } => passives(&sized, &limits, &netlists, &work, &out),
-        Command::Wiring { netlist, nets } => echpole::wiring::run_cli(&netlist, &nets),
+        Command::Wiring {
+            netlist,
+            nets,
+            sized,
+        } => echpole::wiring::run_cli(&netlist, &nets, &sized),
         Command::Compensation {
             limits,
             margins,

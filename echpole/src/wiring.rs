@@ -66,22 +66,8 @@ fn number(token: &str) -> Option<f64> {
 
 /// Every capacitor of a netlist's text; a capacitor line without two nodes and a value fails.
 pub fn capacitors(text: &str) -> Result<Vec<Capacitor>, String> {
-    // continuation lines joined to the line they continue, each with its first line's number
-    let mut lines: Vec<(usize, String)> = Vec::new();
-    for (index, line) in text.lines().enumerate() {
-        let line = line.trim();
-        if let Some(rest) = line.strip_prefix('+') {
-            if let Some((_, last)) = lines.last_mut() {
-                last.push(' ');
-                last.push_str(rest);
-                continue;
-            }
-        }
-        lines.push((index + 1, line.to_string()));
-    }
-
     let mut found = Vec::new();
-    for (number_of_line, line) in lines {
+    for (number_of_line, line) in joined(text) {
         if !line.starts_with(['C', 'c']) {
             continue;
         }
@@ -129,8 +115,217 @@ pub fn wiring(capacitors: &[Capacitor], net: &str) -> Result<Wiring, String> {
     })
 }
 
-/// Prints the wiring of each of `nets` in the netlist at `path`.
-pub fn run_cli(path: &Path, nets: &[String]) -> Result<(), String> {
+/// The capacitance between two nets: the capacitors with one end on each.
+pub fn coupling(capacitors: &[Capacitor], a: &str, b: &str) -> f64 {
+    capacitors
+        .iter()
+        .filter(|c| {
+            (on_net(&c.ends[0], a) && on_net(&c.ends[1], b))
+                || (on_net(&c.ends[0], b) && on_net(&c.ends[1], a))
+        })
+        .map(|c| c.farads)
+        .sum()
+}
+
+/// Lines of a netlist with their continuations joined, each with its first line's number.
+fn joined(text: &str) -> Vec<(usize, String)> {
+    let mut lines: Vec<(usize, String)> = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if let Some(rest) = line.strip_prefix('+') {
+            if let Some((_, last)) = lines.last_mut() {
+                last.push(' ');
+                last.push_str(rest);
+                continue;
+            }
+        }
+        lines.push((index + 1, line.to_string()));
+    }
+    lines
+}
+
+/// A MOS finger of the extracted netlist: its drain, gate and source, its width and length.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Finger {
+    pub terminals: [String; 3],
+    pub width: f64,
+    pub length: f64,
+}
+
+/// Every MOS instance (an X line with w= and l=) of a netlist's text.
+pub fn fingers(text: &str) -> Result<Vec<Finger>, String> {
+    let mut found = Vec::new();
+    for (number_of_line, line) in joined(text) {
+        if !line.starts_with(['X', 'x']) {
+            continue;
+        }
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        let value = |key: &str| {
+            let prefix = format!("{key}=");
+            fields
+                .iter()
+                .find_map(|f| {
+                    f.to_ascii_lowercase()
+                        .strip_prefix(&prefix)
+                        .map(str::to_string)
+                })
+                .and_then(|v| number(&v))
+        };
+        let (Some(width), Some(length)) = (value("w"), value("l")) else {
+            continue;
+        };
+        if fields.len() < 6 {
+            return Err(format!(
+                "line {number_of_line}: a device needs four terminals: {line}"
+            ));
+        }
+        found.push(Finger {
+            terminals: [fields[1], fields[2], fields[3]].map(str::to_string),
+            width,
+            length,
+        });
+    }
+    Ok(found)
+}
+
+/// Devices that draw their current through a net: every finger of `length` on the net carries
+/// its share of `current` by its width.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Load {
+    pub length: f64,
+    pub current: f64,
+}
+
+/// The resistance of `net` as seen by the devices that draw their current through it into the
+/// fingers whose gate is on `switch_gate`. The switch's terminals on the net are held at 0 V,
+/// every other finger on the net injects its share of its load's current, and the result is the
+/// current-weighted mean voltage of the injections over the whole current. A finger of no load,
+/// a load without fingers, a piece that no resistor joins to the switch and a netlist without
+/// the switch each fail.
+pub fn net_resistance(
+    text: &str,
+    net: &str,
+    switch_gate: &str,
+    loads: &[Load],
+) -> Result<f64, String> {
+    let mut nodes: Vec<String> = Vec::new();
+    let index = |node: &str, nodes: &mut Vec<String>| match nodes.iter().position(|n| n == node) {
+        Some(k) => k,
+        None => {
+            nodes.push(node.to_string());
+            nodes.len() - 1
+        }
+    };
+
+    let mut resistors = Vec::new();
+    for (number_of_line, line) in joined(text) {
+        if !line.starts_with(['R', 'r']) {
+            continue;
+        }
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        let [name, a, b, value, ..] = fields[..] else {
+            return Err(format!(
+                "line {number_of_line}: a resistor needs two nodes and a value: {line}"
+            ));
+        };
+        if !(on_net(a, net) && on_net(b, net)) {
+            continue;
+        }
+        let ohms = number(value).filter(|v| *v > 0.0).ok_or_else(|| {
+            format!("line {number_of_line}: {name} has no positive value: {value}")
+        })?;
+        let (ka, kb) = (index(a, &mut nodes), index(b, &mut nodes));
+        resistors.push((ka, kb, 1.0 / ohms));
+    }
+
+    // the switch's terminals, and each load finger with its width
+    let mut grounded = Vec::new();
+    let mut widths = vec![0.0; loads.len()];
+    let mut placed = Vec::new();
+    for finger in fingers(text)? {
+        let [drain, gate, source] = &finger.terminals;
+        let Some(end) = [drain, source].into_iter().find(|t| on_net(t, net)) else {
+            continue;
+        };
+        let node = index(end, &mut nodes);
+        if on_net(gate, switch_gate) {
+            grounded.push(node);
+            continue;
+        }
+        let load = loads
+            .iter()
+            .position(|l| (l.length - finger.length).abs() <= 1e-3 * l.length)
+            .ok_or_else(|| {
+                format!(
+                    "a device of length {:.3e} m on {net} belongs to no load",
+                    finger.length
+                )
+            })?;
+        widths[load] += finger.width;
+        placed.push((node, load, finger.width));
+    }
+    if grounded.is_empty() {
+        return Err(format!("no device on {net} has its gate on {switch_gate}"));
+    }
+    if let Some(k) = widths.iter().position(|w| *w == 0.0) {
+        return Err(format!(
+            "no device on {net} has the length {:.3e} m of load {k}",
+            loads[k].length
+        ));
+    }
+    let injections: Vec<(usize, f64)> = placed
+        .into_iter()
+        .map(|(node, load, width)| (node, loads[load].current * width / widths[load]))
+        .collect();
+
+    // nodal equations of the free pieces, with the switch's terminals at 0 V
+    let free: Vec<usize> = (0..nodes.len()).filter(|k| !grounded.contains(k)).collect();
+    let position = |k: usize| free.iter().position(|f| *f == k);
+    let n = free.len();
+    let mut matrix = vec![vec![0.0; n + 1]; n];
+    for &(a, b, g) in &resistors {
+        for (here, there) in [(a, b), (b, a)] {
+            if let Some(i) = position(here) {
+                matrix[i][i] += g;
+                if let Some(j) = position(there) {
+                    matrix[i][j] -= g;
+                }
+            }
+        }
+    }
+    for &(node, current) in &injections {
+        if let Some(i) = position(node) {
+            matrix[i][n] += current;
+        }
+    }
+    for column in 0..n {
+        let pivot = (column..n)
+            .max_by(|&i, &j| matrix[i][column].abs().total_cmp(&matrix[j][column].abs()))
+            .expect("a row to pivot on");
+        if matrix[pivot][column].abs() < 1e-12 {
+            return Err(format!(
+                "a piece of {net} is not joined to the switch by resistors"
+            ));
+        }
+        matrix.swap(column, pivot);
+        for row in 0..n {
+            if row != column {
+                let factor = matrix[row][column] / matrix[column][column];
+                for k in column..=n {
+                    matrix[row][k] -= factor * matrix[column][k];
+                }
+            }
+        }
+    }
+    let voltage = |node: usize| position(node).map_or(0.0, |i| matrix[i][n] / matrix[i][i]);
+    let total: f64 = injections.iter().map(|(_, i)| i).sum();
+    let weighted: f64 = injections.iter().map(|&(node, i)| i * voltage(node)).sum();
+    Ok(weighted / total / total)
+}
+
+/// Prints the wiring of each of `nets` in the netlist at `path`, the capacitance from Cc's ncc
+/// end to VOUT, and the foot net's resistance for M5 and M7 at their sized currents.
+pub fn run_cli(path: &Path, nets: &[String], sized: &Path) -> Result<(), String> {
     let text = std::fs::read_to_string(path)
         .map_err(|e| format!("cannot read {}: {e}", path.display()))?;
     let all = capacitors(&text).map_err(|e| format!("{}: {e}", path.display()))?;
@@ -143,6 +338,30 @@ pub fn run_cli(path: &Path, nets: &[String]) -> Result<(), String> {
             found.capacitors
         );
     }
+    let beside_cc = coupling(&all, "ncc", "VOUT");
+    if beside_cc <= 0.0 {
+        return Err(format!(
+            "{}: no capacitor joins ncc and VOUT",
+            path.display()
+        ));
+    }
+    println!("wiring: ncc to VOUT {:.2} fF", beside_cc * 1e15);
+
+    let description = crate::design::SizedDescription::load(sized)?;
+    let mut loads = Vec::new();
+    for name in ["M5", "M7"] {
+        let device = description
+            .device
+            .get(name)
+            .ok_or_else(|| format!("{} has no {name}", sized.display()))?;
+        loads.push(Load {
+            length: device.length_um * 1e-6,
+            current: description.current_ua(name)? * 1e-6,
+        });
+    }
+    let ohms = net_resistance(&text, "foot", "EN", &loads)
+        .map_err(|e| format!("{}: {e}", path.display()))?;
+    println!("wiring: foot {ohms:.1} Ohm between MF and the sources of M5 and M7");
     Ok(())
 }
 
@@ -188,6 +407,62 @@ mod tests {
         let error = capacitors(&case("garbled.spice")).unwrap_err();
         assert!(error.contains("C2"), "{error}");
         assert!(capacitors("C1 a b\n").is_err());
+    }
+
+    fn loads(m5: f64, m7: f64) -> Vec<Load> {
+        vec![
+            Load {
+                length: 2e-6,
+                current: m5,
+            },
+            Load {
+                length: 8e-6,
+                current: m7,
+            },
+        ]
+    }
+
+    #[test]
+    fn the_foot_resistance_matches_a_hand_solution_in_either_order() {
+        // 30 uA through 100 ohm puts foot__b at 3 mV, and M7's 20 uA through 50 ohm more puts
+        // foot__c at 4 mV; the mean (10·3 + 20·4)/30 = 3.667 mV over 30 uA is 122.2 ohm
+        let text = case("foot.spice");
+        let forward = net_resistance(&text, "foot", "EN", &loads(10e-6, 20e-6)).unwrap();
+        assert!((forward - 122.222).abs() < 0.01, "{forward}");
+        let mut reversed = loads(10e-6, 20e-6);
+        reversed.reverse();
+        let backward = net_resistance(&text, "foot", "EN", &reversed).unwrap();
+        assert!((backward - forward).abs() < 1e-9);
+        // with M7's current on the far end larger, the mean moves towards foot__c
+        let heavier = net_resistance(&text, "foot", "EN", &loads(10e-6, 40e-6)).unwrap();
+        assert!(heavier > forward);
+    }
+
+    #[test]
+    fn a_foot_without_its_switch_or_with_a_stray_device_fails() {
+        let text = case("foot.spice");
+        assert!(net_resistance(&text, "foot", "ENB", &loads(1e-6, 1e-6)).is_err());
+        let only_m5 = vec![Load {
+            length: 2e-6,
+            current: 1e-6,
+        }];
+        assert!(net_resistance(&text, "foot", "EN", &only_m5)
+            .unwrap_err()
+            .contains("no load"));
+        let cut = text.replace("R2 foot__b foot__c 50", "");
+        assert!(net_resistance(&cut, "foot", "EN", &loads(1e-6, 1e-6))
+            .unwrap_err()
+            .contains("not joined"));
+        let garbled = text.replace("R1 foot__a foot__b 100", "R1 foot__a foot__b ten");
+        assert!(net_resistance(&garbled, "foot", "EN", &loads(1e-6, 1e-6)).is_err());
+    }
+
+    #[test]
+    fn the_capacitance_between_two_nets_counts_either_order() {
+        let all = capacitors(&case("small.spice")).unwrap();
+        assert!(close(coupling(&all, "n1", "mir"), 2.5e-15));
+        assert!(close(coupling(&all, "mir", "n1"), 2.5e-15));
+        assert_eq!(coupling(&all, "n1", "VDD"), 0.0);
     }
 
     #[test]

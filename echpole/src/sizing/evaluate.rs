@@ -491,6 +491,8 @@ pub fn build(inputs: &Inputs, core: &Core, choice: &Choice) -> Result<Sized, Str
         gm6,
         wiring_n1: Farad(margins.layout.n1_wiring_ff * 1e-15),
         wiring_mirror: Farad(margins.layout.mirror_wiring_ff * 1e-15),
+        wiring_cc: Farad(margins.layout.cc_wiring_ff * 1e-15),
+        foot_resistance: Ohm(margins.layout.foot_wiring_ohm),
     })
 }
 
@@ -678,32 +680,46 @@ pub fn points_at(
     let core_solution = core.at(&corner.name, resistors)?;
     let vgs_bias = core_solution.gate_voltage;
 
-    // first stage, with the tail node found by iteration
+    // The foot's wiring raises the sources of M5 and M7 by its drop at their joint current, which
+    // the core's own foot switches do not share, so both see less VGS than the core's.
     let (pair, mirror, tail) = (&sized.pair, &sized.mirror, &sized.tail);
+    let (stage2, sink) = (&sized.stage2, &sized.sink);
+    let mut drop = 0.0;
     let mut vtail = 0.2;
     let mut tail_current = 0.0;
+    let mut stage2_current = 0.0;
     let mut pair_point = None;
+    let mut sink_point = None;
     let mut vsg3 = 0.5;
-    for _ in 0..5 {
-        tail_current = tail.width_m() * at_vgs(n, tail.length, vtail, 0.0, vgs_bias)?.id_w;
-        let branch = tail_current / 2.0;
-        vsg3 = diode_at_id_w(p, mirror.length, 0.0, branch / mirror.width_m())?
-            .vgs
-            .0;
-        let point = at_id_w(
-            n,
-            pair.length,
-            vdd - vsg3 - vtail,
-            vtail.max(0.0),
-            branch / pair.width_m(),
-        )?;
-        vtail = vcm - point.vgs.0;
-        pair_point = Some(point);
+    for _ in 0..4 {
+        // first stage, with the tail node found by iteration
+        for _ in 0..5 {
+            let tail_density = at_vgs(n, tail.length, vtail - drop, 0.0, vgs_bias - drop)?.id_w;
+            tail_current = tail.width_m() * tail_density;
+            let branch = tail_current / 2.0;
+            vsg3 = diode_at_id_w(p, mirror.length, 0.0, branch / mirror.width_m())?
+                .vgs
+                .0;
+            let point = at_id_w(
+                n,
+                pair.length,
+                vdd - vsg3 - vtail,
+                vtail.max(0.0),
+                branch / pair.width_m(),
+            )?;
+            vtail = vcm - point.vgs.0;
+            pair_point = Some(point);
+        }
+        let point = at_vgs(n, sink.length, vcm - drop, 0.0, vgs_bias - drop)?;
+        stage2_current = sink.width_m() * point.id_w;
+        sink_point = Some(point);
+        drop = sized.foot_resistance.0 * (tail_current + stage2_current);
     }
     let pair_point = pair_point.expect("the loop runs");
+    let sink_point = sink_point.expect("the loop runs");
     let branch = tail_current / 2.0;
     let mirror_point = diode_at_id_w(p, mirror.length, 0.0, branch / mirror.width_m())?;
-    let tail_point = at_vgs(n, tail.length, vtail, 0.0, vgs_bias)?;
+    let tail_point = at_vgs(n, tail.length, vtail - drop, 0.0, vgs_bias - drop)?;
     let flicker = &inputs.flicker;
     let k_pair = flicker.coefficient(Polarity::N, &corner.name, pair.length, pair_point.gm_id.0)?;
     let k_mirror = flicker.coefficient(
@@ -714,9 +730,6 @@ pub fn points_at(
     )?;
 
     // second stage
-    let (stage2, sink) = (&sized.stage2, &sized.sink);
-    let sink_point = at_vgs(n, sink.length, vcm, 0.0, vgs_bias)?;
-    let stage2_current = sink.width_m() * sink_point.id_w;
     let stage2_point = at_id_w(
         p,
         stage2.length,
@@ -844,7 +857,7 @@ fn figures_model(sized: &Sized, points: &Points, scale: f64, rc: Ohm) -> Result<
         gds6: Siemens(gds6),
         gds7: Siemens(gds7),
         c2: Farad(c2),
-        cc: sized.cc,
+        cc: sized.cc + sized.wiring_cc,
         rc: Ohm(rc.0 * points.resistor_factor),
         crc: points.rppd.end_capacitance(rc)?,
         cgd6: Farad(cgd6),

@@ -40,6 +40,10 @@ pub struct Search {
 pub struct LayoutWiring {
     pub n1_wiring_ff: f64,
     pub mirror_wiring_ff: f64,
+    /// Capacitance between Cc's ncc end and VOUT, beside Cc.
+    pub cc_wiring_ff: f64,
+    /// Resistance of the foot net between MF and the sources of M5 and M7, in ohms.
+    pub foot_wiring_ohm: f64,
 }
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
@@ -120,8 +124,19 @@ impl Margins {
                     .to_string(),
             );
         }
-        if !(self.layout.n1_wiring_ff >= 0.0 && self.layout.mirror_wiring_ff >= 0.0) {
-            return Err("layout wiring capacitances must not be negative".to_string());
+        let layout = &self.layout;
+        if ![
+            layout.n1_wiring_ff,
+            layout.mirror_wiring_ff,
+            layout.cc_wiring_ff,
+            layout.foot_wiring_ohm,
+        ]
+        .iter()
+        .all(|v| *v >= 0.0)
+        {
+            return Err(
+                "layout wiring capacitances and resistances must not be negative".to_string(),
+            );
         }
         if !(self.random_offset_max_mv > 0.0 && self.sigma_count > 0.0) {
             return Err(format!(

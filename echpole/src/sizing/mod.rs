@@ -136,6 +136,10 @@ pub struct Sized {
     /// Wiring capacitance of the layout on n1 and on the mirror node.
     pub wiring_n1: Farad,
     pub wiring_mirror: Farad,
+    /// Wiring from Cc's ncc end to VOUT, beside Cc.
+    pub wiring_cc: Farad,
+    /// Resistance of the foot net's wiring between MF and the sources of M5 and M7.
+    pub foot_resistance: Ohm,
 }
 
 impl Sized {

@@ -437,8 +437,11 @@ pub fn markdown(inputs: &Inputs, outcome: &Outcome) -> String {
     );
     let _ = writeln!(
         text,
-        "The model holds the wiring that the layout adds, {:.0} fF on n1 and {:.0} fF on the mirror node (sizing/margins.toml), so its loop figures are those of the extracted block; the schematic has neither.\n",
-        inputs.margins.layout.n1_wiring_ff, inputs.margins.layout.mirror_wiring_ff
+        "The model holds the wiring that the layout adds (sizing/margins.toml): {:.1} fF on n1, {:.1} fF on the mirror node, {:.1} fF from Cc's ncc end to VOUT beside Cc, and {:.0} Ω on the foot net between MF and the sources of M5 and M7, whose drop at their joint current lowers both currents. So its loop figures are those of the extracted block; the schematic has none of these.\n",
+        inputs.margins.layout.n1_wiring_ff,
+        inputs.margins.layout.mirror_wiring_ff,
+        inputs.margins.layout.cc_wiring_ff,
+        inputs.margins.layout.foot_wiring_ohm
     );
     let _ = writeln!(text, "{}\n", parasitics(tt));
     let _ = writeln!(text, "{}\n", currents(tt));
