@@ -577,6 +577,85 @@ row, so miss:crossings:ff_hot_cap_bcs:phase_margin is dropped from signoff/pendi
 model still holds the wiring of the layout of commit 7d2fbcd, and the floorplan is being changed
 in parallel, so ff_hot_cap_bcs stays the crossing to watch.
 
+The run after n1 and the mirror node were kept local
+----------------------------------------------------
+
+The floorplan that puts each power-down switch in its node's tile and n1 and mir next to the
+upper row, with the sizing held to that layout's wiring (23.7 fF on n1, 14.4 fF on mir, 5.8 fF
+from ncc to VOUT and 65.5 Ω on the foot net, sizing/margins.toml), changed both the layout and the
+design. We ran the crossings again with ``signoff sim signoff/crossings.toml ac`` on the extracted
+op-amp and with ``--schematic`` for the last column, on the tree after commit 2308b1c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - crossing
+     - dc_gain_db
+     - ugf_mhz
+     - pm_deg
+     - pm_deg, schematic
+   * - tt
+     - 63.386
+     - 27.534
+     - 70.558
+     - 73.559
+   * - ss_cold_1v08
+     - 62.902
+     - 24.422
+     - 76.298
+     - 79.477
+   * - ff_hot_1v08
+     - 60.083
+     - 25.753
+     - 67.336
+     - 70.256
+   * - ff_cold_res_wcs
+     - 65.428
+     - 29.640
+     - 69.900
+     - 72.431
+   * - ff_hot_res_wcs
+     - 61.814
+     - 25.768
+     - 68.101
+     - 70.977
+   * - ss_cold_res_bcs
+     - 64.473
+     - 28.718
+     - 74.304
+     - 77.383
+   * - ss_hot_res_bcs
+     - 61.345
+     - 26.362
+     - 69.464
+     - 72.612
+   * - ff_hot_cap_bcs
+     - 61.705
+     - 28.598
+     - 62.138
+     - 64.912
+   * - ff_hot_cap_wcs
+     - 61.705
+     - 26.032
+     - 71.624
+     - 74.534
+   * - ss_hot_cap_bcs
+     - 61.447
+     - 26.117
+     - 65.775
+     - 68.897
+   * - ss_hot_cap_wcs
+     - 61.447
+     - 23.384
+     - 75.265
+     - 78.489
+
+Every crossing holds. The least figures are 60.08 dB of gain at ff_hot_1v08, 23.38 MHz of UGF
+at ss_hot_cap_wcs and 62.14° of phase margin at ff_hot_cap_bcs, so the miss of that crossing
+is dropped from signoff/pending. Extraction now takes 2.8° there, against 6.0° on the tree of 7d2fbcd. The gain
+at ff_hot_1v08 is the tightest figure left, 0.08 dB above the row.
+
 Commands
 --------
 

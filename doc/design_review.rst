@@ -403,6 +403,27 @@ Found while laying out the whole op-amp
   floorplan's reach, while mir holds it. The ac bench on that extraction gives 67.9° to 77.5°,
   2.7° to 3.1° below the schematic, against 6.1° to 6.6° before, and a UGF 6.7 % to 8.1 % below
   it (``signoff sim signoff/opamp.toml ac`` with and without ``--schematic``, every corner).
+- The sizing then held that layout's wiring, and the design it kept changed (a 3 µm pair, a 1 µm
+  mirror and M6 of 14 fingers instead of 39), so we sized, drew and counted again until the
+  wiring stood still: one more round gave the same design. ``echpole wiring`` counts 23.7 fF on
+  n1 and 14.4 fF on mir, 5.8 fF from ncc to VOUT and 65.5 Ω on the foot net (signoff run on the
+  tree after commit 2308b1c). n1's wiring is 8.7 fF to VSS, 6.8 fF to VDD (M6's gate strap), 2.0 fF
+  to mir, 1.7 fF to VOUT, 1.6 fF to tail, 1.3 fF to EN and 1.2 fF to VINP, and the pair's D2
+  carries 7.1 fF of it inside opamp_pair. So mir meets our 15 fF bound and n1 does not, and it
+  stands as unmet:layout:n1_wiring. Extraction costs 2.6° to 3.2° of phase margin (3.0° at tt,
+  3.1° at ss_cold and 3.2° at ss_hot stand as miss:extraction rows against the 3° bound) and
+  7.8 % to 10.2 % of UGF (ff_cold is past 10 %), reports/opamp_extraction.md.
+- The model read the extracted UGF 10 % to 11 % high at three corners. Two effects of the layout
+  were missing from it. The foot net runs from MF to the third of M7 in the upper row, and its
+  wiring resistance raises the sources of M5 and M7 by a few mV: shorting the foot net's
+  resistors in the extracted netlist at tt raised the supply current from 39.43 µA to 40.17 µA,
+  against 40.3 µA on the schematic (ngspice on a copy of the dc deck of the signoff run on the
+  tree of commit c939f32). And ncc couples to VOUT beside Cc. ``echpole wiring`` now solves the
+  foot net's resistor network for the mean drop at M5's and M7's sized currents
+  (``wiring::tests::the_foot_resistance_matches_a_hand_solution_in_either_order``) and counts the
+  capacitance between ncc and VOUT, and the model holds both (sizing/margins.toml). It now reads
+  the extracted UGF 6.9 % to 8.3 % high, and 11.2 % at ff_hot, which stays a miss:model_bench row
+  (reports/opamp_model_bench.md).
 - A riser's free stretch along its bar was first allowed to run past the bar's end when an
   obstacle lay beyond it, so the riser of EN landed beside its bar and LVS found EN open. The
   stretch now ends at the bar (``route::tests::a_bar_is_clipped_to_the_longest_part_clear_of_metal3``).
@@ -632,5 +653,36 @@ standard errors (0.44 mV) and the systematic part (below 0.2 mV) bring it to abo
 
 ``make offset-300`` ran on the tree of commit aed9aea, pinned to two cores, and took 283 s for
 both netlists. The 40-sample runs were made on the tree of commit e3e31f0, whose netlists and
-layout are those of aed9aea. The floorplan is being changed in parallel, so the extracted figures
-belong to this layout and must be made again on the next one.
+layout are those of aed9aea.
+
+The final layout of this budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The floorplan that keeps n1 and the mirror node local, and the sizing held to its wiring, changed
+the design once more: the pair is now 20 µm by 3 µm (60 µm²) and the mirror 10 µm by 1 µm
+(10 µm²), and the sizing gives σ = 1.03 mV at tt (reports/opamp_sizing.md). We ran ``make
+offset-300`` again on the tree after commit 2308b1c, pinned to cores 0 and 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16
+
+   * - run
+     - mean (mV)
+     - σ (mV)
+     - 3σ (mV)
+   * - 300 samples, extracted
+     - 0.134
+     - 0.995
+     - 2.985
+   * - 300 samples, schematic
+     - 0.133
+     - 1.080
+     - 3.240
+   * - 40 samples, extracted (signoff run)
+     - 0.55
+     - 1.10
+     - 3.30
+
+Both 300-sample runs hold 3σ under 4.0 mV, and the row's own 40 samples give mean ± 3σ of
+−2.75 mV to 3.85 mV after extraction (reports/opamp_extraction.md), 2.15 mV inside the row.

@@ -111,7 +111,7 @@ failure, so it is reported as a miss without failing ``make test``.
 Figures on our layouts
 ----------------------
 
-From ``make check`` on the tree of commit 4d21d0e. Coordinates are in micrometres in each
+From ``make check`` on the tree after commit 2308b1c. Coordinates are in micrometres in each
 cell's own frame.
 
 LU.b, the largest distance from N+ Activ to a substrate tie (limit 20 µm):
@@ -119,9 +119,9 @@ LU.b, the largest distance from N+ Activ to a substrate tie (limit 20 µm):
 ============  ===================================================================
 cell          largest distance
 ============  ===================================================================
-opamp_pair    8.280 µm at (12.650, 0.000), the upper row's lower edge, below the ring's top side
+opamp_pair    8.280 µm at (17.650, 0.000), the upper row's lower edge, below the ring's top side
 opamp_bias    6.150 µm at (8.300, −5.450)
-opamp         8.280 µm at (13.750, 13.940), in the pair
+opamp         8.280 µm at (18.750, 13.940), in the pair
 opamp_mirror  no N+ Activ outside the n-well
 opamp_rc      no N+ Activ (the ptap ring is the resistors' body)
 opamp_cc      no Activ
@@ -134,12 +134,12 @@ govern no pair.
 ============  =================================================================================
 cell          smallest governed space
 ============  =================================================================================
-opamp_pair    M1.e 0.340 µm (run 3.425 µm), M2.e 0.800 µm (run 19.340 µm)
+opamp_pair    M1.e 0.340 µm (run 3.425 µm), M2.e 0.800 µm (run 27.340 µm)
 opamp_bias    no line governed (the script: "no line of any layer is governed by these rules")
 opamp_cc      M5.e 0.600 µm (run 1.460 µm), from the bottom plate to the top terminal's pad
-opamp         M1.e 0.340 µm, M2.e 0.705 µm (run 5.340 µm), M3.e 0.240 µm (run 1.110 µm, at
-              (63.055, 21.570), on the limit), M5.e 0.600 µm
-opamp_mirror  no line governed (no wide Metal1; the wide Metal2 has no neighbour within 2.4 µm)
+opamp         M1.e 0.340 µm, M2.e 0.705 µm (run 7.340 µm), M3.e 0.240 µm (run 1.110 µm, at
+              (75.515, 21.570), on the limit), M5.e 0.600 µm
+opamp_mirror  M1.e 1.190 µm (run 1.080 µm)
 opamp_rc      no line governed (as opamp_mirror)
 ============  =================================================================================
 
@@ -150,7 +150,7 @@ cell          rings
 ============  ==========================================================================
 opamp_pair    1 ring around 20 NMOS gates (M1, M2 and the four dummies; G1, G2, VSS)
 opamp_bias    1 ring around 17 NMOS gates
-opamp         4 rings around 68 NMOS gates: the pair (VINN, VINP), M5 with two thirds of
+opamp         4 rings around 75 NMOS gates: the pair (VINN, VINP), M5 with two thirds of
               M7 and the foot switch, the last third of M7, and the bias cell
 opamp_mirror  no NMOS
 opamp_rc      no NMOS

@@ -36,10 +36,11 @@ row no longer misses. The table of the last run is kept in doc/vcm_range.md.
 Results
 -------
 
-``make vcm-range`` ran on the tree of commit e3e31f0, pinned to two cores, and took 218 s for both
-netlists. Every row holds at every corner at vcm = 0.6 V, and the phase margin, the supply current
-and the wake time hold at every point. Four points miss on both netlists and stand in
-signoff/pending.
+``make vcm-range`` ran on the tree after commit 2308b1c, the floorplan that keeps n1 and the mirror
+node local with the sizing held to its wiring (doc/design_review.rst), pinned to two cores. Every
+row holds at every corner at vcm = 0.6 V, and the phase margin, the supply current and the wake
+time hold at every point. Seven points miss on the extracted block and stand in signoff/pending;
+the table of every point is doc/vcm_range.md.
 
 .. list-table::
    :header-rows: 1
@@ -51,37 +52,54 @@ signoff/pending.
      - limit
      - extracted
      - schematic
+   * - tt
+     - 0.3
+     - unity_gain_frequency
+     - ≥ 20 MHz
+     - 18.96 MHz
+     - 20.40 MHz
+   * - tt
+     - 0.9
+     - dc_gain
+     - ≥ 60 dB
+     - 58.58 dB
+     - 58.55 dB
    * - ss_cold
      - 0.3
      - unity_gain_frequency
      - ≥ 20 MHz
-     - 9.99 MHz
-     - 10.84 MHz
+     - 9.61 MHz
+     - 10.30 MHz
+   * - ss_cold
+     - 0.9
+     - dc_gain
+     - ≥ 60 dB
+     - 59.67 dB
+     - 59.62 dB
    * - ss_hot
      - 0.3
      - unity_gain_frequency
      - ≥ 20 MHz
-     - 18.40 MHz
-     - 19.83 MHz
+     - 16.18 MHz
+     - 17.23 MHz
    * - ss_hot
      - 0.9
      - dc_gain
      - ≥ 60 dB
-     - 58.75 dB
-     - 58.75 dB
+     - 54.47 dB
+     - 54.41 dB
    * - ff_hot
      - 0.9
      - dc_gain
      - ≥ 60 dB
-     - 59.03 dB
-     - 59.02 dB
+     - 56.39 dB
+     - 56.37 dB
 
-The least figures that hold are 20.86 MHz of UGF at tt and vcm = 0.3 V after extraction, 0.86 MHz
-above the row, and 61.03 dB of gain at tt and vcm = 0.9 V. The wake time is longest at ss_cold and
-vcm = 0.3 V (647 ns after extraction against the 1000 ns row), where the UGF is lowest as well.
-The design kept before the offset budget of doc/design_review.rst missed the gain at tt and
-vcm = 0.9 V too (59.73 dB on the schematic, ``signoff sim signoff/opamp.toml ac --schematic
---corner tt --at vcm=0.3,0.6,0.9`` on the tree of commit c939f32).
+The wake time is longest at ss_cold and vcm = 0.3 V (625 ns after extraction against the
+1000 ns row). The design of this layout misses more points than the one before it, which missed
+only the UGF at ss_cold and ss_hot and 0.3 V and the gain at ss_hot and ff_hot and 0.9 V (make
+vcm-range on the tree of commit e3e31f0). Both designs are sized for vcm = 0.6 V alone. We did
+not print the operating points of this design; those below are of the run on e3e31f0.
 
 To see why the points miss, we copied the dc decks that the schematic run wrote, put the kit's
 .spiceinit beside them, and printed the operating point of the follower (node voltages, and gm
@@ -103,5 +121,4 @@ follower at the specification's vcm of 0.6 V alone, so a sizing for the whole ra
 evaluate every corner at 0.3 V and 0.9 V as well. The tail's VDS at 0.3 V and the stages' VDS at
 0.9 V would then enter the search, whose lengths and currents set them.
 
-The floorplan is being changed in parallel, so the extracted figures belong to the layout of
-commit e3e31f0 and must be made again on the next one.
+The charge pump's own buffer, cp_opamp, is sized for the whole range in its own issue.

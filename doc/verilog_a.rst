@@ -102,20 +102,24 @@ that corner's card for ``echpole compare``, which writes reports/opamp_model_ben
 bounds there are 1 dB of gain, 10 % of UGF and 5° of phase margin at every corner, and 5 % of the
 currents and 30 % of the wake time against the dc and wake benches at tt.
 
-On the tree of this page's commit (``signoff run signoff/opamp.toml``, then ``make
-model-corners``), the model holds the gain within 0.29 dB and the phase margin within 0.6° at
-every corner, the supply current within 2.1 % and the wake time within 6 % at tt. Its UGF is
-10.4 % to 13.0 % above the extracted op-amp's. The model follows the sizing's nodal model (1.8 %
-above it at tt), and the sizing reads the extracted UGF about 10 % high, so those corners stand in
-signoff/pending as ``miss:model_va`` rows. The power-down current at tt is 0.224 nA against the
-bench's 0.629 nA, because the card counts only the foot switches' leakage, which dominates at
-ff_hot. The spec rows at tt hold: the gain error is 0.06 dB, the UGF ratio 1.114 and the phase
-margin error 0.05°, against ±3 dB, 0.75 to 1.33 and ±10°.
+On the tree after commit 2308b1c (``signoff run signoff/opamp.toml``, then ``make model-corners``),
+the model holds the gain within 0.08 dB and the phase margin within 1.9° at every corner, and the
+supply current within 0.7 % and the wake time within 6 % at tt. Its UGF is 8.8 % to 9.9 % above
+the extracted op-amp's at four corners and 13.3 % at ff_hot. The model follows the sizing's
+nodal model, which now holds the layout's wiring on n1, the mirror node and beside Cc and the
+foot net's resistance, and reads ff_hot 11.2 % high. The model reads 1.7 % to 1.9 % above the
+sizing's figures. The card carries rds1 whole and no gds of M1, where the sizing splits the first
+stage's output conductance between M2 and M4 and holds M1's at the mirror node: the sizing's
+nodal model built from the tt card gives 30.31 MHz against the sizing's 29.66 MHz. So ff_hot stands in
+signoff/pending as ``miss:model_va:ff_hot:ugf``. The power-down current at tt is 0.252 nA
+against the bench's 0.644 nA, because the card counts only the foot switches' leakage, which
+dominates at ff_hot. The spec rows at tt hold: the gain error is 0.07 dB, the UGF ratio 1.097 and
+the phase margin error −0.94°, against ±3 dB, 0.75 to 1.33 and ±10°.
 
 A copy of the cards with gm1 doubled in the tt card is the planted fault ``model_gm1_doubled``,
 which must fail the UGF ratio row, so the row is shown to catch a factor of 2.
 
 echpole/tests/model_alone.rs compiles va/opamp.va and runs the model alone in the ac bench at tt.
-Its DC gain must equal gm1·rds1·gm6·rds2 of the tt card within 0.2 dB (64.344 dB against 64.345
-dB) and its UGF the sizing's nodal model built from the same card within 10 % (30.50 MHz against
-30.57 MHz).
+Its DC gain must equal gm1·rds1·gm6·rds2 of the tt card within 0.2 dB (63.458 dB against 63.458
+dB) and its UGF the sizing's nodal model built from the same card within 10 % (30.20 MHz against
+30.31 MHz), on the tree after commit 2308b1c.

@@ -3,7 +3,7 @@ VERSION 5.8 ;
 MACRO opamp
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 238.735 BY 61.680 ;
+    SIZE 248.225 BY 61.680 ;
     PIN VINP 
         DIRECTION INPUT ; 
         USE ANALOG ; 
@@ -25,7 +25,7 @@ MACRO opamp
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 237.735 28.520 238.735 28.810 ; 
+                RECT 247.225 28.520 248.225 28.810 ; 
         END 
     END VOUT 
     PIN EN 
@@ -41,7 +41,7 @@ MACRO opamp
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 60.680 238.735 61.680 ; 
+                RECT 0.000 60.680 248.225 61.680 ; 
         END 
     END VDD 
     PIN VSS 
@@ -49,22 +49,22 @@ MACRO opamp
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 0.000 238.735 1.000 ; 
+                RECT 0.000 0.000 248.225 1.000 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.000 0.000 238.735 61.680 ; 
+            RECT 0.000 0.000 248.225 61.680 ; 
         LAYER Metal2 ;
-            RECT 0.000 3.100 238.735 61.325 ; 
+            RECT 0.000 3.100 248.225 61.325 ; 
         LAYER Metal3 ;
-            RECT 0.920 3.155 234.985 58.640 ; 
+            RECT 0.920 3.155 244.730 58.640 ; 
         LAYER Metal4 ;
-            RECT 64.285 7.330 65.395 22.125 ; 
+            RECT 74.285 7.330 75.395 22.125 ; 
         LAYER Metal5 ;
-            RECT 32.245 7.330 65.395 22.620 ; 
+            RECT 42.245 7.330 75.395 22.620 ; 
         LAYER TopMetal1 ;
-            RECT 32.245 7.330 64.605 22.620 ; 
+            RECT 42.245 7.330 74.605 22.620 ; 
     END 
 END opamp 
 END LIBRARY 

@@ -1,8 +1,8 @@
 * opamp_mirror: written by echpole build from echpole/src/layout/cells/mirror.rs; do not edit
 .subckt opamp_mirror D3 D4 EN VDD VSS
-XM3 D3 D3 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=8
-XM4 D4 D3 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=8
-XMD1 VDD VDD VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1
-XMD2 VDD VDD VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1
+XM3 D3 D3 VDD VDD sg13_lv_pmos w=10u l=1u ng=4
+XM4 D4 D3 VDD VDD sg13_lv_pmos w=10u l=1u ng=4
+XMD1 VDD VDD VDD VDD sg13_lv_pmos w=2.5u l=1u ng=1
+XMD2 VDD VDD VDD VDD sg13_lv_pmos w=2.5u l=1u ng=1
 XMP2 D3 EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 .ends

@@ -1,7 +1,8 @@
 * opamp_rc: written by echpole build from echpole/src/layout/cells/rc.rs; do not edit
 .subckt opamp_rc A B VSS
-XR1 A r1 VSS rppd w=1u l=7.91u b=0
-XR2 r1 r2 VSS rppd w=1u l=7.91u b=0
-XR3 r2 r3 VSS rppd w=1u l=7.91u b=0
-XR4 r3 B VSS rppd w=1u l=7.91u b=0
+XR1 A r1 VSS rppd w=1u l=8.505u b=0
+XR2 r1 r2 VSS rppd w=1u l=8.505u b=0
+XR3 r2 r3 VSS rppd w=1u l=8.505u b=0
+XR4 r3 r4 VSS rppd w=1u l=8.505u b=0
+XR5 r4 B VSS rppd w=1u l=8.505u b=0
 .ends

@@ -191,11 +191,7 @@ pub fn model_at(
     variants: &[Variant],
 ) -> Result<Vec<Option<LoopFigures>>, String> {
     // the bench runs on the schematic, which has none of the layout's wiring
-    let sized = &Sized {
-        wiring_n1: Farad(0.0),
-        wiring_mirror: Farad(0.0),
-        ..outcome.sized.clone()
-    };
+    let sized = &outcome.sized.schematic();
     let points = evaluate::points_at(
         inputs,
         &outcome.core,

@@ -11,7 +11,7 @@ use crate::compare::{bench_value, parse_values, schematic_values, three_sigma, M
 
 /// Largest move of the UGF, relative to the schematic's.
 pub const MAX_UGF_MOVE: f64 = 0.10;
-pub const MAX_PM_MOVE_DEG: f64 = 5.0;
+pub const MAX_PM_MOVE_DEG: f64 = 3.0;
 /// Family of the pending rows that list the misses.
 pub const MISS_FAMILY: &str = "miss:extraction:";
 
@@ -241,11 +241,11 @@ mod tests {
     #[test]
     fn moves_just_inside_the_bounds_pass_and_just_past_them_miss() {
         let schematic = values("schematic", 30.0, 70.0);
-        // UGF 10 % down less a little, PM 5 deg down less a little
-        let inside = values("layout", 27.03, 65.01);
+        // UGF 10 % down less a little, PM 3 deg down less a little
+        let inside = values("layout", 27.03, 67.01);
         let c = compare(&corners(), &schematic, &inside, 10000.0).unwrap();
         assert!(c.misses.is_empty(), "{:?}", c.misses);
-        let past = values("layout", 26.97, 64.99);
+        let past = values("layout", 26.97, 66.99);
         let c = compare(&corners(), &schematic, &past, 10000.0).unwrap();
         let keys: Vec<&str> = c.misses.iter().map(|m| m.key.as_str()).collect();
         assert_eq!(
@@ -257,11 +257,11 @@ mod tests {
     #[test]
     fn a_move_upwards_misses_as_well() {
         let schematic = values("schematic", 30.0, 60.0);
-        let up = values("layout", 33.1, 65.1);
+        let up = values("layout", 33.1, 63.1);
         let c = compare(&corners(), &schematic, &up, 10000.0).unwrap();
         assert_eq!(c.misses.len(), 2);
         assert!(
-            c.misses[0].text.contains("+5.1 deg"),
+            c.misses[0].text.contains("+3.1 deg"),
             "{}",
             c.misses[0].text
         );

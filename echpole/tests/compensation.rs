@@ -111,11 +111,7 @@ fn the_model_gives_the_sizing_figures_at_the_kept_design_and_the_fault() {
         cc_ratio: 1.0,
     };
     // the sweep's model is the schematic's, without the layout's wiring
-    let schematic = echpole::sizing::Sized {
-        wiring_n1: echpole::units::Farad(0.0),
-        wiring_mirror: echpole::units::Farad(0.0),
-        ..outcome.sized.clone()
-    };
+    let schematic = outcome.sized.schematic();
     let evaluation =
         echpole::sizing::evaluate::evaluate(inputs, &outcome.core, &schematic).unwrap();
     for corner in corners {

@@ -93,32 +93,32 @@ fn the_table_holds_s_id_over_gm_squared_of_one_run() {
 
 #[test]
 fn the_kept_design_at_tt_matches_a_hand_calculation() {
-    // the kept design at tt (reports/opamp_sizing.md): gm1 = 111.8 uS and gm3 = 111.9 uS at
-    // 300.15 K, M1 of 20 um by 2 um and M3 of 20 um by 0.5 um, both at a gm/ID of 22.0 /V
+    // the kept design at tt (reports/opamp_sizing.md): gm1 = 98.41 uS and gm3 = 73.33 uS at
+    // 300.15 K, M1 of 20 um by 3 um at a gm/ID of 20.2 /V and M3 of 10 um by 1 um at 15.05 /V
     let table = table();
     let um = ChannelLength::from_um;
-    let kn = table.coefficient(Polarity::N, "tt", um(2.0), 22.0).unwrap();
-    let kp = table.coefficient(Polarity::P, "tt", um(0.5), 22.0).unwrap();
-    assert!((kn / 1.907e-22 - 1.0).abs() < 0.01, "Kn {kn:e}");
-    assert!((kp / 5.132e-22 - 1.0).abs() < 0.01, "Kp {kp:e}");
+    let kn = table.coefficient(Polarity::N, "tt", um(3.0), 20.2).unwrap();
+    let kp = table.coefficient(Polarity::P, "tt", um(1.0), 15.05).unwrap();
+    assert!((kn / 2.060e-22 - 1.0).abs() < 0.01, "Kn {kn:e}");
+    assert!((kp / 5.880e-22 - 1.0).abs() < 0.01, "Kp {kp:e}");
     let hand = NoiseEstimate {
-        gm1: Siemens(111.8e-6),
-        gm3: Siemens(111.9e-6),
+        gm1: Siemens(98.41e-6),
+        gm3: Siemens(73.33e-6),
         kelvin: 300.15,
-        k_pair: 1.907e-22,
-        k_mirror: 5.132e-22,
-        area_pair: 40e-12,
+        k_pair: 2.060e-22,
+        k_mirror: 5.880e-22,
+        area_pair: 60e-12,
         area_mirror: 10e-12,
     };
 
-    // white: 8 · 1.3806e-23 · 300.15 · (2/3) / 111.8 uS · (1 + 111.9/111.8) = 3.9555e-16 V²/Hz
-    assert!((hand.white() / 3.9555e-16 - 1.0).abs() < 1e-3);
-    // flicker: 2 · 1.907e-22 / 40 um² = 9.535e-12 V² of the pair, and
-    // 2 · 5.132e-22 / 10 um² · (111.9/111.8)² = 1.0264e-10 · 1.0018 = 1.0282e-10 V² of the mirror
-    assert!((hand.flicker() / 1.1236e-10 - 1.0).abs() < 1e-3);
-    // at 100 kHz: 3.9555e-16 + 1.1236e-15 = 1.5191e-15 V²/Hz, 38.98 nV/√Hz
-    assert!((hand.total(NOISE_FREQUENCY) / 1.5191e-15 - 1.0).abs() < 1e-3);
-    assert!((hand.density(NOISE_FREQUENCY) * 1e9 - 38.98).abs() < 0.01);
+    // white: 8 · 1.3806e-23 · 300.15 · (2/3) / 98.41 uS · (1 + 73.33/98.41) = 3.9193e-16 V²/Hz
+    assert!((hand.white() / 3.9193e-16 - 1.0).abs() < 1e-3);
+    // flicker: 2 · 2.060e-22 / 60 um² = 6.867e-12 V² of the pair, and
+    // 2 · 5.880e-22 / 10 um² · (73.33/98.41)² = 1.176e-10 · 0.5552 = 6.530e-11 V² of the mirror
+    assert!((hand.flicker() / 7.2164e-11 - 1.0).abs() < 1e-3);
+    // at 100 kHz: 3.9193e-16 + 7.2164e-16 = 1.1136e-15 V²/Hz, 33.37 nV/√Hz
+    assert!((hand.total(NOISE_FREQUENCY) / 1.1136e-15 - 1.0).abs() < 1e-3);
+    assert!((hand.density(NOISE_FREQUENCY) * 1e9 - 33.37).abs() < 0.01);
 
     // the sizing's own estimate for the same design
     let inputs = common::inputs();
@@ -133,7 +133,7 @@ fn the_kept_design_at_tt_matches_a_hand_calculation() {
         .unwrap()
         .noise;
     println!(
-        "at tt: white {:.2} nV/√Hz, flicker {:.1} µV², at 100 kHz {:.2} nV/√Hz (by hand 38.98)",
+        "at tt: white {:.2} nV/√Hz, flicker {:.1} µV², at 100 kHz {:.2} nV/√Hz (by hand 33.37)",
         sized.white_density() * 1e9,
         sized.flicker() * 1e12,
         sized.density(NOISE_FREQUENCY) * 1e9

@@ -214,11 +214,7 @@ fn the_model_tracks_the_benches_at_every_corner() {
     };
     let bench_value = |figure: &Figure, corner: &str| printed(figure.bench, figure.printed, corner);
     // the schematic has none of the layout's wiring that the sizing's model holds
-    let schematic = echpole::sizing::Sized {
-        wiring_n1: echpole::units::Farad(0.0),
-        wiring_mirror: echpole::units::Farad(0.0),
-        ..outcome.sized.clone()
-    };
+    let schematic = outcome.sized.schematic();
     let evaluation =
         echpole::sizing::evaluate::evaluate(&inputs, &outcome.core, &schematic).unwrap();
     let predicted_at = |corner: &Corner| -> &CornerFigures {

@@ -143,6 +143,17 @@ pub struct Sized {
 }
 
 impl Sized {
+    /// The same design without the layout's wiring, as its schematic is simulated.
+    pub fn schematic(&self) -> Sized {
+        Sized {
+            wiring_n1: Farad(0.0),
+            wiring_mirror: Farad(0.0),
+            wiring_cc: Farad(0.0),
+            foot_resistance: Ohm(0.0),
+            ..self.clone()
+        }
+    }
+
     /// Every device once, in the order of the report.
     pub fn devices(&self) -> Vec<&Device> {
         vec![

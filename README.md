@@ -21,7 +21,7 @@ make flicker  # the flicker table alone
 
 ## Sizing
 
-Sizing reads every figure of the specification from the limits file that `echpole size --limits` is given, and sizing/margins.toml holds only margins over those limits, shares of them and the search's ranges. The UGF aims are the one that the PSRR row asks for, 1 MHz times 10^((30 dB + 1 dB)/20), and 1.5 and 1.3 times the UGF limit; Cc is a share of CL; the second stage's current is the least that reaches the phase-margin row with our margin; the supply current at tt is held to 0.47 of the row's limit, the offset's mean + 3σ to 1.5 mV inside its row, and 3σ of its random part alone to 4.0 mV, which the search reaches through the least W·L of the pair and the mirror (doc/design_review.rst). The model holds the wiring capacitance that the layout adds on n1 and the mirror node, 41 fF and 33 fF, as the signoff run on the tree of commit d0e9758 gave them for the kept floorplan (doc/design_review.rst). The layout of commit 2fa8b1e carries 44.5 fF and 35.9 fF there, counted from the capacitors of the extracted netlist of its signoff run. The 5° of margin on the phase-margin row covers the cap_cmim corner at bcs (doc/crossings.rst) and the model's error. A specification that no design of the family can reach within the supply-current row is refused before the search, naming the budget, and nothing is written. The family of specifications that the sizing serves (CL from 0.5 pF to 2 pF with the UGF limit times CL at most 20 MHz·pF) has cases of its own in tests/cases/specs/, which `tests/sizing_family.rs` sizes. `echpole size` took 12.5 s to 24.3 s on each of them and 20.3 s on the locked specification, on two cores (tree of commit aed9aea), and those that do not close stand in signoff/pending as miss:family rows.
+Sizing reads every figure of the specification from the limits file that `echpole size --limits` is given, and sizing/margins.toml holds only margins over those limits, shares of them and the search's ranges. The UGF aims are the one that the PSRR row asks for, 1 MHz times 10^((30 dB + 1 dB)/20), and 1.5 and 1.3 times the UGF limit; Cc is a share of CL; the second stage's current is the least that reaches the phase-margin row with our margin; the supply current at tt is held to 0.47 of the row's limit, the offset's mean + 3σ to 1.5 mV inside its row, and 3σ of its random part alone to 4.0 mV, which the search reaches through the least W·L of the pair and the mirror (doc/design_review.rst). The model holds what the layout adds, as `echpole wiring` counts it in the extracted netlist of the signoff run on the tree after commit 2308b1c: 23.7 fF of wiring on n1 and 14.4 fF on the mirror node, 5.8 fF from Cc's ncc end to VOUT beside Cc, and 65.5 Ω on the foot net between MF and the sources of M5 and M7 (sizing/margins.toml, doc/design_review.rst). Sizing with these figures keeps the design that was drawn, so the layout and its sizing agree. The 5° of margin on the phase-margin row covers the cap_cmim corner at bcs (doc/crossings.rst) and the model's error. A specification that no design of the family can reach within the supply-current row is refused before the search, naming the budget, and nothing is written. The family of specifications that the sizing serves (CL from 0.5 pF to 2 pF with the UGF limit times CL at most 20 MHz·pF) has cases of its own in tests/cases/specs/, which `tests/sizing_family.rs` sizes. `echpole size` took 12.5 s to 24.3 s on each of them and 20.3 s on the locked specification, on two cores (tree of commit aed9aea), and those that do not close stand in signoff/pending as miss:family rows.
 
 Sizing evaluates every design at every corner of the specification. It solves the constant-gm bias core from the tables at each corner, takes each mirrored current at the core's gate voltage, and reads every device's gm, gds and capacitances at its own current density and bias. A nodal small-signal model of the two stages, with Rc's own capacitance and the drain-gate transcapacitances, gives the gain, UGF, phase margin and PSRR; the kit's mismatch cards give the offset. For each Rc of 3/gm6, 4/gm6 and 5/gm6 the search keeps the design that closes every binding budget (the locked rows with our margins), meets the stretch budgets where it can, and then draws the least supply current; a stretch row that stays missed buys no current. Rc is then chosen by the design's own PM and UGF margins. The report says which budgets close and by how much, and gives the UGF and phase margin with each planted sizing fault (rc_rhp_zero, stage2_width_halved) at every corner.
 
@@ -85,7 +85,7 @@ Every signal leaves its tile on a Metal2 bar and runs up or down a vertical Meta
 
 The largest branch currents are the second stage's (27.2 µA at tt) and the tail's (10.9 µA at tt, and 15.4 µA at ff_hot in the corners table), both from reports/opamp_sizing.md. They run on Metal1 straps of 0.26 µm per finger, Metal2 bars and tracks of 0.29 µm, Metal3 risers of 0.29 µm and 1 µm rails and stubs. We held these widths to an assumed DC limit of 0.5 mA per µm of width at 125 °C, which is 145 µA on the narrowest wire that carries the whole second-stage current (the VOUT track, 0.29 µm). That is 5.3 times the second stage's current at tt, and 2.1 times the highest supply current of the sizing (70.1 µA at ss_hot with the rppd at res_bcs), of which the second stage's current is a part. The kit's own figure is in its process specification (libs.doc/doc/SG13G2_os_process_spec.pdf), which has no text layer that the tools on this machine can read, so that limit is an assumption to be confirmed there.
 
-`echpole postlayout` sets every row after extraction beside the schematic at every corner (reports/opamp_extraction.md). In that report extraction costs 6.2° to 6.7° of phase margin, past our 5° bound, and these corners stand as miss:extraction rows in signoff/pending, while the phase-margin row itself holds (64.5° at ff_hot). The sizing's model holds the layout's wiring and reads the extracted phase margin 1.0° to 1.9° high and the extracted UGF 7.9 % to 10.6 % high (reports/opamp_model_bench.md). The UGF at ff_hot is past the 10 % bound and stands as miss:model_bench:ff_hot:ugf.
+`echpole postlayout` sets every row after extraction beside the schematic at every corner (reports/opamp_extraction.md). Extraction costs 2.6° to 3.2° of phase margin and 7.8 % to 10.2 % of UGF; tt, ss_cold and ss_hot are past our 3° bound by up to 0.2°, and ff_cold past the 10 % bound by 0.2 %, so they stand as miss:extraction rows in signoff/pending, while every row itself holds (67.1° of phase margin at ff_hot). n1 carries 23.7 fF of wiring against our 15 fF bound, and mir 14.4 fF; n1 stands as unmet:layout:n1_wiring. The sizing's model holds the layout's wiring and reads the extracted UGF 6.9 % to 8.3 % high, and 11.2 % high at ff_hot, which stands as miss:model_bench:ff_hot:ugf (reports/opamp_model_bench.md).
 
 ## Crates
 

@@ -5,85 +5,88 @@ Each binding row of the ac, dc and wake benches at every corner of the specifica
 
 | corner | vcm (V) | row | limit | extracted | holds | schematic | holds |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.3 | dc_gain | ≥ 60 dB | 66.86 | yes | 66.83 | yes |
-| tt | 0.3 | unity_gain_frequency | ≥ 20 MHz | 20.86 | yes | 22.67 | yes |
-| tt | 0.3 | phase_margin | ≥ 60 deg | 72.87 | yes | 78.09 | yes |
-| tt | 0.3 | supply_current | ≤ 150 uA | 42.09 | yes | 43.20 | yes |
-| tt | 0.3 | wake_time | ≤ 1000 ns | 335.80 | yes | 279.49 | yes |
-| tt | 0.6 | dc_gain | ≥ 60 dB | 65.33 | yes | 65.31 | yes |
-| tt | 0.6 | unity_gain_frequency | ≥ 20 MHz | 28.43 | yes | 31.31 | yes |
-| tt | 0.6 | phase_margin | ≥ 60 deg | 69.32 | yes | 74.51 | yes |
-| tt | 0.6 | supply_current | ≤ 150 uA | 46.56 | yes | 47.92 | yes |
-| tt | 0.6 | wake_time | ≤ 1000 ns | 326.43 | yes | 272.88 | yes |
-| tt | 0.9 | dc_gain | ≥ 60 dB | 61.03 | yes | 60.99 | yes |
-| tt | 0.9 | unity_gain_frequency | ≥ 20 MHz | 30.63 | yes | 33.92 | yes |
-| tt | 0.9 | phase_margin | ≥ 60 deg | 67.41 | yes | 72.31 | yes |
-| tt | 0.9 | supply_current | ≤ 150 uA | 48.92 | yes | 50.42 | yes |
-| tt | 0.9 | wake_time | ≤ 1000 ns | 330.52 | yes | 277.20 | yes |
-| ss_cold | 0.3 | dc_gain | ≥ 60 dB | 69.80 | yes | 69.75 | yes |
-| ss_cold | 0.3 | unity_gain_frequency | ≥ 20 MHz | 9.99 | **no** | 10.84 | **no** |
-| ss_cold | 0.3 | phase_margin | ≥ 60 deg | 79.55 | yes | 83.88 | yes |
-| ss_cold | 0.3 | supply_current | ≤ 150 uA | 33.40 | yes | 34.28 | yes |
-| ss_cold | 0.3 | wake_time | ≤ 1000 ns | 647.13 | yes | 559.04 | yes |
-| ss_cold | 0.6 | dc_gain | ≥ 60 dB | 66.99 | yes | 66.93 | yes |
-| ss_cold | 0.6 | unity_gain_frequency | ≥ 20 MHz | 27.65 | yes | 30.50 | yes |
-| ss_cold | 0.6 | phase_margin | ≥ 60 deg | 75.54 | yes | 80.78 | yes |
-| ss_cold | 0.6 | supply_current | ≤ 150 uA | 39.41 | yes | 40.68 | yes |
-| ss_cold | 0.6 | wake_time | ≤ 1000 ns | 433.54 | yes | 371.81 | yes |
-| ss_cold | 0.9 | dc_gain | ≥ 60 dB | 62.15 | yes | 62.07 | yes |
-| ss_cold | 0.9 | unity_gain_frequency | ≥ 20 MHz | 30.99 | yes | 34.49 | yes |
-| ss_cold | 0.9 | phase_margin | ≥ 60 deg | 72.78 | yes | 77.77 | yes |
-| ss_cold | 0.9 | supply_current | ≤ 150 uA | 41.84 | yes | 43.27 | yes |
-| ss_cold | 0.9 | wake_time | ≤ 1000 ns | 429.16 | yes | 368.88 | yes |
-| ss_hot | 0.3 | dc_gain | ≥ 60 dB | 63.90 | yes | 63.92 | yes |
-| ss_hot | 0.3 | unity_gain_frequency | ≥ 20 MHz | 18.40 | **no** | 19.83 | **no** |
-| ss_hot | 0.3 | phase_margin | ≥ 60 deg | 73.07 | yes | 78.09 | yes |
-| ss_hot | 0.3 | supply_current | ≤ 150 uA | 54.90 | yes | 56.22 | yes |
-| ss_hot | 0.3 | wake_time | ≤ 1000 ns | 402.87 | yes | 302.37 | yes |
-| ss_hot | 0.6 | dc_gain | ≥ 60 dB | 63.17 | yes | 63.19 | yes |
-| ss_hot | 0.6 | unity_gain_frequency | ≥ 20 MHz | 25.90 | yes | 28.25 | yes |
-| ss_hot | 0.6 | phase_margin | ≥ 60 deg | 69.57 | yes | 74.75 | yes |
-| ss_hot | 0.6 | supply_current | ≤ 150 uA | 60.78 | yes | 62.40 | yes |
-| ss_hot | 0.6 | wake_time | ≤ 1000 ns | 379.58 | yes | 305.41 | yes |
-| ss_hot | 0.9 | dc_gain | ≥ 60 dB | 58.75 | **no** | 58.75 | **no** |
-| ss_hot | 0.9 | unity_gain_frequency | ≥ 20 MHz | 27.36 | yes | 29.93 | yes |
-| ss_hot | 0.9 | phase_margin | ≥ 60 deg | 68.40 | yes | 73.41 | yes |
-| ss_hot | 0.9 | supply_current | ≤ 150 uA | 63.11 | yes | 64.84 | yes |
-| ss_hot | 0.9 | wake_time | ≤ 1000 ns | 385.59 | yes | 315.13 | yes |
-| ff_cold | 0.3 | dc_gain | ≥ 60 dB | 68.94 | yes | 68.87 | yes |
-| ff_cold | 0.3 | unity_gain_frequency | ≥ 20 MHz | 24.82 | yes | 27.26 | yes |
-| ff_cold | 0.3 | phase_margin | ≥ 60 deg | 71.63 | yes | 76.94 | yes |
-| ff_cold | 0.3 | supply_current | ≤ 150 uA | 34.53 | yes | 35.50 | yes |
-| ff_cold | 0.3 | wake_time | ≤ 1000 ns | 287.04 | yes | 240.93 | yes |
-| ff_cold | 0.6 | dc_gain | ≥ 60 dB | 67.30 | yes | 67.23 | yes |
-| ff_cold | 0.6 | unity_gain_frequency | ≥ 20 MHz | 31.78 | yes | 35.43 | yes |
-| ff_cold | 0.6 | phase_margin | ≥ 60 deg | 67.94 | yes | 72.90 | yes |
-| ff_cold | 0.6 | supply_current | ≤ 150 uA | 38.01 | yes | 39.20 | yes |
-| ff_cold | 0.6 | wake_time | ≤ 1000 ns | 280.34 | yes | 236.30 | yes |
-| ff_cold | 0.9 | dc_gain | ≥ 60 dB | 62.79 | yes | 62.70 | yes |
-| ff_cold | 0.9 | unity_gain_frequency | ≥ 20 MHz | 34.66 | yes | 38.91 | yes |
-| ff_cold | 0.9 | phase_margin | ≥ 60 deg | 65.22 | yes | 69.67 | yes |
-| ff_cold | 0.9 | supply_current | ≤ 150 uA | 40.35 | yes | 41.69 | yes |
-| ff_cold | 0.9 | wake_time | ≤ 1000 ns | 284.24 | yes | 241.13 | yes |
-| ff_hot | 0.3 | dc_gain | ≥ 60 dB | 63.41 | yes | 63.41 | yes |
-| ff_hot | 0.3 | unity_gain_frequency | ≥ 20 MHz | 24.42 | yes | 26.63 | yes |
-| ff_hot | 0.3 | phase_margin | ≥ 60 deg | 67.50 | yes | 72.66 | yes |
-| ff_hot | 0.3 | supply_current | ≤ 150 uA | 57.00 | yes | 58.43 | yes |
-| ff_hot | 0.3 | wake_time | ≤ 1000 ns | 310.54 | yes | 259.96 | yes |
-| ff_hot | 0.6 | dc_gain | ≥ 60 dB | 63.06 | yes | 63.07 | yes |
-| ff_hot | 0.6 | unity_gain_frequency | ≥ 20 MHz | 28.15 | yes | 30.90 | yes |
-| ff_hot | 0.6 | phase_margin | ≥ 60 deg | 65.69 | yes | 70.68 | yes |
-| ff_hot | 0.6 | supply_current | ≤ 150 uA | 60.80 | yes | 62.42 | yes |
-| ff_hot | 0.6 | wake_time | ≤ 1000 ns | 277.87 | yes | 221.05 | yes |
-| ff_hot | 0.9 | dc_gain | ≥ 60 dB | 59.03 | **no** | 59.02 | **no** |
-| ff_hot | 0.9 | unity_gain_frequency | ≥ 20 MHz | 29.44 | yes | 32.38 | yes |
-| ff_hot | 0.9 | phase_margin | ≥ 60 deg | 64.64 | yes | 69.39 | yes |
-| ff_hot | 0.9 | supply_current | ≤ 150 uA | 63.05 | yes | 64.78 | yes |
-| ff_hot | 0.9 | wake_time | ≤ 1000 ns | 287.75 | yes | 235.04 | yes |
+| tt | 0.3 | dc_gain | ≥ 60 dB | 65.00 | yes | 64.98 | yes |
+| tt | 0.3 | unity_gain_frequency | ≥ 20 MHz | 18.96 | **no** | 20.40 | yes |
+| tt | 0.3 | phase_margin | ≥ 60 deg | 74.45 | yes | 77.61 | yes |
+| tt | 0.3 | supply_current | ≤ 150 uA | 41.53 | yes | 42.61 | yes |
+| tt | 0.3 | wake_time | ≤ 1000 ns | 332.61 | yes | 282.53 | yes |
+| tt | 0.6 | dc_gain | ≥ 60 dB | 63.39 | yes | 63.39 | yes |
+| tt | 0.6 | unity_gain_frequency | ≥ 20 MHz | 27.53 | yes | 30.28 | yes |
+| tt | 0.6 | phase_margin | ≥ 60 deg | 70.56 | yes | 73.56 | yes |
+| tt | 0.6 | supply_current | ≤ 150 uA | 46.27 | yes | 47.62 | yes |
+| tt | 0.6 | wake_time | ≤ 1000 ns | 320.75 | yes | 272.06 | yes |
+| tt | 0.9 | dc_gain | ≥ 60 dB | 58.58 | **no** | 58.55 | **no** |
+| tt | 0.9 | unity_gain_frequency | ≥ 20 MHz | 29.73 | yes | 32.94 | yes |
+| tt | 0.9 | phase_margin | ≥ 60 deg | 68.47 | yes | 71.09 | yes |
+| tt | 0.9 | supply_current | ≤ 150 uA | 48.61 | yes | 50.11 | yes |
+| tt | 0.9 | wake_time | ≤ 1000 ns | 324.87 | yes | 271.29 | yes |
+| ss_cold | 0.3 | dc_gain | ≥ 60 dB | 67.37 | yes | 67.30 | yes |
+| ss_cold | 0.3 | unity_gain_frequency | ≥ 20 MHz | 9.61 | **no** | 10.30 | **no** |
+| ss_cold | 0.3 | phase_margin | ≥ 60 deg | 80.35 | yes | 82.68 | yes |
+| ss_cold | 0.3 | supply_current | ≤ 150 uA | 33.20 | yes | 34.08 | yes |
+| ss_cold | 0.3 | wake_time | ≤ 1000 ns | 625.08 | yes | 550.65 | yes |
+| ss_cold | 0.6 | dc_gain | ≥ 60 dB | 64.68 | yes | 64.65 | yes |
+| ss_cold | 0.6 | unity_gain_frequency | ≥ 20 MHz | 26.93 | yes | 29.71 | yes |
+| ss_cold | 0.6 | phase_margin | ≥ 60 deg | 76.00 | yes | 79.10 | yes |
+| ss_cold | 0.6 | supply_current | ≤ 150 uA | 39.17 | yes | 40.44 | yes |
+| ss_cold | 0.6 | wake_time | ≤ 1000 ns | 423.04 | yes | 365.91 | yes |
+| ss_cold | 0.9 | dc_gain | ≥ 60 dB | 59.67 | **no** | 59.62 | **no** |
+| ss_cold | 0.9 | unity_gain_frequency | ≥ 20 MHz | 30.28 | yes | 33.85 | yes |
+| ss_cold | 0.9 | phase_margin | ≥ 60 deg | 72.90 | yes | 75.48 | yes |
+| ss_cold | 0.9 | supply_current | ≤ 150 uA | 41.57 | yes | 43.00 | yes |
+| ss_cold | 0.9 | wake_time | ≤ 1000 ns | 419.23 | yes | 363.13 | yes |
+| ss_hot | 0.3 | dc_gain | ≥ 60 dB | 62.23 | yes | 62.27 | yes |
+| ss_hot | 0.3 | unity_gain_frequency | ≥ 20 MHz | 16.18 | **no** | 17.23 | **no** |
+| ss_hot | 0.3 | phase_margin | ≥ 60 deg | 74.36 | yes | 77.37 | yes |
+| ss_hot | 0.3 | supply_current | ≤ 150 uA | 53.99 | yes | 55.26 | yes |
+| ss_hot | 0.3 | wake_time | ≤ 1000 ns | 379.12 | yes | 308.71 | yes |
+| ss_hot | 0.6 | dc_gain | ≥ 60 dB | 61.45 | yes | 61.49 | yes |
+| ss_hot | 0.6 | unity_gain_frequency | ≥ 20 MHz | 24.69 | yes | 26.85 | yes |
+| ss_hot | 0.6 | phase_margin | ≥ 60 deg | 70.79 | yes | 73.98 | yes |
+| ss_hot | 0.6 | supply_current | ≤ 150 uA | 60.35 | yes | 61.97 | yes |
+| ss_hot | 0.6 | wake_time | ≤ 1000 ns | 375.10 | yes | 308.96 | yes |
+| ss_hot | 0.9 | dc_gain | ≥ 60 dB | 54.47 | **no** | 54.41 | **no** |
+| ss_hot | 0.9 | unity_gain_frequency | ≥ 20 MHz | 24.59 | yes | 26.64 | yes |
+| ss_hot | 0.9 | phase_margin | ≥ 60 deg | 70.41 | yes | 73.41 | yes |
+| ss_hot | 0.9 | supply_current | ≤ 150 uA | 62.67 | yes | 64.39 | yes |
+| ss_hot | 0.9 | wake_time | ≤ 1000 ns | 379.40 | yes | 318.24 | yes |
+| ff_cold | 0.3 | dc_gain | ≥ 60 dB | 67.01 | yes | 66.96 | yes |
+| ff_cold | 0.3 | unity_gain_frequency | ≥ 20 MHz | 23.37 | yes | 25.45 | yes |
+| ff_cold | 0.3 | phase_margin | ≥ 60 deg | 73.18 | yes | 76.37 | yes |
+| ff_cold | 0.3 | supply_current | ≤ 150 uA | 34.17 | yes | 35.13 | yes |
+| ff_cold | 0.3 | wake_time | ≤ 1000 ns | 281.33 | yes | 240.43 | yes |
+| ff_cold | 0.6 | dc_gain | ≥ 60 dB | 65.21 | yes | 65.17 | yes |
+| ff_cold | 0.6 | unity_gain_frequency | ≥ 20 MHz | 31.18 | yes | 34.72 | yes |
+| ff_cold | 0.6 | phase_margin | ≥ 60 deg | 68.83 | yes | 71.38 | yes |
+| ff_cold | 0.6 | supply_current | ≤ 150 uA | 37.78 | yes | 38.97 | yes |
+| ff_cold | 0.6 | wake_time | ≤ 1000 ns | 273.20 | yes | 233.31 | yes |
+| ff_cold | 0.9 | dc_gain | ≥ 60 dB | 60.35 | yes | 60.29 | yes |
+| ff_cold | 0.9 | unity_gain_frequency | ≥ 20 MHz | 34.14 | yes | 38.40 | yes |
+| ff_cold | 0.9 | phase_margin | ≥ 60 deg | 65.75 | yes | 67.60 | yes |
+| ff_cold | 0.9 | supply_current | ≤ 150 uA | 40.10 | yes | 41.44 | yes |
+| ff_cold | 0.9 | wake_time | ≤ 1000 ns | 277.24 | yes | 237.82 | yes |
+| ff_hot | 0.3 | dc_gain | ≥ 60 dB | 62.41 | yes | 62.44 | yes |
+| ff_hot | 0.3 | unity_gain_frequency | ≥ 20 MHz | 22.39 | yes | 24.18 | yes |
+| ff_hot | 0.3 | phase_margin | ≥ 60 deg | 69.52 | yes | 72.65 | yes |
+| ff_hot | 0.3 | supply_current | ≤ 150 uA | 56.13 | yes | 57.53 | yes |
+| ff_hot | 0.3 | wake_time | ≤ 1000 ns | 312.21 | yes | 267.24 | yes |
+| ff_hot | 0.6 | dc_gain | ≥ 60 dB | 61.70 | yes | 61.73 | yes |
+| ff_hot | 0.6 | unity_gain_frequency | ≥ 20 MHz | 27.26 | yes | 29.85 | yes |
+| ff_hot | 0.6 | phase_margin | ≥ 60 deg | 67.13 | yes | 69.99 | yes |
+| ff_hot | 0.6 | supply_current | ≤ 150 uA | 60.37 | yes | 61.99 | yes |
+| ff_hot | 0.6 | wake_time | ≤ 1000 ns | 269.83 | yes | 225.20 | yes |
+| ff_hot | 0.9 | dc_gain | ≥ 60 dB | 56.39 | **no** | 56.37 | **no** |
+| ff_hot | 0.9 | unity_gain_frequency | ≥ 20 MHz | 27.94 | yes | 30.62 | yes |
+| ff_hot | 0.9 | phase_margin | ≥ 60 deg | 66.36 | yes | 69.00 | yes |
+| ff_hot | 0.9 | supply_current | ≤ 150 uA | 62.62 | yes | 64.35 | yes |
+| ff_hot | 0.9 | wake_time | ≤ 1000 ns | 275.02 | yes | 238.31 | yes |
 
 ## Misses
 
-- miss:vcm_range:ss_cold:0p3:unity_gain_frequency: 9.99 MHz after extraction, 10.84 MHz on the schematic, limit ≥ 20 MHz
-- miss:vcm_range:ss_hot:0p3:unity_gain_frequency: 18.40 MHz after extraction, 19.83 MHz on the schematic, limit ≥ 20 MHz
-- miss:vcm_range:ss_hot:0p9:dc_gain: 58.75 dB after extraction, 58.75 dB on the schematic, limit ≥ 60 dB
-- miss:vcm_range:ff_hot:0p9:dc_gain: 59.03 dB after extraction, 59.02 dB on the schematic, limit ≥ 60 dB
+- miss:vcm_range:tt:0p3:unity_gain_frequency: 18.96 MHz after extraction, 20.40 MHz on the schematic, limit ≥ 20 MHz
+- miss:vcm_range:tt:0p9:dc_gain: 58.58 dB after extraction, 58.55 dB on the schematic, limit ≥ 60 dB
+- miss:vcm_range:ss_cold:0p3:unity_gain_frequency: 9.61 MHz after extraction, 10.30 MHz on the schematic, limit ≥ 20 MHz
+- miss:vcm_range:ss_cold:0p9:dc_gain: 59.67 dB after extraction, 59.62 dB on the schematic, limit ≥ 60 dB
+- miss:vcm_range:ss_hot:0p3:unity_gain_frequency: 16.18 MHz after extraction, 17.23 MHz on the schematic, limit ≥ 20 MHz
+- miss:vcm_range:ss_hot:0p9:dc_gain: 54.47 dB after extraction, 54.41 dB on the schematic, limit ≥ 60 dB
+- miss:vcm_range:ff_hot:0p9:dc_gain: 56.39 dB after extraction, 56.37 dB on the schematic, limit ≥ 60 dB

@@ -5,13 +5,13 @@ The sizing's predictions (echpole size), whose model holds the layout's wiring o
 
 | corner | gain model (dB) | gain bench (dB) | UGF model (MHz) | UGF bench (MHz) | PM model (deg) | PM bench (deg) | IDD model (uA) | IDD bench (uA) | PSRR model (dB) | PSRR bench (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 64.3 | 64.3 | 30.0 | 27.4 | 69.1 | 68.1 | 40.3 | 39.4 | 28.2 | 27.9 |
-| ss_cold | 66.0 | 65.9 | 29.5 | 26.8 | 75.4 | 74.0 | 34.2 | 33.3 | 27.6 | 27.2 |
-| ss_hot | 62.1 | 62.0 | 27.1 | 25.1 | 69.5 | 68.2 | 52.3 | 51.5 | 27.6 | 27.4 |
-| ff_cold | 66.3 | 66.3 | 33.6 | 30.5 | 67.3 | 66.8 | 32.9 | 32.2 | 28.8 | 28.5 |
-| ff_hot | 61.8 | 62.1 | 30.2 | 27.2 | 65.1 | 64.6 | 53.1 | 51.5 | 28.5 | 28.2 |
+| tt | 63.5 | 63.4 | 29.7 | 27.5 | 70.8 | 70.6 | 46.6 | 46.3 | 27.5 | 27.4 |
+| ss_cold | 64.7 | 64.7 | 28.8 | 26.9 | 76.7 | 76.0 | 39.6 | 39.2 | 27.0 | 26.9 |
+| ss_hot | 61.5 | 61.4 | 26.5 | 24.7 | 71.3 | 70.8 | 60.7 | 60.4 | 26.8 | 26.8 |
+| ff_cold | 65.2 | 65.2 | 33.8 | 31.2 | 68.6 | 68.8 | 38.0 | 37.8 | 28.3 | 28.2 |
+| ff_hot | 61.8 | 61.7 | 30.3 | 27.3 | 66.6 | 67.1 | 61.5 | 60.4 | 27.8 | 27.5 |
 
-The input offset's σ from the kit's mismatch cards is 1.47 mV, and the dc bench gives 1.71 mV with a mean of -0.41 mV (tt, 3sigma of 40 samples).
+The input offset's σ from the kit's mismatch cards is 1.03 mV, and the dc bench gives 1.10 mV with a mean of 0.55 mV (tt, 3sigma of 40 samples).
 
 ## Hand estimates
 
@@ -19,17 +19,15 @@ The wake estimate is the time for the bias core to charge nbias, the slew of VOU
 
 | corner | wake estimate (ns) | wake bench (ns) | thermal noise estimate (nV/rtHz) | noise bench at 10 MHz (nV/rtHz) | noise estimate at 100 kHz (nV/rtHz) | noise bench at 100 kHz (nV/rtHz) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 276 | 313 | 21.3 | 27.3 | 45.1 | 47.6 |
-| ss_cold | 410 | 414 | 19.4 | 24.7 | 40.0 | 42.0 |
-| ss_hot | 228 | 362 | 25.7 | 33.6 | 58.2 | 61.3 |
-| ff_cold | 320 | 272 | 17.9 | 22.6 | 36.2 | 38.3 |
-| ff_hot | 183 | 269 | 24.2 | 31.8 | 53.8 | 57.0 |
+| tt | 318 | 321 | 19.8 | 25.7 | 33.4 | 36.4 |
+| ss_cold | 475 | 423 | 18.0 | 23.1 | 29.5 | 32.0 |
+| ss_hot | 261 | 375 | 24.0 | 32.0 | 42.9 | 46.8 |
+| ff_cold | 368 | 273 | 16.6 | 21.2 | 26.9 | 29.3 |
+| ff_hot | 208 | 270 | 22.7 | 30.3 | 40.0 | 44.0 |
 
 ## Misses
 
-- miss:model_bench:ss_cold:ugf: model 29.5 MHz, bench 26.8 MHz, +10.2 %
-- miss:model_bench:ff_cold:ugf: model 33.6 MHz, bench 30.5 MHz, +10.1 %
-- miss:model_bench:ff_hot:ugf: model 30.2 MHz, bench 27.2 MHz, +10.9 %
+- miss:model_bench:ff_hot:ugf: model 30.3 MHz, bench 27.3 MHz, +11.2 %
 
 ## Verilog-A model
 
@@ -37,25 +35,21 @@ The model bench (benches/model.sp, `signoff sim signoff/opamp.toml model --corne
 
 | corner | gain sizing (dB) | gain model (dB) | gain extracted (dB) | UGF sizing (MHz) | UGF model (MHz) | UGF extracted (MHz) | PM sizing (deg) | PM model (deg) | PM extracted (deg) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 64.34 | 64.34 | 64.29 | 29.97 | 30.50 | 27.37 | 69.1 | 68.1 | 68.1 |
-| ss_cold | 65.96 | 65.96 | 65.94 | 29.48 | 29.98 | 26.76 | 75.4 | 74.6 | 74.0 |
-| ss_hot | 62.13 | 62.13 | 62.02 | 27.13 | 27.71 | 25.09 | 69.5 | 68.4 | 68.2 |
-| ff_cold | 66.33 | 66.33 | 66.33 | 33.56 | 34.03 | 30.46 | 67.3 | 66.4 | 66.8 |
-| ff_hot | 61.83 | 61.83 | 62.12 | 30.19 | 30.74 | 27.21 | 65.1 | 64.1 | 64.6 |
+| tt | 63.46 | 63.46 | 63.39 | 29.66 | 30.20 | 27.53 | 70.8 | 69.6 | 70.6 |
+| ss_cold | 64.70 | 64.70 | 64.68 | 28.78 | 29.31 | 26.93 | 76.7 | 75.6 | 76.0 |
+| ss_hot | 61.53 | 61.53 | 61.45 | 26.53 | 27.12 | 24.69 | 71.3 | 70.0 | 70.8 |
+| ff_cold | 65.23 | 65.23 | 65.21 | 33.78 | 34.27 | 31.18 | 68.6 | 67.4 | 68.8 |
+| ff_hot | 61.75 | 61.75 | 61.70 | 30.31 | 30.89 | 27.26 | 66.6 | 65.2 | 67.1 |
 
-The model's largest differences from the extracted op-amp: gain -0.29 dB at ff_hot, UGF +12.99 % at ff_hot, PM +0.60 deg at ss_cold.
+The model's largest differences from the extracted op-amp: gain +0.08 dB at ss_hot, UGF +13.32 % at ff_hot, PM -1.94 deg at ff_hot.
 
 | at tt | model | bench |
 | --- | --- | --- |
-| supply current (uA) | 40.27 | 39.43 |
-| power-down current (nA) | 0.224 | 0.629 |
-| wake time (ns) | 294 | 313 |
+| supply current (uA) | 46.58 | 46.27 |
+| power-down current (nA) | 0.252 | 0.644 |
+| wake time (ns) | 340 | 321 |
 
 ### Misses of the model
 
-- miss:model_va:tt:ugf: model 30.50, extracted op-amp 27.37, +11.4 % (bound 10 %)
-- miss:model_va:ss_cold:ugf: model 29.98, extracted op-amp 26.76, +12.0 % (bound 10 %)
-- miss:model_va:ss_hot:ugf: model 27.71, extracted op-amp 25.09, +10.4 % (bound 10 %)
-- miss:model_va:ff_cold:ugf: model 34.03, extracted op-amp 30.46, +11.7 % (bound 10 %)
-- miss:model_va:ff_hot:ugf: model 30.74, extracted op-amp 27.21, +13.0 % (bound 10 %)
-- miss:model_va:tt:ipd: model 0.224 nA, bench 0.629 nA, -64.4 % (bound 5 %)
+- miss:model_va:ff_hot:ugf: model 30.89, extracted op-amp 27.26, +13.3 % (bound 10 %)
+- miss:model_va:tt:ipd: model 0.252 nA, bench 0.644 nA, -60.9 % (bound 5 %)

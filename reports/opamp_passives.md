@@ -4,5 +4,5 @@ Written by `echpole passives` from the extracted netlists in build/signoff/opamp
 
 | passive | hand | extracted | ratio |
 | --- | --- | --- | --- |
-| Rc (opamp_rc) | 11329 Ohm | 11198 Ohm | 0.989 |
-| Cc (opamp_cc) | 500.3 fF | 506.6 fF | 1.013 |
+| Rc (opamp_rc) | 11406 Ohm | 11275 Ohm | 0.989 |
+| Cc (opamp_cc) | 600.1 fF | 607.0 fF | 1.011 |
