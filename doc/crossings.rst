@@ -584,7 +584,7 @@ The floorplan that puts each power-down switch in its node's tile and n1 and mir
 upper row, with the sizing held to that layout's wiring (23.7 fF on n1, 14.4 fF on mir, 5.8 fF
 from ncc to VOUT and 65.5 Ω on the foot net, sizing/margins.toml), changed both the layout and the
 design. We ran the crossings again with ``signoff sim signoff/crossings.toml ac`` on the extracted
-op-amp and with ``--schematic`` for the last column, on the tree after commit 2308b1c.
+op-amp and with ``--schematic`` for the last column, on the tree of commit c303183.
 
 .. list-table::
    :header-rows: 1

@@ -407,7 +407,7 @@ Found while laying out the whole op-amp
   mirror and M6 of 14 fingers instead of 39), so we sized, drew and counted again until the
   wiring stood still: one more round gave the same design. ``echpole wiring`` counts 23.7 fF on
   n1 and 14.4 fF on mir, 5.8 fF from ncc to VOUT and 65.5 Ω on the foot net (signoff run on the
-  tree after commit 2308b1c). n1's wiring is 8.7 fF to VSS, 6.8 fF to VDD (M6's gate strap), 2.0 fF
+  tree of commit c303183). n1's wiring is 8.7 fF to VSS, 6.8 fF to VDD (M6's gate strap), 2.0 fF
   to mir, 1.7 fF to VOUT, 1.6 fF to tail, 1.3 fF to EN and 1.2 fF to VINP, and the pair's D2
   carries 7.1 fF of it inside opamp_pair. So mir meets our 15 fF bound and n1 does not, and it
   stands as unmet:layout:n1_wiring. Extraction costs 2.6° to 3.2° of phase margin (3.0° at tt,
@@ -661,7 +661,7 @@ The final layout of this budget
 The floorplan that keeps n1 and the mirror node local, and the sizing held to its wiring, changed
 the design once more: the pair is now 20 µm by 3 µm (60 µm²) and the mirror 10 µm by 1 µm
 (10 µm²), and the sizing gives σ = 1.03 mV at tt (reports/opamp_sizing.md). We ran ``make
-offset-300`` again on the tree after commit 2308b1c, pinned to cores 0 and 1.
+offset-300`` again on the tree of commit c303183, pinned to cores 0 and 1.
 
 .. list-table::
    :header-rows: 1

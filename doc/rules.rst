@@ -111,7 +111,7 @@ failure, so it is reported as a miss without failing ``make test``.
 Figures on our layouts
 ----------------------
 
-From ``make check`` on the tree after commit 2308b1c. Coordinates are in micrometres in each
+From ``make check`` on the tree of commit c303183. Coordinates are in micrometres in each
 cell's own frame.
 
 LU.b, the largest distance from N+ Activ to a substrate tie (limit 20 µm):

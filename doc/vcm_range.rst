@@ -36,7 +36,7 @@ row no longer misses. The table of the last run is kept in doc/vcm_range.md.
 Results
 -------
 
-``make vcm-range`` ran on the tree after commit 2308b1c, the floorplan that keeps n1 and the mirror
+``make vcm-range`` ran on the tree of commit c303183, the floorplan that keeps n1 and the mirror
 node local with the sizing held to its wiring (doc/design_review.rst), pinned to two cores. Every
 row holds at every corner at vcm = 0.6 V, and the phase margin, the supply current and the wake
 time hold at every point. Seven points miss on the extracted block and stand in signoff/pending;

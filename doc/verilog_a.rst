@@ -102,7 +102,7 @@ that corner's card for ``echpole compare``, which writes reports/opamp_model_ben
 bounds there are 1 dB of gain, 10 % of UGF and 5° of phase margin at every corner, and 5 % of the
 currents and 30 % of the wake time against the dc and wake benches at tt.
 
-On the tree after commit 2308b1c (``signoff run signoff/opamp.toml``, then ``make model-corners``),
+On the tree of commit c303183 (``signoff run signoff/opamp.toml``, then ``make model-corners``),
 the model holds the gain within 0.08 dB and the phase margin within 1.9° at every corner, and the
 supply current within 0.7 % and the wake time within 6 % at tt. Its UGF is 8.8 % to 9.9 % above
 the extracted op-amp's at four corners and 13.3 % at ff_hot. The model follows the sizing's
@@ -122,4 +122,4 @@ which must fail the UGF ratio row, so the row is shown to catch a factor of 2.
 echpole/tests/model_alone.rs compiles va/opamp.va and runs the model alone in the ac bench at tt.
 Its DC gain must equal gm1·rds1·gm6·rds2 of the tt card within 0.2 dB (63.458 dB against 63.458
 dB) and its UGF the sizing's nodal model built from the same card within 10 % (30.20 MHz against
-30.31 MHz), on the tree after commit 2308b1c.
+30.31 MHz), on the tree of commit c303183.

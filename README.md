@@ -21,7 +21,7 @@ make flicker  # the flicker table alone
 
 ## Sizing
 
-Sizing reads every figure of the specification from the limits file that `echpole size --limits` is given, and sizing/margins.toml holds only margins over those limits, shares of them and the search's ranges. The UGF aims are the one that the PSRR row asks for, 1 MHz times 10^((30 dB + 1 dB)/20), and 1.5 and 1.3 times the UGF limit; Cc is a share of CL; the second stage's current is the least that reaches the phase-margin row with our margin; the supply current at tt is held to 0.47 of the row's limit, the offset's mean + 3σ to 1.5 mV inside its row, and 3σ of its random part alone to 4.0 mV, which the search reaches through the least W·L of the pair and the mirror (doc/design_review.rst). The model holds what the layout adds, as `echpole wiring` counts it in the extracted netlist of the signoff run on the tree after commit 2308b1c: 23.7 fF of wiring on n1 and 14.4 fF on the mirror node, 5.8 fF from Cc's ncc end to VOUT beside Cc, and 65.5 Ω on the foot net between MF and the sources of M5 and M7 (sizing/margins.toml, doc/design_review.rst). Sizing with these figures keeps the design that was drawn, so the layout and its sizing agree. The 5° of margin on the phase-margin row covers the cap_cmim corner at bcs (doc/crossings.rst) and the model's error. A specification that no design of the family can reach within the supply-current row is refused before the search, naming the budget, and nothing is written. The family of specifications that the sizing serves (CL from 0.5 pF to 2 pF with the UGF limit times CL at most 20 MHz·pF) has cases of its own in tests/cases/specs/, which `tests/sizing_family.rs` sizes. `echpole size` took 12.5 s to 24.3 s on each of them and 20.3 s on the locked specification, on two cores (tree of commit aed9aea), and those that do not close stand in signoff/pending as miss:family rows.
+Sizing reads every figure of the specification from the limits file that `echpole size --limits` is given, and sizing/margins.toml holds only margins over those limits, shares of them and the search's ranges. The UGF aims are the one that the PSRR row asks for, 1 MHz times 10^((30 dB + 1 dB)/20), and 1.5 and 1.3 times the UGF limit; Cc is a share of CL; the second stage's current is the least that reaches the phase-margin row with our margin; the supply current at tt is held to 0.47 of the row's limit, the offset's mean + 3σ to 1.5 mV inside its row, and 3σ of its random part alone to 4.0 mV, which the search reaches through the least W·L of the pair and the mirror (doc/design_review.rst). The model holds what the layout adds, as `echpole wiring` counts it in the extracted netlist of the signoff run on the tree of commit c303183: 23.7 fF of wiring on n1 and 14.4 fF on the mirror node, 5.8 fF from Cc's ncc end to VOUT beside Cc, and 65.5 Ω on the foot net between MF and the sources of M5 and M7 (sizing/margins.toml, doc/design_review.rst). Sizing with these figures keeps the design that was drawn, so the layout and its sizing agree. The 5° of margin on the phase-margin row covers the cap_cmim corner at bcs (doc/crossings.rst) and the model's error. A specification that no design of the family can reach within the supply-current row is refused before the search, naming the budget, and nothing is written. The family of specifications that the sizing serves (CL from 0.5 pF to 2 pF with the UGF limit times CL at most 20 MHz·pF) has cases of its own in tests/cases/specs/, which `tests/sizing_family.rs` sizes. `echpole size` took 12.5 s to 24.3 s on each of them and 20.3 s on the locked specification, on two cores (tree of commit aed9aea), and those that do not close stand in signoff/pending as miss:family rows.
 
 Sizing evaluates every design at every corner of the specification. It solves the constant-gm bias core from the tables at each corner, takes each mirrored current at the core's gate voltage, and reads every device's gm, gds and capacitances at its own current density and bias. A nodal small-signal model of the two stages, with Rc's own capacitance and the drain-gate transcapacitances, gives the gain, UGF, phase margin and PSRR; the kit's mismatch cards give the offset. For each Rc of 3/gm6, 4/gm6 and 5/gm6 the search keeps the design that closes every binding budget (the locked rows with our margins), meets the stretch budgets where it can, and then draws the least supply current; a stretch row that stays missed buys no current. Rc is then chosen by the design's own PM and UGF margins. The report says which budgets close and by how much, and gives the UGF and phase margin with each planted sizing fault (rc_rhp_zero, stage2_width_halved) at every corner.
 
