@@ -25,7 +25,7 @@ same points in its configuration, so that they stay under version control with t
 ``make vcm-range`` runs ``signoff sim signoff/vcm_range.toml ac dc wake`` on the extracted block,
 which needs the GDS of ``make views``, and again with ``--schematic``. It keeps each printout and
 spec/ folder in build/vcm_range/extracted and build/vcm_range/schematic, and then runs ``echpole
-vcm-range`` (echpole/src/vcm_range.rs). That reader takes the limits from the study's rows and the
+vcm-range`` (echpole/src/characterisation/vcm_range.rs). That reader takes the limits from the study's rows and the
 figures from both values.csv files. It writes a Markdown table of every corner, vcm and row with
 the row's limit and whether it holds on each netlist to build/vcm_range/vcm_range.md, and fails
 when a point is missing or its place or figure cannot be read. Every point where the extracted

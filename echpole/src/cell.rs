@@ -119,11 +119,6 @@ pub trait Schematic {
     fn source(&self) -> &'static str;
 
     fn instances(&self) -> Vec<Instance<Self::Pin>>;
-
-    /// The LVS schematic: one subcircuit with the pins in the order of the pin enum.
-    fn spice(&self) -> String {
-        crate::views::spice::subcircuit(self)
-    }
 }
 
 /// A cell that Echpole also draws.

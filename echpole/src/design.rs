@@ -6,13 +6,13 @@ use std::path::Path;
 
 use serde::Deserialize;
 
-use crate::cell::Schematic;
 use crate::cells::bias::foot_switch_fingers;
 use crate::cells::{BiasCell, CcCell, MirrorCell, OpampCell, PairCell, RcCell, FOOT_SWITCH};
 use crate::device::{LvNmos, Mos, MosKind, RppdChain};
 use crate::kit::Cards;
 use crate::sizing::card::ModelCard;
 use crate::units::{ChannelLength, ChannelWidth, Nm};
+use crate::views::spice::SpiceView;
 
 /// Drawn width of Rc and Rb, which are drawn alike so that they track.
 pub const RESISTOR_WIDTH: Nm = Nm(1000);

@@ -3,29 +3,26 @@
 //!
 //! The folders follow the flow: kit (the kit's cards, layers, rules and gm/ID tables), sizing
 //! (the model and the search), layout (geometry, MOS rows, rings, passives, routing and the
-//! cells) and views (the SPICE, GDS and LEF writers). The modules keep their earlier names at the
-//! crate's root as well.
+//! cells), views (the SPICE, GDS, LEF and Verilog-A writers), then characterisation (the benches,
+//! the extracted netlists and the reports of what was built). The modules keep their earlier
+//! names at the crate's root as well.
 
-pub mod bench;
 pub mod cell;
-pub mod compare;
-pub mod compensation;
+pub mod characterisation;
 pub mod design;
 pub mod device;
-pub mod extracted;
 pub mod files;
 pub mod kit;
 pub mod layout;
-pub mod model_va;
 pub mod ngspice;
-pub mod postlayout;
 pub mod sizing;
 pub mod spec;
 pub mod units;
-pub mod vcm_range;
 pub mod views;
-pub mod wiring;
 
+pub use characterisation::{
+    bench, compare, compensation, extracted, model_va, postlayout, vcm_range, wiring,
+};
 pub use kit::{sweep, table, tech};
 pub use layout::geometry as geom;
 pub use layout::mos as mosgen;

@@ -6,6 +6,7 @@ use clap::{Parser, Subcommand};
 
 use echpole::cell::{Cell, Schematic};
 use echpole::design::Design;
+use echpole::views::spice::SpiceView;
 
 #[derive(Parser)]
 #[command(

@@ -98,7 +98,9 @@ fn the_kept_design_at_tt_matches_a_hand_calculation() {
     let table = table();
     let um = ChannelLength::from_um;
     let kn = table.coefficient(Polarity::N, "tt", um(3.0), 20.2).unwrap();
-    let kp = table.coefficient(Polarity::P, "tt", um(1.0), 15.05).unwrap();
+    let kp = table
+        .coefficient(Polarity::P, "tt", um(1.0), 15.05)
+        .unwrap();
     assert!((kn / 2.060e-22 - 1.0).abs() < 0.01, "Kn {kn:e}");
     assert!((kp / 5.880e-22 - 1.0).abs() < 0.01, "Kp {kp:e}");
     let hand = NoiseEstimate {

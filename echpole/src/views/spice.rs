@@ -51,6 +51,17 @@ impl<P: PinSet> Instance<P> {
     }
 }
 
+/// The LVS schematic of every cell: one subcircuit with the pins in the order of the pin enum.
+pub trait SpiceView {
+    fn spice(&self) -> String;
+}
+
+impl<T: Schematic + ?Sized> SpiceView for T {
+    fn spice(&self) -> String {
+        subcircuit(self)
+    }
+}
+
 /// One subcircuit with the pins in the order of the pin enum, headed by the line that names its
 /// generator.
 pub fn subcircuit<S: Schematic + ?Sized>(cell: &S) -> String {

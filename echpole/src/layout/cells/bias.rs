@@ -441,6 +441,7 @@ pub(crate) mod tests {
     use crate::geom::Rect;
     use crate::route::RISER_PITCH;
     use crate::tech::VN_A;
+    use crate::views::spice::SpiceView;
 
     pub(crate) fn bias() -> BiasCell {
         let mos_n = |w: f64, l: f64, f: u32| {

@@ -96,6 +96,7 @@ impl Cell for CcCell {
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
+    use crate::views::spice::SpiceView;
 
     pub(crate) fn cc() -> CcCell {
         CcCell::of_capacitance(0.5e-12, 1.5e-15).unwrap()

@@ -604,6 +604,7 @@ impl Cell for OpampCell {
 mod tests {
     use super::*;
     use crate::cells::bias::SWITCH;
+    use crate::views::spice::SpiceView;
 
     fn opamp() -> OpampCell {
         crate::cells::opamp::tests::opamp()

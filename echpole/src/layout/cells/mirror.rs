@@ -284,6 +284,7 @@ impl Cell for MirrorCell {
 mod tests {
     use super::*;
     use crate::units::{ChannelLength, ChannelWidth};
+    use crate::views::spice::SpiceView;
 
     fn mirror() -> MirrorCell {
         MirrorCell::new(

@@ -164,6 +164,7 @@ impl Schematic for OpampCell {
 pub(crate) mod tests {
     use super::*;
     use crate::units::{ChannelLength, ChannelWidth};
+    use crate::views::spice::SpiceView;
 
     pub(crate) fn opamp() -> OpampCell {
         let mos_n = |w: f64, l: f64, f: u32| {

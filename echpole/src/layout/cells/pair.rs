@@ -415,6 +415,7 @@ impl Cell for PairCell {
 mod tests {
     use super::*;
     use crate::units::{ChannelLength, ChannelWidth};
+    use crate::views::spice::SpiceView;
 
     fn pair() -> PairCell {
         PairCell::new(Mos::new(ChannelWidth::from_um(2.5), ChannelLength::from_um(2.0), 8).unwrap())

@@ -166,6 +166,7 @@ impl Cell for RcCell {
 pub(crate) mod tests {
     use super::*;
     use crate::units::Nm;
+    use crate::views::spice::SpiceView;
 
     pub(crate) fn rc() -> RcCell {
         RcCell::new(RppdChain::of_resistance(13470.0, Nm(1000), 260.0).unwrap()).unwrap()

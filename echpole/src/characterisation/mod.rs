@@ -1,0 +1,12 @@
+//! The characterisation of what was built: the benches run outside sign-off, the extracted
+//! netlists' passives and wiring, and the reports that set the sizing, the model and the
+//! schematic beside the sign-off's figures.
+
+pub mod bench;
+pub mod compare;
+pub mod compensation;
+pub mod extracted;
+pub mod model_va;
+pub mod postlayout;
+pub mod vcm_range;
+pub mod wiring;

@@ -18,7 +18,7 @@ A generated view names its generator in its first line. The SPICE subcircuits un
 
 ## Benches, faults and the model
 
-The benches in benches/ are what sign-off runs; doc/benches.rst gives their rules. While designing, `signoff sim signoff/opamp.toml BENCH --schematic` runs one bench, and `-D netlist=FOLDER` runs it on the netlists in another folder, as `make psrr-attempts` does. echpole/src/bench.rs runs a bench the same way for our own tests.
+The benches in benches/ are what sign-off runs; doc/benches.rst gives their rules. While designing, `signoff sim signoff/opamp.toml BENCH --schematic` runs one bench, and `-D netlist=FOLDER` runs it on the netlists in another folder, as `make psrr-attempts` does. echpole/src/characterisation/bench.rs runs a bench the same way for our own tests.
 
 A planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug. Sign-off applies it to a copy of the project and runs the entry's build, `make cell CELL=NAME`, which rebuilds the echpole binary and remakes that one cell, its GDS in build/gds/ and its netlist in netlist/ of that copy.
 
