@@ -56,7 +56,7 @@ The project needs the `signoff` command, which runs the kit's DRC deck, LVS (Mag
 signoff run signoff/opamp.toml
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. `.ci/run` installs what it uses, runs `make test`, builds every view, signs the op-amp off and sets the sizing, the model and the schematic beside the extracted block. On a clean clone with an empty HOME, pinned to two cores, it took 398 s before the Verilog-A model (commit 1d4091a, SIGNOFF OPEN while the model's rows stood pending) and 568 s with the model bench, its planted fault and the model at every corner (commit cf1834c, SIGNOFF PASS). The specification is the locked signoff/opamp.limits.toml and signoff/chargepump.limits.toml.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. `.ci/run` installs what it uses, runs `make test`, builds every view, signs the op-amp off and sets the sizing, the model and the schematic beside the extracted block. On a clean clone with an empty HOME, pinned to two cores, it took 398 s before the Verilog-A model (commit 1d4091a, SIGNOFF OPEN while the model's rows stood pending) 568 s with the model bench, its planted fault and the model at every corner (commit cf1834c, SIGNOFF PASS), and 840 s after the random-offset budget and the floorplan that keeps n1 and the mirror node local, whose larger search and family tests take longer (commit c303183, SIGNOFF PASS). The specification is the locked signoff/opamp.limits.toml and signoff/chargepump.limits.toml.
 
 Beside the kit's deck, our own scripts measure LU.b, the wide-metal spacing rules and the pair's guard ring on every layout and print the distance or space that each shape keeps. `make check` runs them (doc/rules.rst).
 
