@@ -409,7 +409,10 @@ Found while laying out the whole op-amp
   n1 and 14.4 fF on mir, 5.8 fF from ncc to VOUT and 65.5 Ω on the foot net (signoff run on the
   tree of commit c303183). n1's wiring is 8.7 fF to VSS, 6.8 fF to VDD (M6's gate strap), 2.0 fF
   to mir, 1.7 fF to VOUT, 1.6 fF to tail, 1.3 fF to EN and 1.2 fF to VINP, and the pair's D2
-  carries 7.1 fF of it inside opamp_pair. So mir meets our 15 fF bound and n1 does not, and it
+  carries 7.1 fF of it inside opamp_pair. So mir meets our 15 fF bound and n1 does not. A third
+  attempt drew M6's gate contacts and Metal1 pad only over the 2 µm of its strap beside the gate
+  bar, which left 22.9 fF (DRC, LVS and PEX of signoff and ``echpole wiring`` on that layout, not
+  kept), 0.8 fF for a poly strap that would then carry the gate's charge along 20 µm. So n1
   stands as unmet:layout:n1_wiring. Extraction costs 2.6° to 3.2° of phase margin (3.0° at tt,
   3.1° at ss_cold and 3.2° at ss_hot stand as miss:extraction rows against the 3° bound) and
   7.8 % to 10.2 % of UGF (ff_cold is past 10 %), reports/opamp_extraction.md.
