@@ -10,7 +10,7 @@ WORKERS ?= 2
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF ?= openvaf
 
-.PHONY: all views model model-corners model-fault sizing tables flicker test check echpole cell cells psrr-attempts noise-attempts compensation-sweep offset-300 vcm-range clean
+.PHONY: all views model model-corners model-fault sizing tables flicker test check echpole cell cells psrr-attempts noise-attempts compensation-sweep offset-300 vcm-range xschem-test xschem-svg clean
 
 all: views
 
@@ -173,6 +173,34 @@ flicker: echpole
 test:
 	$(CARGO) test --release --locked
 	$(PYTHON_EXE) rules/test_rules.py
+	$(MAKE) xschem-test
+
+# The xschem testbench netlisted by xschem in batch and run by ngspice at tt, its DC loop gain
+# and offset held to the nominal figures that signoff sim leaves in the run logs of the ac and dc
+# benches. A row that misses makes signoff sim exit non-zero, which this step leaves to sign-off.
+xschem-test: echpole build/va/opamp.osdi
+	rm -rf build/signoff/opamp.sim.ac+dc && mkdir -p build/xschem
+	signoff sim signoff/opamp.toml ac dc --corner tt --samples 0 --schematic \
+	  > build/xschem/signoff_sim.txt 2>&1 || cat build/xschem/signoff_sim.txt
+	$(ECHPOLE) testbench
+
+# signoff/opamp.toml loads the compiled model into every simulation, so a run before `make` has
+# built one compiles the committed model
+build/va/opamp.osdi:
+	mkdir -p build/va
+	@$(OPENVAF) va/opamp.va -o $@ || \
+	  { echo "make: $(OPENVAF) could not compile va/opamp.va" >&2; exit 1; }
+
+# The symbol's picture for the README, drawn by xschem from a schematic that holds only the
+# symbol, so that its name and instance name show as placed
+xschem-svg:
+	rm -rf build/xschem/svg && mkdir -p build/xschem/svg/home/.xschem
+	printf '%s\n' 'v {xschem version=3.4.7 file_version=1.2}' 'C {opamp.sym} 0 0 0 0 {name=x1}' \
+	  > build/xschem/svg/symbol.sch
+	cd build/xschem/svg && HOME=$$PWD/home xschem -q -x --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --rcfile $(CURDIR)/xschem/xschemrc --svg --plotfile $$PWD/opamp.svg symbol.sch
+	{ echo '<!-- xschem/opamp.svg: drawn by make xschem-svg from xschem/opamp.sym; do not edit -->'; \
+	  cat build/xschem/svg/opamp.svg; } > xschem/opamp.svg
 
 # Our own rule scripts (doc/rules.rst) on every layout in build/gds/, which `make` draws. Every
 # script runs on every cell, so that all figures are printed, and the target fails after them

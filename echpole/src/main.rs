@@ -139,6 +139,25 @@ enum Command {
         #[arg(long, default_value_t = 2)]
         workers: usize,
     },
+    /// Netlists the xschem testbench with xschem, runs it at tt and holds its DC loop gain and
+    /// offset to the nominal figures of the schematic's ac and dc benches
+    Testbench {
+        #[arg(long, default_value = "xschem/opamp_tb.sch")]
+        schematic: PathBuf,
+        /// xschem's configuration: the kit's, with the folder of the symbol
+        #[arg(long, default_value = "xschem/xschemrc")]
+        rcfile: PathBuf,
+        /// Where `signoff sim signoff/opamp.toml ac dc --corner tt --samples 0 --schematic`
+        /// left the run of each bench
+        #[arg(long, default_value = "build/signoff/opamp.sim.ac+dc/spec")]
+        reference: PathBuf,
+        /// Run folder of xschem and ngspice
+        #[arg(long, default_value = "build/xschem/testbench")]
+        work: PathBuf,
+        /// The specification, which names the kit
+        #[arg(long, default_value = "signoff/opamp.limits.toml")]
+        limits: PathBuf,
+    },
     /// Sweeps every device kind at every corner into gm/ID tables, or into the flicker-noise table
     Sweep {
         /// Folder of the tables
@@ -229,6 +248,29 @@ fn build_model(sized: &Path, out: &Path) -> Result<(), String> {
     Ok(())
 }
 
+/// The op-amp's xschem symbol and its testbench at tt, which includes every cell's netlist.
+fn build_xschem(
+    opamp: &echpole::cells::OpampCell,
+    cells: &[&str],
+    limits: &echpole::spec::Limits,
+    out: &Path,
+) -> Result<(), String> {
+    use echpole::views::xschem;
+    let name = opamp.name();
+    let corner = limits.corner(xschem::CORNER)?;
+    let folder = out.join("xschem");
+    echpole::files::write(
+        &folder.join(xschem::symbol_file(name)),
+        &xschem::symbol(name),
+    )?;
+    echpole::files::write(
+        &folder.join(xschem::testbench_file(name)),
+        &xschem::testbench(name, cells, corner)?,
+    )?;
+    println!("{name}: {}", folder.display());
+    Ok(())
+}
+
 fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<(), String> {
     let limits = echpole::spec::Limits::load(limits)?;
     let cards = echpole::kit::Cards::load(&pdk_root()?, &limits.kit)?;
@@ -271,6 +313,7 @@ fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<
     }
     if only.is_none() {
         build_model(sized, out)?;
+        build_xschem(&design.opamp, &names, &limits, out)?;
     }
     Ok(())
 }
@@ -388,6 +431,23 @@ fn main() -> ExitCode {
         } => pdk_root().and_then(|root| {
             echpole::compensation::run_cli(
                 &limits, &margins, &tables, &bench, &work, &out, &root, workers,
+            )
+        }),
+        Command::Testbench {
+            schematic,
+            rcfile,
+            reference,
+            work,
+            limits,
+        } => echpole::spec::Limits::load(&limits).and_then(|limits| {
+            echpole::characterisation::testbench::run_cli(
+                &schematic,
+                &rcfile,
+                &reference,
+                &work,
+                &pdk_root()?,
+                &limits.kit,
+                echpole::views::xschem::CORNER,
             )
         }),
         Command::Sweep {

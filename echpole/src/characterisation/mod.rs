@@ -1,6 +1,6 @@
 //! The characterisation of what was built: the benches run outside sign-off, the extracted
-//! netlists' passives and wiring, and the reports that set the sizing, the model and the
-//! schematic beside the sign-off's figures.
+//! netlists' passives and wiring, the reports that set the sizing, the model and the schematic
+//! beside the sign-off's figures, and the xschem testbench held to the benches.
 
 pub mod bench;
 pub mod compare;
@@ -8,5 +8,6 @@ pub mod compensation;
 pub mod extracted;
 pub mod model_va;
 pub mod postlayout;
+pub mod testbench;
 pub mod vcm_range;
 pub mod wiring;

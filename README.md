@@ -17,7 +17,7 @@ make flicker  # the flicker table alone
 
 `make` also needs OpenVAF (`openvaf`). `echpole build` writes the Verilog-A model of the op-amp, va/opamp.va, and its card at every corner, va/opamp_cards.spice, both committed as generated files, and `make` compiles the model into build/va/opamp.osdi; a missing openvaf or a compile error stops the build with a message that names it (doc/verilog_a.rst).
 
-`make test` also reruns one sweep deck against the committed table, runs the sized two-stage core in ngspice at tt to compare its gain, UGF, phase margin, PSRR and current with the sizing's model, and runs the benches on the whole op-amp's schematic at every corner beside the model, holding tt to it.
+`make test` also reruns one sweep deck against the committed table, runs the sized two-stage core in ngspice at tt to compare its gain, UGF, phase margin, PSRR and current with the sizing's model, and runs the benches on the whole op-amp's schematic at every corner beside the model, holding tt to it. It then runs the op-amp's xschem testbench at tt beside the ac and dc benches, for which it needs xschem (see Symbol and testbench).
 
 ## Sizing
 
@@ -47,6 +47,14 @@ The sign-off benches are plain ngspice decks in benches/, each run by `signoff` 
 | model | the Verilog-A model with the corner's card and the extracted op-amp, each its own follower broken by its own double injection in the same AC runs; then the model's dc and wake set-ups (a command bench, benches/model.sh runs benches/model.sp) | gain_err_db, ugf_ratio, pm_err_deg, and each side's figures |
 
 `signoff sim signoff/opamp.toml BENCH --schematic` runs one bench while designing. Sign-off runs the model bench at tt for the model's rows; `make model-corners` runs it at every corner after a sign-off run, and `echpole compare` adds the model beside the sizing and the extracted op-amp at every corner to reports/opamp_model_bench.md.
+
+## Symbol and testbench
+
+![The op-amp's xschem symbol](xschem/opamp.svg)
+
+`echpole build` also writes the op-amp's xschem symbol, xschem/opamp.sym, and a testbench schematic, xschem/opamp_tb.sch, both committed as generated files and held by sign-off to the ones just built. The symbol is a subcircuit symbol in the manner of the kit's own. Its pins are those of the SPICE subcircuit in the same order (VINP, VINN, VOUT, EN, VDD, VSS), with the inputs and EN on the left, VOUT on the right and the supplies at the top and bottom, and its format names the subcircuit `opamp`. The testbench places it as a follower at vcm into cload with EN at VDD, as the ac bench does, and breaks the loop at VINN by the same double injection. It includes the kit's corner libraries in a code block, as the kit's testbenches do, and the netlists of the op-amp and its cells from netlist/. xschem/xschemrc is the kit's xschem set-up with the folder of the symbol added, so that `xschem --rcfile xschem/xschemrc xschem/opamp_tb.sch` opens the testbench with PDK_ROOT and PDK set.
+
+`make test` netlists the testbench with xschem in batch mode, runs the netlist in ngspice at tt and holds its DC loop gain and its offset within 0.1 dB and 0.1 mV of the nominal figures that `signoff sim signoff/opamp.toml ac dc --corner tt --samples 0 --schematic` leaves in the run logs of the ac and dc benches (`make xschem-test`, `echpole testbench`). The planted fault symbol_inputs_swapped puts VINP and VINN in each other's place on the symbol, so the follower latches with VOUT near 0 V and the step fails. `make xschem-svg` draws the picture above from the symbol.
 
 ## Sign-off
 
@@ -95,13 +103,14 @@ GDS is written with gds21 0.2.0, the GDSII crate of the layout21 project and the
 
 | path | contents |
 | --- | --- |
-| echpole/src | the typed description (units, devices, cells), and a folder per stage: kit (cards, layers and rules, gm/ID tables and their sweeps), sizing (the model and the search), layout (geometry, MOS rows, rings, passives, routing and the cells) and views (SPICE, GDS, LEF and Verilog-A writers) |
+| echpole/src | the typed description (units, devices, cells), and a folder per stage: kit (cards, layers and rules, gm/ID tables and their sweeps), sizing (the model and the search), layout (geometry, MOS rows, rings, passives, routing and the cells) and views (SPICE, GDS, LEF, Verilog-A and xschem writers) |
 | netlist | generated SPICE subcircuits (the LVS schematics) |
 | tables | generated gm/ID tables, one per device kind and corner |
 | sizing | our design margins and search ranges |
 | reports | the generated sizing report, the model against the benches, the op-amp after extraction, and Rc and Cc after extraction |
 | lef | the generated LEF abstract of the op-amp |
 | va | the generated Verilog-A model and its card at every corner |
+| xschem | the generated xschem symbol, testbench and picture of the symbol, and the xschem set-up that finds them |
 | benches | the sign-off benches |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests/cases | test inputs that we write |
