@@ -197,7 +197,7 @@ xschem-svg:
 	rm -rf build/xschem/svg && mkdir -p build/xschem/svg/home/.xschem
 	printf '%s\n' 'v {xschem version=3.4.7 file_version=1.2}' 'C {opamp.sym} 0 0 0 0 {name=x1}' \
 	  > build/xschem/svg/symbol.sch
-	cd build/xschem/svg && HOME=$$PWD/home xschem -q -x --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	cd build/xschem/svg && PWD=$$PWD HOME=$$PWD/home xschem -q -x --tcl 'set undo_type memory; set dark_colorscheme 0' \
 	  --rcfile $(CURDIR)/xschem/xschemrc --svg --plotfile $$PWD/opamp.svg symbol.sch
 	{ echo '<!-- xschem/opamp.svg: drawn by make xschem-svg from xschem/opamp.sym; do not edit -->'; \
 	  cat build/xschem/svg/opamp.svg; } > xschem/opamp.svg

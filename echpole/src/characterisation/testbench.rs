@@ -26,7 +26,8 @@ pub fn figure(log: &str, name: &str, origin: &Path) -> Result<f64, String> {
 }
 
 /// Netlists `schematic` with xschem in `folder`, under a HOME of its own, and returns the path
-/// of the netlist. A missing xschem, a failed run or a netlist not written fails.
+/// of the netlist. A missing xschem, a failed run, a netlist not written or an instance without
+/// its symbol fails.
 pub fn netlist(
     schematic: &Path,
     rcfile: &Path,
@@ -48,6 +49,9 @@ pub fn netlist(
             .map_err(|e| format!("cannot remove {}: {e}", netlist.display()))?;
     }
 
+    // The kit's xschemrc reads PWD, which a process started without a shell may lack, and then
+    // stops before our symbol's folder is added, so that the netlist lacks the op-amp.
+    let log_path = folder.join("xschem.log");
     let output = Command::new("xschem")
         .args([
             "-n",
@@ -62,8 +66,11 @@ pub fn netlist(
         .arg("-o")
         .arg(&folder)
         .args(["-N", NETLIST])
+        .arg("-l")
+        .arg(&log_path)
         .arg(&schematic)
         .current_dir(&folder)
+        .env("PWD", &folder)
         .env("HOME", folder.join("home"))
         .env("PDK_ROOT", pdk_root)
         .env("PDK", kit)
@@ -75,27 +82,55 @@ pub fn netlist(
             ),
             _ => format!("cannot start xschem: {e}"),
         })?;
-    let log_path = folder.join("xschem.log");
-    let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
+    let mut log = std::fs::read_to_string(&log_path).unwrap_or_default();
+    log.push_str(&String::from_utf8_lossy(&output.stdout));
     log.push_str(&String::from_utf8_lossy(&output.stderr));
     std::fs::write(&log_path, &log)
         .map_err(|e| format!("cannot write {}: {e}", log_path.display()))?;
+    let first_error = log
+        .lines()
+        .find(|line| line.to_lowercase().contains("error"))
+        .map(|line| format!(" ({})", line.trim()))
+        .unwrap_or_default();
     if !output.status.success() {
         return Err(format!(
-            "xschem failed on {} ({}), see {}",
+            "xschem failed on {} ({}){first_error}, see {}",
             schematic.display(),
             output.status,
             log_path.display()
         ));
     }
-    match std::fs::metadata(&netlist) {
-        Ok(meta) if meta.len() > 0 => Ok(netlist),
-        _ => Err(format!(
-            "xschem wrote no netlist of {} into {}, see {}",
+    let text = std::fs::read_to_string(&netlist).unwrap_or_default();
+    if text.is_empty() {
+        return Err(format!(
+            "xschem wrote no netlist of {} into {}{first_error}, see {}",
             schematic.display(),
             netlist.display(),
             log_path.display()
-        )),
+        ));
+    }
+    missing_symbols(&text).map_err(|missing| {
+        format!(
+            "xschem netlisted {} without the symbol of {missing}{first_error}, see {}",
+            schematic.display(),
+            log_path.display()
+        )
+    })?;
+    Ok(netlist)
+}
+
+/// The instances whose symbol xschem could not find. It writes each as a comment (`*  x1 -
+/// opamp  IS MISSING !!!!`) and goes on.
+fn missing_symbols(netlist: &str) -> Result<(), String> {
+    let missing: Vec<&str> = netlist
+        .lines()
+        .filter(|line| line.starts_with('*') && line.contains("IS MISSING"))
+        .filter_map(|line| line.trim_start_matches('*').split_whitespace().next())
+        .collect();
+    if missing.is_empty() {
+        Ok(())
+    } else {
+        Err(missing.join(", "))
     }
 }
 
@@ -238,6 +273,14 @@ mod tests {
         let error = compare(LOG, Path::new("ngspice.log"), &reference, "tt").unwrap_err();
         assert!(error.contains("cannot read"), "{error}");
         assert!(error.contains("ac/tt/run.log"), "{error}");
+    }
+
+    #[test]
+    fn an_instance_whose_symbol_xschem_missed_is_named() {
+        let netlist =
+            "** sch_path: opamp_tb.sch\n*  x1 -  opamp  IS MISSING !!!!\nVDD vdd GND dc {vdd}\n";
+        assert_eq!(missing_symbols(netlist).unwrap_err(), "x1");
+        assert!(missing_symbols("x1 inp inn out en vdd GND opamp\n").is_ok());
     }
 
     #[test]
