@@ -25,6 +25,10 @@ let r = ac2.i(vinj)
 let loop = (ac1.tv * r - 1 + r) / ((ac1.tv + 2) * (1 - r) + r)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+* the loop gain over frequency, for the datasheet's Bode plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.data loop_db loop_deg
 meas ac gain_low find loop_db at=1
 meas ac crossover when loop_db=0
 meas ac phase_at_crossover find loop_deg when loop_db=0

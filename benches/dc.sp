@@ -14,6 +14,11 @@ let idd_ua = -i(vdd) * 1e6
 let vos_mv = (v(out) - v(inp)) * 1e3
 echo "idd_ua = $&idd_ua"
 echo "vos_mv = $&vos_mv"
+* Sign-off keeps only mean ± 3σ of a mismatch row, so every sample also leaves its offset here
+* for the datasheet's histogram and worst sample.
+set wr_singlescale
+set wr_vecnames
+wrdata offset.data vos_mv
 alter VEN dc=0
 op
 let ipd_na = -i(vdd) * 1e9

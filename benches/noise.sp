@@ -17,5 +17,12 @@ let vn_100khz_nv = inoise_spectrum[0] * 1e9
 let vn_10mhz_nv = inoise_spectrum[2] * 1e9
 echo "vn_100khz_nv = $&vn_100khz_nv"
 echo "vn_10mhz_nv = $&vn_10mhz_nv"
+* The spectrum for the datasheet's plot comes from a second run of ten points a decade, so the
+* figures above keep their own three points.
+noise v(out) VINP dec 10 1k 100meg
+setplot noise3
+set wr_singlescale
+set wr_vecnames
+wrdata noise.data inoise_spectrum
 .endc
 .end

@@ -12,5 +12,9 @@ op
 ac dec 20 10k 100meg
 let rejection_db = -db(v(out))
 meas ac psrr_1mhz_db find rejection_db at=1e6
+* the rejection over frequency, for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.data rejection_db
 .endc
 .end

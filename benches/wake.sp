@@ -16,6 +16,10 @@ set num_threads=1
 op
 let final = v(out)
 tran 0.5n 3u
+* the transient, for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata wake.data v(out) v(en)
 let final = op1.final
 let band = 0.01 * abs(final)
 let half = v(vdd)[0] / 2
