@@ -130,10 +130,9 @@ noise-attempts: echpole
 
 # A study outside CI: the ac bench on the schematic over Rc·gm6 and Cc around the sized values,
 # at tt and at the corner of the least phase margin, beside the model, into
-# doc/compensation_sweep.md and .csv, and the plot of it.
+# doc/compensation_sweep.md and .csv, and the plot of the .csv, doc/compensation_sweep.svg.
 compensation-sweep: echpole
 	$(ECHPOLE) compensation --out doc --work build/compensation --workers $(WORKERS)
-	python3 doc/plot_compensation.py doc/compensation_sweep.csv doc/compensation_sweep.png
 
 # runs `signoff sim $(1)` on the extracted block, which needs the GDS of make views, and with
 # --schematic, and keeps each kind's printout and the spec/ folder that it left in $(3) in

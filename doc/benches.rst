@@ -49,6 +49,31 @@ The psrr bench puts an AC signal on VDD and prints −20·log10 of VOUT at 1 MHz
 prints the input-referred noise at 100 kHz, the row's figure, and at 10 MHz (``vn_10mhz_nv``),
 which gives the thermal floor without the flicker noise.
 
+Data files
+----------
+
+Beside the figures that sign-off judges, each bench writes what it simulated into its run folder
+with ngspice's ``wrdata``, a line of vector names and then a line of numbers per point, for the
+plots of the datasheet (``echpole datasheet``, doc/opamp_datasheet.md). Sign-off runs every deck in
+its own folder, build/signoff/opamp/spec/BENCH/CORNER/, and every mismatch sample of the dc bench
+in build/signoff/opamp/spec/dc/tt_sample_N/.
+
+=====  ==============  ==========================================
+bench  file            columns
+=====  ==============  ==========================================
+ac     loop_gain.data  frequency, loop_db, loop_deg
+dc     offset.data     vdd, vos_mv
+wake   wake.data       time, v(out), v(en)
+psrr   psrr.data       frequency, rejection_db
+noise  noise.data      frequency, inoise_spectrum (V/√Hz)
+=====  ==============  ==========================================
+
+values.csv keeps only mean ± 3σ of the offset row, so the offset.data of each sample is the only
+record of that sample's offset. Its first column is the operating point's first vector, VDD, which
+wrdata writes as the scale. The noise spectrum comes from a second noise run of ten points a decade
+from 1 kHz to 100 MHz after the figures are printed, so the row's own run keeps its three points.
+No figure that a bench prints changes with these files.
+
 Replica-buffer tracking (charge pump, not written yet)
 ------------------------------------------------------
 

@@ -21,7 +21,8 @@ pub mod units;
 pub mod views;
 
 pub use characterisation::{
-    bench, compare, compensation, extracted, model_va, postlayout, vcm_range, wiring,
+    bench, compare, compensation, datasheet, extracted, model_va, plot, postlayout, vcm_range,
+    wiring,
 };
 pub use kit::{sweep, table, tech};
 pub use layout::geometry as geom;

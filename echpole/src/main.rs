@@ -132,12 +132,32 @@ enum Command {
         /// Folder of the run folders, one per corner and variant
         #[arg(long, default_value = "build/compensation")]
         work: PathBuf,
-        /// Writes compensation_sweep.md and compensation_sweep.csv into this folder
+        /// Writes compensation_sweep.md, compensation_sweep.csv and its plot
+        /// compensation_sweep.svg into this folder
         #[arg(long, default_value = "doc")]
         out: PathBuf,
         /// Threads of the search and ngspice runs at once, each on one thread
         #[arg(long, default_value_t = 2)]
         workers: usize,
+        /// Draws compensation_sweep.svg again from the compensation_sweep.csv in --out, without
+        /// sizing or running the sweep
+        #[arg(long)]
+        plot_only: bool,
+    },
+    /// Writes the datasheet of a configuration from its last sign-off run, with its plots
+    Datasheet {
+        /// The sign-off configuration, such as signoff/opamp.toml
+        config: PathBuf,
+        /// The project's root, which holds build/signoff/NAME and signoff/pending
+        #[arg(long, default_value = ".")]
+        root: PathBuf,
+        /// Writes NAME_datasheet.md and datasheet/NAME_*.svg into this folder
+        #[arg(long, default_value = "doc")]
+        out: PathBuf,
+        /// A copy of the committed datasheet and plots, laid out as --out is; after writing,
+        /// fails when a figure or plot differs from it, the run's commit and date aside
+        #[arg(long)]
+        against: Option<PathBuf>,
     },
     /// Sweeps every device kind at every corner into gm/ID tables, or into the flicker-noise table
     Sweep {
@@ -289,6 +309,18 @@ fn passives(
     echpole::extracted::run_cli(&design, &cards, &root, &limits.kit, netlists, work, out)
 }
 
+/// The compensation sweep's plot drawn again from its committed CSV, against the phase-margin
+/// row's floor.
+fn compensation_plot(limits: &Path, out: &Path) -> Result<(), String> {
+    let floor = echpole::spec::Limits::load(limits)?.min_of("phase_margin")?;
+    let points = echpole::compensation::plot_files(out, floor)?;
+    println!(
+        "compensation: {points} points, {}",
+        out.join("compensation_sweep.svg").display()
+    );
+    Ok(())
+}
+
 fn pdk_root() -> Result<PathBuf, String> {
     std::env::var("PDK_ROOT")
         .map(PathBuf::from)
@@ -385,11 +417,24 @@ fn main() -> ExitCode {
             work,
             out,
             workers,
-        } => pdk_root().and_then(|root| {
-            echpole::compensation::run_cli(
-                &limits, &margins, &tables, &bench, &work, &out, &root, workers,
-            )
-        }),
+            plot_only,
+        } => {
+            if plot_only {
+                compensation_plot(&limits, &out)
+            } else {
+                pdk_root().and_then(|root| {
+                    echpole::compensation::run_cli(
+                        &limits, &margins, &tables, &bench, &work, &out, &root, workers,
+                    )
+                })
+            }
+        }
+        Command::Datasheet {
+            config,
+            root,
+            out,
+            against,
+        } => echpole::datasheet::run_cli(&root, &config, &out, against.as_deref()),
         Command::Sweep {
             out,
             work,

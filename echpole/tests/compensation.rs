@@ -1,14 +1,12 @@
 // The compensation sweep's variants and model on the kept design, one ac run at the kept design
-// against the committed comparison, and doc/plot_compensation.py on the cases in
-// tests/cases/compensation.
+// against the committed comparison, and the sweep's plot on the cases in tests/cases/compensation
+// and on the committed sweep.
 mod common;
 
-use std::path::{Path, PathBuf};
-use std::process::Command;
 use std::sync::OnceLock;
 
 use echpole::bench;
-use echpole::compensation::{self, BenchFigures, Variant};
+use echpole::compensation::{self, BenchFigures, SweepPoint, Variant, PANEL};
 use echpole::design::{Design, SizedDescription, RESISTOR_WIDTH};
 use echpole::device::{CMIM_PERIMETER_F_UM, RPPD_WIDTH_GROWTH};
 use echpole::kit::Cards;
@@ -16,8 +14,6 @@ use echpole::sizing::search::{self, Outcome};
 use echpole::sizing::{report, Inputs};
 use echpole::tech::GRID;
 
-/// Width and height of one panel of the plot, as doc/plot_compensation.py draws it.
-const PANEL: (u32, u32) = (460, 470);
 /// How far the bench's PM at the kept design may stand from the committed comparison's.
 const PM_AGREEMENT_DEG: f64 = 0.5;
 
@@ -138,13 +134,7 @@ fn the_model_gives_the_sizing_figures_at_the_kept_design_and_the_fault() {
 fn committed_tt(column: &str) -> f64 {
     let path = common::root().join("reports/opamp_extraction.md");
     let text = std::fs::read_to_string(&path).unwrap();
-    let cells = |line: &str| -> Vec<String> {
-        line.trim()
-            .trim_matches('|')
-            .split('|')
-            .map(|c| c.trim().to_string())
-            .collect()
-    };
+    let cells = echpole::datasheet::run::table_cells;
     let header = text
         .lines()
         .find(|l| l.starts_with("| corner |") && l.contains(column))
@@ -190,104 +180,73 @@ fn the_bench_at_the_kept_design_gives_the_committed_phase_margin() {
     );
 }
 
-/// Runs the plot script on a case into target/compensation_plot and returns the PNG's path.
-fn plot(case: &str) -> (std::process::Output, PathBuf) {
-    let root = common::root();
-    let folder = root.join("target/compensation_plot");
-    std::fs::create_dir_all(&folder).unwrap();
-    let png = folder.join(format!("{case}.png"));
-    let _ = std::fs::remove_file(&png);
-    let output = Command::new("python3")
-        .arg(root.join("doc/plot_compensation.py"))
-        .arg(
-            root.join("tests/cases/compensation")
-                .join(format!("{case}.csv")),
-        )
-        .arg(&png)
-        .output()
-        .expect("python3 runs");
-    (output, png)
-}
-
-fn crc32(bytes: &[u8]) -> u32 {
-    let mut crc = !0u32;
-    for byte in bytes {
-        crc ^= *byte as u32;
-        for _ in 0..8 {
-            crc = if crc & 1 == 1 {
-                (crc >> 1) ^ 0xEDB8_8320
-            } else {
-                crc >> 1
-            };
-        }
-    }
-    !crc
-}
-
-/// The width and height of a PNG whose chunks all hold their CRC, IHDR first and IEND last.
-fn png_size(path: &Path) -> (u32, u32) {
-    let bytes = std::fs::read(path).unwrap();
-    assert_eq!(&bytes[..8], b"\x89PNG\r\n\x1a\n", "{}", path.display());
-    let mut offset = 8;
-    let mut kinds = Vec::new();
-    let mut size = None;
-    while offset < bytes.len() {
-        let length = u32::from_be_bytes(bytes[offset..offset + 4].try_into().unwrap()) as usize;
-        let body = &bytes[offset + 4..offset + 8 + length];
-        let crc = u32::from_be_bytes(
-            bytes[offset + 8 + length..offset + 12 + length]
-                .try_into()
-                .unwrap(),
-        );
-        assert_eq!(
-            crc32(body),
-            crc,
-            "chunk {} of {}",
-            kinds.len(),
-            path.display()
-        );
-        let kind = String::from_utf8(body[..4].to_vec()).unwrap();
-        if kind == "IHDR" {
-            let data = &body[4..];
-            size = Some((
-                u32::from_be_bytes(data[..4].try_into().unwrap()),
-                u32::from_be_bytes(data[4..8].try_into().unwrap()),
-            ));
-            // 8 bits per channel, RGB
-            assert_eq!((data[8], data[9]), (8, 2));
-        }
-        kinds.push(kind);
-        offset += 12 + length;
-    }
-    assert_eq!(kinds.first().map(String::as_str), Some("IHDR"));
-    assert_eq!(kinds.last().map(String::as_str), Some("IEND"));
-    assert!(kinds.iter().any(|k| k == "IDAT"));
-    size.unwrap()
+/// A case of tests/cases/compensation as the plot reads it.
+fn read_case(case: &str) -> Result<Vec<SweepPoint>, String> {
+    let path = common::root()
+        .join("tests/cases/compensation")
+        .join(format!("{case}.csv"));
+    std::fs::read_to_string(&path)
+        .map_err(|e| format!("cannot read {}: {e}", path.display()))
+        .and_then(|text| compensation::read_csv(&text))
 }
 
 #[test]
-fn the_plot_draws_a_panel_per_corner() {
+fn the_plot_draws_a_panel_per_corner_through_the_sweep_points() {
     for (case, corners) in [("two_corners", 2), ("one_corner", 1)] {
-        let (output, png) = plot(case);
-        assert!(
-            output.status.success(),
-            "{case}: {}",
-            String::from_utf8_lossy(&output.stderr)
-        );
-        assert_eq!(png_size(&png), (PANEL.0 * corners, PANEL.1), "{case}");
+        let figure = compensation::plot(&read_case(case).unwrap(), 60.0).unwrap();
+        assert_eq!(figure.panels.len(), corners as usize, "{case}");
+        let svg = echpole::plot::svg(&figure).unwrap();
+        let size = format!("width=\"{}\" height=\"{}\"", PANEL.0 * corners, PANEL.1);
+        assert!(svg.contains(&size), "{case}: {}", &svg[..80]);
     }
+
+    // the bench's point and the model's at Rc·gm6 = 5, and the point whose model never crosses
+    let figure = compensation::plot(&read_case("two_corners").unwrap(), 60.0).unwrap();
+    let tt = &figure.panels[0];
+    assert_eq!(tt.title, "tt, PM against Rc·gm6");
+    let bench = tt.curves.iter().find(|c| c.label == "Cc 1×").unwrap();
+    assert_eq!(bench.points, vec![(0.5, 44.4), (1.0, 49.1), (5.0, 72.1)]);
+    let model = &tt.curves[tt.curves.iter().position(|c| c.label == "Cc 1×").unwrap() + 1];
+    assert_eq!(model.points.last(), Some(&(5.0, 71.5)));
+    let wide = tt.curves.iter().position(|c| c.label == "Cc 1.5×").unwrap();
+    assert_eq!(tt.curves[wide].points.len(), 3);
+    assert_eq!(tt.curves[wide + 1].points.len(), 2);
 }
 
 #[test]
 fn the_plot_refuses_a_missing_or_garbled_sweep() {
     for case in ["missing", "garbled", "short_row", "renamed", "header_only"] {
-        let (output, png) = plot(case);
-        assert!(!output.status.success(), "{case} was drawn");
-        assert!(
-            String::from_utf8_lossy(&output.stderr).starts_with("plot_compensation:"),
-            "{case}: {}",
-            String::from_utf8_lossy(&output.stderr)
-        );
-        assert!(!png.exists(), "{case} left a PNG");
+        assert!(read_case(case).is_err(), "{case} was read");
     }
+    let folder = common::root().join("target/compensation_plot");
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::copy(
+        common::root().join("tests/cases/compensation/garbled.csv"),
+        folder.join("compensation_sweep.csv"),
+    )
+    .unwrap();
+    assert!(compensation::plot_files(&folder, 60.0).is_err());
+    assert!(!folder.join("compensation_sweep.svg").exists());
+}
+
+#[test]
+fn the_committed_plot_is_drawn_from_the_committed_sweep() {
+    let root = common::root();
+    let folder = root.join("target/compensation_committed");
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::copy(
+        root.join("doc/compensation_sweep.csv"),
+        folder.join("compensation_sweep.csv"),
+    )
+    .unwrap();
+    let limits = echpole::spec::Limits::load(&root.join("signoff/opamp.limits.toml")).unwrap();
+    compensation::plot_files(&folder, limits.min_of("phase_margin").unwrap()).unwrap();
+    let drawn = std::fs::read_to_string(folder.join("compensation_sweep.svg")).unwrap();
+    let committed = std::fs::read_to_string(root.join("doc/compensation_sweep.svg")).unwrap();
+    assert!(
+        drawn == committed,
+        "doc/compensation_sweep.svg is not the plot of doc/compensation_sweep.csv; run echpole compensation --plot-only"
+    );
 }

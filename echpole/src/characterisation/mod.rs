@@ -1,12 +1,14 @@
 //! The characterisation of what was built: the benches run outside sign-off, the extracted
-//! netlists' passives and wiring, and the reports that set the sizing, the model and the
-//! schematic beside the sign-off's figures.
+//! netlists' passives and wiring, the reports that set the sizing, the model and the schematic
+//! beside the sign-off's figures, and the datasheet with its plots.
 
 pub mod bench;
 pub mod compare;
 pub mod compensation;
+pub mod datasheet;
 pub mod extracted;
 pub mod model_va;
+pub mod plot;
 pub mod postlayout;
 pub mod vcm_range;
 pub mod wiring;

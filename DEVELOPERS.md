@@ -22,7 +22,7 @@ The benches in benches/ are what sign-off runs; doc/benches.rst gives their rule
 
 A planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug. Sign-off applies it to a copy of the project and runs the entry's build, `make cell CELL=NAME`, which rebuilds the echpole binary and remakes that one cell, its GDS in build/gds/ and its netlist in netlist/ of that copy.
 
-After a sizing or layout change, run `make`, copy build/netlist/*.spice, build/lef/opamp.lef, build/va/opamp.va, build/va/opamp_cards.spice and build/reports/opamp_sizing.md over the committed ones, run `make model-fault`, which writes tests/faults/model_gm1_doubled.patch again from the new tt card, run `signoff run signoff/opamp.toml` and `signoff sim signoff/opamp.toml BENCH --schematic` for each of ac, dc, wake, psrr and noise, then `make model-corners`, `target/release/echpole compare`, `target/release/echpole postlayout` and `target/release/echpole passives`, and copy the three reports from build/reports/ to reports/. compare and postlayout fail while a miss is missing from signoff/pending or a listed one no longer misses, as .ci/run does in the same order. `cargo test --release --test model_against_benches` writes build/reports/opamp_model_schematic.md, which must then be copied over reports/ as well. After a layout change, count the wiring on n1 and mir in the extracted netlist again with `target/release/echpole wiring` (it reads build/signoff/opamp/netlists/opamp.spice): sizing/margins.toml's [layout] holds it for the model.
+After a sizing or layout change, run `make`, copy build/netlist/*.spice, build/lef/opamp.lef, build/va/opamp.va, build/va/opamp_cards.spice and build/reports/opamp_sizing.md over the committed ones, run `make model-fault`, which writes tests/faults/model_gm1_doubled.patch again from the new tt card, run `signoff run signoff/opamp.toml` and `signoff sim signoff/opamp.toml BENCH --schematic` for each of ac, dc, wake, psrr and noise, then `make model-corners`, `target/release/echpole compare`, `target/release/echpole postlayout` and `target/release/echpole passives`, and copy the three reports from build/reports/ to reports/, then run `target/release/echpole datasheet signoff/opamp.toml` and commit doc/opamp_datasheet.md with its plots in doc/datasheet/. compare and postlayout fail while a miss is missing from signoff/pending or a listed one no longer misses, as .ci/run does in the same order. `cargo test --release --test model_against_benches` writes build/reports/opamp_model_schematic.md, which must then be copied over reports/ as well. After a layout change, count the wiring on n1 and mir in the extracted netlist again with `target/release/echpole wiring` (it reads build/signoff/opamp/netlists/opamp.spice): sizing/margins.toml's [layout] holds it for the model.
 
 A patch of a fault that touches a cell which the op-amp's layout holds must remake both, for example `make cells CELLS='opamp_rc opamp'`. A patch against a layout file must be made again whenever the lines it touches move.
 

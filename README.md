@@ -2,6 +2,8 @@
 
 Echpole sizes the two-stage Miller op-amp that buffers the charge pump of a PLL on IHP SG13G2, and writes every view of it from one typed description in Rust. The devices are the kit's 1.2 V sg13_lv_nmos and sg13_lv_pmos. Echpole draws its own layouts (no kit PCell or macro is copied), writes the SPICE subcircuit that LVS compares them with, and the block is judged after extraction over corners and mismatch.
 
+The op-amp's datasheet, [doc/opamp_datasheet.md](doc/opamp_datasheet.md), gives every row of the specification at every corner after extraction, with its plots, from the last sign-off run.
+
 In the typed description a channel length and a channel width are different types, device kinds carry their kit model names, and the pins of each cell are an enum. Layout coordinates are integers in 1 nm database units, and every rule the generators draw to is a constant named after its rule in the kit's layout rules (for example Gat.a, Cnt.b, M1.b).
 
 ## Building
@@ -56,7 +58,9 @@ The project needs the `signoff` command, which runs the kit's DRC deck, LVS (Mag
 signoff run signoff/opamp.toml
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. `.ci/run` installs what it uses, runs `make test`, builds every view, signs the op-amp off and sets the sizing, the model and the schematic beside the extracted block. On a clean clone with an empty HOME, pinned to two cores, it took 398 s before the Verilog-A model (commit 1d4091a, SIGNOFF OPEN while the model's rows stood pending) and 568 s with the model bench, its planted fault and the model at every corner (commit cf1834c, SIGNOFF PASS). The specification is the locked signoff/opamp.limits.toml and signoff/chargepump.limits.toml.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. `.ci/run` installs what it uses, runs `make test`, builds every view, signs the op-amp off, sets the sizing, the model and the schematic beside the extracted block and writes the datasheet. On a clean clone with an empty HOME, pinned to two cores, it took 398 s before the Verilog-A model (commit 1d4091a, SIGNOFF OPEN while the model's rows stood pending) and 568 s with the model bench, its planted fault and the model at every corner (commit cf1834c, SIGNOFF PASS). The specification is the locked signoff/opamp.limits.toml and signoff/chargepump.limits.toml.
+
+After a sign-off run, `echpole datasheet signoff/opamp.toml` writes doc/opamp_datasheet.md from the run's report.json, spec/table.md and spec/values.csv and the data files that the benches write into their run folders (doc/benches.rst), with its plots as SVG in doc/datasheet/. It holds the pins, the corners, every row at every corner with its limit and least margin, the offset's mean, σ and worst sample over the mismatch samples, the area, and the loop gain and phase, the wake transient, the offset's histogram, the PSRR and the noise. A figure that the run did not leave is printed as pending where signoff/pending lists its key, and otherwise the command fails and writes nothing. .ci/run writes it again after sign-off and fails when a figure or a plot differs from the committed copy, the lines that name the run's commit and date aside.
 
 Beside the kit's deck, our own scripts measure LU.b, the wide-metal spacing rules and the pair's guard ring on every layout and print the distance or space that each shape keeps. `make check` runs them (doc/rules.rst).
 
@@ -89,7 +93,7 @@ The largest branch currents are the second stage's (27.2 µA at tt) and the tail
 
 ## Crates
 
-GDS is written with gds21 0.2.0, the GDSII crate of the layout21 project and the newest release on crates.io, and LEF with lef21 0.2.0 of the same project. lef21 0.2.0 ends the MACRO line with a semicolon, which LEF does not allow; views/lef.rs takes it off, until a release carries the upstream fix. It reads and writes whole libraries as plain Rust structs, which is all we need for flat cells of rectangles and labels. The version is pinned exactly in echpole/Cargo.toml, and Echpole writes fixed dates into every GDS, so a rebuilt GDS equals the previous one byte for byte. The command line uses clap, TOML files are read with serde and toml, and trybuild runs the compile-fail tests.
+GDS is written with gds21 0.2.0, the GDSII crate of the layout21 project and the newest release on crates.io, and LEF with lef21 0.2.0 of the same project. lef21 0.2.0 ends the MACRO line with a semicolon, which LEF does not allow; views/lef.rs takes it off, until a release carries the upstream fix. It reads and writes whole libraries as plain Rust structs, which is all we need for flat cells of rectangles and labels. The version is pinned exactly in echpole/Cargo.toml, and Echpole writes fixed dates into every GDS, so a rebuilt GDS equals the previous one byte for byte. The command line uses clap, TOML files are read with serde and toml, and trybuild runs the compile-fail tests. The plots of the datasheet and of the compensation sweep are drawn as SVG with plotters, its default features off, so that no font or bitmap crate is built.
 
 ## Layout of the repository
 
@@ -106,4 +110,4 @@ GDS is written with gds21 0.2.0, the GDSII crate of the layout21 project and the
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests/cases | test inputs that we write |
 | tests/faults | the planted faults, patches that sign-off applies to a copy |
-| doc | the design review table and the rules of the benches |
+| doc | the design review table, the rules of the benches, and the datasheet with its plots in doc/datasheet |
