@@ -38,10 +38,22 @@ pub struct SizedPassives {
     pub core_ratio: u32,
 }
 
+/// The specification that a description was sized for.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Origin {
+    pub limits: String,
+    pub cload_pf: f64,
+    pub ugf_limit_mhz: f64,
+}
+
 /// The sized description that `echpole size` writes.
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct SizedDescription {
+    /// The specification it was sized for; descriptions written by hand may leave it out.
+    #[serde(default)]
+    pub origin: Option<Origin>,
     pub device: BTreeMap<String, SizedDevice>,
     pub passive: SizedPassives,
     /// The Verilog-A model's card at each corner.
@@ -58,6 +70,16 @@ impl SizedDescription {
         let text = std::fs::read_to_string(path)
             .map_err(|e| format!("cannot read {}: {e}", path.display()))?;
         SizedDescription::parse(&text, &path.display().to_string())
+    }
+
+    /// Words that name the specification in generated views, empty without an origin.
+    pub fn sized_for(&self) -> Option<String> {
+        self.origin.as_ref().map(|o| {
+            format!(
+                "sized from {} for CL {} pF and a UGF limit of {} MHz",
+                o.limits, o.cload_pf, o.ugf_limit_mhz
+            )
+        })
     }
 
     fn sized(&self, name: &str) -> Result<&SizedDevice, String> {

@@ -29,3 +29,34 @@ mod tests {
         assert!(read(&path).unwrap_err().contains("cannot read"));
     }
 }
+
+/// Fails unless files can be written under `folder`, before a long run that would write there:
+/// the nearest folder of its path that exists must take a file. Nothing is left behind.
+pub fn check_writable(folder: &Path) -> Result<(), String> {
+    let mut existing = folder;
+    while !existing.exists() {
+        existing = match existing.parent() {
+            Some(parent) if !parent.as_os_str().is_empty() => parent,
+            _ => Path::new("."),
+        };
+        if existing == Path::new(".") {
+            break;
+        }
+    }
+    if !existing.is_dir() {
+        return Err(format!(
+            "the output folder {} cannot be made: {} is not a folder",
+            folder.display(),
+            existing.display()
+        ));
+    }
+    let probe = existing.join(format!(".echpole-write-check-{}", std::process::id()));
+    std::fs::write(&probe, b"").map_err(|e| {
+        format!(
+            "the output folder {} cannot be written: {e}",
+            folder.display()
+        )
+    })?;
+    std::fs::remove_file(&probe).map_err(|e| format!("cannot remove {}: {e}", probe.display()))?;
+    Ok(())
+}

@@ -161,9 +161,17 @@ enum Command {
     },
 }
 
-fn build_netlist(cell: &impl Schematic, out: &Path) -> Result<(), String> {
+/// `text` with a comment line after its first that names the specification it was sized for.
+fn with_origin(text: &str, comment: &str, sized_for: Option<&str>) -> String {
+    match (sized_for, text.split_once('\n')) {
+        (Some(words), Some((first, rest))) => format!("{first}\n{comment} {words}\n{rest}"),
+        _ => text.to_string(),
+    }
+}
+
+fn build_netlist(cell: &impl Schematic, out: &Path, sized_for: Option<&str>) -> Result<(), String> {
     let path = out.join("netlist").join(format!("{}.spice", cell.name()));
-    echpole::files::write(&path, &cell.spice())?;
+    echpole::files::write(&path, &with_origin(&cell.spice(), "*", sized_for))?;
     println!(
         "{}: {} instances, {}",
         cell.name(),
@@ -173,8 +181,8 @@ fn build_netlist(cell: &impl Schematic, out: &Path) -> Result<(), String> {
     Ok(())
 }
 
-fn build_cell(cell: &impl Cell, out: &Path) -> Result<(), String> {
-    build_netlist(cell, out)?;
+fn build_cell(cell: &impl Cell, out: &Path, sized_for: Option<&str>) -> Result<(), String> {
+    build_netlist(cell, out, sized_for)?;
     let layout = cell.layout()?;
     let gds = out.join("gds").join(format!("{}.gds", cell.name()));
     fs::create_dir_all(gds.parent().unwrap())
@@ -190,7 +198,11 @@ fn build_cell(cell: &impl Cell, out: &Path) -> Result<(), String> {
 }
 
 /// The op-amp's LEF abstract, with the kind of every pin.
-fn build_lef(cell: &echpole::cells::OpampCell, out: &Path) -> Result<(), String> {
+fn build_lef(
+    cell: &echpole::cells::OpampCell,
+    out: &Path,
+    sized_for: Option<&str>,
+) -> Result<(), String> {
     use echpole::cells::OpampPin;
     use echpole::views::lef::PinKind;
     let kinds: Vec<(&str, PinKind)> = <OpampPin as echpole::cell::PinSet>::ALL
@@ -208,7 +220,7 @@ fn build_lef(cell: &echpole::cells::OpampCell, out: &Path) -> Result<(), String>
         .collect();
     let text = echpole::views::lef::block(&cell.layout()?, &kinds, "echpole/src/views/lef.rs")?;
     let path = out.join("lef").join(format!("{}.lef", cell.name()));
-    echpole::files::write(&path, &text)?;
+    echpole::files::write(&path, &with_origin(&text, "#", sized_for))?;
     println!("{}: {}", cell.name(), path.display());
     Ok(())
 }
@@ -218,12 +230,15 @@ fn build_model(sized: &Path, out: &Path) -> Result<(), String> {
     use echpole::views::verilog_a;
     let description = echpole::design::SizedDescription::load(sized)?;
     let origin = "echpole build (views/verilog_a.rs)";
+    let sized_for = description.sized_for();
     let cards = verilog_a::cards(
         &description.model,
         &format!("{origin} from {}", sized.display()),
     )?;
     let folder = out.join("va");
-    echpole::files::write(&folder.join("opamp.va"), &verilog_a::source(origin))?;
+    let source = with_origin(&verilog_a::source(origin), "//", sized_for.as_deref());
+    echpole::files::write(&folder.join("opamp.va"), &source)?;
+    let cards = with_origin(&cards, "*", sized_for.as_deref());
     echpole::files::write(&folder.join("opamp_cards.spice"), &cards)?;
     println!("opamp: {}", folder.display());
     Ok(())
@@ -233,6 +248,8 @@ fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<
     let limits = echpole::spec::Limits::load(limits)?;
     let cards = echpole::kit::Cards::load(&pdk_root()?, &limits.kit)?;
     let design = Design::load(sized, &cards)?;
+    let sized_for = echpole::design::SizedDescription::load(sized)?.sized_for();
+    let sized_for = sized_for.as_deref();
     let names = [
         design.pair.name(),
         design.mirror.name(),
@@ -251,23 +268,23 @@ fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<
     }
     let wanted = |name: &str| only.map_or(true, |o| o == name);
     if wanted(design.pair.name()) {
-        build_cell(&design.pair, out)?;
+        build_cell(&design.pair, out, sized_for)?;
     }
     if wanted(design.mirror.name()) {
-        build_cell(&design.mirror, out)?;
+        build_cell(&design.mirror, out, sized_for)?;
     }
     if wanted(design.rc.name()) {
-        build_cell(&design.rc, out)?;
+        build_cell(&design.rc, out, sized_for)?;
     }
     if wanted(design.cc.name()) {
-        build_cell(&design.cc, out)?;
+        build_cell(&design.cc, out, sized_for)?;
     }
     if wanted(design.bias.name()) {
-        build_cell(&design.bias, out)?;
+        build_cell(&design.bias, out, sized_for)?;
     }
     if wanted(design.opamp.name()) {
-        build_cell(&design.opamp, out)?;
-        build_lef(&design.opamp, out)?;
+        build_cell(&design.opamp, out, sized_for)?;
+        build_lef(&design.opamp, out, sized_for)?;
     }
     if only.is_none() {
         build_model(sized, out)?;
@@ -303,6 +320,9 @@ fn size(
     workers: usize,
 ) -> Result<(), String> {
     let inputs = echpole::sizing::Inputs::load(limits, margins, tables, &pdk_root()?)?;
+    inputs.load_capacitance()?;
+    inputs.check_family()?;
+    echpole::files::check_writable(out)?;
     let outcome = echpole::sizing::search::search(&inputs, workers)?;
     echpole::files::write(
         &out.join("sizing").join("opamp.toml"),

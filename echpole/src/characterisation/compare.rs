@@ -23,7 +23,9 @@ pub use crate::sizing::report::CornerLine as Prediction;
 
 /// Reads opamp_corners.csv.
 pub fn parse_predictions(text: &str) -> Result<Vec<Prediction>, String> {
-    let mut lines = text.lines().filter(|l| !l.trim().is_empty());
+    let mut lines = text
+        .lines()
+        .filter(|l| !l.trim().is_empty() && !l.starts_with('#'));
     let header: Vec<&str> = lines
         .next()
         .ok_or("the predictions are empty")?

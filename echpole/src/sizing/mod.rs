@@ -20,7 +20,7 @@ pub mod rppd;
 pub mod search;
 
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::device::Polarity;
 use crate::kit::flicker::FlickerTable;
@@ -197,6 +197,8 @@ impl Tables {
 /// Everything sizing reads.
 pub struct Inputs {
     pub limits: Limits,
+    /// The limits file, which every generated file names.
+    pub limits_path: PathBuf,
     pub margins: Margins,
     pub tables: Tables,
     pub flicker: FlickerTable,
@@ -211,6 +213,7 @@ impl Inputs {
         tables_dir: &Path,
         pdk_root: &Path,
     ) -> Result<Inputs, String> {
+        let limits_path = limits.to_path_buf();
         let limits = Limits::load(limits)?;
         let margins = Margins::load(margins)?;
         let cards = Cards::load(pdk_root, &limits.kit)?;
@@ -220,6 +223,7 @@ impl Inputs {
         flicker.check_corners(&limits.corners)?;
         Ok(Inputs {
             limits,
+            limits_path,
             margins,
             tables,
             flicker,
@@ -269,6 +273,63 @@ impl Inputs {
         Ok((pair + stage2 + core) * 1e6)
     }
 
+    /// The load of the specification: the same positive cload at every corner.
+    pub fn load_capacitance(&self) -> Result<f64, String> {
+        let mut loads = Vec::new();
+        for corner in &self.limits.corners {
+            let cl = corner.cload()?.0;
+            if !(cl > 0.0) {
+                return Err(format!(
+                    "corner {}: the load cload must be positive, not {cl:e} F",
+                    corner.name
+                ));
+            }
+            loads.push((corner.name.as_str(), cl));
+        }
+        let (first, cl) = *loads.first().ok_or("the specification has no corner")?;
+        if let Some((other, different)) = loads.iter().find(|(_, c)| (c / cl - 1.0).abs() > 1e-9) {
+            return Err(format!(
+                "the load cload is {cl:e} F at {first} and {different:e} F at {other}; the sizing sets Cc from one load, so every corner must give the same"
+            ));
+        }
+        Ok(cl)
+    }
+
+    /// Words that name the specification in generated files: its limits file, CL and UGF limit.
+    pub fn sized_for(&self) -> Result<String, String> {
+        Ok(format!(
+            "sized from {} for CL {} pF and a UGF limit of {} MHz",
+            self.limits_path.display(),
+            format_figure(self.load_capacitance()? * 1e12),
+            format_figure(self.limits.min_of("unity_gain_frequency")?)
+        ))
+    }
+
+    /// Refuses a specification outside the family that the sizing serves: CL from
+    /// FAMILY_LOAD_PF.0 to FAMILY_LOAD_PF.1 with CL times the UGF limit at most
+    /// FAMILY_PRODUCT_MHZ_PF, each message naming the figure and the bound.
+    pub fn check_family(&self) -> Result<(), String> {
+        let cl_pf = self.load_capacitance()? * 1e12;
+        let ugf = self.limits.min_of("unity_gain_frequency")?;
+        let (least, most) = FAMILY_LOAD_PF;
+        if cl_pf < least * (1.0 - 1e-9) || cl_pf > most * (1.0 + 1e-9) {
+            return Err(format!(
+                "the load cload of {} pF lies outside the family that the sizing serves, {least} pF to {most} pF",
+                format_figure(cl_pf)
+            ));
+        }
+        let product = cl_pf * ugf;
+        if product > FAMILY_PRODUCT_MHZ_PF * (1.0 + 1e-9) {
+            return Err(format!(
+                "the unity_gain_frequency row's {} MHz into {} pF gives CL·UGF of {} MHz·pF, above the family's bound of {FAMILY_PRODUCT_MHZ_PF} MHz·pF",
+                format_figure(ugf),
+                format_figure(cl_pf),
+                format_figure(product)
+            ));
+        }
+        Ok(())
+    }
+
     /// Refuses a specification that no design of the family can meet, naming the budget.
     pub fn check_reach(&self) -> Result<(), String> {
         let least = self.least_supply_ua()?;
@@ -306,6 +367,20 @@ impl Inputs {
         }
         Ok(target)
     }
+}
+
+/// The loads of the family that the sizing serves, in pF, and its bound on CL times the UGF
+/// limit, in MHz·pF, which is the locked specification's.
+pub const FAMILY_LOAD_PF: (f64, f64) = (0.5, 2.0);
+pub const FAMILY_PRODUCT_MHZ_PF: f64 = 20.0;
+
+/// A figure with no more digits than it needs (1.5, 13, 19.5).
+pub fn format_figure(value: f64) -> String {
+    let rounded = format!("{value:.4}");
+    rounded
+        .trim_end_matches('0')
+        .trim_end_matches('.')
+        .to_string()
 }
 
 /// The highest gm/ID of a MOS device, in 1/V, which weak inversion bounds near q/(n·kT).

@@ -472,7 +472,9 @@ pub fn size_choice(
 /// picked by `pick_rc`. The choices are judged in their listed order, so the outcome does not
 /// depend on the number of workers.
 pub fn search(inputs: &Inputs, workers: usize) -> Result<Outcome, String> {
+    inputs.load_capacitance()?;
     inputs.check_reach()?;
+    inputs.check_family()?;
     let core = build_core(inputs)?;
     let tt = inputs.typical()?.name.clone();
     let list = choices(inputs)?;
