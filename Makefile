@@ -10,7 +10,7 @@ WORKERS ?= 2
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF ?= openvaf
 
-.PHONY: all views model model-corners model-fault sizing tables flicker test check echpole cell cells psrr-attempts noise-attempts compensation-sweep offset-300 vcm-range clean
+.PHONY: all views model model-corners design model-fault sizing tables flicker test check echpole cell cells psrr-attempts noise-attempts compensation-sweep offset-300 vcm-range clean
 
 all: views
 
@@ -33,15 +33,41 @@ model:
 	  { echo "make: $(OPENVAF) could not compile build/va/opamp.va" >&2; exit 1; }
 
 # The model bench at every corner of the specification on the last sign-off's extracted block,
-# each corner's log kept as build/signoff/model/CORNER.log for `echpole compare`
+# each corner's log kept as $(MODEL_RUNS)/CORNER.log for `echpole compare`
 CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+CONFIG ?= signoff/opamp.toml
+MODEL_RUNS ?= build/signoff/model
+MODEL_SIM ?= build/signoff/opamp.sim.model
 model-corners:
-	mkdir -p build/signoff/model
+	mkdir -p $(MODEL_RUNS)
 	for corner in $(CORNERS); do \
-	  signoff sim signoff/opamp.toml model --corner $$corner > build/signoff/model/$$corner.txt 2>&1 || \
-	    { cat build/signoff/model/$$corner.txt; echo "make: the model bench failed at $$corner" >&2; exit 1; }; \
-	  cp build/signoff/opamp.sim.model/spec/model/$$corner/command.log build/signoff/model/$$corner.log || exit 1; \
+	  signoff sim $(CONFIG) model --corner $$corner > $(MODEL_RUNS)/$$corner.txt 2>&1 || \
+	    { cat $(MODEL_RUNS)/$$corner.txt; echo "make: the model bench failed at $$corner" >&2; exit 1; }; \
+	  cp $(MODEL_SIM)/spec/model/$$corner/command.log $(MODEL_RUNS)/$$corner.log || exit 1; \
 	done
+
+# A new specification end to end: make design LIMITS=path/to/NAME.limits.toml sizes it, builds
+# every view, signs it off with signoff/design.toml.in filled in as build/NAME/signoff.toml, and
+# sets the sizing and the model beside the extracted benches, all under build/NAME. The last line
+# is the sign-off's verdict, and make fails with its exit status after the reports are written.
+DESIGN_NAME = $(patsubst %.toml,%,$(patsubst %.limits.toml,%,$(notdir $(LIMITS))))
+DESIGN_DIR = build/$(DESIGN_NAME)
+design: echpole
+	@case "$(LIMITS)" in *.toml) ;; *) echo "make: give LIMITS=path/to/NAME.limits.toml" >&2; exit 1;; esac
+	$(ECHPOLE) size --limits $(LIMITS) --out $(DESIGN_DIR) --workers $(WORKERS)
+	$(ECHPOLE) build --limits $(LIMITS) --out $(DESIGN_DIR) --sized $(DESIGN_DIR)/sizing/opamp.toml
+	@$(OPENVAF) $(DESIGN_DIR)/va/opamp.va -o $(DESIGN_DIR)/va/opamp.osdi || \
+	  { echo "make: $(OPENVAF) could not compile $(DESIGN_DIR)/va/opamp.va" >&2; exit 1; }
+	sed -e 's|@NAME@|$(DESIGN_NAME)|g' -e 's|@LIMITS@|$(LIMITS)|g' signoff/design.toml.in \
+	  > $(DESIGN_DIR)/signoff.toml
+	signoff run $(DESIGN_DIR)/signoff.toml --out $(DESIGN_DIR)/signoff > $(DESIGN_DIR)/signoff.txt 2>&1; \
+	  echo $$? > $(DESIGN_DIR)/signoff.status; tail -n 1 $(DESIGN_DIR)/signoff.txt
+	$(MAKE) model-corners CONFIG=$(DESIGN_DIR)/signoff.toml MODEL_RUNS=$(DESIGN_DIR)/model \
+	  MODEL_SIM=build/signoff/$(DESIGN_NAME).sim.model
+	$(ECHPOLE) compare --predictions $(DESIGN_DIR)/sizing/opamp_corners.csv \
+	  --signoff $(DESIGN_DIR)/signoff --model-runs $(DESIGN_DIR)/model --unlisted \
+	  --out $(DESIGN_DIR)/reports/opamp_model_bench.md
+	@tail -n 1 $(DESIGN_DIR)/signoff.txt; exit $$(cat $(DESIGN_DIR)/signoff.status)
 
 # The planted fault of the model, written again from the committed cards after a sizing change:
 # the tt card with gm1 doubled, as a patch

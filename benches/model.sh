@@ -1,13 +1,15 @@
 #!/usr/bin/env bash
 # The model bench for signoff's command bench: benches/model.sp at SIGNOFF_CORNER, with that
-# corner's card, on the netlist and header that signoff gives, in SIGNOFF_DIR.
+# corner's card, on the netlist and header that signoff gives, in SIGNOFF_DIR. Its arguments are
+# the cards and the compiled model, the locked design's by default.
 set -euo pipefail
 root=$PWD
 corner=${SIGNOFF_CORNER:?signoff sets SIGNOFF_CORNER}
-osdi=$root/build/va/opamp.osdi
+cards=$root/${1:-va/opamp_cards.spice}
+osdi=$root/${2:-build/va/opamp.osdi}
 [ -f "$osdi" ] || { echo "model: $osdi is missing; make builds it" >&2; exit 1; }
-grep -q "^\.model opamp_va_$corner " "$root/va/opamp_cards.spice" ||
-  { echo "model: va/opamp_cards.spice has no card opamp_va_$corner" >&2; exit 1; }
+grep -q "^\.model opamp_va_$corner " "$cards" ||
+  { echo "model: $cards has no card opamp_va_$corner" >&2; exit 1; }
 
 cd "$SIGNOFF_DIR"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .spiceinit

@@ -62,6 +62,10 @@ enum Command {
         model_runs: PathBuf,
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+        /// Reports the misses without holding them to the pending list, for a specification
+        /// other than the locked one
+        #[arg(long)]
+        unlisted: bool,
         #[arg(long, default_value = "build/reports/opamp_model_bench.md")]
         out: PathBuf,
     },
@@ -370,8 +374,15 @@ fn main() -> ExitCode {
             signoff,
             model_runs,
             pending,
+            unlisted,
             out,
-        } => echpole::compare::run_cli(&predictions, &signoff, &model_runs, &pending, &out),
+        } => echpole::compare::run_cli(
+            &predictions,
+            &signoff,
+            &model_runs,
+            (!unlisted).then_some(pending.as_path()),
+            &out,
+        ),
         Command::Postlayout {
             limits,
             signoff,

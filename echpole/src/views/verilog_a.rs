@@ -60,8 +60,8 @@ const BODY: &str = r#"
     // charge is a ramp from 0 to 1 held in its range by stiff clamps, because OpenVAF passes
     // transition() through without its delay.
     on = V(EN, VSS) > V(VDD, VSS) / 2 ? 1.0 : 0.0;
-    I(charge) <+ ddt(V(charge)) - (2.0 * on - 1.0) / tdelay;
-    I(charge) <+ 1e9 * (max(V(charge) - 1.0, 0.0) + min(V(charge), 0.0));
+    I(charge) <+ ddt(tdelay * V(charge)) - (2.0 * on - 1.0);
+    I(charge) <+ 1e3 * (max(V(charge) - 1.0, 0.0) + min(V(charge), 0.0)) + 1e-9 * V(charge);
     I(bias) <+ V(bias) - min(max((V(charge) - 0.95) / 0.05, 0.0), 1.0);
     I(bias) <+ tstart * ddt(V(bias));
     k = min(max(V(bias), 0.0), 1.0);
@@ -96,6 +96,8 @@ const BODY: &str = r#"
     I(VDD, VOUT) <+ k * i6 * sat6;
     I(VOUT, VSS) <+ k * i7 * sat7;
     I(VOUT, VSS) <+ k * (V(VOUT, VSS) - V(VDD, VSS) / 2) / rds2;
+    // a leakage of 1 pS, so that VOUT is no floating node with EN low
+    I(VOUT, VSS) <+ 1e-12 * V(VOUT, VSS);
     I(VOUT, VSS) <+ ddt(c2 * V(VOUT, VSS));
     I(n1, VOUT) <+ ddt(cgd6 * V(n1, VOUT));
     I(VOUT, VSS) <+ ddt((cgd6 - cdg6) * V(n1, VDD));
