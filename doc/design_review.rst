@@ -169,6 +169,57 @@ Second review of the plan (R11 to R13)
        listed now is miss:model_bench:ff_hot:ugf, where the model's UGF is 10.6 % above the
        extracted block's (reports/opamp_model_bench.md).
 
+Third review of the plan (R14 to R17)
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R14
+     - breaks a check
+     - The symbol's check compared the xschem testbench's nominal offset with sign-off's mean ±
+       3σ of 40 samples, whose mean scatters by about 0.2 mV from set to set, so a 0.1 mV bound
+       failed a correct design.
+     - The check holds the testbench to the nominal figures of ``signoff sim signoff/opamp.toml
+       ac dc --corner tt --samples 0 --schematic``, and the step sets PDK=ihp-sg13g2 itself.
+     - ``make xschem-test`` (run by ``make test``): the testbench gives 63.3893 dB and
+       0.165259 mV, equal to signoff sim's, and the planted fault symbol_inputs_swapped (the
+       symbol's VINP and VINN swapped) fails it with the follower latched at −599 mV.
+   * - R15
+     - breaks CI
+     - A Monte Carlo row leaves no per-sample figure, a pending row no figure at all, the charge
+       pump has no ac, psrr or noise bench and the model rows exist only at tt, so the datasheet
+       as planned had no input for its histogram and worst sample and failed.
+     - The dc bench writes each sample's offset into its run folder, the datasheet takes its
+       rows, corners and points from the configuration it is given, and a missing figure under a
+       pending row is printed as pending with its key.
+     - ``echpole datasheet signoff/opamp.toml`` in .ci/run after sign-off, held to the committed
+       doc/opamp_datasheet.md, and echpole/tests/datasheet.rs (the histogram's count and σ, the
+       Bode curve's UGF, a figure pending where signoff/pending lists it and failing where it
+       does not).
+   * - R16
+     - weak
+     - cp_opamp's input-range budget lies outside the gm/ID tables: at VCTRL 0.3 V the tail sits
+       at 12 mV of VDS at ss −40 °C.
+     - The budget takes the tail current, gm1 and the loop figures at 0.3 V and 0.9 V from an
+       ngspice operating point and loop-gain run of the sized follower at each corner.
+     - Not covered yet: cp_opamp is not built. The op-amp's own behaviour over that range is
+       recorded in doc/vcm_range.rst (make vcm-range), where the UGF misses at 0.3 V and the gain
+       at 0.9 V at several corners.
+   * - R17
+     - weak
+     - A 20 mV switch drop cannot hold at the far end of VCTRL, where a switch has about 0.3 V of
+       gate drive.
+     - The 20 mV budget holds for the UP switch at 0.9 V and the DN switch at 0.3 V, and at the
+       other end the common node is budgeted as VCTRL plus the switch's VGS with body effect.
+     - Not covered yet: cp_core is not built.
+
 Attempts at the PSRR row
 ------------------------
 

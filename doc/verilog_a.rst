@@ -111,7 +111,7 @@ foot net's resistance, and reads ff_hot 11.2 % high. The model reads 1.7 % to 1.
 sizing's figures. The card carries rds1 whole and no gds of M1, where the sizing splits the first
 stage's output conductance between M2 and M4 and holds M1's at the mirror node: the sizing's
 nodal model built from the tt card gives 30.31 MHz against the sizing's 29.66 MHz. So ff_hot stands in
-signoff/pending as ``miss:model_va:ff_hot:ugf``. The power-down current at tt is 0.252 nA
+signoff/pending as ``miss:model_va:ff_hot:ugf``. The power-down current at tt is 0.248 nA
 against the bench's 0.644 nA, because the card counts only the foot switches' leakage, which
 dominates at ff_hot. The spec rows at tt hold: the gain error is 0.07 dB, the UGF ratio 1.097 and
 the phase margin error −0.94°, against ±3 dB, 0.75 to 1.33 and ±10°.

@@ -1,4 +1,5 @@
 # opamp: written by echpole build from echpole/src/views/lef.rs; do not edit
+# sized from signoff/opamp.limits.toml for CL 1 pF and a UGF limit of 20 MHz
 VERSION 5.8 ; 
 MACRO opamp
     CLASS BLOCK  ;

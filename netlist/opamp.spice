@@ -1,4 +1,5 @@
 * opamp: written by echpole build from echpole/src/layout/cells/opamp.rs; do not edit
+* sized from signoff/opamp.limits.toml for CL 1 pF and a UGF limit of 20 MHz
 .subckt opamp VINP VINN VOUT EN VDD VSS
 XPAIR mir n1 VINN VINP tail VSS opamp_pair
 XMIRROR mir n1 EN VDD VSS opamp_mirror

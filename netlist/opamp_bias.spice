@@ -1,4 +1,5 @@
 * opamp_bias: written by echpole build from echpole/src/layout/cells/bias.rs; do not edit
+* sized from signoff/opamp.limits.toml for CL 1 pF and a UGF limit of 20 MHz
 .subckt opamp_bias EN NBIAS VDD VSS
 XMB1 NBIAS NBIAS mb1foot VSS sg13_lv_nmos w=5u l=2u ng=2
 XMFB mb1foot EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

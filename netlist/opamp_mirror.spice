@@ -1,4 +1,5 @@
 * opamp_mirror: written by echpole build from echpole/src/layout/cells/mirror.rs; do not edit
+* sized from signoff/opamp.limits.toml for CL 1 pF and a UGF limit of 20 MHz
 .subckt opamp_mirror D3 D4 EN VDD VSS
 XM3 D3 D3 VDD VDD sg13_lv_pmos w=10u l=1u ng=4
 XM4 D4 D3 VDD VDD sg13_lv_pmos w=10u l=1u ng=4

@@ -1,4 +1,5 @@
 * opamp_pair: written by echpole build from echpole/src/layout/cells/pair.rs; do not edit
+* sized from signoff/opamp.limits.toml for CL 1 pF and a UGF limit of 20 MHz
 .subckt opamp_pair D1 D2 G1 G2 S VSS
 XM1 D1 G1 S VSS sg13_lv_nmos w=20u l=3u ng=8
 XM2 D2 G2 S VSS sg13_lv_nmos w=20u l=3u ng=8

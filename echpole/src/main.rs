@@ -36,10 +36,13 @@ enum Command {
     },
     /// Sizes the op-amp from the specification, our margins and the gm/ID tables
     Size {
+        /// The specification: corners with cload and vcm, and the rows of the benches
         #[arg(long, default_value = "signoff/opamp.limits.toml")]
         limits: PathBuf,
+        /// Our margins over the rows, the search's ranges and the layout's wiring
         #[arg(long, default_value = "sizing/margins.toml")]
         margins: PathBuf,
+        /// The folder of the gm/ID and flicker tables that `echpole sweep` writes
         #[arg(long, default_value = "tables")]
         tables: PathBuf,
         /// Writes sizing/opamp.toml and reports/opamp_sizing.md under this folder

@@ -35,6 +35,20 @@ After a sign-off run, `echpole compare` sets the sizing's predictions beside the
 
 `make psrr-attempts` and `make noise-attempts` run three searches each beyond our ranges for the PSRR and the noise stretch rows and their schematic benches (doc/design_review.rst). `make compensation-sweep` runs the ac bench over Rc·gm6 from 0.5 to 6 and Cc from 0.5 to 1.5 times its sized value beside the model (doc/compensation_sweep.md, with its plot), and signoff/crossings.toml holds the ac bench at the crossings of the supply, rppd and cap_cmim ranges with the MOS corners (doc/crossings.rst); its last run, on the tree of commit e3e31f0, holds every row, with 0.74° of phase margin to spare at ff_hot with cap_cmim at cap_bcs. `make offset-300` runs the dc bench on 300 mismatch samples at tt, extracted and on the schematic (doc/design_review.rst), and `make vcm-range` runs the binding rows of the ac, dc and wake benches at vcm of 0.3, 0.6 and 0.9 V, the charge pump's VCTRL range, from signoff/vcm_range.toml and sets them into a table with `echpole vcm-range` (doc/vcm_range.rst, doc/vcm_range.md); the points that miss stand in signoff/pending. These are studies, run outside CI.
 
+## A new specification
+
+A PLL designer with another load or bandwidth writes a limits file like signoff/opamp.limits.toml (the rows keep their names and benches) and runs
+
+```sh
+make design LIMITS=path/to/NAME.limits.toml
+```
+
+It sizes the op-amp for that file, builds every view into build/NAME/ (netlists, GDS, LEF, the Verilog-A model and its cards), fills signoff/design.toml.in in as build/NAME/signoff.toml and runs `signoff run` on it (its run folder is build/signoff/NAME), runs the model bench at every corner, and writes build/NAME/reports/opamp_model_bench.md and the datasheet build/NAME/NAME_datasheet.md with its plots. The last line is the sign-off's verdict as `signoff run` gives it, and make exits with its status. signoff/pending belongs to the locked design, so a new specification adds nothing to it; its misses stand in its datasheet. Every generated file names the limits file and the CL and UGF limit it was sized for.
+
+Before the search, `echpole size` refuses, with a message that names the figure and writes nothing: a load cload that is not positive, loads that differ between corners, a load outside 0.5 pF to 2 pF, CL times the UGF limit above the family's 20 MHz·pF, and an output folder that cannot be written (echpole/tests/new_specification.rs).
+
+The worked case is CL 1.5 pF with a 13 MHz UGF limit (tests/cases/specs/cl_1p5pf_13mhz.toml, 19.5 MHz·pF). `make design LIMITS=tests/cases/specs/cl_1p5pf_13mhz.toml WORKERS=4` on the tree of commit 473c03d, pinned to four cores, ended SIGNOFF PASS in 159 s in all: the sign-off's DRC took 5 s, LVS 1 s, PEX 2 s and the benches 49 s, and the rest went to the sizing, the views, the model bench at five corners and the reports. After extraction it gives 63.74 dB of gain at ff_hot, 16.84 MHz of UGF at ss_hot, 71.75° of phase margin at ff_cold, 36.4 µA at ff_hot and an offset of −3.53 mV to 3.42 mV over 40 samples, in 9581 µm²; the PSRR (22.7 dB) and noise (54.8 nV/√Hz) stretch rows miss, as for the locked design.
+
 ## Benches
 
 The sign-off benches are plain ngspice decks in benches/, each run by `signoff` at every corner with the cell under test instantiated by name. The op-amp runs as a unity-gain follower at vcm into cload.

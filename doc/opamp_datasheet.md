@@ -3,7 +3,7 @@
 
 The two-stage Miller op-amp that buffers the charge pump of a PLL on IHP SG13G2, built from the kit's 1.2 V sg13_lv_nmos and sg13_lv_pmos devices. Every figure here is of the netlist that sign-off extracts from its layout with wire resistance and capacitance, and every bench runs it as a unity-gain follower at vcm into CL.
 
-These figures come from `signoff run signoff/opamp.toml` on commit 915c52cbafce789cd9a8eec24a3654c370179972, whose report.json was written on 2026-12-25 20:05 UTC.
+These figures come from `signoff run signoff/opamp.toml` on commit 473c03de2daa0832f6833d994e1d867fbefe0625, whose report.json was written on 2026-12-25 20:37 UTC.
 
 The run's verdict is SIGNOFF PASS and its spec check passed (build/signoff/opamp/report.json). Every open item stands in signoff/pending.
 
