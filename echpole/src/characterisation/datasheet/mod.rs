@@ -824,6 +824,34 @@ pub fn write(out: &Path, name: &str, files: &[(String, String)]) -> Result<(), S
 
 /// The lines of two datasheets that differ, leaving out the line that names the run's commit
 /// and date.
+/// Two numbers of a line that differ by no more than this, in the row's unit, count as the same
+/// figure. It is ngspice's current tolerance of 1 pA in the nA of the power-down row, whose
+/// 64 pA at ss_cold moved by 0.08 pA between two runs of the same tree; every other row prints
+/// coarser than this.
+pub const FIGURE_TOLERANCE: f64 = 1e-3;
+
+/// Whether two lines hold the same words and, where both hold a number, the same figure within
+/// FIGURE_TOLERANCE.
+fn same_figures(a: &str, b: &str) -> bool {
+    if a == b {
+        return true;
+    }
+    let (left, right): (Vec<&str>, Vec<&str>) = (
+        a.split_whitespace().collect(),
+        b.split_whitespace().collect(),
+    );
+    left.len() == right.len()
+        && left.iter().zip(&right).all(|(x, y)| {
+            x == y
+                || match (x.parse::<f64>(), y.parse::<f64>()) {
+                    (Ok(u), Ok(v)) => {
+                        u.is_finite() && v.is_finite() && (u - v).abs() <= FIGURE_TOLERANCE
+                    }
+                    _ => false,
+                }
+        })
+}
+
 pub fn differing_lines(committed: &str, fresh: &str) -> Vec<String> {
     let kept = |text: &str| -> Vec<String> {
         text.lines()
@@ -835,7 +863,7 @@ pub fn differing_lines(committed: &str, fresh: &str) -> Vec<String> {
     let mut found = Vec::new();
     for k in 0..old.len().max(new.len()) {
         match (old.get(k), new.get(k)) {
-            (Some(a), Some(b)) if a == b => {}
+            (Some(a), Some(b)) if same_figures(a, b) => {}
             (a, b) => found.push(format!(
                 "committed: {}\n  fresh:     {}",
                 a.map_or("(none)", String::as_str),
@@ -944,6 +972,19 @@ pub fn run_cli(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_figure_moved_within_the_tolerance_is_the_same_and_past_it_differs() {
+        let committed = "| powerdown_current | at most 100 | nA | 0.06449 | +49.9 at ff_hot |";
+        let close = "| powerdown_current | at most 100 | nA | 0.06457 | +49.9 at ff_hot |";
+        let far = "| powerdown_current | at most 100 | nA | 0.06560 | +49.9 at ff_hot |";
+        let worded = "| powerdown_current | at most 100 | nA | 0.06449 | +49.9 at ff_cold |";
+        assert!(differing_lines(committed, close).is_empty());
+        assert!(differing_lines(close, committed).is_empty());
+        assert_eq!(differing_lines(committed, far).len(), 1);
+        assert_eq!(differing_lines(far, committed).len(), 1);
+        assert_eq!(differing_lines(committed, worded).len(), 1);
+    }
 
     #[test]
     fn the_least_margin_is_picked_in_either_order() {
