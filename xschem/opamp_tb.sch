@@ -1,4 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
+* sized from signoff/opamp.limits.toml for CL 1 pF and a UGF limit of 20 MHz
 * opamp_tb: written by echpole build from echpole/src/views/xschem.rs; do not edit
 }
 G {}

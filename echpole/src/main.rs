@@ -290,12 +290,14 @@ fn build_model(sized: &Path, out: &Path) -> Result<(), String> {
     Ok(())
 }
 
-/// The op-amp's xschem symbol and its testbench at tt, which includes every cell's netlist.
+/// The op-amp's xschem symbol and its testbench at tt, which includes every cell's netlist. The
+/// symbol is the same for every specification, and the testbench names the one it was sized for.
 fn build_xschem(
     opamp: &echpole::cells::OpampCell,
     cells: &[&str],
     limits: &echpole::spec::Limits,
     out: &Path,
+    sized_for: Option<&str>,
 ) -> Result<(), String> {
     use echpole::views::xschem;
     let name = opamp.name();
@@ -305,9 +307,10 @@ fn build_xschem(
         &folder.join(xschem::symbol_file(name)),
         &xschem::symbol(name),
     )?;
+    let testbench = xschem::testbench(name, cells, corner)?;
     echpole::files::write(
         &folder.join(xschem::testbench_file(name)),
-        &xschem::testbench(name, cells, corner)?,
+        &with_origin(&testbench, "*", sized_for),
     )?;
     println!("{name}: {}", folder.display());
     Ok(())
@@ -357,7 +360,7 @@ fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<
     }
     if only.is_none() {
         build_model(sized, out)?;
-        build_xschem(&design.opamp, &names, &limits, out)?;
+        build_xschem(&design.opamp, &names, &limits, out, sized_for)?;
     }
     Ok(())
 }
