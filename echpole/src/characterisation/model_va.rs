@@ -72,19 +72,19 @@ pub struct ModelComparison {
     pub misses: Vec<Miss>,
 }
 
-/// The corner where `error` is largest in size, and its value; the first of equals.
+/// The corner where `error` is largest in size, and its value; the first of equals, and None for
+/// no corner or an error that is not a number.
 pub fn worst<'a>(
     corners: &'a [ModelCorner],
     error: impl Fn(&ModelCorner) -> f64,
 ) -> Option<(&'a str, f64)> {
-    let mut best: Option<(&str, f64)> = None;
-    for corner in corners {
-        let value = error(corner);
-        if best.map_or(true, |(_, b)| value.abs() > b.abs()) {
-            best = Some((&corner.corner, value));
-        }
-    }
-    best
+    let sizes: Vec<(String, f64)> = corners
+        .iter()
+        .map(|c| (c.corner.clone(), error(c).abs()))
+        .collect();
+    let (name, _) = crate::sizing::worst(&sizes, true)?;
+    let corner = corners.iter().find(|c| &c.corner == name)?;
+    Some((corner.corner.as_str(), error(corner)))
 }
 
 /// Sets the model beside the sizing and the extracted op-amp; `log` gives the model bench's

@@ -65,15 +65,11 @@ pub struct Line {
     pub status: String,
 }
 
-/// The least of some margins and where it lies; the first of equal ones.
+/// The least of some margins and where it lies; the first of equal ones, and None for no margin
+/// or one that is not a number.
 pub fn least_margin(margins: &[(f64, String)]) -> Option<(f64, String)> {
-    margins
-        .iter()
-        .fold(None, |least: Option<&(f64, String)>, m| match least {
-            Some(l) if l.0 <= m.0 => Some(l),
-            _ => Some(m),
-        })
-        .cloned()
+    let by_place: Vec<(String, f64)> = margins.iter().map(|(m, p)| (p.clone(), *m)).collect();
+    crate::sizing::worst(&by_place, false).map(|(place, margin)| (*margin, place.clone()))
 }
 
 /// The samples of a Monte Carlo row from their data files.
