@@ -19,6 +19,7 @@ pub mod sizing;
 pub mod spec;
 pub mod units;
 pub mod views;
+pub mod workers;
 
 pub use characterisation::{
     bench, compare, compensation, datasheet, extracted, model_va, plot, postlayout, vcm_range,

@@ -408,17 +408,30 @@ fn size(
     inputs.load_capacitance()?;
     inputs.check_family()?;
     echpole::files::check_writable(out)?;
-    let outcome = echpole::sizing::search::search(&inputs, workers)?;
+    let mut outcome = echpole::sizing::search::search(&inputs, workers)?;
+    let cell = inputs.cell();
+    let description = echpole::sizing::report::description(&inputs, &outcome)?;
+    if inputs.replica.is_some() {
+        let work = out.join("sizing").join(format!("{cell}_range"));
+        echpole::sizing::replica::run_range(
+            &inputs,
+            &mut outcome,
+            &description,
+            &pdk_root()?,
+            &work,
+            workers,
+        )?;
+    }
     echpole::files::write(
-        &out.join("sizing").join("opamp.toml"),
-        &echpole::sizing::report::description(&inputs, &outcome)?,
+        &out.join("sizing").join(format!("{cell}.toml")),
+        &description,
     )?;
     echpole::files::write(
-        &out.join("reports").join("opamp_sizing.md"),
+        &out.join("reports").join(format!("{cell}_sizing.md")),
         &echpole::sizing::report::markdown(&inputs, &outcome),
     )?;
     echpole::files::write(
-        &out.join("sizing").join("opamp_corners.csv"),
+        &out.join("sizing").join(format!("{cell}_corners.csv")),
         &echpole::sizing::report::corners_csv(&inputs, &outcome)?,
     )?;
     for budget in outcome.budgets.iter().filter(|b| !b.met()) {

@@ -61,11 +61,36 @@ pub struct Row {
     pub unit: Option<String>,
     #[serde(default)]
     pub corners: Option<Vec<String>>,
+    /// The cell whose bench the row judges.
+    #[serde(default)]
+    pub cell: Option<String>,
+    /// Bench parameters at which the row holds, each one value or a list.
+    #[serde(default)]
+    pub at: BTreeMap<String, toml::Value>,
 }
 
 impl Row {
     pub fn binding(&self) -> bool {
         !self.stretch
+    }
+
+    /// The values of bench parameter `name` at which the row holds, none where it names none; a
+    /// value that is not a number is an error.
+    pub fn at_values(&self, name: &str) -> Result<Vec<f64>, String> {
+        let number = |value: &toml::Value| match value {
+            toml::Value::Float(x) if x.is_finite() => Ok(*x),
+            toml::Value::Integer(n) => Ok(*n as f64),
+            other => Err(format!(
+                "row {}: {name} = {other} in its at is not a number",
+                self.name
+            )),
+        };
+        match self.at.get(name) {
+            None => Ok(Vec::new()),
+            Some(toml::Value::Array(list)) if !list.is_empty() => list.iter().map(number).collect(),
+            Some(toml::Value::Array(_)) => Err(format!("row {}: {name} in its at is empty", self.name)),
+            Some(value) => Ok(vec![number(value)?]),
+        }
     }
 }
 
@@ -171,6 +196,22 @@ cell = "opamp"
         .is_err());
         let unknown = SAMPLE.replace("process = \"tt\"", "process = \"xx\"");
         assert!(Limits::parse(&unknown, "unknown").is_err());
+    }
+
+    #[test]
+    fn the_values_of_a_rows_at_are_read_and_a_garbled_one_is_refused() {
+        let text = SAMPLE.replace("cell = \"opamp\"", "cell = \"opamp\"\nat = {vctrl = [0.3, 0.6, 0.9], vdd = 1}");
+        let limits = Limits::parse(&text, "at").unwrap();
+        let row = limits.row("dc_gain").unwrap();
+        assert_eq!(row.at_values("vctrl").unwrap(), vec![0.3, 0.6, 0.9]);
+        assert_eq!(row.at_values("vdd").unwrap(), vec![1.0]);
+        assert!(row.at_values("cload").unwrap().is_empty());
+        assert_eq!(row.cell.as_deref(), Some("opamp"));
+        for garbled in ["at = {vctrl = \"low\"}", "at = {vctrl = [0.3, \"x\"]}", "at = {vctrl = []}"] {
+            let text = SAMPLE.replace("cell = \"opamp\"", &format!("cell = \"opamp\"\n{garbled}"));
+            let limits = Limits::parse(&text, "garbled").unwrap();
+            assert!(limits.row("dc_gain").unwrap().at_values("vctrl").is_err(), "{garbled}");
+        }
     }
 
     #[test]

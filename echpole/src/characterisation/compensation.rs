@@ -7,8 +7,6 @@
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 use std::time::Instant;
 
 use crate::design::{Design, SizedDescription};
@@ -257,17 +255,10 @@ pub fn sweep(
             })
         })
         .collect();
-    let next = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<Result<BenchFigures, String>>>> =
-        Mutex::new(vec![None; jobs.len()]);
-    std::thread::scope(|scope| {
-        for _ in 0..workers.max(1) {
-            scope.spawn(|| loop {
-                let k = next.fetch_add(1, Ordering::SeqCst);
-                let Some(job) = jobs.get(k) else {
-                    break;
-                };
-                let result = crate::bench::run(
+    let results: Vec<Option<Result<BenchFigures, String>>> =
+        crate::workers::in_order(&jobs, workers, |job| {
+            Some(
+                crate::bench::run(
                     bench,
                     job.corner,
                     &job.cells,
@@ -277,12 +268,9 @@ pub fn sweep(
                     &[],
                 )
                 .and_then(|printed| BenchFigures::from_printed(&printed))
-                .map_err(|e| format!("{} at {}: {e}", job.variant.name(), job.corner.name));
-                results.lock().expect("a bench worker panicked")[k] = Some(result);
-            });
-        }
-    });
-    let results = results.into_inner().expect("a bench worker panicked");
+                .map_err(|e| format!("{} at {}: {e}", job.variant.name(), job.corner.name)),
+            )
+        });
 
     // model beside bench
     let mut rows = Vec::new();

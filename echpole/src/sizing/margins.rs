@@ -46,6 +46,55 @@ pub struct LayoutWiring {
     pub foot_wiring_ohm: f64,
 }
 
+/// The charge pump that the replica buffer serves: its current, the share of it that the buffer's
+/// M7 must sink beyond it, and the parts of the dummy node's load.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Pump {
+    pub current_ua: f64,
+    /// Least M7 current over the pump current, at every corner.
+    pub sink_over_pump: f64,
+    /// The share above that least current that the search holds at the rows' VCTRL.
+    pub sink_margin: f64,
+    pub dum_cap_pf: f64,
+    pub dum_wiring_ff: f64,
+    /// The four switches, PMOS UP and UPB, NMOS DN and DNB, each of this width.
+    pub up_switch_width_um: f64,
+    pub dn_switch_width_um: f64,
+    pub switch_length_um: f64,
+    /// Most |DUM − VCTRL| over VCTRL, in per cent, at both ends of VCTRL.
+    pub tracking_pct: f64,
+}
+
+impl Pump {
+    fn check(&self) -> Result<(), String> {
+        let positive = [
+            ("current_ua", self.current_ua),
+            ("dum_cap_pf", self.dum_cap_pf),
+            ("up_switch_width_um", self.up_switch_width_um),
+            ("dn_switch_width_um", self.dn_switch_width_um),
+            ("switch_length_um", self.switch_length_um),
+            ("tracking_pct", self.tracking_pct),
+        ];
+        if let Some((name, value)) = positive.iter().find(|(_, v)| !(v.is_finite() && *v > 0.0)) {
+            return Err(format!("pump.{name} of {value} must be positive"));
+        }
+        if !(self.sink_over_pump >= 1.0) {
+            return Err(format!(
+                "pump.sink_over_pump of {} must be 1 or more, since M7 sinks the whole UP current",
+                self.sink_over_pump
+            ));
+        }
+        if !(self.sink_margin >= 0.0 && self.sink_margin < 1.0) {
+            return Err(format!("pump.sink_margin of {} must lie in [0, 1)", self.sink_margin));
+        }
+        if !(self.dum_wiring_ff >= 0.0) {
+            return Err("pump.dum_wiring_ff must not be negative".to_string());
+        }
+        Ok(())
+    }
+}
+
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Margins {
@@ -63,6 +112,9 @@ pub struct Margins {
     pub bias: Bias,
     pub layout: LayoutWiring,
     pub search: Search,
+    /// Only for the charge pump's replica buffer.
+    #[serde(default)]
+    pub pump: Option<Pump>,
 }
 
 impl Margins {
@@ -146,6 +198,9 @@ impl Margins {
         }
         if self.bias.core_ratio < 2 {
             return Err("bias.core_ratio must be 2 or more".to_string());
+        }
+        if let Some(pump) = &self.pump {
+            pump.check()?;
         }
         Ok(())
     }

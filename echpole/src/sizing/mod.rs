@@ -15,6 +15,7 @@ pub mod headroom;
 pub mod margins;
 pub mod model;
 pub mod ops;
+pub mod replica;
 pub mod report;
 pub mod rppd;
 pub mod search;
@@ -199,11 +200,15 @@ pub struct Inputs {
     pub limits: Limits,
     /// The limits file, which every generated file names.
     pub limits_path: PathBuf,
+    /// The margins file, which the sizing report names.
+    pub margins_path: PathBuf,
     pub margins: Margins,
     pub tables: Tables,
     pub flicker: FlickerTable,
     pub cards: Cards,
     pub rppd: rppd::RppdCapacitance,
+    /// The charge pump's replica buffer, which the margins file's [pump] asks for.
+    pub replica: Option<replica::Replica>,
 }
 
 impl Inputs {
@@ -214,22 +219,41 @@ impl Inputs {
         pdk_root: &Path,
     ) -> Result<Inputs, String> {
         let limits_path = limits.to_path_buf();
+        let margins_path = margins.to_path_buf();
         let limits = Limits::load(limits)?;
         let margins = Margins::load(margins)?;
         let cards = Cards::load(pdk_root, &limits.kit)?;
         let rppd = rppd::RppdCapacitance::load(pdk_root, &limits.kit, cards.rppd.sheet_typ)?;
         let tables = Tables::load(tables_dir, pdk_root, &limits)?;
+        let (limits, replica) = match &margins.pump {
+            Some(pump) => {
+                let origin = limits_path.display().to_string();
+                let (derived, replica) = replica::derive(&limits, &origin, pump, &tables)?;
+                (derived, Some(replica))
+            }
+            None => (limits, None),
+        };
         let flicker = FlickerTable::load(tables_dir, &limits.kit)?;
         flicker.check_corners(&limits.corners)?;
         Ok(Inputs {
             limits,
             limits_path,
+            margins_path,
             margins,
             tables,
             flicker,
             cards,
             rppd,
+            replica,
         })
+    }
+
+    /// The top cell that the sizing is for.
+    pub fn cell(&self) -> &'static str {
+        match self.replica {
+            Some(_) => replica::CELL,
+            None => "opamp",
+        }
     }
 
     pub fn typical(&self) -> Result<&Corner, String> {
@@ -242,9 +266,13 @@ impl Inputs {
 
     /// The UGF aims of the search, in MHz: first the one that the PSRR row with our margin asks
     /// for, gm1/(2π·Cc) at 1 MHz times 10^(PSRR/20), then the multiples of the UGF limit.
+    /// A specification without a PSRR row, the replica buffer's, has only the multiples.
     pub fn ugf_aims_mhz(&self) -> Result<Vec<f64>, String> {
-        let psrr_db = self.limits.min_of("psrr_1mhz")? + self.margins.psrr_margin_db;
-        let mut aims = vec![evaluate::PSRR_FREQUENCY * 1e-6 * 10f64.powf(psrr_db / 20.0)];
+        let mut aims = Vec::new();
+        if self.limits.row("psrr_1mhz").is_ok() {
+            let psrr_db = self.limits.min_of("psrr_1mhz")? + self.margins.psrr_margin_db;
+            aims.push(evaluate::PSRR_FREQUENCY * 1e-6 * 10f64.powf(psrr_db / 20.0));
+        }
         let ugf = self.limits.min_of("unity_gain_frequency")?;
         aims.extend(self.margins.search.ugf_over_limit.iter().map(|k| k * ugf));
         Ok(aims)
@@ -309,6 +337,9 @@ impl Inputs {
     /// FAMILY_LOAD_PF.0 to FAMILY_LOAD_PF.1 with CL times the UGF limit at most
     /// FAMILY_PRODUCT_MHZ_PF, each message naming the figure and the bound.
     pub fn check_family(&self) -> Result<(), String> {
+        if self.replica.is_some() {
+            return Ok(());
+        }
         let cl_pf = self.load_capacitance()? * 1e12;
         let ugf = self.limits.min_of("unity_gain_frequency")?;
         let (least, most) = FAMILY_LOAD_PF;

@@ -24,6 +24,8 @@ pub struct Outcome {
     pub chosen: usize,
     /// The locked floors of the PM and the UGF.
     pub loop_limits: LoopLimits,
+    /// The replica's follower from ngspice over VCTRL, empty for the op-amp.
+    pub range: Vec<super::replica::RangePoint>,
 }
 
 impl Outcome {
@@ -43,7 +45,7 @@ fn per_corner(
         .collect()
 }
 
-fn lower_bound(
+pub(super) fn lower_bound(
     name: &'static str,
     values: &[(String, f64)],
     limit: f64,
@@ -52,7 +54,7 @@ fn lower_bound(
     bound(name, values, limit, unit, false)
 }
 
-fn upper_bound(
+pub(super) fn upper_bound(
     name: &'static str,
     values: &[(String, f64)],
     limit: f64,
@@ -61,7 +63,7 @@ fn upper_bound(
     bound(name, values, limit, unit, true)
 }
 
-fn bound(
+pub(super) fn bound(
     name: &'static str,
     values: &[(String, f64)],
     limit: f64,
@@ -106,15 +108,6 @@ pub fn budgets(inputs: &Inputs, evaluation: &Evaluation) -> Result<Vec<Budget>, 
             limits.min_of("unity_gain_frequency")?,
             "MHz",
         ),
-        Budget {
-            stretch: true,
-            ..lower_bound(
-                "PSRR at 1 MHz",
-                &per_corner(evaluation, |c| c.psrr_1mhz_db),
-                limits.min_of("psrr_1mhz")? + margins.psrr_margin_db,
-                "dB",
-            )
-        },
         lower_bound(
             "phase margin",
             &per_corner(evaluation, |c| c.pm_deg),
@@ -122,6 +115,26 @@ pub fn budgets(inputs: &Inputs, evaluation: &Evaluation) -> Result<Vec<Budget>, 
             "deg",
         ),
     ];
+    if limits.row("psrr_1mhz").is_ok() {
+        list.insert(
+            2,
+            Budget {
+                stretch: true,
+                ..lower_bound(
+                    "PSRR at 1 MHz",
+                    &per_corner(evaluation, |c| c.psrr_1mhz_db),
+                    limits.min_of("psrr_1mhz")? + margins.psrr_margin_db,
+                    "dB",
+                )
+            },
+        );
+    }
+    if let Some(replica) = &inputs.replica {
+        list.push(super::replica::sink_budget(
+            replica,
+            &per_corner(evaluation, |c| c.stage2_current.0),
+        ));
+    }
     let tt_idd: Vec<(String, f64)> = evaluation
         .corners
         .iter()
@@ -432,15 +445,29 @@ pub fn size_choice(
             .iter()
             .find(|p| p.corner.name == tt.name)
             .ok_or("no points at tt")?;
+        // the replica's M7 must sink its floor at every corner
+        let sinks = |ratio: f64| {
+            inputs.replica.as_ref().map_or(true, |replica| {
+                points
+                    .0
+                    .iter()
+                    .all(|p| p.stage2_current * ratio / first >= replica.sink_aim())
+            })
+        };
         let within_supply = |ratio: f64| {
             supply(tt_points, ratio) <= idd_tt_max
                 && points
                     .1
                     .as_ref()
                     .map_or(true, |low| supply(low, ratio) <= idd_limit)
+                && sinks(ratio)
         };
+        let mut tried: Vec<f64> = ratios.iter().copied().filter(|r| within_supply(*r)).collect();
+        if tried.is_empty() {
+            tried.push(first);
+        }
         let mut best: Option<(f64, f64)> = None;
-        for &ratio in ratios.iter().filter(|r| within_supply(**r) || **r == first) {
+        for &ratio in &tried {
             let mut pm = f64::INFINITY;
             for corner in &points.0 {
                 pm = pm.min(phase_margin_at(&sized, corner, ratio / first)?);
@@ -478,33 +505,13 @@ pub fn search(inputs: &Inputs, workers: usize) -> Result<Outcome, String> {
     let core = build_core(inputs)?;
     let tt = inputs.typical()?.name.clone();
     let list = choices(inputs)?;
-    let workers = workers.max(1);
-    let mut results: Vec<Option<Result<(Sized, Evaluation), String>>> = vec![None; list.len()];
-    std::thread::scope(|scope| {
-        let handles: Vec<_> = (0..workers)
-            .map(|worker| {
-                let (list, core) = (&list, &core);
-                scope.spawn(move || {
-                    list.iter()
-                        .enumerate()
-                        .filter(|(k, _)| k % workers == worker)
-                        .map(|(k, base)| (k, size_choice(inputs, core, base)))
-                        .collect::<Vec<_>>()
-                })
-            })
-            .collect();
-        for handle in handles {
-            for (k, result) in handle.join().expect("a sizing worker panicked") {
-                results[k] = Some(result);
-            }
-        }
-    });
+    let results = crate::workers::in_order(&list, workers, |base| size_choice(inputs, &core, base));
     // the best design of each Rc value
     let rc_values = &inputs.margins.search.rc_gm6;
     let mut best: Vec<Option<(Sized, Evaluation, Vec<Budget>)>> = vec![None; rc_values.len()];
     let mut feasible = 0;
     let mut first_error = None;
-    for result in results.into_iter().flatten() {
+    for result in results {
         let (sized, evaluation) = match result {
             Ok(design) => design,
             Err(error) => {
@@ -556,6 +563,7 @@ pub fn search(inputs: &Inputs, workers: usize) -> Result<Outcome, String> {
         candidates,
         chosen,
         loop_limits: limits,
+        range: Vec::new(),
     })
 }
 
