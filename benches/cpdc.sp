@@ -4,7 +4,9 @@ cpdc: supply current, offset and tracking of DUM by cp_opamp, EN high and low
 * one full pump current, and through an UP and a DN pulse, each ending in the reset overlap.
 
 .param ipump=20u
-.param cswitch=25f
+* the four switches' drain capacitance and DUM's wiring, at the heaviest corner of the sizing's
+* estimate (reports/cp_opamp_sizing.md), until the charge pump's core is drawn
+.param cswitch=62f
 .param tup=200n tdn=400n tpulse=10n toverlap=1n tedge=50p
 .param tstop={tdn + 400n}
 .csparam ipump={ipump}

@@ -3,7 +3,9 @@ cploop: loop gain of cp_opamp as the follower on DUM, broken at VINN by Middlebr
 * T = (Tv·Ti − 1)/(Tv + Ti + 2) holds whatever the impedances on either side of the break.
 
 .param ipump=20u
-.param cswitch=25f
+* the four switches' drain capacitance and DUM's wiring, at the heaviest corner of the sizing's
+* estimate (reports/cp_opamp_sizing.md), until the charge pump's core is drawn
+.param cswitch=62f
 
 VDD vdd 0 dc {vdd}
 VEN en 0 dc {vdd}

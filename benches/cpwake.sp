@@ -5,7 +5,9 @@ cpwake: time from EN rising to DUM within 1 % of VCTRL
 * not printed when the run ends outside the band.
 
 .param ipump=20u
-.param cswitch=25f
+* the four switches' drain capacitance and DUM's wiring, at the heaviest corner of the sizing's
+* estimate (reports/cp_opamp_sizing.md), until the charge pump's core is drawn
+.param cswitch=62f
 
 VDD vdd 0 dc {vdd}
 VEN en 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
