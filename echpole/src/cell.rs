@@ -4,6 +4,84 @@ use crate::device::{Cmim, Mos, MosKind, Rppd};
 use crate::geom::Layout;
 use crate::units::Nm;
 
+/// The instances of the op-amp that Echpole draws. Each is built by the same generators under
+/// cell names of its own, so that the netlists and GDS of two instances never collide.
+#[derive(Copy, Clone, Debug, Default, PartialEq, Eq)]
+pub enum Family {
+    #[default]
+    Opamp,
+    /// The replica buffer of the charge pump, which holds the dummy node DUM at VCTRL.
+    CpOpamp,
+}
+
+impl Family {
+    pub const ALL: [Family; 2] = [Family::Opamp, Family::CpOpamp];
+
+    /// The family whose top cell is `name`.
+    pub fn of_top(name: &str) -> Result<Family, String> {
+        Family::ALL
+            .into_iter()
+            .find(|family| family.opamp() == name)
+            .ok_or_else(|| {
+                let tops: Vec<&str> = Family::ALL.iter().map(|f| f.opamp()).collect();
+                format!(
+                    "no cell family has the top cell {name:?}; the top cells are {}",
+                    tops.join(" and ")
+                )
+            })
+    }
+
+    pub fn opamp(self) -> &'static str {
+        match self {
+            Family::Opamp => "opamp",
+            Family::CpOpamp => "cp_opamp",
+        }
+    }
+
+    pub fn pair(self) -> &'static str {
+        match self {
+            Family::Opamp => "opamp_pair",
+            Family::CpOpamp => "cp_opamp_pair",
+        }
+    }
+
+    pub fn mirror(self) -> &'static str {
+        match self {
+            Family::Opamp => "opamp_mirror",
+            Family::CpOpamp => "cp_opamp_mirror",
+        }
+    }
+
+    pub fn rc(self) -> &'static str {
+        match self {
+            Family::Opamp => "opamp_rc",
+            Family::CpOpamp => "cp_opamp_rc",
+        }
+    }
+
+    pub fn cc(self) -> &'static str {
+        match self {
+            Family::Opamp => "opamp_cc",
+            Family::CpOpamp => "cp_opamp_cc",
+        }
+    }
+
+    pub fn bias(self) -> &'static str {
+        match self {
+            Family::Opamp => "opamp_bias",
+            Family::CpOpamp => "cp_opamp_bias",
+        }
+    }
+
+    /// Whether the family holds the load of the charge pump's dummy node, cp_dum_cap.
+    pub fn has_dum_cap(self) -> bool {
+        match self {
+            Family::Opamp => false,
+            Family::CpOpamp => true,
+        }
+    }
+}
+
 /// The pins of one cell, in the order of its subcircuit.
 pub trait PinSet: Copy + Eq + std::fmt::Debug + 'static {
     const ALL: &'static [Self];
@@ -113,7 +191,10 @@ impl<P: PinSet> Instance<P> {
 pub trait Schematic {
     type Pin: PinSet;
 
+    /// The cell's name, which its family gives it.
     fn name(&self) -> &'static str;
+
+    fn family(&self) -> Family;
 
     /// Source file of the cell's description, named in the generated views.
     fn source(&self) -> &'static str;
@@ -146,6 +227,33 @@ mod tests {
                 ProbePin::B => "B",
             }
         }
+    }
+
+    fn names(family: Family) -> [&'static str; 6] {
+        [
+            family.opamp(),
+            family.pair(),
+            family.mirror(),
+            family.rc(),
+            family.cc(),
+            family.bias(),
+        ]
+    }
+
+    #[test]
+    fn the_replica_has_a_name_of_its_own_for_every_cell() {
+        for (opamp, replica) in names(Family::Opamp).into_iter().zip(names(Family::CpOpamp)) {
+            assert_eq!(replica, format!("cp_{opamp}"));
+        }
+        assert!(names(Family::Opamp)
+            .iter()
+            .all(|name| name.starts_with("opamp")));
+        for family in Family::ALL {
+            assert_eq!(Family::of_top(family.opamp()), Ok(family));
+        }
+        assert_eq!(Family::default(), Family::Opamp);
+        assert!(Family::of_top("opamp_pair").is_err());
+        assert!(Family::CpOpamp.has_dum_cap() && !Family::Opamp.has_dum_cap());
     }
 
     #[test]

@@ -9,7 +9,7 @@
 //! an off device with its gate at its source still leaks tens of nA per um at ff 125 C, and an
 //! open foot lets the device above it rise off VSS, so that its gate lies below its source.
 
-use crate::cell::{Cell, Instance, MosInstance, Net, PinSet, ResistorInstance, Schematic};
+use crate::cell::{Cell, Family, Instance, MosInstance, Net, PinSet, ResistorInstance, Schematic};
 use crate::device::{LvNmos, LvPmos, Mos, MosKind, RppdChain};
 use crate::geom::Layout;
 use crate::ring::{Ring, Tap, RING_ACTIV, RING_PSD_OVERLAP};
@@ -125,6 +125,7 @@ pub struct BiasCell {
     /// Each of the core's two PMOS devices.
     pub core_mirror: Mos<LvPmos>,
     pub rb: RppdChain,
+    pub family: Family,
 }
 
 impl BiasCell {
@@ -145,7 +146,12 @@ impl BiasCell {
             core_wide,
             core_mirror,
             rb,
+            family: Family::default(),
         })
+    }
+
+    pub fn with_family(self, family: Family) -> BiasCell {
+        BiasCell { family, ..self }
     }
 
     /// The nets from nrb to Rb's foot switch along Rb, one more than its segments.
@@ -186,7 +192,11 @@ impl Schematic for BiasCell {
     type Pin = BiasPin;
 
     fn name(&self) -> &'static str {
-        "opamp_bias"
+        self.family.bias()
+    }
+
+    fn family(&self) -> Family {
+        self.family
     }
 
     fn source(&self) -> &'static str {

@@ -1,7 +1,8 @@
 //! The compensation capacitor Cc: equal cap_cmim units side by side on one Metal5 bottom plate,
-//! their top plates joined on TopMetal1.
+//! their top plates joined on TopMetal1. The replica's load on the charge pump's dummy node DUM
+//! is drawn by the same generator.
 
-use crate::cell::{CapacitorInstance, Cell, Instance, Net, PinSet, Schematic};
+use crate::cell::{CapacitorInstance, Cell, Family, Instance, Net, PinSet, Schematic};
 use crate::cmim::CmimArray;
 use crate::device::Cmim;
 use crate::geom::Layout;
@@ -27,10 +28,37 @@ impl PinSet for CcPin {
 /// Units of Cc; two equal units keep the space between them under MIM.b.
 pub const UNITS: u32 = 2;
 
+/// What a cap_cmim cell is for, which names it.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum CapRole {
+    /// Cc of the family's op-amp, between Rc and VOUT.
+    Cc(Family),
+    /// cp_dum_cap, the replica's load on the charge pump's dummy node DUM, TOP on DUM and BOTTOM
+    /// on VSS.
+    DumCap,
+}
+
+impl CapRole {
+    pub fn name(self) -> &'static str {
+        match self {
+            CapRole::Cc(family) => family.cc(),
+            CapRole::DumCap => "cp_dum_cap",
+        }
+    }
+
+    pub fn family(self) -> Family {
+        match self {
+            CapRole::Cc(family) => family,
+            CapRole::DumCap => Family::CpOpamp,
+        }
+    }
+}
+
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
 pub struct CcCell {
     pub unit: Cmim,
     pub units: u32,
+    pub role: CapRole,
 }
 
 impl CcCell {
@@ -39,7 +67,12 @@ impl CcCell {
         Ok(CcCell {
             unit: Cmim::square_of(farad / UNITS as f64, area)?,
             units: UNITS,
+            role: CapRole::Cc(Family::default()),
         })
+    }
+
+    pub fn with_role(self, role: CapRole) -> CcCell {
+        CcCell { role, ..self }
     }
 
     pub fn capacitance(&self, area: f64) -> f64 {
@@ -55,7 +88,11 @@ impl Schematic for CcCell {
     type Pin = CcPin;
 
     fn name(&self) -> &'static str {
-        "opamp_cc"
+        self.role.name()
+    }
+
+    fn family(&self) -> Family {
+        self.role.family()
     }
 
     fn source(&self) -> &'static str {
@@ -78,16 +115,17 @@ impl Schematic for CcCell {
 
 impl Cell for CcCell {
     fn layout(&self) -> Result<Layout, String> {
-        let mut cell = Layout::new(self.name());
+        let name = self.name();
+        let mut cell = Layout::new(name);
         self.array()
             .draw(&mut cell, CcPin::Top.name(), CcPin::Bottom.name())
-            .map_err(|e| format!("opamp_cc: {e}"))?;
-        let boundary = cell.bbox().ok_or("opamp_cc: nothing drawn")?;
+            .map_err(|e| format!("{name}: {e}"))?;
+        let boundary = cell.bbox().ok_or(format!("{name}: nothing drawn"))?;
         cell.rect(Layer::PrBoundary, boundary);
 
         let faults = cell.faults();
         if !faults.is_empty() {
-            return Err(format!("opamp_cc: {}", faults.join("; ")));
+            return Err(format!("{name}: {}", faults.join("; ")));
         }
         Ok(cell)
     }
@@ -109,6 +147,22 @@ pub(crate) mod tests {
         let text = cell.spice();
         assert!(text.contains(".subckt opamp_cc TOP BOTTOM\n"));
         assert_eq!(text.matches("TOP BOTTOM cap_cmim").count(), UNITS as usize);
+    }
+
+    #[test]
+    fn the_role_names_the_cell_and_its_family() {
+        let replica = cc().with_role(CapRole::Cc(Family::CpOpamp));
+        assert!(replica.spice().contains(".subckt cp_opamp_cc TOP BOTTOM\n"));
+        assert_eq!(replica.family(), Family::CpOpamp);
+        let dum_cap = CcCell::of_capacitance(0.2e-12, 1.5e-15)
+            .unwrap()
+            .with_role(CapRole::DumCap);
+        assert!(dum_cap.spice().contains(".subckt cp_dum_cap TOP BOTTOM\n"));
+        assert_eq!(dum_cap.family(), Family::CpOpamp);
+        let layout = dum_cap.layout().unwrap();
+        assert_eq!(layout.name, "cp_dum_cap");
+        assert_eq!(crate::cmim::faults(&layout), Vec::<String>::new());
+        assert_eq!(cc().name(), "opamp_cc");
     }
 
     #[test]

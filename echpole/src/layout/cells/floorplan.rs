@@ -596,6 +596,7 @@ impl OpampCell {
 
 impl Cell for OpampCell {
     fn layout(&self) -> Result<Layout, String> {
+        self.check_family()?;
         self.draw()
     }
 }

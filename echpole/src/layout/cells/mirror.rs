@@ -6,7 +6,7 @@
 //! of M4 runs on a Metal2 bus above the row. The power-down switch MP2 of the mirror gate sits
 //! beside the row in the same well, so that D3 leaves the cell only towards the pair.
 
-use crate::cell::{Cell, Instance, MosInstance, Net, PinSet, Schematic};
+use crate::cell::{Cell, Family, Instance, MosInstance, Net, PinSet, Schematic};
 use crate::cells::bias::SWITCH;
 use crate::device::{LvPmos, Mos};
 use crate::geom::{Layout, Rect};
@@ -62,6 +62,7 @@ const SWITCH_GAP: Nm = Nm(500);
 pub struct MirrorCell {
     /// Each of M3 and M4; the finger count must be a multiple of 4 (two units of an even count).
     pub device: Mos<LvPmos>,
+    pub family: Family,
 }
 
 impl MirrorCell {
@@ -72,7 +73,14 @@ impl MirrorCell {
                 device.fingers()
             ));
         }
-        Ok(MirrorCell { device })
+        Ok(MirrorCell {
+            device,
+            family: Family::default(),
+        })
+    }
+
+    pub fn with_family(self, family: Family) -> MirrorCell {
+        MirrorCell { family, ..self }
     }
 
     fn unit_fingers(&self) -> usize {
@@ -110,7 +118,11 @@ impl Schematic for MirrorCell {
     type Pin = MirrorPin;
 
     fn name(&self) -> &'static str {
-        "opamp_mirror"
+        self.family.mirror()
+    }
+
+    fn family(&self) -> Family {
+        self.family
     }
 
     fn source(&self) -> &'static str {

@@ -9,7 +9,7 @@ pub mod pair;
 pub mod rc;
 
 pub use bias::{BiasCell, BiasPin, FOOT_SWITCH};
-pub use cc::{CcCell, CcPin};
+pub use cc::{CapRole, CcCell, CcPin};
 pub use mirror::{MirrorCell, MirrorPin};
 pub use opamp::{OpampCell, OpampPin};
 pub use pair::{PairCell, PairPin};

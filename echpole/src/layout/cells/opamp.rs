@@ -3,10 +3,11 @@
 //! power-down switches. The switch of the mirror gate lies in the mirror cell and the switch of
 //! n1 beside M6, so that neither node runs to the bias cell.
 
-use crate::cell::{Instance, MosInstance, Net, PinSet, Schematic, SubcellInstance};
+use crate::cell::{Family, Instance, MosInstance, Net, PinSet, Schematic, SubcellInstance};
 use crate::cells::bias::SWITCH;
 use crate::cells::{
-    BiasCell, BiasPin, CcCell, CcPin, MirrorCell, MirrorPin, PairCell, PairPin, RcCell, RcPin,
+    BiasCell, BiasPin, CapRole, CcCell, CcPin, MirrorCell, MirrorPin, PairCell, PairPin, RcCell,
+    RcPin,
 };
 use crate::device::{LvNmos, LvPmos, Mos};
 
@@ -51,7 +52,8 @@ const CC_TOP: Net<OpampPin> = Net::Inner("ncc");
 /// The sources of M5 and M7, above their foot switch.
 const FOOT: Net<OpampPin> = Net::Inner("foot");
 
-/// The op-amp with every device as sized.
+/// The op-amp with every device as sized. It is of its pair's family, and every other subcell
+/// must be of the same.
 #[derive(Clone, Debug, PartialEq)]
 pub struct OpampCell {
     pub pair: PairCell,
@@ -67,6 +69,39 @@ pub struct OpampCell {
 }
 
 impl OpampCell {
+    /// The op-amp with every subcell in `family`.
+    pub fn with_family(self, family: Family) -> OpampCell {
+        OpampCell {
+            pair: self.pair.with_family(family),
+            mirror: self.mirror.with_family(family),
+            rc: self.rc.with_family(family),
+            cc: self.cc.with_role(CapRole::Cc(family)),
+            bias: self.bias.with_family(family),
+            ..self
+        }
+    }
+
+    /// Fails unless every subcell is the one of the op-amp's family, so that its netlist and
+    /// theirs agree on the names.
+    pub fn check_family(&self) -> Result<(), String> {
+        let family = self.family();
+        let named = [
+            (self.mirror.name(), family.mirror()),
+            (self.rc.name(), family.rc()),
+            (self.cc.name(), family.cc()),
+            (self.bias.name(), family.bias()),
+        ];
+        for (name, wanted) in named {
+            if name != wanted {
+                return Err(format!(
+                    "{}: holds {name} where its family has {wanted}",
+                    self.name()
+                ));
+            }
+        }
+        Ok(())
+    }
+
     fn mos_n(
         name: &str,
         device: &Mos<LvNmos>,
@@ -92,7 +127,11 @@ impl Schematic for OpampCell {
     type Pin = OpampPin;
 
     fn name(&self) -> &'static str {
-        "opamp"
+        self.family().opamp()
+    }
+
+    fn family(&self) -> Family {
+        self.pair.family
     }
 
     fn source(&self) -> &'static str {
@@ -233,6 +272,51 @@ pub(crate) mod tests {
         let text = opamp().spice();
         assert_eq!(line(&text, "XRC"), "XRC n1 ncc VSS opamp_rc");
         assert_eq!(line(&text, "XCC"), "XCC ncc VOUT opamp_cc");
+    }
+
+    #[test]
+    fn the_replica_names_the_subcells_of_its_own_family() {
+        let replica = opamp().with_family(Family::CpOpamp);
+        assert_eq!(replica.name(), "cp_opamp");
+        assert_eq!(replica.check_family(), Ok(()));
+        let text = replica.spice();
+        assert!(text.contains(".subckt cp_opamp VINP VINN VOUT EN VDD VSS\n"));
+        for (instance, cell) in [
+            ("XPAIR", "cp_opamp_pair"),
+            ("XMIRROR", "cp_opamp_mirror"),
+            ("XRC", "cp_opamp_rc"),
+            ("XCC", "cp_opamp_cc"),
+            ("XBIAS", "cp_opamp_bias"),
+        ] {
+            assert!(line(&text, instance).ends_with(&format!(" {cell}")));
+        }
+        // the devices are the op-amp's
+        let devices = |text: &str| -> Vec<String> {
+            text.lines()
+                .filter(|l| l.contains(" sg13_lv_"))
+                .map(String::from)
+                .collect()
+        };
+        assert_eq!(devices(&text), devices(&opamp().spice()));
+    }
+
+    #[test]
+    fn a_subcell_of_another_family_is_refused() {
+        let mixed = OpampCell {
+            rc: opamp().rc.with_family(Family::CpOpamp),
+            ..opamp()
+        };
+        let error = mixed.check_family().unwrap_err();
+        assert!(
+            error.contains("cp_opamp_rc") && error.contains("opamp_rc"),
+            "{error}"
+        );
+        assert!(crate::cell::Cell::layout(&mixed).is_err());
+        let dum_cap = OpampCell {
+            cc: opamp().cc.with_role(CapRole::DumCap),
+            ..opamp().with_family(Family::CpOpamp)
+        };
+        assert!(dum_cap.check_family().is_err());
     }
 
     #[test]

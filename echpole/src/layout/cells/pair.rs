@@ -8,7 +8,7 @@
 //! spans only its own diffusions, and a Metal3 riser over the middle of the array, where both rows
 //! hold that drain, joins the rows. A dummy finger on its own Activ ends each row, tied to VSS.
 
-use crate::cell::{Cell, Instance, MosInstance, Net, PinSet, Schematic};
+use crate::cell::{Cell, Family, Instance, MosInstance, Net, PinSet, Schematic};
 use crate::device::{LvNmos, Mos};
 use crate::geom::{Layout, Rect};
 use crate::mosgen::{FingerRow, Place, STRAP_WIDTH, VIA1_LANDING};
@@ -73,6 +73,7 @@ const RISER_WIDTH: Nm = Nm(VN_A.0 + 2 * VN_C1.0);
 pub struct PairCell {
     /// Each of M1 and M2; the finger count must be a multiple of 8 (four units of an even count).
     pub device: Mos<LvNmos>,
+    pub family: Family,
 }
 
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
@@ -89,7 +90,14 @@ impl PairCell {
                 device.fingers()
             ));
         }
-        Ok(PairCell { device })
+        Ok(PairCell {
+            device,
+            family: Family::default(),
+        })
+    }
+
+    pub fn with_family(self, family: Family) -> PairCell {
+        PairCell { family, ..self }
     }
 
     fn unit_fingers(&self) -> usize {
@@ -167,7 +175,11 @@ impl Schematic for PairCell {
     type Pin = PairPin;
 
     fn name(&self) -> &'static str {
-        "opamp_pair"
+        self.family.pair()
+    }
+
+    fn family(&self) -> Family {
+        self.family
     }
 
     fn source(&self) -> &'static str {

@@ -1,7 +1,7 @@
 //! The nulling resistor Rc: an rppd chain of equal segments inside a ptap ring on VSS, which is
 //! also the body of every segment.
 
-use crate::cell::{Cell, Instance, Net, PinSet, ResistorInstance, Schematic};
+use crate::cell::{Cell, Family, Instance, Net, PinSet, ResistorInstance, Schematic};
 use crate::device::RppdChain;
 use crate::geom::{Layout, Rect};
 use crate::mosgen::VIA1_LANDING;
@@ -47,6 +47,7 @@ pub const JOINTS: [&str; 15] = [
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
 pub struct RcCell {
     pub chain: RppdChain,
+    pub family: Family,
 }
 
 impl RcCell {
@@ -57,7 +58,14 @@ impl RcCell {
                 chain.segments()
             ));
         }
-        Ok(RcCell { chain })
+        Ok(RcCell {
+            chain,
+            family: Family::default(),
+        })
+    }
+
+    pub fn with_family(self, family: Family) -> RcCell {
+        RcCell { family, ..self }
     }
 
     /// The nets from A to B along the chain, one more than its segments.
@@ -74,7 +82,11 @@ impl Schematic for RcCell {
     type Pin = RcPin;
 
     fn name(&self) -> &'static str {
-        "opamp_rc"
+        self.family.rc()
+    }
+
+    fn family(&self) -> Family {
+        self.family
     }
 
     fn source(&self) -> &'static str {
