@@ -1,13 +1,16 @@
 //! The op-amp's description: the devices of each cell with their generator parameters, as
-//! sizing writes them.
+//! sizing writes them, and the family of cells that they are drawn as.
 
 use std::collections::BTreeMap;
 use std::path::Path;
 
 use serde::Deserialize;
 
+use crate::cell::{Family, Schematic};
 use crate::cells::bias::foot_switch_fingers;
-use crate::cells::{BiasCell, CcCell, MirrorCell, OpampCell, PairCell, RcCell, FOOT_SWITCH};
+use crate::cells::{
+    BiasCell, CapRole, CcCell, MirrorCell, OpampCell, PairCell, RcCell, FOOT_SWITCH,
+};
 use crate::device::{LvNmos, Mos, MosKind, RppdChain};
 use crate::kit::Cards;
 use crate::sizing::card::ModelCard;
@@ -51,6 +54,14 @@ pub struct Origin {
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct SizedDescription {
+    /// The top cell of the family to draw, opamp or the charge pump's replica cp_opamp; opamp
+    /// when absent.
+    #[serde(default)]
+    pub cell: Option<String>,
+    /// The replica's cap_cmim on the charge pump's dummy node DUM in farads, which cp_opamp
+    /// needs and opamp never takes.
+    #[serde(default)]
+    pub dum_cap_f: Option<f64>,
     /// The specification it was sized for; descriptions written by hand may leave it out.
     #[serde(default)]
     pub origin: Option<Origin>,
@@ -80,6 +91,27 @@ impl SizedDescription {
                 o.limits, o.cload_pf, o.ugf_limit_mhz
             )
         })
+    }
+
+    /// The family of cells that the description names, checked against its DUM cap.
+    pub fn family(&self) -> Result<Family, String> {
+        let family = match &self.cell {
+            None => Family::Opamp,
+            Some(name) => {
+                Family::of_top(name).map_err(|e| format!("the sized description's cell: {e}"))?
+            }
+        };
+        let top = family.opamp();
+        match (family.has_dum_cap(), self.dum_cap_f) {
+            (false, Some(_)) => Err(format!(
+                "dum_cap_f is the load of the charge pump's dummy node, which only cp_opamp has; \
+                 {top} takes none"
+            )),
+            (true, None) => Err(format!(
+                "{top} needs dum_cap_f, the load of the charge pump's dummy node in farads"
+            )),
+            _ => Ok(family),
+        }
     }
 
     fn sized(&self, name: &str) -> Result<&SizedDevice, String> {
@@ -123,7 +155,7 @@ impl SizedDescription {
     }
 }
 
-/// Every cell of the op-amp.
+/// Every cell of one family of the op-amp.
 pub struct Design {
     pub pair: PairCell,
     pub mirror: MirrorCell,
@@ -131,14 +163,17 @@ pub struct Design {
     pub cc: CcCell,
     pub bias: BiasCell,
     pub opamp: OpampCell,
+    /// The load of the charge pump's dummy node, in the replica's family only.
+    pub dum_cap: Option<CcCell>,
 }
 
 impl Design {
-    /// The cells of a sized description, the passives drawn at the kit's typical sheet
-    /// resistance and area capacitance.
+    /// The cells of a sized description in the family that it names, the passives drawn at the
+    /// kit's typical sheet resistance and area capacitance.
     pub fn from_sized(sized: &SizedDescription, cards: &Cards) -> Result<Design, String> {
-        let pair = PairCell::new(sized.mos("M1")?)?;
-        let mirror = MirrorCell::new(sized.mos("M3")?)?;
+        let family = sized.family()?;
+        let pair = PairCell::new(sized.mos("M1")?)?.with_family(family);
+        let mirror = MirrorCell::new(sized.mos("M3")?)?.with_family(family);
         let passive = &sized.passive;
         if passive.core_ratio == 0 {
             return Err("the bias core's ratio is 0".to_string());
@@ -156,14 +191,25 @@ impl Design {
             passive.rc_ohm,
             RESISTOR_WIDTH,
             sheet,
-        )?)?;
-        let cc = CcCell::of_capacitance(passive.cc_f, cards.cmim_area)?;
+        )?)?
+        .with_family(family);
+        let cc =
+            CcCell::of_capacitance(passive.cc_f, cards.cmim_area)?.with_role(CapRole::Cc(family));
         let bias = BiasCell::new(
             core_narrow,
             core_wide,
             sized.mos("Mb3")?,
             RppdChain::of_resistance(passive.rb_ohm, RESISTOR_WIDTH, sheet)?,
-        )?;
+        )?
+        .with_family(family);
+        let dum_cap = match sized.dum_cap_f {
+            Some(farad) => Some(
+                CcCell::of_capacitance(farad, cards.cmim_area)
+                    .map_err(|e| format!("dum_cap_f: {e}"))?
+                    .with_role(CapRole::DumCap),
+            ),
+            None => None,
+        };
         let opamp = OpampCell {
             pair,
             mirror,
@@ -182,20 +228,40 @@ impl Design {
             cc,
             bias,
             opamp,
+            dum_cap,
         })
+    }
+
+    pub fn family(&self) -> Family {
+        self.opamp.family()
+    }
+
+    /// Every cell's name, the op-amp last.
+    pub fn names(&self) -> Vec<&'static str> {
+        let mut names = vec![
+            self.pair.name(),
+            self.mirror.name(),
+            self.rc.name(),
+            self.cc.name(),
+            self.bias.name(),
+        ];
+        names.extend(self.dum_cap.map(|cap| cap.name()));
+        names.push(self.opamp.name());
+        names
     }
 
     /// Every cell's subcircuit, the op-amp last.
     pub fn spice(&self) -> String {
-        [
+        let mut cells = vec![
             self.pair.spice(),
             self.mirror.spice(),
             self.rc.spice(),
             self.cc.spice(),
             self.bias.spice(),
-            self.opamp.spice(),
-        ]
-        .join("\n")
+        ];
+        cells.extend(self.dum_cap.map(|cap| cap.spice()));
+        cells.push(self.opamp.spice());
+        cells.join("\n")
     }
 
     pub fn load(path: &Path, cards: &Cards) -> Result<Design, String> {
@@ -339,6 +405,105 @@ core_ratio = 4
         .is_err());
         assert!(
             SizedDescription::parse(&SAMPLE.replace("[passive]", "[passives]"), "renamed").is_err()
+        );
+    }
+
+    /// SAMPLE with top-level keys before its tables.
+    fn with_keys(keys: &str) -> SizedDescription {
+        SizedDescription::parse(&format!("{keys}\n{SAMPLE}"), "keys").unwrap()
+    }
+
+    fn design_of(keys: &str) -> Result<Design, String> {
+        Design::from_sized(&with_keys(keys), &crate::kit::sample_cards())
+    }
+
+    #[test]
+    fn a_description_without_a_cell_is_the_op_amp() {
+        let design = design_of("").unwrap();
+        assert_eq!(design.family(), Family::Opamp);
+        assert!(design.dum_cap.is_none());
+        assert_eq!(
+            design.names(),
+            [
+                "opamp_pair",
+                "opamp_mirror",
+                "opamp_rc",
+                "opamp_cc",
+                "opamp_bias",
+                "opamp"
+            ]
+        );
+        assert_eq!(
+            design_of("cell = \"opamp\"").unwrap().names(),
+            design.names()
+        );
+    }
+
+    #[test]
+    fn an_unknown_cell_is_refused_with_the_cells_that_exist() {
+        let error = design_of("cell = \"cp_opamp2\"\ndum_cap_f = 2e-13")
+            .err()
+            .unwrap();
+        assert!(error.contains("\"cp_opamp2\""), "{error}");
+        assert!(error.contains("opamp and cp_opamp"), "{error}");
+        assert!(
+            SizedDescription::parse(&format!("cell = 3\n{SAMPLE}"), "number").is_err(),
+            "a cell that is no string"
+        );
+    }
+
+    #[test]
+    fn the_replica_without_dum_cap_f_is_refused() {
+        let error = design_of("cell = \"cp_opamp\"").err().unwrap();
+        assert!(error.contains("cp_opamp needs dum_cap_f"), "{error}");
+    }
+
+    #[test]
+    fn the_op_amp_with_dum_cap_f_is_refused() {
+        for keys in ["dum_cap_f = 2e-13", "cell = \"opamp\"\ndum_cap_f = 2e-13"] {
+            let error = design_of(keys).err().unwrap();
+            assert!(error.contains("opamp takes none"), "{error}");
+        }
+        let error = design_of("cell = \"cp_opamp\"\ndum_cap_f = -2e-13")
+            .err()
+            .unwrap();
+        assert!(error.starts_with("dum_cap_f: "), "{error}");
+    }
+
+    #[test]
+    fn the_replica_netlist_names_only_cells_of_its_own() {
+        let design = design_of("cell = \"cp_opamp\"\ndum_cap_f = 2e-13").unwrap();
+        assert_eq!(design.family(), Family::CpOpamp);
+        let dum_cap = design.dum_cap.unwrap();
+        assert!((dum_cap.capacitance(1.5e-15) / 2e-13 - 1.0).abs() < 1e-3);
+
+        let text = design.spice();
+        let kit = ["sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"];
+        let mut subckts = Vec::new();
+        let mut subcells = Vec::new();
+        for line in text.lines() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            if words.first() == Some(&".subckt") {
+                subckts.push(words[1]);
+            } else if line.starts_with('X') {
+                let model = words.iter().rev().find(|w| !w.contains('=')).unwrap();
+                if !kit.contains(model) {
+                    subcells.push(*model);
+                }
+            }
+        }
+        // every cell once, the DUM cap among them, and the top cell holds all but the DUM cap
+        let names = design.names();
+        assert_eq!(subckts, names);
+        assert_eq!(names.len(), 7);
+        assert!(names.iter().all(|name| name.starts_with("cp_")));
+        assert_eq!(names[5..], ["cp_dum_cap", "cp_opamp"]);
+        assert_eq!(subcells, names[..5]);
+        assert!(
+            text.lines()
+                .filter(|line| !line.starts_with('*'))
+                .all(|line| !line.replace("cp_opamp", "").contains("opamp")),
+            "an op-amp cell in\n{text}"
         );
     }
 }

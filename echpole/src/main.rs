@@ -4,7 +4,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use echpole::cell::{Cell, Schematic};
+use echpole::cell::{Cell, Family, Schematic};
 use echpole::design::Design;
 use echpole::views::spice::SpiceView;
 
@@ -319,17 +319,12 @@ fn build_xschem(
 fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<(), String> {
     let limits = echpole::spec::Limits::load(limits)?;
     let cards = echpole::kit::Cards::load(&pdk_root()?, &limits.kit)?;
-    let design = Design::load(sized, &cards)?;
-    let sized_for = echpole::design::SizedDescription::load(sized)?.sized_for();
+    let description = echpole::design::SizedDescription::load(sized)?;
+    let design = Design::from_sized(&description, &cards)
+        .map_err(|e| format!("{}: {e}", sized.display()))?;
+    let sized_for = description.sized_for();
     let sized_for = sized_for.as_deref();
-    let names = [
-        design.pair.name(),
-        design.mirror.name(),
-        design.rc.name(),
-        design.cc.name(),
-        design.bias.name(),
-        design.opamp.name(),
-    ];
+    let names = design.names();
     if let Some(name) = only {
         if !names.contains(&name) {
             return Err(format!(
@@ -354,13 +349,25 @@ fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<
     if wanted(design.bias.name()) {
         build_cell(&design.bias, out, sized_for)?;
     }
+    if let Some(dum_cap) = &design.dum_cap {
+        if wanted(dum_cap.name()) {
+            build_cell(dum_cap, out, sized_for)?;
+        }
+    }
     if wanted(design.opamp.name()) {
         build_cell(&design.opamp, out, sized_for)?;
         build_lef(&design.opamp, out, sized_for)?;
     }
     if only.is_none() {
-        build_model(sized, out)?;
-        build_xschem(&design.opamp, &names, &limits, out, sized_for)?;
+        if design.family() == Family::Opamp {
+            build_model(sized, out)?;
+            build_xschem(&design.opamp, &names, &limits, out, sized_for)?;
+        } else {
+            println!(
+                "{}: no Verilog-A model or xschem views, which are the op-amp's alone",
+                design.opamp.name()
+            );
+        }
     }
     Ok(())
 }

@@ -101,6 +101,8 @@ EN is active high. While it is low, the power-down switches pull pbias, the mirr
 
 Rc and Rb are drawn as chains of straight rppd segments of 1 µm width and at most 10 µm length, side by side under one SalBlock and joined on Metal1, so that neither needs a bent resistor. Every segment carries its own two end resistances (35 Ω·µm per end in the kit's rppd subcircuit), so a chain is sized from the resistance per segment: Rc of 11.2 kΩ is five segments of 8.445 µm. The Cont rows sit exactly 0.2 µm from the SalBlock (Rppd.c), so the drawn body length is the netlist's l. Cc is split into two equal square cap_cmim units 0.6 µm apart (MIM.b), each sized with its own perimeter term. `echpole passives` runs the sign-off's extracted opamp_rc and opamp_cc in ngspice and holds them within 5 % of the hand figures from the kit's sheet resistance and area and perimeter capacitance; the result is reports/opamp_passives.md.
 
+The charge pump's replica buffer, cp_opamp, is drawn by the same generators from a sizing of its own. Each of its cells takes the op-amp's cell name with cp_ in front (cp_opamp_pair to cp_opamp_bias, and cp_opamp itself), so that its netlists and GDS never collide with the op-amp's. It has one more cell, cp_dum_cap, the 0.2 pF cap_cmim that loads the pump's dummy node DUM, drawn as Cc is, with TOP on DUM and BOTTOM on VSS. A sized description names the replica by two top-level keys, `cell = "cp_opamp"` and `dum_cap_f` (the DUM cap in farads), and `echpole build --sized FILE` then writes the replica's netlists, GDS and LEF abstract. The Verilog-A model and the xschem views stay the op-amp's alone. Until the replica has a sizing, tests/cases/replica/cp_opamp.toml, a hand-made copy of the op-amp's sizing with those two keys, stands in for it.
+
 ## Layout of the op-amp
 
 The whole op-amp is drawn flat into build/gds/opamp.gds from the cells above and three groups of loose devices, each in its own ring: M5 and two thirds of M7 in a ptap ring, M6 with MP3 in an n-well inside an ntap ring, and the last third of M7 in a ptap ring. M7 is drawn as three parallel devices of six fingers, so that the rows stay near the same length; LVS merges them. The lower row holds the pair, Cc and the NMOS group; the upper row holds the mirror centred above the pair, Rc, the M6 group, the bias cell and the rest of M7. Cc sits beside the pair and never over it, and Rc sits beside M6, the second stage. Rc's ptap ring is tied to the VSS track in the channel, as the other substrate ties of the upper row are.
