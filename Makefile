@@ -17,12 +17,19 @@ all: views
 echpole:
 	$(CARGO) build --release --locked
 
-# sizing from the locked limits, our margins and the committed gm/ID tables
+# the charge pump's replica buffer cp_opamp, sized from the charge pump's locked limits
+CP_LIMITS := signoff/chargepump.limits.toml
+CP_MARGINS := sizing/cp_opamp.toml
+
+# sizing from the locked limits, our margins and the committed gm/ID tables: the op-amp, then
+# cp_opamp, whose sizing also runs its follower over VCTRL in ngspice (build/sizing/cp_opamp_range)
 sizing: echpole
 	$(ECHPOLE) size --out build --workers $(WORKERS)
+	$(ECHPOLE) size --limits $(CP_LIMITS) --margins $(CP_MARGINS) --out build --workers $(WORKERS)
 
 views: sizing
 	$(ECHPOLE) build --out build --sized build/sizing/opamp.toml
+	$(ECHPOLE) build --limits $(CP_LIMITS) --out build --sized build/sizing/cp_opamp.toml
 	$(MAKE) model
 
 # the Verilog-A model that `echpole build` wrote, compiled for ngspice

@@ -187,7 +187,7 @@ impl Design {
             ));
         }
         let sheet = cards.rppd.sheet_typ;
-        let rc = RcCell::new(RppdChain::of_resistance(
+        let rc = RcCell::new(RppdChain::of_resistance_odd(
             passive.rc_ohm,
             RESISTOR_WIDTH,
             sheet,

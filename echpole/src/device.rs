@@ -201,6 +201,15 @@ impl RppdChain {
         Ok(RppdChain { unit, segments })
     }
 
+    /// As `of_resistance`, with an odd number of segments, so that the chain's two ends lie on
+    /// opposite sides of it.
+    pub fn of_resistance_odd(ohm: f64, width: Nm, sheet: f64) -> Result<RppdChain, String> {
+        let fewest = RppdChain::of_resistance(ohm, width, sheet)?.segments;
+        let segments = fewest + 1 - fewest % 2;
+        let unit = Rppd::of_resistance(ohm / segments as f64, width, sheet)?;
+        Ok(RppdChain { unit, segments })
+    }
+
     pub fn unit(&self) -> Rppd {
         self.unit
     }

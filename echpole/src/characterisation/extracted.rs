@@ -216,9 +216,12 @@ mod tests {
     #[test]
     fn the_hand_figures_follow_the_cards_and_the_drawn_sizes() {
         let cards = crate::kit::sample_cards();
-        // six segments of 8.465 um by 1 um at 260 Ohm per square, 70 Ohm of ends each
-        let rc = RcCell::new(RppdChain::of_resistance(13470.0, Nm(1000), 260.0).unwrap()).unwrap();
-        let expected = 6.0 * (260.0 * 8.465 + 70.0);
+        // seven segments of 7.215 um by 1 um at 260 Ohm per square, 70 Ohm of ends each
+        let rc = RcCell::new(RppdChain::of_resistance_odd(13470.0, Nm(1000), 260.0).unwrap()).unwrap();
+        let length = rc.chain.unit().length().um();
+        assert_eq!(rc.chain.segments(), 7);
+        assert!((length - 7.215).abs() < 0.001, "{length}");
+        let expected = 7.0 * (260.0 * length + 70.0);
         assert!((rc_hand(&rc, &cards) / expected - 1.0).abs() < 1e-9);
         // two units of 12.86 um: 1.5 fF/um2 and 40 aF/um of perimeter
         let cc = CcCell::of_capacitance(0.5e-12, 1.5e-15).unwrap();

@@ -545,6 +545,10 @@ fn toml_float(figure: &str) -> String {
 pub fn description(inputs: &Inputs, outcome: &Outcome) -> Result<String, String> {
     let sized = &outcome.sized;
     let mut text = format!("# {}\n", header(inputs)?);
+    if let Some(replica) = &inputs.replica {
+        let _ = writeln!(text, "cell = \"{}\"", inputs.cell());
+        let _ = writeln!(text, "dum_cap_f = {:.6e}", replica.load.cap);
+    }
     let _ = writeln!(text, "\n[origin]");
     let _ = writeln!(
         text,

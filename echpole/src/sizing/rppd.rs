@@ -53,9 +53,10 @@ impl RppdCapacitance {
     }
 
     /// Capacitance at each end of an rppd of `resistance` at the typical sheet, drawn as Echpole
-    /// draws Rc and Rb: a chain of segments, whose capacitance is split evenly between the ends.
+    /// draws Rc: a chain of an odd number of segments, whose capacitance is split evenly between
+    /// the ends.
     pub fn end_capacitance(&self, resistance: Ohm) -> Result<Farad, String> {
-        let chain = RppdChain::of_resistance(resistance.0, RESISTOR_WIDTH, self.sheet)?;
+        let chain = RppdChain::of_resistance_odd(resistance.0, RESISTOR_WIDTH, self.sheet)?;
         let unit = chain.unit();
         let (length, width) = (unit.length().um(), unit.width().um());
         let area = 0.5 * (length + self.head_um) * width;

@@ -52,6 +52,12 @@ pub struct RcCell {
 
 impl RcCell {
     pub fn new(chain: RppdChain) -> Result<RcCell, String> {
+        if chain.segments() % 2 == 0 {
+            return Err(format!(
+                "opamp_rc: a chain of {} segments ends twice on one side, where its two pin pads would overlap; it must have an odd number",
+                chain.segments()
+            ));
+        }
         if chain.segments() as usize > JOINTS.len() + 1 {
             return Err(format!(
                 "opamp_rc: {} segments have more joints than are named",
@@ -181,7 +187,7 @@ pub(crate) mod tests {
     use crate::views::spice::SpiceView;
 
     pub(crate) fn rc() -> RcCell {
-        RcCell::new(RppdChain::of_resistance(13470.0, Nm(1000), 260.0).unwrap()).unwrap()
+        RcCell::new(RppdChain::of_resistance_odd(13470.0, Nm(1000), 260.0).unwrap()).unwrap()
     }
 
     #[test]
@@ -203,6 +209,23 @@ pub(crate) mod tests {
         for layout in [rc().layout().unwrap(), one_segment.layout().unwrap()] {
             every_pin_inside_the_ring(&layout);
         }
+    }
+
+    #[test]
+    fn a_chain_that_would_end_twice_on_one_side_is_refused_and_the_odd_one_draws() {
+        // 2915 ohm at 260 ohm per square runs 11 um, past one segment's 10 um: two segments
+        let even = RppdChain::of_resistance(2915.0, Nm(1000), 260.0).unwrap();
+        assert_eq!(even.segments(), 2);
+        assert!(RcCell::new(even).is_err());
+        let odd = RppdChain::of_resistance_odd(2915.0, Nm(1000), 260.0).unwrap();
+        assert_eq!(odd.segments(), 3);
+        assert!((odd.resistance(260.0) / 2915.0 - 1.0).abs() < 0.01);
+        let cell = RcCell::new(odd).unwrap();
+        let layout = cell.layout().unwrap();
+        every_pin_inside_the_ring(&layout);
+        let a = layout.pin_shape("A").unwrap().rect;
+        let b = layout.pin_shape("B").unwrap().rect;
+        assert!(!a.overlaps(&b), "{a:?} {b:?}");
     }
 
     fn every_pin_inside_the_ring(layout: &Layout) {
