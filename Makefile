@@ -10,7 +10,7 @@ WORKERS ?= 2
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPENVAF ?= openvaf
 
-.PHONY: all views model model-corners design model-fault sizing tables flicker test check echpole cell cells psrr-attempts noise-attempts compensation-sweep offset-300 vcm-range xschem-test xschem-svg clean
+.PHONY: all views model model-corners design model-fault sizing tables flicker test check echpole cell cells psrr-attempts noise-attempts compensation-sweep offset-300 vcm-range cp-range xschem-test xschem-svg clean
 
 all: views
 
@@ -188,6 +188,14 @@ offset-300:
 vcm-range: echpole
 	$(call sim-both,signoff/vcm_range.toml ac dc wake,build/vcm_range,build/signoff/vcm_range.sim.ac+dc+wake)
 	$(ECHPOLE) vcm-range
+
+# A study outside CI: the buffer rows of the cploop and cpdc benches and the tracking of DUM at
+# every corner of the charge pump with vctrl over its range (signoff/cp_range.toml,
+# doc/cp_range.rst), on the extracted cp_opamp and on the schematic, into build/cp_range; echpole
+# cp-range sets both into build/cp_range/cp_range.md and fails as vcm-range does
+cp-range: echpole
+	$(call sim-both,signoff/cp_range.toml cploop cpdc,build/cp_range,build/signoff/cp_range.sim.cploop+cpdc)
+	$(ECHPOLE) cp-range
 
 # sweeps the gm/ID tables and the flicker-noise table again from the kit
 tables: flicker

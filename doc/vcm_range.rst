@@ -25,8 +25,9 @@ same points in its configuration, so that they stay under version control with t
 ``make vcm-range`` runs ``signoff sim signoff/vcm_range.toml ac dc wake`` on the extracted block,
 which needs the GDS of ``make views``, and again with ``--schematic``. It keeps each printout and
 spec/ folder in build/vcm_range/extracted and build/vcm_range/schematic, and then runs ``echpole
-vcm-range`` (echpole/src/characterisation/vcm_range.rs). That reader takes the limits from the study's rows and the
-figures from both values.csv files. It writes a Markdown table of every corner, vcm and row with
+vcm-range`` (echpole/src/characterisation/vctrl_range.rs, which reads the buffer's study of
+doc/cp_range.rst as well). That reader takes the limits from the study's rows and the figures from
+both values.csv files. It writes a Markdown table of every corner, vcm and row with
 the row's limit and whether it holds on each netlist to build/vcm_range/vcm_range.md, and fails
 when a point is missing or its place or figure cannot be read. Every point where the extracted
 block misses a row must stand in signoff/pending as ``miss:vcm_range:CORNER:VCM:ROW``, with VCM
@@ -121,4 +122,5 @@ follower at the specification's vcm of 0.6 V alone, so a sizing for the whole ra
 evaluate every corner at 0.3 V and 0.9 V as well. The tail's VDS at 0.3 V and the stages' VDS at
 0.9 V would then enter the search, whose lengths and currents set them.
 
-The charge pump's own buffer, cp_opamp, is sized for the whole range in its own issue.
+The charge pump's own buffer, cp_opamp, is sized for the whole range, and doc/cp_range.rst runs
+its rows over it in the same way.

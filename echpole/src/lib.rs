@@ -22,7 +22,7 @@ pub mod views;
 pub mod workers;
 
 pub use characterisation::{
-    bench, compare, compensation, datasheet, extracted, model_va, plot, postlayout, vcm_range,
+    bench, compare, compensation, datasheet, extracted, model_va, plot, postlayout, vctrl_range,
     wiring,
 };
 pub use kit::{sweep, table, tech};

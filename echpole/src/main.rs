@@ -2,7 +2,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 
 use echpole::cell::{Cell, Schematic};
 use echpole::design::Design;
@@ -84,20 +84,12 @@ enum Command {
         #[arg(long, default_value = "build/reports/opamp_extraction.md")]
         out: PathBuf,
     },
-    /// Sets the rows of the VCTRL-range study at every corner and vcm, extracted beside the
-    /// schematic, with their limits
-    VcmRange {
-        #[arg(long, default_value = "signoff/vcm_range.toml")]
-        config: PathBuf,
-        /// The spec/ folders of `signoff sim signoff/vcm_range.toml ...`, extracted and with
-        /// --schematic, as extracted/ and schematic/
-        #[arg(long, default_value = "build/vcm_range")]
-        runs: PathBuf,
-        #[arg(long, default_value = "signoff/pending")]
-        pending: PathBuf,
-        #[arg(long, default_value = "build/vcm_range/vcm_range.md")]
-        out: PathBuf,
-    },
+    /// Sets the op-amp's binding rows at every corner and vcm over the VCTRL range, extracted
+    /// beside the schematic, with their limits
+    VcmRange(StudyFiles),
+    /// Sets the replica buffer's rows and the tracking of DUM at every corner and vctrl,
+    /// extracted beside the schematic, with their limits
+    CpRange(StudyFiles),
     /// Sets Rc and Cc of the sign-off's extracted netlists beside the hand calculation
     Passives {
         #[arg(long, default_value = "build/sizing/opamp.toml")]
@@ -205,6 +197,35 @@ enum Command {
         #[arg(long, conflicts_with = "only")]
         flicker: bool,
     },
+}
+
+/// The files of a VCTRL-range study, STUDY being vcm_range or cp_range.
+#[derive(Args)]
+struct StudyFiles {
+    /// The study [default: signoff/STUDY.toml]
+    #[arg(long)]
+    config: Option<PathBuf>,
+    /// The spec/ folders of `signoff sim signoff/STUDY.toml ...`, extracted and with
+    /// --schematic, as extracted/ and schematic/ [default: build/STUDY]
+    #[arg(long)]
+    runs: Option<PathBuf>,
+    #[arg(long, default_value = "signoff/pending")]
+    pending: PathBuf,
+    /// The table [default: build/STUDY/STUDY.md]
+    #[arg(long)]
+    out: Option<PathBuf>,
+}
+
+impl StudyFiles {
+    fn run(self, kind: &'static echpole::vctrl_range::Kind) -> Result<(), String> {
+        echpole::vctrl_range::run_cli(
+            kind,
+            &self.config.unwrap_or_else(|| kind.config()),
+            &self.runs.unwrap_or_else(|| kind.runs()),
+            &self.pending,
+            &self.out.unwrap_or_else(|| kind.table_file()),
+        )
+    }
 }
 
 /// `text` with a comment line after its first that names the specification it was sized for.
@@ -484,12 +505,8 @@ fn main() -> ExitCode {
             out,
         } => echpole::spec::Limits::load(&limits)
             .and_then(|limits| echpole::postlayout::run_cli(&limits, &signoff, &pending, &out)),
-        Command::VcmRange {
-            config,
-            runs,
-            pending,
-            out,
-        } => echpole::vcm_range::run_cli(&config, &runs, &pending, &out),
+        Command::VcmRange(files) => files.run(&echpole::vctrl_range::OPAMP),
+        Command::CpRange(files) => files.run(&echpole::vctrl_range::CP_OPAMP),
         Command::Passives {
             sized,
             limits,

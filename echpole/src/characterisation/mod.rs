@@ -12,5 +12,5 @@ pub mod model_va;
 pub mod plot;
 pub mod postlayout;
 pub mod testbench;
-pub mod vcm_range;
+pub mod vctrl_range;
 pub mod wiring;

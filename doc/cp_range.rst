@@ -1,0 +1,92 @@
+The replica buffer over the VCTRL range
+=======================================
+
+cp_opamp holds the charge pump's dummy node DUM at VCTRL as a unity-gain follower, and VCTRL
+swings from 0.3 V to 0.9 V, but the locked buffer rows of signoff/chargepump.limits.toml judge it
+at vctrl = 0.6 V alone. The cp sizing already evaluates the follower at both ends of the range,
+from ngspice runs of its sized schematic with an ideal load. This study runs the buffer rows over
+the whole range on the extracted buffer, at every corner, with the tracking of DUM beside them. It
+is the buffer's counterpart of the op-amp's study in doc/vcm_range.rst and runs outside CI in the
+same way.
+
+The study
+---------
+
+The study's configuration is signoff/cp_range.toml. Like signoff/vcm_range.toml it does not
+include the locked limits. It holds the five corners of the charge pump's specification, the cp
+cells of signoff/chargepump.toml, and the cploop and cpdc benches. The corners need no parameters,
+because the benches set up the pump currents and the switches' capacitance themselves. Every row
+sets ``at = {vctrl = [0.3, 0.6, 0.9]}``, so signoff runs each bench once for each vctrl at each
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 48
+
+   * - row
+     - figure
+     - limit
+   * - buffer_dc_gain
+     - cploop.dc_gain_db
+     - the locked row's, a stretch row there and here
+   * - buffer_unity_gain_frequency
+     - cploop.ugf_mhz
+     - the locked row's, a stretch row there and here
+   * - buffer_phase_margin
+     - cploop.pm_deg
+     - the locked row's
+   * - buffer_supply_current
+     - cpdc.idd_ua
+     - the locked row's
+   * - buffer_input_offset
+     - cpdc.vos_mv
+     - the locked row's, on the nominal offset
+   * - dum_tracking_dc
+     - cpdc.track_dc_pct
+     - our own, tracking_pct of sizing/cp_opamp.toml
+   * - dum_tracking_pulse
+     - cpdc.track_pulse_pct
+     - none, printed only
+
+The buffer rows keep the names of the locked rows, so that a miss names the row it repeats. The
+locked offset row is the 3σ of 40 mismatch samples at tt. Here the row judges the nominal offset
+at every point instead, which shows how the systematic offset moves with vctrl, and the random
+part stays with the locked run at 0.6 V. The study leaves the wake row to that run as well.
+
+cpdc prints two tracking figures, both the largest \|V(DUM) − VCTRL\| as a share of VCTRL. At
+DC it is taken over three operating points: the pump balanced, and the buffer sourcing or sinking
+one full pump current. The cp sizing holds that figure at both ends of the range by a budget of
+its own, and the study holds the extracted buffer to the same bound. Through the pulses it is
+taken from the start of the UP pulse to the end of the run, so it covers an UP and a DN pulse and
+their reset overlaps. We have no bound for it yet, so it is printed only. signoff accepts a row
+without min or max only as a stretch row (``signoff validate`` refuses it otherwise), and prints
+its figures as measured with no limit.
+
+Running the points
+------------------
+
+``make cp-range`` runs ``signoff sim signoff/cp_range.toml cploop cpdc`` on the extracted block,
+which needs the GDS of cp_opamp and its cells in build/gds, and again with ``--schematic``. It
+keeps each printout and spec/ folder in build/cp_range/extracted and build/cp_range/schematic, and
+then runs ``echpole cp-range``. That is the reader of ``echpole vcm-range``
+(echpole/src/characterisation/vctrl_range.rs), with the buffer's study, parameter and pending
+family. It writes a Markdown table of every corner, vctrl and row to build/cp_range/cp_range.md,
+with the row's limit and whether it holds on each netlist, and fails when a point is missing or
+its place or figure cannot be read. The table of the last run is kept in doc/cp_range.md.
+
+Every point where the extracted buffer misses a row, dum_tracking_dc included, must stand in
+signoff/pending as ``miss:cp_range:CORNER:VCTRL:ROW``, with VCTRL written as 0p3, 0p6 or 0p9
+(``miss:cp_range:ss_hot:0p9:buffer_dc_gain``). Stretch rows with a limit count here like the
+others, because the study asks whether the buffer meets its rows over the whole range. The reader
+fails when such a miss is not listed, or when a listed row no longer misses.
+
+A row without a limit has ``none`` in the limit column and a dash where the others say whether
+they hold. Below the table, each such row is given once more at its point of the largest
+magnitude after extraction, with the schematic's figure at the same point. Its summary line from
+signoff does not name that point.
+
+While designing, one bench, corner or netlist folder can be run alone, such as ``signoff sim
+signoff/cp_range.toml cpdc --corner ss_hot --schematic -D netlist=FOLDER`` for schematics kept
+outside netlist/. Its printout names each run by corner and vctrl (``cpdc ss_hot vctrl=0.3:
+idd_ua=... track_pulse_pct=...``), and each run's deck, log and data files stay in
+build/signoff/cp_range.sim.cpdc/spec/cpdc/CORNER_vctrl_V.

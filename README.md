@@ -33,7 +33,7 @@ After a sign-off run, `echpole compare` sets the sizing's predictions beside the
 
 `make test` sets the sizing's predictions without the layout's wiring beside the same benches on the schematic at every corner (tests/model_against_benches.rs) and writes reports/opamp_model_schematic.md; the test fails when the report differs from the committed copy, when tt misses its bounds, or when another corner that misses is not listed as `miss:model_schematic:CORNER:FIGURE`. None misses now.
 
-`make psrr-attempts` and `make noise-attempts` run three searches each beyond our ranges for the PSRR and the noise stretch rows and their schematic benches (doc/design_review.rst). `make compensation-sweep` runs the ac bench over Rc·gm6 from 0.5 to 6 and Cc from 0.5 to 1.5 times its sized value beside the model (doc/compensation_sweep.md, with its plot), and signoff/crossings.toml holds the ac bench at the crossings of the supply, rppd and cap_cmim ranges with the MOS corners (doc/crossings.rst); its last run, on the tree of commit e3e31f0, holds every row, with 0.74° of phase margin to spare at ff_hot with cap_cmim at cap_bcs. `make offset-300` runs the dc bench on 300 mismatch samples at tt, extracted and on the schematic (doc/design_review.rst), and `make vcm-range` runs the binding rows of the ac, dc and wake benches at vcm of 0.3, 0.6 and 0.9 V, the charge pump's VCTRL range, from signoff/vcm_range.toml and sets them into a table with `echpole vcm-range` (doc/vcm_range.rst, doc/vcm_range.md); the points that miss stand in signoff/pending. These are studies, run outside CI.
+`make psrr-attempts` and `make noise-attempts` run three searches each beyond our ranges for the PSRR and the noise stretch rows and their schematic benches (doc/design_review.rst). `make compensation-sweep` runs the ac bench over Rc·gm6 from 0.5 to 6 and Cc from 0.5 to 1.5 times its sized value beside the model (doc/compensation_sweep.md, with its plot), and signoff/crossings.toml holds the ac bench at the crossings of the supply, rppd and cap_cmim ranges with the MOS corners (doc/crossings.rst); its last run, on the tree of commit e3e31f0, holds every row, with 0.74° of phase margin to spare at ff_hot with cap_cmim at cap_bcs. `make offset-300` runs the dc bench on 300 mismatch samples at tt, extracted and on the schematic (doc/design_review.rst), and `make vcm-range` runs the binding rows of the ac, dc and wake benches at vcm of 0.3, 0.6 and 0.9 V, the charge pump's VCTRL range, from signoff/vcm_range.toml and sets them into a table with `echpole vcm-range` (doc/vcm_range.rst, doc/vcm_range.md); the points that miss stand in signoff/pending. `make cp-range` does the same for the replica buffer cp_opamp, with the buffer rows of the cploop and cpdc benches and the tracking of DUM at vctrl of 0.3, 0.6 and 0.9 V from signoff/cp_range.toml, set into a table by `echpole cp-range` (doc/cp_range.rst). These are studies, run outside CI.
 
 ## A new specification
 
