@@ -248,7 +248,8 @@ xschem-svg:
 # script runs on every cell, so that all figures are printed, and the target fails after them
 # when any found a violation or could not judge: make check CHECK_RULES=guard_ring CHECK_CELLS=opamp
 CHECK_RULES ?= lu_b wide_metal guard_ring
-CHECK_CELLS ?= opamp_pair opamp_mirror opamp_rc opamp_cc opamp_bias opamp
+CHECK_CELLS ?= opamp_pair opamp_mirror opamp_rc opamp_cc opamp_bias opamp \
+  cp_opamp_pair cp_opamp_mirror cp_opamp_rc cp_opamp_cc cp_opamp_bias cp_dum_cap cp_opamp
 check:
 	@status=0; \
 	for cell in $(CHECK_CELLS); do \

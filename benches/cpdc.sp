@@ -35,19 +35,21 @@ set wr_vecnames
 wrdata offset.data vos_mv
 let deviation = abs(v(dum) - v(vctrl))
 
+* The unbalanced points are reached by sweeping one source from the balanced pump to zero, each
+* point starting from the last: a cold operating point with the buffer sinking converged only by
+* ngspice's transient fallback at ss_cold.
+
 * buffer sourcing DN's current
-alter IUP dc=0
-op
+dc IUP $&ipump 0 -1u
 let deviation = abs(v(dum) - v(vctrl))
-alter IUP dc=$&ipump
+let sourcing = deviation[length(deviation) - 1]
 
 * buffer sinking UP's current
-alter IDN dc=0
-op
+dc IDN $&ipump 0 -1u
 let deviation = abs(v(dum) - v(vctrl))
-alter IDN dc=$&ipump
-compose deviation_dc values $&op1.deviation $&op2.deviation $&op3.deviation
-let track_dc_pct = vecmax(deviation_dc) / v(vctrl) * 100
+let sinking = deviation[length(deviation) - 1]
+compose deviation_dc values $&op1.deviation $&dc1.sourcing $&dc2.sinking
+let track_dc_pct = vecmax(deviation_dc) / op1.v(vctrl) * 100
 echo "track_dc_pct = $&track_dc_pct"
 
 * power-down, with the pump steered away from DUM: its ideal sources would otherwise face the

@@ -45,7 +45,7 @@ corner.
      - cpdc.track_dc_pct
      - our own, tracking_pct of sizing/cp_opamp.toml
    * - dum_tracking_pulse
-     - cpdc.track_pulse_pct
+     - cploop.track_pulse_pct
      - none, printed only
 
 The buffer rows keep the names of the locked rows, so that a miss names the row it repeats. The
@@ -53,14 +53,16 @@ locked offset row is the 3σ of 40 mismatch samples at tt. Here the row judges t
 at every point instead, which shows how the systematic offset moves with vctrl, and the random
 part stays with the locked run at 0.6 V. The study leaves the wake row to that run as well.
 
-cpdc prints two tracking figures, both the largest \|V(DUM) − VCTRL\| as a share of VCTRL. At
-DC it is taken over three operating points: the pump balanced, and the buffer sourcing or sinking
-one full pump current. The cp sizing holds that figure at both ends of the range by a budget of
-its own, and the study holds the extracted buffer to the same bound. Through the pulses it is
-taken from the start of the UP pulse to the end of the run, so it covers an UP and a DN pulse and
-their reset overlaps. We have no bound for it yet, so it is printed only. signoff accepts a row
-without min or max only as a stretch row (``signoff validate`` refuses it otherwise), and prints
-its figures as measured with no limit.
+Two tracking figures stand beside the rows, both the largest \|V(DUM) − VCTRL\| as a share of
+VCTRL. cpdc takes it at DC over three operating points: the pump balanced, and the buffer
+sourcing or sinking one full pump current. The cp sizing holds that figure at both ends of the
+range by a budget of its own, and the study holds the extracted buffer to the same bound. cploop
+takes it through the pulses, from the start of the UP pulse to the end of its transient, so it
+covers an UP and a DN pulse and their reset overlaps. There DUM moves by about the pump current
+over gm6 before the loop pulls it back, several per cent of VCTRL, and our 1 % bound is missed at
+every point (unmet:chargepump:dum_tracking_pulse in signoff/pending), so the study prints it
+without a limit. signoff accepts a row without min or max only as a stretch row (``signoff
+validate`` refuses it otherwise), and prints its figures as measured with no limit.
 
 Running the points
 ------------------
@@ -88,5 +90,5 @@ signoff does not name that point.
 While designing, one bench, corner or netlist folder can be run alone, such as ``signoff sim
 signoff/cp_range.toml cpdc --corner ss_hot --schematic -D netlist=FOLDER`` for schematics kept
 outside netlist/. Its printout names each run by corner and vctrl (``cpdc ss_hot vctrl=0.3:
-idd_ua=... track_pulse_pct=...``), and each run's deck, log and data files stay in
+idd_ua=... track_dc_pct=...``), and each run's deck, log and data files stay in
 build/signoff/cp_range.sim.cpdc/spec/cpdc/CORNER_vctrl_V.

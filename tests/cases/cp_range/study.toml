@@ -34,7 +34,7 @@ at = {vctrl = [0.3, 0.9]}
 
 [[spec]]
 name = "dum_tracking_pulse"
-figure = "cpdc.track_pulse_pct"
+figure = "cploop.track_pulse_pct"
 unit = "%"
 stretch = true
 at = {vctrl = [0.3, 0.9]}
