@@ -92,3 +92,108 @@ signoff/cp_range.toml cpdc --corner ss_hot --schematic -D netlist=FOLDER`` for s
 outside netlist/. Its printout names each run by corner and vctrl (``cpdc ss_hot vctrl=0.3:
 idd_ua=... track_dc_pct=...``), and each run's deck, log and data files stay in
 build/signoff/cp_range.sim.cpdc/spec/cpdc/CORNER_vctrl_V.
+
+Results
+-------
+
+``make cp-range`` ran on the tree of commit 4ee2c34, the first cp_opamp that signoff/chargepump.toml
+signs off, on four cores. The table of every point is doc/cp_range.md. The phase margin, the
+supply current, the nominal offset and DUM's distance from VCTRL at DC hold at every corner and
+every vctrl. Four points miss a stretch row on the extracted buffer and stand in signoff/pending:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 34 14 13 13
+
+   * - corner
+     - vctrl (V)
+     - row
+     - limit
+     - extracted
+     - schematic
+   * - ss_cold
+     - 0.3
+     - buffer_unity_gain_frequency
+     - ≥ 20 MHz
+     - 9.94 MHz
+     - 11.19 MHz
+   * - ss_hot
+     - 0.3
+     - buffer_unity_gain_frequency
+     - ≥ 20 MHz
+     - 18.25 MHz
+     - 19.74 MHz
+   * - ss_hot
+     - 0.9
+     - buffer_dc_gain
+     - ≥ 60 dB
+     - 58.91 dB
+     - 58.94 dB
+   * - ff_hot
+     - 0.9
+     - buffer_dc_gain
+     - ≥ 60 dB
+     - 59.15 dB
+     - 59.15 dB
+
+At 0.3 V the pair's sources sit so low that the tail M5 is left with 19 mV at ss_cold, where it
+carries 2.4 µA of its 6.9 µA, so gm1 and the UGF fall to less than half. At 0.9 V M6 has only
+0.3 V across it, and at the hot corners the output stage loses the gain that the 60 dB row asks
+for. The sizing's follower runs at the ends (reports/cp_opamp_sizing.md) give the same picture on
+the schematic, 11.2 MHz and 58.9 dB at those points.
+
+DUM's distance from VCTRL, as a share of VCTRL:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner
+     - DC, 0.3 V
+     - DC, 0.6 V
+     - DC, 0.9 V
+     - pulses, 0.3 V
+     - pulses, 0.6 V
+     - pulses, 0.9 V
+   * - tt
+     - 0.27 %
+     - 0.15 %
+     - 0.13 %
+     - 13.54 %
+     - 6.64 %
+     - 4.42 %
+   * - ss_cold
+     - 0.37 %
+     - 0.14 %
+     - 0.13 %
+     - 12.69 %
+     - 5.84 %
+     - 3.92 %
+   * - ss_hot
+     - 0.40 %
+     - 0.22 %
+     - 0.19 %
+     - 13.52 %
+     - 6.60 %
+     - 4.35 %
+   * - ff_cold
+     - 0.17 %
+     - 0.13 %
+     - 0.11 %
+     - 14.23 %
+     - 7.12 %
+     - 4.70 %
+   * - ff_hot
+     - 0.47 %
+     - 0.33 %
+     - 0.28 %
+     - 14.11 %
+     - 6.91 %
+     - 4.56 %
+
+The loop holds DUM within 0.47 % at DC everywhere. Through the pulses it does not come close to
+1 %. A step of the pump current moves DUM by about Ipump/gm6 before the loop pulls it back: at tt
+gm6 is 1.04 mS, which gives 19 mV, and the bench reads about twice that (40 mV at 0.6 V) because
+M6's current swings by 20 µA of its 46 µA while it sinks or sources. In millivolts the peak is
+nearly the same at every vctrl, so the share grows as VCTRL falls. This stands in signoff/pending
+as unmet:chargepump:dum_tracking_pulse.

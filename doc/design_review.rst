@@ -209,9 +209,19 @@ Third review of the plan (R14 to R17)
        at 12 mV of VDS at ss −40 °C.
      - The budget takes the tail current, gm1 and the loop figures at 0.3 V and 0.9 V from an
        ngspice operating point and loop-gain run of the sized follower at each corner.
-     - Not covered yet: cp_opamp is not built. The op-amp's own behaviour over that range is
-       recorded in doc/vcm_range.rst (make vcm-range), where the UGF misses at 0.3 V and the gain
-       at 0.9 V at several corners.
+     - Covered by the sizing of cp_opamp (``make sizing``, the run of ``echpole size --limits
+       signoff/chargepump.limits.toml --margins sizing/cp_opamp.toml`` on the tree of commit
+       4ee2c34, echpole/src/sizing/replica.rs). It runs the sized follower in ngspice at every
+       corner at 0.3 V, 0.6 V and 0.9 V (build/sizing/cp_opamp_range/CORNER_VCTRL/follower.sp):
+       the operating point with the tail's VDS and current, gm1 and M7's current, the loop gain
+       broken by double injection, and DUM − VCTRL with the buffer sinking and sourcing the pump
+       current. The input-range budgets (DUM held within 1 % of VCTRL, M7 at 1.5 times the pump
+       current, the phase-margin row) take the worse end, and all close: at ss_cold and 0.3 V the
+       tail has 18.7 mV and 2.40 uA, DUM stays within 0.36 % and the PM is 79.4° (reports/
+       cp_opamp_sizing.md, "Input range"). At 0.6 V the same runs lie within 1.1 dB, 1.4 MHz and
+       1° of the sizing's nodal model. The extracted buffer over the range is in
+       doc/cp_range.rst (make cp-range), where the UGF misses its stretch row at 0.3 V at ss_cold
+       and ss_hot and the gain at 0.9 V at ss_hot and ff_hot.
    * - R17
      - weak
      - A 20 mV switch drop cannot hold at the far end of VCTRL, where a switch has about 0.3 V of

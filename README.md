@@ -78,9 +78,10 @@ The project needs the `signoff` command, which runs the kit's DRC deck, LVS (Mag
 
 ```sh
 signoff run signoff/opamp.toml
+signoff run signoff/chargepump.toml
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. `.ci/run` installs what it uses, runs `make test`, builds every view, signs the op-amp off, sets the sizing, the model and the schematic beside the extracted block and writes the datasheet. On a clean clone with an empty HOME, pinned to two cores, it took 398 s before the Verilog-A model (commit 1d4091a, SIGNOFF OPEN while the model's rows stood pending), 568 s with the model bench, its planted fault and the model at every corner (commit cf1834c, SIGNOFF PASS), and 840 s after the random-offset budget and the floorplan that keeps n1 and the mirror node local, whose larger search and family tests take longer (commit c303183, SIGNOFF PASS). The specification is the locked signoff/opamp.limits.toml and signoff/chargepump.limits.toml.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. `.ci/run` installs what it uses, runs `make test`, builds every view, signs the op-amp and then cp_opamp off, sets the sizing, the model and the schematic beside the extracted block and writes the datasheet. On a clean clone with an empty HOME, pinned to two cores, it took 398 s before the Verilog-A model (commit 1d4091a, SIGNOFF OPEN while the model's rows stood pending), 568 s with the model bench, its planted fault and the model at every corner (commit cf1834c, SIGNOFF PASS), and 840 s after the random-offset budget and the floorplan that keeps n1 and the mirror node local, whose larger search and family tests take longer (commit c303183, SIGNOFF PASS). The specification is the locked signoff/opamp.limits.toml and signoff/chargepump.limits.toml.
 
 After a sign-off run, `echpole datasheet signoff/opamp.toml` writes doc/opamp_datasheet.md from the run's report.json, spec/table.md and spec/values.csv and the data files that the benches write into their run folders (doc/benches.rst), with its plots as SVG in doc/datasheet/. It holds the pins, the corners, every row at every corner with its limit and least margin, the offset's mean, σ and worst sample over the mismatch samples, the area, and the loop gain and phase, the wake transient, the offset's histogram, the PSRR and the noise. A figure that the run did not leave is printed as pending where signoff/pending lists its key, and otherwise the command fails and writes nothing. .ci/run writes it again after sign-off and fails when a figure or a plot differs from the committed copy, the lines that name the run's commit and date aside.
 
@@ -101,7 +102,11 @@ EN is active high. While it is low, the power-down switches pull pbias, the mirr
 
 Rc and Rb are drawn as chains of straight rppd segments of 1 µm width and at most 10 µm length, side by side under one SalBlock and joined on Metal1, so that neither needs a bent resistor. Every segment carries its own two end resistances (35 Ω·µm per end in the kit's rppd subcircuit), so a chain is sized from the resistance per segment: Rc of 11.2 kΩ is five segments of 8.445 µm. The Cont rows sit exactly 0.2 µm from the SalBlock (Rppd.c), so the drawn body length is the netlist's l. Cc is split into two equal square cap_cmim units 0.6 µm apart (MIM.b), each sized with its own perimeter term. `echpole passives` runs the sign-off's extracted opamp_rc and opamp_cc in ngspice and holds them within 5 % of the hand figures from the kit's sheet resistance and area and perimeter capacitance; the result is reports/opamp_passives.md.
 
-The charge pump's replica buffer, cp_opamp, is drawn by the same generators from a sizing of its own. Each of its cells takes the op-amp's cell name with cp_ in front (cp_opamp_pair to cp_opamp_bias, and cp_opamp itself), so that its netlists and GDS never collide with the op-amp's. It has one more cell, cp_dum_cap, the 0.2 pF cap_cmim that loads the pump's dummy node DUM, drawn as Cc is, with TOP on DUM and BOTTOM on VSS. A sized description names the replica by two top-level keys, `cell = "cp_opamp"` and `dum_cap_f` (the DUM cap in farads), and `echpole build --sized FILE` then writes the replica's netlists, GDS and LEF abstract. The Verilog-A model and the xschem views stay the op-amp's alone. Until the replica has a sizing, tests/cases/replica/cp_opamp.toml, a hand-made copy of the op-amp's sizing with those two keys, stands in for it.
+The charge pump's replica buffer, cp_opamp, holds the pump's dummy node DUM at VCTRL as a unity-gain follower, and is drawn by the same generators from a sizing of its own. `make` sizes it with `echpole size --limits signoff/chargepump.limits.toml --margins sizing/cp_opamp.toml`: the buffer rows of the charge pump's specification stand in for the op-amp's rows at their VCTRL of 0.6 V, and the load is DUM's, 0.2 pF of our own cap_cmim, 10 fF of wiring and the four switches' drains read from the tables (262 fF in all). Two budgets are the buffer's own. M7 must carry at least 1.5 times the 20 µA pump current at every corner, because the class-A output sinks the whole UP current while DN alone is on, and across VCTRL from 0.3 V to 0.9 V the follower must hold DUM within 1 % of VCTRL with the pump balanced, sinking or sourcing. At 0.3 V the tail leaves the gm/ID tables, so that budget comes from ngspice runs of the sized follower at each corner and both ends (doc/design_review.rst, R16). The sizing keeps a larger Cc than the op-amp's (0.525 pF, twice CL), so that the pair's current and M3's density stay high enough for M6 to stay narrow beside the large M7; its report is reports/cp_opamp_sizing.md.
+
+Each of cp_opamp's cells takes the op-amp's cell name with cp_ in front (cp_opamp_pair to cp_opamp_bias, and cp_opamp itself), so that its netlists and GDS never collide with the op-amp's. It has one more cell, cp_dum_cap, the cap_cmim on DUM, drawn as Cc is, with TOP on DUM and BOTTOM on VSS. A sized description names the replica by two top-level keys, `cell = "cp_opamp"` and `dum_cap_f` (the DUM cap in farads), and `echpole build --sized FILE` then writes the replica's netlists, GDS and LEF abstract. The Verilog-A model, the xschem views and the datasheet stay the op-amp's alone. tests/cases/replica/cp_opamp.toml, a hand-made copy of the op-amp's sizing with those two keys, lets the views' tests run without a sizing.
+
+`signoff run signoff/chargepump.toml` signs cp_opamp off: DRC, LVS and extraction of its seven cells and the buffer rows on the extracted netlist, with the benches cploop (the loop gain broken at VINN by double injection, then the pump's UP and DN pulses), cpdc (the supply current, the offset over 40 mismatch samples and DUM held at DC) and cpwake (EN rising with DUM at 0 V). Until the pump's core is drawn, its 20 µA currents into DUM are bench sources. Our own rows sit beside the locked ones: DUM within 1 % of VCTRL at DC, which holds, and the same distance through the pulses as a stretch row, which misses (unmet:chargepump:dum_tracking_pulse in signoff/pending).
 
 ## Layout of the op-amp
 
