@@ -30,6 +30,20 @@ pub struct SizedDevice {
     pub current_ua: f64,
 }
 
+impl SizedDevice {
+    /// The device `name` as a MOS of kind K, which must be the kind it names.
+    pub fn mos<K: MosKind>(&self, name: &str) -> Result<Mos<K>, String> {
+        if self.model != K::MODEL {
+            return Err(format!("{name} is a {}, not a {}", self.model, K::MODEL));
+        }
+        Mos::new(
+            ChannelWidth::from_um(self.finger_width_um),
+            ChannelLength::from_um(self.length_um),
+            self.fingers,
+        )
+    }
+}
+
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct SizedPassives {
@@ -122,15 +136,7 @@ impl SizedDescription {
 
     /// Device `name` as a MOS of kind K, which must be the kind the description names.
     pub fn mos<K: MosKind>(&self, name: &str) -> Result<Mos<K>, String> {
-        let device = self.sized(name)?;
-        if device.model != K::MODEL {
-            return Err(format!("{name} is a {}, not a {}", device.model, K::MODEL));
-        }
-        Mos::new(
-            ChannelWidth::from_um(device.finger_width_um),
-            ChannelLength::from_um(device.length_um),
-            device.fingers,
-        )
+        self.sized(name)?.mos(name)
     }
 
     /// Sized current of device `name` at tt.

@@ -9,6 +9,7 @@
 
 pub mod cell;
 pub mod characterisation;
+pub mod core_description;
 pub mod design;
 pub mod device;
 pub mod files;

@@ -5,6 +5,7 @@ use std::process::ExitCode;
 use clap::{Args, Parser, Subcommand};
 
 use echpole::cell::{Cell, Family, Schematic};
+use echpole::cells::cp_core::NAME as CORE;
 use echpole::design::Design;
 use echpole::views::spice::SpiceView;
 
@@ -30,9 +31,13 @@ enum Command {
         /// The specification, which names the kit
         #[arg(long, default_value = "signoff/opamp.limits.toml")]
         limits: PathBuf,
-        /// One cell only, such as opamp
+        /// One cell only, such as opamp, or cp_core with --core
         #[arg(long)]
         only: Option<String>,
+        /// Draws the charge pump's core cp_core from its description, such as
+        /// sizing/cp_core.toml, instead of the op-amp's cells
+        #[arg(long, conflicts_with_all = ["sized", "limits"])]
+        core: Option<PathBuf>,
     },
     /// Sizes the op-amp from the specification, our margins and the gm/ID tables
     Size {
@@ -338,6 +343,11 @@ fn build_xschem(
 }
 
 fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<(), String> {
+    if only == Some(CORE) {
+        return Err(format!(
+            "{CORE} is drawn from a description of its own: give it with --core FILE"
+        ));
+    }
     let limits = echpole::spec::Limits::load(limits)?;
     let cards = echpole::kit::Cards::load(&pdk_root()?, &limits.kit)?;
     let description = echpole::design::SizedDescription::load(sized)?;
@@ -391,6 +401,18 @@ fn build(out: &Path, sized: &Path, limits: &Path, only: Option<&str>) -> Result<
         }
     }
     Ok(())
+}
+
+/// The charge pump's core, whose netlist names the description it was drawn from.
+fn build_core(out: &Path, description: &Path, only: Option<&str>) -> Result<(), String> {
+    if let Some(name) = only.filter(|name| *name != CORE) {
+        return Err(format!("no cell {name}; --core draws only {CORE}"));
+    }
+    let cell = echpole::core_description::CoreDescription::load(description)?
+        .cell()
+        .map_err(|e| format!("{}: {e}", description.display()))?;
+    let origin = format!("drawn from {}", description.display());
+    build_cell(&cell, out, Some(&origin))
 }
 
 fn passives(
@@ -483,7 +505,11 @@ fn main() -> ExitCode {
             sized,
             limits,
             only,
-        } => build(&out, &sized, &limits, only.as_deref()),
+            core,
+        } => match core {
+            Some(core) => build_core(&out, &core, only.as_deref()),
+            None => build(&out, &sized, &limits, only.as_deref()),
+        },
         Command::Size {
             limits,
             margins,

@@ -3,7 +3,7 @@
 // Verilog-A model nor the xschem views, which stay the op-amp's.
 mod common;
 
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::{Command, Output};
 
 const SIZED: &str = "tests/cases/replica/cp_opamp.toml";
@@ -18,14 +18,6 @@ const CELLS: [&str; 7] = [
     "cp_opamp",
 ];
 
-fn out(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("echpole_{name}_{}", std::process::id()));
-    if folder.exists() {
-        std::fs::remove_dir_all(&folder).unwrap();
-    }
-    folder
-}
-
 fn build(out: &Path, only: Option<&str>) -> Output {
     let mut command = Command::new(env!("CARGO_BIN_EXE_echpole"));
     command
@@ -36,16 +28,6 @@ fn build(out: &Path, only: Option<&str>) -> Output {
         command.args(["--only", cell]);
     }
     command.output().unwrap()
-}
-
-/// The names of the files in `folder`, sorted.
-fn files(folder: &Path) -> Vec<String> {
-    let mut names: Vec<String> = std::fs::read_dir(folder)
-        .unwrap_or_else(|e| panic!("{}: {e}", folder.display()))
-        .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
-        .collect();
-    names.sort();
-    names
 }
 
 fn named(extension: &str, cells: &[&str]) -> Vec<String> {
@@ -60,7 +42,7 @@ fn read(path: &Path) -> String {
 
 #[test]
 fn every_replica_view_carries_the_replica_name() {
-    let out = out("replica");
+    let out = common::scratch("replica");
     let built = build(&out, None);
     let printed = String::from_utf8_lossy(&built.stdout).into_owned();
     assert!(
@@ -70,10 +52,10 @@ fn every_replica_view_carries_the_replica_name() {
     );
 
     // the files
-    assert_eq!(files(&out), ["gds", "lef", "netlist"]);
-    assert_eq!(files(&out.join("netlist")), named("spice", &CELLS));
-    assert_eq!(files(&out.join("gds")), named("gds", &CELLS));
-    assert_eq!(files(&out.join("lef")), ["cp_opamp.lef"]);
+    assert_eq!(common::files(&out), ["gds", "lef", "netlist"]);
+    assert_eq!(common::files(&out.join("netlist")), named("spice", &CELLS));
+    assert_eq!(common::files(&out.join("gds")), named("gds", &CELLS));
+    assert_eq!(common::files(&out.join("lef")), ["cp_opamp.lef"]);
     let skipped: Vec<&str> = printed
         .lines()
         .filter(|line| line.contains("Verilog-A"))
@@ -130,16 +112,16 @@ fn every_replica_view_carries_the_replica_name() {
 
 #[test]
 fn only_builds_one_replica_cell_by_its_own_name() {
-    let out = out("replica_only");
+    let out = common::scratch("replica_only");
     let built = build(&out, Some("cp_dum_cap"));
     assert!(
         built.status.success(),
         "{}",
         String::from_utf8_lossy(&built.stderr)
     );
-    assert_eq!(files(&out), ["gds", "netlist"]);
-    assert_eq!(files(&out.join("netlist")), ["cp_dum_cap.spice"]);
-    assert_eq!(files(&out.join("gds")), ["cp_dum_cap.gds"]);
+    assert_eq!(common::files(&out), ["gds", "netlist"]);
+    assert_eq!(common::files(&out.join("netlist")), ["cp_dum_cap.spice"]);
+    assert_eq!(common::files(&out.join("gds")), ["cp_dum_cap.gds"]);
     std::fs::remove_dir_all(&out).unwrap();
 
     // the op-amp's names are none of the replica's

@@ -190,6 +190,19 @@ impl Layout {
             .map(|shape| &shape.rect)
     }
 
+    /// Draws the PrBoundary around every shape, and fails when nothing is drawn or a shape is off
+    /// the grid or has no area.
+    pub fn bound(&mut self) -> Result<(), String> {
+        let boundary = self.bbox().ok_or("nothing drawn")?;
+        self.rect(Layer::PrBoundary, boundary);
+        let faults = self.faults();
+        if faults.is_empty() {
+            Ok(())
+        } else {
+            Err(faults.join("; "))
+        }
+    }
+
     /// Every shape that is off the manufacturing grid or has no area.
     pub fn faults(&self) -> Vec<String> {
         let mut faults = Vec::new();

@@ -4,7 +4,7 @@ use crate::geom::{Layout, Rect};
 use crate::mosgen::STRAP_WIDTH;
 #[cfg(test)]
 use crate::tech::PSD_C1;
-use crate::tech::{Layer, CNT_A, CNT_B, CNT_C, GRID};
+use crate::tech::{Layer, CNT_A, CNT_B, CNT_C, GRID, NW_E};
 use crate::units::Nm;
 
 /// Width of the ring's Activ: one Cont with Cnt.c on each side.
@@ -109,6 +109,16 @@ impl Ring {
             layout.rect(Layer::Cont, Rect::centred(x, y, CNT_A, CNT_A));
         }
     }
+}
+
+/// Draws the rings of a cell with its NMOS below and its PMOS above: the ptap ring with its pin
+/// `vss` on its bottom side, and the ntap ring in its NWell with its pin `vdd` on its top side.
+pub fn draw_supplies(layout: &mut Layout, ptap: &Ring, ntap: &Ring, vss: &str, vdd: &str) {
+    ptap.draw(layout);
+    ntap.draw(layout);
+    layout.rect(Layer::NWell, ntap.outer().grow(NW_E));
+    layout.pin(vss, Layer::Metal1, ptap.metal_bottom());
+    layout.pin(vdd, Layer::Metal1, ntap.metal_top());
 }
 
 #[cfg(test)]

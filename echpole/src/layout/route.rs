@@ -13,6 +13,7 @@ use crate::cell::{MosInstance, Net, PinSet};
 use crate::device::{LvNmos, LvPmos, MosKind, RppdChain};
 use crate::geom::{Layout, Rect};
 use crate::mosgen::{FingerRow, Place, VIA1_LANDING};
+use crate::ring::Ring;
 use crate::rppd::{chain_outline, draw_chain};
 use crate::tech::{Layer, GAT_C, GRID, MN_E, PSD_I, V1_A, VN_A, VN_C1};
 use crate::units::Nm;
@@ -84,6 +85,15 @@ impl Stub {
             Side::Top => Rect::new(self.metal.x0, self.metal.y0, self.metal.x1, ring_y),
             Side::Bottom => Rect::new(self.metal.x0, ring_y, self.metal.x1, self.metal.y1),
         }
+    }
+
+    /// The Metal1 from the stub to the side of `ring` that it runs towards.
+    pub fn run_on_to(&self, ring: &Ring) -> Rect {
+        let side = match self.toward {
+            Side::Top => ring.metal_top(),
+            Side::Bottom => ring.metal_bottom(),
+        };
+        self.run_to(side.centre().1)
     }
 }
 
@@ -181,6 +191,19 @@ pub fn mos_tile<P: PinSet>(
     gate_faces: Side,
     gate_bar: GateBar,
 ) -> Result<Tile, String> {
+    mos_tile_with_room(device, rail, gate_faces, gate_bar, 1)
+}
+
+/// A MOS tile as `mos_tile` draws it, whose diffusions' bars hold `room` risers for every port of
+/// the tile, so that a small device keeps room for its risers beside small devices across the
+/// channel.
+pub fn mos_tile_with_room<P: PinSet>(
+    device: &MosInstance<P>,
+    rail: Net<P>,
+    gate_faces: Side,
+    gate_bar: GateBar,
+    room: i64,
+) -> Result<Tile, String> {
     let [drain, gate, source, body] = device.terminals;
     let p_type = match device.model {
         LvPmos::MODEL => true,
@@ -226,7 +249,7 @@ pub fn mos_tile<P: PinSet>(
     let device_x0 = (row.diffusion_x(0) - VIA1_LANDING / 2).min(pad.x0);
     let device_x1 = (row.diffusion_x(fingers) + VIA1_LANDING / 2).max(pad.x1);
     let span = (device_x1 - device_x0)
-        .max(RISER_PITCH * ports_count as i64)
+        .max(RISER_PITCH * (ports_count as i64 * room))
         .max(BAR_MIN_LENGTH);
     let bar_x0 = ((device_x0 + device_x1 - span) / 2).floor_to(GRID);
     let bar_x1 = bar_x0 + span.ceil_to(GRID);
@@ -501,6 +524,26 @@ impl Wiring {
         Ok(())
     }
 
+    /// Runs the track of each of `pins` out to the left edge of `edges` for those in `left` and
+    /// to its right edge for the others, and labels each end as its pin in `cell`.
+    pub fn pins_out(
+        &mut self,
+        cell: &mut Layout,
+        pins: &[&str],
+        left: &[&str],
+        edges: Rect,
+    ) -> Result<(), String> {
+        for pin in pins {
+            let x = if left.contains(pin) {
+                edges.x0
+            } else {
+                edges.x1
+            };
+            self.pin_out(cell, pin, x)?;
+        }
+        Ok(())
+    }
+
     pub fn draw(&self, layout: &mut Layout) {
         for (_, track) in &self.tracks {
             layout.rect(Layer::Metal2, *track);
@@ -541,6 +584,26 @@ impl Channel {
         }
         let k = self.nets.iter().position(|name| name == net)?;
         Some(self.y0 + TRACK_PITCH * k as i64 + BAR_WIDTH / 2)
+    }
+
+    /// Routes the ports of `tiles`, runs the track of each of `pins` out to the left edge of
+    /// `cell` for those in `left` and to its right edge for the others, and draws the wiring.
+    pub fn wire<'a>(
+        &self,
+        cell: &mut Layout,
+        tiles: impl IntoIterator<Item = &'a Tile>,
+        pins: &[&str],
+        left: &[&str],
+    ) -> Result<Wiring, String> {
+        let ports: Vec<Port> = tiles
+            .into_iter()
+            .flat_map(|tile| tile.ports.iter().cloned())
+            .collect();
+        let mut wiring = self.route(&ports)?;
+        let edges = cell.bbox().ok_or("nothing drawn")?;
+        wiring.pins_out(cell, pins, left, edges)?;
+        wiring.draw(cell);
+        Ok(wiring)
     }
 
     /// Gives every port a riser to its net's track. The risers' x are chosen earliest deadline

@@ -23,3 +23,23 @@ pub fn inputs() -> Inputs {
     )
     .unwrap()
 }
+
+/// A folder of this test run under the system's temporary folder, `name` in its name; gone
+/// before the test writes it.
+pub fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("echpole_{name}_{}", std::process::id()));
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+    folder
+}
+
+/// The names of the files in `folder`, sorted.
+pub fn files(folder: &Path) -> Vec<String> {
+    let mut names: Vec<String> = std::fs::read_dir(folder)
+        .unwrap_or_else(|e| panic!("{}: {e}", folder.display()))
+        .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+        .collect();
+    names.sort();
+    names
+}

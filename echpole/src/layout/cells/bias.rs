@@ -12,7 +12,7 @@
 use crate::cell::{Cell, Family, Instance, MosInstance, Net, PinSet, ResistorInstance, Schematic};
 use crate::device::{LvNmos, LvPmos, Mos, MosKind, RppdChain};
 use crate::geom::Layout;
-use crate::ring::{Ring, Tap, RING_ACTIV, RING_PSD_OVERLAP};
+use crate::ring::{draw_supplies, Ring, Tap, RING_ACTIV, RING_PSD_OVERLAP};
 use crate::route::{self, Channel, GateBar, Side, Tile, Wiring};
 use crate::tech::{Layer, NW_E};
 use crate::units::{ChannelLength, ChannelWidth, Nm};
@@ -369,7 +369,6 @@ impl BiasCell {
         ));
         let upper_box = route::outline_of(&upper).ok_or("opamp_bias: no PMOS row")?;
         let ntap = Ring::new(Tap::Ntap, upper_box.grow(NTAP_CLEARANCE));
-        let well = ntap.outer().grow(NW_E);
 
         let mut cell = Layout::new(self.name());
         for tile in lower.iter().chain(&upper) {
@@ -389,47 +388,18 @@ impl BiasCell {
                         tile.name, stub.net
                     ));
                 };
-                let side = match stub.toward {
-                    Side::Top => ring.metal_top(),
-                    Side::Bottom => ring.metal_bottom(),
-                };
-                cell.rect(Layer::Metal1, stub.run_to(side.centre().1));
+                cell.rect(Layer::Metal1, stub.run_on_to(ring));
             }
         }
-        ptap.draw(&mut cell);
-        ntap.draw(&mut cell);
-        cell.rect(Layer::NWell, well);
-        cell.pin(vss, Layer::Metal1, ptap.metal_bottom());
-        cell.pin(vdd, Layer::Metal1, ntap.metal_top());
+        draw_supplies(&mut cell, &ptap, &ntap, vss, vdd);
 
         // channel wiring, the signal pins at the cell's edges
-        let ports: Vec<_> = lower
-            .iter()
-            .chain(&upper)
-            .flat_map(|tile| tile.ports.iter().cloned())
-            .collect();
-        let mut wiring = channel
-            .route(&ports)
+        let pins = [BiasPin::En, BiasPin::Nbias].map(BiasPin::name);
+        let left = LEFT_PINS.map(BiasPin::name);
+        let wiring = channel
+            .wire(&mut cell, lower.iter().chain(&upper), &pins, &left)
             .map_err(|e| format!("opamp_bias: {e}"))?;
-        let edges = cell.bbox().ok_or("opamp_bias: nothing drawn")?;
-        for pin in [BiasPin::En, BiasPin::Nbias] {
-            let x = if LEFT_PINS.contains(&pin) {
-                edges.x0
-            } else {
-                edges.x1
-            };
-            wiring
-                .pin_out(&mut cell, pin.name(), x)
-                .map_err(|e| format!("opamp_bias: {e}"))?;
-        }
-        wiring.draw(&mut cell);
-
-        let boundary = cell.bbox().ok_or("opamp_bias: nothing drawn")?;
-        cell.rect(Layer::PrBoundary, boundary);
-        let faults = cell.faults();
-        if !faults.is_empty() {
-            return Err(format!("opamp_bias: {}", faults.join("; ")));
-        }
+        cell.bound().map_err(|e| format!("opamp_bias: {e}"))?;
         Ok(Drawn {
             layout: cell,
             ptap,

@@ -566,30 +566,23 @@ impl OpampCell {
         }
 
         // signal pins at the ends of their tracks
-        for pin in [OpampPin::Vinn, OpampPin::Vinp, OpampPin::En, OpampPin::Vout] {
-            let x = if LEFT_PINS.contains(&pin) {
-                contents.x0
-            } else {
-                contents.x1
-            };
-            wiring
-                .pin_out(&mut cell, pin.name(), x)
-                .map_err(|e| format!("opamp: {e}"))?;
-        }
+        let pins = [OpampPin::Vinn, OpampPin::Vinp, OpampPin::En, OpampPin::Vout];
+        wiring
+            .pins_out(
+                &mut cell,
+                &pins.map(OpampPin::name),
+                &LEFT_PINS.map(OpampPin::name),
+                contents,
+            )
+            .map_err(|e| format!("opamp: {e}"))?;
         wiring.draw(&mut cell);
         cell.pin(OpampPin::Vss.name(), Layer::Metal1, vss_rail);
         cell.pin(OpampPin::Vdd.name(), Layer::Metal1, vdd_rail);
 
         // lower-left corner at the origin, where the LEF abstract has it
         let boundary = cell.bbox().ok_or("opamp: nothing drawn")?;
-        let cell = cell.shifted(-boundary.x0, -boundary.y0);
-        let boundary = cell.bbox().ok_or("opamp: nothing drawn")?;
-        let mut cell = cell;
-        cell.rect(Layer::PrBoundary, boundary);
-        let faults = cell.faults();
-        if !faults.is_empty() {
-            return Err(format!("opamp: {}", faults.join("; ")));
-        }
+        let mut cell = cell.shifted(-boundary.x0, -boundary.y0);
+        cell.bound().map_err(|e| format!("opamp: {e}"))?;
         Ok(cell)
     }
 }

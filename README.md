@@ -97,6 +97,7 @@ Beside the kit's deck, our own scripts measure LU.b, the wide-metal spacing rule
 | opamp_cc | Cc as two equal cap_cmim units on one Metal5 bottom plate, their top plates joined on TopMetal1, both terminals brought down to Metal3 | TOP, BOTTOM |
 | opamp_bias | the constant-gm core (Mb1 to Mb4 and its rppd Rb) on its two foot switches, the start-up branch, the EN inverter and the power-down switches of pbias and nbias | EN, NBIAS, VDD, VSS |
 | opamp | the whole op-amp: the cells above, the tail M5, the second stage M6 and M7 and n1's power-down switch MP3, laid out in two rows around one routing channel, with its LEF abstract in lef/opamp.lef | VINP, VINN, VOUT, EN, VDD, VSS |
+| cp_core | the charge pump's core: the cascoded DN sink and UP source mirrored 1:1 from IREF, their low-voltage cascode bias, the switch pairs and the inverters that drive them, in an NMOS row and a PMOS row around one routing channel | IREF, UP, DN, VCTRL, DUM, VDD, VSS |
 
 EN is active high. While it is low, the power-down switches pull pbias, the mirror gate and n1 to VDD and nbias to VSS (each switch sits beside the node it pulls: MP2 in the mirror cell, MP3 beside M6, the others in the bias cell), and foot switches on EN open the branches at their feet: one under Mb1, one under Rb (equal devices, whose drops cancel around the core's loop) and one under M5 and M7 (as wide per current as the core's, so that the mirrors keep their ratios). No branch conducts and VOUT is high impedance. An lv NMOS with its gate at its source still leaks about 20 nA per µm at ff_hot; an open foot lets the device above it rise off VSS, so that its gate lies below its source. The start-up branch injects current from pbias into nbias while the core sits at zero current and turns off once nbias rises.
 
@@ -107,6 +108,20 @@ The charge pump's replica buffer, cp_opamp, holds the pump's dummy node DUM at V
 Each of cp_opamp's cells takes the op-amp's cell name with cp_ in front (cp_opamp_pair to cp_opamp_bias, and cp_opamp itself), so that its netlists and GDS never collide with the op-amp's. It has one more cell, cp_dum_cap, the cap_cmim on DUM, drawn as Cc is, with TOP on DUM and BOTTOM on VSS. A sized description names the replica by two top-level keys, `cell = "cp_opamp"` and `dum_cap_f` (the DUM cap in farads), and `echpole build --sized FILE` then writes the replica's netlists, GDS and LEF abstract. The Verilog-A model, the xschem views and the datasheet stay the op-amp's alone. tests/cases/replica/cp_opamp.toml, a hand-made copy of the op-amp's sizing with those two keys, lets the views' tests run without a sizing.
 
 `signoff run signoff/chargepump.toml` signs cp_opamp off: DRC, LVS and extraction of its seven cells and the buffer rows on the extracted netlist, with the benches cploop (the loop gain broken at VINN by double injection, then the pump's UP and DN pulses), cpdc (the supply current, the offset over 40 mismatch samples and DUM held at DC) and cpwake (EN rising with DUM at 0 V). Until the pump's core is drawn, its 20 µA currents into DUM are bench sources. Our own rows sit beside the locked ones: DUM within 1 % of VCTRL at DC, which holds, and the same distance through the pulses as a stretch row, which misses (unmet:chargepump:dum_tracking_pulse in signoff/pending).
+
+## The charge pump's core
+
+cp_core holds the pump's sources and switches. MN1 is the NMOS reference that IREF flows into, MN2 the DN sink and MN4 the copy that feeds the PMOS reference MP1, whose mirror MP2 is the UP source; each of them has its cascode. MNB and MPB are the diodes of the low-voltage cascode bias, fed by MP5 and MN5. UP high steers the UP current through MUP into VCTRL, and DN high steers the DN current through MDN out of VCTRL; otherwise MUPB and MDNB steer them to DUM. Four inverters drive the four switch gates from UP and DN. MP2's drain is the net p2: SPICE folds case, so a net pu beside PU, the source's output, would be the same net and short MP2C.
+
+The sizes come from a description of one `[device.NAME]` table per device, as in the op-amp's sized description (model, finger width, length, fingers and the design current at tt), and the generator draws whatever sizes it is given. A missing or unknown device, a device of the wrong kind and a value that cannot be drawn are refused with the device's name. tests/cases/cp_core/cp_core.toml is a hand-made description with plausible sizes for the tests. The sized description is sizing/cp_core.toml, drawn with
+
+```sh
+echpole build --out build --core sizing/cp_core.toml
+```
+
+which writes build/netlist/cp_core.spice, whose second line names the description, and build/gds/cp_core.gds (`--only cp_core` may stand beside `--core`). cp_core is not yet in signoff/chargepump.toml or in the benches.
+
+The NMOS devices lie in one row inside a ptap ring and the PMOS devices in one row in an n-well inside an ntap ring, with the routing channel between them, as in the bias cell, and the two rows end at the same x on the right. MN4, MN1 and MN2 sit side by side with their cascodes beside them in the same order, and so do MP1 and MP2 with theirs. The switch pairs sit at the right end of their rows with the inverters beside them, so that VCTRL, DUM, UP and DN leave the channel at the right edge on Metal2 after a short run, and IREF leaves at the left. Because the small devices of both rows face each other across the channel, each of their bars holds room for twice its own risers. With the hand-made sizes the cell measures 244 µm by 27 µm.
 
 ## Layout of the op-amp
 
