@@ -23,7 +23,7 @@ pub mod views;
 pub mod workers;
 
 pub use characterisation::{
-    bench, compare, compensation, datasheet, extracted, model_va, plot, postlayout, vctrl_range,
+    bench, compare, compensation, cp_mismatch, datasheet, extracted, model_va, plot, postlayout, vctrl_range,
     wiring,
 };
 pub use kit::{sweep, table, tech};

@@ -95,6 +95,20 @@ enum Command {
     /// Sets the replica buffer's rows and the tracking of DUM at every corner and vctrl,
     /// extracted beside the schematic, with their limits
     CpRange(StudyFiles),
+    /// Sets the charge pump's mismatch between two VCTRL points beside the hand calculation from
+    /// its sources' output conductances, from the cp bench's runs of a sign-off
+    CpMismatch {
+        #[arg(long, default_value = "build/signoff/chargepump")]
+        signoff: PathBuf,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long, default_value_t = 0.6)]
+        low: f64,
+        #[arg(long, default_value_t = 0.9)]
+        high: f64,
+        #[arg(long, default_value = "build/reports/cp_mismatch.md")]
+        out: PathBuf,
+    },
     /// Sets Rc and Cc of the sign-off's extracted netlists beside the hand calculation
     Passives {
         #[arg(long, default_value = "build/sizing/opamp.toml")]
@@ -540,6 +554,13 @@ fn main() -> ExitCode {
             .and_then(|limits| echpole::postlayout::run_cli(&limits, &signoff, &pending, &out)),
         Command::VcmRange(files) => files.run(&echpole::vctrl_range::OPAMP),
         Command::CpRange(files) => files.run(&echpole::vctrl_range::CP_OPAMP),
+        Command::CpMismatch {
+            signoff,
+            corner,
+            low,
+            high,
+            out,
+        } => echpole::cp_mismatch::run_cli(&signoff, &corner, low, high, &out),
         Command::Passives {
             sized,
             limits,

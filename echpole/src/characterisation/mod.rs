@@ -6,6 +6,7 @@
 pub mod bench;
 pub mod compare;
 pub mod compensation;
+pub mod cp_mismatch;
 pub mod datasheet;
 pub mod extracted;
 pub mod model_va;

@@ -125,7 +125,7 @@ pub const DEVICES: [Role; 26] = [
     mos(P, "MP2C", PU, VBP, P2),
     // low-voltage cascode bias of both sides
     mos(N, "MNB", VBN, VBN, VSS),
-    mos(P, "MP5", VBN, PG, VDD),
+    mos(P, "MP5", VBN, VBP, VDD),
     mos(P, "MPB", VBP, VBP, VDD),
     mos(N, "MN5", VBP, IREF, VSS),
     // switches
@@ -463,7 +463,7 @@ mod tests {
             ("MP2", "p2 PG VDD VDD sg13_lv_pmos"),
             ("MP2C", "PU VBP p2 VDD sg13_lv_pmos"),
             ("MNB", "VBN VBN VSS VSS sg13_lv_nmos"),
-            ("MP5", "VBN PG VDD VDD sg13_lv_pmos"),
+            ("MP5", "VBN VBP VDD VDD sg13_lv_pmos"),
             ("MPB", "VBP VBP VDD VDD sg13_lv_pmos"),
             ("MN5", "VBP IREF VSS VSS sg13_lv_nmos"),
             ("MUP", "VCTRL upg PU VDD sg13_lv_pmos"),
