@@ -1,31 +1,37 @@
 cpdc: supply current, offset and tracking of DUM by cp_opamp, EN high and low
-* The pump's sources are ideal and draw nothing from VDD, so i(VDD) is the buffer's alone.
-* Tracking is the largest |V(DUM) - VCTRL| over VCTRL at DC, balanced and with the buffer
-* sourcing or sinking one full pump current; cploop takes it through the pump's pulses.
+* cp_core has a supply of its own (VDDP), so i(VDD) is the buffer's alone. Tracking is the largest
+* |V(DUM) - VCTRL| over VCTRL at DC, with the pump balanced (UP and DN low), with UP high alone
+* (the buffer sources the DN current) and with DN high alone (the buffer sinks the UP current);
+* cploop takes it through the pump's pulses.
 
-.param ipump=20u
-* the four switches' drain capacitance and DUM's wiring, at the heaviest corner of the sizing's
-* estimate (reports/cp_opamp_sizing.md), until the charge pump's core is drawn
-.param cswitch=62f
+.param ipump=20u istep=1u
+.csparam supply={vdd}
 .csparam ipump={ipump}
+.csparam istep={istep}
 
 VDD vdd 0 dc {vdd}
+VDDP vddp 0 dc {vdd}
 VEN en 0 dc {vdd}
 VCTRL vctrl 0 dc {vctrl}
+IREF vddp iref dc {ipump}
+VUP up 0 dc 0
+VDN dn 0 dc 0
+XPUMP iref up dn vctrl dum vddp 0 cp_core
 XDUT vctrl dum dum en vdd 0 cp_opamp
 XDUM dum 0 cp_dum_cap
-CSWITCH dum 0 {cswitch}
-
-* pump currents into DUM; the next step replaces these sources with the charge pump's core
-IUP 0 dum dc {ipump}
-IDN dum 0 dc {ipump}
 
 .control
 set num_threads=1
+
+* Each operating point with the pump on is the last point of a ramp of IREF up from istep, because
+* cp_core has no start-up and a cold operating point at ss_cold can land with its cascode bias
+* near VSS.
+
 * balanced pump
-op
-let idd_ua = -i(vdd) * 1e6
-let vos_mv = (v(dum) - v(vctrl)) * 1e3
+dc IREF $&istep $&ipump $&istep
+let last = length(v(dum)) - 1
+let idd_ua = -i(vdd)[last] * 1e6
+let vos_mv = (v(dum)[last] - v(vctrl)[last]) * 1e3
 echo "idd_ua = $&idd_ua"
 echo "vos_mv = $&vos_mv"
 * Sign-off keeps only mean ± 3σ of a mismatch row, so every sample also leaves its offset here
@@ -33,29 +39,28 @@ echo "vos_mv = $&vos_mv"
 set wr_singlescale
 set wr_vecnames
 wrdata offset.data vos_mv
-let deviation = abs(v(dum) - v(vctrl))
+let deviation = abs(vos_mv) / 1e3
 
-* The unbalanced points are reached by sweeping one source from the balanced pump to zero, each
-* point starting from the last: a cold operating point with the buffer sinking converged only by
-* ngspice's transient fallback at ss_cold.
+* buffer sourcing the DN current
+alter VUP dc=$&supply
+dc IREF $&istep $&ipump $&istep
+let last = length(v(dum)) - 1
+let deviation = abs(v(dum)[last] - v(vctrl)[last])
 
-* buffer sourcing DN's current
-dc IUP $&ipump 0 -1u
-let deviation = abs(v(dum) - v(vctrl))
-let sourcing = deviation[length(deviation) - 1]
-
-* buffer sinking UP's current
-dc IDN $&ipump 0 -1u
-let deviation = abs(v(dum) - v(vctrl))
-let sinking = deviation[length(deviation) - 1]
-compose deviation_dc values $&op1.deviation $&dc1.sourcing $&dc2.sinking
-let track_dc_pct = vecmax(deviation_dc) / op1.v(vctrl) * 100
+* buffer sinking the UP current
+alter VUP dc=0
+alter VDN dc=$&supply
+dc IREF $&istep $&ipump $&istep
+let last = length(v(dum)) - 1
+let deviation = abs(v(dum)[last] - v(vctrl)[last])
+compose deviation_dc values $&dc1.deviation $&dc2.deviation $&dc3.deviation
+let track_dc_pct = vecmax(deviation_dc) / v(vctrl)[0] * 100
 echo "track_dc_pct = $&track_dc_pct"
 
-* power-down, with the pump steered away from DUM: its ideal sources would otherwise face the
-* buffer's off output, which holds no DC level
-alter IUP dc=0
-alter IDN dc=0
+* Power-down with the pump's reference off: the buffer's off output holds no DC level, so a
+* pump current left on DUM would only drive it into a rail.
+alter VDN dc=0
+alter IREF dc=0
 alter VEN dc=0
 op
 let ipd_na = -i(vdd) * 1e9

@@ -1,43 +1,40 @@
 cploop: loop gain of cp_opamp as the follower on DUM, broken at VINN by Middlebrook's double injection
-* The pump is steered to DUM, so the buffer's output carries both pump currents, which cancel.
+* cp_core steers both pump currents to DUM, so the buffer's output carries only their difference.
 * T = (Tv·Ti − 1)/(Tv + Ti + 2) holds whatever the impedances on either side of the break.
 * Then, with the loop closed, the pump runs through its states in turn: balanced, UP alone for
 * tpulse and the reset overlap, balanced, DN alone and the overlap, balanced. DUM's largest
 * distance from VCTRL from the first pulse on, over VCTRL, is the tracking through the pulses.
 
 .param ipump=20u
-* the four switches' drain capacitance and DUM's wiring, at the heaviest corner of the sizing's
-* estimate (reports/cp_opamp_sizing.md), until the charge pump's core is drawn
-.param cswitch=62f
 .param tup=50n tdn=200n tpulse=10n toverlap=1n tedge=50p
 .param tstop={tdn + 150n}
 .csparam tup={tup}
 .csparam tstop={tstop}
 
 VDD vdd 0 dc {vdd}
+VDDP vddp 0 dc {vdd}
 VEN en 0 dc {vdd}
 VCTRL vctrl 0 dc {vctrl}
+IREF vddp iref dc {ipump}
+XPUMP iref up dn vctrl dum vddp 0 cp_core
 XDUT vctrl inn dum en vdd 0 cp_opamp
 XDUM dum 0 cp_dum_cap
-CSWITCH dum 0 {cswitch}
 
-* pump currents into DUM, zero while steered to VCTRL; the next step replaces these sources
-* with the charge pump's core
-IUP 0 dum dc {ipump} pwl(0 {ipump} {tup} {ipump} {tup + tedge} 0
-+ {tup + tpulse + toverlap} 0 {tup + tpulse + toverlap + tedge} {ipump}
-+ {tdn + tpulse} {ipump} {tdn + tpulse + tedge} 0
-+ {tdn + tpulse + toverlap} 0 {tdn + tpulse + toverlap + tedge} {ipump})
-IDN dum 0 dc {ipump} pwl(0 {ipump} {tup + tpulse} {ipump} {tup + tpulse + tedge} 0
-+ {tup + tpulse + toverlap} 0 {tup + tpulse + toverlap + tedge} {ipump}
-+ {tdn} {ipump} {tdn + tedge} 0
-+ {tdn + tpulse + toverlap} 0 {tdn + tpulse + toverlap + tedge} {ipump})
+* pump inputs, low while the loop gain is taken
+VUP up 0 dc 0 pwl(0 0 {tup} 0 {tup + tedge} {vdd}
++ {tup + tpulse + toverlap} {vdd} {tup + tpulse + toverlap + tedge} 0
++ {tdn + tpulse} 0 {tdn + tpulse + tedge} {vdd}
++ {tdn + tpulse + toverlap} {vdd} {tdn + tpulse + toverlap + tedge} 0)
+VDN dn 0 dc 0 pwl(0 0 {tup + tpulse} 0 {tup + tpulse + tedge} {vdd}
++ {tup + tpulse + toverlap} {vdd} {tup + tpulse + toverlap + tedge} 0
++ {tdn} 0 {tdn + tedge} {vdd}
++ {tdn + tpulse + toverlap} {vdd} {tdn + tpulse + toverlap + tedge} 0)
 
 VINJ inn dum dc 0 ac 1
 IINJ 0 inn dc 0 ac 0
 
 .control
 set num_threads=1
-save all @iup[current] @idn[current]
 op
 ac dec 50 1 1G
 let tv = -v(dum) / v(inn)
@@ -71,7 +68,7 @@ end
 
 * pump states in turn
 tran 0.1n $&tstop
-wrdata cploop_pulses.data v(dum) @iup[current] @idn[current]
+wrdata cploop_pulses.data v(dum) v(up) v(dn)
 let deviation = abs(v(dum) - v(vctrl))
 meas tran deviation_max max deviation from=$&tup to=$&tstop
 let track_pulse_pct = deviation_max / v(vctrl)[0] * 100

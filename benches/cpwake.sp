@@ -5,23 +5,25 @@ cpwake: time from EN rising to DUM within 1 % of VCTRL
 * not printed when the run ends outside the band.
 
 .param ipump=20u
-* the four switches' drain capacitance and DUM's wiring, at the heaviest corner of the sizing's
-* estimate (reports/cp_opamp_sizing.md), until the charge pump's core is drawn
-.param cswitch=62f
 
 VDD vdd 0 dc {vdd}
-VEN en 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
+VDDP vddp 0 dc {vdd}
+VEN en 0 dc 0 pwl(0 0 100n 0 101n {vdd})
 VCTRL vctrl 0 dc {vctrl}
+IREF vddp iref dc {ipump}
+VUP up 0 dc 0
+VDN dn 0 dc 0
+XPUMP iref up dn vctrl dum vddp 0 cp_core
 XDUT vctrl dum dum en vdd 0 cp_opamp
 XDUM dum 0 cp_dum_cap
-CSWITCH dum 0 {cswitch}
-.ic v(dum)=0
 
-* Both pump currents run from the start and cancel, so DUM carries no net current while the
-* buffer is off and keeps its 0 V until EN rises, and the operating point stays well posed. The
-* next step replaces these sources with the charge pump's core.
-IUP 0 dum dc {ipump}
-IDN dum 0 dc {ipump}
+* DUM is clamped to 0 V until t = 0 rather than set by .ic: at ss_cold the operating point falls
+* back to ngspice's transient operating point, which leaves .ic behind. cp_core steers both pump
+* currents to DUM, and near 0 V the DN sink has no headroom, so the UP current lifts DUM by some
+* 0.1 V before the buffer starts.
+SCLAMP dum 0 clamp 0 swclamp
+VCLAMP clamp 0 dc 1 pwl(0 1 50p 0)
+.model swclamp sw vt=0.5 vh=0 ron=1m roff=1e13
 
 .control
 set num_threads=1
