@@ -97,7 +97,9 @@ Results
 -------
 
 ``make cp-range`` ran on the tree of commit 4ee2c34, the first cp_opamp that signoff/chargepump.toml
-signs off, on four cores. The table of every point is doc/cp_range.md. The phase margin, the
+signs off, on four cores. The pump's currents then came from bench sources and DUM carried an
+estimate of the switches' capacitance; the benches now take them from cp_core
+(doc/chargepump.rst), and the study has not been run again since. The table of every point is doc/cp_range.md. The phase margin, the
 supply current, the nominal offset and DUM's distance from VCTRL at DC hold at every corner and
 every vctrl. Four points miss a stretch row on the extracted buffer and stand in signoff/pending:
 

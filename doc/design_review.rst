@@ -228,7 +228,16 @@ Third review of the plan (R14 to R17)
        gate drive.
      - The 20 mV budget holds for the UP switch at 0.9 V and the DN switch at 0.3 V, and at the
        other end the common node is budgeted as VCTRL plus the switch's VGS with body effect.
-     - Not covered yet: cp_core is not built.
+     - Covered by ``make cp-headroom``, ``signoff sim signoff/cp_headroom.toml headroom
+       --schematic`` on the tree of the commit that adds it, which reads the devices' own
+       operating points at every corner and VCTRL of 0.3, 0.6 and 0.9 V (doc/chargepump.rst,
+       doc/cp_headroom.md). The UP switch drops 5.1 to 9.1 mV at 0.9 V and the DN switch 4.2 to
+       6.6 mV at 0.3 V. At the other end the switch drops 163 to 349 mV (UP at 0.3 V) and 181 to
+       334 mV (DN at 0.9 V), its common node one VGS from its gate, and the cascode there keeps
+       319 to 480 mV above its saturation voltage. At the tight end the DN cascode leaves
+       saturation by up to 27 mV and the UP source by 2.8 mV at ss_hot and ff_hot, where two
+       saturation voltages exceed the 0.28 V left; these stand in signoff/pending
+       (unmet:chargepump:core_headroom).
 
 Attempts at the PSRR row
 ------------------------

@@ -1,8 +1,10 @@
 //! The charge pump's UP/DN mismatch beside a hand calculation. Between two VCTRL points the UP
-//! source loses g_up·ΔV of its current and the DN sink gains g_dn·ΔV, where g is the output
-//! conductance of the cascoded device that the cp bench reads from two operating points 10 mV
-//! apart, so the mismatch moves by −(g_up + g_dn)·ΔV over the mean current. The bench's own
-//! mismatch at the two points must move by the same within a factor of 2, with the same sign.
+//! source loses g_up·ΔPU of its current and the DN sink gains g_dn·ΔPD, where PU and PD are the
+//! switches' common nodes and g the output conductance of the cascoded device there, which the cp
+//! bench reads from two operating points 10 mV apart. So the mismatch moves by
+//! −(g_up·ΔPU + g_dn·ΔPD) over the mean current. The nodes' own moves matter: above about 0.65 V
+//! the DN switch saturates and PD moves far less than VCTRL. The bench's mismatch at the two
+//! points must move by the same within a factor of 2, with the same sign.
 
 use std::fmt::Write as _;
 use std::path::Path;
@@ -16,9 +18,20 @@ pub struct Point {
     pub idn_ua: f64,
     pub gout_up_ns: f64,
     pub gout_dn_ns: f64,
+    /// The switches' common nodes, PU with UP alone on and PD with DN alone on.
+    pub vpu_v: f64,
+    pub vpd_v: f64,
 }
 
-const NAMES: [&str; 5] = ["mismatch_pct", "iup_ua", "idn_ua", "gout_up_ns", "gout_dn_ns"];
+const NAMES: [&str; 7] = [
+    "mismatch_pct",
+    "iup_ua",
+    "idn_ua",
+    "gout_up_ns",
+    "gout_dn_ns",
+    "vpu_v",
+    "vpd_v",
+];
 
 /// Most the simulated move may lie from the hand calculation, as a ratio either way.
 pub const FACTOR: f64 = 2.0;
@@ -26,13 +39,13 @@ pub const FACTOR: f64 = 2.0;
 impl Point {
     pub fn read(log: &str, vctrl: f64) -> Result<Point, String> {
         let figures = crate::bench::figures(log)?;
-        let mut values = [0.0; 5];
+        let mut values = [0.0; 7];
         for (slot, name) in NAMES.iter().enumerate() {
             values[slot] = *figures
                 .get(*name)
                 .ok_or_else(|| format!("the cp bench at {vctrl} V printed no {name}"))?;
         }
-        let [mismatch_pct, iup_ua, idn_ua, gout_up_ns, gout_dn_ns] = values;
+        let [mismatch_pct, iup_ua, idn_ua, gout_up_ns, gout_dn_ns, vpu_v, vpd_v] = values;
         if !(iup_ua > 0.0 && idn_ua > 0.0) {
             return Err(format!(
                 "the cp bench at {vctrl} V gives pump currents of {iup_ua} and {idn_ua} uA"
@@ -45,6 +58,8 @@ impl Point {
             idn_ua,
             gout_up_ns,
             gout_dn_ns,
+            vpu_v,
+            vpd_v,
         })
     }
 }
@@ -60,10 +75,11 @@ pub struct Comparison {
 
 impl Comparison {
     pub fn of(low: Point, high: Point) -> Comparison {
-        let dv = high.vctrl - low.vctrl;
-        let conductance = 0.5 * (low.gout_up_ns + high.gout_up_ns + low.gout_dn_ns + high.gout_dn_ns);
-        let mean = 0.25 * (low.iup_ua + low.idn_ua + high.iup_ua + high.idn_ua);
-        let hand_pct = -conductance * 1e-9 * dv / (mean * 1e-6) * 100.0;
+        let g_up = 0.5 * (low.gout_up_ns + high.gout_up_ns) * 1e-9;
+        let g_dn = 0.5 * (low.gout_dn_ns + high.gout_dn_ns) * 1e-9;
+        let moved = g_up * (high.vpu_v - low.vpu_v) + g_dn * (high.vpd_v - low.vpd_v);
+        let mean = 0.25 * (low.iup_ua + low.idn_ua + high.iup_ua + high.idn_ua) * 1e-6;
+        let hand_pct = -moved / mean * 100.0;
         let simulated_pct = high.mismatch_pct - low.mismatch_pct;
         Comparison {
             low,
@@ -99,21 +115,28 @@ impl Comparison {
         let _ = writeln!(text, "# The charge pump's mismatch beside a hand calculation\n");
         let _ = writeln!(
             text,
-            "Between VCTRL of {} V and {} V at {corner} the UP source loses g_up·ΔV of its current and the DN sink gains g_dn·ΔV, with g the output conductance of the cascoded device that the cp bench reads from two operating points 10 mV apart. So the mismatch moves by −(g_up + g_dn)·ΔV over the mean current, with each g the mean of its two points. The bench's own mismatch must move by the same within a factor of {FACTOR}, with the same sign.\n",
+            "Between VCTRL of {} V and {} V at {corner} the UP source loses g_up·ΔPU of its current and the DN sink gains g_dn·ΔPD, with PU and PD the switches' common nodes and g the output conductance of the cascoded device there, which the cp bench reads from two operating points 10 mV apart. So the mismatch moves by −(g_up·ΔPU + g_dn·ΔPD) over the mean current, with each g the mean of its two points. The bench's own mismatch must move by the same within a factor of {FACTOR}, with the same sign.\n",
             self.low.vctrl, self.high.vctrl
         );
-        let _ = writeln!(text, "| VCTRL (V) | Iup (uA) | Idn (uA) | g_up (nS) | g_dn (nS) | mismatch (%) |");
-        let _ = writeln!(text, "| --- | --- | --- | --- | --- | --- |");
+        let _ = writeln!(text, "| VCTRL (V) | Iup (uA) | Idn (uA) | PU (V) | PD (V) | g_up (nS) | g_dn (nS) | mismatch (%) |");
+        let _ = writeln!(text, "| --- | --- | --- | --- | --- | --- | --- | --- |");
         for p in [&self.low, &self.high] {
             let _ = writeln!(
                 text,
-                "| {} | {:.4} | {:.4} | {:.3} | {:.3} | {:.4} |",
-                p.vctrl, p.iup_ua, p.idn_ua, p.gout_up_ns, p.gout_dn_ns, p.mismatch_pct
+                "| {} | {:.3} | {:.3} | {:.4} | {:.4} | {:.2} | {:.2} | {:.3} |",
+                p.vctrl,
+                p.iup_ua,
+                p.idn_ua,
+                p.vpu_v,
+                p.vpd_v,
+                p.gout_up_ns,
+                p.gout_dn_ns,
+                p.mismatch_pct
             );
         }
         let _ = writeln!(
             text,
-            "\nThe mismatch moves by {:.4} % in the bench and by {:.4} % by hand, a ratio of {:.3}.",
+            "\nThe mismatch moves by {:.3} % in the bench and by {:.3} % by hand, a ratio of {:.2}.",
             self.simulated_pct,
             self.hand_pct,
             self.ratio()
@@ -150,6 +173,7 @@ pub fn run_cli(run: &Path, corner: &str, low: f64, high: f64, out: &Path) -> Res
 mod tests {
     use super::*;
 
+    /// A point whose PU and PD follow VCTRL.
     fn point(vctrl: f64, mismatch_pct: f64, g: f64) -> Point {
         Point {
             vctrl,
@@ -158,16 +182,23 @@ mod tests {
             idn_ua: 20.0,
             gout_up_ns: g,
             gout_dn_ns: g,
+            vpu_v: vctrl,
+            vpd_v: vctrl,
         }
     }
 
     #[test]
-    fn the_hand_move_follows_the_conductances() {
+    fn the_hand_move_follows_the_conductances_and_the_nodes_moves() {
         // 2 nS on each side over 0.3 V at 20 uA: -(4 nS · 0.3 V)/20 uA = -0.006 %
         let c = Comparison::of(point(0.6, 0.1, 2.0), point(0.9, 0.094, 2.0));
         assert!((c.hand_pct + 0.006).abs() < 1e-12, "{}", c.hand_pct);
         assert!((c.ratio() - 1.0).abs() < 1e-6);
         assert!(c.check().is_ok());
+        // PD held by a saturated switch: only g_up's 0.3 V counts, half the move
+        let mut held = point(0.9, 0.097, 2.0);
+        held.vpd_v = 0.6;
+        let c = Comparison::of(point(0.6, 0.1, 2.0), held);
+        assert!((c.hand_pct + 0.003).abs() < 1e-12, "{}", c.hand_pct);
     }
 
     #[test]
@@ -187,13 +218,14 @@ mod tests {
         assert!(c.check().is_ok());
     }
 
-    const LOG: &str = "mismatch_pct = 0.5\niup_ua = 20.1\nidn_ua = 20.0\ngout_up_ns = 3.5\ngout_dn_ns = 1.2\n";
+    const LOG: &str = "mismatch_pct = 0.5\niup_ua = 20.1\nidn_ua = 20.0\ngout_up_ns = 3.5\ngout_dn_ns = 1.2\nvpu_v = 0.91\nvpd_v = 0.66\n";
 
     #[test]
     fn a_missing_or_garbled_figure_fails() {
         let p = Point::read(LOG, 0.9).unwrap();
         assert_eq!(p.gout_up_ns, 3.5);
         assert!(Point::read(&LOG.replace("gout_dn_ns = 1.2\n", ""), 0.9).is_err());
+        assert!(Point::read(&LOG.replace("vpd_v = 0.66\n", ""), 0.9).is_err());
         assert!(Point::read(&LOG.replace("= 3.5", "= nan"), 0.9).is_err());
         assert!(Point::read(&LOG.replace("= 20.1", "= x"), 0.9).is_err());
         assert!(Point::read(&LOG.replace("= 20.1", "= 0"), 0.9).is_err());
