@@ -171,7 +171,7 @@ because the IREF node's VGS at 125 °C is less than MN1's saturation voltage plu
 then reads a gm/ID of 8.2 at ff_hot. The pump current there rises to 26.4 µA, 32 % above IREF,
 while UP and DN still match, since MN2 and MN4 follow MN1 alike. These misses stand in
 signoff/pending as unmet:chargepump:core_headroom. The run is ``make cp-headroom`` on the tree
-of the commit that adds it, with the sources and cascodes drawn in 10 µm fingers.
+of commit 45db8f8, with the sources and cascodes drawn in 10 µm fingers.
 
 How the offset and the cascodes set the mismatch
 ------------------------------------------------
@@ -193,8 +193,8 @@ its VGS, so PD moves far less than VCTRL, and the calculation takes each node's 
 Figures
 -------
 
-These come from ``signoff run signoff/chargepump.toml`` on the tree that this page was committed
-with, which ended SIGNOFF PASS with the planted fault up_cascode_missing caught. The cp bench
+These come from ``signoff run signoff/chargepump.toml`` on the tree of commit 45db8f8,
+which ended SIGNOFF PASS with the planted fault up_cascode_missing caught. The cp bench
 runs the extracted cp_core with the extracted cp_opamp at every corner and VCTRL point. The
 mismatch is (Iup − Idn) over their mean with VCTRL held by a source, and the wake step is
 VCTRL's move on the 10 pF loop capacitor from before EN rises to after the first UP and DN pulses.

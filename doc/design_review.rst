@@ -229,7 +229,7 @@ Third review of the plan (R14 to R17)
      - The 20 mV budget holds for the UP switch at 0.9 V and the DN switch at 0.3 V, and at the
        other end the common node is budgeted as VCTRL plus the switch's VGS with body effect.
      - Covered by ``make cp-headroom``, ``signoff sim signoff/cp_headroom.toml headroom
-       --schematic`` on the tree of the commit that adds it, which reads the devices' own
+       --schematic`` on the tree of commit 45db8f8, which reads the devices' own
        operating points at every corner and VCTRL of 0.3, 0.6 and 0.9 V (doc/chargepump.rst,
        doc/cp_headroom.md). The UP switch drops 5.1 to 9.1 mV at 0.9 V and the DN switch 4.2 to
        6.6 mV at 0.3 V. At the other end the switch drops 163 to 349 mV (UP at 0.3 V) and 181 to
