@@ -193,8 +193,10 @@ its VGS, so PD moves far less than VCTRL, and the calculation takes each node's 
 Figures
 -------
 
-These come from ``signoff run signoff/chargepump.toml`` on the tree of commit 45db8f8,
-which ended SIGNOFF PASS with the planted fault up_cascode_missing caught. The cp bench
+These come from ``signoff run signoff/chargepump.toml`` on the tree of the commit that sized
+cp_opamp for the sinking state (issue 27), which ended with every row held and the planted fault
+up_cascode_missing caught; its one failure was the pending row of the phase margin, which that
+commit removes. The cp bench
 runs the extracted cp_core with the extracted cp_opamp at every corner and VCTRL point. The
 mismatch is (Iup − Idn) over their mean with VCTRL held by a source, and the wake step is
 VCTRL's move on the 10 pF loop capacitor from before EN rises to after the first UP and DN pulses.
@@ -214,48 +216,51 @@ VCTRL's move on the 10 pF loop capacitor from before EN rises to after the first
      - 0.138
      - −0.547
      - −0.749
-     - −0.71
-     - −0.78
-     - −0.47
+     - −0.68
+     - −1.03
+     - −0.84
    * - ss_cold
      - −0.124
      - −0.693
      - −0.821
-     - −1.00
-     - −1.16
-     - −0.80
+     - −0.95
+     - −1.28
+     - −1.12
    * - ss_hot
      - 0.423
      - −0.421
      - −0.715
-     - −1.09
-     - −1.14
-     - −0.81
+     - −1.03
+     - −1.40
+     - −1.27
    * - ff_cold
      - −0.090
      - −0.666
      - −0.869
-     - −0.49
-     - −0.46
-     - −0.22
+     - −0.47
+     - −0.71
+     - −0.58
    * - ff_hot
      - 0.721
      - −0.062
      - −0.445
-     - −0.71
-     - −0.40
-     - −0.01
+     - −0.68
+     - −0.78
+     - −0.62
 
 The mismatch stays within −0.87 % to +0.72 %, inside the ±2 % stretch row at every point, and
 falls from the low end to the high one as the cascodes' output conductance predicts. The wake
-step stays between −1.16 mV and −0.01 mV. It is taken from before EN rises, so it holds the drift
+step stays between −1.40 mV and −0.47 mV. It is taken from before EN rises, so it holds the drift
 that the off switches' leakage gives VCTRL while the buffer wakes as well as the pulses' own
 charge, and the run does not separate the two.
 
 At tt the mismatch moves by −0.202 % from 0.6 V to 0.9 V in the bench and by −0.220 % by hand
 from the sources' output conductances and the nodes' moves, a ratio of 0.92
-(reports/cp_mismatch.md). The extracted cp_core loads DUM more than the estimate that sized
-cp_opamp: the buffer's phase margin falls to 63.1° at ff_hot (67.9° with bench sources and the
-estimate), still above the 60° row. Through the pulses DUM leaves VCTRL by 5.6 % to 9.0 % of it
-at 0.6 V (cploop) and 4.3 % to 22.8 % over the range (cp), against our 1 % bound, as before
-(unmet:chargepump:dum_tracking_pulse). At DC it holds within 0.43 %.
+(reports/cp_mismatch.md), from the run on the tree of commit 45db8f8.
+
+The buffer's phase margin is least with DN alone high, where it sinks the whole UP current and
+M6 carries M7's current less it: 65.1° at ff_hot, 67.2° at ff_cold and 71.2° at tt, against the
+60° row (cploop, the least of the four states). The stretch row buffer_dc_gain misses in that
+state at ff_hot, 59.48 dB against 60 (unmet:chargepump:buffer_dc_gain). Through the pulses DUM
+leaves VCTRL by 5.7 % to 8.6 % of it at 0.6 V (cploop) and 4.1 % to 21.0 % over the range (cp),
+against our 1 % bound (unmet:chargepump:dum_tracking_pulse). At DC it holds within 0.44 %.

@@ -15,7 +15,7 @@ The study
 The study's configuration is signoff/cp_range.toml. Like signoff/vcm_range.toml it does not
 include the locked limits. It holds the five corners of the charge pump's specification, the cp
 cells of signoff/chargepump.toml, and the cploop and cpdc benches. The corners need no parameters,
-because the benches set up the pump currents and the switches' capacitance themselves. Every row
+because the benches hold cp_core, which sets up the pump currents and DUM's load. Every row
 sets ``at = {vctrl = [0.3, 0.6, 0.9]}``, so signoff runs each bench once for each vctrl at each
 corner.
 
@@ -96,12 +96,12 @@ build/signoff/cp_range.sim.cpdc/spec/cpdc/CORNER_vctrl_V.
 Results
 -------
 
-``make cp-range`` ran on the tree of commit 4ee2c34, the first cp_opamp that signoff/chargepump.toml
-signs off, on four cores. The pump's currents then came from bench sources and DUM carried an
-estimate of the switches' capacitance; the benches now take them from cp_core
-(doc/chargepump.rst), and the study has not been run again since. The table of every point is doc/cp_range.md. The phase margin, the
-supply current, the nominal offset and DUM's distance from VCTRL at DC hold at every corner and
-every vctrl. Four points miss a stretch row on the extracted buffer and stand in signoff/pending:
+``make cp-range`` ran on the tree of the commit that sized cp_opamp for the sinking state (issue
+27), with the pump's currents from cp_core and the cploop bench printing the least of its four
+states of UP and DN, on up to eight cores. The table of every point is doc/cp_range.md. The phase
+margin (least 64.0° at ff_hot and 0.9 V), the supply current, the nominal offset and DUM's distance
+from VCTRL at DC hold at every corner and every vctrl. Seven points miss a stretch row on the
+extracted buffer and stand in signoff/pending:
 
 .. list-table::
    :header-rows: 1
@@ -113,36 +113,56 @@ every vctrl. Four points miss a stretch row on the extracted buffer and stand in
      - limit
      - extracted
      - schematic
+   * - tt
+     - 0.3
+     - buffer_unity_gain_frequency
+     - ≥ 20 MHz
+     - 19.93 MHz
+     - 22.16 MHz
    * - ss_cold
      - 0.3
      - buffer_unity_gain_frequency
      - ≥ 20 MHz
-     - 9.94 MHz
-     - 11.19 MHz
+     - 9.28 MHz
+     - 10.63 MHz
    * - ss_hot
      - 0.3
      - buffer_unity_gain_frequency
      - ≥ 20 MHz
-     - 18.25 MHz
-     - 19.74 MHz
+     - 17.85 MHz
+     - 19.57 MHz
    * - ss_hot
      - 0.9
      - buffer_dc_gain
      - ≥ 60 dB
-     - 58.91 dB
-     - 58.94 dB
+     - 57.87 dB
+     - 58.00 dB
+   * - ff_hot
+     - 0.3
+     - buffer_dc_gain
+     - ≥ 60 dB
+     - 58.40 dB
+     - 58.86 dB
+   * - ff_hot
+     - 0.6
+     - buffer_dc_gain
+     - ≥ 60 dB
+     - 59.48 dB
+     - 59.82 dB
    * - ff_hot
      - 0.9
      - buffer_dc_gain
      - ≥ 60 dB
-     - 59.15 dB
-     - 59.15 dB
+     - 57.28 dB
+     - 57.41 dB
 
-At 0.3 V the pair's sources sit so low that the tail M5 is left with 19 mV at ss_cold, where it
-carries 2.4 µA of its 6.9 µA, so gm1 and the UGF fall to less than half. At 0.9 V M6 has only
-0.3 V across it, and at the hot corners the output stage loses the gain that the 60 dB row asks
-for. The sizing's follower runs at the ends (reports/cp_opamp_sizing.md) give the same picture on
-the schematic, 11.2 MHz and 58.9 dB at those points.
+At 0.3 V the pair's sources sit so low that the tail M5 is left with little VDS, 16 mV at ss_cold
+in the sizing's follower run, where it carries 2.7 µA, so gm1 and the UGF fall to less than half.
+At 0.9 V M6 has only 0.3 V across it, and at the hot corners the output stage loses the gain that
+the 60 dB row asks for. At ff_hot the gain misses at every vctrl in the state with DN alone high,
+where M6 carries M7's current less the UP current, 26.4 µA there (unmet:chargepump:buffer_dc_gain).
+The sizing's follower runs at the ends (reports/cp_opamp_sizing.md) give the same picture on the
+schematic.
 
 DUM's distance from VCTRL, as a share of VCTRL:
 
@@ -158,44 +178,44 @@ DUM's distance from VCTRL, as a share of VCTRL:
      - pulses, 0.6 V
      - pulses, 0.9 V
    * - tt
-     - 0.27 %
-     - 0.15 %
-     - 0.13 %
-     - 13.54 %
-     - 6.64 %
-     - 4.42 %
+     - 0.28 %
+     - 0.16 %
+     - 0.14 %
+     - 13.36 %
+     - 5.97 %
+     - 3.90 %
    * - ss_cold
-     - 0.37 %
+     - 0.40 %
      - 0.14 %
      - 0.13 %
-     - 12.69 %
-     - 5.84 %
-     - 3.92 %
+     - 12.58 %
+     - 5.68 %
+     - 3.53 %
    * - ss_hot
-     - 0.40 %
-     - 0.22 %
-     - 0.19 %
-     - 13.52 %
-     - 6.60 %
-     - 4.35 %
+     - 0.45 %
+     - 0.24 %
+     - 0.21 %
+     - 14.36 %
+     - 6.56 %
+     - 4.19 %
    * - ff_cold
-     - 0.17 %
+     - 0.18 %
      - 0.13 %
      - 0.11 %
-     - 14.23 %
-     - 7.12 %
-     - 4.70 %
+     - 13.25 %
+     - 6.00 %
+     - 4.10 %
    * - ff_hot
-     - 0.47 %
-     - 0.33 %
-     - 0.28 %
-     - 14.11 %
-     - 6.91 %
-     - 4.56 %
+     - 0.63 %
+     - 0.44 %
+     - 0.37 %
+     - 18.66 %
+     - 8.57 %
+     - 5.57 %
 
-The loop holds DUM within 0.47 % at DC everywhere. Through the pulses it does not come close to
+The loop holds DUM within 0.63 % at DC everywhere. Through the pulses it does not come close to
 1 %. A step of the pump current moves DUM by about Ipump/gm6 before the loop pulls it back: at tt
-gm6 is 1.04 mS, which gives 19 mV, and the bench reads about twice that (40 mV at 0.6 V) because
-M6's current swings by 20 µA of its 46 µA while it sinks or sources. In millivolts the peak is
-nearly the same at every vctrl, so the share grows as VCTRL falls. This stands in signoff/pending
-as unmet:chargepump:dum_tracking_pulse.
+gm6 is 1.06 mS, which gives 19 mV, and the bench reads about twice that because M6's current
+swings by 20 µA of its 49 µA while it sinks or sources. In millivolts the peak is nearly the same
+at every vctrl, so the share grows as VCTRL falls. This stands in signoff/pending as
+unmet:chargepump:dum_tracking_pulse.

@@ -239,6 +239,25 @@ Third review of the plan (R14 to R17)
        saturation voltages exceed the 0.28 V left; these stand in signoff/pending
        (unmet:chargepump:core_headroom).
 
+Found after sign-off (R18)
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R18
+     - breaks a row
+     - With DN alone high, M6 carries M7's current less the UP current: cp_opamp's phase margin
+       fell to 53.1° at ff_hot.
+     - Sizing judges the margin sinking, with DUM's measured load.
+     - cploop's four states: 65.1° at ff_hot.
+
 Attempts at the PSRR row
 ------------------------
 

@@ -1,10 +1,10 @@
 # cp_opamp: written by echpole build from echpole/src/views/lef.rs; do not edit
-# sized from signoff/chargepump.limits.toml for CL 0.2623 pF and a UGF limit of 20 MHz
+# sized from signoff/chargepump.limits.toml for CL 0.6211 pF and a UGF limit of 20 MHz
 VERSION 5.8 ; 
 MACRO cp_opamp
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 347.365 BY 61.680 ;
+    SIZE 369.355 BY 61.680 ;
     PIN VINP 
         DIRECTION INPUT ; 
         USE ANALOG ; 
@@ -26,7 +26,7 @@ MACRO cp_opamp
         USE ANALOG ; 
         PORT 
             LAYER Metal2 ;
-                RECT 346.365 28.520 347.365 28.810 ; 
+                RECT 368.355 28.520 369.355 28.810 ; 
         END 
     END VOUT 
     PIN EN 
@@ -42,7 +42,7 @@ MACRO cp_opamp
         USE POWER ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 60.680 347.365 61.680 ; 
+                RECT 0.000 60.680 369.355 61.680 ; 
         END 
     END VDD 
     PIN VSS 
@@ -50,22 +50,22 @@ MACRO cp_opamp
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 0.000 347.365 1.000 ; 
+                RECT 0.000 0.000 369.355 1.000 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.000 0.000 347.365 61.680 ; 
+            RECT 0.000 0.000 369.355 61.680 ; 
         LAYER Metal2 ;
-            RECT 0.000 3.100 347.365 61.325 ; 
+            RECT 0.000 3.100 369.355 61.325 ; 
         LAYER Metal3 ;
-            RECT 0.920 3.155 342.850 58.640 ; 
+            RECT 0.920 3.155 364.585 58.640 ; 
         LAYER Metal4 ;
-            RECT 62.445 8.250 63.555 22.125 ; 
+            RECT 64.785 7.080 65.895 22.125 ; 
         LAYER Metal5 ;
-            RECT 32.245 8.250 63.555 22.620 ; 
+            RECT 32.245 7.080 65.895 22.620 ; 
         LAYER TopMetal1 ;
-            RECT 32.245 8.250 62.765 22.620 ; 
+            RECT 32.245 7.080 65.105 22.620 ; 
     END 
 END cp_opamp 
 END LIBRARY 

@@ -1,5 +1,5 @@
 * cp_opamp_bias: written by echpole build from echpole/src/layout/cells/bias.rs; do not edit
-* sized from signoff/chargepump.limits.toml for CL 0.2623 pF and a UGF limit of 20 MHz
+* sized from signoff/chargepump.limits.toml for CL 0.6211 pF and a UGF limit of 20 MHz
 .subckt cp_opamp_bias EN NBIAS VDD VSS
 XMB1 NBIAS NBIAS mb1foot VSS sg13_lv_nmos w=5u l=2u ng=2
 XMFB mb1foot EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -468,12 +468,23 @@ fn size(
     out: &Path,
     workers: usize,
 ) -> Result<(), String> {
-    let inputs = echpole::sizing::Inputs::load(limits, margins, tables, &pdk_root()?)?;
+    let mut inputs = echpole::sizing::Inputs::load(limits, margins, tables, &pdk_root()?)?;
+    let cell = inputs.cell();
+    echpole::files::check_writable(out)?;
+    if inputs.replica.is_some() {
+        // DUM's load from the pump's core, in ngspice, before the search that reads it
+        let work = out.join("sizing").join(format!("{cell}_load"));
+        echpole::sizing::replica::measure_load(
+            &mut inputs,
+            Path::new("."),
+            &pdk_root()?,
+            &work,
+            workers,
+        )?;
+    }
     inputs.load_capacitance()?;
     inputs.check_family()?;
-    echpole::files::check_writable(out)?;
     let mut outcome = echpole::sizing::search::search(&inputs, workers)?;
-    let cell = inputs.cell();
     let description = echpole::sizing::report::description(&inputs, &outcome)?;
     if inputs.replica.is_some() {
         let work = out.join("sizing").join(format!("{cell}_range"));

@@ -63,12 +63,40 @@ fn the_locked_specification_gives_the_op_amp_rows_at_the_rows_vctrl() {
     assert_eq!(inputs.limits.corners.len(), 5);
     let tt = inputs.typical().unwrap();
     assert_eq!(tt.vcm().unwrap().0, 0.6);
-    // the load: 0.2 pF of cap_cmim, 10 fF of wiring and some tens of fF of switches
-    let cl = inputs.load_capacitance().unwrap();
-    assert!(cl > 0.22e-12 && cl < 0.3e-12, "{cl:e}");
     assert!((replica.sink_floor() - 30e-6).abs() < 1e-12);
+    // the load of DUM is measured before it is read
+    let message = inputs.load_capacitance().unwrap_err();
+    assert!(message.contains("cload"), "{message}");
+}
+
+#[test]
+fn the_load_of_dum_is_measured_on_the_pump_s_core_in_each_state() {
+    let root = common::root();
+    let mut inputs = load(&root.join(LIMITS)).unwrap();
+    let work = common::scratch("replica_load");
+    echpole::sizing::replica::measure_load(&mut inputs, &root, &common::pdk_root(), &work, 2)
+        .unwrap();
+    let replica = inputs.replica.as_ref().unwrap();
+    assert_eq!(replica.load.measured.len(), 5);
+    for p in &replica.load.measured {
+        // both high leaves the cap_cmim of 0.2 pF and the switches' drains; each cascode on DUM
+        // adds its drain
+        assert!(p.both > 0.2e-12 && p.both < 0.25e-12, "{p:?}");
+        assert!(p.up > p.both && p.dn > p.both && p.low > p.up.max(p.dn), "{p:?}");
+    }
+    // every corner carries the heaviest balanced load with the wiring
+    let cl = inputs.load_capacitance().unwrap();
+    let heaviest = replica
+        .load
+        .measured
+        .iter()
+        .map(|p| p.low.max(p.both))
+        .fold(0.0, f64::max);
+    assert!((cl - heaviest - replica.load.wiring).abs() < 1e-18, "{cl:e}");
+    assert!(replica.load.sinking().unwrap().1 < cl);
     // the op-amp family's bounds on the load are not the replica's
     assert!(inputs.check_family().is_ok());
+    std::fs::remove_dir_all(&work).unwrap();
 }
 
 #[test]

@@ -6,28 +6,8 @@ mod common;
 
 use echpole::model::TwoStage;
 use echpole::sizing::evaluate::{self, ResistorCorner, OVERLAP_CAP_PER_WIDTH};
-use echpole::sizing::{Choice, LoopFigures, Sized};
-use echpole::units::{Farad, Ohm, Siemens};
-
-fn design(inputs: &echpole::sizing::Inputs, core: &evaluate::Core) -> Sized {
-    let choice = Choice {
-        cc_over_cl: 0.5,
-        pair_gm_id: 22.0,
-        pair_length_um: 2.0,
-        pair_area_um2: 40.0,
-        mirror_area_um2: 5.0,
-        mirror_gm_id: 8.0,
-        mirror_length_um: 0.5,
-        stage2_length_um: 0.5,
-        tail_length_um: 2.0,
-        sink_length_um: 8.0,
-        stage2_ratio: 1.5,
-        ugf_aim_mhz: 26.0,
-        rc_gm6: 4.0,
-        gm1: Siemens(2.0 * std::f64::consts::PI * 30e6 * 0.5e-12),
-    };
-    evaluate::build(inputs, core, &choice).unwrap()
-}
+use echpole::sizing::LoopFigures;
+use echpole::units::{Farad, Ohm};
 
 fn assert_same(corner: &str, predicted: Option<LoopFigures>, by_hand: Option<LoopFigures>) {
     let (predicted, by_hand) = match (predicted, by_hand) {
@@ -53,7 +33,7 @@ fn assert_same(corner: &str, predicted: Option<LoopFigures>, by_hand: Option<Loo
 fn halving_the_second_stage_keeps_rc_in_ohms() {
     let inputs = common::inputs();
     let core = evaluate::build_core(&inputs).unwrap();
-    let sized = design(&inputs, &core);
+    let sized = common::small_design(&inputs, &core);
     for corner in &inputs.limits.corners {
         let points =
             evaluate::points_at(&inputs, &core, &sized, corner, ResistorCorner::Typical).unwrap();

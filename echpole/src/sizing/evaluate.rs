@@ -91,6 +91,37 @@ impl LoopFigures {
     }
 }
 
+/// The loop of a design whose output sinks a DC current besides M6's.
+#[derive(Copy, Clone, Debug, PartialEq)]
+pub struct SinkingFigures {
+    /// The current sunk, in A.
+    pub current: f64,
+    /// M6's current then, in A.
+    pub stage2_current: f64,
+    pub gm6: f64,
+    pub gain_db: f64,
+    pub ugf_mhz: f64,
+    pub pm_deg: f64,
+}
+
+impl SinkingFigures {
+    /// The figures of a design's operating points from `sinking_points`, at their scale.
+    pub fn of(sized: &Sized, points: &Points, scale: f64) -> Result<SinkingFigures, String> {
+        let model = figures_model(sized, points, scale, sized.rc / scale)?;
+        let a1 = model.gm1.0 / (model.gds2.0 + model.gds4.0);
+        let a2 = model.gm6.0 / (model.gds6.0 + model.gds7.0);
+        let (ugf, pm) = model.ugf_and_phase_margin()?;
+        Ok(SinkingFigures {
+            current: points.output_sink,
+            stage2_current: points.stage2_current * scale - points.output_sink,
+            gm6: model.gm6.0,
+            gain_db: db(a1 * a2),
+            ugf_mhz: ugf.0 / 1e6,
+            pm_deg: pm.0,
+        })
+    }
+}
+
 /// The time from EN to VOUT within 1 % of its final value, as three terms in a row: the core
 /// charges nbias from VSS to its VGS, the tail's current slews VOUT through Cc from VSS to VCM,
 /// and the loop settles to 1 % at its UGF.
@@ -225,6 +256,9 @@ pub struct CornerFigures {
     pub gain_db: f64,
     pub ugf_mhz: f64,
     pub pm_deg: f64,
+    /// The loop with the output sinking the replica's whole pump current, as while DN alone is
+    /// on; None for the op-amp.
+    pub sinking: Option<SinkingFigures>,
     /// UGF and PM under each planted fault, None without a crossover.
     pub rc_rhp_zero: Option<LoopFigures>,
     pub stage2_width_halved: Option<LoopFigures>,
@@ -613,7 +647,11 @@ pub struct Points {
     /// Current of the start-up pull-up MS1, which flows while EN is high.
     pub start_up_current: f64,
     pub tail_current: f64,
+    /// M7's current; M6 carries it less `output_sink`.
     pub stage2_current: f64,
+    /// DC current that the output sinks besides M6's, at the second stage's scale of
+    /// `sinking_points`; 0 for a balanced output.
+    pub output_sink: f64,
     pub vtail: f64,
     pub vsg3: f64,
     pub vsg6: f64,
@@ -660,6 +698,103 @@ fn start_up_current(p: &Table, corner: &Corner) -> Result<f64, String> {
     Ok(density * pull_up.width_nm as f64 * 1e-9 * longest.um() / length_um)
 }
 
+/// M6 at its current, and what its VSG sets on n1: M4 and M2 with their drains there and the
+/// power-down switch MP3, off.
+struct SecondStage {
+    vsg6: f64,
+    stage2: OperatingPoint,
+    load: OperatingPoint,
+    output: OperatingPoint,
+    switch_n1: OperatingPoint,
+}
+
+/// The second stage with M6 carrying `stage2_current` spread over its width times `scale`, and
+/// the output at VCM.
+fn second_stage(
+    inputs: &Inputs,
+    sized: &Sized,
+    corner: &Corner,
+    vtail: f64,
+    branch: f64,
+    stage2_current: f64,
+    scale: f64,
+) -> Result<SecondStage, String> {
+    let (vdd, vcm) = (corner.vdd, corner.vcm()?.0);
+    let n = inputs.tables.get(Polarity::N, corner)?;
+    let p = inputs.tables.get(Polarity::P, corner)?;
+    let (pair, mirror, stage2) = (&sized.pair, &sized.mirror, &sized.stage2);
+    let stage2_point = at_id_w(
+        p,
+        stage2.length,
+        vdd - vcm,
+        0.0,
+        stage2_current / (stage2.width_m() * scale),
+    )?;
+    let vsg6 = stage2_point.vgs.0;
+    let vn1 = vdd - vsg6;
+    let load = at_id_w(p, mirror.length, vsg6, 0.0, branch / mirror.width_m())?;
+    let output = at_id_w(
+        n,
+        pair.length,
+        vn1 - vtail,
+        vtail.max(0.0),
+        branch / pair.width_m(),
+    )?;
+    let switch_n1 = at_vgs(p, ChannelLength::from_nm(SWITCH.length_nm), vsg6, 0.0, 0.0)?;
+    Ok(SecondStage {
+        vsg6,
+        stage2: stage2_point,
+        load,
+        output,
+        switch_n1,
+    })
+}
+
+/// The operating points of a design with the second stage scaled and the output sinking
+/// `current` besides M6's into the load `cload`: M7 keeps its current, M6 carries M7's less
+/// `current`, and M6's gate, n1 and the devices on n1 move with it. The figures of the result are
+/// taken at the same `scale`. The replica buffer sinks the whole UP current so while DN alone is
+/// on, when DUM carries the UP cascode's drain.
+pub fn sinking_points(
+    inputs: &Inputs,
+    sized: &Sized,
+    points: &Points,
+    scale: f64,
+    current: f64,
+    cload: f64,
+) -> Result<Points, String> {
+    let stage2_current = points.stage2_current * scale - current;
+    if !(stage2_current > 0.0) {
+        return Err(format!(
+            "at {} M7 carries {:.2} uA, which leaves M6 nothing while the output sinks {:.2} uA",
+            points.corner.name,
+            points.stage2_current * scale * 1e6,
+            current * 1e6
+        ));
+    }
+    let second = second_stage(
+        inputs,
+        sized,
+        &points.corner,
+        points.vtail,
+        points.tail_current / 2.0,
+        stage2_current,
+        scale,
+    )?;
+    let mut corner = points.corner.clone();
+    corner.params.insert("cload".to_string(), cload);
+    Ok(Points {
+        corner,
+        output_sink: current,
+        vsg6: second.vsg6,
+        stage2: second.stage2,
+        load: second.load,
+        output: second.output,
+        switch_n1: second.switch_n1,
+        ..points.clone()
+    })
+}
+
 /// Operating points of a design at one corner.
 pub fn points_at(
     inputs: &Inputs,
@@ -683,7 +818,7 @@ pub fn points_at(
     // The foot's wiring raises the sources of M5 and M7 by its drop at their joint current, which
     // the core's own foot switches do not share, so both see less VGS than the core's.
     let (pair, mirror, tail) = (&sized.pair, &sized.mirror, &sized.tail);
-    let (stage2, sink) = (&sized.stage2, &sized.sink);
+    let sink = &sized.sink;
     let mut drop = 0.0;
     let mut vtail = 0.2;
     let mut tail_current = 0.0;
@@ -729,24 +864,7 @@ pub fn points_at(
         mirror_point.gm_id.0,
     )?;
 
-    // second stage
-    let stage2_point = at_id_w(
-        p,
-        stage2.length,
-        vdd - vcm,
-        0.0,
-        stage2_current / stage2.width_m(),
-    )?;
-    let vsg6 = stage2_point.vgs.0;
-    let vn1 = vdd - vsg6;
-    let load_point = at_id_w(p, mirror.length, vsg6, 0.0, branch / mirror.width_m())?;
-    let out_point = at_id_w(
-        n,
-        pair.length,
-        vn1 - vtail,
-        vtail.max(0.0),
-        branch / pair.width_m(),
-    )?;
+    let second = second_stage(inputs, sized, corner, vtail, branch, stage2_current, 1.0)?;
 
     // MS2 pulls the start-up node to VSS, below the tables' VDS, and is read at their edge
     let start_up_sense = at_vgs(
@@ -759,7 +877,6 @@ pub fn points_at(
 
     // power-down switches, off with their gates on EN
     let switch_length = ChannelLength::from_nm(SWITCH.length_nm);
-    let switch_n1 = at_vgs(p, switch_length, vsg6, 0.0, 0.0)?;
     let switch_mirror = at_vgs(p, switch_length, vsg3, 0.0, 0.0)?;
     let foot_length = ChannelLength::from_nm(FOOT_SWITCH.length_nm);
     let foot_leakage_density = at_vgs(n, foot_length, VDS_SWEPT[1], 0.0, 0.0)?.id_w;
@@ -772,18 +889,19 @@ pub fn points_at(
         start_up_current: start_up_current(p, corner)?,
         tail_current,
         stage2_current,
+        output_sink: 0.0,
         vtail,
         vsg3,
-        vsg6,
+        vsg6: second.vsg6,
         pair: pair_point,
         mirror: mirror_point,
-        load: load_point,
-        output: out_point,
+        load: second.load,
+        output: second.output,
         tail: tail_point,
-        stage2: stage2_point,
+        stage2: second.stage2,
         sink: sink_point,
         start_up_sense,
-        switch_n1,
+        switch_n1: second.switch_n1,
         switch_mirror,
         foot_leakage_density,
         rppd: inputs.rppd,
@@ -798,7 +916,8 @@ fn figures_model(sized: &Sized, points: &Points, scale: f64, rc: Ohm) -> Result<
     let (pair, mirror) = (&sized.pair, &sized.mirror);
     let stage2_width = sized.stage2.width_m() * scale;
     let sink_width = sized.sink.width_m() * scale;
-    let stage2_current = points.stage2_current * scale;
+    let sink_current = points.stage2_current * scale;
+    let stage2_current = sink_current - points.output_sink;
     let branch = points.tail_current / 2.0;
     let (pair_point, mirror_point, load_point, out_point) =
         (&points.pair, &points.mirror, &points.load, &points.output);
@@ -810,7 +929,7 @@ fn figures_model(sized: &Sized, points: &Points, scale: f64, rc: Ohm) -> Result<
     let gm3 = mirror_point.gm_id.0 * branch;
     let gm6 = stage2_point.gm_id.0 * stage2_current;
     let gds6 = stage2_point.gds_id.0 * stage2_current;
-    let gds7 = sink_point.gds_id.0 * stage2_current;
+    let gds7 = sink_point.gds_id.0 * sink_current;
     let width3 = mirror.width_m();
 
     // the mirror node: the diode M3, whose drain is its gate, M4's gate and M1's drain
@@ -957,6 +1076,7 @@ pub fn figures(sized: &Sized, points: &Points, scale: f64) -> Result<CornerFigur
         gain_db: db(a1 * a2),
         ugf_mhz: ugf / 1e6,
         pm_deg: pm,
+        sinking: None,
         rc_rhp_zero: LoopFigures::of(&rc_rhp_zero)?,
         stage2_width_halved: LoopFigures::of(&stage2_width_halved)?,
         psrr_1mhz_db: model.psrr_follower_db(crate::units::Hertz(PSRR_FREQUENCY)),
@@ -1076,11 +1196,19 @@ pub fn evaluate_points(
     points: &(Vec<Points>, Option<Points>),
     scale: f64,
 ) -> Result<Evaluation, String> {
-    let corners = points
+    let mut corners = points
         .0
         .iter()
         .map(|p| figures(sized, p, scale))
         .collect::<Result<Vec<_>, String>>()?;
+    if let Some(replica) = &inputs.replica {
+        let cload = replica.load.sinking()?.1;
+        for (figures, p) in corners.iter_mut().zip(&points.0) {
+            let current = replica.load.sink_current(&p.corner.name)?;
+            let sinking = sinking_points(inputs, sized, p, scale, current, cload)?;
+            figures.sinking = Some(SinkingFigures::of(sized, &sinking, scale)?);
+        }
+    }
     let idd_low_resistance = match &points.1 {
         Some(p) => Some(figures(sized, p, scale)?),
         None => None,

@@ -58,10 +58,10 @@ pub struct Pump {
     pub sink_margin: f64,
     pub dum_cap_pf: f64,
     pub dum_wiring_ff: f64,
-    /// The four switches, PMOS UP and UPB, NMOS DN and DNB, each of this width.
-    pub up_switch_width_um: f64,
-    pub dn_switch_width_um: f64,
-    pub switch_length_um: f64,
+    /// The deck that measures DUM's load from the pump's core and cp_dum_cap, and the netlists
+    /// that it includes, relative to the project's root.
+    pub load_bench: String,
+    pub load_cells: Vec<String>,
     /// Most |DUM − VCTRL| over VCTRL, in per cent, at both ends of VCTRL.
     pub tracking_pct: f64,
 }
@@ -71,9 +71,6 @@ impl Pump {
         let positive = [
             ("current_ua", self.current_ua),
             ("dum_cap_pf", self.dum_cap_pf),
-            ("up_switch_width_um", self.up_switch_width_um),
-            ("dn_switch_width_um", self.dn_switch_width_um),
-            ("switch_length_um", self.switch_length_um),
             ("tracking_pct", self.tracking_pct),
         ];
         if let Some((name, value)) = positive.iter().find(|(_, v)| !(v.is_finite() && *v > 0.0)) {
@@ -90,6 +87,9 @@ impl Pump {
         }
         if !(self.dum_wiring_ff >= 0.0) {
             return Err("pump.dum_wiring_ff must not be negative".to_string());
+        }
+        if self.load_bench.is_empty() || self.load_cells.is_empty() {
+            return Err("pump.load_bench and pump.load_cells must name the deck of DUM's load and its netlists".to_string());
         }
         Ok(())
     }

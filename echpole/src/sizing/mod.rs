@@ -30,7 +30,7 @@ use crate::spec::{Corner, Limits};
 use crate::table::Table;
 use crate::units::{Ampere, ChannelLength, ChannelWidth, Farad, Ohm, Siemens};
 
-pub use evaluate::{CornerFigures, Evaluation, Fault, LoopFigures};
+pub use evaluate::{CornerFigures, Evaluation, Fault, LoopFigures, SinkingFigures};
 pub use margins::Margins;
 
 /// One device of the op-amp as sized.
@@ -228,7 +228,7 @@ impl Inputs {
         let (limits, replica) = match &margins.pump {
             Some(pump) => {
                 let origin = limits_path.display().to_string();
-                let (derived, replica) = replica::derive(&limits, &origin, pump, &tables)?;
+                let (derived, replica) = replica::derive(&limits, &origin, pump)?;
                 (derived, Some(replica))
             }
             None => (limits, None),

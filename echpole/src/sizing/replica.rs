@@ -11,13 +11,11 @@
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-use crate::device::Polarity;
 use crate::spec::{Corner, Limits, Row};
-use crate::units::ChannelLength;
 
 use super::margins::Pump;
 use super::search::{bound, lower_bound as lower};
-use super::{worst, Budget, Tables};
+use super::{worst, Budget};
 
 /// The replica's top cell.
 pub const CELL: &str = "cp_opamp";
@@ -48,24 +46,71 @@ impl Vctrl {
     }
 }
 
-/// The load of DUM at its heaviest corner, in F.
+/// DUM's load from cp_core and cp_dum_cap at one corner in each state of the pump, from ngspice
+/// (benches/cpload.sp), in F.
+#[derive(Clone, Debug, PartialEq)]
+pub struct DumPoint {
+    pub corner: String,
+    /// UP and DN low: both cascodes on DUM.
+    pub low: f64,
+    /// UP alone high.
+    pub up: f64,
+    /// DN alone high: the UP cascode on DUM, while the buffer sinks the UP current.
+    pub dn: f64,
+    /// Both high: no cascode on DUM.
+    pub both: f64,
+    /// The current that DUM takes with DN alone high, the UP current that the buffer sinks, in A.
+    pub sink: f64,
+}
+
+impl DumPoint {
+    /// The heavier load of the two states in which the pump's currents cancel on DUM.
+    pub fn balanced(&self) -> f64 {
+        self.low.max(self.both)
+    }
+}
+
+/// The load of DUM: the measured load of the pump's core and our cap_cmim at each corner, and the
+/// wiring that extraction adds. The sizing takes the heaviest corner's load at every corner.
 #[derive(Clone, Debug, PartialEq)]
 pub struct DumLoad {
+    /// The cap_cmim on DUM, which the sized description gives cp_dum_cap.
     pub cap: f64,
     pub wiring: f64,
-    /// The four switches' drain capacitance at each corner.
-    pub switches: Vec<(String, f64)>,
+    /// Empty until `measure_load` has run.
+    pub measured: Vec<DumPoint>,
 }
 
 impl DumLoad {
-    pub fn heaviest_switches(&self) -> Result<(String, f64), String> {
-        worst(&self.switches, true)
-            .cloned()
-            .ok_or_else(|| "the switches' drain capacitance has no corner".to_string())
+    fn heaviest(&self, of: impl Fn(&DumPoint) -> f64) -> Result<(String, f64), String> {
+        let values: Vec<(String, f64)> =
+            self.measured.iter().map(|p| (p.corner.clone(), of(p))).collect();
+        worst(&values, true)
+            .map(|(corner, load)| (corner.clone(), load + self.wiring))
+            .ok_or_else(|| "the load of DUM has not been measured at any corner".to_string())
+    }
+
+    /// The heaviest corner's load with the pump balanced, wiring included: the sizing's CL.
+    pub fn balanced(&self) -> Result<(String, f64), String> {
+        self.heaviest(DumPoint::balanced)
+    }
+
+    /// The heaviest corner's load while the buffer sinks the UP current, wiring included.
+    pub fn sinking(&self) -> Result<(String, f64), String> {
+        self.heaviest(|p| p.dn)
     }
 
     pub fn total(&self) -> Result<f64, String> {
-        Ok(self.cap + self.wiring + self.heaviest_switches()?.1)
+        Ok(self.balanced()?.1)
+    }
+
+    /// The UP current that the buffer sinks at a corner while DN alone is on, in A.
+    pub fn sink_current(&self, corner: &str) -> Result<f64, String> {
+        self.measured
+            .iter()
+            .find(|p| p.corner == corner)
+            .map(|p| p.sink)
+            .ok_or_else(|| format!("the current that DUM takes has not been measured at {corner}"))
     }
 }
 
@@ -134,36 +179,10 @@ fn vctrl(limits: &Limits, origin: &str) -> Result<Vctrl, String> {
     Ok(Vctrl { low, rows, high })
 }
 
-/// The four switches' drain capacitance at one corner, each on with its gate at the rail, read
-/// from the tables at their lowest VDS.
-fn switch_capacitance(pump: &Pump, tables: &Tables, corner: &Corner) -> Result<f64, String> {
-    let length = ChannelLength::from_um(pump.switch_length_um);
-    let mut total = 0.0;
-    for (polarity, width_um) in [
-        (Polarity::P, pump.up_switch_width_um),
-        (Polarity::N, pump.dn_switch_width_um),
-    ] {
-        let table = tables.get(polarity, corner)?;
-        let point = super::ops::at_vgs(
-            table,
-            length,
-            super::ops::VDS_SWEPT[0],
-            0.0,
-            corner.vdd,
-        )?;
-        total += 2.0 * point.cdd_w * width_um * 1e-6;
-    }
-    Ok(total)
-}
-
 /// The op-amp's specification that the replica is sized to: the buffer rows under the op-amp's
-/// names, at every corner of the charge pump with cload the load of DUM and vcm the rows' VCTRL.
-pub fn derive(
-    limits: &Limits,
-    origin: &str,
-    pump: &Pump,
-    tables: &Tables,
-) -> Result<(Limits, Replica), String> {
+/// names, at every corner of the charge pump with vcm the rows' VCTRL. The load cload comes with
+/// `measure_load`.
+pub fn derive(limits: &Limits, origin: &str, pump: &Pump) -> Result<(Limits, Replica), String> {
     let mut rows = Vec::new();
     for (name, standing, needs_min, needs_max) in ROWS {
         let spec = row(limits, name, origin)?;
@@ -183,22 +202,16 @@ pub fn derive(
         });
     }
     let vctrl = vctrl(limits, origin)?;
-    let mut switches = Vec::new();
-    for corner in &limits.corners {
-        switches.push((corner.name.clone(), switch_capacitance(pump, tables, corner)?));
-    }
     let load = DumLoad {
         cap: pump.dum_cap_pf * 1e-12,
         wiring: pump.dum_wiring_ff * 1e-15,
-        switches,
+        measured: Vec::new(),
     };
-    let cload = load.total()?;
     let corners = limits
         .corners
         .iter()
         .map(|corner| {
             let mut corner = corner.clone();
-            corner.params.insert("cload".to_string(), cload);
             corner.params.insert("vcm".to_string(), vctrl.rows);
             corner
         })
@@ -217,6 +230,152 @@ pub fn derive(
             load,
         },
     ))
+}
+
+/// The names that the load deck prints, in femtofarads, in the order of `DumPoint`'s loads.
+const LOAD_PRINTED: [&str; 5] = [
+    "load_low_ff",
+    "load_up_ff",
+    "load_dn_ff",
+    "load_both_ff",
+    "sink_ua",
+];
+
+/// The kit's MOS models at the corner's process, its typical resistors and capacitors, and the
+/// corner's temperature.
+fn corner_header(corner: &Corner, models: &Path) -> Result<String, String> {
+    let section = corner.mos_lib_section()?;
+    let library = |file: &str, part: &str| format!(".lib {}/{file} {part}\n", models.display());
+    Ok(format!(
+        "{}{}{}.temp {}\n",
+        library("cornerMOSlv.lib", section),
+        library("cornerRES.lib", "res_typ"),
+        library("cornerCAP.lib", "cap_typ"),
+        corner.temp
+    ))
+}
+
+/// The load deck at one corner: the kit's models, the corner's temperature, VDD and the rows'
+/// VCTRL, the netlists it includes and the bench's own lines after its title.
+pub fn load_deck(bench: &str, cells: &str, corner: &Corner, vctrl: f64, models: &Path) -> Result<String, String> {
+    let (title, body) = bench
+        .split_once('\n')
+        .ok_or("the load bench has no line after its title")?;
+    let mut text = String::new();
+    let _ = writeln!(text, "{title}, {}", corner.name);
+    text.push_str(&corner_header(corner, models)?);
+    let _ = writeln!(text, ".param vdd={} vctrl={vctrl}", corner.vdd);
+    text.push_str(cells);
+    let _ = writeln!(text);
+    text.push_str(body);
+    Ok(text)
+}
+
+/// The figures that a run printed as "name = number" under each of `names`, in their order. A
+/// line that gives one of them with no finite number, or a name given twice, is an error that
+/// `place` begins.
+fn printed<const N: usize>(
+    log: &str,
+    names: &[&str; N],
+    place: &str,
+) -> Result<[Option<f64>; N], String> {
+    let mut values = [None; N];
+    for line in log.lines() {
+        let Some((name, value)) = line.split_once(" = ") else {
+            continue;
+        };
+        let Some(slot) = names.iter().position(|p| *p == name.trim()) else {
+            continue;
+        };
+        let number: f64 = value
+            .trim()
+            .parse()
+            .map_err(|_| format!("{place}: {} is not a number in '{line}'", value.trim()))?;
+        if !number.is_finite() {
+            return Err(format!("{place}: {name} is {number}"));
+        }
+        if values[slot].replace(number).is_some() {
+            return Err(format!("{place}: {name} is printed twice"));
+        }
+    }
+    Ok(values)
+}
+
+/// The loads that one run of the load deck printed, and the current sunk: each name of
+/// `LOAD_PRINTED` once, a positive number of femtofarads or microamperes.
+pub fn parse_load(log: &str, corner: &str) -> Result<DumPoint, String> {
+    let values: [Option<f64>; 5] = printed(log, &LOAD_PRINTED, corner)?;
+    if let Some((name, value)) = LOAD_PRINTED
+        .iter()
+        .zip(values)
+        .find_map(|(name, v)| v.filter(|v| !(*v > 0.0)).map(|v| (name, v)))
+    {
+        return Err(format!("{corner}: {name} is {value}, which must be positive"));
+    }
+    let scales = [1e-15, 1e-15, 1e-15, 1e-15, 1e-6];
+    let mut values = values;
+    for (value, scale) in values.iter_mut().zip(scales) {
+        *value = value.map(|v| v * scale);
+    }
+    let need = |k: usize| {
+        values[k].ok_or_else(|| format!("{corner}: the load run printed no {}", LOAD_PRINTED[k]))
+    };
+    Ok(DumPoint {
+        corner: corner.to_string(),
+        low: need(0)?,
+        up: need(1)?,
+        dn: need(2)?,
+        both: need(3)?,
+        sink: need(4)?,
+    })
+}
+
+/// Measures DUM's load at every corner with the deck and netlists of the margins' [pump], each
+/// run in its own folder under `work`, and gives every corner the heaviest balanced load as
+/// cload.
+pub fn measure_load(
+    inputs: &mut super::Inputs,
+    root: &Path,
+    pdk_root: &Path,
+    work: &Path,
+    workers: usize,
+) -> Result<(), String> {
+    let kit = inputs.limits.kit.clone();
+    let corners = inputs.limits.corners.clone();
+    let replica = inputs
+        .replica
+        .as_mut()
+        .ok_or("DUM's load is the replica buffer's")?;
+    let read = |name: &str| {
+        let path = root.join(name);
+        std::fs::read_to_string(&path).map_err(|e| format!("cannot read {}: {e}", path.display()))
+    };
+    let bench = read(&replica.pump.load_bench)?;
+    let mut cells = String::new();
+    for name in &replica.pump.load_cells {
+        cells.push_str(&read(name)?);
+        cells.push('\n');
+    }
+    let models = pdk_root.join(&kit).join("libs.tech/ngspice/models");
+    let vctrl = replica.vctrl.rows;
+    let measured = crate::workers::in_order(&corners, workers, |corner| {
+        let folder = work.join(&corner.name);
+        std::fs::create_dir_all(&folder)
+            .map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
+        let path = folder.join("load.sp");
+        std::fs::write(&path, load_deck(&bench, &cells, corner, vctrl, &models)?)
+            .map_err(|e| format!("cannot write {}: {e}", path.display()))?;
+        let log = crate::ngspice::run(&folder, "load.sp", pdk_root, &kit)?;
+        parse_load(&log, &corner.name)
+    })
+    .into_iter()
+    .collect::<Result<Vec<_>, String>>()?;
+    replica.load.measured = measured;
+    let cload = replica.load.total()?;
+    for corner in &mut inputs.limits.corners {
+        corner.params.insert("cload".to_string(), cload);
+    }
+    Ok(())
 }
 
 /// The sized follower at one corner and VCTRL, from ngspice.
@@ -238,6 +397,10 @@ pub struct RangePoint {
     pub gain_db: f64,
     pub ugf_mhz: Option<f64>,
     pub pm_deg: Option<f64>,
+    /// The loop gain with the buffer sinking the UP current.
+    pub gain_sinking_db: f64,
+    pub ugf_sinking_mhz: Option<f64>,
+    pub pm_sinking_deg: Option<f64>,
 }
 
 impl RangePoint {
@@ -254,13 +417,19 @@ impl RangePoint {
         format!("{} at {} V", self.corner, super::format_figure(self.vctrl))
     }
 
+    /// The smaller phase margin of the two loops, balanced and sinking; None where either has
+    /// none.
+    pub fn least_pm(&self) -> Option<f64> {
+        Some(self.pm_deg?.min(self.pm_sinking_deg?))
+    }
+
     fn is_end(&self, vctrl: &Vctrl) -> bool {
         self.vctrl == vctrl.low || self.vctrl == vctrl.high
     }
 }
 
 /// The names that the deck prints, in the order of `RangePoint`'s figures.
-const PRINTED: [&str; 11] = [
+const PRINTED: [&str; 14] = [
     "tail_ua",
     "tail_vds_mv",
     "gm1_us",
@@ -272,12 +441,15 @@ const PRINTED: [&str; 11] = [
     "gain_db",
     "ugf_mhz",
     "pm_deg",
+    "gain_sinking_db",
+    "ugf_sinking_mhz",
+    "pm_sinking_deg",
 ];
 
-/// The follower deck at one corner and VCTRL: the operating point with the pump balanced, the
-/// loop gain broken at VINN by double injection, as the op-amp's ac bench breaks it, and the
-/// operating points with the buffer sinking and sourcing the pump current. The two ac plots are
-/// ac1 and ac2 only while a single operating point comes before them.
+/// The follower deck at one corner and VCTRL: the operating point with the pump balanced and the
+/// loop gain there, broken at VINN by double injection as the op-amp's ac bench breaks it, then
+/// the operating point with the buffer sinking the UP current and the loop gain there, and the
+/// operating point with it sourcing the DN current.
 pub fn deck(
     netlist: &str,
     top: &str,
@@ -286,16 +458,13 @@ pub fn deck(
     replica: &Replica,
     models: &Path,
 ) -> Result<String, String> {
-    let section = corner.mos_lib_section()?;
     let cload = replica.load.total()?;
+    let cload_sinking = replica.load.sinking()?.1;
     let pump = replica.pump.current_ua * 1e-6;
+    let sinking = replica.load.sink_current(&corner.name)?;
     let mut text = String::new();
     let _ = writeln!(text, "{top} follower on DUM at VCTRL {vctrl} V, {}", corner.name);
-    let library = |file: &str, part: &str| format!(".lib {}/{file} {part}", models.display());
-    let _ = writeln!(text, "{}", library("cornerMOSlv.lib", section));
-    let _ = writeln!(text, "{}", library("cornerRES.lib", "res_typ"));
-    let _ = writeln!(text, "{}", library("cornerCAP.lib", "cap_typ"));
-    let _ = writeln!(text, ".temp {}", corner.temp);
+    text.push_str(&corner_header(corner, models)?);
     let _ = writeln!(text, ".param vctrl={vctrl}");
     text.push_str(netlist);
     let _ = writeln!(text);
@@ -323,31 +492,25 @@ echo "gm1_us = $&gm1_us"
 echo "sink_ua = $&sink_ua"
 echo "idd_ua = $&idd_ua"
 echo "balanced_mv = $&balanced_mv"
-ac dec 50 1 1G
-let tv = -v(dum) / v(inn)
-alter @VINJ[acmag]=0
-alter @IINJ[acmag]=1
-ac dec 50 1 1G
-let r = ac2.i(vinj)
-let loop = (ac1.tv * r - 1 + r) / ((ac1.tv + 2) * (1 - r) + r)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac gain_low find loop_db at=1
-let gain_db = gain_low
+LOOP
 echo "gain_db = $&gain_db"
-meas ac crossover when loop_db=0
-meas ac phase_at_crossover find loop_deg when loop_db=0
-let ugf_mhz = crossover / 1e6
-let pm_deg = 180 + phase_at_crossover
 echo "ugf_mhz = $&ugf_mhz"
 if real(loop[0]) > 0
   echo "pm_deg = $&pm_deg"
 end
-* DN on alone: the UP current into DUM, which the buffer sinks
-alter @iload[dc] = IPUMP
+* DN on alone: the UP current into DUM, as cp_core gives it here, which the buffer sinks, with
+* the UP cascode on DUM
+alter @iload[dc] = ISINKING
+alter @cl[capacitance] = CSINKING
 op
 let sinking_mv = (v(dum) - v(inp)) * 1e3
 echo "sinking_mv = $&sinking_mv"
+LOOP
+echo "gain_sinking_db = $&gain_db"
+echo "ugf_sinking_mhz = $&ugf_mhz"
+if real(loop[0]) > 0
+  echo "pm_sinking_deg = $&pm_deg"
+end
 * UP on alone: the DN current out of DUM, which the buffer sources
 alter @iload[dc] = -IPUMP
 op
@@ -355,7 +518,34 @@ let sourcing_mv = (v(dum) - v(inp)) * 1e3
 echo "sourcing_mv = $&sourcing_mv"
 .endc
 .end"#;
-    text.push_str(&script.replace("IPUMP", &format!("{pump:e}")));
+    // the loop gain at the operating point before it: Tv, then Ti from the current injected,
+    // each taken from its own plot
+    let loop_gain = r#"alter @VINJ[acmag]=1
+alter @IINJ[acmag]=0
+ac dec 50 1 1G
+let tv = -v(dum) / v(inn)
+set voltage_plot = "$curplot"
+alter @VINJ[acmag]=0
+alter @IINJ[acmag]=1
+ac dec 50 1 1G
+let r = i(vinj)
+let tv = {$voltage_plot}.tv
+let loop = (tv * r - 1 + r) / ((tv + 2) * (1 - r) + r)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac gain_low find loop_db at=1
+let gain_db = gain_low
+meas ac crossover when loop_db=0
+meas ac phase_at_crossover find loop_deg when loop_db=0
+let ugf_mhz = crossover / 1e6
+let pm_deg = 180 + phase_at_crossover"#;
+    text.push_str(
+        &script
+            .replace("LOOP", loop_gain)
+            .replace("ISINKING", &format!("{sinking:e}"))
+            .replace("IPUMP", &format!("{pump:e}"))
+            .replace("CSINKING", &format!("{cload_sinking:e}")),
+    );
     text.push('\n');
     Ok(text)
 }
@@ -364,25 +554,7 @@ echo "sourcing_mv = $&sourcing_mv"
 /// without a crossover or with positive feedback leaves out. A line that gives a printed name
 /// with no number, or a name given twice, is an error.
 pub fn parse(log: &str, corner: &str, vctrl: f64) -> Result<RangePoint, String> {
-    let mut values: [Option<f64>; 11] = [None; 11];
-    for line in log.lines() {
-        let Some((name, value)) = line.split_once(" = ") else {
-            continue;
-        };
-        let Some(slot) = PRINTED.iter().position(|p| *p == name.trim()) else {
-            continue;
-        };
-        let number: f64 = value
-            .trim()
-            .parse()
-            .map_err(|_| format!("{corner} at {vctrl} V: {} is not a number in '{line}'", value.trim()))?;
-        if !number.is_finite() {
-            return Err(format!("{corner} at {vctrl} V: {name} is {number}"));
-        }
-        if values[slot].replace(number).is_some() {
-            return Err(format!("{corner} at {vctrl} V: {name} is printed twice"));
-        }
-    }
+    let values: [Option<f64>; 14] = printed(log, &PRINTED, &format!("{corner} at {vctrl} V"))?;
     let need = |k: usize| {
         values[k].ok_or_else(|| format!("{corner} at {vctrl} V: the run printed no {}", PRINTED[k]))
     };
@@ -400,6 +572,9 @@ pub fn parse(log: &str, corner: &str, vctrl: f64) -> Result<RangePoint, String> 
         gain_db: need(8)?,
         ugf_mhz: values[9],
         pm_deg: values[10],
+        gain_sinking_db: need(11)?,
+        ugf_sinking_mhz: values[12],
+        pm_sinking_deg: values[13],
     })
 }
 
@@ -477,28 +652,47 @@ pub fn report_section(inputs: &super::Inputs, outcome: &super::search::Outcome) 
         return text;
     };
     let pump = &replica.pump;
-    let _ = writeln!(text, "## Load of DUM
-");
+    let _ = writeln!(text, "## Load of DUM\n");
     let _ = writeln!(
         text,
-        "The buffer drives the dummy node DUM, whose load is our cap_cmim, the wiring, and the drains of the four switches, PMOS UP and UPB of {} um and NMOS DN and DNB of {} um at L = {} um, each on with its gate at the rail and read from the tables at VDS = 0.15 V. The sizing takes the heaviest corner's load at every corner.\n",
-        pump.up_switch_width_um, pump.dn_switch_width_um, pump.switch_length_um
+        "The buffer drives the dummy node DUM. Its load is measured in ngspice at every corner with {} on the schematics {}: our cap_cmim of {:.1} fF, the drains of the switches on DUM and, through each switch that is on, the drain of the cascode behind it, read as a capacitance at 20 MHz with DUM held at VCTRL = {} V (build/sizing/{CELL}_load/CORNER/load.sp). With UP and DN low both cascodes hang on DUM; with DN alone high only the UP cascode does, while the buffer sinks the UP current. The wiring that extraction adds comes on top. The sizing takes the heaviest corner's load at every corner: the heavier of the two balanced states for the loop with the output balanced, and DN alone for the loop while it sinks.\n",
+        pump.load_bench,
+        pump.load_cells.join(" and "),
+        replica.load.cap * 1e15,
+        super::format_figure(replica.vctrl.rows)
     );
+    let _ = writeln!(text, "| corner | UP and DN low (fF) | UP alone (fF) | DN alone (fF) | both high (fF) | UP current, DN alone (uA) |");
+    let _ = writeln!(text, "| --- | --- | --- | --- | --- | --- |");
+    for p in &replica.load.measured {
+        let _ = writeln!(
+            text,
+            "| {} | {:.1} | {:.1} | {:.1} | {:.1} | {:.2} |",
+            p.corner,
+            p.low * 1e15,
+            p.up * 1e15,
+            p.dn * 1e15,
+            p.both * 1e15,
+            p.sink * 1e6
+        );
+    }
+    let _ = writeln!(text);
     let _ = writeln!(text, "| part | capacitance (fF) |");
     let _ = writeln!(text, "| --- | --- |");
-    let _ = writeln!(text, "| cap_cmim on DUM | {:.1} |", replica.load.cap * 1e15);
-    let _ = writeln!(text, "| wiring | {:.1} |", replica.load.wiring * 1e15);
-    for (corner, c) in &replica.load.switches {
-        let _ = writeln!(text, "| switches at {corner} | {:.1} |", c * 1e15);
-    }
-    match replica.load.total() {
-        Ok(total) => {
-            let _ = writeln!(text, "| load of the sizing (CL) | {:.1} |\n", total * 1e15);
+    let _ = writeln!(text, "| wiring that extraction adds | {:.1} |", replica.load.wiring * 1e15);
+    for (words, load) in [
+        ("load of the sizing, balanced (CL)", replica.load.balanced()),
+        ("load of the sizing, sinking", replica.load.sinking()),
+    ] {
+        match load {
+            Ok((corner, c)) => {
+                let _ = writeln!(text, "| {words}, from {corner} | {:.1} |", c * 1e15);
+            }
+            Err(e) => {
+                let _ = writeln!(text, "| {words} | {e} |");
+            }
         }
-        Err(e) => {
-            let _ = writeln!(text, "| load of the sizing (CL) | {e} |\n");
-        }
     }
+    let _ = writeln!(text);
 
     let _ = writeln!(text, "## Sink current\n");
     let _ = writeln!(
@@ -511,17 +705,31 @@ pub fn report_section(inputs: &super::Inputs, outcome: &super::search::Outcome) 
         super::format_figure(replica.vctrl.rows),
         pump.sink_margin * 100.0
     );
-    let _ = writeln!(text, "| corner | M7 from the tables (uA) | M7 from ngspice (uA) |");
-    let _ = writeln!(text, "| --- | --- | --- |");
+    let _ = writeln!(
+        text,
+        "M6 then carries M7's current less the UP current, so gm6 falls and the second pole with it, and Rc·gm6 falls below the ratio at which Rc was chosen. The phase-margin and DC-gain budgets are judged in this state too, at every corner, from the nodal model with M6 at that current and its gate, n1 and the devices on n1 where that current puts them, and with DUM's load while DN alone is on. The UP current is the one that cp_core gives at the corner (Load of DUM), above the nominal pump current where the reference's mirror leaves saturation. The search's second-stage ratio must reach the phase-margin floor in both states. The columns below are the model's.\n"
+    );
+    let _ = writeln!(text, "| corner | M7 from the tables (uA) | M7 from ngspice (uA) | M6 while sinking (uA) | gm6 while sinking (uS) | gain while sinking (dB) | UGF while sinking (MHz) | PM while sinking (deg) |");
+    let _ = writeln!(text, "| --- | --- | --- | --- | --- | --- | --- | --- |");
     for figures in &outcome.evaluation.corners {
         let simulated = outcome
             .range
             .iter()
             .find(|p| p.corner == figures.corner && p.vctrl == replica.vctrl.rows)
             .map_or("-".to_string(), |p| format!("{:.2}", p.sink_ua));
+        let sinking = figures.sinking.map_or("| - | - | - | - | -".to_string(), |s| {
+            format!(
+                "| {:.2} | {:.1} | {:.2} | {:.1} | {:.1}",
+                s.stage2_current * 1e6,
+                s.gm6 * 1e6,
+                s.gain_db,
+                s.ugf_mhz,
+                s.pm_deg
+            )
+        });
         let _ = writeln!(
             text,
-            "| {} | {:.2} | {simulated} |",
+            "| {} | {:.2} | {simulated} {sinking} |",
             figures.corner,
             figures.stage2_current.0 * 1e6
         );
@@ -530,14 +738,14 @@ pub fn report_section(inputs: &super::Inputs, outcome: &super::search::Outcome) 
     let _ = writeln!(text, "\n## Input range\n");
     let _ = writeln!(
         text,
-        "The follower runs over VCTRL from {} V to {} V. At the low end the tail has only the little VDS that the pair's VGS leaves it, far below the tables' 0.15 V, and its current falls, so this budget is judged from ngspice runs of the sized schematic as a follower on DUM at each corner and at both ends, with the rows' {} V beside them (build/sizing/{CELL}_range/CORNER_VCTRL/follower.sp). Each run takes the operating point with the pump balanced, the loop gain broken at VINN by double injection as in the ac bench, and the operating points with the buffer sinking the UP current and sourcing the DN current. Tracking is the largest |DUM − VCTRL| of the three over VCTRL, against our bound of {} %. It is the held level only: through the pulses themselves DUM moves by about the pump current over gm6, which the cpdc bench prints.\n",
+        "The follower runs over VCTRL from {} V to {} V. At the low end the tail has only the little VDS that the pair's VGS leaves it, far below the tables' 0.15 V, and its current falls, so this budget is judged from ngspice runs of the sized schematic as a follower on DUM at each corner and at both ends, with the rows' {} V beside them (build/sizing/{CELL}_range/CORNER_VCTRL/follower.sp). Each run takes the operating point with the pump balanced and the loop gain there, broken at VINN by double injection as in the ac bench, then the operating point with the buffer sinking the UP current of the corner and DUM's load while DN alone is on, and the loop gain there, and the operating point with it sourcing the nominal DN current. Tracking is the largest |DUM − VCTRL| of the three over VCTRL, against our bound of {} %. It is the held level only: through the pulses themselves DUM moves by about the pump current over gm6, which the cploop bench prints. The phase-margin budget at the ends takes the smaller margin of the two loops.\n",
         super::format_figure(replica.vctrl.low),
         super::format_figure(replica.vctrl.high),
         super::format_figure(replica.vctrl.rows),
         pump.tracking_pct
     );
-    let _ = writeln!(text, "| corner | VCTRL (V) | tail VDS (mV) | tail (uA) | gm1 (uS) | M7 (uA) | IDD (uA) | balanced (mV) | sinking (mV) | sourcing (mV) | tracking (%) | gain (dB) | UGF (MHz) | PM (deg) |");
-    let _ = writeln!(text, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |");
+    let _ = writeln!(text, "| corner | VCTRL (V) | tail VDS (mV) | tail (uA) | gm1 (uS) | M7 (uA) | IDD (uA) | balanced (mV) | sinking (mV) | sourcing (mV) | tracking (%) | gain (dB) | UGF (MHz) | PM (deg) | sinking gain (dB) | sinking UGF (MHz) | sinking PM (deg) |");
+    let _ = writeln!(text, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |");
     let optional = |value: Option<f64>| value.map_or("none".to_string(), |v| format!("{v:.1}"));
     for corner in &inputs.limits.corners {
         for vctrl in [replica.vctrl.low, replica.vctrl.rows, replica.vctrl.high] {
@@ -546,12 +754,12 @@ pub fn report_section(inputs: &super::Inputs, outcome: &super::search::Outcome) 
                 .iter()
                 .find(|p| p.corner == corner.name && p.vctrl == vctrl)
             else {
-                let _ = writeln!(text, "| {} | {vctrl} | no run |||||||||||", corner.name);
+                let _ = writeln!(text, "| {} | {vctrl} | no run ||||||||||||||", corner.name);
                 continue;
             };
             let _ = writeln!(
                 text,
-                "| {} | {} | {:.1} | {:.2} | {:.1} | {:.2} | {:.1} | {:.3} | {:.3} | {:.3} | {:.3} | {:.2} | {} | {} |",
+                "| {} | {} | {:.1} | {:.2} | {:.1} | {:.2} | {:.1} | {:.3} | {:.3} | {:.3} | {:.3} | {:.2} | {} | {} | {:.2} | {} | {} |",
                 p.corner,
                 super::format_figure(p.vctrl),
                 p.tail_vds_mv,
@@ -565,7 +773,10 @@ pub fn report_section(inputs: &super::Inputs, outcome: &super::search::Outcome) 
                 p.tracking_pct(),
                 p.gain_db,
                 optional(p.ugf_mhz),
-                optional(p.pm_deg)
+                optional(p.pm_deg),
+                p.gain_sinking_db,
+                optional(p.ugf_sinking_mhz),
+                optional(p.pm_sinking_deg)
             );
         }
     }
@@ -574,8 +785,8 @@ pub fn report_section(inputs: &super::Inputs, outcome: &super::search::Outcome) 
         "\nAt the rows' {} V the nodal model of the tables and ngspice give:\n",
         super::format_figure(replica.vctrl.rows)
     );
-    let _ = writeln!(text, "| corner | model gain (dB) | ngspice gain (dB) | model UGF (MHz) | ngspice UGF (MHz) | model PM (deg) | ngspice PM (deg) | model tail (uA) | ngspice tail (uA) |");
-    let _ = writeln!(text, "| --- | --- | --- | --- | --- | --- | --- | --- | --- |");
+    let _ = writeln!(text, "| corner | model gain (dB) | ngspice gain (dB) | model UGF (MHz) | ngspice UGF (MHz) | model PM (deg) | ngspice PM (deg) | model tail (uA) | ngspice tail (uA) | sinking: model gain (dB) | ngspice gain (dB) | model PM (deg) | ngspice PM (deg) |");
+    let _ = writeln!(text, "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |");
     for figures in &outcome.evaluation.corners {
         let Some(p) = outcome
             .range
@@ -586,7 +797,7 @@ pub fn report_section(inputs: &super::Inputs, outcome: &super::search::Outcome) 
         };
         let _ = writeln!(
             text,
-            "| {} | {:.2} | {:.2} | {:.1} | {} | {:.1} | {} | {:.2} | {:.2} |",
+            "| {} | {:.2} | {:.2} | {:.1} | {} | {:.1} | {} | {:.2} | {:.2} | {} | {:.2} | {} | {} |",
             figures.corner,
             figures.gain_db,
             p.gain_db,
@@ -595,7 +806,13 @@ pub fn report_section(inputs: &super::Inputs, outcome: &super::search::Outcome) 
             figures.pm_deg,
             optional(p.pm_deg),
             figures.tail_current.0 * 1e6,
-            p.tail_ua
+            p.tail_ua,
+            figures
+                .sinking
+                .map_or("-".to_string(), |s| format!("{:.2}", s.gain_db)),
+            p.gain_sinking_db,
+            figures.sinking.map_or("-".to_string(), |s| format!("{:.1}", s.pm_deg)),
+            optional(p.pm_sinking_deg)
         );
     }
     let _ = writeln!(
@@ -612,16 +829,48 @@ pub fn sink_budget(replica: &Replica, currents: &[(String, f64)]) -> Budget {
     lower("sink current", &values, replica.sink_aim() * 1e6, "uA")
 }
 
+/// The loop's budgets at every corner while the output sinks the whole pump current, as while DN
+/// alone is on: M6 then carries M7's current less the pump's, so gm6 and the second pole fall.
+/// The phase margin is held to the same floor as with the output balanced, and binds. The DC
+/// gain is held to the same floor as a stretch budget: M7's output conductance, which sets most
+/// of the second stage's at the hot corners, keeps its current while gm6 falls, and the buffer's
+/// gain row is a stretch row.
+pub fn sinking_budgets(
+    evaluation: &super::Evaluation,
+    pm_floor: f64,
+    gain_floor: f64,
+) -> Result<Vec<Budget>, String> {
+    let mut pm = Vec::new();
+    let mut gain = Vec::new();
+    for corner in &evaluation.corners {
+        let figures = corner.sinking.as_ref().ok_or_else(|| {
+            format!(
+                "{}: the replica buffer has no figures with its output sinking the pump current",
+                corner.corner
+            )
+        })?;
+        pm.push((corner.corner.clone(), figures.pm_deg));
+        gain.push((corner.corner.clone(), figures.gain_db));
+    }
+    Ok(vec![
+        Budget {
+            stretch: true,
+            ..lower("DC gain while sinking the pump current", &gain, gain_floor, "dB")
+        },
+        lower("phase margin while sinking the pump current", &pm, pm_floor, "deg"),
+    ])
+}
+
 /// The input-range budgets over both ends of VCTRL at every corner, each at its worse end: the
-/// tracking of DUM, M7's current and the phase margin from the ngspice runs. A point without a
-/// phase margin fails.
+/// tracking of DUM, M7's current and the phase margin from the ngspice runs, the smaller of the
+/// balanced and the sinking loop's. A point without a phase margin in either loop fails.
 pub fn range_budgets(replica: &Replica, points: &[RangePoint], pm_floor: f64) -> Vec<Budget> {
     let ends: Vec<&RangePoint> = points.iter().filter(|p| p.is_end(&replica.vctrl)).collect();
     let tracking: Vec<(String, f64)> = ends.iter().map(|p| (p.place(), p.tracking_pct())).collect();
     let sink: Vec<(String, f64)> = ends.iter().map(|p| (p.place(), p.sink_ua)).collect();
     let pm: Vec<(String, f64)> = ends
         .iter()
-        .map(|p| (p.place(), p.pm_deg.unwrap_or(f64::NAN)))
+        .map(|p| (p.place(), p.least_pm().unwrap_or(f64::NAN)))
         .collect();
     let mut list = vec![
         bound(
@@ -658,9 +907,8 @@ mod tests {
             sink_margin: 0.0,
             dum_cap_pf: 0.2,
             dum_wiring_ff: 10.0,
-            up_switch_width_um: 20.0,
-            dn_switch_width_um: 10.0,
-            switch_length_um: 0.13,
+            load_bench: "benches/cpload.sp".into(),
+            load_cells: vec!["netlist/cp_core.spice".into()],
             tracking_pct: 1.0,
         }
     }
@@ -676,12 +924,100 @@ mod tests {
             load: DumLoad {
                 cap: 0.2e-12,
                 wiring: 10e-15,
-                switches: vec![("tt".into(), 20e-15), ("ss_cold".into(), 22e-15)],
+                measured: vec![dum("tt", 480.0, 370.0), dum("ss_cold", 310.0, 265.0)],
             },
         }
     }
 
+    fn dum(corner: &str, low_ff: f64, dn_ff: f64) -> DumPoint {
+        DumPoint {
+            corner: corner.into(),
+            low: low_ff * 1e-15,
+            up: 300e-15,
+            dn: dn_ff * 1e-15,
+            both: 210e-15,
+            sink: 20e-6,
+        }
+    }
+
+    #[test]
+    fn the_load_of_dum_is_the_heaviest_corner_s_in_either_order() {
+        // the heaviest balanced load is at one corner and the heaviest sinking one at the other
+        let a = dum("tt", 480.0, 370.0);
+        let b = dum("ff_hot", 470.0, 410.0);
+        for measured in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+            let load = DumLoad {
+                cap: 0.2e-12,
+                wiring: 10e-15,
+                measured,
+            };
+            let (corner, balanced) = load.balanced().unwrap();
+            assert_eq!(corner, "tt");
+            assert!((balanced - 490e-15).abs() < 1e-20);
+            let (corner, sinking) = load.sinking().unwrap();
+            assert_eq!(corner, "ff_hot");
+            assert!((sinking - 420e-15).abs() < 1e-20);
+        }
+        // both high heavier than UP and DN low sets the balanced load
+        let heavy_both = DumPoint {
+            both: 500e-15,
+            ..dum("tt", 480.0, 370.0)
+        };
+        assert!((heavy_both.balanced() - 500e-15).abs() < 1e-20);
+        let unmeasured = DumLoad {
+            cap: 0.2e-12,
+            wiring: 10e-15,
+            measured: Vec::new(),
+        };
+        assert!(unmeasured.total().is_err());
+    }
+
+    const LOAD_LOG: &str = "load_low_ff = 489.816\nload_up_ff = 317.251\nsink_ua = 19.8497\nload_dn_ff = 370.969\nload_both_ff = 208.587\n";
+
+    #[test]
+    fn a_load_run_is_read_and_a_missing_garbled_or_negative_load_fails() {
+        let p = parse_load(LOAD_LOG, "tt").unwrap();
+        assert!((p.low - 489.816e-15).abs() < 1e-20);
+        assert!((p.dn - 370.969e-15).abs() < 1e-20);
+        assert!((p.sink - 19.8497e-6).abs() < 1e-12);
+        assert!(parse_load(&LOAD_LOG.replace("sink_ua = 19.8497\n", ""), "tt").is_err());
+        assert!(parse_load(&LOAD_LOG.replace("= 19.8497", "= 0"), "tt").is_err());
+        assert!(parse_load(&LOAD_LOG.replace("load_dn_ff = 370.969\n", ""), "tt").is_err());
+        assert!(parse_load(&LOAD_LOG.replace("= 317.251", "= heavy"), "tt").is_err());
+        assert!(parse_load(&LOAD_LOG.replace("= 208.587", "= -208.587"), "tt").is_err());
+        assert!(parse_load(&format!("{LOAD_LOG}load_up_ff = 318\n"), "tt").is_err());
+        assert!(parse_load("", "tt").is_err());
+    }
+
+    #[test]
+    fn the_load_deck_holds_the_corner_the_cells_and_the_bench_after_its_title() {
+        let corner = Corner {
+            name: "ff_hot".into(),
+            process: "ff".into(),
+            vdd: 1.2,
+            temp: 125.0,
+            params: Default::default(),
+        };
+        let deck = load_deck("cpload: title\nVDUM dum 0 dc {vctrl}\n", ".subckt cp_core\n.ends\n", &corner, 0.6, Path::new("/models")).unwrap();
+        assert!(deck.starts_with("cpload: title, ff_hot\n"), "{deck}");
+        assert!(deck.contains(".temp 125\n") && deck.contains(".param vdd=1.2 vctrl=0.6\n"));
+        assert!(deck.contains(".subckt cp_core") && deck.ends_with("VDUM dum 0 dc {vctrl}\n"));
+        assert!(!deck.contains("cpload: title\n"));
+        assert!(load_deck("cpload: title only", "", &corner, 0.6, Path::new("/models")).is_err());
+    }
+
     fn point(corner: &str, vctrl: f64, worst_mv: f64, sink_ua: f64, pm: Option<f64>) -> RangePoint {
+        sinking_point(corner, vctrl, worst_mv, sink_ua, Some(90.0), pm)
+    }
+
+    fn sinking_point(
+        corner: &str,
+        vctrl: f64,
+        worst_mv: f64,
+        sink_ua: f64,
+        pm: Option<f64>,
+        pm_sinking: Option<f64>,
+    ) -> RangePoint {
         RangePoint {
             corner: corner.into(),
             vctrl,
@@ -696,6 +1032,9 @@ mod tests {
             gain_db: 62.0,
             ugf_mhz: Some(25.0),
             pm_deg: pm,
+            gain_sinking_db: 61.0,
+            ugf_sinking_mhz: Some(24.0),
+            pm_sinking_deg: pm_sinking,
         }
     }
 
@@ -750,7 +1089,27 @@ mod tests {
         assert!(range_budgets(&r, &[], 60.0).iter().all(|b| !b.met()));
     }
 
-    const LOG: &str = "tail_ua = 2.36\ntail_vds_mv = 18.3\ngm1_us = 40.4\nsink_ua = 20.5\nidd_ua = 45\nbalanced_mv = -1.0\nsinking_mv = 0.29\nsourcing_mv = -1.66\ngain_db = 63.1\nugf_mhz = 12.2\npm_deg = 80.5\n";
+    #[test]
+    fn the_phase_margin_at_the_ends_is_the_smaller_of_the_two_loops_in_either_order() {
+        let r = replica();
+        let high = point("ss_hot", 0.9, 1.0, 45.0, Some(70.0));
+        for (balanced, sinking) in [(Some(65.0), Some(59.9)), (Some(59.9), Some(65.0))] {
+            let low = sinking_point("ff_hot", 0.3, 1.0, 45.0, balanced, sinking);
+            for order in [vec![low.clone(), high.clone()], vec![high.clone(), low.clone()]] {
+                let pm = &range_budgets(&r, &order, 60.0)[2];
+                assert_eq!(pm.corner, "ff_hot at 0.3 V");
+                assert!((pm.worst - 59.9).abs() < 1e-9);
+                assert!(!pm.met());
+            }
+        }
+        let inside = sinking_point("ff_hot", 0.3, 1.0, 45.0, Some(65.0), Some(60.1));
+        assert!(range_budgets(&r, &[inside, high.clone()], 60.0)[2].met());
+        // a sinking loop without a phase margin fails
+        let positive = sinking_point("ff_hot", 0.3, 1.0, 45.0, Some(65.0), None);
+        assert!(!range_budgets(&r, &[positive, high], 60.0)[2].met());
+    }
+
+    const LOG: &str = "tail_ua = 2.36\ntail_vds_mv = 18.3\ngm1_us = 40.4\nsink_ua = 20.5\nidd_ua = 45\nbalanced_mv = -1.0\nsinking_mv = 0.29\nsourcing_mv = -1.66\ngain_db = 63.1\nugf_mhz = 12.2\npm_deg = 80.5\ngain_sinking_db = 62.4\nugf_sinking_mhz = 11.9\npm_sinking_deg = 74.2\n";
 
     #[test]
     fn a_run_is_read_and_a_missing_or_garbled_figure_fails() {
@@ -765,5 +1124,8 @@ mod tests {
         assert!(parse("", "ss_cold", 0.3).is_err());
         let positive = parse(&LOG.replace("pm_deg = 80.5\n", ""), "ss_cold", 0.3).unwrap();
         assert_eq!(positive.pm_deg, None);
+        assert_eq!(positive.least_pm(), None);
+        assert_eq!(p.least_pm(), Some(74.2));
+        assert!(parse(&LOG.replace("gain_sinking_db = 62.4\n", ""), "ss_cold", 0.3).is_err());
     }
 }

@@ -3,7 +3,8 @@
 use crate::units::Siemens;
 
 use super::evaluate::{
-    all_points, build, build_core, evaluate, least_fingers, phase_margin_at, Core, Evaluation,
+    all_points, build, build_core, evaluate, least_fingers, phase_margin_at, sinking_points, Core,
+    Evaluation,
     MIRROR_FINGERS, PAIR_FINGERS,
 };
 use super::{worst, Budget, Choice, Fault, Inputs, LoopFigures, LoopLimits, Sized};
@@ -134,6 +135,11 @@ pub fn budgets(inputs: &Inputs, evaluation: &Evaluation) -> Result<Vec<Budget>, 
             replica,
             &per_corner(evaluation, |c| c.stage2_current.0),
         ));
+        list.extend(super::replica::sinking_budgets(
+            evaluation,
+            limits.min_of("phase_margin")? + margins.pm_margin_deg,
+            limits.min_of("dc_gain")? + margins.gain_margin_db,
+        )?);
     }
     let tt_idd: Vec<(String, f64)> = evaluation
         .corners
@@ -408,7 +414,8 @@ fn least_ugf_mhz(evaluation: &Evaluation) -> f64 {
 
 /// Sizes one choice: gm1 for the UGF aim, then the least second-stage ratio that reaches the
 /// phase-margin row with our margin at every corner, or the ratio with the best worst-corner
-/// phase margin where none reaches it.
+/// phase margin where none reaches it. For the replica buffer the ratio must reach it with the
+/// output balanced and with it sinking the pump current.
 pub fn size_choice(
     inputs: &Inputs,
     core: &Core,
@@ -471,6 +478,15 @@ pub fn size_choice(
             let mut pm = f64::INFINITY;
             for corner in &points.0 {
                 pm = pm.min(phase_margin_at(&sized, corner, ratio / first)?);
+                // the replica's loop also while its output sinks the whole pump current, where M6
+                // carries M7's current less the pump's
+                if let Some(replica) = &inputs.replica {
+                    let current = replica.load.sink_current(&corner.corner.name)?;
+                    let cload = replica.load.sinking()?.1;
+                    let scale = ratio / first;
+                    let sinking = sinking_points(inputs, &sized, corner, scale, current, cload)?;
+                    pm = pm.min(phase_margin_at(&sized, &sinking, scale)?);
+                }
             }
             if pm >= pm_floor {
                 best = Some((ratio, pm));

@@ -103,11 +103,11 @@ EN is active high. While it is low, the power-down switches pull pbias, the mirr
 
 Rc and Rb are drawn as chains of straight rppd segments of 1 µm width and at most 10 µm length, side by side under one SalBlock and joined on Metal1, so that neither needs a bent resistor. Every segment carries its own two end resistances (35 Ω·µm per end in the kit's rppd subcircuit), so a chain is sized from the resistance per segment: Rc of 11.2 kΩ is five segments of 8.445 µm. The Cont rows sit exactly 0.2 µm from the SalBlock (Rppd.c), so the drawn body length is the netlist's l. Cc is split into two equal square cap_cmim units 0.6 µm apart (MIM.b), each sized with its own perimeter term. `echpole passives` runs the sign-off's extracted opamp_rc and opamp_cc in ngspice and holds them within 5 % of the hand figures from the kit's sheet resistance and area and perimeter capacitance; the result is reports/opamp_passives.md.
 
-The charge pump's replica buffer, cp_opamp, holds the pump's dummy node DUM at VCTRL as a unity-gain follower, and is drawn by the same generators from a sizing of its own. `make` sizes it with `echpole size --limits signoff/chargepump.limits.toml --margins sizing/cp_opamp.toml`: the buffer rows of the charge pump's specification stand in for the op-amp's rows at their VCTRL of 0.6 V, and the load is DUM's, 0.2 pF of our own cap_cmim, 10 fF of wiring and the four switches' drains read from the tables (262 fF in all). Two budgets are the buffer's own. M7 must carry at least 1.5 times the 20 µA pump current at every corner, because the class-A output sinks the whole UP current while DN alone is on, and across VCTRL from 0.3 V to 0.9 V the follower must hold DUM within 1 % of VCTRL with the pump balanced, sinking or sourcing. At 0.3 V the tail leaves the gm/ID tables, so that budget comes from ngspice runs of the sized follower at each corner and both ends (doc/design_review.rst, R16). The sizing keeps a larger Cc than the op-amp's (0.525 pF, twice CL), so that the pair's current and M3's density stay high enough for M6 to stay narrow beside the large M7; its report is reports/cp_opamp_sizing.md.
+The charge pump's replica buffer, cp_opamp, holds the pump's dummy node DUM at VCTRL as a unity-gain follower, and is drawn by the same generators from a sizing of its own. `make` sizes it with `echpole size --limits signoff/chargepump.limits.toml --margins sizing/cp_opamp.toml`: the buffer rows of the charge pump's specification stand in for the op-amp's rows at their VCTRL of 0.6 V, and the load is DUM's, measured in ngspice before the search: benches/cpload.sp runs on the schematics of cp_core and cp_dum_cap at every corner and reads DUM's admittance at 20 MHz in each state of the pump, because the cascodes' drains hang on DUM through the switches that are on. With the 55 fF that extraction adds, the sizing takes 621 fF with UP and DN low and 465 fF with DN alone high, both at ff_hot, the heaviest corner. Three budgets are the buffer's own. M7 must carry at least 1.5 times the 20 µA pump current at every corner, because the class-A output sinks the whole UP current while DN alone is on. In that state M6 carries M7's current less the UP current that cp_core gives at the corner (26.4 µA at ff_hot), so the phase-margin budget is judged with the output balanced and with it sinking, and the second-stage ratio must reach it in both. Across VCTRL from 0.3 V to 0.9 V the follower must hold DUM within 1 % of VCTRL with the pump balanced, sinking or sourcing. At 0.3 V the tail leaves the gm/ID tables, so that budget comes from ngspice runs of the sized follower at each corner and both ends (doc/design_review.rst, R16). The model holds cp_opamp's own layout wiring (sizing/cp_opamp.toml). Cc is 0.621 pF, as large as CL; its report is reports/cp_opamp_sizing.md.
 
 Each of cp_opamp's cells takes the op-amp's cell name with cp_ in front (cp_opamp_pair to cp_opamp_bias, and cp_opamp itself), so that its netlists and GDS never collide with the op-amp's. It has one more cell, cp_dum_cap, the cap_cmim on DUM, drawn as Cc is, with TOP on DUM and BOTTOM on VSS. A sized description names the replica by two top-level keys, `cell = "cp_opamp"` and `dum_cap_f` (the DUM cap in farads), and `echpole build --sized FILE` then writes the replica's netlists, GDS and LEF abstract. The Verilog-A model, the xschem views and the datasheet stay the op-amp's alone. tests/cases/replica/cp_opamp.toml, a hand-made copy of the op-amp's sizing with those two keys, lets the views' tests run without a sizing.
 
-`signoff run signoff/chargepump.toml` signs cp_opamp and cp_core off: DRC, LVS and extraction of their eight cells (cp_core with capacitance only, since Magic's resistance extraction of its fingers ran past 11 minutes) and the rows on the extracted netlists, with the benches cploop (the loop gain broken at VINN by double injection, then the pump's UP and DN pulses), cpdc (the supply current, the offset over 40 mismatch samples and DUM held at DC) and cpwake (EN rising with DUM at 0 V). The pump's currents come from its core, cp_core, sized in sizing/cp_core.toml, with a 20 µA source on IREF and a supply of its own, so that the supply current stays the buffer's. The cp bench takes the mismatch of the UP and DN currents with VCTRL held, then the step of VCTRL on a 10 pF loop capacitor at the first UP and DN pulses after EN rises. `tests/cp_mismatch.sh` holds that mismatch within 2 % at tt and VCTRL = 0.9 V, the check that the planted fault up_cascode_missing (a core without the UP cascode) fails, and `echpole cp-mismatch` sets the mismatch's move from 0.6 V to 0.9 V at tt beside the hand calculation from the sources' output conductances (reports/cp_mismatch.md, doc/chargepump.rst); CI fails when they differ by more than a factor of 2. `make cp-headroom` records the switches' drops and the sources' and cascodes' saturation and gm/ID at every corner and VCTRL point on the schematic (doc/cp_headroom.md). Our own rows sit beside the locked ones: DUM within 1 % of VCTRL at DC, which holds, and the same distance through the pulses as a stretch row, which misses (unmet:chargepump:dum_tracking_pulse in signoff/pending).
+`signoff run signoff/chargepump.toml` signs cp_opamp and cp_core off: DRC, LVS and extraction of their eight cells (cp_core with capacitance only, since Magic's resistance extraction of its fingers ran past 11 minutes) and the rows on the extracted netlists, with the benches cploop (the loop gain broken at VINN by double injection in each of the four states of UP and DN, whose least gain, UGF and phase margin it prints, then the pump's UP and DN pulses), cpdc (the supply current, the offset over 40 mismatch samples and DUM held at DC) and cpwake (EN rising with DUM at 0 V). The pump's currents come from its core, cp_core, sized in sizing/cp_core.toml, with a 20 µA source on IREF and a supply of its own, so that the supply current stays the buffer's. The cp bench takes the mismatch of the UP and DN currents with VCTRL held, then the step of VCTRL on a 10 pF loop capacitor at the first UP and DN pulses after EN rises. `tests/cp_mismatch.sh` holds that mismatch within 2 % at tt and VCTRL = 0.9 V, the check that the planted fault up_cascode_missing (a core without the UP cascode) fails, and `echpole cp-mismatch` sets the mismatch's move from 0.6 V to 0.9 V at tt beside the hand calculation from the sources' output conductances (reports/cp_mismatch.md, doc/chargepump.rst); CI fails when they differ by more than a factor of 2. `make cp-headroom` records the switches' drops and the sources' and cascodes' saturation and gm/ID at every corner and VCTRL point on the schematic (doc/cp_headroom.md). Our own rows sit beside the locked ones: DUM within 1 % of VCTRL at DC, which holds, and the same distance through the pulses as a stretch row, which misses (unmet:chargepump:dum_tracking_pulse in signoff/pending).
 
 ## The charge pump's core
 

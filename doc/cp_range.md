@@ -5,111 +5,111 @@ Each buffer row of the cploop and cpdc benches and the tracking of DUM at every 
 
 | corner | vctrl (V) | row | limit | extracted | holds | schematic | holds |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.3 | buffer_dc_gain | ≥ 60 dB | 66.97 | yes | 66.94 | yes |
-| tt | 0.3 | buffer_unity_gain_frequency | ≥ 20 MHz | 20.22 | yes | 22.01 | yes |
-| tt | 0.3 | buffer_phase_margin | ≥ 60 deg | 72.40 | yes | 75.22 | yes |
-| tt | 0.3 | buffer_supply_current | ≤ 150 uA | 57.84 | yes | 60.87 | yes |
-| tt | 0.3 | buffer_input_offset | -6 to 6 mV | -0.31 | yes | -0.30 | yes |
-| tt | 0.3 | dum_tracking_dc | ≤ 1 % | 0.27 | yes | 0.26 | yes |
-| tt | 0.3 | dum_tracking_pulse | none | 13.54 | – | 12.89 | – |
-| tt | 0.6 | buffer_dc_gain | ≥ 60 dB | 65.47 | yes | 65.45 | yes |
-| tt | 0.6 | buffer_unity_gain_frequency | ≥ 20 MHz | 26.15 | yes | 28.39 | yes |
-| tt | 0.6 | buffer_phase_margin | ≥ 60 deg | 70.82 | yes | 74.13 | yes |
-| tt | 0.6 | buffer_supply_current | ≤ 150 uA | 63.24 | yes | 66.86 | yes |
-| tt | 0.6 | buffer_input_offset | -6 to 6 mV | -0.04 | yes | -0.03 | yes |
-| tt | 0.6 | dum_tracking_dc | ≤ 1 % | 0.15 | yes | 0.14 | yes |
-| tt | 0.6 | dum_tracking_pulse | none | 6.64 | – | 6.32 | – |
-| tt | 0.9 | buffer_dc_gain | ≥ 60 dB | 61.22 | yes | 61.17 | yes |
-| tt | 0.9 | buffer_unity_gain_frequency | ≥ 20 MHz | 27.75 | yes | 30.11 | yes |
-| tt | 0.9 | buffer_phase_margin | ≥ 60 deg | 69.78 | yes | 73.16 | yes |
-| tt | 0.9 | buffer_supply_current | ≤ 150 uA | 66.37 | yes | 70.33 | yes |
-| tt | 0.9 | buffer_input_offset | -6 to 6 mV | -0.03 | yes | -0.02 | yes |
-| tt | 0.9 | dum_tracking_dc | ≤ 1 % | 0.13 | yes | 0.13 | yes |
-| tt | 0.9 | dum_tracking_pulse | none | 4.42 | – | 4.16 | – |
-| ss_cold | 0.3 | buffer_dc_gain | ≥ 60 dB | 69.94 | yes | 69.89 | yes |
-| ss_cold | 0.3 | buffer_unity_gain_frequency | ≥ 20 MHz | 9.94 | **no** | 11.19 | **no** |
-| ss_cold | 0.3 | buffer_phase_margin | ≥ 60 deg | 77.70 | yes | 79.40 | yes |
-| ss_cold | 0.3 | buffer_supply_current | ≤ 150 uA | 48.10 | yes | 50.79 | yes |
-| ss_cold | 0.3 | buffer_input_offset | -6 to 6 mV | -0.79 | yes | -0.79 | yes |
-| ss_cold | 0.3 | dum_tracking_dc | ≤ 1 % | 0.37 | yes | 0.36 | yes |
-| ss_cold | 0.3 | dum_tracking_pulse | none | 12.69 | – | 11.81 | – |
-| ss_cold | 0.6 | buffer_dc_gain | ≥ 60 dB | 67.17 | yes | 67.09 | yes |
-| ss_cold | 0.6 | buffer_unity_gain_frequency | ≥ 20 MHz | 24.32 | yes | 26.68 | yes |
-| ss_cold | 0.6 | buffer_phase_margin | ≥ 60 deg | 74.66 | yes | 77.48 | yes |
-| ss_cold | 0.6 | buffer_supply_current | ≤ 150 uA | 54.98 | yes | 58.54 | yes |
-| ss_cold | 0.6 | buffer_input_offset | -6 to 6 mV | -0.39 | yes | -0.38 | yes |
+| tt | 0.3 | buffer_dc_gain | ≥ 60 dB | 63.32 | yes | 63.51 | yes |
+| tt | 0.3 | buffer_unity_gain_frequency | ≥ 20 MHz | 19.93 | **no** | 22.16 | yes |
+| tt | 0.3 | buffer_phase_margin | ≥ 60 deg | 75.03 | yes | 80.14 | yes |
+| tt | 0.3 | buffer_supply_current | ≤ 150 uA | 61.27 | yes | 65.00 | yes |
+| tt | 0.3 | buffer_input_offset | -6 to 6 mV | -0.35 | yes | -0.34 | yes |
+| tt | 0.3 | dum_tracking_dc | ≤ 1 % | 0.28 | yes | 0.27 | yes |
+| tt | 0.3 | dum_tracking_pulse | none | 13.36 | – | 13.26 | – |
+| tt | 0.6 | buffer_dc_gain | ≥ 60 dB | 62.89 | yes | 63.03 | yes |
+| tt | 0.6 | buffer_unity_gain_frequency | ≥ 20 MHz | 26.68 | yes | 29.94 | yes |
+| tt | 0.6 | buffer_phase_margin | ≥ 60 deg | 71.17 | yes | 77.40 | yes |
+| tt | 0.6 | buffer_supply_current | ≤ 150 uA | 67.87 | yes | 72.43 | yes |
+| tt | 0.6 | buffer_input_offset | -6 to 6 mV | 0.01 | yes | 0.03 | yes |
+| tt | 0.6 | dum_tracking_dc | ≤ 1 % | 0.16 | yes | 0.15 | yes |
+| tt | 0.6 | dum_tracking_pulse | none | 5.97 | – | 5.83 | – |
+| tt | 0.9 | buffer_dc_gain | ≥ 60 dB | 60.08 | yes | 60.05 | yes |
+| tt | 0.9 | buffer_unity_gain_frequency | ≥ 20 MHz | 28.38 | yes | 31.97 | yes |
+| tt | 0.9 | buffer_phase_margin | ≥ 60 deg | 69.17 | yes | 75.33 | yes |
+| tt | 0.9 | buffer_supply_current | ≤ 150 uA | 71.37 | yes | 76.37 | yes |
+| tt | 0.9 | buffer_input_offset | -6 to 6 mV | 0.03 | yes | 0.05 | yes |
+| tt | 0.9 | dum_tracking_dc | ≤ 1 % | 0.14 | yes | 0.13 | yes |
+| tt | 0.9 | dum_tracking_pulse | none | 3.90 | – | 3.83 | – |
+| ss_cold | 0.3 | buffer_dc_gain | ≥ 60 dB | 66.44 | yes | 66.59 | yes |
+| ss_cold | 0.3 | buffer_unity_gain_frequency | ≥ 20 MHz | 9.28 | **no** | 10.63 | **no** |
+| ss_cold | 0.3 | buffer_phase_margin | ≥ 60 deg | 80.09 | yes | 82.87 | yes |
+| ss_cold | 0.3 | buffer_supply_current | ≤ 150 uA | 50.53 | yes | 53.75 | yes |
+| ss_cold | 0.3 | buffer_input_offset | -6 to 6 mV | -0.88 | yes | -0.88 | yes |
+| ss_cold | 0.3 | dum_tracking_dc | ≤ 1 % | 0.40 | yes | 0.39 | yes |
+| ss_cold | 0.3 | dum_tracking_pulse | none | 12.58 | – | 12.26 | – |
+| ss_cold | 0.6 | buffer_dc_gain | ≥ 60 dB | 64.67 | yes | 64.74 | yes |
+| ss_cold | 0.6 | buffer_unity_gain_frequency | ≥ 20 MHz | 25.45 | yes | 28.70 | yes |
+| ss_cold | 0.6 | buffer_phase_margin | ≥ 60 deg | 77.84 | yes | 83.49 | yes |
+| ss_cold | 0.6 | buffer_supply_current | ≤ 150 uA | 58.78 | yes | 63.22 | yes |
+| ss_cold | 0.6 | buffer_input_offset | -6 to 6 mV | -0.39 | yes | -0.37 | yes |
 | ss_cold | 0.6 | dum_tracking_dc | ≤ 1 % | 0.14 | yes | 0.14 | yes |
-| ss_cold | 0.6 | dum_tracking_pulse | none | 5.84 | – | 5.55 | – |
-| ss_cold | 0.9 | buffer_dc_gain | ≥ 60 dB | 62.39 | yes | 62.27 | yes |
-| ss_cold | 0.9 | buffer_unity_gain_frequency | ≥ 20 MHz | 26.45 | yes | 29.00 | yes |
-| ss_cold | 0.9 | buffer_phase_margin | ≥ 60 deg | 73.44 | yes | 76.40 | yes |
-| ss_cold | 0.9 | buffer_supply_current | ≤ 150 uA | 58.23 | yes | 62.20 | yes |
-| ss_cold | 0.9 | buffer_input_offset | -6 to 6 mV | -0.52 | yes | -0.51 | yes |
-| ss_cold | 0.9 | dum_tracking_dc | ≤ 1 % | 0.13 | yes | 0.13 | yes |
-| ss_cold | 0.9 | dum_tracking_pulse | none | 3.92 | – | 3.69 | – |
-| ss_hot | 0.3 | buffer_dc_gain | ≥ 60 dB | 63.96 | yes | 64.02 | yes |
-| ss_hot | 0.3 | buffer_unity_gain_frequency | ≥ 20 MHz | 18.25 | **no** | 19.74 | **no** |
-| ss_hot | 0.3 | buffer_phase_margin | ≥ 60 deg | 72.25 | yes | 74.94 | yes |
-| ss_hot | 0.3 | buffer_supply_current | ≤ 150 uA | 75.41 | yes | 78.94 | yes |
-| ss_hot | 0.3 | buffer_input_offset | -6 to 6 mV | -0.54 | yes | -0.53 | yes |
-| ss_hot | 0.3 | dum_tracking_dc | ≤ 1 % | 0.40 | yes | 0.39 | yes |
-| ss_hot | 0.3 | dum_tracking_pulse | none | 13.52 | – | 12.93 | – |
-| ss_hot | 0.6 | buffer_dc_gain | ≥ 60 dB | 63.26 | yes | 63.31 | yes |
-| ss_hot | 0.6 | buffer_unity_gain_frequency | ≥ 20 MHz | 24.57 | yes | 26.50 | yes |
-| ss_hot | 0.6 | buffer_phase_margin | ≥ 60 deg | 70.31 | yes | 73.59 | yes |
-| ss_hot | 0.6 | buffer_supply_current | ≤ 150 uA | 82.17 | yes | 86.34 | yes |
-| ss_hot | 0.6 | buffer_input_offset | -6 to 6 mV | 0.13 | yes | 0.15 | yes |
-| ss_hot | 0.6 | dum_tracking_dc | ≤ 1 % | 0.22 | yes | 0.21 | yes |
-| ss_hot | 0.6 | dum_tracking_pulse | none | 6.60 | – | 6.37 | – |
-| ss_hot | 0.9 | buffer_dc_gain | ≥ 60 dB | 58.91 | **no** | 58.94 | **no** |
-| ss_hot | 0.9 | buffer_unity_gain_frequency | ≥ 20 MHz | 25.72 | yes | 27.72 | yes |
-| ss_hot | 0.9 | buffer_phase_margin | ≥ 60 deg | 69.51 | yes | 72.83 | yes |
-| ss_hot | 0.9 | buffer_supply_current | ≤ 150 uA | 85.25 | yes | 89.71 | yes |
-| ss_hot | 0.9 | buffer_input_offset | -6 to 6 mV | 0.19 | yes | 0.21 | yes |
-| ss_hot | 0.9 | dum_tracking_dc | ≤ 1 % | 0.19 | yes | 0.18 | yes |
-| ss_hot | 0.9 | dum_tracking_pulse | none | 4.35 | – | 4.19 | – |
-| ff_cold | 0.3 | buffer_dc_gain | ≥ 60 dB | 69.07 | yes | 68.97 | yes |
-| ff_cold | 0.3 | buffer_unity_gain_frequency | ≥ 20 MHz | 23.23 | yes | 25.38 | yes |
-| ff_cold | 0.3 | buffer_phase_margin | ≥ 60 deg | 71.95 | yes | 74.96 | yes |
-| ff_cold | 0.3 | buffer_supply_current | ≤ 150 uA | 47.17 | yes | 49.85 | yes |
-| ff_cold | 0.3 | buffer_input_offset | -6 to 6 mV | -0.13 | yes | -0.13 | yes |
-| ff_cold | 0.3 | dum_tracking_dc | ≤ 1 % | 0.17 | yes | 0.17 | yes |
-| ff_cold | 0.3 | dum_tracking_pulse | none | 14.23 | – | 13.78 | – |
-| ff_cold | 0.6 | buffer_dc_gain | ≥ 60 dB | 67.47 | yes | 67.37 | yes |
-| ff_cold | 0.6 | buffer_unity_gain_frequency | ≥ 20 MHz | 28.16 | yes | 30.71 | yes |
-| ff_cold | 0.6 | buffer_phase_margin | ≥ 60 deg | 70.76 | yes | 74.12 | yes |
-| ff_cold | 0.6 | buffer_supply_current | ≤ 150 uA | 51.61 | yes | 54.82 | yes |
-| ff_cold | 0.6 | buffer_input_offset | -6 to 6 mV | -0.04 | yes | -0.03 | yes |
+| ss_cold | 0.6 | dum_tracking_pulse | none | 5.68 | – | 5.58 | – |
+| ss_cold | 0.9 | buffer_dc_gain | ≥ 60 dB | 61.31 | yes | 61.25 | yes |
+| ss_cold | 0.9 | buffer_unity_gain_frequency | ≥ 20 MHz | 27.56 | yes | 31.29 | yes |
+| ss_cold | 0.9 | buffer_phase_margin | ≥ 60 deg | 73.74 | yes | 79.57 | yes |
+| ss_cold | 0.9 | buffer_supply_current | ≤ 150 uA | 62.37 | yes | 67.33 | yes |
+| ss_cold | 0.9 | buffer_input_offset | -6 to 6 mV | -0.51 | yes | -0.50 | yes |
+| ss_cold | 0.9 | dum_tracking_dc | ≤ 1 % | 0.13 | yes | 0.12 | yes |
+| ss_cold | 0.9 | dum_tracking_pulse | none | 3.53 | – | 3.58 | – |
+| ss_hot | 0.3 | buffer_dc_gain | ≥ 60 dB | 61.06 | yes | 61.30 | yes |
+| ss_hot | 0.3 | buffer_unity_gain_frequency | ≥ 20 MHz | 17.85 | **no** | 19.57 | **no** |
+| ss_hot | 0.3 | buffer_phase_margin | ≥ 60 deg | 76.78 | yes | 81.01 | yes |
+| ss_hot | 0.3 | buffer_supply_current | ≤ 150 uA | 79.75 | yes | 84.07 | yes |
+| ss_hot | 0.3 | buffer_input_offset | -6 to 6 mV | -0.63 | yes | -0.61 | yes |
+| ss_hot | 0.3 | dum_tracking_dc | ≤ 1 % | 0.45 | yes | 0.43 | yes |
+| ss_hot | 0.3 | dum_tracking_pulse | none | 14.36 | – | 14.28 | – |
+| ss_hot | 0.6 | buffer_dc_gain | ≥ 60 dB | 61.23 | yes | 61.40 | yes |
+| ss_hot | 0.6 | buffer_unity_gain_frequency | ≥ 20 MHz | 25.18 | yes | 27.83 | yes |
+| ss_hot | 0.6 | buffer_phase_margin | ≥ 60 deg | 72.92 | yes | 78.53 | yes |
+| ss_hot | 0.6 | buffer_supply_current | ≤ 150 uA | 88.29 | yes | 93.57 | yes |
+| ss_hot | 0.6 | buffer_input_offset | -6 to 6 mV | 0.22 | yes | 0.25 | yes |
+| ss_hot | 0.6 | dum_tracking_dc | ≤ 1 % | 0.24 | yes | 0.23 | yes |
+| ss_hot | 0.6 | dum_tracking_pulse | none | 6.56 | – | 6.46 | – |
+| ss_hot | 0.9 | buffer_dc_gain | ≥ 60 dB | 57.87 | **no** | 58.00 | **no** |
+| ss_hot | 0.9 | buffer_unity_gain_frequency | ≥ 20 MHz | 26.20 | yes | 29.03 | yes |
+| ss_hot | 0.9 | buffer_phase_margin | ≥ 60 deg | 70.60 | yes | 76.18 | yes |
+| ss_hot | 0.9 | buffer_supply_current | ≤ 150 uA | 91.78 | yes | 97.42 | yes |
+| ss_hot | 0.9 | buffer_input_offset | -6 to 6 mV | 0.31 | yes | 0.34 | yes |
+| ss_hot | 0.9 | dum_tracking_dc | ≤ 1 % | 0.21 | yes | 0.20 | yes |
+| ss_hot | 0.9 | dum_tracking_pulse | none | 4.19 | – | 4.23 | – |
+| ff_cold | 0.3 | buffer_dc_gain | ≥ 60 dB | 64.06 | yes | 64.39 | yes |
+| ff_cold | 0.3 | buffer_unity_gain_frequency | ≥ 20 MHz | 22.82 | yes | 25.83 | yes |
+| ff_cold | 0.3 | buffer_phase_margin | ≥ 60 deg | 70.55 | yes | 77.30 | yes |
+| ff_cold | 0.3 | buffer_supply_current | ≤ 150 uA | 50.14 | yes | 53.46 | yes |
+| ff_cold | 0.3 | buffer_input_offset | -6 to 6 mV | -0.14 | yes | -0.14 | yes |
+| ff_cold | 0.3 | dum_tracking_dc | ≤ 1 % | 0.18 | yes | 0.17 | yes |
+| ff_cold | 0.3 | dum_tracking_pulse | none | 13.25 | – | 13.13 | – |
+| ff_cold | 0.6 | buffer_dc_gain | ≥ 60 dB | 64.02 | yes | 64.22 | yes |
+| ff_cold | 0.6 | buffer_unity_gain_frequency | ≥ 20 MHz | 28.10 | yes | 32.14 | yes |
+| ff_cold | 0.6 | buffer_phase_margin | ≥ 60 deg | 67.20 | yes | 74.40 | yes |
+| ff_cold | 0.6 | buffer_supply_current | ≤ 150 uA | 55.38 | yes | 59.43 | yes |
+| ff_cold | 0.6 | buffer_input_offset | -6 to 6 mV | -0.01 | yes | 0.01 | yes |
 | ff_cold | 0.6 | dum_tracking_dc | ≤ 1 % | 0.13 | yes | 0.12 | yes |
-| ff_cold | 0.6 | dum_tracking_pulse | none | 7.12 | – | 6.70 | – |
-| ff_cold | 0.9 | buffer_dc_gain | ≥ 60 dB | 63.02 | yes | 62.88 | yes |
-| ff_cold | 0.9 | buffer_unity_gain_frequency | ≥ 20 MHz | 30.09 | yes | 32.81 | yes |
-| ff_cold | 0.9 | buffer_phase_margin | ≥ 60 deg | 69.57 | yes | 73.01 | yes |
-| ff_cold | 0.9 | buffer_supply_current | ≤ 150 uA | 54.70 | yes | 58.29 | yes |
-| ff_cold | 0.9 | buffer_input_offset | -6 to 6 mV | -0.04 | yes | -0.03 | yes |
+| ff_cold | 0.6 | dum_tracking_pulse | none | 6.00 | – | 5.68 | – |
+| ff_cold | 0.9 | buffer_dc_gain | ≥ 60 dB | 61.49 | yes | 61.44 | yes |
+| ff_cold | 0.9 | buffer_unity_gain_frequency | ≥ 20 MHz | 30.24 | yes | 34.72 | yes |
+| ff_cold | 0.9 | buffer_phase_margin | ≥ 60 deg | 65.84 | yes | 72.75 | yes |
+| ff_cold | 0.9 | buffer_supply_current | ≤ 150 uA | 58.82 | yes | 63.36 | yes |
+| ff_cold | 0.9 | buffer_input_offset | -6 to 6 mV | -0.00 | yes | 0.01 | yes |
 | ff_cold | 0.9 | dum_tracking_dc | ≤ 1 % | 0.11 | yes | 0.11 | yes |
-| ff_cold | 0.9 | dum_tracking_pulse | none | 4.70 | – | 4.36 | – |
-| ff_hot | 0.3 | buffer_dc_gain | ≥ 60 dB | 63.39 | yes | 63.43 | yes |
-| ff_hot | 0.3 | buffer_unity_gain_frequency | ≥ 20 MHz | 23.84 | yes | 25.72 | yes |
-| ff_hot | 0.3 | buffer_phase_margin | ≥ 60 deg | 68.71 | yes | 72.03 | yes |
-| ff_hot | 0.3 | buffer_supply_current | ≤ 150 uA | 76.10 | yes | 79.76 | yes |
-| ff_hot | 0.3 | buffer_input_offset | -6 to 6 mV | 0.30 | yes | 0.32 | yes |
-| ff_hot | 0.3 | dum_tracking_dc | ≤ 1 % | 0.47 | yes | 0.45 | yes |
-| ff_hot | 0.3 | dum_tracking_pulse | none | 14.11 | – | 13.59 | – |
-| ff_hot | 0.6 | buffer_dc_gain | ≥ 60 dB | 63.11 | yes | 63.14 | yes |
-| ff_hot | 0.6 | buffer_unity_gain_frequency | ≥ 20 MHz | 26.84 | yes | 28.91 | yes |
-| ff_hot | 0.6 | buffer_phase_margin | ≥ 60 deg | 67.90 | yes | 71.45 | yes |
-| ff_hot | 0.6 | buffer_supply_current | ≤ 150 uA | 80.84 | yes | 84.94 | yes |
-| ff_hot | 0.6 | buffer_input_offset | -6 to 6 mV | 0.65 | yes | 0.67 | yes |
-| ff_hot | 0.6 | dum_tracking_dc | ≤ 1 % | 0.33 | yes | 0.32 | yes |
-| ff_hot | 0.6 | dum_tracking_pulse | none | 6.91 | – | 6.68 | – |
-| ff_hot | 0.9 | buffer_dc_gain | ≥ 60 dB | 59.15 | **no** | 59.15 | **no** |
-| ff_hot | 0.9 | buffer_unity_gain_frequency | ≥ 20 MHz | 27.84 | yes | 29.97 | yes |
-| ff_hot | 0.9 | buffer_phase_margin | ≥ 60 deg | 67.19 | yes | 70.75 | yes |
-| ff_hot | 0.9 | buffer_supply_current | ≤ 150 uA | 83.82 | yes | 88.19 | yes |
-| ff_hot | 0.9 | buffer_input_offset | -6 to 6 mV | 0.85 | yes | 0.86 | yes |
-| ff_hot | 0.9 | dum_tracking_dc | ≤ 1 % | 0.28 | yes | 0.27 | yes |
-| ff_hot | 0.9 | dum_tracking_pulse | none | 4.56 | – | 4.40 | – |
+| ff_cold | 0.9 | dum_tracking_pulse | none | 4.10 | – | 3.73 | – |
+| ff_hot | 0.3 | buffer_dc_gain | ≥ 60 dB | 58.40 | **no** | 58.86 | **no** |
+| ff_hot | 0.3 | buffer_unity_gain_frequency | ≥ 20 MHz | 23.13 | yes | 25.74 | yes |
+| ff_hot | 0.3 | buffer_phase_margin | ≥ 60 deg | 68.71 | yes | 75.08 | yes |
+| ff_hot | 0.3 | buffer_supply_current | ≤ 150 uA | 81.10 | yes | 85.68 | yes |
+| ff_hot | 0.3 | buffer_input_offset | -6 to 6 mV | 0.34 | yes | 0.36 | yes |
+| ff_hot | 0.3 | dum_tracking_dc | ≤ 1 % | 0.63 | yes | 0.60 | yes |
+| ff_hot | 0.3 | dum_tracking_pulse | none | 18.66 | – | 18.54 | – |
+| ff_hot | 0.6 | buffer_dc_gain | ≥ 60 dB | 59.48 | **no** | 59.82 | **no** |
+| ff_hot | 0.6 | buffer_unity_gain_frequency | ≥ 20 MHz | 26.05 | yes | 29.25 | yes |
+| ff_hot | 0.6 | buffer_phase_margin | ≥ 60 deg | 65.11 | yes | 71.77 | yes |
+| ff_hot | 0.6 | buffer_supply_current | ≤ 150 uA | 86.99 | yes | 92.21 | yes |
+| ff_hot | 0.6 | buffer_input_offset | -6 to 6 mV | 0.79 | yes | 0.81 | yes |
+| ff_hot | 0.6 | dum_tracking_dc | ≤ 1 % | 0.44 | yes | 0.42 | yes |
+| ff_hot | 0.6 | dum_tracking_pulse | none | 8.57 | – | 8.40 | – |
+| ff_hot | 0.9 | buffer_dc_gain | ≥ 60 dB | 57.28 | **no** | 57.41 | **no** |
+| ff_hot | 0.9 | buffer_unity_gain_frequency | ≥ 20 MHz | 26.84 | yes | 30.14 | yes |
+| ff_hot | 0.9 | buffer_phase_margin | ≥ 60 deg | 64.03 | yes | 70.35 | yes |
+| ff_hot | 0.9 | buffer_supply_current | ≤ 150 uA | 90.40 | yes | 95.98 | yes |
+| ff_hot | 0.9 | buffer_input_offset | -6 to 6 mV | 1.01 | yes | 1.03 | yes |
+| ff_hot | 0.9 | dum_tracking_dc | ≤ 1 % | 0.37 | yes | 0.35 | yes |
+| ff_hot | 0.9 | dum_tracking_pulse | none | 5.57 | – | 5.32 | – |
 
 ## Rows printed only
 
@@ -117,11 +117,14 @@ These rows have no limit. Each is given at its point of the largest magnitude af
 
 | row | largest extracted | corner | vctrl (V) | schematic there |
 | --- | --- | --- | --- | --- |
-| dum_tracking_pulse | 14.23 % | ff_cold | 0.3 | 13.78 % |
+| dum_tracking_pulse | 18.66 % | ff_hot | 0.3 | 18.54 % |
 
 ## Misses
 
-- miss:cp_range:ss_cold:0p3:buffer_unity_gain_frequency: 9.94 MHz after extraction, 11.19 MHz on the schematic, limit ≥ 20 MHz
-- miss:cp_range:ss_hot:0p3:buffer_unity_gain_frequency: 18.25 MHz after extraction, 19.74 MHz on the schematic, limit ≥ 20 MHz
-- miss:cp_range:ss_hot:0p9:buffer_dc_gain: 58.91 dB after extraction, 58.94 dB on the schematic, limit ≥ 60 dB
-- miss:cp_range:ff_hot:0p9:buffer_dc_gain: 59.15 dB after extraction, 59.15 dB on the schematic, limit ≥ 60 dB
+- miss:cp_range:tt:0p3:buffer_unity_gain_frequency: 19.93 MHz after extraction, 22.16 MHz on the schematic, limit ≥ 20 MHz
+- miss:cp_range:ss_cold:0p3:buffer_unity_gain_frequency: 9.28 MHz after extraction, 10.63 MHz on the schematic, limit ≥ 20 MHz
+- miss:cp_range:ss_hot:0p3:buffer_unity_gain_frequency: 17.85 MHz after extraction, 19.57 MHz on the schematic, limit ≥ 20 MHz
+- miss:cp_range:ss_hot:0p9:buffer_dc_gain: 57.87 dB after extraction, 58.00 dB on the schematic, limit ≥ 60 dB
+- miss:cp_range:ff_hot:0p3:buffer_dc_gain: 58.40 dB after extraction, 58.86 dB on the schematic, limit ≥ 60 dB
+- miss:cp_range:ff_hot:0p6:buffer_dc_gain: 59.48 dB after extraction, 59.82 dB on the schematic, limit ≥ 60 dB
+- miss:cp_range:ff_hot:0p9:buffer_dc_gain: 57.28 dB after extraction, 57.41 dB on the schematic, limit ≥ 60 dB
