@@ -193,13 +193,13 @@ its VGS, so PD moves far less than VCTRL, and the calculation takes each node's 
 Figures
 -------
 
-These come from ``signoff run signoff/chargepump.toml`` on the tree of the commit that sized
-cp_opamp for the sinking state (issue 27), which ended with every row held and the planted fault
-up_cascode_missing caught; its one failure was the pending row of the phase margin, which that
-commit removes. The cp bench
-runs the extracted cp_core with the extracted cp_opamp at every corner and VCTRL point. The
-mismatch is (Iup − Idn) over their mean with VCTRL held by a source, and the wake step is
-VCTRL's move on the 10 pF loop capacitor from before EN rises to after the first UP and DN pulses.
+These come from ``signoff run signoff/chargepump.toml`` on the tree of commit 050c01d with
+signoff/pending still holding its row of the phase margin, which that commit removed: every row
+held, the planted fault up_cascode_missing was caught, and the run's one failure was that row,
+under which nothing failed. The cp bench runs the extracted cp_core with the extracted cp_opamp at
+every corner and VCTRL point. The mismatch is (Iup − Idn) over their mean with VCTRL held by a
+source, and the wake step is VCTRL's move on the 10 pF loop capacitor from before EN rises to after
+the first UP and DN pulses.
 
 .. list-table:: Mismatch (%) and wake step (mV)
    :header-rows: 1

@@ -96,12 +96,11 @@ build/signoff/cp_range.sim.cpdc/spec/cpdc/CORNER_vctrl_V.
 Results
 -------
 
-``make cp-range`` ran on the tree of the commit that sized cp_opamp for the sinking state (issue
-27), with the pump's currents from cp_core and the cploop bench printing the least of its four
-states of UP and DN, on up to eight cores. The table of every point is doc/cp_range.md. The phase
-margin (least 64.0° at ff_hot and 0.9 V), the supply current, the nominal offset and DUM's distance
-from VCTRL at DC hold at every corner and every vctrl. Seven points miss a stretch row on the
-extracted buffer and stand in signoff/pending:
+``make cp-range`` ran on the tree of commit 050c01d, with the pump's currents from cp_core and the
+cploop bench printing the least of its four states of UP and DN, on up to eight cores. The table of
+every point is doc/cp_range.md. The phase margin (least 64.0° at ff_hot and 0.9 V), the supply
+current, the nominal offset and DUM's distance from VCTRL at DC hold at every corner and every
+vctrl. Seven points miss a stretch row on the extracted buffer and stand in signoff/pending:
 
 .. list-table::
    :header-rows: 1
