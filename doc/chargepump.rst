@@ -199,7 +199,9 @@ held, the planted fault up_cascode_missing was caught, and the run's one failure
 under which nothing failed. The cp bench runs the extracted cp_core with the extracted cp_opamp at
 every corner and VCTRL point. The mismatch is (Iup − Idn) over their mean with VCTRL held by a
 source, and the wake step is VCTRL's move on the 10 pF loop capacitor from before EN rises to after
-the first UP and DN pulses.
+the first UP and DN pulses. DUM starts at 0 V, EN rises in 1 ns, and the first UP pulse comes 1 µs
+after EN rises, after the buffer has woken; pulses that come while the buffer is still waking move
+VCTRL by far more than the table shows.
 
 .. list-table:: Mismatch (%) and wake step (mV)
    :header-rows: 1

@@ -107,7 +107,7 @@ The charge pump's replica buffer, cp_opamp, holds the pump's dummy node DUM at V
 
 Each of cp_opamp's cells takes the op-amp's cell name with cp_ in front (cp_opamp_pair to cp_opamp_bias, and cp_opamp itself), so that its netlists and GDS never collide with the op-amp's. It has one more cell, cp_dum_cap, the cap_cmim on DUM, drawn as Cc is, with TOP on DUM and BOTTOM on VSS. A sized description names the replica by two top-level keys, `cell = "cp_opamp"` and `dum_cap_f` (the DUM cap in farads), and `echpole build --sized FILE` then writes the replica's netlists, GDS and LEF abstract. The Verilog-A model, the xschem views and the datasheet stay the op-amp's alone. tests/cases/replica/cp_opamp.toml, a hand-made copy of the op-amp's sizing with those two keys, lets the views' tests run without a sizing.
 
-`signoff run signoff/chargepump.toml` signs cp_opamp and cp_core off: DRC, LVS and extraction of their eight cells (cp_core with capacitance only, since Magic's resistance extraction of its fingers ran past 11 minutes) and the rows on the extracted netlists, with the benches cploop (the loop gain broken at VINN by double injection in each of the four states of UP and DN, whose least gain, UGF and phase margin it prints, then the pump's UP and DN pulses), cpdc (the supply current, the offset over 40 mismatch samples and DUM held at DC) and cpwake (EN rising with DUM at 0 V). The pump's currents come from its core, cp_core, sized in sizing/cp_core.toml, with a 20 µA source on IREF and a supply of its own, so that the supply current stays the buffer's. The cp bench takes the mismatch of the UP and DN currents with VCTRL held, then the step of VCTRL on a 10 pF loop capacitor at the first UP and DN pulses after EN rises. `tests/cp_mismatch.sh` holds that mismatch within 2 % at tt and VCTRL = 0.9 V, the check that the planted fault up_cascode_missing (a core without the UP cascode) fails, and `echpole cp-mismatch` sets the mismatch's move from 0.6 V to 0.9 V at tt beside the hand calculation from the sources' output conductances (reports/cp_mismatch.md, doc/chargepump.rst); CI fails when they differ by more than a factor of 2. `make cp-headroom` records the switches' drops and the sources' and cascodes' saturation and gm/ID at every corner and VCTRL point on the schematic (doc/cp_headroom.md). Our own rows sit beside the locked ones: DUM within 1 % of VCTRL at DC, which holds, and the same distance through the pulses as a stretch row, which misses (unmet:chargepump:dum_tracking_pulse in signoff/pending).
+`signoff run signoff/chargepump.toml` signs cp_opamp and cp_core off: DRC, LVS and extraction of their eight cells (cp_core with capacitance only, since Magic's resistance extraction of its fingers ran past 11 minutes) and the rows on the extracted netlists, with the benches cploop (the loop gain broken at VINN by double injection in each of the four states of UP and DN, whose least gain, UGF and phase margin it prints, then the pump's UP and DN pulses), cpdc (the supply current, the offset over 40 mismatch samples and DUM held at DC) and cpwake (EN rising with DUM at 0 V). The pump's currents come from its core, cp_core, sized in sizing/cp_core.toml, with a 20 µA source on IREF and a supply of its own, so that the supply current stays the buffer's. The cp bench takes the mismatch of the UP and DN currents with VCTRL held, then the step of VCTRL on a 10 pF loop capacitor at the first UP and DN pulses 1 µs after EN rises. `tests/cp_mismatch.sh` holds that mismatch within 2 % at tt and VCTRL = 0.9 V, the check that the planted fault up_cascode_missing (a core without the UP cascode) fails, and `echpole cp-mismatch` sets the mismatch's move from 0.6 V to 0.9 V at tt beside the hand calculation from the sources' output conductances (reports/cp_mismatch.md, doc/chargepump.rst); CI fails when they differ by more than a factor of 2. `make cp-headroom` records the switches' drops and the sources' and cascodes' saturation and gm/ID at every corner and VCTRL point on the schematic (doc/cp_headroom.md). Our own rows sit beside the locked ones: DUM within 1 % of VCTRL at DC, which holds, and the same distance through the pulses as a stretch row, which misses (unmet:chargepump:dum_tracking_pulse in signoff/pending).
 
 ## The charge pump's core
 
