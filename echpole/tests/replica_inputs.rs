@@ -83,7 +83,13 @@ fn the_load_of_dum_is_measured_on_the_pump_s_core_in_each_state() {
         // adds its drain
         assert!(p.both > 0.2e-12 && p.both < 0.25e-12, "{p:?}");
         assert!(p.up > p.both && p.dn > p.both && p.low > p.up.max(p.dn), "{p:?}");
+        // the UP current that DUM takes with DN alone high is the pump's 20 uA, more where the
+        // reference leaves saturation at the hot corners (26.4 uA at ff_hot), and flows into DUM
+        assert!(p.sink > 19e-6 && p.sink < 30e-6, "{p:?}");
     }
+    let tt = &replica.load.measured[0];
+    assert_eq!(tt.corner, "tt");
+    assert!((tt.sink - 20e-6).abs() < 1e-6, "{tt:?}");
     // every corner carries the heaviest balanced load with the wiring
     let cl = inputs.load_capacitance().unwrap();
     let heaviest = replica

@@ -81,7 +81,7 @@ signoff run signoff/opamp.toml
 signoff run signoff/chargepump.toml
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. `.ci/run` installs what it uses, runs `make test`, builds every view, signs the op-amp and then cp_opamp off, sets the sizing, the model and the schematic beside the extracted block and writes the datasheet. On a clean clone with an empty HOME, pinned to two cores, it took 398 s before the Verilog-A model (commit 1d4091a, SIGNOFF OPEN while the model's rows stood pending), 568 s with the model bench, its planted fault and the model at every corner (commit cf1834c, SIGNOFF PASS), 840 s after the random-offset budget and the floorplan that keeps n1 and the mirror node local, whose larger search and family tests take longer (commit c303183, SIGNOFF PASS), and 1308 s with the replica buffer cp_opamp sized, drawn and signed off in signoff/chargepump.toml after the op-amp (commit a9715d2, SIGNOFF PASS for both), against a budget of 45 minutes. The specification is the locked signoff/opamp.limits.toml and signoff/chargepump.limits.toml.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. `.ci/run` installs what it uses, runs `make test`, builds every view, signs the op-amp and then cp_opamp off, sets the sizing, the model and the schematic beside the extracted block and writes the datasheet. On a clean clone with an empty HOME, pinned to two cores, it took 398 s before the Verilog-A model (commit 1d4091a, SIGNOFF OPEN while the model's rows stood pending), 568 s with the model bench, its planted fault and the model at every corner (commit cf1834c, SIGNOFF PASS), 840 s after the random-offset budget and the floorplan that keeps n1 and the mirror node local, whose larger search and family tests take longer (commit c303183, SIGNOFF PASS), 1308 s with the replica buffer cp_opamp sized, drawn and signed off in signoff/chargepump.toml after the op-amp (commit a9715d2, SIGNOFF PASS for both), and 1833 s in the CI that landed commit d76d23e, with cp_core and the cp bench, against a budget of 45 minutes. The specification is the locked signoff/opamp.limits.toml and signoff/chargepump.limits.toml.
 
 After a sign-off run, `echpole datasheet signoff/opamp.toml` writes doc/opamp_datasheet.md from the run's report.json, spec/table.md and spec/values.csv and the data files that the benches write into their run folders (doc/benches.rst), with its plots as SVG in doc/datasheet/. It holds the pins, the corners, every row at every corner with its limit and least margin, the offset's mean, σ and worst sample over the mismatch samples, the area, and the loop gain and phase, the wake transient, the offset's histogram, the PSRR and the noise. A figure that the run did not leave is printed as pending where signoff/pending lists its key, and otherwise the command fails and writes nothing. .ci/run writes it again after sign-off and fails when a figure or a plot differs from the committed copy, the lines that name the run's commit and date aside.
 
