@@ -94,8 +94,6 @@ impl LoopFigures {
 /// The loop of a design whose output sinks a DC current besides M6's.
 #[derive(Copy, Clone, Debug, PartialEq)]
 pub struct SinkingFigures {
-    /// The current sunk, in A.
-    pub current: f64,
     /// M6's current then, in A.
     pub stage2_current: f64,
     pub gm6: f64,
@@ -108,11 +106,9 @@ impl SinkingFigures {
     /// The figures of a design's operating points from `sinking_points`, at their scale.
     pub fn of(sized: &Sized, points: &Points, scale: f64) -> Result<SinkingFigures, String> {
         let model = figures_model(sized, points, scale, sized.rc / scale)?;
-        let a1 = model.gm1.0 / (model.gds2.0 + model.gds4.0);
-        let a2 = model.gm6.0 / (model.gds6.0 + model.gds7.0);
+        let (a1, a2) = stage_gains(&model);
         let (ugf, pm) = model.ugf_and_phase_margin()?;
         Ok(SinkingFigures {
-            current: points.output_sink,
             stage2_current: points.stage2_current * scale - points.output_sink,
             gm6: model.gm6.0,
             gain_db: db(a1 * a2),
@@ -120,6 +116,14 @@ impl SinkingFigures {
             pm_deg: pm.0,
         })
     }
+}
+
+/// The gains of the first stage, gm1/(gds2 + gds4), and of the second, gm6/(gds6 + gds7).
+fn stage_gains(model: &TwoStage) -> (f64, f64) {
+    (
+        model.gm1.0 / (model.gds2.0 + model.gds4.0),
+        model.gm6.0 / (model.gds6.0 + model.gds7.0),
+    )
 }
 
 /// The time from EN to VOUT within 1 % of its final value, as three terms in a row: the core
@@ -795,6 +799,22 @@ pub fn sinking_points(
     })
 }
 
+/// The replica buffer's operating points while its output sinks the UP current that cp_core gives
+/// at the corner, into DUM's load while DN alone is on (`sinking_points`); None for the op-amp.
+pub fn replica_sinking_points(
+    inputs: &Inputs,
+    sized: &Sized,
+    points: &Points,
+    scale: f64,
+) -> Result<Option<Points>, String> {
+    let Some(replica) = &inputs.replica else {
+        return Ok(None);
+    };
+    let current = replica.load.sink_current(&points.corner.name)?;
+    let cload = replica.load.sinking()?.1;
+    sinking_points(inputs, sized, points, scale, current, cload).map(Some)
+}
+
 /// Operating points of a design at one corner.
 pub fn points_at(
     inputs: &Inputs,
@@ -1000,9 +1020,7 @@ pub fn figures(sized: &Sized, points: &Points, scale: f64) -> Result<CornerFigur
     let rc = sized.rc / scale;
     let model = figures_model(sized, points, scale, rc)?;
     let (gm1, gm6) = (model.gm1.0, model.gm6.0);
-    let (gds2, gds4, gds6, gds7) = (model.gds2.0, model.gds4.0, model.gds6.0, model.gds7.0);
-    let a1 = gm1 / (gds2 + gds4);
-    let a2 = gm6 / (gds6 + gds7);
+    let (a1, a2) = stage_gains(&model);
     let (ugf, pm) = model.ugf_and_phase_margin()?;
     let (ugf, pm) = (ugf.0, pm.0);
 
@@ -1201,11 +1219,8 @@ pub fn evaluate_points(
         .iter()
         .map(|p| figures(sized, p, scale))
         .collect::<Result<Vec<_>, String>>()?;
-    if let Some(replica) = &inputs.replica {
-        let cload = replica.load.sinking()?.1;
-        for (figures, p) in corners.iter_mut().zip(&points.0) {
-            let current = replica.load.sink_current(&p.corner.name)?;
-            let sinking = sinking_points(inputs, sized, p, scale, current, cload)?;
+    for (figures, p) in corners.iter_mut().zip(&points.0) {
+        if let Some(sinking) = replica_sinking_points(inputs, sized, p, scale)? {
             figures.sinking = Some(SinkingFigures::of(sized, &sinking, scale)?);
         }
     }

@@ -8,6 +8,7 @@
 //! DUM close to VCTRL. At the low end the tail leaves the gm/ID tables, so that budget is judged
 //! from ngspice runs of the sized follower at each corner and both ends (`range`).
 
+use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
@@ -232,107 +233,27 @@ pub fn derive(limits: &Limits, origin: &str, pump: &Pump) -> Result<(Limits, Rep
     ))
 }
 
-/// The names that the load deck prints, in femtofarads, in the order of `DumPoint`'s loads.
-const LOAD_PRINTED: [&str; 5] = [
-    "load_low_ff",
-    "load_up_ff",
-    "load_dn_ff",
-    "load_both_ff",
-    "sink_ua",
-];
-
-/// The kit's MOS models at the corner's process, its typical resistors and capacitors, and the
-/// corner's temperature.
-fn corner_header(corner: &Corner, models: &Path) -> Result<String, String> {
-    let section = corner.mos_lib_section()?;
-    let library = |file: &str, part: &str| format!(".lib {}/{file} {part}\n", models.display());
-    Ok(format!(
-        "{}{}{}.temp {}\n",
-        library("cornerMOSlv.lib", section),
-        library("cornerRES.lib", "res_typ"),
-        library("cornerCAP.lib", "cap_typ"),
-        corner.temp
-    ))
-}
-
-/// The load deck at one corner: the kit's models, the corner's temperature, VDD and the rows'
-/// VCTRL, the netlists it includes and the bench's own lines after its title.
-pub fn load_deck(bench: &str, cells: &str, corner: &Corner, vctrl: f64, models: &Path) -> Result<String, String> {
-    let (title, body) = bench
-        .split_once('\n')
-        .ok_or("the load bench has no line after its title")?;
-    let mut text = String::new();
-    let _ = writeln!(text, "{title}, {}", corner.name);
-    text.push_str(&corner_header(corner, models)?);
-    let _ = writeln!(text, ".param vdd={} vctrl={vctrl}", corner.vdd);
-    text.push_str(cells);
-    let _ = writeln!(text);
-    text.push_str(body);
-    Ok(text)
-}
-
-/// The figures that a run printed as "name = number" under each of `names`, in their order. A
-/// line that gives one of them with no finite number, or a name given twice, is an error that
-/// `place` begins.
-fn printed<const N: usize>(
-    log: &str,
-    names: &[&str; N],
-    place: &str,
-) -> Result<[Option<f64>; N], String> {
-    let mut values = [None; N];
-    for line in log.lines() {
-        let Some((name, value)) = line.split_once(" = ") else {
-            continue;
-        };
-        let Some(slot) = names.iter().position(|p| *p == name.trim()) else {
-            continue;
-        };
-        let number: f64 = value
-            .trim()
-            .parse()
-            .map_err(|_| format!("{place}: {} is not a number in '{line}'", value.trim()))?;
-        if !number.is_finite() {
-            return Err(format!("{place}: {name} is {number}"));
-        }
-        if values[slot].replace(number).is_some() {
-            return Err(format!("{place}: {name} is printed twice"));
-        }
-    }
-    Ok(values)
-}
-
-/// The loads that one run of the load deck printed, and the current sunk: each name of
-/// `LOAD_PRINTED` once, a positive number of femtofarads or microamperes.
-pub fn parse_load(log: &str, corner: &str) -> Result<DumPoint, String> {
-    let values: [Option<f64>; 5] = printed(log, &LOAD_PRINTED, corner)?;
-    if let Some((name, value)) = LOAD_PRINTED
-        .iter()
-        .zip(values)
-        .find_map(|(name, v)| v.filter(|v| !(*v > 0.0)).map(|v| (name, v)))
-    {
-        return Err(format!("{corner}: {name} is {value}, which must be positive"));
-    }
-    let scales = [1e-15, 1e-15, 1e-15, 1e-15, 1e-6];
-    let mut values = values;
-    for (value, scale) in values.iter_mut().zip(scales) {
-        *value = value.map(|v| v * scale);
-    }
-    let need = |k: usize| {
-        values[k].ok_or_else(|| format!("{corner}: the load run printed no {}", LOAD_PRINTED[k]))
+/// DUM's loads and the current sunk from the figures of one run of the load deck: each a positive
+/// number of femtofarads or microamperes.
+pub fn load_point(figures: &BTreeMap<String, f64>, corner: &str) -> Result<DumPoint, String> {
+    let get = |name: &str, scale: f64| match figures.get(name) {
+        Some(&value) if value > 0.0 => Ok(value * scale),
+        Some(value) => Err(format!("{corner}: {name} is {value}, which must be positive")),
+        None => Err(format!("{corner}: the load run printed no {name}")),
     };
     Ok(DumPoint {
         corner: corner.to_string(),
-        low: need(0)?,
-        up: need(1)?,
-        dn: need(2)?,
-        both: need(3)?,
-        sink: need(4)?,
+        low: get("load_low_ff", 1e-15)?,
+        up: get("load_up_ff", 1e-15)?,
+        dn: get("load_dn_ff", 1e-15)?,
+        both: get("load_both_ff", 1e-15)?,
+        sink: get("sink_ua", 1e-6)?,
     })
 }
 
-/// Measures DUM's load at every corner with the deck and netlists of the margins' [pump], each
-/// run in its own folder under `work`, and gives every corner the heaviest balanced load as
-/// cload.
+/// Measures DUM's load at every corner with the deck and netlists of the margins' [pump], run as
+/// our benches are run outside sign-off (`crate::bench::run`) at the rows' VCTRL, each in its own
+/// folder under `work`, and gives every corner the heaviest balanced load as cload.
 pub fn measure_load(
     inputs: &mut super::Inputs,
     root: &Path,
@@ -350,23 +271,19 @@ pub fn measure_load(
         let path = root.join(name);
         std::fs::read_to_string(&path).map_err(|e| format!("cannot read {}: {e}", path.display()))
     };
-    let bench = read(&replica.pump.load_bench)?;
+    let bench = root.join(&replica.pump.load_bench);
     let mut cells = String::new();
     for name in &replica.pump.load_cells {
         cells.push_str(&read(name)?);
         cells.push('\n');
     }
-    let models = pdk_root.join(&kit).join("libs.tech/ngspice/models");
     let vctrl = replica.vctrl.rows;
     let measured = crate::workers::in_order(&corners, workers, |corner| {
+        let mut corner = corner.clone();
+        corner.params.insert("vctrl".to_string(), vctrl);
         let folder = work.join(&corner.name);
-        std::fs::create_dir_all(&folder)
-            .map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
-        let path = folder.join("load.sp");
-        std::fs::write(&path, load_deck(&bench, &cells, corner, vctrl, &models)?)
-            .map_err(|e| format!("cannot write {}: {e}", path.display()))?;
-        let log = crate::ngspice::run(&folder, "load.sp", pdk_root, &kit)?;
-        parse_load(&log, &corner.name)
+        let figures = crate::bench::run(&bench, &corner, &cells, &folder, pdk_root, &kit, &[])?;
+        load_point(&figures, &corner.name)
     })
     .into_iter()
     .collect::<Result<Vec<_>, String>>()?;
@@ -458,13 +375,18 @@ pub fn deck(
     replica: &Replica,
     models: &Path,
 ) -> Result<String, String> {
+    let section = corner.mos_lib_section()?;
     let cload = replica.load.total()?;
     let cload_sinking = replica.load.sinking()?.1;
     let pump = replica.pump.current_ua * 1e-6;
     let sinking = replica.load.sink_current(&corner.name)?;
     let mut text = String::new();
     let _ = writeln!(text, "{top} follower on DUM at VCTRL {vctrl} V, {}", corner.name);
-    text.push_str(&corner_header(corner, models)?);
+    let library = |file: &str, part: &str| format!(".lib {}/{file} {part}", models.display());
+    let _ = writeln!(text, "{}", library("cornerMOSlv.lib", section));
+    let _ = writeln!(text, "{}", library("cornerRES.lib", "res_typ"));
+    let _ = writeln!(text, "{}", library("cornerCAP.lib", "cap_typ"));
+    let _ = writeln!(text, ".temp {}", corner.temp);
     let _ = writeln!(text, ".param vctrl={vctrl}");
     text.push_str(netlist);
     let _ = writeln!(text);
@@ -554,7 +476,25 @@ let pm_deg = 180 + phase_at_crossover"#;
 /// without a crossover or with positive feedback leaves out. A line that gives a printed name
 /// with no number, or a name given twice, is an error.
 pub fn parse(log: &str, corner: &str, vctrl: f64) -> Result<RangePoint, String> {
-    let values: [Option<f64>; 14] = printed(log, &PRINTED, &format!("{corner} at {vctrl} V"))?;
+    let mut values: [Option<f64>; 14] = [None; 14];
+    for line in log.lines() {
+        let Some((name, value)) = line.split_once(" = ") else {
+            continue;
+        };
+        let Some(slot) = PRINTED.iter().position(|p| *p == name.trim()) else {
+            continue;
+        };
+        let number: f64 = value
+            .trim()
+            .parse()
+            .map_err(|_| format!("{corner} at {vctrl} V: {} is not a number in '{line}'", value.trim()))?;
+        if !number.is_finite() {
+            return Err(format!("{corner} at {vctrl} V: {name} is {number}"));
+        }
+        if values[slot].replace(number).is_some() {
+            return Err(format!("{corner} at {vctrl} V: {name} is printed twice"));
+        }
+    }
     let need = |k: usize| {
         values[k].ok_or_else(|| format!("{corner} at {vctrl} V: the run printed no {}", PRINTED[k]))
     };
@@ -655,7 +595,7 @@ pub fn report_section(inputs: &super::Inputs, outcome: &super::search::Outcome) 
     let _ = writeln!(text, "## Load of DUM\n");
     let _ = writeln!(
         text,
-        "The buffer drives the dummy node DUM. Its load is measured in ngspice at every corner with {} on the schematics {}: our cap_cmim of {:.1} fF, the drains of the switches on DUM and, through each switch that is on, the drain of the cascode behind it, read as a capacitance at 20 MHz with DUM held at VCTRL = {} V (build/sizing/{CELL}_load/CORNER/load.sp). With UP and DN low both cascodes hang on DUM; with DN alone high only the UP cascode does, while the buffer sinks the UP current. The wiring that extraction adds comes on top. The sizing takes the heaviest corner's load at every corner: the heavier of the two balanced states for the loop with the output balanced, and DN alone for the loop while it sinks.\n",
+        "The buffer drives the dummy node DUM. Its load is measured in ngspice at every corner with {} on the schematics {}: our cap_cmim of {:.1} fF, the drains of the switches on DUM and, through each switch that is on, the drain of the cascode behind it, read as a capacitance at 20 MHz with DUM held at VCTRL = {} V (build/sizing/{CELL}_load/CORNER/bench.sp). With UP and DN low both cascodes hang on DUM; with DN alone high only the UP cascode does, while the buffer sinks the UP current. The wiring that extraction adds comes on top. The sizing takes the heaviest corner's load at every corner: the heavier of the two balanced states for the loop with the output balanced, and DN alone for the loop while it sinks.\n",
         pump.load_bench,
         pump.load_cells.join(" and "),
         replica.load.cap * 1e15,
@@ -974,36 +914,23 @@ mod tests {
 
     const LOAD_LOG: &str = "load_low_ff = 489.816\nload_up_ff = 317.251\nsink_ua = 19.8497\nload_dn_ff = 370.969\nload_both_ff = 208.587\n";
 
-    #[test]
-    fn a_load_run_is_read_and_a_missing_garbled_or_negative_load_fails() {
-        let p = parse_load(LOAD_LOG, "tt").unwrap();
-        assert!((p.low - 489.816e-15).abs() < 1e-20);
-        assert!((p.dn - 370.969e-15).abs() < 1e-20);
-        assert!((p.sink - 19.8497e-6).abs() < 1e-12);
-        assert!(parse_load(&LOAD_LOG.replace("sink_ua = 19.8497\n", ""), "tt").is_err());
-        assert!(parse_load(&LOAD_LOG.replace("= 19.8497", "= 0"), "tt").is_err());
-        assert!(parse_load(&LOAD_LOG.replace("load_dn_ff = 370.969\n", ""), "tt").is_err());
-        assert!(parse_load(&LOAD_LOG.replace("= 317.251", "= heavy"), "tt").is_err());
-        assert!(parse_load(&LOAD_LOG.replace("= 208.587", "= -208.587"), "tt").is_err());
-        assert!(parse_load(&format!("{LOAD_LOG}load_up_ff = 318\n"), "tt").is_err());
-        assert!(parse_load("", "tt").is_err());
+    fn load(log: &str) -> Result<DumPoint, String> {
+        load_point(&crate::bench::figures(log)?, "tt")
     }
 
     #[test]
-    fn the_load_deck_holds_the_corner_the_cells_and_the_bench_after_its_title() {
-        let corner = Corner {
-            name: "ff_hot".into(),
-            process: "ff".into(),
-            vdd: 1.2,
-            temp: 125.0,
-            params: Default::default(),
-        };
-        let deck = load_deck("cpload: title\nVDUM dum 0 dc {vctrl}\n", ".subckt cp_core\n.ends\n", &corner, 0.6, Path::new("/models")).unwrap();
-        assert!(deck.starts_with("cpload: title, ff_hot\n"), "{deck}");
-        assert!(deck.contains(".temp 125\n") && deck.contains(".param vdd=1.2 vctrl=0.6\n"));
-        assert!(deck.contains(".subckt cp_core") && deck.ends_with("VDUM dum 0 dc {vctrl}\n"));
-        assert!(!deck.contains("cpload: title\n"));
-        assert!(load_deck("cpload: title only", "", &corner, 0.6, Path::new("/models")).is_err());
+    fn a_load_run_is_read_and_a_missing_garbled_or_negative_load_fails() {
+        let p = load(LOAD_LOG).unwrap();
+        assert!((p.low - 489.816e-15).abs() < 1e-20);
+        assert!((p.dn - 370.969e-15).abs() < 1e-20);
+        assert!((p.sink - 19.8497e-6).abs() < 1e-12);
+        assert!(load(&LOAD_LOG.replace("sink_ua = 19.8497\n", "")).is_err());
+        assert!(load(&LOAD_LOG.replace("= 19.8497", "= 0")).is_err());
+        assert!(load(&LOAD_LOG.replace("load_dn_ff = 370.969\n", "")).is_err());
+        assert!(load(&LOAD_LOG.replace("= 317.251", "= heavy")).is_err());
+        assert!(load(&LOAD_LOG.replace("= 208.587", "= -208.587")).is_err());
+        assert!(load(&format!("{LOAD_LOG}Error: no such vector\n")).is_err());
+        assert!(load("").is_err());
     }
 
     fn point(corner: &str, vctrl: f64, worst_mv: f64, sink_ua: f64, pm: Option<f64>) -> RangePoint {

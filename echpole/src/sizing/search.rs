@@ -3,8 +3,8 @@
 use crate::units::Siemens;
 
 use super::evaluate::{
-    all_points, build, build_core, evaluate, least_fingers, phase_margin_at, sinking_points, Core,
-    Evaluation,
+    all_points, build, build_core, evaluate, least_fingers, phase_margin_at, replica_sinking_points,
+    Core, Evaluation,
     MIRROR_FINGERS, PAIR_FINGERS,
 };
 use super::{worst, Budget, Choice, Fault, Inputs, LoopFigures, LoopLimits, Sized};
@@ -478,14 +478,9 @@ pub fn size_choice(
             let mut pm = f64::INFINITY;
             for corner in &points.0 {
                 pm = pm.min(phase_margin_at(&sized, corner, ratio / first)?);
-                // the replica's loop also while its output sinks the whole pump current, where M6
-                // carries M7's current less the pump's
-                if let Some(replica) = &inputs.replica {
-                    let current = replica.load.sink_current(&corner.corner.name)?;
-                    let cload = replica.load.sinking()?.1;
-                    let scale = ratio / first;
-                    let sinking = sinking_points(inputs, &sized, corner, scale, current, cload)?;
-                    pm = pm.min(phase_margin_at(&sized, &sinking, scale)?);
+                // the replica's loop also while its output sinks the whole UP current
+                if let Some(sinking) = replica_sinking_points(inputs, &sized, corner, ratio / first)? {
+                    pm = pm.min(phase_margin_at(&sized, &sinking, ratio / first)?);
                 }
             }
             if pm >= pm_floor {

@@ -92,7 +92,7 @@ From the kit's mismatch cards (sg13g2_moslv_mismatch.lib), referred to the input
 
 ## Load of DUM
 
-The buffer drives the dummy node DUM. Its load is measured in ngspice at every corner with benches/cpload.sp on the schematics netlist/cp_core.spice and netlist/cp_dum_cap.spice: our cap_cmim of 200.0 fF, the drains of the switches on DUM and, through each switch that is on, the drain of the cascode behind it, read as a capacitance at 20 MHz with DUM held at VCTRL = 0.6 V (build/sizing/cp_opamp_load/CORNER/load.sp). With UP and DN low both cascodes hang on DUM; with DN alone high only the UP cascode does, while the buffer sinks the UP current. The wiring that extraction adds comes on top. The sizing takes the heaviest corner's load at every corner: the heavier of the two balanced states for the loop with the output balanced, and DN alone for the loop while it sinks.
+The buffer drives the dummy node DUM. Its load is measured in ngspice at every corner with benches/cpload.sp on the schematics netlist/cp_core.spice and netlist/cp_dum_cap.spice: our cap_cmim of 200.0 fF, the drains of the switches on DUM and, through each switch that is on, the drain of the cascode behind it, read as a capacitance at 20 MHz with DUM held at VCTRL = 0.6 V (build/sizing/cp_opamp_load/CORNER/bench.sp). With UP and DN low both cascodes hang on DUM; with DN alone high only the UP cascode does, while the buffer sinks the UP current. The wiring that extraction adds comes on top. The sizing takes the heaviest corner's load at every corner: the heavier of the two balanced states for the loop with the output balanced, and DN alone for the loop while it sinks.
 
 | corner | UP and DN low (fF) | UP alone (fF) | DN alone (fF) | both high (fF) | UP current, DN alone (uA) |
 | --- | --- | --- | --- | --- | --- |
